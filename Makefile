@@ -1,0 +1,56 @@
+CELLS := axtune_einvn_1 axtune_tap_1
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+STAGE := python3 flow/stage.py
+
+# xschem exits without a netlist when HOME has no .xschem folder.
+export HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
+
+.PHONY: all cells unit test signoff update clean
+.DELETE_ON_ERROR:
+
+all: cells
+
+cells:
+	@$(STAGE) cells $(MAKE) --no-print-directory build-cells
+
+.PHONY: build-cells
+build-cells: $(foreach cell,$(CELLS),build/mag/$(cell).mag build/lef/$(cell).lef) build/lef/axtune_bit.lef
+
+build/spice/%.spice: cells/%/%.sch
+	@mkdir -p $(HOME)/.xschem build/spice
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set lvs_netlist 1' -o build/spice -N $*.spice $< > build/spice/$*.xschem.log 2>&1
+	@test -s $@ || { cat build/spice/$*.xschem.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+build/plan/%.plan: build/spice/%.spice cells/%/cell.tcl $(wildcard axtune/*.tcl)
+	@mkdir -p build/plan
+	tclsh axtune/axtune.tcl plan $* $< $@ > build/plan/$*.report
+	@cat build/plan/$*.report
+
+build/mag/%.mag build/lef/%.lef &: build/plan/%.plan
+	@mkdir -p build/mag build/lef
+	AXTUNE_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) axtune/magic.tcl > build/mag/$*.magic.log 2>&1 || { cat build/mag/$*.magic.log; exit 1; }
+	@test -s build/mag/$*.mag && test -s build/lef/$*.lef
+
+build/lef/axtune_bit.lef: axtune/template.tcl axtune/views.tcl
+	@mkdir -p build/lef
+	tclsh axtune/site.tcl $@
+
+unit:
+	@$(STAGE) unit tclsh tests/all.tcl
+
+signoff:
+	@$(STAGE) signoff signoff run signoff/axtune.toml
+
+test:
+	@$(MAKE) --no-print-directory unit
+	@$(MAKE) --no-print-directory all
+	@$(MAKE) --no-print-directory signoff
+
+# Copies the built views over the committed ones after a change to the generator.
+update: cells
+	cp $(foreach cell,$(CELLS),build/mag/$(cell).mag) mag/
+	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) build/lef/axtune_bit.lef lef/
+
+clean:
+	rm -rf build

@@ -1,0 +1,316 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [info script]]
+source [file join $here .. axtune template.tcl]
+source [file join $here .. axtune channel.tcl]
+
+proc casePins {name} {
+    set file [open [file join $::here cases channel $name.pins]]
+    set pins [read $file]
+    close $file
+    return $pins
+}
+
+proc pin {net column side kind} {
+    return [dict create net $net column $column side $side kind $kind]
+}
+
+proc route {pins tracks {options {}}} {
+    return [axtune::channel::route $pins $tracks $options]
+}
+
+# Pins in another order, nets and pins within a net both reversed.
+proc reversed {pins} {
+    return [lreverse $pins]
+}
+
+# LEFT EDGE
+
+test channel-plain-1 {plain case uses exactly the density in tracks} -body {
+    set pins [casePins plain]
+    set result [route $pins 5]
+    list [axtune::channel::density $pins] [dict get $result used] \
+        [dict get $result tracks] [dict get $result spill] [dict get $result constraints]
+} -result {3 3 {A 2 B 1 C 0 D 2 E 1 F 2 G 1} {} {}}
+
+test channel-plain-2 {plain case with as many tracks as the density} -body {
+    set result [route [casePins plain] 3]
+    list [dict get $result used] [dict get $result tracks] [dict get $result spill]
+} -result {3 {A 2 B 1 C 0 D 2 E 1 F 2 G 1} {}}
+
+test channel-plain-3 {plain case one track short spills the net left over} -body {
+    set result [route [casePins plain] 2]
+    list [dict get $result used] [dict get $result tracks] [dict get $result spill]
+} -result {2 {A 1 B 0 D 1 E 0 F 1 G 0} C}
+
+test channel-plain-4 {plain case with pins in reverse order gives the same result} -body {
+    set pins [reversed [casePins plain]]
+    list [axtune::channel::density $pins] [route $pins 5]
+} -result [list 3 [route [casePins plain] 5]]
+
+test channel-plain-5 {net span from pins given in both orders} -body {
+    set forward [route [list [pin A 0 top contact] [pin A 9 bottom contact] [pin B 11 top contact]] 2]
+    set backward [route [list [pin B 11 top contact] [pin A 9 bottom contact] [pin A 0 top contact]] 2]
+    list [dict get $forward tracks] [dict get $backward tracks]
+} -result {{A 0 B 0} {A 0 B 0}}
+
+# Trunk ends are pins, so with the template's reach the pins themselves
+# would already constrain two trunks this close. reach_li 0 isolates rule 3.
+test channel-plain-6 {trunks one half-track short of the gap need two tracks} -body {
+    set pins [list [pin A 0 top contact] [pin A 9 bottom contact] [pin B 10 top contact]]
+    list [dict get [route $pins 2 {reach_li 0}] tracks] \
+        [dict get [route [reversed $pins] 2 {reach_li 0}] tracks]
+} -result {{A 1 B 0} {A 1 B 0}}
+
+test channel-plain-7 {a single-column net gets a track} -body {
+    route [list [pin A 4 top contact]] 3
+} -result {tracks {A 0} spill {} used 1 constraints {}}
+
+test channel-plain-8 {equal left columns are taken in net name order} -body {
+    set pins [list [pin Y 0 top point] [pin Y 10 bottom contact] \
+        [pin X 0 top point] [pin X 6 top contact]]
+    list [dict get [route $pins 3] tracks] [dict get [route [reversed $pins] 3] tracks]
+} -result {{X 2 Y 0} {X 2 Y 0}}
+
+test channel-plain-9 {equal left columns with the names the other way round} -body {
+    set pins [list [pin X 0 top point] [pin X 10 bottom contact] \
+        [pin Y 0 top point] [pin Y 6 top contact]]
+    list [dict get [route $pins 3] tracks] [dict get [route [reversed $pins] 3] tracks]
+} -result {{X 2 Y 0} {X 2 Y 0}}
+
+test channel-plain-10 {supply pins get no trunk} -body {
+    route [list [pin VPWR 0 top contact] [pin A 4 top contact] [pin VGND 8 bottom contact]] 2
+} -result {tracks {A 0} spill {} used 1 constraints {}}
+
+test channel-plain-11 {no pins} -body {
+    route {} 4
+} -result {tracks {} spill {} used 0 constraints {}}
+
+# DENSITY
+
+test channel-density-1 {greatest crossing count with unequal counts in both orders} -body {
+    set pins [list [pin A 0 top contact] [pin A 4 top contact] \
+        [pin B 2 bottom contact] [pin B 12 bottom contact] \
+        [pin C 10 top contact] [pin C 14 top contact] \
+        [pin D 11 bottom contact] [pin D 16 bottom contact]]
+    list [axtune::channel::density $pins] [axtune::channel::density [reversed $pins]]
+} -result {3 3}
+
+test channel-density-2 {spans that touch at one column both cross it} -body {
+    axtune::channel::density [list [pin A 0 top contact] [pin A 4 top contact] \
+        [pin B 4 bottom contact] [pin B 8 bottom contact]]
+} -result 2
+
+# VERTICAL CONSTRAINTS
+
+set forced [list [pin B 0 bottom contact] [pin B 6 bottom contact] \
+    [pin A 6 top contact] [pin A 10 top contact]]
+
+test channel-vertical-1 {a top contact over a bottom contact forces the order} -body {
+    route $forced 4
+} -result {tracks {B 0 A 2} spill {} used 3 constraints {{A B 2}}}
+
+test channel-vertical-2 {the forced order does not depend on the pin order} -body {
+    route [reversed $forced] 4
+} -result {tracks {B 0 A 2} spill {} used 3 constraints {{A B 2}}}
+
+test channel-vertical-3 {a weight-2 edge with two tracks cannot be routed} -body {
+    route $forced 2
+} -returnCodes error -result {channel: spilled net B cannot rise to the spill track (column 6 meets a pin of net A at column 6)}
+
+test channel-vertical-4 {neighbouring half-track still constrains} -body {
+    dict get [route [list [pin B 0 bottom contact] [pin B 6 bottom contact] \
+        [pin A 7 top contact] [pin A 10 top contact]] 4] constraints
+} -result {{A B 2}}
+
+test channel-vertical-5 {two half-tracks apart there is no edge} -body {
+    route [list [pin B 0 bottom contact] [pin B 6 bottom contact] \
+        [pin A 8 top contact] [pin A 10 top contact]] 4
+} -result {tracks {B 0 A 0} spill {} used 1 constraints {}}
+
+test channel-vertical-6 {top contact above a point} -body {
+    dict get [route [list [pin A 4 top contact] [pin P 5 top point]] 3] constraints
+} -result {{A P 2}}
+
+test channel-vertical-7 {top contact above a point on its left} -body {
+    route [list [pin P 4 bottom point] [pin A 5 top contact]] 3
+} -result {tracks {P 0 A 2} spill {} used 3 constraints {{A P 2}}}
+
+test channel-vertical-8 {point above a bottom contact} -body {
+    route [list [pin A 4 bottom contact] [pin P 5 top point]] 3
+} -result {tracks {A 0 P 2} spill {} used 3 constraints {{P A 2}}}
+
+test channel-vertical-9 {gate pads are points for the li1 rule} -body {
+    route [list [pin A 5 bottom contact] [pin G 4 both gate]] 3
+} -result {tracks {G 2 A 0} spill {} used 3 constraints {{G A 2}}}
+
+test channel-vertical-10 {two points keep the separation without an edge} -body {
+    route [list [pin P 4 top point] [pin Q 5 bottom point]] 3
+} -result {tracks {P 2 Q 0} spill {} used 3 constraints {}}
+
+test channel-vertical-11 {weight follows the separation option} -body {
+    route $forced 5 {separation 3}
+} -result {tracks {B 0 A 3} spill {} used 4 constraints {{A B 3}}}
+
+test channel-vertical-12 {pins of one net never conflict} -body {
+    route [list [pin A 4 top contact] [pin A 5 top contact] [pin A 5 bottom contact]] 2
+} -result {tracks {A 0} spill {} used 1 constraints {}}
+
+test channel-vertical-13 {two top contacts on neighbouring half-tracks meet} -body {
+    route [list [pin A 3 top contact] [pin B 4 top contact]] 4
+} -returnCodes error -result {channel: top contacts of nets A at column 3 and B at column 4 meet}
+
+test channel-vertical-14 {two bottom contacts on one column meet} -body {
+    route [list [pin B 4 bottom contact] [pin A 4 bottom contact]] 4
+} -returnCodes error -result {channel: bottom contacts of nets A at column 4 and B at column 4 meet}
+
+test channel-vertical-15 {two top contacts two half-tracks apart do not meet} -body {
+    route [list [pin A 3 top contact] [pin B 5 top contact]] 4
+} -result {tracks {A 0 B 0} spill {} used 1 constraints {}}
+
+# PADS
+
+test channel-pad-1 {neighbouring gate pads are staggered} -body {
+    set pins [list [pin G 3 top gate] [pin H 5 bottom gate]]
+    list [route $pins 3] [route [reversed $pins] 3]
+} -result [lrepeat 2 {tracks {G 2 H 0} spill {} used 3 constraints {}}]
+
+test channel-pad-2 {gate pads two gate columns apart share a track} -body {
+    route [list [pin G 3 top gate] [pin H 7 bottom gate]] 3
+} -result {tracks {G 0 H 0} spill {} used 1 constraints {}}
+
+test channel-pad-3 {gate pads three half-tracks apart share a track} -body {
+    route [list [pin G 3 top gate] [pin H 6 bottom gate]] 3
+} -result {tracks {G 0 H 0} spill {} used 1 constraints {}}
+
+test channel-pad-4 {neighbouring gate pads of one net} -body {
+    route [list [pin G 3 top gate] [pin G 5 bottom gate]] 3
+} -result {tracks {G 0} spill {} used 1 constraints {}}
+
+test channel-pad-5 {a contact two half-tracks from a gate needs no stagger} -body {
+    route [list [pin G 3 top gate] [pin H 5 bottom point] [pin H 9 top contact]] 3
+} -result {tracks {G 0 H 0} spill {} used 1 constraints {}}
+
+# CYCLES
+
+test channel-cycle-1 {two-net cycle names both nets} -body {
+    route [list [pin A 0 top contact] [pin B 0 bottom contact] \
+        [pin B 8 top contact] [pin A 8 bottom contact]] 6
+} -returnCodes error -result {channel: vertical constraint cycle A above B above A}
+
+test channel-cycle-2 {three-net cycle names the nets in order} -body {
+    route [casePins cycle] 6
+} -returnCodes error -result {channel: vertical constraint cycle A above B above C above A}
+
+test channel-cycle-3 {three-net cycle with pins in reverse order} -body {
+    route [reversed [casePins cycle]] 6
+} -returnCodes error -result {channel: vertical constraint cycle A above B above C above A}
+
+# SPILL
+
+test channel-spill-1 {two spills with spans the gap apart share the spill track} -body {
+    set pins [casePins spill_disjoint]
+    list [route $pins 1] [route [reversed $pins] 1]
+} -result [lrepeat 2 {tracks {A 0} spill {B D} used 1 constraints {}}]
+
+test channel-spill-2 {two overlapping spills are refused} -body {
+    route [casePins spill_overlap] 1
+} -returnCodes error -result {channel: spilled nets B, D need a second spill track (D clashes with B)}
+
+test channel-spill-3 {two overlapping spills with pins in reverse order} -body {
+    route [reversed [casePins spill_overlap]] 1
+} -returnCodes error -result {channel: spilled nets B, D need a second spill track (D clashes with B)}
+
+test channel-spill-4 {two spills one half-track short of the gap are refused} -body {
+    route [casePins spill_gap_short] 1
+} -returnCodes error -result {channel: spilled net B cannot rise to the spill track (column 6 meets a pin of net D at column 7), spilled net D cannot rise to the spill track (column 7 meets a pin of net B at column 6)}
+
+test channel-spill-5 {enough tracks leave the spill track empty} -body {
+    route [casePins spill_overlap] 3
+} -result {tracks {A 2 B 1 D 0} spill {} used 3 constraints {}}
+
+test channel-spill-6 {no channel tracks spill every net} -body {
+    route [list [pin A 0 top contact] [pin A 4 bottom contact] [pin B 6 top contact]] 0
+} -result {tracks {} spill {A B} used 0 constraints {}}
+
+test channel-spill-7 {a spill blocked by top-row li1 on a neighbouring half-track} -body {
+    route [casePins spill_disjoint] 1 {spill_blocked {{3 VPWR}}}
+} -returnCodes error -result {channel: spilled net B cannot rise to the spill track (column 2 meets top-row li1 of net VPWR at column 3)}
+
+test channel-spill-8 {top-row li1 two half-tracks away does not block} -body {
+    dict get [route [casePins spill_disjoint] 1 {spill_blocked {{4 VPWR} {10 X}}}] spill
+} -result {B D}
+
+test channel-spill-9 {top-row li1 of the spilled net itself does not block} -body {
+    dict get [route [casePins spill_disjoint] 1 {spill_blocked {{2 B} {12 D}}}] spill
+} -result {B D}
+
+test channel-spill-10 {a supply pin beside a spill column blocks it} -body {
+    route [concat [casePins spill_disjoint] [list [pin VPWR 7 top contact]]] 1
+} -returnCodes error -result {channel: spilled net B cannot rise to the spill track (column 6 meets a pin of net VPWR at column 7), spilled net D cannot rise to the spill track (column 8 meets a pin of net VPWR at column 7)}
+
+# GARBLED INPUT
+
+test channel-input-1 {missing key} -body {
+    route [list {net A column 3 side top}] 2
+} -returnCodes error -result {channel: pin 1 'net A column 3 side top' has no kind}
+
+test channel-input-2 {unknown side} -body {
+    route [list [pin A 3 top contact] [pin B 6 left contact]] 2
+} -returnCodes error -result {channel: pin 2 of net B has side 'left' (expected top, bottom or both)}
+
+test channel-input-3 {unknown kind} -body {
+    route [list [pin A 3 top via]] 2
+} -returnCodes error -result {channel: pin 1 of net A has kind 'via' (expected contact, gate or point)}
+
+test channel-input-4 {non-integer column} -body {
+    route [list [pin A 3.5 top contact]] 2
+} -returnCodes error -result {channel: pin 1 of net A has column '3.5', which is not an integer}
+
+test channel-input-5 {negative track count} -body {
+    route [list [pin A 3 top contact]] -1
+} -returnCodes error -result {channel: track count '-1' is not a non-negative integer}
+
+test channel-input-6 {non-integer track count} -body {
+    route [list [pin A 3 top contact]] two
+} -returnCodes error -result {channel: track count 'two' is not a non-negative integer}
+
+test channel-input-7 {a contact on both sides} -body {
+    route [list [pin A 3 both contact]] 2
+} -returnCodes error -result {channel: pin 1 of net A is a contact on side both (a contact is top or bottom)}
+
+test channel-input-8 {pin that is not a dict} -body {
+    route [list {net A column}] 2
+} -returnCodes error -result {channel: pin 1 'net A column' is not a dict}
+
+test channel-input-9 {unknown option} -body {
+    route [list [pin A 3 top contact]] 2 {spill_track 1}
+} -returnCodes error -result {channel: unknown option 'spill_track' (known: spill_blocked, supplies, reach_li, reach_pad, separation, track_gap)}
+
+test channel-input-10 {garbled spill_blocked entry} -body {
+    route [list [pin A 3 top contact]] 2 {spill_blocked {{x VPWR}}}
+} -returnCodes error -result {channel: spill_blocked entry 'x VPWR' is not a {column net} pair}
+
+test channel-input-11 {garbled option value} -body {
+    route [list [pin A 3 top contact]] 2 {separation 0}
+} -returnCodes error -result {channel: option separation must be an integer of at least 1, not '0'}
+
+test channel-input-12 {garbled pins for density} -body {
+    axtune::channel::density [list [pin A x top contact]]
+} -returnCodes error -result {channel: pin 1 of net A has column 'x', which is not an integer}
+
+test channel-input-13 {pins that are not a list} -body {
+    route "\{net A" 2
+} -returnCodes error -result {channel: the pins are not a Tcl list}
+
+# SETTINGS
+
+test channel-settings-1 {defaults come from the template} -body {
+    set settings [axtune::channel::Settings {}]
+    lmap key {reach_li reach_pad separation track_gap} {
+        expr {[dict get $settings $key] == [axtune::template::get channel_$key]}
+    }
+} -result {1 1 1 1}
+
+cleanupTests
