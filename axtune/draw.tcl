@@ -58,9 +58,9 @@ proc axtune::draw::supplies {} {
 # ARRANGEMENT
 
 # Lays out a logic cell. Tries every orientation of each sub-cell and every
-# end-node offset (0 or 2 half-tracks) in a fixed order, and keeps the
-# narrowest arrangement that the channel router accepts, then the one with
-# fewer tracks, then the first. A gate pad cannot sit beside a contact branch
+# end-node offset in a fixed order, and keeps the narrowest arrangement that
+# the channel router accepts, then the one with the least offset, then the
+# one with fewer tracks, then the first. A gate pad cannot sit beside a contact branch
 # that fills the channel, and only an offset end node makes room for it.
 proc axtune::draw::layout {netlist plan} {
     set devices [dict create]
@@ -93,18 +93,22 @@ proc axtune::draw::layout {netlist plan} {
 
     set best ""
     set failures {}
-    set variants [expr {1 << (3 * $path_count)}]
+    # Each sub-cell has 2 orientations and end offsets of 0 to offsets - 1 half-tracks.
+    set offsets [expr {$path_count <= 3 ? 3 : 2}]
+    set per_path [expr {2 * $offsets * $offsets}]
+    set variants [expr {$per_path ** $path_count}]
     for {set variant 0} {$variant < $variants} {incr variant} {
         set choice [dict create]
-        set bit 0
+        set code $variant
         foreach row {up down} {
             set index 0
             foreach path [dict get $rows $row] {
-                set flip [expr {($variant >> $bit) & 1}]
-                set start_offset [expr {2 * (($variant >> ($bit + 1)) & 1)}]
-                set end_offset [expr {2 * (($variant >> ($bit + 2)) & 1)}]
+                set digit [expr {$code % $per_path}]
+                set code [expr {$code / $per_path}]
+                set flip [expr {$digit % 2}]
+                set start_offset [expr {($digit / 2) % $offsets}]
+                set end_offset [expr {($digit / 2 / $offsets) % $offsets}]
                 dict set choice $row $index [list $flip $start_offset $end_offset]
-                incr bit 3
                 incr index
             }
         }
@@ -112,9 +116,15 @@ proc axtune::draw::layout {netlist plan} {
             lappend failures $arrangement
             continue
         }
-        set score [list [dict get $arrangement width] [dict get $arrangement used]]
-        if {$best eq "" || [lindex $score 0] < [lindex $best_score 0] ||
-            ([lindex $score 0] == [lindex $best_score 0] && [lindex $score 1] < [lindex $best_score 1])} {
+        # Offsets add drain area, which leaks in sleep, so fewer come before fewer tracks.
+        set offset_sum 0
+        foreach row {up down} {
+            dict for {index entry} [dict get $choice $row] {
+                incr offset_sum [expr {[lindex $entry 1] + [lindex $entry 2]}]
+            }
+        }
+        set score [list [dict get $arrangement width] $offset_sum [dict get $arrangement used]]
+        if {$best eq "" || [better $score $best_score]} {
             set best $arrangement
             set best_score $score
             dict set best variant $variant
@@ -126,6 +136,19 @@ proc axtune::draw::layout {netlist plan} {
     }
     dict set best weights $weights
     return $best
+}
+
+# True when the first score list is smaller, key by key.
+proc axtune::draw::better {score best} {
+    foreach value $score reference $best {
+        if {$value < $reference} {
+            return 1
+        }
+        if {$value > $reference} {
+            return 0
+        }
+    }
+    return 0
 }
 
 # Places one arrangement: gate columns, nodes, channel pins and tracks.
@@ -207,10 +230,6 @@ proc axtune::draw::arrange {rows choice devices plan} {
                 }
                 set bound [max $bound [expr {[dict get $gate_position $previous] + $distance}]]
             }
-        }
-        # Gate columns sit on odd half-tracks, the met2 bus-track positions, so gate pads can be pins.
-        if {$bound % 2 == 0} {
-            incr bound
         }
         foreach row {up down} gate_index [list $up_index $down_index] {
             if {$gate_index < 0} {
@@ -334,19 +353,16 @@ proc axtune::draw::arrange {rows choice devices plan} {
             }
         }
     }
-    # A port driven from a diffusion node gets a li1 pin pad on an odd half-track.
+    # A port with no pad or branch on an odd half-track, a met2 bus-track
+    # position, gets a li1 pin pad beside one.
     foreach port $ports {
         if {$port in [supplies] || $port in {VPB VNB}} {
             continue
         }
         set columns {}
-        set gate_port 0
         foreach pin $pins {
             if {[dict get $pin net] eq $port} {
                 lappend columns [dict get $pin column]
-                if {[dict get $pin kind] eq "gate"} {
-                    set gate_port 1
-                }
             }
         }
         if {![llength $columns]} {
@@ -358,7 +374,7 @@ proc axtune::draw::arrange {rows choice devices plan} {
                 set odd 1
             }
         }
-        if {$gate_port || $odd} {
+        if {$odd} {
             continue
         }
         set side [dict get $plan pins $port side]

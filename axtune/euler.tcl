@@ -460,6 +460,7 @@ proc axtune::euler::exhaustive_min {edges} {
     array set start_memo {}
     set used [lrepeat [llength $class_count] 0]
     set result [new_trails $used]
+    variable states [expr {[array size open_memo] + [array size start_memo]}]
     array unset open_memo
     array unset start_memo
     return $result
