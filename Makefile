@@ -17,20 +17,24 @@ cells:
 .PHONY: build-cells
 build-cells: $(foreach cell,$(CELLS),build/mag/$(cell).mag build/lef/$(cell).lef) build/lef/axtune_bit.lef
 
-build/spice/%.spice: cells/%/%.sch
-	@mkdir -p $(HOME)/.xschem build/spice
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set lvs_netlist 1' -o build/spice -N $*.spice $< > build/spice/$*.xschem.log 2>&1
-	@test -s $@ || { cat build/spice/$*.xschem.log; echo "xschem wrote no netlist for $*"; exit 1; }
+# A pattern rule substitutes only the first %, so each cell gets its own rules.
+define cell_rules
+build/spice/$(1).spice: cells/$(1)/$(1).sch
+	@mkdir -p $$(HOME)/.xschem build/spice
+	xschem -n -s -q -x --rcfile $$(XSCHEMRC) --tcl 'set top_is_subckt 1; set lvs_netlist 1' -o build/spice -N $(1).spice $$< > build/spice/$(1).xschem.log 2>&1
+	@test -s $$@ || { cat build/spice/$(1).xschem.log; echo "xschem wrote no netlist for $(1)"; exit 1; }
 
-build/plan/%.plan: build/spice/%.spice cells/%/cell.tcl $(wildcard axtune/*.tcl)
+build/plan/$(1).plan: build/spice/$(1).spice cells/$(1)/cell.tcl $$(wildcard axtune/*.tcl)
 	@mkdir -p build/plan
-	tclsh axtune/axtune.tcl plan $* $< $@ > build/plan/$*.report
-	@cat build/plan/$*.report
+	tclsh axtune/axtune.tcl plan $(1) $$< $$@ > build/plan/$(1).report
+	@cat build/plan/$(1).report
 
-build/mag/%.mag build/lef/%.lef &: build/plan/%.plan
+build/mag/$(1).mag build/lef/$(1).lef &: build/plan/$(1).plan
 	@mkdir -p build/mag build/lef
-	AXTUNE_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) axtune/magic.tcl > build/mag/$*.magic.log 2>&1 || { cat build/mag/$*.magic.log; exit 1; }
-	@test -s build/mag/$*.mag && test -s build/lef/$*.lef
+	AXTUNE_CELL=$(1) magic -dnull -noconsole -rcfile $$(MAGICRC) axtune/magic.tcl > build/mag/$(1).magic.log 2>&1 || { cat build/mag/$(1).magic.log; exit 1; }
+	@test -s build/mag/$(1).mag && test -s build/lef/$(1).lef
+endef
+$(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
 
 build/lef/axtune_bit.lef: axtune/template.tcl axtune/views.tcl
 	@mkdir -p build/lef

@@ -13,7 +13,7 @@ proc axtune::draw::ceiling_division {numerator denominator} {
 
 # Half-tracks from a node contact to the centre of a gate of length L.
 proc axtune::draw::node_distance {length} {
-    set need [expr {$length / 2 + [u gate_to_contact] + [u contact_size] / 2}]
+    set need [expr {($length + 1) / 2 + [u gate_to_contact] + [u contact_size] / 2}]
     return [ceiling_division $need [u half_track]]
 }
 
@@ -83,6 +83,16 @@ proc axtune::draw::layout {netlist plan} {
             error "draw: cover of the $row network is wrong: $problem"
         }
         dict set rows $row [axtune::order::subcells $paths $weights]
+    }
+    foreach device [dict get $netlist devices] {
+        set width [axtune::template::units [dict get $device w]]
+        if {[dict get $device model] eq [axtune::template::get pull_up_model]} {
+            if {[u pdiff_top] - $width - [u well_enclose_pdiff] < [u well_edge]} {
+                error "draw: pull-up width [expr {$width / 200.0}] leaves the n-well at [dict get $device name]"
+            }
+        } elseif {[u ndiff_bottom] + $width + [u well_space_ndiff] > [u well_edge]} {
+            error "draw: pull-down width [expr {$width / 200.0}] reaches the n-well at [dict get $device name]"
+        }
     }
     set up_count [llength [dict get $rows up]]
     set down_count [llength [dict get $rows down]]
@@ -587,7 +597,8 @@ proc axtune::draw::geometry {arrangement plan} {
                 set node [node_at $arrangement $row $index $k]
                 set key [list $row $index [dict get $node low]]
                 if {$left_width < $right_width} {
-                    set edge_x [expr {[dict get $gate_position $left] * $half + [axtune::template::units [dict get $devices $left l]] / 2}]
+                    set left_length [axtune::template::units [dict get $devices $left l]]
+                    set edge_x [expr {[dict get $gate_position $left] * $half - $left_length / 2 + $left_length}]
                     dict set node_split $key [expr {$edge_x + [u diff_step_gap]}]
                 } else {
                     set edge_x [expr {[dict get $gate_position $right] * $half - [axtune::template::units [dict get $devices $right l]] / 2}]
@@ -621,7 +632,8 @@ proc axtune::draw::geometry {arrangement plan} {
                     set x2 [dict get $node_split [list $row $index [dict get $right_node low]]]
                 }
                 lappend shapes [box $diffusion $x1 $y1 $x2 $y2]
-                lappend shapes [box $fet [expr {$x - $length / 2}] $y1 [expr {$x + $length / 2}] $y2]
+                set gate_left [expr {$x - $length / 2}]
+                lappend shapes [box $fet $gate_left $y1 [expr {$gate_left + $length}] $y2]
             }
         }
     }
@@ -660,9 +672,10 @@ proc axtune::draw::geometry {arrangement plan} {
                 } else {
                     set bottom $poly_low
                 }
-                set edge_half [expr {$edge_length / 2}]
+                set gate_left [expr {$x - $edge_length / 2}]
+                set gate_right [expr {$gate_left + $edge_length}]
             }
-            lappend shapes [box poly [expr {$x - $edge_half}] $bottom [expr {$x + $edge_half}] $top]
+            lappend shapes [box poly $gate_left $bottom $gate_right $top]
             lappend shapes [box poly [expr {$x - $pad_x}] [expr {$y - $pad_y}] [expr {$x + $pad_x}] [expr {$y + $pad_y}]]
             lappend shapes [box polycont [expr {$x - $contact_half}] [expr {$y - $contact_half}] \
                 [expr {$x + $contact_half}] [expr {$y + $contact_half}]]
@@ -764,6 +777,9 @@ proc axtune::draw::geometry {arrangement plan} {
     }
 
     # PINS
+    # A label covers li1 only, clear of the mcon, since Magic shrinks a label
+    # to the paint of its own layer. A contact branch takes the label on the
+    # stretch beyond its landing, a pad on its half away from the channel centre.
     foreach pin [dict get $arrangement pins] {
         set net [dict get $pin net]
         if {![dict exists $plan pins $net] || [dict exists $labels $net]} {
@@ -775,7 +791,22 @@ proc axtune::draw::geometry {arrangement plan} {
         }
         set x [expr {$column * $half}]
         set y [dict get $net_y $net]
-        dict set labels $net [box locali [expr {$x - $li_half}] [expr {$y - $li_pad_y}] [expr {$x + $li_half}] [expr {$y + $li_pad_y}]]
+        if {[dict get $pin kind] eq "contact"} {
+            if {[dict get $pin side] eq "top"} {
+                set y1 [expr {$y + $contact_half}]
+                set y2 [expr {$y1 + 2 * $li_pad_y}]
+            } else {
+                set y2 [expr {$y - $contact_half}]
+                set y1 [expr {$y2 - 2 * $li_pad_y}]
+            }
+        } elseif {$net in $metal_nets} {
+            set y1 [expr {$y + $contact_half}]
+            set y2 [expr {$y + $li_pad_y}]
+        } else {
+            set y1 [expr {$y - $li_pad_y}]
+            set y2 [expr {$y + $li_pad_y}]
+        }
+        dict set labels $net [box locali [expr {$x - $li_half}] $y1 [expr {$x + $li_half}] $y2]
     }
     foreach pin [dict keys [dict get $plan pins]] {
         if {$pin in {VPWR VGND VPB VNB}} {

@@ -18,7 +18,8 @@ proc axtune::netlist::read {path} {
         incr number
         set line [string trim $raw]
         if {[string match +* $line]} {
-            if {![llength $lines]} {
+            set previous [lindex $lines end 1]
+            if {![llength $lines] || $previous eq "" || [string match {\**} $previous]} {
                 error "netlist: $path line $number continues nothing"
             }
             lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
@@ -223,7 +224,13 @@ proc axtune::netlist::read_plan {path} {
     if {[dict get $plan kind] ni {logic tap}} {
         error "plan: $path: kind [dict get $plan kind] is neither logic nor tap"
     }
+    if {[catch {dict size [dict get $plan pins]}] || [llength [dict get $plan pins]] % 2} {
+        error "plan: $path: pins is not a list of pins and their attributes"
+    }
     dict for {pin attributes} [dict get $plan pins] {
+        if {[catch {dict size $attributes}] || [llength $attributes] % 2} {
+            error "plan: $path: pin $pin has attributes '$attributes', not key and value pairs"
+        }
         foreach key {direction side} {
             if {![dict exists $attributes $key]} {
                 error "plan: $path: pin $pin has no $key"

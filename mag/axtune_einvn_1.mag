@@ -219,7 +219,7 @@ rect 0 -48 736 -17
 << labels >>
 flabel locali 305 471 339 537 0 FreeSans 1 0 0 0 A
 port 1 nsew signal input
-flabel locali 397 335 431 351 0 FreeSans 1 0 0 0 TE_B
+flabel locali 397 385 431 401 0 FreeSans 1 0 0 0 TE_B
 port 2 nsew signal input
 flabel metal1 0 -48 736 48 0 FreeSans 1 0 0 0 VGND
 port 3 nsew ground bidirectional
@@ -229,7 +229,7 @@ flabel nwell 351 799 385 833 0 FreeSans 1 0 0 0 VPB
 port 5 nsew power bidirectional
 flabel metal1 0 768 736 864 0 FreeSans 1 0 0 0 VPWR
 port 6 nsew power bidirectional
-flabel locali 581 471 615 487 0 FreeSans 1 0 0 0 Z
+flabel locali 581 421 615 487 0 FreeSans 1 0 0 0 Z
 port 7 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 736 816

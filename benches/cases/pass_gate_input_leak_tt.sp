@@ -32,6 +32,11 @@ XP2 Y join VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.25 nf=1 m=1
 
 .control
 set num_threads=1
+* Without the kit's compatibility mode the ss nfet leaks about 40 % more.
+if $?ngbehavior eq 0
+  echo error: ngbehavior is not set, the .spiceinit beside this deck was not read
+  quit 1
+end
 op
 let a1_source_out = -i(VA1)*1e12
 let a0_source_in = i(VA0)*1e12

@@ -1,0 +1,131 @@
+package require tcltest
+namespace import ::tcltest::test ::tcltest::cleanupTests
+
+set here [file dirname [info script]]
+foreach step {template netlist euler order channel draw} {
+    source [file join $here .. axtune $step.tcl]
+}
+set cells_folder [file normalize [file join $here .. cells]]
+
+# SCRATCH FOLDER
+close [file tempfile scratch axtune_cells]
+file delete $scratch
+file mkdir $scratch
+
+# Runs xschem as the Makefile does and returns the netlist path. xschem
+# writes no netlist when HOME has no .xschem folder, so the child gets a
+# home of its own inside the scratch folder.
+proc netlist_cell {cell schematic} {
+    global env scratch
+    set xschem [auto_execok xschem]
+    if {$xschem eq ""} {
+        error "xschem is not on the PATH"
+    }
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set, so the sky130A xschemrc cannot be found"
+    }
+    set rcfile [file join $env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
+    if {![file exists $rcfile]} {
+        error "no xschemrc at $rcfile"
+    }
+    set out [file join $scratch spice]
+    set home [file join $scratch home]
+    file mkdir $out [file join $home .xschem]
+    set saved_home [expr {[info exists env(HOME)] ? $env(HOME) : ""}]
+    set env(HOME) $home
+    set status [catch {
+        exec {*}$xschem -n -s -q -x --rcfile $rcfile \
+            --tcl {set top_is_subckt 1; set lvs_netlist 1} \
+            -o $out -N $cell.spice $schematic 2>@1
+    } output]
+    if {$saved_home eq ""} {
+        unset env(HOME)
+    } else {
+        set env(HOME) $saved_home
+    }
+    set path [file join $out $cell.spice]
+    if {$status} {
+        error "xschem failed on $cell: $output"
+    }
+    if {![file exists $path] || [file size $path] == 0} {
+        error "xschem wrote no netlist for $cell: $output"
+    }
+    return $path
+}
+
+proc cover_report {edges} {
+    set paths [axtune::euler::cover $edges]
+    set problem [axtune::euler::check $edges $paths]
+    if {$problem ne ""} {
+        return "invalid cover: $problem"
+    }
+    set minimum [axtune::euler::exhaustive_min $edges]
+    if {[llength $paths] != $minimum} {
+        return "[llength $paths] paths, least is $minimum"
+    }
+    return ok
+}
+
+set cells {}
+foreach folder [lsort [glob -nocomplain -types d -directory $cells_folder *]] {
+    set cell [file tail $folder]
+    if {[file exists [file join $folder $cell.sch]]} {
+        lappend cells $cell
+    }
+}
+
+test cells-found "the cells folder holds schematics" -body {
+    expr {[llength $cells] > 0}
+} -result 1
+
+foreach cell $cells {
+    set folder [file join $cells_folder $cell]
+    set netlist_path($cell) ""
+
+    test cells-netlist-$cell "xschem netlists $cell" -body {
+        set netlist_path($cell) [netlist_cell $cell [file join $folder $cell.sch]]
+        dict get [axtune::netlist::read $netlist_path($cell)] name
+    } -result $cell
+
+    test cells-check-$cell "the netlist and plan of $cell agree" -body {
+        set netlist [axtune::netlist::read $netlist_path($cell)]
+        set plan [axtune::netlist::read_plan [file join $folder cell.tcl]]
+        axtune::netlist::check $netlist $plan
+        dict get $plan name
+    } -result $cell
+
+    if {[string match *_tap_* $cell]} {
+        test cells-tap-$cell "$cell has no devices and is planned as a tap" -body {
+            set netlist [axtune::netlist::read $netlist_path($cell)]
+            set plan [axtune::netlist::read_plan [file join $folder cell.tcl]]
+            list [llength [dict get $netlist devices]] [dict get $plan kind]
+        } -result {0 tap}
+        continue
+    }
+
+    test cells-kind-$cell "$cell is planned as a logic cell" -body {
+        dict get [axtune::netlist::read_plan [file join $folder cell.tcl]] kind
+    } -result logic
+
+    foreach row {up down} index {0 1} {
+        test cells-euler-$cell-$row "the $row cover of $cell is valid and least" -body {
+            set netlist [axtune::netlist::read $netlist_path($cell)]
+            set edges [lindex [axtune::netlist::graphs [dict get $netlist devices]] $index]
+            if {![llength $edges]} {
+                return "no $row devices"
+            }
+            cover_report $edges
+        } -result ok
+    }
+
+    test cells-layout-$cell "$cell lays out" -body {
+        set netlist [axtune::netlist::read $netlist_path($cell)]
+        set plan [axtune::netlist::read_plan [file join $folder cell.tcl]]
+        set layout [axtune::draw::geometry [axtune::draw::layout $netlist $plan] $plan]
+        list [dict get $layout kind] [expr {[llength [dict get $layout shapes]] > 0}] \
+            [expr {[dict get $layout width] % [axtune::template::units [axtune::template::get width_grid]]}]
+    } -result {logic 1 0}
+}
+
+file delete -force $scratch
+cleanupTests

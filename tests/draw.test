@@ -1,0 +1,365 @@
+package require tcltest
+namespace import ::tcltest::test ::tcltest::cleanupTests
+
+set here [file dirname [info script]]
+foreach step {template netlist euler order channel draw} {
+    source [file join $here .. axtune $step.tcl]
+}
+set case_folder [file join $here cases netlist]
+set einvn_plan [file join $here .. cells axtune_einvn_1 cell.tcl]
+
+# All lengths below are Magic database units of 5 nm, as the draw step uses.
+# From the template: half-track 46, contact 34, contact pitch 68, gate to
+# contact 11, poly space 42, diffusion extension 50, step gap 15, diffusion
+# past a contact across the row 12, li1 past a contact 16, li1 space 34,
+# li1 rail half width 17, pad clearance 55 (n) and 64 (p), pull-down
+# diffusion from y = 47, pull-up diffusion to y = 769, cell height 816,
+# well edge 408, implant space 76.
+
+proc rule_units {name} {
+    return [axtune::template::units [axtune::template::get $name]]
+}
+
+proc einvn {} {
+    global case_folder
+    return [axtune::netlist::read [file join $case_folder einvn.spice]]
+}
+
+proc with_width {netlist name width} {
+    set devices {}
+    foreach device [dict get $netlist devices] {
+        if {[dict get $device name] eq $name} {
+            dict set device w $width
+        }
+        lappend devices $device
+    }
+    dict set netlist devices $devices
+    return $netlist
+}
+
+proc inside {inner outer} {
+    lassign $inner x1 y1 x2 y2
+    lassign $outer X1 Y1 X2 Y2
+    expr {$x1 >= $X1 && $y1 >= $Y1 && $x2 <= $X2 && $y2 <= $Y2}
+}
+
+# Shapes that touch or overlap share at least a boundary point.
+proc touches {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    expr {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2}
+}
+
+proc grow {box amount} {
+    lassign $box x1 y1 x2 y2
+    list [expr {$x1 - $amount}] [expr {$y1 - $amount}] [expr {$x2 + $amount}] [expr {$y2 + $amount}]
+}
+
+proc shape_of {layout layer} {
+    foreach shape [dict get $layout shapes] {
+        if {[lindex $shape 0] eq $layer} {
+            return [lrange $shape 1 end]
+        }
+    }
+    error "no $layer shape"
+}
+
+# COLUMN DISTANCES
+
+# node_distance is ceil((L / 2 + 11 + 17) / 46).
+test draw-node-distance-030 "L 30: 15 + 11 + 17 = 43 <= 46, 1 half-track" -body {
+    axtune::draw::node_distance 30
+} -result 1
+
+test draw-node-distance-036 "L 36: 18 + 11 + 17 = 46 <= 46, 1 half-track" -body {
+    axtune::draw::node_distance 36
+} -result 1
+
+test draw-node-distance-037 "L 37: 18.5 + 11 + 17 = 46.5 > 46, 2 half-tracks" -body {
+    axtune::draw::node_distance 37
+} -result 2
+
+test draw-node-distance-038 "L 38: 19 + 11 + 17 = 47 > 46, 2 half-tracks" -body {
+    axtune::draw::node_distance 38
+} -result 2
+
+test draw-node-distance-128 "L 128: 64 + 11 + 17 = 92 <= 92, 2 half-tracks" -body {
+    axtune::draw::node_distance 128
+} -result 2
+
+test draw-node-distance-130 "L 130: 65 + 11 + 17 = 93 > 92, 3 half-tracks" -body {
+    axtune::draw::node_distance 130
+} -result 3
+
+# gate_distance is ceil((L1 / 2 + L2 / 2 + 42) / 46), at least 2.
+test draw-gate-distance-30-30 "L 30 and 30: 15 + 15 + 42 = 72 <= 92, 2 half-tracks" -body {
+    axtune::draw::gate_distance 30 30
+} -result 2
+
+test draw-gate-distance-50-50 "L 50 and 50: 25 + 25 + 42 = 92 <= 92, 2 half-tracks" -body {
+    axtune::draw::gate_distance 50 50
+} -result 2
+
+test draw-gate-distance-50-51 "L 50 and 51: 25 + 25.5 + 42 = 92.5 > 92, 3 half-tracks" -body {
+    axtune::draw::gate_distance 50 51
+} -result 3
+
+test draw-gate-distance-51-50 "L 51 and 50: 25.5 + 25 + 42 = 92.5 > 92, 3 half-tracks" -body {
+    axtune::draw::gate_distance 51 50
+} -result 3
+
+# step_distance is ceil((L1 / 2 + 50 + 15 + L2 / 2) / 46).
+test draw-step-distance-30-30 "L 30 and 30: 15 + 50 + 15 + 15 = 95 > 92, 3 half-tracks" -body {
+    axtune::draw::step_distance 30 30
+} -result 3
+
+test draw-step-distance-30-116 "L 30 and 116: 15 + 50 + 15 + 58 = 138 <= 138, 3 half-tracks" -body {
+    axtune::draw::step_distance 30 116
+} -result 3
+
+test draw-step-distance-30-118 "L 30 and 118: 15 + 50 + 15 + 59 = 139 > 138, 4 half-tracks" -body {
+    axtune::draw::step_distance 30 118
+} -result 4
+
+test draw-step-distance-118-30 "L 118 and 30: 59 + 50 + 15 + 15 = 139 > 138, 4 half-tracks" -body {
+    axtune::draw::step_distance 118 30
+} -result 4
+
+# DIFFUSION CONTACTS
+
+# Returns the rule breaks of the licon centres of one strap. The diffusion
+# runs from y = 47 up (pull-down) or down from y = 769 (pull-up).
+proc contact_problems {row width supply centres} {
+    set contact_half [expr {[rule_units contact_size] / 2}]
+    set li_end [rule_units li_enclose_end]
+    if {$row eq "down"} {
+        set low [rule_units ndiff_bottom]
+        set high [expr {$low + $width}]
+        set pad_centre [expr {$high + [rule_units pad_clearance_n]}]
+    } else {
+        set high [rule_units pdiff_top]
+        set low [expr {$high - $width}]
+        set pad_centre [expr {$low - [rule_units pad_clearance_p]}]
+    }
+    set pad_half [expr {$contact_half + $li_end}]
+    set problems {}
+    set previous ""
+    foreach centre $centres {
+        if {$centre - $contact_half - [rule_units diff_enclose_side] < $low ||
+            $centre + $contact_half + [rule_units diff_enclose_side] > $high} {
+            lappend problems "licon at $centre leaves the diffusion $low..$high"
+        }
+        if {$previous ne "" && $centre - $previous < [rule_units contact_pitch]} {
+            lappend problems "licons at $previous and $centre are closer than the pitch"
+        }
+        set previous $centre
+    }
+    set strap_low [expr {[lindex $centres 0] - $contact_half - $li_end}]
+    set strap_high [expr {[lindex $centres end] + $contact_half + $li_end}]
+    set rail_half [expr {[rule_units li_rail_width] / 2}]
+    if {$supply} {
+        if {$row eq "down" && $strap_high + [rule_units li_space] + $pad_half > $pad_centre} {
+            lappend problems "strap top $strap_high is within li_space and half a pad of the pad at $pad_centre"
+        }
+        if {$row eq "up" && $strap_low - [rule_units li_space] - $pad_half < $pad_centre} {
+            lappend problems "strap bottom $strap_low is within li_space and half a pad of the pad at $pad_centre"
+        }
+    } else {
+        if {$row eq "down" && $strap_low - [rule_units li_space] < $rail_half} {
+            lappend problems "strap bottom $strap_low is within li_space of the li1 rail"
+        }
+        if {$row eq "up" && $strap_high + [rule_units li_space] > [rule_units bit_pitch] - $rail_half} {
+            lappend problems "strap top $strap_high is within li_space of the li1 rail"
+        }
+    }
+    return $problems
+}
+
+# Hand counts, floor((last - first) / 68) + 1 with centres in y:
+# Other strap, either row, from the rail side: first centre 17 + 34 + 16 + 17
+# = 84 (84 - 47 = 37 into the diffusion, more than 12 + 17 = 29), last
+# centre W - 12 - 17 into the diffusion, so count = floor((W - 66) / 68) + 1.
+#   W 84: 18 / 68 -> 1, W 130: 64 / 68 -> 1, W 200: 134 / 68 -> 2,
+#   W 133: 67 / 68 -> 1, W 134: 68 / 68 -> 2.
+# Pull-down supply strap: first centre 12 + 17 = 29 into the diffusion, last
+# centre below the pad at W + 55 by 33 + 34 + 16 + 17 = 100, so W - 45 into it
+# and count = floor((W - 74) / 68) + 1.
+#   W 84: 10 / 68 -> 1, W 130: 56 / 68 -> 1, W 200: 126 / 68 -> 2,
+#   W 141: 67 / 68 -> 1, W 142: 68 / 68 -> 2, W 73: -1 -> none.
+# Pull-up supply strap: the pad sits W + 64 from the rail-side edge, so the
+# last centre is W - 36 into the diffusion and count = floor((W - 65) / 68) + 1.
+#   W 84: 19 / 68 -> 1, W 130: 65 / 68 -> 1, W 200: 135 / 68 -> 2,
+#   W 132: 67 / 68 -> 1, W 133: 68 / 68 -> 2.
+foreach {row supply width count} {
+    down 0  84 1
+    down 0 130 1
+    down 0 200 2
+    down 0 133 1
+    down 0 134 2
+    up   0  84 1
+    up   0 130 1
+    up   0 200 2
+    up   0 133 1
+    up   0 134 2
+    down 1  84 1
+    down 1 130 1
+    down 1 200 2
+    down 1 141 1
+    down 1 142 2
+    up   1  84 1
+    up   1 130 1
+    up   1 200 2
+    up   1 132 1
+    up   1 133 2
+} {
+    set kind [expr {$supply ? "supply" : "other"}]
+    test draw-contacts-$row-$kind-$width "$count licons on a $kind strap of W $width in the $row row" -body {
+        set centres [axtune::draw::contact_centres $row $width $supply]
+        list [llength $centres] [contact_problems $row $width $supply $centres]
+    } -result [list $count {}]
+}
+
+test draw-contacts-down-supply-too-narrow "a pull-down supply strap of W 73 holds no licon" -body {
+    axtune::draw::contact_centres down 73 1
+} -returnCodes error -result {draw: a diffusion of width 0.365 holds no contact}
+
+test draw-contacts-down-supply-narrowest "a pull-down supply strap of W 74 holds one licon" -body {
+    llength [axtune::draw::contact_centres down 74 1]
+} -result 1
+
+# TAP AND MASK HINTS
+
+# Magic grows NSDM and PSDM 25 units around the tap diffusions.
+test draw-tap-own-implants "each tap hint stays an implant space off the well edge" -body {
+    set hints [dict get [axtune::draw::tap] hints]
+    lassign [dict get $hints NSDM] - nsdm_low - -
+    lassign [dict get $hints PSDM] - - - psdm_high
+    list [expr {$nsdm_low >= 408 + 76}] [expr {$psdm_high <= 408 - 76}]
+} -result {1 1}
+
+test draw-tap-nsdm "the NSDM hint covers the grown n-tap and keeps off the grown p-tap" -body {
+    set tap [axtune::draw::tap]
+    set nsdm [dict get $tap hints NSDM]
+    set n_tap [grow [shape_of $tap nsubdiff] 25]
+    set p_tap [grow [shape_of $tap psubdiff] 25]
+    list [inside $n_tap $nsdm] [touches $p_tap $nsdm]
+} -result {1 0}
+
+test draw-tap-psdm "the PSDM hint covers the grown p-tap and keeps off the grown n-tap" -body {
+    set tap [axtune::draw::tap]
+    set psdm [dict get $tap hints PSDM]
+    set p_tap [grow [shape_of $tap psubdiff] 25]
+    set n_tap [grow [shape_of $tap nsubdiff] 25]
+    list [inside $p_tap $psdm] [touches $n_tap $psdm]
+} -result {1 0}
+
+test draw-tap-full-width "the tap hints span the tap width" -body {
+    set tap [axtune::draw::tap]
+    set spans {}
+    dict for {layer box} [dict get $tap hints] {
+        lappend spans $layer [lindex $box 0] [lindex $box 2]
+    }
+    list [dict get $tap width] [dict get $tap kind] $spans
+} -result {92 tap {NSDM 0 92 PSDM 0 92 HVTP 0 92}}
+
+test draw-logic-hints "logic hints split at the well edge across the full width" -body {
+    dict get [axtune::draw::finish {} {} 920 logic] hints
+} -result {NSDM {0 0 920 408} PSDM {0 408 920 816} HVTP {0 408 920 816}}
+
+# EINVN-LIKE LAYOUT
+
+set einvn_layout ""
+test draw-einvn-layout "the einvn-like netlist lays out" -body {
+    set plan [axtune::netlist::read_plan $einvn_plan]
+    set arrangement [axtune::draw::layout [einvn] $plan]
+    set einvn_layout [axtune::draw::geometry $arrangement $plan]
+    list [dict get $einvn_layout kind] [expr {[dict get $einvn_layout width] % 92}]
+} -result {logic 0}
+
+# The n-well may pass the cell sides by its margin, (168 - 92) / 2 = 38.
+test draw-einvn-bounds "every shape lies inside the cell width and -48..864 in y" -body {
+    set width [dict get $einvn_layout width]
+    set outside {}
+    foreach shape [dict get $einvn_layout shapes] {
+        lassign $shape layer x1 y1 x2 y2
+        set margin [expr {$layer eq "nwell" ? 38 : 0}]
+        if {$x1 < -$margin || $x2 > $width + $margin || $y1 < -48 || $y2 > 864} {
+            lappend outside $shape
+        }
+    }
+    set outside
+} -result {}
+
+test draw-einvn-labels "each signal port has a li1 label on an odd half-track over li1" -body {
+    set plan [axtune::netlist::read_plan $einvn_plan]
+    set problems {}
+    set li1 {}
+    foreach shape [dict get $einvn_layout shapes] {
+        if {[lindex $shape 0] eq "locali"} {
+            lappend li1 [lrange $shape 1 end]
+        }
+    }
+    dict for {pin attributes} [dict get $plan pins] {
+        if {[dict get $attributes direction] ni {input output inout}} {
+            continue
+        }
+        if {![dict exists $einvn_layout labels $pin]} {
+            lappend problems "$pin has no label"
+            continue
+        }
+        lassign [dict get $einvn_layout labels $pin] layer x1 y1 x2 y2
+        set centre [expr {($x1 + $x2) / 2.0}]
+        if {$layer ne "locali"} {
+            lappend problems "$pin is labelled on $layer"
+        }
+        if {fmod($centre - 46, 92) != 0} {
+            lappend problems "$pin is labelled at x $centre, not 46 + 92 k"
+        }
+        set covered 0
+        foreach box $li1 {
+            if {[inside [list $x1 $y1 $x2 $y2] $box]} {
+                set covered 1
+            }
+        }
+        if {!$covered} {
+            lappend problems "$pin label is not over a li1 shape"
+        }
+    }
+    set problems
+} -result {}
+
+test draw-einvn-hints "the layout carries the logic hints across its width" -body {
+    set width [dict get $einvn_layout width]
+    expr {[dict get $einvn_layout hints] eq [list NSDM [list 0 0 $width 408] \
+        PSDM [list 0 408 $width 816] HVTP [list 0 408 $width 816]]}
+} -result 1
+
+# WIDTHS AGAINST THE WELL
+
+# A pull-down diffusion reaches 47 + W and must stay 68 (0.34 um) below the
+# well edge at 408, so W 293 (1.465 um) fits and W 294 (1.47 um) does not.
+# A pull-up diffusion starts at 769 - W and must stay 36 (0.18 um) above the
+# well edge, so W 325 (1.625 um) fits and W 326 (1.63 um) does not.
+test draw-well-pull-down-wide "an nfet of W = 1.5 um is refused as reaching the n-well" -body {
+    axtune::draw::layout [with_width [einvn] XMN_A 1.500] [axtune::netlist::read_plan $einvn_plan]
+} -returnCodes error -match glob -result {*pull-down width 1.5 reaches the n-well*}
+
+test draw-well-pull-down-past "an nfet of W = 1.47 um is refused as reaching the n-well" -body {
+    axtune::draw::layout [with_width [einvn] XMN_A 1.470] [axtune::netlist::read_plan $einvn_plan]
+} -returnCodes error -match glob -result {*pull-down width 1.47 reaches the n-well*}
+
+test draw-well-pull-down-fits "an nfet of W = 1.465 um is not refused for the n-well" -body {
+    catch {axtune::draw::layout [with_width [einvn] XMN_A 1.465] [axtune::netlist::read_plan $einvn_plan]} message
+    string match *n-well* $message
+} -result 0
+
+test draw-well-pull-up-past "a pfet of W = 1.63 um is refused as leaving the n-well" -body {
+    axtune::draw::layout [with_width [einvn] XMP_A 1.630] [axtune::netlist::read_plan $einvn_plan]
+} -returnCodes error -match glob -result {*pull-up width 1.63 leaves the n-well*}
+
+test draw-well-pull-up-fits "a pfet of W = 1.625 um is not refused for the n-well" -body {
+    catch {axtune::draw::layout [with_width [einvn] XMP_A 1.625] [axtune::netlist::read_plan $einvn_plan]} message
+    string match *n-well* $message
+} -result 0
+
+cleanupTests
