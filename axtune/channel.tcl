@@ -9,11 +9,11 @@ proc axtune::channel::Default {name fallback} {
     return $fallback
 }
 
-proc axtune::channel::IsList {value} {
+proc axtune::channel::is_list {value} {
     return [expr {![catch {llength $value}]}]
 }
 
-proc axtune::channel::IsInteger {value} {
+proc axtune::channel::is_integer {value} {
     return [regexp {^-?[0-9]+$} $value]
 }
 
@@ -25,7 +25,7 @@ proc axtune::channel::Settings {options} {
         reach_pad     [Default channel_reach_pad 2] \
         separation    [Default channel_separation 2] \
         track_gap     [Default channel_track_gap 2]]
-    if {![IsList $options] || [llength $options] % 2} {
+    if {![is_list $options] || [llength $options] % 2} {
         error "channel: options must be a dict of names and values, not '$options'"
     }
     dict for {key value} $options {
@@ -36,22 +36,22 @@ proc axtune::channel::Settings {options} {
     }
     foreach {key least} {reach_li 0 reach_pad 0 separation 1 track_gap 1} {
         set value [dict get $settings $key]
-        if {![IsInteger $value] || $value < $least} {
+        if {![is_integer $value] || $value < $least} {
             error "channel: option $key must be an integer of at least $least, not '$value'"
         }
         dict set settings $key [scan $value %d]
     }
-    if {![IsList [dict get $settings supplies]]} {
+    if {![is_list [dict get $settings supplies]]} {
         error "channel: option supplies must be a list of net names"
     }
     set blocked {}
     set entries [dict get $settings spill_blocked]
-    if {![IsList $entries]} {
+    if {![is_list $entries]} {
         error "channel: option spill_blocked must be a list of {column net} pairs"
     }
     foreach entry $entries {
-        if {![IsList $entry] || [llength $entry] != 2
-                || ![IsInteger [lindex $entry 0]] || [lindex $entry 1] eq ""} {
+        if {![is_list $entry] || [llength $entry] != 2
+                || ![is_integer [lindex $entry 0]] || [lindex $entry 1] eq ""} {
             error "channel: spill_blocked entry '$entry' is not a {column net} pair"
         }
         lappend blocked [list [scan [lindex $entry 0] %d] [lindex $entry 1]]
@@ -62,15 +62,15 @@ proc axtune::channel::Settings {options} {
 
 # PINS
 
-proc axtune::channel::ReadPins {pins} {
-    if {![IsList $pins]} {
+proc axtune::channel::read_pins {pins} {
+    if {![is_list $pins]} {
         error "channel: the pins are not a Tcl list"
     }
     set result {}
     set position 0
     foreach pin $pins {
         incr position
-        if {![IsList $pin] || [llength $pin] % 2} {
+        if {![is_list $pin] || [llength $pin] % 2} {
             error "channel: pin $position '$pin' is not a dict"
         }
         foreach key {net column side kind} {
@@ -85,7 +85,7 @@ proc axtune::channel::ReadPins {pins} {
         if {$net eq ""} {
             error "channel: pin $position '$pin' has an empty net name"
         }
-        if {![IsInteger $column]} {
+        if {![is_integer $column]} {
             error "channel: pin $position of net $net has column '$column', which is not an integer"
         }
         if {$side ni {top bottom both}} {
@@ -111,11 +111,11 @@ proc axtune::channel::Shape {pin} {
     return point
 }
 
-proc axtune::channel::SortPins {pins} {
-    return [lsort -command axtune::channel::ComparePins $pins]
+proc axtune::channel::sort_pins {pins} {
+    return [lsort -command axtune::channel::compare_pins $pins]
 }
 
-proc axtune::channel::ComparePins {a b} {
+proc axtune::channel::compare_pins {a b} {
     foreach key {column net side kind} {
         if {$key eq "column"} {
             set order [expr {[dict get $a column] - [dict get $b column]}]
@@ -148,12 +148,12 @@ proc axtune::channel::Spans {pins} {
     return $spans
 }
 
-proc axtune::channel::LeftEdgeOrder {spans} {
+proc axtune::channel::left_edge_order {spans} {
     set order [lsort -dictionary [dict keys $spans]]
-    return [lsort -command [list axtune::channel::CompareLeft $spans] $order]
+    return [lsort -command [list axtune::channel::compare_left $spans] $order]
 }
 
-proc axtune::channel::CompareLeft {spans a b} {
+proc axtune::channel::compare_left {spans a b} {
     return [expr {[lindex [dict get $spans $a] 0] - [lindex [dict get $spans $b] 0]}]
 }
 
@@ -163,7 +163,7 @@ proc axtune::channel::Clear {span other gap} {
     return [expr {$left >= $otherRight + $gap || $otherLeft >= $right + $gap}]
 }
 
-proc axtune::channel::RoutedPins {pins supplies} {
+proc axtune::channel::routed_pins {pins supplies} {
     set routed {}
     foreach pin $pins {
         if {[dict get $pin net] ni $supplies} {
@@ -184,7 +184,7 @@ proc axtune::channel::Constraints {pins settings} {
     set edges [dict create]
     set apart [dict create]
     set meetings {}
-    set sorted [SortPins $pins]
+    set sorted [sort_pins $pins]
     set count [llength $sorted]
     for {set first 0} {$first < $count} {incr first} {
         set a [lindex $sorted $first]
@@ -237,7 +237,7 @@ proc axtune::channel::Constraints {pins settings} {
     return [list $edges $apart]
 }
 
-proc axtune::channel::FindCycle {order below} {
+proc axtune::channel::find_cycle {order below} {
     set state [dict create]
     foreach net $order {
         if {![dict exists $state $net]} {
@@ -273,18 +273,18 @@ proc axtune::channel::Visit {net below stateName path} {
 
 proc axtune::channel::route {pins tracks {options {}}} {
     set settings [Settings $options]
-    if {![IsInteger $tracks] || $tracks < 0} {
+    if {![is_integer $tracks] || $tracks < 0} {
         error "channel: track count '$tracks' is not a non-negative integer"
     }
     set tracks [scan $tracks %d]
-    set allPins [ReadPins $pins]
-    set routed [RoutedPins $allPins [dict get $settings supplies]]
+    set allPins [read_pins $pins]
+    set routed [routed_pins $allPins [dict get $settings supplies]]
     set separation [dict get $settings separation]
     set gap [dict get $settings track_gap]
     set reachLi [dict get $settings reach_li]
 
     set spans [Spans $routed]
-    set order [LeftEdgeOrder $spans]
+    set order [left_edge_order $spans]
     set rank [dict create]
     foreach net $order {
         dict set rank $net [dict size $rank]
@@ -299,13 +299,13 @@ proc axtune::channel::route {pins tracks {options {}}} {
         dict set above $net {}
     }
     set constraints {}
-    foreach pair [lsort -command [list axtune::channel::ComparePairs $rank] [dict keys $edges]] {
+    foreach pair [lsort -command [list axtune::channel::compare_pairs $rank] [dict keys $edges]] {
         lassign $pair upper lower
         dict lappend below $upper $lower
         dict lappend above $lower $upper
         lappend constraints [list $upper $lower [dict get $edges $pair]]
     }
-    set cycle [FindCycle $order $below]
+    set cycle [find_cycle $order $below]
     if {[llength $cycle]} {
         error "channel: vertical constraint cycle [join $cycle { above }]"
     }
@@ -361,7 +361,7 @@ proc axtune::channel::route {pins tracks {options {}}} {
     }
     # Supply pins count here too, since their li1 would meet the rising one.
     set blocks {}
-    set sortedPins [SortPins $allPins]
+    set sortedPins [sort_pins $allPins]
     foreach net $spill {
         set reasons {}
         foreach pin $routed {
@@ -430,7 +430,7 @@ proc axtune::channel::route {pins tracks {options {}}} {
     return [dict create tracks $result spill $spill used $used constraints $constraints]
 }
 
-proc axtune::channel::ComparePairs {rank a b} {
+proc axtune::channel::compare_pairs {rank a b} {
     foreach position {0 1} {
         set order [expr {[dict get $rank [lindex $a $position]] - [dict get $rank [lindex $b $position]]}]
         if {$order != 0} {
@@ -444,7 +444,7 @@ proc axtune::channel::ComparePairs {rank a b} {
 
 proc axtune::channel::density {pins {options {}}} {
     set settings [Settings $options]
-    set spans [Spans [RoutedPins [ReadPins $pins] [dict get $settings supplies]]]
+    set spans [Spans [routed_pins [read_pins $pins] [dict get $settings supplies]]]
     set greatest 0
     dict for {net span} $spans {
         set column [lindex $span 0]

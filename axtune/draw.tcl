@@ -541,7 +541,7 @@ proc axtune::draw::geometry {arrangement plan} {
     set trunk_half [expr {[u met1_width] / 2}]
     set li_pad_y [expr {$contact_half + [u li_enclose_end]}]
     set height [u bit_pitch]
-    set width [expr {[arrangement_width $arrangement] * $half}]
+    set width [expr {[dict get $arrangement width] * $half}]
     set devices [dict get $arrangement devices]
     set gate_position [dict get $arrangement gate_position]
     set routing [dict get $arrangement routing]
@@ -831,10 +831,6 @@ proc axtune::draw::node_at {arrangement row path index} {
         }
     }
     error "draw: no node $index in $row path $path"
-}
-
-proc axtune::draw::arrangement_width {arrangement} {
-    return [dict get $arrangement width]
 }
 
 proc axtune::draw::landing {x y} {

@@ -17,7 +17,7 @@ proc axtune::order::weights {edges sides} {
     }
     set weights [dict create]
     foreach edge $edges {
-        CheckEdge $edge
+        check_edge $edge
         lassign $edge id gate
         if {[dict exists $weights $id]} {
             error "order: edge id '$id' appears twice"
@@ -36,7 +36,7 @@ proc axtune::order::weights {edges sides} {
 
 proc axtune::order::direction {path weights} {
     set sum 0
-    foreach id [PathEdges $path] {
+    foreach id [path_edges $path] {
         if {![dict exists $weights $id]} {
             error "order: edge '$id' of path '$path' has no weight"
         }
@@ -62,11 +62,11 @@ proc axtune::order::subcells {paths weights} {
 proc axtune::order::gates {path edges} {
     set gate_of [dict create]
     foreach edge $edges {
-        CheckEdge $edge
+        check_edge $edge
         dict set gate_of [lindex $edge 0] [lindex $edge 1]
     }
     set gates {}
-    foreach id [PathEdges $path] {
+    foreach id [path_edges $path] {
         if {![dict exists $gate_of $id]} {
             error "order: edge '$id' of path '$path' is not among the edges"
         }
@@ -140,13 +140,13 @@ proc axtune::order::align {up down} {
 
 # HELPERS
 
-proc axtune::order::CheckEdge {edge} {
+proc axtune::order::check_edge {edge} {
     if {[catch {llength $edge} length] || $length != 4} {
         error "order: edge '$edge' is not {id gate a b}"
     }
 }
 
-proc axtune::order::PathEdges {path} {
+proc axtune::order::path_edges {path} {
     if {[catch {llength $path} length] || $length % 2 == 0} {
         error "order: path '$path' does not alternate vertices and edges"
     }

@@ -53,6 +53,7 @@ namespace eval axtune::template {
     dict set rule well_space_ndiff   0.34
     dict set rule tap_length         0.50   ;# tap diffusion height, for the 0.0701 um2 tap area
     dict set rule implant_space      0.38   ;# nsdm and psdm spacing, keeps tap hints off the well edge
+    dict set rule implant_growth     0.125  ;# Magic grows nsdm and psdm this far around diffusion
     dict set rule li_rail_width      0.17   ;# li1 rail under each met1 rail
 
     # CHANNEL (derived from the rules above for the 0.23 um column grid)

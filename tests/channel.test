@@ -5,7 +5,7 @@ set here [file dirname [info script]]
 source [file join $here .. axtune template.tcl]
 source [file join $here .. axtune channel.tcl]
 
-proc casePins {name} {
+proc case_pins {name} {
     set file [open [file join $::here cases channel $name.pins]]
     set pins [read $file]
     close $file
@@ -28,26 +28,26 @@ proc reversed {pins} {
 # LEFT EDGE
 
 test channel-plain-1 {plain case uses exactly the density in tracks} -body {
-    set pins [casePins plain]
+    set pins [case_pins plain]
     set result [route $pins 5]
     list [axtune::channel::density $pins] [dict get $result used] \
         [dict get $result tracks] [dict get $result spill] [dict get $result constraints]
 } -result {3 3 {A 2 B 1 C 0 D 2 E 1 F 2 G 1} {} {}}
 
 test channel-plain-2 {plain case with as many tracks as the density} -body {
-    set result [route [casePins plain] 3]
+    set result [route [case_pins plain] 3]
     list [dict get $result used] [dict get $result tracks] [dict get $result spill]
 } -result {3 {A 2 B 1 C 0 D 2 E 1 F 2 G 1} {}}
 
 test channel-plain-3 {plain case one track short spills the net left over} -body {
-    set result [route [casePins plain] 2]
+    set result [route [case_pins plain] 2]
     list [dict get $result used] [dict get $result tracks] [dict get $result spill]
 } -result {2 {A 1 B 0 D 1 E 0 F 1 G 0} C}
 
 test channel-plain-4 {plain case with pins in reverse order gives the same result} -body {
-    set pins [reversed [casePins plain]]
+    set pins [reversed [case_pins plain]]
     list [axtune::channel::density $pins] [route $pins 5]
-} -result [list 3 [route [casePins plain] 5]]
+} -result [list 3 [route [case_pins plain] 5]]
 
 test channel-plain-5 {net span from pins given in both orders} -body {
     set forward [route [list [pin A 0 top contact] [pin A 9 bottom contact] [pin B 11 top contact]] 2]
@@ -200,34 +200,34 @@ test channel-cycle-1 {two-net cycle names both nets} -body {
 } -returnCodes error -result {channel: vertical constraint cycle A above B above A}
 
 test channel-cycle-2 {three-net cycle names the nets in order} -body {
-    route [casePins cycle] 6
+    route [case_pins cycle] 6
 } -returnCodes error -result {channel: vertical constraint cycle A above B above C above A}
 
 test channel-cycle-3 {three-net cycle with pins in reverse order} -body {
-    route [reversed [casePins cycle]] 6
+    route [reversed [case_pins cycle]] 6
 } -returnCodes error -result {channel: vertical constraint cycle A above B above C above A}
 
 # SPILL
 
 test channel-spill-1 {two spills with spans the gap apart share the spill track} -body {
-    set pins [casePins spill_disjoint]
+    set pins [case_pins spill_disjoint]
     list [route $pins 1] [route [reversed $pins] 1]
 } -result [lrepeat 2 {tracks {A 0} spill {B D} used 1 constraints {}}]
 
 test channel-spill-2 {two overlapping spills are refused} -body {
-    route [casePins spill_overlap] 1
+    route [case_pins spill_overlap] 1
 } -returnCodes error -result {channel: spilled nets B, D need a second spill track (D clashes with B)}
 
 test channel-spill-3 {two overlapping spills with pins in reverse order} -body {
-    route [reversed [casePins spill_overlap]] 1
+    route [reversed [case_pins spill_overlap]] 1
 } -returnCodes error -result {channel: spilled nets B, D need a second spill track (D clashes with B)}
 
 test channel-spill-4 {two spills one half-track short of the gap are refused} -body {
-    route [casePins spill_gap_short] 1
+    route [case_pins spill_gap_short] 1
 } -returnCodes error -result {channel: spilled net B cannot rise to the spill track (column 6 meets a pin of net D at column 7), spilled net D cannot rise to the spill track (column 7 meets a pin of net B at column 6)}
 
 test channel-spill-5 {enough tracks leave the spill track empty} -body {
-    route [casePins spill_overlap] 3
+    route [case_pins spill_overlap] 3
 } -result {tracks {A 2 B 1 D 0} spill {} used 3 constraints {}}
 
 test channel-spill-6 {no channel tracks spill every net} -body {
@@ -235,19 +235,19 @@ test channel-spill-6 {no channel tracks spill every net} -body {
 } -result {tracks {} spill {A B} used 0 constraints {}}
 
 test channel-spill-7 {a spill blocked by top-row li1 on a neighbouring half-track} -body {
-    route [casePins spill_disjoint] 1 {spill_blocked {{3 VPWR}}}
+    route [case_pins spill_disjoint] 1 {spill_blocked {{3 VPWR}}}
 } -returnCodes error -result {channel: spilled net B cannot rise to the spill track (column 2 meets top-row li1 of net VPWR at column 3)}
 
 test channel-spill-8 {top-row li1 two half-tracks away does not block} -body {
-    dict get [route [casePins spill_disjoint] 1 {spill_blocked {{4 VPWR} {10 X}}}] spill
+    dict get [route [case_pins spill_disjoint] 1 {spill_blocked {{4 VPWR} {10 X}}}] spill
 } -result {B D}
 
 test channel-spill-9 {top-row li1 of the spilled net itself does not block} -body {
-    dict get [route [casePins spill_disjoint] 1 {spill_blocked {{2 B} {12 D}}}] spill
+    dict get [route [case_pins spill_disjoint] 1 {spill_blocked {{2 B} {12 D}}}] spill
 } -result {B D}
 
 test channel-spill-10 {a supply pin beside a spill column blocks it} -body {
-    route [concat [casePins spill_disjoint] [list [pin VPWR 7 top contact]]] 1
+    route [concat [case_pins spill_disjoint] [list [pin VPWR 7 top contact]]] 1
 } -returnCodes error -result {channel: spilled net B cannot rise to the spill track (column 6 meets a pin of net VPWR at column 7), spilled net D cannot rise to the spill track (column 8 meets a pin of net VPWR at column 7)}
 
 # GARBLED INPUT

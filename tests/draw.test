@@ -229,7 +229,7 @@ test draw-contacts-down-supply-narrowest "a pull-down supply strap of W 74 holds
 
 # TAP AND MASK HINTS
 
-# Magic grows NSDM and PSDM 25 units around the tap diffusions.
+# Magic grows NSDM and PSDM around the tap diffusions by implant_growth.
 test draw-tap-own-implants "each tap hint stays an implant space off the well edge" -body {
     set hints [dict get [axtune::draw::tap] hints]
     lassign [dict get $hints NSDM] - nsdm_low - -
@@ -240,16 +240,16 @@ test draw-tap-own-implants "each tap hint stays an implant space off the well ed
 test draw-tap-nsdm "the NSDM hint covers the grown n-tap and keeps off the grown p-tap" -body {
     set tap [axtune::draw::tap]
     set nsdm [dict get $tap hints NSDM]
-    set n_tap [grow [shape_of $tap nsubdiff] 25]
-    set p_tap [grow [shape_of $tap psubdiff] 25]
+    set n_tap [grow [shape_of $tap nsubdiff] [axtune::draw::u implant_growth]]
+    set p_tap [grow [shape_of $tap psubdiff] [axtune::draw::u implant_growth]]
     list [inside $n_tap $nsdm] [touches $p_tap $nsdm]
 } -result {1 0}
 
 test draw-tap-psdm "the PSDM hint covers the grown p-tap and keeps off the grown n-tap" -body {
     set tap [axtune::draw::tap]
     set psdm [dict get $tap hints PSDM]
-    set p_tap [grow [shape_of $tap psubdiff] 25]
-    set n_tap [grow [shape_of $tap nsubdiff] 25]
+    set p_tap [grow [shape_of $tap psubdiff] [axtune::draw::u implant_growth]]
+    set n_tap [grow [shape_of $tap nsubdiff] [axtune::draw::u implant_growth]]
     list [inside $p_tap $psdm] [touches $n_tap $psdm]
 } -result {1 0}
 

@@ -14,7 +14,7 @@ One row per finding of the design review of the architecture. Each row names the
 | R8. A slice could have asked for another layout of a cell | pin sides are read only from `cells/CELL/cell.tcl`; signoff `routed` | the generator reads no other source of sides; `routed` waits for step 4 (the slice) |
 | R9. Extra corners would leave views that CI never rebuilds | `[[rebuilt]]` naming exactly the tt and ss Liberty files | not built yet, steps 2 and 6 |
 | R10. The A0/S fault could be lost before logic saw it | signoff `faults` reporting the entry caught by `logic` | not built yet, step 2 (axtune_mux2_1) |
-| R11. The CI budget held only on 8 cores | the stage table in the CI log | stages print nproc, wall and CPU time; figures are in the closing note of this change |
+| R11. The CI budget held only on 8 cores | the stage table in the CI log | on the clean-clone `.ci/run` of the first cells (nproc 8): `make unit` 0.12 CPU-minutes, cell builds 0.03, `signoff run` 0.44 (14 s wall), all of `make test` 0.60. Characterisation is not built yet |
 | R12. One spill net is not one spill track | `tests/channel.test`: `channel-spill-1` (two disjoint spills accepted), `channel-spill-2` and `-3` (overlapping spills refused) | pass |
 
 The cases of the second review of the plan are entered in the note "Design review cases".
