@@ -148,6 +148,17 @@ proc main {arguments} {
                 incr file_passed
             }
         }
+        # A skipped test proves nothing, so it counts as a failure.
+        foreach name [dict get $result skipped] {
+            lappend seen $name
+            if {[dict exists $misses $name]} {
+                puts "known miss: $name ([dict get $misses $name])"
+                incr known
+            } else {
+                puts "SKIPPED $file: $name"
+                incr file_failed
+            }
+        }
         foreach name [dict get $result failed] {
             lappend seen $name
             if {[dict exists $misses $name]} {

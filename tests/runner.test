@@ -103,10 +103,15 @@ test runner-7 {no test at all fails} -body {
     list $code [has_line $output "no test ran"] [last_line $output]
 } -result {1 1 {0 passed, 0 failed}}
 
-test runner-8 {skipped tests alone are no run} -body {
+test runner-8 {skipped tests alone are no run, and each counts as failed} -body {
     lassign [run_scratch [list skip.test $skip_file] $comment_only] code output
-    list $code [last_line $output]
-} -result {1 {0 passed, 0 failed}}
+    list $code [has_line $output "SKIPPED skip.test: skip-1"] [last_line $output]
+} -result {1 1 {0 passed, 1 failed}}
+
+test runner-8b {a skipped test beside a passing one fails the run} -body {
+    lassign [run_scratch [list pass.test $pass_file skip.test $skip_file] $comment_only] code output
+    list $code [has_line $output "SKIPPED skip.test: skip-1"] [last_line $output]
+} -result {1 1 {1 passed, 1 failed}}
 
 test runner-9 {files run sorted by name} -body {
     lassign [run_scratch [list b.test $pass_file a.test $fail_file] $comment_only] code output
