@@ -5,7 +5,6 @@ foreach step {template netlist euler order channel draw views} {
 
 proc usage {} {
     puts stderr "usage: tclsh axtune/axtune.tcl plan CELL NETLIST PLAN_OUT"
-    puts stderr "       tclsh axtune/axtune.tcl report CELL NETLIST"
     exit 2
 }
 
@@ -47,14 +46,6 @@ if {[catch {
             if {$arrangement ne ""} {
                 puts [axtune::views::arrangement_report $cell $arrangement]
             }
-        }
-        report {
-            if {[llength $argv] != 3} {
-                usage
-            }
-            lassign $argv - cell netlist_path
-            lassign [plan_cell $cell $netlist_path] plan netlist arrangement layout
-            puts [axtune::views::arrangement_report $cell $arrangement]
         }
         default {
             usage

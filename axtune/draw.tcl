@@ -1,4 +1,6 @@
-namespace eval axtune::draw {}
+namespace eval axtune::draw {
+    namespace path ::tcl::mathfunc
+}
 
 # All geometry is in Magic database units (5 nm, magscale 1 2). Half-track k
 # sits at x = 46 k; met1 track k at y = 34 + 68 k.
@@ -29,26 +31,6 @@ proc axtune::draw::gate_distance {length_left length_right} {
 proc axtune::draw::step_distance {length_left length_right} {
     set need [expr {($length_left + 1) / 2 + [u diff_extension] + [u diff_step_gap] + ($length_right + 1) / 2}]
     return [ceiling_division $need [u half_track]]
-}
-
-proc axtune::draw::max {args} {
-    set result [lindex $args 0]
-    foreach value $args {
-        if {$value > $result} {
-            set result $value
-        }
-    }
-    return $result
-}
-
-proc axtune::draw::min {args} {
-    set result [lindex $args 0]
-    foreach value $args {
-        if {$value < $result} {
-            set result $value
-        }
-    }
-    return $result
 }
 
 proc axtune::draw::supplies {} {
@@ -122,7 +104,11 @@ proc axtune::draw::layout {netlist plan} {
                 incr index
             }
         }
-        if {[catch {arrange $rows $choice $devices $plan} arrangement]} {
+        # A refused arrangement is the next one's chance; any other error is a fault.
+        if {[catch {arrange $rows $choice $devices $plan} arrangement options]} {
+            if {![regexp {^(channel|draw): } $arrangement]} {
+                return -options $options $arrangement
+            }
             lappend failures $arrangement
             continue
         }
@@ -403,14 +389,6 @@ proc axtune::draw::arrange {rows choice devices plan} {
     # CHANNEL TRACKS
     set up_width 0
     set down_width 0
-    foreach node $nodes {
-        set width [axtune::template::units [dict get $node width]]
-        if {[dict get $node row] eq "up"} {
-            set up_width [max $up_width $width]
-        } else {
-            set down_width [max $down_width $width]
-        }
-    }
     foreach edge [dict keys $gate_position] {
         set width [axtune::template::units [dict get $devices $edge w]]
         if {[dict get $devices $edge model] eq [axtune::template::get pull_up_model]} {
@@ -421,12 +399,6 @@ proc axtune::draw::arrange {rows choice devices plan} {
     }
     set down_top [expr {[u ndiff_bottom] + $down_width}]
     set up_bottom [expr {[u pdiff_top] - $up_width}]
-    if {$down_top + [u well_space_ndiff] > [u well_edge]} {
-        error "draw: pull-down width [expr {$down_width / 200.0}] reaches the n-well"
-    }
-    if {$up_bottom - [u well_enclose_pdiff] < [u well_edge]} {
-        error "draw: pull-up width [expr {$up_width / 200.0}] leaves the n-well"
-    }
     # Channel tracks keep the met1 pitch but start at the pull-down row, which
     # gives the channel one more track than the fixed grid would.
     set track_ys {}
@@ -460,8 +432,7 @@ proc axtune::draw::contact_position {low high gate_columns} {
             continue
         }
         set score [list [expr {$position % 2}] [expr {abs($position - $middle)}]]
-        if {$best eq "" || [lindex $score 0] < [lindex $best_score 0] ||
-            ([lindex $score 0] == [lindex $best_score 0] && [lindex $score 1] < [lindex $best_score 1])} {
+        if {$best eq "" || [better $score $best_score]} {
             set best $position
             set best_score $score
         }
@@ -537,7 +508,6 @@ proc axtune::draw::geometry {arrangement plan} {
     set pad_x [expr {$contact_half + [u poly_enclose]}]
     set pad_y [expr {$contact_half + [u poly_enclose_end]}]
     set landing_x [expr {$contact_half + [u met1_enclose_end]}]
-    set landing_y [expr {$contact_half + [u met1_enclose]}]
     set trunk_half [expr {[u met1_width] / 2}]
     set li_pad_y [expr {$contact_half + [u li_enclose_end]}]
     set height [u bit_pitch]
@@ -550,7 +520,6 @@ proc axtune::draw::geometry {arrangement plan} {
     set shapes {}
     set labels {}
     set landings {}
-    set landing_y [dict create]
 
     # Net track heights
     set net_y [dict create]
@@ -681,7 +650,7 @@ proc axtune::draw::geometry {arrangement plan} {
                 [expr {$x + $contact_half}] [expr {$y + $contact_half}]]
             lappend shapes [box locali [expr {$x - $li_half}] [expr {$y - $li_pad_y}] [expr {$x + $li_half}] [expr {$y + $li_pad_y}]]
             if {$net in $metal_nets} {
-                lappend landings [list $net $position $y]
+                lappend landings [list $net $position]
             }
         }
     }
@@ -721,7 +690,7 @@ proc axtune::draw::geometry {arrangement plan} {
                 set strap_high [max $strap_high [expr {$y + $contact_half}]]
             }
             if {$net in $metal_nets} {
-                lappend landings [list $net [dict get $node contact] $y]
+                lappend landings [list $net [dict get $node contact]]
             }
         }
         lappend shapes [box locali [expr {$x - $li_half}] $strap_low [expr {$x + $li_half}] $strap_high]
@@ -735,22 +704,20 @@ proc axtune::draw::geometry {arrangement plan} {
         set x [expr {[dict get $pin column] * $half}]
         set y [dict get $net_y [dict get $pin net]]
         lappend shapes [box locali [expr {$x - $li_half}] [expr {$y - $li_pad_y}] [expr {$x + $li_half}] [expr {$y + $li_pad_y}]]
-        lappend landings [list [dict get $pin net] [dict get $pin column] $y]
+        lappend landings [list [dict get $pin net] [dict get $pin column]]
     }
 
     # LANDINGS
     # Pins of one net on neighbouring half-tracks are too close for two mcons
     # or two li1 shapes, so they share one li1 bridge and one mcon.
-    set landings [lsort -unique $landings]
     set by_net [dict create]
     foreach entry $landings {
-        lassign $entry net column y
+        lassign $entry net column
         dict lappend by_net $net $column
-        dict set landing_y $net $y
     }
     dict for {net columns} $by_net {
         set columns [lsort -integer -unique $columns]
-        set y [dict get $landing_y $net]
+        set y [dict get $net_y $net]
         set cluster [list [lindex $columns 0]]
         foreach column [concat [lrange $columns 1 end] {{}}] {
             if {$column ne "" && $column == [lindex $cluster end] + 1} {
@@ -866,7 +833,6 @@ proc axtune::draw::finish {shapes labels width kind} {
     dict set labels VGND [box metal1 0 [expr {-$rail_half}] $width $rail_half]
     dict set labels VPWR [box metal1 0 [expr {$height - $rail_half}] $width [expr {$height + $rail_half}]]
     if {$kind eq "logic"} {
-        set contact_half [expr {[u contact_size] / 2}]
         dict set labels VPB [box nwell [expr {$width / 2 - $contact_half}] [expr {$height - $contact_half}] \
             [expr {$width / 2 + $contact_half}] [expr {$height + $contact_half}]]
         dict set labels VNB [box pwell [expr {$width / 2 - $contact_half}] [expr {$contact_half}] \
@@ -876,9 +842,10 @@ proc axtune::draw::finish {shapes labels width kind} {
             PSDM [list 0 $well_edge $width $height] \
             HVTP [list 0 $well_edge $width $height]]
     } else {
-        # A tap takes the implant of its own diffusion: NSDM over the n-well tap, PSDM over the substrate tap.
-        # The tap hints stay one implant spacing off the well edge, where the
-        # opposite hints of the neighbouring logic cells meet them corner to corner.
+        # A tap takes the implant of its own diffusion, NSDM over the n-well tap
+        # and PSDM over the substrate tap. Its hints stay one implant spacing off
+        # the well edge, where the opposite hints of the logic cells beside it
+        # would meet them corner to corner.
         set hints [dict create \
             NSDM [list 0 [expr {$well_edge + [u implant_space]}] $width $height] \
             PSDM [list 0 0 $width [expr {$well_edge - [u implant_space]}]] \
@@ -945,6 +912,11 @@ proc axtune::draw::paint {plan_path out_path} {
     magic::load $name -silent
     magic::box values 0 0 0 0
     set order {nwell pwell ndiff pdiff psubdiff nsubdiff poly nfet pfethvt ndiffc pdiffc psubdiffcont nsubdiffcont polycont locali viali metal1}
+    foreach shape [dict get $plan shapes] {
+        if {[lindex $shape 0] ni $order} {
+            error "draw: unknown layer [lindex $shape 0]"
+        }
+    }
     foreach layer $order {
         foreach shape [dict get $plan shapes] {
             lassign $shape shape_layer x1 y1 x2 y2
@@ -953,11 +925,6 @@ proc axtune::draw::paint {plan_path out_path} {
             }
             magic::box values $x1 $y1 $x2 $y2
             magic::paint $layer
-        }
-    }
-    foreach shape [dict get $plan shapes] {
-        if {[lindex $shape 0] ni $order} {
-            error "draw: unknown layer [lindex $shape 0]"
         }
     }
     set index 0

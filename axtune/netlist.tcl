@@ -56,7 +56,7 @@ proc axtune::netlist::read {path} {
                 }
                 set ended 1
             }
-            .end - .global - .include - .lib - .param - .option* {
+            .end {
             }
             x* {
                 if {$name eq "" || $ended} {

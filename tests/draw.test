@@ -362,4 +362,36 @@ test draw-well-pull-up-fits "a pfet of W = 1.625 um is not refused for the n-wel
     string match *n-well* $message
 } -result 0
 
+# SEARCH ERRORS
+
+test draw-search-fault-surfaces "an error that is no refusal stops the search as itself" -body {
+    rename axtune::order::align saved_align
+    proc axtune::order::align {up down} {
+        error "align broke"
+    }
+    try {
+        axtune::draw::layout [einvn] [axtune::netlist::read_plan $einvn_plan]
+    } on error message {
+        set message
+    } finally {
+        rename axtune::order::align {}
+        rename saved_align axtune::order::align
+    }
+} -result {align broke}
+
+test draw-search-refusal-collected "refusals of every arrangement are reported together" -body {
+    rename axtune::channel::route saved_route
+    proc axtune::channel::route {args} {
+        error "channel: no room"
+    }
+    try {
+        axtune::draw::layout [einvn] [axtune::netlist::read_plan $einvn_plan]
+    } on error message {
+        set message
+    } finally {
+        rename axtune::channel::route {}
+        rename saved_route axtune::channel::route
+    }
+} -match glob -result {draw: no arrangement of * routes: *channel: no room*}
+
 cleanupTests

@@ -227,4 +227,8 @@ test netlist-graphs-empty "a netlist without devices gives two empty graphs" -bo
     axtune::netlist::graphs {}
 } -result {{} {}}
 
+test netlist-read-include "a directive that pulls in other text is refused" -body {
+    read_case include_directive
+} -returnCodes error -match glob -result {*line 3: cannot read '.include other.spice'*}
+
 cleanupTests
