@@ -4,10 +4,15 @@ import subprocess
 import sys
 import time
 
+if len(sys.argv) < 3:
+    sys.exit("usage: python3 flow/stage.py NAME COMMAND [ARGUMENT ...]")
 name = sys.argv[1]
 command = sys.argv[2:]
 start = time.monotonic()
-status = subprocess.call(command)
+try:
+    status = subprocess.call(command)
+except OSError as error:
+    sys.exit(f"stage {name}: cannot run {command[0]}: {error.strerror}")
 wall = time.monotonic() - start
 usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 cpu = usage.ru_utime + usage.ru_stime
