@@ -6,7 +6,7 @@ STAGE := python3 flow/stage.py
 # xschem exits without a netlist when HOME has no .xschem folder.
 export HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all cells unit test signoff update clean
+.PHONY: all cells unit pin-access test signoff update clean
 .DELETE_ON_ERROR:
 
 all: cells
@@ -43,12 +43,29 @@ build/lef/axtune_bit.lef: axtune/template.tcl axtune/views.tcl
 unit:
 	@$(STAGE) unit tclsh tests/all.tcl
 
+# The detailed router's pin access on every row cell, in R0 and MX.
+PIN_ACCESS_LEF := build/lef/axtune_bit.lef $(foreach cell,$(CELLS),build/lef/$(cell).lef)
+
+pin-access:
+	@$(STAGE) pin-access $(MAKE) --no-print-directory run-pin-access
+
+.PHONY: run-pin-access
+run-pin-access: build-cells
+	@rm -rf build/pin_access && mkdir -p build/pin_access
+	@AXTUNE_PIN_ACCESS_RUN=build/pin_access AXTUNE_PIN_ACCESS_LEF="$(PIN_ACCESS_LEF)" \
+		openroad -no_init -threads 1 -exit flow/pin_access.tcl > build/pin_access/openroad.log 2>&1; \
+		status=$$?; \
+		if [ -s build/pin_access/report.txt ]; then cat build/pin_access/report.txt; \
+		else tail -20 build/pin_access/openroad.log; echo "pin access: no report"; status=1; fi; \
+		exit $$status
+
 signoff:
 	@$(STAGE) signoff signoff run signoff/axtune.toml
 
 test:
 	@$(MAKE) --no-print-directory unit
 	@$(MAKE) --no-print-directory all
+	@$(MAKE) --no-print-directory pin-access
 	@$(MAKE) --no-print-directory signoff
 
 # Copies the built views over the committed ones after a change to the generator.

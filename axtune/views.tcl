@@ -37,13 +37,13 @@ proc axtune::views::arrangement_report {cell arrangement} {
 
 # LEF VIEWS
 
-# Writes the LEF abstract of the loaded cell. Runs inside Magic. Only the
-# labelled li1 shape of a signal is its pin; the rest of its wiring and every
-# inner net go under OBS.
+# Writes the LEF abstract of the loaded cell. Runs inside Magic. A pin is all
+# of its net's li1 and met1, so that a router may land on its own trunk, and
+# only inner nets go under OBS.
 proc axtune::views::write_lef {cell out_path} {
     file mkdir [file dirname $out_path]
     set raw $out_path.magic
-    magic::lef write $raw -pinonly
+    magic::lef write $raw
     set channel [open $raw r]
     set text [read $channel]
     close $channel

@@ -1,21 +1,169 @@
-Design review cases
+Design review table
 ===================
 
-Cases from the second review of the plan that held, with what we changed.
+This table holds every finding of the design reviews of axtune: the review of the plan (R1 to R12 of "Design review of the architecture"), the review of the density, area-bound and slice changes (R13 to R17 in the same document), the second review of the plan, and the probe of router access. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its latest result.
 
-Tap implants
-------------
+Results come from the clean-clone run of ``.ci/run`` for the change that last touched the row, unless the row names another run. A row whose part is not built yet names the step of the architecture's order of work, or the repair, that builds it.
 
-The template gave every cell the same mask hints, PSDM above the well edge and NSDM below it. On the tap cell that puts PSDM over the n-well tap and NSDM over the substrate tap, so neither tap is a dependable tie. LVS does not see it, because Magic extracts the painted tap types.
+We rate a finding high when a shipped view or figure would be wrong or a signoff check would fail, medium when a flow step could not finish or a check could miss a fault, and low when only the cost or the bookkeeping suffers.
 
-We swapped the tap's hints. NSDM covers the n-well tap and PSDM the substrate tap, and each stops one implant spacing (0.38 um) short of the well edge, where the opposite hints of the neighbouring logic cells meet it corner to corner. The fault ``tap_implant_hints`` plants the old hints, and signoff's ``drc`` fails on the tap.
+Review of the plan
+------------------
 
-Inputs on pass-gate channels
-----------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 22 22 21
 
-A multiplexer whose data inputs drive transmission-gate channels leaks from one data input into another through an off device. That current flows in neither supply sum of the leakage definition, so a bench with ideal input sources misses it, and the input ramp drives the channel without the driver's resistance.
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - latest result
+   * - R1
+     - Magic grows NSDM, PSDM and HVTP from the drawing, so abutted cells leave implant gaps under 0.38 um, and fill cells get no implant.
+     - high
+     - Every logic and tap cell carries MASKHINTS_NSDM, MASKHINTS_PSDM and MASKHINTS_HVTP across its full width, split at the well edge.
+     - signoff ``drc`` and ``abutment`` on every pair and flip; signoff ``routed`` DRC; ``draw-logic-hints`` and ``draw-tap-*`` in tests/draw.test
+     - ``drc`` and ``abutment`` pass for axtune_einvn_1 and axtune_tap_1, and the draw tests pass. Fill cells come with step 3, ``routed`` with step 4.
+   * - R2
+     - The sizing loop moved a W by 0.04 um in 80 evaluations, could not leave an infeasible start, and stopped at the first leakage bin edge.
+     - high
+     - Two phases, a pattern search with halving steps, L moves both ways, paired and row moves, bin edges tried first, an evaluation cap, and runs in folders of their own.
+     - sizing runs on axtune_einvn_1 and axtune_mux4_1; a unit test of the search; runs with ``AXTUNE_JOBS=1`` and ``=4``
+     - Not built. Order of work, step 5 (the sizing loop).
+   * - R3
+     - Leakage taken from VPWR and VGND alone missed the pfet drain-to-well current and picked the wrong worst vector of the kit's ebufn_2.
+     - high
+     - VPB tied to the VPWR source and VNB to the VGND source; a vector's leakage is the larger of the two supply sums.
+     - a unit test on the kit's ebufn_2 vector; a second simulation of one vector per three-state cell
+     - Not built. Order of work, step 2 (characterisation).
+   * - R4
+     - A three-state output floats on TE_B rising, so no disable delay could be measured, while signoff's ``liberty`` requires the arc.
+     - high
+     - Disable arcs timed to a 10 % move of the output with a 100 kohm resistor to the opposite rail; enable arcs start at the opposite rail.
+     - signoff ``liberty`` on axtune_einvn_1 and axtune_ebufn_2; one disable point against a second simulation
+     - Not built. Order of work, step 2 (characterisation).
+   * - R5
+     - The plain search over edge orders would take about 12 hours per 13-edge mux4 network.
+     - high
+     - A depth-first search over paths that remembers (edges used, end vertex); the plain search only up to 9 edges.
+     - ``euler-exhaustive-states-*`` in tests/euler.test on two 13-edge mux4 networks; the ``make unit`` stage time
+     - Pass. The and-or mux4 network takes 75,007 remembered states.
+   * - R6
+     - Folding after the cover adds diffusion breaks that the cover does not count.
+     - medium
+     - Fold before the graph, one edge per finger, fingers of at least 0.42 um.
+     - a unit test counting the diffusion breaks in the drawn axtune_ebufn_2
+     - Not built. Order of work, step 3 (axtune_ebufn_2).
+   * - R7
+     - A li1 branch beside a gate pad one half-track away leaves 0.06 um of li1 spacing, and neighbouring pads 0.19 um of poly spacing.
+     - high
+     - Branches and pads block their neighbouring half-tracks, and overlapping neighbours get a constraint edge that staggers them.
+     - ``channel-pad-*`` and ``channel-vertical-*`` in tests/channel.test; signoff ``drc`` on every cell
+     - Pass on the 0.23 um column grid. The density repair replaces that grid with distances (R13) and must show it again.
+   * - R8
+     - Pin sides taken from the placement would ask for a layout other than the shipped one.
+     - medium
+     - Pin sides come only from cells/CELL/cell.tcl; the placement orders and flips the drawn cells.
+     - signoff ``routed`` passing ``uses`` for every cell
+     - The generator reads sides only from cell.tcl. ``routed`` waits for order of work, step 4 (the slice).
+   * - R9
+     - Extra corners would leave committed Liberty files that CI never rebuilds.
+     - low
+     - ``make corners`` writes to build/ only.
+     - ``[[rebuilt]]`` naming exactly the tt and ss Liberty files
+     - Not built. Order of work, steps 2 and 6.
+   * - R10
+     - The A0/S swap could fail in characterisation or agree with a derived function before ``logic`` saw it.
+     - medium
+     - The fault's build re-netlists and redraws axtune_mux2_1 only; functions are written by hand in cell.tcl.
+     - signoff ``faults`` reporting the entry caught by ``logic``
+     - Not built. Order of work, step 2 (axtune_mux2_1).
+   * - R11
+     - Characterisation with every side state would take 88 CPU-minutes for one mux4_1 table set, and CI more than an hour on 2 cores.
+     - medium
+     - Stages budgeted in CPU-minutes, one ngspice process per arc table, the slowest side state found at the table's centre and corners.
+     - the stage table in the CI log
+     - See the stage table below. Characterisation is not built yet (order of work, step 2).
+   * - R12
+     - One spilled net per cell refused two spills that fit one track.
+     - low
+     - The spill track takes any nets whose spans do not overlap; a second track is the error.
+     - ``channel-spill-1`` (two disjoint spills accepted), ``channel-spill-2`` and ``-3`` (overlapping spills refused) in tests/channel.test
+     - Pass.
 
-The deck ``benches/cases/pass_gate_input_leak.sp`` (two transmission gates of W = 0.42 um and L = 0.25 um into an inverter, S = 0, A0 = 0, A1 = VDD) gave these currents with the kit's HSPICE compatibility mode:
+Review of the density, area-bound and slice changes
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 22 22 21
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - latest result
+   * - R13
+     - On the 0.23 um column grid a width change costs 3 half-tracks, so einvn_1 at the hd sizes is 3.22 um wide against 2.30 um.
+     - high
+     - Gates and contacts at the rule distances on the 5 nm grid; phase 1 counts width excess; a row move; width known from the plan.
+     - the width breakdown in every plan report; einvn_1 at the hd sizes no wider than 2.30 um; a unit test of phase 1
+     - Not built. The density repair (gates at the rule distances) builds it. axtune_einvn_1 is 3.68 um wide, on the pending list.
+   * - R14
+     - S0 and OE_N each drive pins in two cells of a bit that never overlap in x, so one vertical track cannot reach both.
+     - high
+     - One met2 track across the slice per select or enable, and a met3 branch in every bit to the second pin.
+     - signoff ``routed`` on bus4_16; the slice's track report per gap
+     - Not built. Order of work, step 4 (the slice).
+   * - R15
+     - A shared column of two nets can make the vertical constraint graph cyclic, as in a clocked-inverter mux2.
+     - medium
+     - A column of two nets only while the graph stays acyclic; otherwise separate columns, with the cost in the plan report.
+     - a two-net cycle case in tests/cases/channel that ends in separate columns
+     - Not built. The density repair builds it.
+   * - R16
+     - Two gates over an uncontacted node need 0.36 um, which the 0.23 um grid rounds to 0.46 um, the contacted pitch.
+     - medium
+     - The 5 nm placement grid of R13, and a breakdown line for uncontacted nodes.
+     - a unit test of the column positions of a three-high series stack
+     - Not built. The density repair builds it.
+   * - R17
+     - 9.66 * 4.08 in floating point exceeds a written bound of 39.4128 um2, so a cell exactly as wide as its neighbour failed.
+     - medium
+     - The bound is the hd width in whole tracks, compared as a whole number.
+     - unit tests at the bound (passes) and one track over (fails)
+     - Not built. The density repair builds it. cells/axtune_einvn_1/cell.tcl still holds an area in um2.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 22 22 21
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - latest result
+   * - tap implants
+     - The common hints put PSDM over the tap's n-well tap and NSDM over its substrate tap, so neither is a dependable tie, and LVS does not see it.
+     - high
+     - The tap takes NSDM over its n-well tap and PSDM over its substrate tap, each held 0.38 um off the well edge.
+     - the fault ``tap_implant_hints`` caught by signoff ``drc``; ``draw-tap-*`` in tests/draw.test
+     - Pass. signoff ``faults`` catches the planted hints.
+   * - inputs on pass-gate channels
+     - A data input on a transmission-gate channel leaks into another input, which neither supply sum counts: 4.22 pA out of A1 against a 4.70 pA figure at ss.
+     - medium
+     - The netlist check refuses a logic input that reaches a source or drain.
+     - benches/cases/pass_gate_input_leak.sp; the fault ``input_on_channel`` caught by tests/netlist.test
+     - Pass. signoff ``faults`` catches the disabled check.
+
+The bench figures of the second case are from benches/cases/pass_gate_input_leak.sp with the kit's HSPICE compatibility mode:
 
 .. list-table::
    :header-rows: 1
@@ -30,6 +178,57 @@ The deck ``benches/cases/pass_gate_input_leak.sp`` (two transmission gates of W 
      - 0.23
      - 2.06
 
-At ss the uncounted current is 0.90 of the figure. Without the compatibility mode the same deck gives 5.93 pA out of A1.
+Without the compatibility mode the same deck gives 5.93 pA out of A1.
 
-The netlist check now refuses a schematic in which a logic input reaches a source or drain, so every input drives gates only. The fault ``input_on_channel`` disables that check, and the netlist tests fail.
+Probe of router access
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 22 22 21
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - latest result
+   * - pin access
+     - The detailed router found no access point for TE_B of axtune_einvn_1, whose LEF pin was 0.17 x 0.08 um of li1 beside an mcon, nor for Z, whose own met1 trunk was written as OBS over its pin.
+     - high
+     - The LEF writer takes all of a pin's li1 and met1 into its PIN, so each pin holds a whole mcon on its track and its own trunk; only inner nets are OBS.
+     - flow/pin_access.tcl on every row cell in R0 and MX (``make pin-access``); tests/pin_access.test, with the LEF as first landed, which must fail on TE_B
+     - Pass. axtune_einvn_1 has 5 access points on A, 4 on TE_B and 7 on Z, in R0 and in MX. The first-landed LEF fails with none on TE_B, and signoff ``faults`` catches the planted ``lef_pin_only``. tests/pin_access.test: 11 passed.
+
+Stage times
+-----------
+
+The clean-clone run of ``.ci/run`` for the pin-access repair gave these stage times on a machine with nproc 8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - wall (s)
+     - CPU-minutes
+     - budget, CPU-minutes
+   * - make unit (363 tests)
+     - 13.9
+     - 0.23
+     - 2
+   * - cell builds
+     - 1.8
+     - 0.03
+     - 5
+   * - pin access
+     - 0.4
+     - 0.01
+     -
+   * - signoff run
+     - 21.7
+     - 0.71
+     - 50
+   * - all of make test
+     - 38.2
+     - 0.99
+     - 100

@@ -328,6 +328,32 @@ test draw-einvn-labels "each signal port has a li1 label on an odd half-track ov
     set problems
 } -result {}
 
+# A router drops an L1M1 via onto a pin, so the li1 under each label must
+# hold a whole mcon of 34 centred on the label's track.
+test draw-einvn-pin-mcon "each signal label lies on li1 that holds an mcon centred on its track" -body {
+    set plan [axtune::netlist::read_plan $einvn_plan]
+    set problems {}
+    dict for {pin attributes} [dict get $plan pins] {
+        if {[dict get $attributes direction] ni {input output inout}} {
+            continue
+        }
+        lassign [dict get $einvn_layout labels $pin] layer x1 y1 x2 y2
+        set centre [expr {($x1 + $x2) / 2}]
+        set held 0
+        foreach shape [dict get $einvn_layout shapes] {
+            lassign $shape shape_layer left bottom right top
+            if {$shape_layer eq "locali" && [touches [list $x1 $y1 $x2 $y2] [list $left $bottom $right $top]]
+                && $left <= $centre - 17 && $right >= $centre + 17 && $top - $bottom >= 34} {
+                set held 1
+            }
+        }
+        if {!$held} {
+            lappend problems "$pin has no li1 for an mcon at x $centre"
+        }
+    }
+    set problems
+} -result {}
+
 test draw-einvn-hints "the layout carries the logic hints across its width" -body {
     set width [dict get $einvn_layout width]
     expr {[dict get $einvn_layout hints] eq [list NSDM [list 0 0 $width 408] \
