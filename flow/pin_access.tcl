@@ -30,8 +30,7 @@ proc setting {name} {
 
 # Each row cell sits between two taps in a row of its own, with an empty bit
 # between rows so that the rails of two rows never meet.
-proc write_def {path cells tap tap_width bit} {
-    set dbu 1000
+proc write_def {path cells tap tap_width bit dbu} {
     set rows {}
     set components {}
     set nets {}
@@ -189,7 +188,8 @@ proc main {} {
 
     # PLACE ROWS
     set def [file join $run pin_access.def]
-    write_def $def $cells [$tap getName] [$tap getWidth] [$tap getHeight]
+    write_def $def $cells [$tap getName] [$tap getWidth] [$tap getHeight] \
+        [[ord::get_db_tech] getDbUnitsPerMicron]
     read_def $def
     source $tracks
     set_routing_layers -signal met1-met5
