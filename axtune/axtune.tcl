@@ -1,5 +1,5 @@
 set axtune_root [file dirname [file dirname [file normalize [info script]]]]
-foreach step {template netlist euler order channel draw views} {
+foreach step {template netlist euler order channel arrange draw views} {
     source [file join $axtune_root axtune $step.tcl]
 }
 
@@ -26,7 +26,7 @@ proc plan_cell {cell netlist_path} {
         }
         return [list $plan $netlist "" [axtune::draw::tap]]
     }
-    set arrangement [axtune::draw::layout $netlist $plan]
+    set arrangement [axtune::arrange::layout $netlist $plan]
     return [list $plan $netlist $arrangement [axtune::draw::geometry $arrangement $plan]]
 }
 
@@ -45,6 +45,7 @@ if {[catch {
             axtune::draw::write_plan $out_path $layout $cell [dict get $netlist ports] $plan
             if {$arrangement ne ""} {
                 puts [axtune::views::arrangement_report $cell $arrangement]
+                puts [axtune::arrange::bound_line $cell [axtune::arrange::width_check $arrangement $plan]]
             }
         }
         default {

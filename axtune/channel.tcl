@@ -2,11 +2,18 @@ namespace eval axtune::channel {}
 
 # SETTINGS
 
-proc axtune::channel::Default {name fallback} {
-    if {[llength [info commands ::axtune::template::get]]} {
-        return [::axtune::template::get $name]
-    }
-    return $fallback
+# Columns and reaches are whole numbers in one unit, which the caller picks.
+# The defaults suit a grid of 0.23 um columns. The arrangement step passes
+# database units of 5 nm.
+proc axtune::channel::Defaults {} {
+    return [dict create \
+        spill_blocked {} \
+        supplies      {VPWR VGND VPB VNB} \
+        reach_li      1 \
+        reach_pad     2 \
+        reach_line    1 \
+        separation    2 \
+        track_gap     2]
 }
 
 proc axtune::channel::is_list {value} {
@@ -18,13 +25,7 @@ proc axtune::channel::is_integer {value} {
 }
 
 proc axtune::channel::Settings {options} {
-    set settings [dict create \
-        spill_blocked {} \
-        supplies      {VPWR VGND VPB VNB} \
-        reach_li      [Default channel_reach_li 1] \
-        reach_pad     [Default channel_reach_pad 2] \
-        separation    [Default channel_separation 2] \
-        track_gap     [Default channel_track_gap 2]]
+    set settings [Defaults]
     if {![is_list $options] || [llength $options] % 2} {
         error "channel: options must be a dict of names and values, not '$options'"
     }
@@ -34,7 +35,7 @@ proc axtune::channel::Settings {options} {
         }
         dict set settings $key $value
     }
-    foreach {key least} {reach_li 0 reach_pad 0 separation 1 track_gap 1} {
+    foreach {key least} {reach_li 0 reach_pad 0 reach_line 0 separation 1 track_gap 1} {
         set value [dict get $settings $key]
         if {![is_integer $value] || $value < $least} {
             error "channel: option $key must be an integer of at least $least, not '$value'"
@@ -97,18 +98,47 @@ proc axtune::channel::read_pins {pins} {
         if {$kind eq "contact" && $side eq "both"} {
             error "channel: pin $position of net $net is a contact on side both (a contact is top or bottom)"
         }
-        lappend result [dict create net $net column [scan $column %d] side $side kind $kind]
+        set entry [dict create net $net column [scan $column %d] side $side kind $kind]
+        # The caller's own name for the shape that a pin stands for.
+        if {[dict exists $pin item]} {
+            dict set entry item [dict get $pin item]
+        }
+        if {[dict exists $pin reach_line]} {
+            set reach [dict get $pin reach_line]
+            if {![is_integer $reach] || $reach < 0} {
+                error "channel: pin $position of net $net has reach_line '$reach', which is not a whole number of at least 0"
+            }
+            dict set entry reach_line [scan $reach %d]
+        }
+        lappend result $entry
     }
     return $result
 }
 
-# The li1 shape of a pin: a half-line up to the top row, one down to the
-# bottom row, or a point on the trunk.
-proc axtune::channel::Shape {pin} {
-    if {[dict get $pin kind] eq "contact"} {
-        return [dict get $pin side]
+# The vertical extents of a pin's shapes. A top shape runs from its trunk up
+# to the pull-up row, a bottom one from the pull-down row up to its trunk,
+# both crosses the channel, and point sits on the trunk alone. A contact is a
+# li1 branch. A gate is a li1 pad on its poly pad at the trunk, and a poly
+# line from its row or rows to that pad.
+proc axtune::channel::Extents {pin} {
+    set li1 point
+    set poly ""
+    switch -- [dict get $pin kind] {
+        contact { set li1 [dict get $pin side] }
+        gate { set poly [dict get $pin side] }
     }
-    return point
+    return [list $li1 $poly]
+}
+
+# How two shapes that are too close apart must sit: the first above the
+# second, below it, on tracks the separation apart, or nowhere.
+proc axtune::channel::Relation {first second} {
+    switch -- [list $first $second] {
+        {top bottom} - {top point} - {point bottom} { return above }
+        {bottom top} - {point top} - {bottom point} { return below }
+        {point point} { return apart }
+    }
+    return meet
 }
 
 proc axtune::channel::sort_pins {pins} {
@@ -163,35 +193,58 @@ proc axtune::channel::Clear {span other gap} {
     return [expr {$left >= $otherRight + $gap || $otherLeft >= $right + $gap}]
 }
 
+# Each routed pin keeps its index in the list given, which the causes of a
+# refusal name.
 proc axtune::channel::routed_pins {pins supplies} {
     set routed {}
+    set index 0
     foreach pin $pins {
         if {[dict get $pin net] ni $supplies} {
+            dict set pin index $index
             lappend routed $pin
         }
+        incr index
     }
     return $routed
 }
 
+proc axtune::channel::Original {cause routed} {
+    lassign $cause first second layer
+    return [list [dict get [lindex $routed $first] index] [dict get [lindex $routed $second] index] $layer]
+}
+
 # CONSTRAINTS
 
-# Returns the directed edges, as {above below} -> weight, and the undirected
-# pairs, as net -> nets that must stay the separation away.
+# Returns the directed edges, as {above below} -> causes, the undirected
+# pairs, as net -> nets that must stay the separation away, and the pairs
+# that meet wherever they sit. A cause is {first second layer}, the indexes
+# of two pins in the list given and the layer on which they are too close:
+# li1, pad (two poly pads), line (a pad beside another gate's poly line) or
+# cut (two gates of one column, whose poly is cut in the channel).
 proc axtune::channel::Constraints {pins settings} {
     set reachLi [dict get $settings reach_li]
     set reachPad [dict get $settings reach_pad]
-    set separation [dict get $settings separation]
     set edges [dict create]
     set apart [dict create]
     set meetings {}
-    set sorted [sort_pins $pins]
-    set count [llength $sorted]
-    for {set first 0} {$first < $count} {incr first} {
-        set a [lindex $sorted $first]
-        for {set second [expr {$first + 1}]} {$second < $count} {incr second} {
-            set b [lindex $sorted $second]
+    set count [llength $pins]
+    set farthest [expr {max($reachLi, $reachPad)}]
+    foreach pin $pins {
+        if {[dict exists $pin reach_line]} {
+            set farthest [expr {max($farthest, [dict get $pin reach_line])}]
+        } else {
+            set farthest [expr {max($farthest, [dict get $settings reach_line])}]
+        }
+    }
+    set order [lsort -integer -indices [lmap pin $pins {dict get $pin column}]]
+    for {set i 0} {$i < $count} {incr i} {
+        set first [lindex $order $i]
+        set a [lindex $pins $first]
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            set second [lindex $order $j]
+            set b [lindex $pins $second]
             set distance [expr {[dict get $b column] - [dict get $a column]}]
-            if {$distance > max($reachLi, $reachPad)} {
+            if {$distance > $farthest} {
                 break
             }
             set netA [dict get $a net]
@@ -199,42 +252,61 @@ proc axtune::channel::Constraints {pins settings} {
             if {$netA eq $netB} {
                 continue
             }
-            if {$distance == $reachPad
-                    && [dict get $a kind] eq "gate" && [dict get $b kind] eq "gate"} {
-                dict lappend apart $netA $netB
-                dict lappend apart $netB $netA
+            lassign [Extents $a] liA polyA
+            lassign [Extents $b] liB polyB
+            set found {}
+            if {$distance <= $reachLi} {
+                lappend found li1 $liA $liB
             }
-            if {$distance > $reachLi} {
-                continue
-            }
-            set shapes [list [Shape $a] [Shape $b]]
-            switch -- $shapes {
-                {top bottom} { set pair [list $netA $netB] }
-                {bottom top} { set pair [list $netB $netA] }
-                {top point} { set pair [list $netA $netB] }
-                {point top} { set pair [list $netB $netA] }
-                {bottom point} { set pair [list $netB $netA] }
-                {point bottom} { set pair [list $netA $netB] }
-                {point point} {
-                    dict lappend apart $netA $netB
-                    dict lappend apart $netB $netA
-                    continue
+            if {$polyA ne "" && $polyB ne ""} {
+                if {$distance <= $reachPad} {
+                    lappend found pad point point
                 }
-                default {
-                    lappend meetings "[lindex $shapes 0] contacts of nets $netA at column\
-                        [dict get $a column] and $netB at column [dict get $b column]"
-                    continue
+                if {$distance <= [Reach_line $a $settings]} {
+                    lappend found line $polyA point
+                }
+                if {$distance <= [Reach_line $b $settings]} {
+                    lappend found line point $polyB
+                }
+                if {$distance == 0} {
+                    lappend found cut $polyA $polyB
                 }
             }
-            if {![dict exists $edges $pair] || [dict get $edges $pair] < $separation} {
-                dict set edges $pair $separation
+            foreach {layer shapeA shapeB} $found {
+                set cause [list $first $second $layer]
+                switch -- [Relation $shapeA $shapeB] {
+                    above { dict lappend edges [list $netA $netB] $cause }
+                    below { dict lappend edges [list $netB $netA] $cause }
+                    apart {
+                        dict lappend apart $netA $netB
+                        dict lappend apart $netB $netA
+                    }
+                    meet {
+                        lappend meetings [list $cause "[Describe $layer $shapeA] of net $netA at column\
+                            [dict get $a column] and [Describe $layer $shapeB] of net $netB at column [dict get $b column]"]
+                    }
+                }
             }
         }
     }
-    if {[llength $meetings]} {
-        error "channel: [join $meetings {, }] meet"
+    return [list $edges $apart $meetings]
+}
+
+proc axtune::channel::Describe {layer shape} {
+    if {$layer eq "li1"} {
+        return "li1 $shape"
     }
-    return [list $edges $apart]
+    if {$shape eq "point"} {
+        return "poly pad"
+    }
+    return "poly line $shape"
+}
+
+proc axtune::channel::Reach_line {pin settings} {
+    if {[dict exists $pin reach_line]} {
+        return [dict get $pin reach_line]
+    }
+    return [dict get $settings reach_line]
 }
 
 proc axtune::channel::find_cycle {order below} {
@@ -291,7 +363,19 @@ proc axtune::channel::route {pins tracks {options {}}} {
     }
 
     # Constraint graph
-    lassign [Constraints $routed $settings] edges apart
+    # A refusal carries its causes in the error code, so that the caller can
+    # move the pins apart or split a shared column.
+    lassign [Constraints $routed $settings] edges apart meetings
+    if {[llength $meetings]} {
+        set causes {}
+        set texts {}
+        foreach meeting $meetings {
+            lappend causes [Original [lindex $meeting 0] $routed]
+            lappend texts [lindex $meeting 1]
+        }
+        return -code error -errorcode [list AXTUNE CHANNEL MEET $causes] \
+            "channel: [join $texts {, }] meet"
+    }
     set below [dict create]
     set above [dict create]
     foreach net $order {
@@ -303,11 +387,18 @@ proc axtune::channel::route {pins tracks {options {}}} {
         lassign $pair upper lower
         dict lappend below $upper $lower
         dict lappend above $lower $upper
-        lappend constraints [list $upper $lower [dict get $edges $pair]]
+        lappend constraints [list $upper $lower $separation]
     }
     set cycle [find_cycle $order $below]
     if {[llength $cycle]} {
-        error "channel: vertical constraint cycle [join $cycle { above }]"
+        set causes {}
+        foreach upper [lrange $cycle 0 end-1] lower [lrange $cycle 1 end] {
+            foreach cause [dict get $edges [list $upper $lower]] {
+                lappend causes [Original $cause $routed]
+            }
+        }
+        return -code error -errorcode [list AXTUNE CHANNEL CYCLE $causes] \
+            "channel: vertical constraint cycle [join $cycle { above }]"
     }
 
     # Left-edge assignment, top track first
@@ -322,7 +413,7 @@ proc axtune::channel::route {pins tracks {options {}}} {
             set fits 1
             foreach upper [dict get $above $net] {
                 if {![dict exists $placed $upper]
-                        || [dict get $placed $upper] < $track + [dict get $edges [list $upper $net]]} {
+                        || [dict get $placed $upper] < $track + $separation} {
                     set fits 0
                     break
                 }
@@ -390,7 +481,7 @@ proc axtune::channel::route {pins tracks {options {}}} {
         }
     }
     if {[llength $blocks]} {
-        error "channel: [join $blocks {, }]"
+        return -code error -errorcode {AXTUNE CHANNEL SPILL} "channel: [join $blocks {, }]"
     }
     set spillTrack {}
     set clashes {}
@@ -409,7 +500,8 @@ proc axtune::channel::route {pins tracks {options {}}} {
         }
     }
     if {[llength $clashes]} {
-        error "channel: spilled nets [join $spill {, }] need a second spill track\
+        return -code error -errorcode {AXTUNE CHANNEL SPILL} \
+            "channel: spilled nets [join $spill {, }] need a second spill track\
             ([join $clashes {, }])"
     }
 

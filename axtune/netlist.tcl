@@ -196,7 +196,7 @@ proc axtune::netlist::check {netlist plan} {
 
 # Reads cells/CELL/cell.tcl in a safe interpreter. The plan sets name, kind
 # (logic or tap), function, pins (pin -> direction and side), and for logic
-# cells groups and area_bound.
+# cells groups and area_bound, the hd neighbour's width in whole tracks.
 proc axtune::netlist::read_plan {path} {
     if {![file exists $path]} {
         error "plan: no file $path"
@@ -248,6 +248,9 @@ proc axtune::netlist::read_plan {path} {
             if {![dict exists $plan $key]} {
                 error "plan: $path does not set $key"
             }
+        }
+        if {![regexp {^[1-9][0-9]*$} [dict get $plan area_bound]]} {
+            error "plan: $path: area_bound [dict get $plan area_bound] is not a whole number of tracks"
         }
     }
     return $plan

@@ -6,7 +6,6 @@ namespace eval axtune::template {
     dict set rule met1_pitch         0.34   ;# horizontal met1 track pitch
     dict set rule met1_offset        0.17   ;# first met1 track above VGND
     dict set rule width_grid         0.46   ;# met2 track pitch; cell widths are whole tracks
-    dict set rule half_track         0.23   ;# column grid of gates and contacts
     dict set rule bus_offset         0.23   ;# met2 bus tracks at x = 0.23 + 0.46 k
     dict set rule rail_width         0.48   ;# VGND and VPWR met1, centred on y = 0 and y = 4.08
     dict set rule well_edge          2.04   ;# n-well, PSDM and HVTP hints above, NSDM hint below
@@ -24,11 +23,11 @@ namespace eval axtune::template {
     # ROWS
     dict set rule ndiff_bottom       0.235  ;# pull-down diffusion starts here
     dict set rule pdiff_top          3.845  ;# pull-up diffusion ends here
-    dict set rule first_node         2      ;# half-track of the first diffusion node
 
     # KIT RULES (sky130A, as in the Magic ruleset)
     dict set rule contact_size       0.17   ;# licon and mcon
     dict set rule contact_space      0.17   ;# licon to licon
+    dict set rule mcon_space         0.19   ;# mcon to mcon
     dict set rule contact_pitch      0.34   ;# licons along a diffusion strap
     dict set rule diff_enclose_end   0.04   ;# diffusion past licon, along the row
     dict set rule diff_enclose_side  0.06   ;# diffusion past licon, across the row
@@ -56,11 +55,8 @@ namespace eval axtune::template {
     dict set rule implant_growth     0.125  ;# Magic grows nsdm and psdm this far around diffusion
     dict set rule li_rail_width      0.17   ;# li1 rail under each met1 rail
 
-    # CHANNEL (derived from the rules above for the 0.23 um column grid)
-    dict set rule channel_reach_li   1      ;# half-tracks over which li1 branches and landings of two nets meet
-    dict set rule channel_reach_pad  2      ;# half-tracks over which poly pads of two nets meet
-    dict set rule channel_separation 2      ;# tracks between such shapes when they meet
-    dict set rule channel_track_gap  2      ;# half-tracks between two trunks on one track
+    # CHANNEL
+    dict set rule channel_separation 2      ;# tracks between two shapes of different nets that are too close in x
     dict set rule pad_clearance_n    0.275  ;# pull-down diffusion edge to a poly pad's centre
     dict set rule pad_clearance_p    0.32   ;# pull-up diffusion edge to a poly pad's centre (licon.9 with psdm.5a)
     dict set rule spill_track        10     ;# met1 track index of the over-cell spill track

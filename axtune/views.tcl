@@ -27,12 +27,25 @@ proc axtune::views::arrangement_report {cell arrangement} {
     dict for {net track} [dict get $routing tracks] {
         lappend tracks $net=$track
     }
-    lappend lines "$cell width [format %.2f [expr {[dict get $arrangement width] * [axtune::template::get half_track]}]] um, tracks [dict get $routing used] of [llength [dict get $arrangement track_ys]], spill [list [dict get $routing spill]], variant [dict get $arrangement variant]"
+    set width [dict get $arrangement width]
+    set tracks_wide [expr {$width / [axtune::template::units [axtune::template::get width_grid]]}]
+    lappend lines "$cell width [um $width] um ($tracks_wide tracks), drawn [um [dict get $arrangement right]] um,\
+        channel tracks [dict get $routing used] of [llength [dict get $arrangement track_ys]],\
+        spill [list [dict get $routing spill]], variant [dict get $arrangement variant]"
+    set parts {}
+    dict for {kind length} [dict get $arrangement breakdown] {
+        lappend parts "[string map {_ { }} $kind] [um $length]"
+    }
+    lappend lines "$cell width breakdown: [join $parts {, }]"
     lappend lines "$cell trunks [join $tracks { }]"
     foreach pin [dict get $arrangement pins] {
         lappend lines "$cell pin [dict get $pin net] [dict get $pin kind] [dict get $pin side] column [dict get $pin column]"
     }
     return [join $lines \n]
+}
+
+proc axtune::views::um {units} {
+    return [format %.3f [expr {$units / double([axtune::template::get magic_scale])}]]
 }
 
 # LEF VIEWS

@@ -59,9 +59,9 @@ Review of the plan
    * - R7
      - A li1 branch beside a gate pad one half-track away leaves 0.06 um of li1 spacing, and neighbouring pads 0.19 um of poly spacing.
      - high
-     - Branches and pads block their neighbouring half-tracks, and overlapping neighbours get a constraint edge that staggers them.
-     - ``channel-pad-*`` and ``channel-vertical-*`` in tests/channel.test; signoff ``drc`` on every cell
-     - Pass on the 0.23 um column grid. The density repair replaces that grid with distances (R13) and must show it again.
+     - Two li1 shapes closer than 0.34 um, two poly pads closer than 0.48 um, and a pad closer than 0.42 um to another gate's poly line get a constraint edge that staggers them. A pair that can sit nowhere is moved apart by the arrangement step.
+     - ``channel-pad-*``, ``channel-vertical-*`` and ``channel-units-*`` in tests/channel.test; ``arrange-repair-*`` in tests/arrange.test; signoff ``drc`` on every cell
+     - Pass with gates at the rule distances. signoff ``drc`` passes on axtune_einvn_1 at 2.30 um.
    * - R8
      - Pin sides taken from the placement would ask for a layout other than the shipped one.
      - medium
@@ -110,8 +110,8 @@ Review of the density, area-bound and slice changes
      - On the 0.23 um column grid a width change costs 3 half-tracks, so einvn_1 at the hd sizes is 3.22 um wide against 2.30 um.
      - high
      - Gates and contacts at the rule distances on the 5 nm grid; phase 1 counts width excess; a row move; width known from the plan.
-     - the width breakdown in every plan report; einvn_1 at the hd sizes no wider than 2.30 um; a unit test of phase 1
-     - Not built. The density repair (gates at the rule distances) builds it. axtune_einvn_1 is 3.68 um wide, on the pending list.
+     - the width breakdown in every plan report; ``arrange-einvn-width-own`` and ``arrange-einvn-width-hd`` in tests/arrange.test; a unit test of phase 1
+     - Pass for the placement. axtune_einvn_1 is 2.30 um (5 tracks) wide at its own sizes and at the hd sizes, against 3.68 um before. Its breakdown is contacts 0.43, width changes 0.475, uncontacted nodes 0.36, end margins 0.56, channel clearances 0.31 and rounding 0.165 um. Phase 1 and the row move come with the sizing loop (order of work, step 5).
    * - R14
      - S0 and OE_N each drive pins in two cells of a bit that never overlap in x, so one vertical track cannot reach both.
      - high
@@ -122,20 +122,20 @@ Review of the density, area-bound and slice changes
      - A shared column of two nets can make the vertical constraint graph cyclic, as in a clocked-inverter mux2.
      - medium
      - A column of two nets only while the graph stays acyclic; otherwise separate columns, with the cost in the plan report.
-     - a two-net cycle case in tests/cases/channel that ends in separate columns
-     - Not built. The density repair builds it.
+     - tests/cases/channel/shared_cycle, whose two shared columns cut their poly opposite ways: ``arrange-shared-cycle-refused`` and ``arrange-shared-cycle-split`` in tests/arrange.test
+     - Pass. The channel refuses the two cuts as a cycle, and the arrangement splits one column and keeps the other. A split costs at least a poly pitch of 0.36 um, which the breakdown shows as gate pitch.
    * - R16
      - Two gates over an uncontacted node need 0.36 um, which the 0.23 um grid rounds to 0.46 um, the contacted pitch.
      - medium
      - The 5 nm placement grid of R13, and a breakdown line for uncontacted nodes.
-     - a unit test of the column positions of a three-high series stack
-     - Not built. The density repair builds it.
+     - ``arrange-stack-three-columns`` in tests/arrange.test
+     - Pass. The stack's gates sit 0.36 um apart, at 0.495, 0.855 and 1.215 um. In a whole cell a poly pad cannot sit 0.36 um beside a gate line that crosses the channel, so the channel moves such gates to 0.42 um, which the breakdown shows as channel clearances.
    * - R17
      - 9.66 * 4.08 in floating point exceeds a written bound of 39.4128 um2, so a cell exactly as wide as its neighbour failed.
      - medium
      - The bound is the hd width in whole tracks, compared as a whole number.
-     - unit tests at the bound (passes) and one track over (fails)
-     - Not built. The density repair builds it. cells/axtune_einvn_1/cell.tcl still holds an area in um2.
+     - ``arrange-bound-at``, ``arrange-bound-over`` and ``arrange-bound-ragged`` in tests/arrange.test; ``netlist-plan-area-*`` in tests/netlist.test; ``cells-bound-*`` in tests/cells.test, which asks for a pending width row for every cell over its bound
+     - Pass. cells/axtune_einvn_1/cell.tcl holds 5 tracks, and the cell uses 5.
 
 Second review of the plan
 -------------------------
@@ -198,7 +198,7 @@ Probe of router access
      - high
      - The LEF writer takes all of a pin's li1 and met1 into its PIN, so each pin holds a whole mcon on its track and its own trunk; only inner nets are OBS.
      - flow/pin_access.tcl on every row cell in R0 and MX (``make pin-access``); tests/pin_access.test, with the LEF as first landed, which must fail on TE_B
-     - Pass. axtune_einvn_1 has 5 access points on A, 4 on TE_B and 7 on Z, in R0 and in MX. The first-landed LEF fails with none on TE_B, and signoff ``faults`` catches the planted ``lef_pin_only``. tests/pin_access.test: 11 passed.
+     - Pass. After the density repair axtune_einvn_1 has 14 access points on A, 4 on TE_B and 7 on Z, in R0 and in MX. The first-landed LEF fails with none on TE_B, and signoff ``faults`` catches the planted ``lef_pin_only``. tests/pin_access.test: 11 passed.
 
 Stage times
 -----------

@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::test ::tcltest::cleanupTests
 
 set here [file dirname [info script]]
-foreach step {template netlist euler order channel draw} {
+foreach step {template netlist euler order channel arrange draw} {
     source [file join $here .. axtune $step.tcl]
 }
 set cells_folder [file normalize [file join $here .. cells]]
@@ -51,6 +51,19 @@ proc netlist_cell {cell schematic} {
         error "xschem wrote no netlist for $cell: $output"
     }
     return $path
+}
+
+proc pending_rows {key} {
+    global here
+    set channel [open [file join $here .. signoff pending]]
+    set rows {}
+    foreach line [split [read $channel] \n] {
+        if {[lindex [split [string trim $line]] 0] eq $key} {
+            lappend rows $line
+        }
+    }
+    close $channel
+    return $rows
 }
 
 proc cover_report {edges} {
@@ -121,10 +134,26 @@ foreach cell $cells {
     test cells-layout-$cell "$cell lays out" -body {
         set netlist [axtune::netlist::read $netlist_path($cell)]
         set plan [axtune::netlist::read_plan [file join $folder cell.tcl]]
-        set layout [axtune::draw::geometry [axtune::draw::layout $netlist $plan] $plan]
+        set layout [axtune::draw::geometry [axtune::arrange::layout $netlist $plan] $plan]
         list [dict get $layout kind] [expr {[llength [dict get $layout shapes]] > 0}] \
             [expr {[dict get $layout width] % [axtune::template::units [axtune::template::get width_grid]]}]
     } -result {logic 1 0}
+
+    # A cell over its area bound still builds, and the pending list holds a
+    # width row for it. A cell within its bound has no such row.
+    test cells-bound-$cell "$cell is within its area bound or has a pending width row" -body {
+        set netlist [axtune::netlist::read $netlist_path($cell)]
+        set plan [axtune::netlist::read_plan [file join $folder cell.tcl]]
+        set check [axtune::arrange::width_check [axtune::arrange::layout $netlist $plan] $plan]
+        set rows [pending_rows release:width:$cell]
+        if {[dict get $check over] && ![llength $rows]} {
+            return "over by [dict get $check over] tracks with no pending width row"
+        }
+        if {![dict get $check over] && [llength $rows]} {
+            return "within its bound but pending still holds: [join $rows]"
+        }
+        return ok
+    } -result ok
 }
 
 file delete -force $scratch

@@ -159,11 +159,11 @@ test channel-vertical-12 {pins of one net never conflict} -body {
 
 test channel-vertical-13 {two top contacts on neighbouring half-tracks meet} -body {
     route [list [pin A 3 top contact] [pin B 4 top contact]] 4
-} -returnCodes error -result {channel: top contacts of nets A at column 3 and B at column 4 meet}
+} -returnCodes error -result {channel: li1 top of net A at column 3 and li1 top of net B at column 4 meet}
 
 test channel-vertical-14 {two bottom contacts on one column meet} -body {
     route [list [pin B 4 bottom contact] [pin A 4 bottom contact]] 4
-} -returnCodes error -result {channel: bottom contacts of nets A at column 4 and B at column 4 meet}
+} -returnCodes error -result {channel: li1 bottom of net B at column 4 and li1 bottom of net A at column 4 meet}
 
 test channel-vertical-15 {two top contacts two half-tracks apart do not meet} -body {
     route [list [pin A 3 top contact] [pin B 5 top contact]] 4
@@ -286,7 +286,7 @@ test channel-input-8 {pin that is not a dict} -body {
 
 test channel-input-9 {unknown option} -body {
     route [list [pin A 3 top contact]] 2 {spill_track 1}
-} -returnCodes error -result {channel: unknown option 'spill_track' (known: spill_blocked, supplies, reach_li, reach_pad, separation, track_gap)}
+} -returnCodes error -result {channel: unknown option 'spill_track' (known: spill_blocked, supplies, reach_li, reach_pad, reach_line, separation, track_gap)}
 
 test channel-input-10 {garbled spill_blocked entry} -body {
     route [list [pin A 3 top contact]] 2 {spill_blocked {{x VPWR}}}
@@ -306,11 +306,65 @@ test channel-input-13 {pins that are not a list} -body {
 
 # SETTINGS
 
-test channel-settings-1 {defaults come from the template} -body {
+# REAL POSITIONS
+# Database units of 5 nm, with the reaches that the arrangement step passes
+# for gates of L = 0.15 um.
+
+set units {reach_li 67 reach_pad 95 reach_line 83 separation 2 track_gap 86}
+
+test channel-units-pad-beside-line "a pad 50 beside a line across the channel meets it" -body {
+    route [list [pin A 0 both gate] [pin B 50 top gate]] 6 $units
+} -returnCodes error -result {channel: poly line both of net A at column 0 and poly pad of net B at column 50 meet}
+
+test channel-units-line-reach "a pad 84 beside a line across the channel is clear of it" -body {
+    set result [route [list [pin A 0 both gate] [pin B 84 top gate]] 6 $units]
+    dict get $result constraints
+} -result {}
+
+test channel-units-line-reach-under "a pad 83 beside a line across the channel meets it" -body {
+    catch {route [list [pin A 0 both gate] [pin B 83 top gate]] 6 $units} message
+    set message
+} -result {channel: poly line both of net A at column 0 and poly pad of net B at column 83 meet}
+
+# A's line comes down to its pad and B's rises to its own, so each pad
+# clears the other's line only with A above B.
+test channel-units-lines-order "a top gate 72 left of a bottom gate sits above it" -body {
+    dict get [route [list [pin A 0 top gate] [pin B 72 bottom gate]] 6 $units] constraints
+} -result {{A B 2}}
+
+test channel-units-lines-order-reversed "the same pair given the other way round" -body {
+    dict get [route [list [pin B 72 bottom gate] [pin A 0 top gate]] 6 $units] constraints
+} -result {{A B 2}}
+
+test channel-units-cut "two gates of one column sit with the pull-up net above" -body {
+    set result [route [list [pin A 100 top gate] [pin B 100 bottom gate]] 6 $units]
+    list [dict get $result constraints] [dict get $result tracks]
+} -result {{{A B 2}} {A 2 B 0}}
+
+test channel-units-same-row-lines "two top gates 72 apart cannot both reach their pads" -body {
+    catch {route [list [pin A 0 top gate] [pin B 72 top gate]] 6 $units} message details
+    list $message [dict get $details -errorcode]
+} -result {{channel: vertical constraint cycle A above B above A} {AXTUNE CHANNEL CYCLE {{0 1 line} {0 1 line}}}}
+
+test channel-units-causes-skip-supplies "causes count pins in the list given, supplies too" -body {
+    catch {route [list [pin VPWR 0 top contact] [pin A 100 both gate] [pin B 150 top gate]] 6 $units} message details
+    dict get $details -errorcode
+} -result {AXTUNE CHANNEL MEET {{1 2 line}}}
+
+test channel-units-li1-pitch "li1 shapes 68 apart are clear and 67 apart are ordered" -body {
+    list [dict get [route [list [pin A 0 top contact] [pin B 68 both point]] 6 $units] constraints] \
+        [dict get [route [list [pin A 0 top contact] [pin B 67 both point]] 6 $units] constraints]
+} -result {{} {{A B 2}}}
+
+test channel-units-pin-reach "a pin's own reach_line that is not a whole number is refused" -body {
+    route [list [dict create net A column 0 side both kind gate reach_line 8.5]] 6 $units
+} -returnCodes error -result {channel: pin 1 of net A has reach_line '8.5', which is not a whole number of at least 0}
+
+test channel-settings-1 {defaults suit a grid of 0.23 um columns} -body {
     set settings [axtune::channel::Settings {}]
-    lmap key {reach_li reach_pad separation track_gap} {
-        expr {[dict get $settings $key] == [axtune::template::get channel_$key]}
+    lmap key {reach_li reach_pad reach_line separation track_gap} {
+        dict get $settings $key
     }
-} -result {1 1 1 1}
+} -result {1 2 1 2 2}
 
 cleanupTests

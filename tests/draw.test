@@ -2,14 +2,14 @@ package require tcltest
 namespace import ::tcltest::test ::tcltest::cleanupTests
 
 set here [file dirname [info script]]
-foreach step {template netlist euler order channel draw} {
+foreach step {template netlist euler order channel arrange draw} {
     source [file join $here .. axtune $step.tcl]
 }
 set case_folder [file join $here cases netlist]
 set einvn_plan [file join $here .. cells axtune_einvn_1 cell.tcl]
 
 # All lengths below are Magic database units of 5 nm, as the draw step uses.
-# From the template: half-track 46, contact 34, contact pitch 68, gate to
+# From the template: bus tracks at 46 + 92 k, contact 34, contact pitch 68, gate to
 # contact 11, poly space 42, diffusion extension 50, step gap 15, diffusion
 # past a contact across the row 12, li1 past a contact 16, li1 space 34,
 # li1 rail half width 17, pad clearance 55 (n) and 64 (p), pull-down
@@ -63,67 +63,6 @@ proc shape_of {layout layer} {
     }
     error "no $layer shape"
 }
-
-# COLUMN DISTANCES
-
-# node_distance is ceil((L / 2 + 11 + 17) / 46).
-test draw-node-distance-030 "L 30: 15 + 11 + 17 = 43 <= 46, 1 half-track" -body {
-    axtune::draw::node_distance 30
-} -result 1
-
-test draw-node-distance-036 "L 36: 18 + 11 + 17 = 46 <= 46, 1 half-track" -body {
-    axtune::draw::node_distance 36
-} -result 1
-
-test draw-node-distance-037 "L 37: 18.5 + 11 + 17 = 46.5 > 46, 2 half-tracks" -body {
-    axtune::draw::node_distance 37
-} -result 2
-
-test draw-node-distance-038 "L 38: 19 + 11 + 17 = 47 > 46, 2 half-tracks" -body {
-    axtune::draw::node_distance 38
-} -result 2
-
-test draw-node-distance-128 "L 128: 64 + 11 + 17 = 92 <= 92, 2 half-tracks" -body {
-    axtune::draw::node_distance 128
-} -result 2
-
-test draw-node-distance-130 "L 130: 65 + 11 + 17 = 93 > 92, 3 half-tracks" -body {
-    axtune::draw::node_distance 130
-} -result 3
-
-# gate_distance is ceil((L1 / 2 + L2 / 2 + 42) / 46), at least 2.
-test draw-gate-distance-30-30 "L 30 and 30: 15 + 15 + 42 = 72 <= 92, 2 half-tracks" -body {
-    axtune::draw::gate_distance 30 30
-} -result 2
-
-test draw-gate-distance-50-50 "L 50 and 50: 25 + 25 + 42 = 92 <= 92, 2 half-tracks" -body {
-    axtune::draw::gate_distance 50 50
-} -result 2
-
-test draw-gate-distance-50-51 "L 50 and 51: 25 + 25.5 + 42 = 92.5 > 92, 3 half-tracks" -body {
-    axtune::draw::gate_distance 50 51
-} -result 3
-
-test draw-gate-distance-51-50 "L 51 and 50: 25.5 + 25 + 42 = 92.5 > 92, 3 half-tracks" -body {
-    axtune::draw::gate_distance 51 50
-} -result 3
-
-# step_distance is ceil((L1 / 2 + 50 + 15 + L2 / 2) / 46).
-test draw-step-distance-30-30 "L 30 and 30: 15 + 50 + 15 + 15 = 95 > 92, 3 half-tracks" -body {
-    axtune::draw::step_distance 30 30
-} -result 3
-
-test draw-step-distance-30-116 "L 30 and 116: 15 + 50 + 15 + 58 = 138 <= 138, 3 half-tracks" -body {
-    axtune::draw::step_distance 30 116
-} -result 3
-
-test draw-step-distance-30-118 "L 30 and 118: 15 + 50 + 15 + 59 = 139 > 138, 4 half-tracks" -body {
-    axtune::draw::step_distance 30 118
-} -result 4
-
-test draw-step-distance-118-30 "L 118 and 30: 59 + 50 + 15 + 15 = 139 > 138, 4 half-tracks" -body {
-    axtune::draw::step_distance 118 30
-} -result 4
 
 # DIFFUSION CONTACTS
 
@@ -271,7 +210,7 @@ test draw-logic-hints "logic hints split at the well edge across the full width"
 set einvn_layout ""
 test draw-einvn-layout "the einvn-like netlist lays out" -body {
     set plan [axtune::netlist::read_plan $einvn_plan]
-    set arrangement [axtune::draw::layout [einvn] $plan]
+    set arrangement [axtune::arrange::layout [einvn] $plan]
     set einvn_layout [axtune::draw::geometry $arrangement $plan]
     list [dict get $einvn_layout kind] [expr {[dict get $einvn_layout width] % 92}]
 } -result {logic 0}
@@ -290,7 +229,7 @@ test draw-einvn-bounds "every shape lies inside the cell width and -48..864 in y
     set outside
 } -result {}
 
-test draw-einvn-labels "each signal port has a li1 label on an odd half-track over li1" -body {
+test draw-einvn-labels "each signal port has a li1 label on a bus track over li1" -body {
     set plan [axtune::netlist::read_plan $einvn_plan]
     set problems {}
     set li1 {}
@@ -367,57 +306,25 @@ test draw-einvn-hints "the layout carries the logic hints across its width" -bod
 # A pull-up diffusion starts at 769 - W and must stay 36 (0.18 um) above the
 # well edge, so W 325 (1.625 um) fits and W 326 (1.63 um) does not.
 test draw-well-pull-down-wide "an nfet of W = 1.5 um is refused as reaching the n-well" -body {
-    axtune::draw::layout [with_width [einvn] XMN_A 1.500] [axtune::netlist::read_plan $einvn_plan]
+    axtune::arrange::layout [with_width [einvn] XMN_A 1.500] [axtune::netlist::read_plan $einvn_plan]
 } -returnCodes error -match glob -result {*pull-down width 1.5 reaches the n-well*}
 
 test draw-well-pull-down-past "an nfet of W = 1.47 um is refused as reaching the n-well" -body {
-    axtune::draw::layout [with_width [einvn] XMN_A 1.470] [axtune::netlist::read_plan $einvn_plan]
+    axtune::arrange::layout [with_width [einvn] XMN_A 1.470] [axtune::netlist::read_plan $einvn_plan]
 } -returnCodes error -match glob -result {*pull-down width 1.47 reaches the n-well*}
 
 test draw-well-pull-down-fits "an nfet of W = 1.465 um is not refused for the n-well" -body {
-    catch {axtune::draw::layout [with_width [einvn] XMN_A 1.465] [axtune::netlist::read_plan $einvn_plan]} message
+    catch {axtune::arrange::layout [with_width [einvn] XMN_A 1.465] [axtune::netlist::read_plan $einvn_plan]} message
     string match *n-well* $message
 } -result 0
 
 test draw-well-pull-up-past "a pfet of W = 1.63 um is refused as leaving the n-well" -body {
-    axtune::draw::layout [with_width [einvn] XMP_A 1.630] [axtune::netlist::read_plan $einvn_plan]
+    axtune::arrange::layout [with_width [einvn] XMP_A 1.630] [axtune::netlist::read_plan $einvn_plan]
 } -returnCodes error -match glob -result {*pull-up width 1.63 leaves the n-well*}
 
 test draw-well-pull-up-fits "a pfet of W = 1.625 um is not refused for the n-well" -body {
-    catch {axtune::draw::layout [with_width [einvn] XMP_A 1.625] [axtune::netlist::read_plan $einvn_plan]} message
+    catch {axtune::arrange::layout [with_width [einvn] XMP_A 1.625] [axtune::netlist::read_plan $einvn_plan]} message
     string match *n-well* $message
 } -result 0
-
-# SEARCH ERRORS
-
-test draw-search-fault-surfaces "an error that is no refusal stops the search as itself" -body {
-    rename axtune::order::align saved_align
-    proc axtune::order::align {up down} {
-        error "align broke"
-    }
-    try {
-        axtune::draw::layout [einvn] [axtune::netlist::read_plan $einvn_plan]
-    } on error message {
-        set message
-    } finally {
-        rename axtune::order::align {}
-        rename saved_align axtune::order::align
-    }
-} -result {align broke}
-
-test draw-search-refusal-collected "refusals of every arrangement are reported together" -body {
-    rename axtune::channel::route saved_route
-    proc axtune::channel::route {args} {
-        error "channel: no room"
-    }
-    try {
-        axtune::draw::layout [einvn] [axtune::netlist::read_plan $einvn_plan]
-    } on error message {
-        set message
-    } finally {
-        rename axtune::channel::route {}
-        rename saved_route axtune::channel::route
-    }
-} -match glob -result {draw: no arrangement of * routes: *channel: no room*}
 
 cleanupTests

@@ -231,4 +231,16 @@ test netlist-read-include "a directive that pulls in other text is refused" -bod
     read_case include_directive
 } -returnCodes error -match glob -result {*line 3: cannot read '.include other.spice'*}
 
+test netlist-plan-area-fraction "an area bound that is not whole tracks is refused" -body {
+    axtune::netlist::read_plan [case plan_area_fraction.tcl]
+} -returnCodes error -match glob -result {plan: *plan_area_fraction.tcl: area_bound 4.0 is not a whole number of tracks}
+
+test netlist-plan-area-zero "an area bound of no tracks is refused" -body {
+    axtune::netlist::read_plan [case plan_area_zero.tcl]
+} -returnCodes error -match glob -result {plan: *plan_area_zero.tcl: area_bound 0 is not a whole number of tracks}
+
+test netlist-plan-area-whole "an area bound of whole tracks is read as written" -body {
+    dict get [axtune::netlist::read_plan [case inv_like.tcl]] area_bound
+} -result 4
+
 cleanupTests

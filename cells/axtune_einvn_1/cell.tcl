@@ -25,4 +25,4 @@ set groups {
     enable_pull_down {MN_INV}
 }
 
-set area_bound 12.0
+set area_bound 5

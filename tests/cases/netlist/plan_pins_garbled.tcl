@@ -13,4 +13,4 @@ set groups {
     pull_up   {XMP}
     pull_down {XMN}
 }
-set area_bound 4.0
+set area_bound 4

@@ -15,4 +15,4 @@ set groups {
     select {XMP_INV XMN_INV}
     pass   {XMP_0 XMN_0 XMP_1 XMN_1}
 }
-set area_bound 8.0
+set area_bound 8

@@ -1,0 +1,757 @@
+namespace eval axtune::arrange {
+    namespace path ::tcl::mathfunc
+}
+
+# All positions are Magic database units of 5 nm (magscale 1 2). Gates and
+# diffusion contacts sit at the rule distances. Only pins and the cell width
+# sit on the 0.46 um track grid, with tracks at x = 46 + 92 k.
+
+proc axtune::arrange::u {name} {
+    return [axtune::template::units [axtune::template::get $name]]
+}
+
+proc axtune::arrange::supplies {} {
+    return {VPWR VGND}
+}
+
+# RULE DISTANCES
+
+# The larger half of a gate of odd length, since the draw step puts the
+# extra unit on the right.
+proc axtune::arrange::half {length} {
+    return [expr {($length + 1) / 2}]
+}
+
+# Gate centre to the centre of a diffusion contact beside it.
+proc axtune::arrange::contact_reach {length} {
+    return [expr {[half $length] + [u gate_to_contact] + [u contact_size] / 2}]
+}
+
+# Two gates over a node without a contact, or two neighbouring gate columns.
+proc axtune::arrange::stack_distance {left right} {
+    return [expr {[half $left] + [half $right] + [u poly_space]}]
+}
+
+# Two gates of unequal width on one diffusion. The wider diffusion runs its
+# full extension past its gate, then steps clear of the narrower gate's poly.
+proc axtune::arrange::step_distance {left right} {
+    return [expr {[half $left] + [u diff_extension] + [u diff_step_gap] + [half $right]}]
+}
+
+# An end contact's centre to the cell side, so that diffusions of abutted
+# cells keep the diffusion spacing.
+proc axtune::arrange::end_margin {} {
+    return [expr {[u contact_size] / 2 + [u diff_enclose_side] + ([u diff_space] + 1) / 2}]
+}
+
+# The end contacts of two sub-cells on either side of a diffusion break.
+proc axtune::arrange::break_distance {} {
+    return [expr {[u contact_size] + 2 * [u diff_enclose_side] + [u diff_space]}]
+}
+
+# CHANNEL REACHES
+# Two shapes of different nets closer than these distances must not overlap
+# in y, so the channel router orders them.
+
+proc axtune::arrange::pad_half {} {
+    return [expr {[u contact_size] / 2 + [u poly_enclose]}]
+}
+
+proc axtune::arrange::channel_options {spill_blocked} {
+    set landing_half [expr {[u contact_size] / 2 + [u met1_enclose_end]}]
+    return [dict create \
+        spill_blocked $spill_blocked \
+        reach_li [expr {[u li_width] + [u li_space] - 1}] \
+        reach_pad [expr {2 * [pad_half] + [u poly_space] - 1}] \
+        reach_line [line_reach [u length_min]] \
+        separation [axtune::template::get channel_separation] \
+        track_gap [expr {2 * $landing_half + [u met1_space]}]]
+}
+
+# A poly pad beside the poly line of a gate of length L.
+proc axtune::arrange::line_reach {length} {
+    return [expr {[pad_half] + [half $length] + [u poly_space] - 1}]
+}
+
+# The x of bus track k.
+proc axtune::arrange::track_x {k} {
+    return [expr {[u bus_offset] + $k * [u width_grid]}]
+}
+
+# SEARCH
+
+# Lays out a logic cell. Tries both orientations of each sub-cell in a fixed
+# order, and keeps the narrowest arrangement in whole tracks that the channel
+# router accepts, then the one with the least drawn width, then the one with
+# fewer tracks, then the first.
+proc axtune::arrange::layout {netlist plan} {
+    set devices [dict create]
+    foreach device [dict get $netlist devices] {
+        dict set devices [dict get $device name] $device
+    }
+    lassign [axtune::netlist::graphs [dict get $netlist devices]] up_edges down_edges
+    set sides [dict create]
+    dict for {pin attributes} [dict get $plan pins] {
+        if {[dict get $attributes direction] ni {power ground}} {
+            dict set sides $pin [dict get $attributes side]
+        }
+    }
+    set weights [axtune::order::weights [concat $up_edges $down_edges] $sides]
+    set rows [dict create]
+    foreach row {up down} edges [list $up_edges $down_edges] {
+        set paths [axtune::euler::cover $edges]
+        set problem [axtune::euler::check $edges $paths]
+        if {$problem ne ""} {
+            error "arrange: cover of the $row network is wrong: $problem"
+        }
+        dict set rows $row [axtune::order::subcells $paths $weights]
+    }
+    foreach device [dict get $netlist devices] {
+        set width [axtune::template::units [dict get $device w]]
+        if {[dict get $device model] eq [axtune::template::get pull_up_model]} {
+            if {[u pdiff_top] - $width - [u well_enclose_pdiff] < [u well_edge]} {
+                error "arrange: pull-up width [expr {$width / 200.0}] leaves the n-well at [dict get $device name]"
+            }
+        } elseif {[u ndiff_bottom] + $width + [u well_space_ndiff] > [u well_edge]} {
+            error "arrange: pull-down width [expr {$width / 200.0}] reaches the n-well at [dict get $device name]"
+        }
+    }
+    set path_count [expr {[llength [dict get $rows up]] + [llength [dict get $rows down]]}]
+    if {$path_count > 6} {
+        error "arrange: $path_count sub-cells are more than the arrangement search takes"
+    }
+
+    set best ""
+    set failures {}
+    set variants [expr {2 ** $path_count}]
+    for {set variant 0} {$variant < $variants} {incr variant} {
+        set flips [dict create]
+        set bit 0
+        foreach row {up down} {
+            set index 0
+            foreach path [dict get $rows $row] {
+                dict set flips $row $index [expr {($variant >> $bit) & 1}]
+                incr bit
+                incr index
+            }
+        }
+        # A refused arrangement is the next one's chance; any other error is a fault.
+        if {[catch {arrange $rows $flips $devices $plan} arrangement options]} {
+            if {![regexp {^(channel|arrange): } $arrangement]} {
+                return -options $options $arrangement
+            }
+            lappend failures $arrangement
+            continue
+        }
+        set score [list [dict get $arrangement width] [dict get $arrangement right] [dict get $arrangement used]]
+        if {$best eq "" || [better $score $best_score]} {
+            set best $arrangement
+            set best_score $score
+            dict set best variant $variant
+        }
+    }
+    if {$best eq ""} {
+        set reasons [lsort -unique $failures]
+        error "arrange: no arrangement of [dict get $netlist name] routes: [join [lrange $reasons 0 3] {; }]"
+    }
+    dict set best weights $weights
+    return $best
+}
+
+# True when the first score list is smaller, key by key.
+proc axtune::arrange::better {score best} {
+    foreach value $score reference $best {
+        if {$value < $reference} {
+            return 1
+        }
+        if {$value > $reference} {
+            return 0
+        }
+    }
+    return 0
+}
+
+# AREA BOUND
+
+# The bound is the hd neighbour's width in whole tracks, compared as a whole
+# number so that a cell exactly as wide as its neighbour is within it.
+proc axtune::arrange::width_check {arrangement plan} {
+    set grid [u width_grid]
+    set width [dict get $arrangement width]
+    if {$width % $grid} {
+        error "arrange: width $width is not a whole number of $grid unit tracks"
+    }
+    set tracks [expr {$width / $grid}]
+    set bound [dict get $plan area_bound]
+    return [dict create tracks $tracks bound $bound over [max 0 [expr {$tracks - $bound}]]]
+}
+
+proc axtune::arrange::bound_line {cell check} {
+    set line "$cell area bound [dict get $check bound] tracks, [dict get $check tracks] used"
+    if {[dict get $check over]} {
+        return "$line, over by [dict get $check over]"
+    }
+    return "$line, within"
+}
+
+# ONE ARRANGEMENT
+
+# Orients the sub-cells, aligns the gate columns, and then places and routes
+# until the channel router accepts. Each refusal names the shapes that are too
+# close. A shared column of two nets in the refusal is split; otherwise the
+# pair of shapes whose clearance costs least is moved apart, or a port pin
+# moves to its next track. Every repair removes one conflict for good, so the
+# rounds are capped by count.
+proc axtune::arrange::arrange {rows flips devices plan} {
+    set sequence [orient $rows $flips]
+    set columns [share_columns [align $sequence $devices]]
+    set extras {}
+    set port_choice [dict create]
+    set rounds [expr {4 * [llength $devices] + 8}]
+    for {set round 0} {$round < $rounds} {incr round} {
+        set attempt [try_route $sequence $columns $devices $plan $extras $port_choice]
+        if {[dict get $attempt status] eq "routed"} {
+            return [dict get $attempt arrangement]
+        }
+        set repairs [repairs $attempt]
+        if {![llength $repairs]} {
+            error [dict get $attempt message]
+        }
+        # Of the repairs that place, take the one that leaves the cell narrowest.
+        set trials {}
+        foreach repair $repairs {
+            set trial [apply_repair $repair $columns $extras $port_choice]
+            lassign $trial trial_columns trial_extras
+            if {[catch {place $sequence $trial_columns $devices $trial_extras} placement]} {
+                if {![string match {arrange: *} $placement]} {
+                    error $placement
+                }
+                continue
+            }
+            lappend trials [list [dict get $placement right] $trial]
+        }
+        if {![llength $trials]} {
+            error "[dict get $attempt message]; no move apart places"
+        }
+        lassign [narrowest $trials] columns extras port_choice
+    }
+    error "arrange: the channel still refuses after $rounds repairs"
+}
+
+# The trial of the least drawn width, from a list of {width trial}; the
+# first of equal ones.
+proc axtune::arrange::narrowest {trials} {
+    set best ""
+    foreach entry $trials {
+        lassign $entry width trial
+        if {$best eq "" || $width < $best_width} {
+            set best $trial
+            set best_width $width
+        }
+    }
+    return $best
+}
+
+proc axtune::arrange::orient {rows flips} {
+    set sequence [dict create]
+    foreach row {up down} {
+        set gates {}
+        set index 0
+        dict set sequence $row paths {}
+        foreach path [dict get $rows $row] {
+            if {[dict get $flips $row $index]} {
+                set path [lreverse $path]
+            }
+            set nodes {}
+            set edges {}
+            foreach {vertex edge} $path {
+                lappend nodes $vertex
+                if {$edge ne ""} {
+                    lappend edges $edge
+                }
+            }
+            dict set sequence $row paths $index [dict create nodes $nodes edges $edges]
+            set position 0
+            foreach edge $edges {
+                lappend gates [list $index $position $edge]
+                incr position
+            }
+            incr index
+        }
+        dict set sequence $row gates $gates
+    }
+    return $sequence
+}
+
+proc axtune::arrange::align {sequence devices} {
+    set nets [dict create up {} down {}]
+    foreach row {up down} {
+        foreach gate [dict get $sequence $row gates] {
+            dict lappend nets $row [dict get $devices [lindex $gate 2] gate]
+        }
+    }
+    return [axtune::order::align [dict get $nets up] [dict get $nets down]]
+}
+
+# SHARED COLUMNS
+
+# Two neighbouring columns that each hold one gate, one in each row, become
+# one column of two nets with its poly cut in the channel.
+proc axtune::arrange::share_columns {columns} {
+    set result {}
+    set count [llength $columns]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $columns $i] up down
+        if {$i + 1 < $count} {
+            lassign [lindex $columns [expr {$i + 1}]] next_up next_down
+            if {$up >= 0 && $down < 0 && $next_up < 0 && $next_down >= 0} {
+                lappend result [list $up $next_down]
+                incr i
+                continue
+            }
+            if {$up < 0 && $down >= 0 && $next_up >= 0 && $next_down < 0} {
+                lappend result [list $next_up $down]
+                incr i
+                continue
+            }
+        }
+        lappend result [list $up $down]
+    }
+    return $result
+}
+
+# Splits the shared column at index into its two gates, each in its own
+# column, the pull-up gate first.
+proc axtune::arrange::split_column {columns index} {
+    lassign [lindex $columns $index] up down
+    return [lreplace $columns $index $index [list $up -1] [list -1 $down]]
+}
+
+# PLACEMENT
+
+# Positions every gate column and contacted node by the longest path over
+# the rule distances and the clearances added by repairs. Each constraint is
+# {from to distance kind}; the kinds are the lines of the width breakdown.
+proc axtune::arrange::place {sequence columns devices extras} {
+    set constraints {}
+    set column_of [dict create]
+    set index 0
+    foreach column $columns {
+        lassign $column up down
+        foreach row {up down} gate_index [list $up $down] {
+            if {$gate_index >= 0} {
+                set edge [lindex [lindex [dict get $sequence $row gates] $gate_index] 2]
+                dict set column_of $edge $index
+            }
+        }
+        incr index
+    }
+    set length_of [dict create]
+    dict for {edge column} $column_of {
+        dict set length_of $edge [axtune::template::units [dict get $devices $edge l]]
+    }
+    set column_length [dict create]
+    dict for {edge column} $column_of {
+        set length [dict get $length_of $edge]
+        if {![dict exists $column_length $column] || [dict get $column_length $column] < $length} {
+            dict set column_length $column $length
+        }
+    }
+
+    set uses [net_uses $sequence $devices]
+    set nodes {}
+    foreach row {up down} {
+        set previous_end ""
+        dict for {path_index path} [dict get $sequence $row paths] {
+            set edges [dict get $path edges]
+            set vertices [dict get $path nodes]
+            set count [llength $edges]
+            for {set k 0} {$k <= $count} {incr k} {
+                set net [lindex $vertices $k]
+                set item [list node $row $path_index $k]
+                set left [expr {$k > 0 ? [lindex $edges [expr {$k - 1}]] : ""}]
+                set right [expr {$k < $count ? [lindex $edges $k] : ""}]
+                set contacted [expr {$k == 0 || $k == $count || $net in [supplies]
+                    || [dict get $uses $net] > 1}]
+                set widths {}
+                foreach edge [list $left $right] {
+                    if {$edge ne ""} {
+                        lappend widths [dict get $devices $edge w]
+                    }
+                }
+                lappend nodes [dict create item $item row $row path $path_index index $k net $net \
+                    left $left right $right contacted $contacted width [min {*}$widths] \
+                    end [expr {$k == 0 || $k == $count}]]
+                if {$k == 0} {
+                    if {$previous_end eq ""} {
+                        lappend constraints [list side $item [end_margin] end_margin]
+                    } else {
+                        lappend constraints [list $previous_end $item [break_distance] diffusion_break]
+                    }
+                }
+                if {$k == $count} {
+                    lappend constraints [list $item right [end_margin] end_margin]
+                    set previous_end $item
+                }
+                if {$contacted} {
+                    if {$left ne ""} {
+                        lappend constraints [list [list column [dict get $column_of $left]] $item \
+                            [contact_reach [dict get $length_of $left]] contacts]
+                    }
+                    if {$right ne ""} {
+                        lappend constraints [list $item [list column [dict get $column_of $right]] \
+                            [contact_reach [dict get $length_of $right]] contacts]
+                    }
+                }
+                if {$left ne "" && $right ne ""} {
+                    set from [list column [dict get $column_of $left]]
+                    set to [list column [dict get $column_of $right]]
+                    set left_length [dict get $length_of $left]
+                    set right_length [dict get $length_of $right]
+                    if {[dict get $devices $left w] != [dict get $devices $right w]} {
+                        lappend constraints [list $from $to [step_distance $left_length $right_length] width_changes]
+                    } elseif {!$contacted} {
+                        lappend constraints [list $from $to [stack_distance $left_length $right_length] uncontacted_nodes]
+                    }
+                }
+            }
+        }
+    }
+    # Column pitch comes after the row distances, so that a tie counts as
+    # the row's own kind in the breakdown.
+    for {set c 1} {$c < [llength $columns]} {incr c} {
+        set previous [expr {$c - 1}]
+        lappend constraints [list [list column $previous] [list column $c] \
+            [stack_distance [dict get $column_length $previous] [dict get $column_length $c]] gate_pitch]
+    }
+    foreach extra $extras {
+        lassign $extra from to distance
+        lappend constraints [list $from $to $distance channel_clearances]
+    }
+
+    # LONGEST PATH
+    # Every rule constraint runs left to right. Clearances may not, and a
+    # cycle among them keeps raising positions, which the count cap catches.
+    set x [dict create side 0]
+    set why [dict create]
+    set items [llength $constraints]
+    set changed 1
+    for {set sweep 0} {$changed && $sweep <= $items + 1} {incr sweep} {
+        set changed 0
+        foreach constraint $constraints {
+            lassign $constraint from to distance kind
+            if {![dict exists $x $from]} {
+                continue
+            }
+            set value [expr {[dict get $x $from] + $distance}]
+            if {![dict exists $x $to] || [dict get $x $to] < $value} {
+                dict set x $to $value
+                dict set why $to [list $from $kind $distance]
+                set changed 1
+            }
+        }
+    }
+    if {$changed} {
+        error "arrange: the clearances between shapes form a loop that no placement meets"
+    }
+    for {set c 0} {$c < [llength $columns]} {incr c} {
+        if {![dict exists $x [list column $c]]} {
+            error "arrange: gate column $c has no position"
+        }
+    }
+
+    # BREAKDOWN
+    set right [dict get $x right]
+    set width [expr {[ceiling_division $right [u width_grid]] * [u width_grid]}]
+    set breakdown [dict create gate_pitch 0 contacts 0 width_changes 0 uncontacted_nodes 0 \
+        diffusion_break 0 end_margin 0 channel_clearances 0 rounding [expr {$width - $right}]]
+    # A clearance counts only its excess over the rule distance it replaces.
+    set rule_distance [dict create]
+    foreach constraint $constraints {
+        lassign $constraint from to distance kind
+        if {$kind ne "channel_clearances"} {
+            set key [list $from $to]
+            if {![dict exists $rule_distance $key] || [lindex [dict get $rule_distance $key] 0] < $distance} {
+                dict set rule_distance $key [list $distance $kind]
+            }
+        }
+    }
+    set item right
+    while {$item ne "side"} {
+        lassign [dict get $why $item] from kind distance
+        if {$kind eq "channel_clearances" && [dict exists $rule_distance [list $from $item]]} {
+            lassign [dict get $rule_distance [list $from $item]] rule rule_kind
+            dict incr breakdown $rule_kind $rule
+            incr distance -$rule
+        }
+        dict incr breakdown $kind $distance
+        set item $from
+    }
+
+    set gate_position [dict create]
+    dict for {edge column} $column_of {
+        dict set gate_position $edge [dict get $x [list column $column]]
+    }
+    set placed_nodes {}
+    foreach node $nodes {
+        set contact ""
+        if {[dict get $node contacted]} {
+            set contact [dict get $x [dict get $node item]]
+        }
+        dict set node contact $contact
+        lappend placed_nodes $node
+    }
+    set column_list {}
+    set c 0
+    foreach column $columns {
+        lappend column_list [list [dict get $x [list column $c]] {*}$column]
+        incr c
+    }
+    return [dict create right $right width $width breakdown $breakdown positions $x \
+        gate_position $gate_position nodes $placed_nodes columns $column_list column_of $column_of]
+}
+
+proc axtune::arrange::ceiling_division {numerator denominator} {
+    return [expr {($numerator + $denominator - 1) / $denominator}]
+}
+
+proc axtune::arrange::net_uses {sequence devices} {
+    set uses [dict create]
+    foreach row {up down} {
+        dict for {index path} [dict get $sequence $row paths] {
+            foreach node [dict get $path nodes] {
+                dict incr uses $node
+            }
+            foreach edge [dict get $path edges] {
+                dict incr uses [dict get $devices $edge gate]
+            }
+        }
+    }
+    return $uses
+}
+
+# CHANNEL PINS
+
+proc axtune::arrange::channel_pins {sequence placement devices} {
+    set pins {}
+    set spill_blocked {}
+    foreach node [dict get $placement nodes] {
+        set column [dict get $node contact]
+        if {$column eq ""} {
+            continue
+        }
+        set net [dict get $node net]
+        if {[dict get $node row] eq "up"} {
+            lappend spill_blocked [list $column $net]
+        }
+        if {$net in [supplies]} {
+            continue
+        }
+        set side [expr {[dict get $node row] eq "up" ? "top" : "bottom"}]
+        lappend pins [dict create net $net column $column side $side kind contact item [dict get $node item]]
+    }
+    set index 0
+    foreach column [dict get $placement columns] {
+        lassign $column position up_index down_index
+        set gates [dict create]
+        foreach row {up down} gate_index [list $up_index $down_index] {
+            if {$gate_index >= 0} {
+                set edge [lindex [lindex [dict get $sequence $row gates] $gate_index] 2]
+                dict set gates $row $edge
+            }
+        }
+        set item [list column $index]
+        set nets {}
+        dict for {row edge} $gates {
+            lappend nets [dict get $devices $edge gate]
+        }
+        if {[llength $nets] == 2 && [lindex $nets 0] eq [lindex $nets 1]} {
+            set length [max {*}[lmap edge [dict values $gates] {axtune::template::units [dict get $devices $edge l]}]]
+            lappend pins [dict create net [lindex $nets 0] column $position side both kind gate \
+                item $item reach_line [line_reach $length]]
+        } else {
+            dict for {row edge} $gates {
+                set side [expr {$row eq "up" ? "top" : "bottom"}]
+                lappend pins [dict create net [dict get $devices $edge gate] column $position side $side \
+                    kind gate item $item reach_line [line_reach [axtune::template::units [dict get $devices $edge l]]]]
+            }
+        }
+        incr index
+    }
+    return [list $pins $spill_blocked]
+}
+
+# Each signal port gets a point pin on a bus track, by its choice among the
+# tracks inside the cell, nearest to one of its net's pins first.
+proc axtune::arrange::port_pins {pins plan width port_choice} {
+    set result {}
+    set track_count [expr {$width / [u width_grid]}]
+    dict for {port attributes} [dict get $plan pins] {
+        if {[dict get $attributes direction] in {power ground}} {
+            continue
+        }
+        set columns {}
+        foreach pin $pins {
+            if {[dict get $pin net] eq $port} {
+                lappend columns [dict get $pin column]
+            }
+        }
+        if {![llength $columns]} {
+            error "arrange: port $port reaches no device"
+        }
+        set side [dict get $attributes side]
+        set candidates {}
+        for {set k 0} {$k < $track_count} {incr k} {
+            set x [track_x $k]
+            set distance [min {*}[lmap column $columns {expr {abs($column - $x)}}]]
+            set tie [expr {$side eq "right" ? -$x : $x}]
+            lappend candidates [list $distance $tie $x]
+        }
+        set candidates [lsort -integer -index 1 $candidates]
+        set candidates [lsort -integer -index 0 $candidates]
+        set choice [expr {[dict exists $port_choice $port] ? [dict get $port_choice $port] : 0}]
+        if {$choice >= [llength $candidates]} {
+            error "arrange: port $port has no bus track left"
+        }
+        lappend result [dict create net $port column [lindex $candidates $choice 2] side both kind point \
+            item [list port $port]]
+    }
+    return $result
+}
+
+# ROUTING
+
+proc axtune::arrange::try_route {sequence columns devices plan extras port_choice} {
+    set placement [place $sequence $columns $devices $extras]
+    lassign [channel_pins $sequence $placement $devices] pins spill_blocked
+    if {[catch {port_pins $pins $plan [dict get $placement width] $port_choice} port_list]} {
+        return [dict create status refused message $port_list causes {} pins $pins placement $placement]
+    }
+    set pins [concat $pins $port_list]
+    set tracks [channel_tracks $devices]
+    lassign $tracks track_ys down_top up_bottom
+    set code [catch {axtune::channel::route $pins [llength $track_ys] [channel_options $spill_blocked]} \
+        routing options]
+    if {$code} {
+        set error_code [dict get $options -errorcode]
+        if {[lrange $error_code 0 1] ne {AXTUNE CHANNEL}} {
+            return -options $options $routing
+        }
+        set causes [expr {[lindex $error_code 2] in {MEET CYCLE} ? [lindex $error_code 3] : {}}]
+        return [dict create status refused message $routing causes $causes pins $pins placement $placement]
+    }
+    foreach net [dict get $routing spill] {
+        foreach pin $pins {
+            if {[dict get $pin net] eq $net && ([dict get $pin kind] ne "contact" || [dict get $pin side] ne "top")} {
+                return [dict create status refused causes {} pins $pins placement $placement message \
+                    "arrange: spilled net $net has a pin that is not a pull-up contact, which the spill track cannot reach"]
+            }
+        }
+    }
+    set ports [dict create]
+    foreach pin $port_list {
+        dict set ports [dict get $pin net] [dict get $pin column]
+    }
+    set arrangement [dict merge $placement [dict create used [dict get $routing used] \
+        sequence $sequence devices $devices pins $pins routing $routing track_ys $track_ys \
+        down_top $down_top up_bottom $up_bottom ports $ports]]
+    return [dict create status routed arrangement $arrangement]
+}
+
+# Channel tracks keep the met1 pitch but start at the pull-down row.
+proc axtune::arrange::channel_tracks {devices} {
+    set up_width 0
+    set down_width 0
+    foreach edge [dict keys $devices] {
+        set width [axtune::template::units [dict get $devices $edge w]]
+        if {[dict get $devices $edge model] eq [axtune::template::get pull_up_model]} {
+            set up_width [max $up_width $width]
+        } else {
+            set down_width [max $down_width $width]
+        }
+    }
+    set down_top [expr {[u ndiff_bottom] + $down_width}]
+    set up_bottom [expr {[u pdiff_top] - $up_width}]
+    set track_ys {}
+    set y [expr {$down_top + [u pad_clearance_n]}]
+    while {$y <= $up_bottom - [u pad_clearance_p]} {
+        lappend track_ys $y
+        incr y [u met1_pitch]
+    }
+    return [list $track_ys $down_top $up_bottom]
+}
+
+# REPAIRS
+
+# The moves that would remove one cause of a refusal, each as
+# {split column}, {port name} or {clear from to distance}.
+proc axtune::arrange::repairs {attempt} {
+    set pins [dict get $attempt pins]
+    set positions [dict get $attempt placement positions]
+    set moves {}
+    foreach cause [dict get $attempt causes] {
+        lassign $cause first second layer
+        set a [lindex $pins $first]
+        set b [lindex $pins $second]
+        set item_a [dict get $a item]
+        set item_b [dict get $b item]
+        if {$item_a eq $item_b} {
+            if {[lindex $item_a 0] eq "column"} {
+                lappend moves [list split [lindex $item_a 1]]
+            }
+            continue
+        }
+        foreach item [list $item_a $item_b] {
+            if {[lindex $item 0] eq "port"} {
+                lappend moves [list port [lindex $item 1]]
+            }
+        }
+        if {[lindex $item_a 0] eq "port" || [lindex $item_b 0] eq "port"} {
+            continue
+        }
+        switch -- $layer {
+            li1 { set need [expr {[u li_width] + [u li_space]}] }
+            pad { set need [expr {2 * [pad_half] + [u poly_space]}] }
+            line {
+                set need [expr {1 + max([dict get $a reach_line], [dict get $b reach_line])}]
+            }
+            default { continue }
+        }
+        if {[dict get $positions $item_a] <= [dict get $positions $item_b]} {
+            lappend moves [list clear $item_a $item_b $need]
+        } else {
+            lappend moves [list clear $item_b $item_a $need]
+        }
+    }
+    return [lsort -unique $moves]
+}
+
+proc axtune::arrange::apply_repair {repair columns extras port_choice} {
+    switch -- [lindex $repair 0] {
+        split {
+            set columns [split_column $columns [lindex $repair 1]]
+            # Column numbers after the split move up by one.
+            set extras [lmap extra $extras {renumber $extra [lindex $repair 1]}]
+        }
+        port {
+            set port [lindex $repair 1]
+            dict incr port_choice $port
+        }
+        clear {
+            lappend extras [lrange $repair 1 3]
+        }
+    }
+    return [list $columns $extras $port_choice]
+}
+
+proc axtune::arrange::renumber {extra split} {
+    lassign $extra from to distance
+    set result {}
+    foreach item [list $from $to] {
+        if {[lindex $item 0] eq "column" && [lindex $item 1] > $split} {
+            set item [list column [expr {[lindex $item 1] + 1}]]
+        }
+        lappend result $item
+    }
+    return [list {*}$result $distance]
+}

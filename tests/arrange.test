@@ -1,0 +1,366 @@
+package require tcltest
+namespace import ::tcltest::test ::tcltest::cleanupTests
+
+set here [file dirname [info script]]
+foreach step {template netlist euler order channel arrange draw} {
+    source [file join $here .. axtune $step.tcl]
+}
+set arrange_cases [file join $here cases arrange]
+set channel_cases [file join $here cases channel]
+set einvn_plan [file join $here .. cells axtune_einvn_1 cell.tcl]
+
+# All lengths are Magic database units of 5 nm. From the template: contact
+# 34, gate to contact 11, poly space 42, diffusion extension 50, step gap 15,
+# diffusion past a licon 12, diffusion space 54, poly past polycont 10, li1
+# width and space 34, mcon landing half width 29, met1 space 28, bus tracks
+# at 46 + 92 k.
+
+proc einvn {} {
+    global here
+    return [axtune::netlist::read [file join $here cases netlist einvn.spice]]
+}
+
+proc devices_of {netlist} {
+    set devices [dict create]
+    foreach device [dict get $netlist devices] {
+        dict set devices [dict get $device name] $device
+    }
+    return $devices
+}
+
+proc rows_of {netlist} {
+    lassign [axtune::netlist::graphs [dict get $netlist devices]] up down
+    return [dict create up [axtune::euler::cover $up] down [axtune::euler::cover $down]]
+}
+
+proc unflipped {rows} {
+    set flips [dict create]
+    foreach row {up down} {
+        set index 0
+        foreach path [dict get $rows $row] {
+            dict set flips $row $index 0
+            incr index
+        }
+    }
+    return $flips
+}
+
+proc breakdown_sum {arrangement} {
+    set sum 0
+    dict for {kind length} [dict get $arrangement breakdown] {
+        incr sum $length
+    }
+    return $sum
+}
+
+# RULE DISTANCES
+
+# At L = 0.15 um (30): 15 + 11 + 17 = 43 to a contact, 86 (0.43 um) over one.
+test arrange-contact-reach-30 "L 30: 15 + 11 + 17 = 43" -body {
+    axtune::arrange::contact_reach 30
+} -result 43
+
+# An odd length puts its extra unit on the right, so the larger half counts.
+test arrange-contact-reach-31 "L 31: 16 + 11 + 17 = 44" -body {
+    axtune::arrange::contact_reach 31
+} -result 44
+
+test arrange-stack-30-30 "uncontacted node at L 30: 15 + 15 + 42 = 72 (0.36 um)" -body {
+    axtune::arrange::stack_distance 30 30
+} -result 72
+
+test arrange-stack-30-31 "uncontacted node at L 30 and 31: 15 + 16 + 42 = 73" -body {
+    axtune::arrange::stack_distance 30 31
+} -result 73
+
+test arrange-stack-31-30 "uncontacted node at L 31 and 30: 16 + 15 + 42 = 73" -body {
+    axtune::arrange::stack_distance 31 30
+} -result 73
+
+test arrange-step-30-30 "width change at L 30: 15 + 50 + 15 + 15 = 95 (0.475 um)" -body {
+    axtune::arrange::step_distance 30 30
+} -result 95
+
+test arrange-step-30-100 "width change at L 30 and 100: 15 + 50 + 15 + 50 = 130" -body {
+    axtune::arrange::step_distance 30 100
+} -result 130
+
+test arrange-end-margin "contact to cell side: 17 + 12 + 27 = 56" -body {
+    axtune::arrange::end_margin
+} -result 56
+
+test arrange-break "contacts across a diffusion break: 34 + 24 + 54 = 112" -body {
+    axtune::arrange::break_distance
+} -result 112
+
+# li1 pitch 68, pads 54 wide with poly space 42, a pad beside a 30 line
+# 27 + 15 + 42, trunks on one track 29 + 29 + 28 apart.
+test arrange-channel-options "reaches are one unit under each clearance" -body {
+    set options [axtune::arrange::channel_options {}]
+    lmap key {reach_li reach_pad reach_line separation track_gap} {dict get $options $key}
+} -result {67 95 83 2 86}
+
+test arrange-line-reach-50 "a pad beside a line of L 50: 27 + 25 + 42 - 1 = 93" -body {
+    axtune::arrange::line_reach 50
+} -result 93
+
+# PLACEMENT
+
+# Design review R16: the pull-down of a three-input NAND is a three-high
+# series stack, Y, two uncontacted nodes and VGND. On its own, with no
+# pull-up, its contacts and gates sit at 56, 99, 171, 243 and 286, and the
+# cell edge at 342, since 56 + 43 + 72 + 72 + 43 + 56 = 342.
+test arrange-stack-three-columns "a three-high series stack sits at the rule distances" -body {
+    set netlist [axtune::netlist::read [file join $arrange_cases stack_three.spice]]
+    set devices [devices_of $netlist]
+    lassign [axtune::netlist::graphs [dict get $netlist devices]] up down
+    set rows [dict create up {} down [axtune::euler::cover $down]]
+    set sequence [axtune::arrange::orient $rows {down {0 0}}]
+    set columns {}
+    for {set k 0} {$k < 3} {incr k} {
+        lappend columns [list -1 $k]
+    }
+    set placement [axtune::arrange::place $sequence $columns $devices {}]
+    list [lmap column [dict get $placement columns] {lindex $column 0}] \
+        [lmap node [dict get $placement nodes] {dict get $node contact}] \
+        [dict get $placement right] [dict get $placement width] \
+        [dict get $placement breakdown]
+} -result {{99 171 243} {56 {} {} 286} 342 368 {gate_pitch 0 contacts 86 width_changes 0 uncontacted_nodes 144 diffusion_break 0 end_margin 112 channel_clearances 0 rounding 26}}
+
+test arrange-clearance-loop "clearances that run both ways round a loop are refused" -body {
+    set netlist [axtune::netlist::read [file join $arrange_cases stack_three.spice]]
+    lassign [axtune::netlist::graphs [dict get $netlist devices]] up down
+    set sequence [axtune::arrange::orient [dict create up {} down [axtune::euler::cover $down]] {down {0 0}}]
+    axtune::arrange::place $sequence {{-1 0} {-1 1} {-1 2}} [devices_of $netlist] \
+        {{{column 2} {column 0} 10}}
+} -returnCodes error -result {arrange: the clearances between shapes form a loop that no placement meets}
+
+test arrange-clearance-widens "a clearance longer than the rule distance moves the later column" -body {
+    set netlist [axtune::netlist::read [file join $arrange_cases stack_three.spice]]
+    lassign [axtune::netlist::graphs [dict get $netlist devices]] up down
+    set sequence [axtune::arrange::orient [dict create up {} down [axtune::euler::cover $down]] {down {0 0}}]
+    set placement [axtune::arrange::place $sequence {{-1 0} {-1 1} {-1 2}} [devices_of $netlist] \
+        {{{column 0} {column 1} 84}}]
+    list [lmap column [dict get $placement columns] {lindex $column 0}] \
+        [dict get $placement breakdown]
+} -result {{99 183 255} {gate_pitch 0 contacts 86 width_changes 0 uncontacted_nodes 144 diffusion_break 0 end_margin 112 channel_clearances 12 rounding 14}}
+
+# SHARED COLUMNS
+
+test arrange-share-up-down "an up-only then a down-only column become one" -body {
+    axtune::arrange::share_columns {{0 -1} {-1 0} {1 1}}
+} -result {{0 0} {1 1}}
+
+test arrange-share-down-up "a down-only then an up-only column become one" -body {
+    axtune::arrange::share_columns {{1 1} {-1 2} {2 -1}}
+} -result {{1 1} {2 2}}
+
+test arrange-share-same-row "two up-only columns stay apart" -body {
+    axtune::arrange::share_columns {{0 -1} {1 -1} {-1 0}}
+} -result {{0 -1} {1 0}}
+
+test arrange-split "a split puts the pull-up gate first" -body {
+    axtune::arrange::split_column {{0 0} {1 2} {2 3}} 1
+} -result {{0 0} {1 -1} {-1 2} {2 3}}
+
+test arrange-renumber "a split moves the later columns of a clearance up by one" -body {
+    list [axtune::arrange::renumber {{column 0} {column 3} 84} 1] \
+        [axtune::arrange::renumber {{node up 0 1} {column 1} 68} 1]
+} -result {{{column 0} {column 4} 84} {{node up 0 1} {column 1} 68}}
+
+# Design review R15: both shared columns of the unflipped four-high stacks
+# cut their poly, one with P above Q and one with Q above P. The channel
+# refuses that as a cycle, and the arrangement splits one of them.
+test arrange-shared-cycle-refused "the channel names the two cuts of the cycle" -body {
+    set file [open [file join $channel_cases shared_cycle.pins]]
+    set pins [read $file]
+    close $file
+    set options [axtune::arrange::channel_options {}]
+    catch {axtune::channel::route $pins 6 $options} message details
+    list $message [dict get $details -errorcode]
+} -result {{channel: vertical constraint cycle P above Q above P} {AXTUNE CHANNEL CYCLE {{0 1 line} {0 1 line} {0 1 cut} {2 3 line} {2 3 line} {2 3 cut}}}}
+
+test arrange-shared-cycle-split "the cycle case ends in separate columns, not an error" -body {
+    set netlist [axtune::netlist::read [file join $channel_cases shared_cycle.spice]]
+    set plan [axtune::netlist::read_plan [file join $channel_cases shared_cycle.tcl]]
+    set rows [rows_of $netlist]
+    set flips [unflipped $rows]
+    set sequence [axtune::arrange::orient $rows $flips]
+    set before [axtune::arrange::share_columns [axtune::arrange::align $sequence [devices_of $netlist]]]
+    set arrangement [axtune::arrange::arrange $rows $flips [devices_of $netlist] $plan]
+    list $before [lmap column [dict get $arrangement columns] {lrange $column 1 2}]
+} -result {{{0 0} {1 1} {2 2} {3 3}} {{0 -1} {-1 0} {1 1} {2 2} {3 3}}}
+
+# REPAIRS
+
+proc attempt {positions pins causes} {
+    dict create pins $pins causes $causes placement [dict create positions $positions]
+}
+
+test arrange-repair-left-first "a clearance runs from the left item whichever pin comes first" -body {
+    set pins [list \
+        [dict create net A column 99 side both kind gate item {column 0} reach_line 83] \
+        [dict create net B column 56 side top kind contact item {node up 0 0}]]
+    set positions [dict create {column 0} 99 {node up 0 0} 56]
+    list [axtune::arrange::repairs [attempt $positions $pins {{0 1 li1}}]] \
+        [axtune::arrange::repairs [attempt $positions [lreverse $pins] {{0 1 li1}}]]
+} -result {{{clear {node up 0 0} {column 0} 68}} {{clear {node up 0 0} {column 0} 68}}}
+
+test arrange-repair-pad-line "a pad beside a line needs the larger line reach plus one" -body {
+    set pins [list \
+        [dict create net A column 100 side both kind gate item {column 0} reach_line 83] \
+        [dict create net B column 172 side top kind gate item {column 1} reach_line 93]]
+    set positions [dict create {column 0} 100 {column 1} 172]
+    list [axtune::arrange::repairs [attempt $positions $pins {{0 1 line}}]] \
+        [axtune::arrange::repairs [attempt $positions $pins {{0 1 pad}}]]
+} -result {{{clear {column 0} {column 1} 94}} {{clear {column 0} {column 1} 96}}}
+
+test arrange-repair-cut "two gates of one column are split, not moved apart" -body {
+    set pins [list \
+        [dict create net P column 100 side top kind gate item {column 2} reach_line 83] \
+        [dict create net Q column 100 side bottom kind gate item {column 2} reach_line 83]]
+    axtune::arrange::repairs [attempt [dict create {column 2} 100] $pins {{0 1 cut}}]
+} -result {{split 2}}
+
+test arrange-repair-port "a port pin in a conflict moves to its next track" -body {
+    set pins [list \
+        [dict create net A column 230 side both kind point item {port A}] \
+        [dict create net B column 219 side both kind gate item {column 1} reach_line 83]]
+    axtune::arrange::repairs [attempt [dict create {column 1} 219] $pins {{0 1 li1}}]
+} -result {{port A}}
+
+test arrange-narrowest "the repair of least width wins in either order" -body {
+    list [axtune::arrange::narrowest {{400 wide} {380 narrow}}] \
+        [axtune::arrange::narrowest {{380 narrow} {400 wide}}]
+} -result {narrow narrow}
+
+test arrange-narrowest-tie "of two repairs of one width the first wins" -body {
+    axtune::arrange::narrowest {{380 first} {380 second}}
+} -result first
+
+# PORT PINS
+
+test arrange-port-nearest "a port takes the track nearest its net" -body {
+    set pins [list [dict create net A column 219 side both kind gate]]
+    set plan [dict create pins {A {direction input side left} VPWR {direction power side both}}]
+    dict get [lindex [axtune::arrange::port_pins $pins $plan 460 {}] 0] column
+} -result 230
+
+# Pins at 100 and 219: track 230 lies 11 from 219, track 138 lies 38 from 100.
+test arrange-port-two-pins "the nearer of two pins decides, in either order" -body {
+    set plan [dict create pins {A {direction input side left}}]
+    set pins [list [dict create net A column 100 side both kind gate] [dict create net A column 219 side both kind gate]]
+    list [dict get [lindex [axtune::arrange::port_pins $pins $plan 460 {}] 0] column] \
+        [dict get [lindex [axtune::arrange::port_pins [lreverse $pins] $plan 460 {}] 0] column]
+} -result {230 230}
+
+# 184 lies 46 from both 138 and 230.
+test arrange-port-tie-left "a left port takes the lower of two tracks at one distance" -body {
+    set pins [list [dict create net A column 184 side both kind gate]]
+    set plan [dict create pins {A {direction input side left}}]
+    dict get [lindex [axtune::arrange::port_pins $pins $plan 460 {}] 0] column
+} -result 138
+
+test arrange-port-tie-right "a right port takes the higher of two tracks at one distance" -body {
+    set pins [list [dict create net A column 184 side both kind gate]]
+    set plan [dict create pins {A {direction output side right}}]
+    dict get [lindex [axtune::arrange::port_pins $pins $plan 460 {}] 0] column
+} -result 230
+
+test arrange-port-next "a port's second choice is its second nearest track" -body {
+    set pins [list [dict create net A column 219 side both kind gate]]
+    set plan [dict create pins {A {direction input side left}}]
+    dict get [lindex [axtune::arrange::port_pins $pins $plan 460 {A 1}] 0] column
+} -result 138
+
+test arrange-port-exhausted "a port with no track left is refused" -body {
+    set pins [list [dict create net A column 219 side both kind gate]]
+    set plan [dict create pins {A {direction input side left}}]
+    axtune::arrange::port_pins $pins $plan 460 {A 5}
+} -returnCodes error -result {arrange: port A has no bus track left}
+
+test arrange-port-unreached "a port that reaches no device is refused" -body {
+    set pins [list [dict create net A column 219 side both kind gate]]
+    set plan [dict create pins {B {direction input side left}}]
+    axtune::arrange::port_pins $pins $plan 460 {}
+} -returnCodes error -result {arrange: port B reaches no device}
+
+# SCORES
+
+test arrange-better-first "a smaller first key wins whatever follows" -body {
+    list [axtune::arrange::better {460 400 3} {552 300 1}] [axtune::arrange::better {552 300 1} {460 400 3}]
+} -result {1 0}
+
+test arrange-better-later "an equal first key falls to the next" -body {
+    list [axtune::arrange::better {460 400 3} {460 427 1}] [axtune::arrange::better {460 427 1} {460 400 3}]
+} -result {1 0}
+
+test arrange-better-equal "an equal score does not replace the first" -body {
+    axtune::arrange::better {460 427 5} {460 427 5}
+} -result 0
+
+# WIDTHS OF EINVN_1
+
+# Design review R13: at its own sizes and at the hd sizes (pfets 0.64 and
+# 1.0 um, nfets 0.42 and 0.65 um) einvn_1 is 5 tracks, 2.30 um.
+foreach {name path} [list own [file join $here cases netlist einvn.spice] \
+        hd [file join $arrange_cases einvn_hd_sizes.spice]] {
+    test arrange-einvn-width-$name "einvn_1 at the $name sizes is 5 tracks wide" -body {
+        set arrangement [axtune::arrange::layout [axtune::netlist::read $path] \
+            [axtune::netlist::read_plan $einvn_plan]]
+        list [dict get $arrangement width] [breakdown_sum $arrangement]
+    } -result {460 460}
+}
+
+# AREA BOUND
+
+test arrange-bound-at "a cell exactly as wide as its bound is within it" -body {
+    axtune::arrange::width_check [dict create width 460] [dict create area_bound 5]
+} -result {tracks 5 bound 5 over 0}
+
+test arrange-bound-over "a cell one track over its bound is over by one" -body {
+    axtune::arrange::width_check [dict create width 552] [dict create area_bound 5]
+} -result {tracks 6 bound 5 over 1}
+
+test arrange-bound-report "the report says when a cell is over its bound" -body {
+    list [axtune::arrange::bound_line cell [axtune::arrange::width_check [dict create width 460] [dict create area_bound 5]]] \
+        [axtune::arrange::bound_line cell [axtune::arrange::width_check [dict create width 552] [dict create area_bound 5]]]
+} -result {{cell area bound 5 tracks, 5 used, within} {cell area bound 5 tracks, 6 used, over by 1}}
+
+test arrange-bound-ragged "a width off the track grid is refused" -body {
+    axtune::arrange::width_check [dict create width 470] [dict create area_bound 5]
+} -returnCodes error -result {arrange: width 470 is not a whole number of 92 unit tracks}
+
+# SEARCH ERRORS
+
+test arrange-search-fault-surfaces "an error that is no refusal stops the search as itself" -body {
+    rename axtune::order::align saved_align
+    proc axtune::order::align {up down} {
+        error "align broke"
+    }
+    try {
+        axtune::arrange::layout [einvn] [axtune::netlist::read_plan $einvn_plan]
+    } on error message {
+        set message
+    } finally {
+        rename axtune::order::align {}
+        rename saved_align axtune::order::align
+    }
+} -result {align broke}
+
+test arrange-search-refusal-collected "refusals of every arrangement are reported together" -body {
+    rename axtune::channel::route saved_route
+    proc axtune::channel::route {args} {
+        error "channel: no room"
+    }
+    try {
+        axtune::arrange::layout [einvn] [axtune::netlist::read_plan $einvn_plan]
+    } on error message {
+        set message
+    } finally {
+        rename axtune::channel::route {}
+        rename saved_route axtune::channel::route
+    }
+} -match glob -result {arrange: no arrangement of * routes: *channel: no room*}
+
+cleanupTests
