@@ -204,22 +204,21 @@ proc axtune::draw::geometry {arrangement plan} {
         set nets [lsort -unique [lmap edge $edges {dict get $devices $edge gate}]]
         foreach net $nets {
             set y [dict get $net_y $net]
-            set top [expr {$y + $pad_y}]
-            set bottom [expr {$y - $pad_y}]
+            # Each gate gets a line of its own length from its row to the pad,
+            # since the two gates of one net in a column may differ in L.
             foreach edge $edges {
                 if {[dict get $devices $edge gate] ne $net} {
                     continue
                 }
                 set edge_length [axtune::template::units [dict get $devices $edge l]]
-                if {[dict get $devices $edge model] eq [axtune::template::get pull_up_model]} {
-                    set top $poly_high
-                } else {
-                    set bottom $poly_low
-                }
                 set gate_left [expr {$x - $edge_length / 2}]
                 set gate_right [expr {$gate_left + $edge_length}]
+                if {[dict get $devices $edge model] eq [axtune::template::get pull_up_model]} {
+                    lappend shapes [box poly $gate_left [expr {$y - $pad_y}] $gate_right $poly_high]
+                } else {
+                    lappend shapes [box poly $gate_left $poly_low $gate_right [expr {$y + $pad_y}]]
+                }
             }
-            lappend shapes [box poly $gate_left $bottom $gate_right $top]
             lappend shapes [box poly [expr {$x - $pad_x}] [expr {$y - $pad_y}] [expr {$x + $pad_x}] [expr {$y + $pad_y}]]
             lappend shapes [box polycont [expr {$x - $contact_half}] [expr {$y - $contact_half}] \
                 [expr {$x + $contact_half}] [expr {$y + $contact_half}]]

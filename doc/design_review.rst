@@ -200,10 +200,38 @@ Probe of router access
      - flow/pin_access.tcl on every row cell in R0 and MX (``make pin-access``); tests/pin_access.test, with the LEF as first landed, which must fail on TE_B
      - Pass. After the density repair axtune_einvn_1 has 14 access points on A, 4 on TE_B and 7 on Z, in R0 and in MX. The first-landed LEF fails with none on TE_B, and signoff ``faults`` catches the planted ``lef_pin_only``. tests/pin_access.test: 11 passed.
 
+Probe of the density repair
+---------------------------
+
+We drew einvn_1 at other lengths and widths with the new placement and ran Magic's full DRC on each, outside the test suite. Lengths of 0.18, 0.25 and 0.5 um on every gate, all widths at 0.42 um, and the three-high stack and shared-cycle cases of the unit tests came out clean apart from the tap rules (nwell.4, LU.2, LU.3), which a lone logic cell cannot meet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 22 22 21
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - latest result
+   * - gate lines of mixed length
+     - When the two gates of one net in a column had different lengths (MP_A at 0.35 um under MN_A at 0.15 um), the draw step painted one poly line at the last gate's length, which left the other gate's poly short (poly.8) and drew a different L.
+     - high
+     - Each gate gets a poly line of its own length from its row to the pad.
+     - ``draw-gate-lines-own-length`` in tests/draw.test on tests/cases/arrange/einvn_mixed_lengths.spice
+     - Pass. The test fails on the drawing code as it was. Magic extracts L = 0.35 and 0.25 um where the case sets them.
+   * - wide rows
+     - With pfets of 1.2 um or more beside nfets of 0.65 um, the channel holds 4 tracks, and einvn_1 needs 5. The arrangement step refuses the cell and names the nets that could not rise to the spill track.
+     - medium
+     - None yet. The refusal is an error, so the sizing loop must count such a point as infeasible. A pull-up of 1.2 um is twice the hd einvn_1's widest pfet.
+     - the probe above, not a unit test
+     - Open. Named for the sizing loop (order of work, step 5).
+
 Stage times
 -----------
 
-The clean-clone run of ``.ci/run`` for the pin-access repair gave these stage times on a machine with nproc 8.
+The clean-clone run of ``.ci/run`` for the density repair gave these stage times on a machine with nproc 8.
 
 .. list-table::
    :header-rows: 1
@@ -212,23 +240,23 @@ The clean-clone run of ``.ci/run`` for the pin-access repair gave these stage ti
      - wall (s)
      - CPU-minutes
      - budget, CPU-minutes
-   * - make unit (363 tests)
-     - 13.9
-     - 0.23
+   * - make unit (406 tests)
+     - 12.5
+     - 0.21
      - 2
    * - cell builds
-     - 1.8
+     - 1.6
      - 0.03
      - 5
    * - pin access
-     - 0.4
+     - 0.6
      - 0.01
      -
    * - signoff run
-     - 21.7
-     - 0.71
+     - 16.6
+     - 0.56
      - 50
    * - all of make test
-     - 38.2
-     - 0.99
+     - 31.6
+     - 0.82
      - 100

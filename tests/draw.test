@@ -299,6 +299,39 @@ test draw-einvn-hints "the layout carries the logic hints across its width" -bod
         PSDM [list 0 408 $width 816] HVTP [list 0 408 $width 816]]}
 } -result 1
 
+# GATE LINES
+
+# The sizing loop may give the two gates of one column different lengths.
+# Each transistor must lie under a poly line of its own length that passes
+# its diffusion by the poly extension (26) at both ends.
+test draw-gate-lines-own-length "each gate has a poly line of its own length past both diffusion edges" -body {
+    set plan [axtune::netlist::read_plan $einvn_plan]
+    set netlist [axtune::netlist::read [file join $here cases arrange einvn_mixed_lengths.spice]]
+    set layout [axtune::draw::geometry [axtune::arrange::layout $netlist $plan] $plan]
+    set extension [rule_units poly_extension]
+    set problems {}
+    set lengths {}
+    foreach shape [dict get $layout shapes] {
+        lassign $shape layer x1 y1 x2 y2
+        if {$layer ni {nfet pfethvt}} {
+            continue
+        }
+        lappend lengths [expr {$x2 - $x1}]
+        set covered 0
+        foreach poly [dict get $layout shapes] {
+            lassign $poly poly_layer px1 py1 px2 py2
+            if {$poly_layer eq "poly" && $px1 == $x1 && $px2 == $x2
+                    && $py1 <= $y1 - $extension && $py2 >= $y2 + $extension} {
+                set covered 1
+            }
+        }
+        if {!$covered} {
+            lappend problems "$layer at $x1..$x2 has no line of its own length"
+        }
+    }
+    list [lsort -integer $lengths] $problems
+} -result {{30 30 30 30 50 70} {}}
+
 # WIDTHS AGAINST THE WELL
 
 # A pull-down diffusion reaches 47 + W and must stay 68 (0.34 um) below the
