@@ -384,13 +384,13 @@ proc axtune::arrange::place {sequence columns devices extras} {
                     end [expr {$k == 0 || $k == $count}]]
                 if {$k == 0} {
                     if {$previous_end eq ""} {
-                        lappend constraints [list side $item [end_margin] end_margin]
+                        lappend constraints [list side $item [end_margin] end_margins]
                     } else {
-                        lappend constraints [list $previous_end $item [break_distance] diffusion_break]
+                        lappend constraints [list $previous_end $item [break_distance] diffusion_breaks]
                     }
                 }
                 if {$k == $count} {
-                    lappend constraints [list $item right [end_margin] end_margin]
+                    lappend constraints [list $item right [end_margin] end_margins]
                     set previous_end $item
                 }
                 if {$contacted} {
@@ -422,7 +422,7 @@ proc axtune::arrange::place {sequence columns devices extras} {
     for {set c 1} {$c < [llength $columns]} {incr c} {
         set previous [expr {$c - 1}]
         lappend constraints [list [list column $previous] [list column $c] \
-            [stack_distance [dict get $column_length $previous] [dict get $column_length $c]] gate_pitch]
+            [stack_distance [dict get $column_length $previous] [dict get $column_length $c]] gate_pitches]
     }
     foreach extra $extras {
         lassign $extra from to distance
@@ -463,8 +463,8 @@ proc axtune::arrange::place {sequence columns devices extras} {
     # BREAKDOWN
     set right [dict get $x right]
     set width [expr {[ceiling_division $right [u width_grid]] * [u width_grid]}]
-    set breakdown [dict create gate_pitch 0 contacts 0 width_changes 0 uncontacted_nodes 0 \
-        diffusion_break 0 end_margin 0 channel_clearances 0 rounding [expr {$width - $right}]]
+    set breakdown [dict create gate_pitches 0 contacts 0 width_changes 0 uncontacted_nodes 0 \
+        diffusion_breaks 0 end_margins 0 channel_clearances 0 rounding [expr {$width - $right}]]
     # A clearance counts only its excess over the rule distance it replaces.
     set rule_distance [dict create]
     foreach constraint $constraints {

@@ -123,7 +123,7 @@ Review of the density, area-bound and slice changes
      - medium
      - A column of two nets only while the graph stays acyclic; otherwise separate columns, with the cost in the plan report.
      - tests/cases/channel/shared_cycle, whose two shared columns cut their poly opposite ways: ``arrange-shared-cycle-refused`` and ``arrange-shared-cycle-split`` in tests/arrange.test
-     - Pass. The channel refuses the two cuts as a cycle, and the arrangement splits one column and keeps the other. A split costs at least a poly pitch of 0.36 um, which the breakdown shows as gate pitch.
+     - Pass. The channel refuses the two cuts as a cycle, and the arrangement splits one column and keeps the other. A split costs at least a poly pitch of 0.36 um, which the breakdown shows as gate pitches.
    * - R16
      - Two gates over an uncontacted node need 0.36 um, which the 0.23 um grid rounds to 0.46 um, the contacted pitch.
      - medium

@@ -125,7 +125,7 @@ test arrange-stack-three-columns "a three-high series stack sits at the rule dis
         [lmap node [dict get $placement nodes] {dict get $node contact}] \
         [dict get $placement right] [dict get $placement width] \
         [dict get $placement breakdown]
-} -result {{99 171 243} {56 {} {} 286} 342 368 {gate_pitch 0 contacts 86 width_changes 0 uncontacted_nodes 144 diffusion_break 0 end_margin 112 channel_clearances 0 rounding 26}}
+} -result {{99 171 243} {56 {} {} 286} 342 368 {gate_pitches 0 contacts 86 width_changes 0 uncontacted_nodes 144 diffusion_breaks 0 end_margins 112 channel_clearances 0 rounding 26}}
 
 test arrange-clearance-loop "clearances that run both ways round a loop are refused" -body {
     set netlist [axtune::netlist::read [file join $arrange_cases stack_three.spice]]
@@ -143,7 +143,7 @@ test arrange-clearance-widens "a clearance longer than the rule distance moves t
         {{{column 0} {column 1} 84}}]
     list [lmap column [dict get $placement columns] {lindex $column 0}] \
         [dict get $placement breakdown]
-} -result {{99 183 255} {gate_pitch 0 contacts 86 width_changes 0 uncontacted_nodes 144 diffusion_break 0 end_margin 112 channel_clearances 12 rounding 14}}
+} -result {{99 183 255} {gate_pitches 0 contacts 86 width_changes 0 uncontacted_nodes 144 diffusion_breaks 0 end_margins 112 channel_clearances 12 rounding 14}}
 
 # SHARED COLUMNS
 

@@ -346,7 +346,7 @@ test channel-units-same-row-lines "two top gates 72 apart cannot both reach thei
     list $message [dict get $details -errorcode]
 } -result {{channel: vertical constraint cycle A above B above A} {AXTUNE CHANNEL CYCLE {{0 1 line} {0 1 line}}}}
 
-test channel-units-causes-skip-supplies "causes count pins in the list given, supplies too" -body {
+test channel-units-causes-index "causes count pins in the list given, supplies among them" -body {
     catch {route [list [pin VPWR 0 top contact] [pin A 100 both gate] [pin B 150 top gate]] 6 $units} message details
     dict get $details -errorcode
 } -result {AXTUNE CHANNEL MEET {{1 2 line}}}

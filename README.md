@@ -6,7 +6,7 @@ The design is in the project's architecture note and design review, and `doc/des
 
 ## Cells
 
-The generator places gates and diffusion contacts at the kit's rule distances on Magic's 5 nm grid. Only the pins and the cell width sit on the 0.46 um track grid. Each plan report, `build/plan/CELL.report`, splits the width into gate pitch, contacts, width changes, uncontacted nodes, diffusion breaks, end margins, channel clearances and the rounding to whole tracks, and compares the width with the area bound in `cells/CELL/cell.tcl`. The bound is the hd neighbour's width in whole tracks. A cell over its bound still builds, and `signoff/pending` must then hold a width row for it.
+The generator places gates and diffusion contacts at the kit's rule distances on Magic's 5 nm grid. Only the pins and the cell width sit on the 0.46 um track grid. Each plan report, `build/plan/CELL.report`, splits the width into gate pitches, contacts, width changes, uncontacted nodes, diffusion breaks, end margins, channel clearances and the rounding to whole tracks, and compares the width with the area bound in `cells/CELL/cell.tcl`. The bound is the hd neighbour's width in whole tracks. A cell over its bound still builds, and `signoff/pending` must then hold a width row for it.
 
 These widths come from the clean-clone run of `.ci/run` for the density repair.
 
