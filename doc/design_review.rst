@@ -240,12 +240,12 @@ The clean-clone run of ``.ci/run`` for the density repair gave these stage times
      - wall (s)
      - CPU-minutes
      - budget, CPU-minutes
-   * - make unit (406 tests)
-     - 12.5
-     - 0.21
+   * - make unit (407 tests)
+     - 11.2
+     - 0.19
      - 2
    * - cell builds
-     - 1.6
+     - 1.5
      - 0.03
      - 5
    * - pin access
@@ -253,10 +253,10 @@ The clean-clone run of ``.ci/run`` for the density repair gave these stage times
      - 0.01
      -
    * - signoff run
-     - 16.6
-     - 0.56
+     - 16.9
+     - 0.59
      - 50
    * - all of make test
-     - 31.6
+     - 30.5
      - 0.82
      - 100
