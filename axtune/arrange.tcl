@@ -1,18 +1,10 @@
 namespace eval axtune::arrange {
-    namespace path ::tcl::mathfunc
+    namespace path {::tcl::mathfunc ::axtune::template}
 }
 
 # All positions are Magic database units of 5 nm (magscale 1 2). Gates and
 # diffusion contacts sit at the rule distances. Only pins and the cell width
 # sit on the 0.46 um track grid, with tracks at x = 46 + 92 k.
-
-proc axtune::arrange::u {name} {
-    return [axtune::template::units [axtune::template::get $name]]
-}
-
-proc axtune::arrange::supplies {} {
-    return {VPWR VGND}
-}
 
 # RULE DISTANCES
 

@@ -1,17 +1,9 @@
 namespace eval axtune::draw {
-    namespace path ::tcl::mathfunc
+    namespace path {::tcl::mathfunc ::axtune::template}
 }
 
 # All geometry is in Magic database units (5 nm, magscale 1 2). The
 # arrangement step gives every position; met1 track k sits at y = 34 + 68 k.
-
-proc axtune::draw::u {name} {
-    return [axtune::template::units [axtune::template::get $name]]
-}
-
-proc axtune::draw::supplies {} {
-    return {VPWR VGND}
-}
 
 # GEOMETRY
 

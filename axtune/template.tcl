@@ -78,3 +78,12 @@ proc axtune::template::get {name} {
 proc axtune::template::units {um} {
     return [expr {round($um * [get magic_scale])}]
 }
+
+# A named rule as whole database units.
+proc axtune::template::u {name} {
+    return [units [get $name]]
+}
+
+proc axtune::template::supplies {} {
+    return {VPWR VGND}
+}

@@ -179,16 +179,16 @@ test draw-tap-own-implants "each tap hint stays an implant space off the well ed
 test draw-tap-nsdm "the NSDM hint covers the grown n-tap and keeps off the grown p-tap" -body {
     set tap [axtune::draw::tap]
     set nsdm [dict get $tap hints NSDM]
-    set n_tap [grow [shape_of $tap nsubdiff] [axtune::draw::u implant_growth]]
-    set p_tap [grow [shape_of $tap psubdiff] [axtune::draw::u implant_growth]]
+    set n_tap [grow [shape_of $tap nsubdiff] [axtune::template::u implant_growth]]
+    set p_tap [grow [shape_of $tap psubdiff] [axtune::template::u implant_growth]]
     list [inside $n_tap $nsdm] [touches $p_tap $nsdm]
 } -result {1 0}
 
 test draw-tap-psdm "the PSDM hint covers the grown p-tap and keeps off the grown n-tap" -body {
     set tap [axtune::draw::tap]
     set psdm [dict get $tap hints PSDM]
-    set p_tap [grow [shape_of $tap psubdiff] [axtune::draw::u implant_growth]]
-    set n_tap [grow [shape_of $tap nsubdiff] [axtune::draw::u implant_growth]]
+    set p_tap [grow [shape_of $tap psubdiff] [axtune::template::u implant_growth]]
+    set n_tap [grow [shape_of $tap nsubdiff] [axtune::template::u implant_growth]]
     list [inside $p_tap $psdm] [touches $n_tap $psdm]
 } -result {1 0}
 
