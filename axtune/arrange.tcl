@@ -214,7 +214,7 @@ proc axtune::arrange::arrange {rows flips devices plan} {
         foreach repair $repairs {
             set trial [apply_repair $repair $columns $extras $port_choice]
             lassign $trial trial_columns trial_extras
-            if {[catch {place $sequence $trial_columns $devices $trial_extras} placement]} {
+            if {[catch {place $sequence $trial_columns $devices $trial_extras [dict keys [dict get $plan pins]]} placement]} {
                 if {![string match {arrange: *} $placement]} {
                     error $placement
                 }
@@ -324,7 +324,9 @@ proc axtune::arrange::split_column {columns index} {
 # Positions every gate column and contacted node by the longest path over
 # the rule distances and the clearances added by repairs. Each constraint is
 # {from to distance kind}; the kinds are the lines of the width breakdown.
-proc axtune::arrange::place {sequence columns devices extras} {
+# A node is contacted at a sub-cell end, on a supply or a port, or where its
+# net reaches anything else.
+proc axtune::arrange::place {sequence columns devices extras {ports {}}} {
     set constraints {}
     set column_of [dict create]
     set index 0
@@ -364,7 +366,7 @@ proc axtune::arrange::place {sequence columns devices extras} {
                 set left [expr {$k > 0 ? [lindex $edges [expr {$k - 1}]] : ""}]
                 set right [expr {$k < $count ? [lindex $edges $k] : ""}]
                 set contacted [expr {$k == 0 || $k == $count || $net in [supplies]
-                    || [dict get $uses $net] > 1}]
+                    || $net in $ports || [dict get $uses $net] > 1}]
                 set widths {}
                 foreach edge [list $left $right] {
                     if {$edge ne ""} {
@@ -614,7 +616,7 @@ proc axtune::arrange::port_pins {pins plan width port_choice} {
 # ROUTING
 
 proc axtune::arrange::try_route {sequence columns devices plan extras port_choice} {
-    set placement [place $sequence $columns $devices $extras]
+    set placement [place $sequence $columns $devices $extras [dict keys [dict get $plan pins]]]
     lassign [channel_pins $sequence $placement $devices] pins spill_blocked
     if {[catch {port_pins $pins $plan [dict get $placement width] $port_choice} port_list]} {
         return [dict create status refused message $port_list causes {} pins $pins placement $placement]

@@ -145,6 +145,21 @@ test arrange-clearance-widens "a clearance longer than the rule distance moves t
         [dict get $placement breakdown]
 } -result {{99 183 255} {gate_pitches 0 contacts 86 width_changes 0 uncontacted_nodes 144 diffusion_breaks 0 end_margins 112 channel_clearances 12 rounding 14}}
 
+# A port that is the middle node of one row, used nowhere else, still needs
+# a contact to reach its pin.
+test arrange-middle-ports "ports that are single middle nodes get contacts" -body {
+    set netlist [axtune::netlist::read [file join $arrange_cases middle_ports.spice]]
+    set plan [axtune::netlist::read_plan [file join $arrange_cases middle_ports.tcl]]
+    set arrangement [axtune::arrange::layout $netlist $plan]
+    set contacted {}
+    foreach node [dict get $arrangement nodes] {
+        if {[dict get $node net] in {X Y} && [dict get $node contact] ne ""} {
+            lappend contacted [dict get $node net]
+        }
+    }
+    lsort $contacted
+} -result {X Y}
+
 # SHARED COLUMNS
 
 test arrange-share-up-down "an up-only then a down-only column become one" -body {
