@@ -1,4 +1,4 @@
-CELLS := axtune_einvn_1 axtune_tap_1
+CELLS := axtune_einvn_1 axtune_mux2_1 axtune_tap_1
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 STAGE := python3 flow/stage.py
@@ -6,10 +6,15 @@ STAGE := python3 flow/stage.py
 # xschem exits without a netlist when HOME has no .xschem folder.
 export HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all cells unit pin-access test signoff update clean
+.PHONY: all cells unit check pin-access test signoff update clean
 .DELETE_ON_ERROR:
 
-all: cells
+CORNERS := tt_025C_1v80 ss_100C_1v60
+LOGIC_CELLS := axtune_einvn_1 axtune_mux2_1
+TYPICAL := tt_025C_1v80
+
+all: cells characterise
+
 
 cells:
 	@$(STAGE) cells $(MAKE) --no-print-directory build-cells
@@ -40,6 +45,29 @@ build/lef/axtune_bit.lef: axtune/template.tcl axtune/views.tcl
 	@mkdir -p build/lef
 	tclsh axtune/site.tcl $@
 
+# CHARACTERISATION
+# signoff extract writes the netlists that the arcs check simulates again, so
+# the Liberty is made from the very same netlists.
+characterise:
+	@$(STAGE) characterise $(MAKE) --no-print-directory build-characterise
+
+.PHONY: characterise build-characterise
+build-characterise: $(foreach corner,$(CORNERS),build/lib/axtune__$(corner).lib) \
+	$(foreach cell,$(CELLS),build/verilog/$(cell).v)
+
+build/extracted/stamp: $(foreach cell,$(CELLS),build/mag/$(cell).mag build/spice/$(cell).spice) signoff/axtune.toml
+	@mkdir -p build/extracted
+	signoff extract signoff/axtune.toml $(LOGIC_CELLS) > build/extracted/extract.log 2>&1 || { cat build/extracted/extract.log; exit 1; }
+	@touch $@
+
+build/lib/axtune__%.lib: build/extracted/stamp $(foreach cell,$(LOGIC_CELLS),cells/$(cell)/cell.tcl build/lef/$(cell).lef) $(wildcard axtune/*.tcl)
+	@mkdir -p build/lib
+	tclsh axtune/axtune.tcl characterise $* $@ $(LOGIC_CELLS)
+
+build/verilog/%.v: build/lib/axtune__$(TYPICAL).lib cells/%/cell.tcl
+	@mkdir -p build/verilog
+	tclsh axtune/axtune.tcl verilog $* $< $@
+
 unit:
 	@$(STAGE) unit tclsh tests/all.tcl
 
@@ -62,16 +90,24 @@ run-pin-access: build-cells
 signoff:
 	@$(STAGE) signoff signoff run signoff/axtune.toml
 
+# Own checks of the built views that signoff does not simulate again.
+check:
+	@$(STAGE) check tclsh tests/all.tcl 'built/*.test'
+
 test:
 	@$(MAKE) --no-print-directory unit
 	@$(MAKE) --no-print-directory all
+	@$(MAKE) --no-print-directory check
 	@$(MAKE) --no-print-directory pin-access
 	@$(MAKE) --no-print-directory signoff
 
 # Copies the built views over the committed ones after a change to the generator.
-update: cells
+update: all
 	cp $(foreach cell,$(CELLS),build/mag/$(cell).mag) mag/
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) build/lef/axtune_bit.lef lef/
+	@mkdir -p lib verilog
+	cp $(foreach corner,$(CORNERS),build/lib/axtune__$(corner).lib) lib/
+	cp $(foreach cell,$(CELLS),build/verilog/$(cell).v) verilog/
 
 clean:
 	rm -rf build

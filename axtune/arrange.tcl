@@ -74,8 +74,9 @@ proc axtune::arrange::track_x {k} {
 
 # Lays out a logic cell. Tries both orientations of each sub-cell in a fixed
 # order, and keeps the narrowest arrangement in whole tracks that the channel
-# router accepts, then the one with the least drawn width, then the one with
-# fewer tracks, then the first.
+# router accepts, then the one whose ports best keep their planned sides, then
+# the one with the least drawn width, then the one with fewer tracks, then the
+# first.
 proc axtune::arrange::layout {netlist plan} {
     set devices [dict create]
     foreach device [dict get $netlist devices] {
@@ -135,7 +136,8 @@ proc axtune::arrange::layout {netlist plan} {
             lappend failures $arrangement
             continue
         }
-        set score [list [dict get $arrangement width] [dict get $arrangement right] [dict get $arrangement used]]
+        set score [list [dict get $arrangement width] [side_cost $arrangement $sides] \
+            [dict get $arrangement right] [dict get $arrangement used]]
         if {$best eq "" || [better $score $best_score]} {
             set best $arrangement
             set best_score $score
@@ -148,6 +150,21 @@ proc axtune::arrange::layout {netlist plan} {
     }
     dict set best weights $weights
     return $best
+}
+
+# Ports planned on the left should lie left and those on the right should lie
+# right. The cost is the sum of the port x positions, negated for right-side
+# ports, so of two equally wide arrangements the one that keeps the pin plan
+# better has the lower cost.
+proc axtune::arrange::side_cost {arrangement sides} {
+    set cost 0
+    dict for {port x} [dict get $arrangement ports] {
+        switch -- [dict get $sides $port] {
+            left {incr cost $x}
+            right {incr cost [expr {-$x}]}
+        }
+    }
+    return $cost
 }
 
 # True when the first score list is smaller, key by key.
@@ -624,23 +641,53 @@ proc axtune::arrange::try_route {sequence columns devices plan extras port_choic
     set pins [concat $pins $port_list]
     set tracks [channel_tracks $devices]
     lassign $tracks track_ys down_top up_bottom
-    set code [catch {axtune::channel::route $pins [llength $track_ys] [channel_options $spill_blocked]} \
-        routing options]
-    if {$code} {
-        set error_code [dict get $options -errorcode]
-        if {[lrange $error_code 0 1] ne {AXTUNE CHANNEL}} {
-            return -options $options $routing
+    # The left-edge packing depends on the direction it sweeps in, while the
+    # conflicts between shapes do not. Where it spills, the same pins are
+    # swept from the right, mirrored, and the tracks found hold for both.
+    set width [dict get $placement width]
+    set refusal ""
+    foreach mirrored {0 1} {
+        set route_pins $pins
+        set blocked $spill_blocked
+        if {$mirrored} {
+            set route_pins [lmap pin $pins {dict set pin column [expr {$width - [dict get $pin column]}]}]
+            set blocked [lmap entry $spill_blocked {list [expr {$width - [lindex $entry 0]}] [lindex $entry 1]}]
         }
-        set causes [expr {[lindex $error_code 2] in {MEET CYCLE} ? [lindex $error_code 3] : {}}]
-        return [dict create status refused message $routing causes $causes pins $pins placement $placement]
-    }
-    foreach net [dict get $routing spill] {
-        foreach pin $pins {
-            if {[dict get $pin net] eq $net && ([dict get $pin kind] ne "contact" || [dict get $pin side] ne "top")} {
-                return [dict create status refused causes {} pins $pins placement $placement message \
-                    "arrange: spilled net $net has a pin that is not a pull-up contact, which the spill track cannot reach"]
+        set code [catch {axtune::channel::route $route_pins [llength $track_ys] [channel_options $blocked]} \
+            routing options]
+        if {$code} {
+            set error_code [dict get $options -errorcode]
+            if {[lrange $error_code 0 1] ne {AXTUNE CHANNEL}} {
+                return -options $options $routing
+            }
+            if {[lindex $error_code 2] in {MEET CYCLE}} {
+                return [dict create status refused message $routing causes [lindex $error_code 3] \
+                    pins $pins placement $placement]
+            }
+            if {$refusal eq ""} {
+                set refusal $routing
+            }
+            continue
+        }
+        set unreachable ""
+        foreach net [dict get $routing spill] {
+            foreach pin $pins {
+                if {[dict get $pin net] eq $net && ([dict get $pin kind] ne "contact" || [dict get $pin side] ne "top")} {
+                    set unreachable "arrange: spilled net $net has a pin that is not a pull-up contact,\
+                        which the spill track cannot reach"
+                }
             }
         }
+        if {$unreachable eq ""} {
+            set refusal ""
+            break
+        }
+        if {$refusal eq ""} {
+            set refusal $unreachable
+        }
+    }
+    if {$refusal ne ""} {
+        return [dict create status refused causes {} pins $pins placement $placement message $refusal]
     }
     set ports [dict create]
     foreach pin $port_list {

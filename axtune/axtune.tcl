@@ -1,10 +1,13 @@
 set axtune_root [file dirname [file dirname [file normalize [info script]]]]
-foreach step {template netlist euler order channel arrange draw views} {
+foreach step {template netlist euler order channel arrange draw views function characterise} {
     source [file join $axtune_root axtune $step.tcl]
 }
 
 proc usage {} {
-    puts stderr "usage: tclsh axtune/axtune.tcl plan CELL NETLIST PLAN_OUT"
+    puts stderr "usage: tclsh axtune/axtune.tcl plan CELL NETLIST PLAN_OUT
+       tclsh axtune/axtune.tcl characterise CORNER LIBERTY_OUT CELL ...
+       tclsh axtune/axtune.tcl job CELL CORNER JOB FOLDER
+       tclsh axtune/axtune.tcl verilog CELL LIBERTY VERILOG_OUT"
     exit 2
 }
 
@@ -47,6 +50,44 @@ if {[catch {
                 puts [axtune::views::arrangement_report $cell $arrangement]
                 puts [axtune::arrange::bound_line $cell [axtune::arrange::width_check $arrangement $plan]]
             }
+        }
+        characterise {
+            if {[llength $argv] < 4} {
+                usage
+            }
+            set cells [lassign $argv - corner_name out_path]
+            set limit [expr {[info exists env(AXTUNE_JOBS)] ? $env(AXTUNE_JOBS) : [exec nproc]}]
+            set results [axtune::characterise::run_all $axtune_root $corner_name $cells $limit]
+            set entries {}
+            foreach cell $cells {
+                set plan [axtune::netlist::read_plan [file join $axtune_root cells $cell cell.tcl]]
+                set width [axtune::views::lef_width [file join $axtune_root build lef $cell.lef]]
+                set by_job [dict create]
+                set cpu 0
+                dict for {job entry} [dict get $results $cell] {
+                    dict set by_job $job [dict create result [dict get $entry result]]
+                    set cpu [expr {$cpu + [dict get $entry cpu]}]
+                }
+                lappend entries [list $cell $plan $width $by_job]
+                puts [format "characterise %s %s: %d jobs, %.2f CPU-minutes" $cell $corner_name [dict size $by_job] [expr {$cpu / 60.0}]]
+            }
+            axtune::views::write_liberty $out_path [axtune::characterise::corner $corner_name] $entries
+        }
+        job {
+            if {[llength $argv] != 5} {
+                usage
+            }
+            lassign $argv - cell corner_name job folder
+            axtune::characterise::run_job $cell $corner_name [file join $axtune_root cells $cell cell.tcl] \
+                [file join $axtune_root build extracted $cell.spice] [file join $folder ngspice] $job [file join $folder result.tcl]
+        }
+        verilog {
+            if {[llength $argv] != 4} {
+                usage
+            }
+            lassign $argv - cell liberty_path out_path
+            set plan [axtune::netlist::read_plan [file join $axtune_root cells $cell cell.tcl]]
+            axtune::views::write_verilog $out_path $plan $liberty_path lib/[file tail $liberty_path]
         }
         default {
             usage

@@ -71,7 +71,6 @@ proc axtune::draw::geometry {arrangement plan} {
     set landing_x [expr {$contact_half + [u met1_enclose_end]}]
     set trunk_half [expr {[u met1_width] / 2}]
     set li_pad_y [expr {$contact_half + [u li_enclose_end]}]
-    set mcon_pitch [expr {[u contact_size] + [u mcon_space]}]
     set height [u bit_pitch]
     set width [dict get $arrangement width]
     set devices [dict get $arrangement devices]
@@ -93,28 +92,14 @@ proc axtune::draw::geometry {arrangement plan} {
     }
 
     # LANDING CLUSTERS
-    # Pins of one net closer than the mcon pitch share one li1 bridge and one
-    # mcon, which sits on the port's track where the cluster holds the port.
+    # Pins of one net whose landings would stand closer than the met1 space
+    # share one li1 bridge and one mcon, which sits on the port's track where
+    # the cluster holds the port.
     set net_columns [dict create]
     foreach pin [dict get $arrangement pins] {
         dict lappend net_columns [dict get $pin net] [dict get $pin column]
     }
-    set clusters [dict create]
-    dict for {net columns} $net_columns {
-        set columns [lsort -integer -unique $columns]
-        set cluster [list [lindex $columns 0]]
-        set list {}
-        foreach column [lrange $columns 1 end] {
-            if {$column - [lindex $cluster end] < $mcon_pitch} {
-                lappend cluster $column
-            } else {
-                lappend list $cluster
-                set cluster [list $column]
-            }
-        }
-        lappend list $cluster
-        dict set clusters $net $list
-    }
+    set clusters [clusters $net_columns [expr {2 * $landing_x + [u met1_space]}]]
     set metal_nets {}
     dict for {net list} $clusters {
         if {[llength $list] > 1} {
@@ -182,6 +167,7 @@ proc axtune::draw::geometry {arrangement plan} {
     }
 
     # GATE POLY AND PADS
+    set pad_columns [dict create]
     set poly_low [expr {[u ndiff_bottom] - [u poly_extension]}]
     set poly_high [expr {[u pdiff_top] + [u poly_extension]}]
     foreach column [dict get $arrangement columns] {
@@ -215,8 +201,15 @@ proc axtune::draw::geometry {arrangement plan} {
             lappend shapes [box polycont [expr {$x - $contact_half}] [expr {$y - $contact_half}] \
                 [expr {$x + $contact_half}] [expr {$y + $contact_half}]]
             lappend shapes [box locali [expr {$x - $li_half}] [expr {$y - $li_pad_y}] [expr {$x + $li_half}] [expr {$y + $li_pad_y}]]
+            dict lappend pad_columns $net $x
         }
     }
+
+    # POLY BRIDGES
+    # Two pads of one net on one track closer than the poly space are joined,
+    # since Magic's poly spacing rule holds within a net too.
+    set column_xs [lmap column [dict get $arrangement columns] {lindex $column 0}]
+    lappend shapes {*}[poly_bridges $pad_columns $net_y $column_xs $pad_x $pad_y]
 
     # DIFFUSION CONTACTS AND BRANCHES
     foreach node [dict get $arrangement nodes] {
@@ -316,6 +309,50 @@ proc axtune::draw::geometry {arrangement plan} {
     }
 
     return [finish $shapes $labels $width logic]
+}
+
+# Groups each net's pin columns into clusters: neighbours closer than the
+# limit share one cluster.
+proc axtune::draw::clusters {net_columns limit} {
+    set clusters [dict create]
+    dict for {net columns} $net_columns {
+        set columns [lsort -integer -unique $columns]
+        set cluster [list [lindex $columns 0]]
+        set list {}
+        foreach column [lrange $columns 1 end] {
+            if {$column - [lindex $cluster end] < $limit} {
+                lappend cluster $column
+            } else {
+                lappend list $cluster
+                set cluster [list $column]
+            }
+        }
+        lappend list $cluster
+        dict set clusters $net $list
+    }
+    return $clusters
+}
+
+# Poly between two pads of one net on one track closer than the poly space.
+# A gate column between them would be shorted, which is an error.
+proc axtune::draw::poly_bridges {pad_columns net_y column_xs pad_x pad_y} {
+    set shapes {}
+    dict for {net xs} $pad_columns {
+        set xs [lsort -integer $xs]
+        set y [dict get $net_y $net]
+        foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
+            if {$right - $left - 2 * $pad_x >= [u poly_space]} {
+                continue
+            }
+            foreach x $column_xs {
+                if {$x > $left && $x < $right} {
+                    error "draw: pads of net $net at $left and $right are too close to join across the gate at $x"
+                }
+            }
+            lappend shapes [box poly $left [expr {$y - $pad_y}] $right [expr {$y + $pad_y}]]
+        }
+    }
+    return $shapes
 }
 
 proc axtune::draw::landing {x y} {

@@ -61,6 +61,26 @@ namespace eval axtune::template {
     dict set rule pad_clearance_p    0.32   ;# pull-up diffusion edge to a poly pad's centre (licon.9 with psdm.5a)
     dict set rule spill_track        10     ;# met1 track index of the over-cell spill track
 
+    # CHARACTERISATION
+    dict set rule gmin               1e-15  ;# leakage needs gmin at 1e-15 or less
+    dict set rule transitions        {0.01 0.04 0.15 0.5 1.5} ;# ns, 20 % to 80 %, first table index
+    dict set rule loads              {0.0005 0.002 0.006 0.018 0.05} ;# pF at drive 1, second table index
+    dict set rule nominal_load       0.01   ;# pF at drive 1, for arcs timed at one load
+    dict set rule slew_low           0.2    ;# transition thresholds, share of the swing
+    dict set rule slew_high          0.8
+    dict set rule edge_start_ns      0.1    ;# input edge starts here
+    dict set rule release_ns         0.05   ;# an enable arc's output is let go here, at the opposite rail
+    dict set rule settle_ns          1.0    ;# time after the ramp before the output must settle
+    dict set rule settle_per_farad   1e5    ;# s/F more settling time for the load
+    dict set rule settle_tries       4      ;# doublings of the settling time before a point fails
+    dict set rule disable_resistance 100e3  ;# ohm to the opposite rail in a disable arc
+    dict set rule disable_share      0.1    ;# share of the swing that ends a disable arc
+    dict set rule disable_time_constants 3  ;# RC of the pull resistor and load simulated after the ramp
+    dict set rule capacitance_transition 100e-12 ;# s, input ramp for pin capacitance
+    dict set rule extra_points       2      ;# index points added on each axis where a table bends
+    dict set rule bend_share         0.02   ;# a midpoint off the straight line by more than this goes in
+    dict set rule bend_seconds       1e-12  ;# and by more than this
+
     # MAGIC
     dict set rule magic_scale        200    ;# database units per um (magscale 1 2)
     dict set rule timestamp          1767225600 ;# fixed, so rebuilt layouts are identical

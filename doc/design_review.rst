@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table holds every finding of the design reviews of axtune: the review of the plan (R1 to R12 of "Design review of the architecture"), the review of the density, area-bound and slice changes (R13 to R17 in the same document), the second review of the plan, and the probe of router access. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its latest result.
+This table holds every finding of the design reviews of axtune: the review of the plan (R1 to R12 of "Design review of the architecture"), the review of the density, area-bound and slice changes (R13 to R17 in the same document), the second review of the plan, the probes of router access and of the density repair, and the findings of the build of axtune_mux2_1 and the characteriser. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its latest result.
 
 Results come from the clean-clone run of ``.ci/run`` for the change that last touched the row, unless the row names another run. A row whose part is not built yet names the step of the architecture's order of work, or the repair, that builds it.
 
@@ -25,7 +25,7 @@ Review of the plan
      - high
      - Every logic and tap cell carries MASKHINTS_NSDM, MASKHINTS_PSDM and MASKHINTS_HVTP across its full width, split at the well edge.
      - signoff ``drc`` and ``abutment`` on every pair and flip; signoff ``routed`` DRC; ``draw-logic-hints`` and ``draw-tap-*`` in tests/draw.test
-     - ``drc`` and ``abutment`` pass for axtune_einvn_1 and axtune_tap_1, and the draw tests pass. Fill cells come with step 3, ``routed`` with step 4.
+     - ``drc`` and ``abutment`` pass for axtune_einvn_1, axtune_mux2_1 and axtune_tap_1, and the draw tests pass. Fill cells come with step 3, ``routed`` with step 4.
    * - R2
      - The sizing loop moved a W by 0.04 um in 80 evaluations, could not leave an infeasible start, and stopped at the first leakage bin edge.
      - high
@@ -36,14 +36,14 @@ Review of the plan
      - Leakage taken from VPWR and VGND alone missed the pfet drain-to-well current and picked the wrong worst vector of the kit's ebufn_2.
      - high
      - VPB tied to the VPWR source and VNB to the VGND source; a vector's leakage is the larger of the two supply sums.
-     - a unit test on the kit's ebufn_2 vector; a second simulation of one vector per three-state cell
-     - Not built. Order of work, step 2 (characterisation).
+     - ``characterise-ebufn2-well-current`` in tests/characterise.test on the kit's ebufn_2; ``built-leakage-einvn`` and ``built-leakage-mux2`` in tests/built/models.test, which run benches/check_leakage.sp with the four supplies apart and sum them by hand
+     - Pass. The kit's ebufn_2 with TE_B = 1, A = 0 and Z held at 0 draws 4.52 pA from VPWR and VPB together and returns 1.49 pA through VGND and VNB. Every state of both cells agrees with the hand sums within 2 %.
    * - R4
      - A three-state output floats on TE_B rising, so no disable delay could be measured, while signoff's ``liberty`` requires the arc.
      - high
      - Disable arcs timed to a 10 % move of the output with a 100 kohm resistor to the opposite rail; enable arcs start at the opposite rail.
-     - signoff ``liberty`` on axtune_einvn_1 and axtune_ebufn_2; one disable point against a second simulation
-     - Not built. Order of work, step 2 (characterisation).
+     - signoff ``liberty`` on axtune_einvn_1 and axtune_ebufn_2; ``built-disable-point`` in tests/built/models.test, which runs benches/check_disable_einvn_1.sp
+     - Pass for axtune_einvn_1. signoff ``liberty`` passes at both corners, and the disable point at 0.15 ns and 6 fF agrees with the second simulation within 2 %. axtune_ebufn_2 comes with step 3.
    * - R5
      - The plain search over edge orders would take about 12 hours per 13-edge mux4 network.
      - high
@@ -61,7 +61,7 @@ Review of the plan
      - high
      - Two li1 shapes closer than 0.34 um, two poly pads closer than 0.48 um, and a pad closer than 0.42 um to another gate's poly line get a constraint edge that staggers them. A pair that can sit nowhere is moved apart by the arrangement step.
      - ``channel-pad-*``, ``channel-vertical-*`` and ``channel-units-*`` in tests/channel.test; ``arrange-repair-*`` in tests/arrange.test; signoff ``drc`` on every cell
-     - Pass with gates at the rule distances. signoff ``drc`` passes on axtune_einvn_1 at 2.30 um.
+     - Pass with gates at the rule distances. signoff ``drc`` passes on axtune_einvn_1 at 2.30 um and axtune_mux2_1 at 4.14 um.
    * - R8
      - Pin sides taken from the placement would ask for a layout other than the shipped one.
      - medium
@@ -73,19 +73,19 @@ Review of the plan
      - low
      - ``make corners`` writes to build/ only.
      - ``[[rebuilt]]`` naming exactly the tt and ss Liberty files
-     - Not built. Order of work, steps 2 and 6.
+     - Pass. ``[[rebuilt]]`` compares lib/*.lib with build/lib/*.lib, and only tt and ss are written. ``make corners`` comes with step 6.
    * - R10
      - The A0/S swap could fail in characterisation or agree with a derived function before ``logic`` saw it.
      - medium
      - The fault's build re-netlists and redraws axtune_mux2_1 only; functions are written by hand in cell.tcl.
      - signoff ``faults`` reporting the entry caught by ``logic``
-     - Not built. Order of work, step 2 (axtune_mux2_1).
+     - Pass. The fault ``mux2_a0_s_swap`` swaps A0 and S at every device of the schematic, and its build remakes only axtune_mux2_1's netlist, layout and LEF.
    * - R11
      - Characterisation with every side state would take 88 CPU-minutes for one mux4_1 table set, and CI more than an hour on 2 cores.
      - medium
      - Stages budgeted in CPU-minutes, one ngspice process per arc table, the slowest side state found at the table's centre and corners.
-     - the stage table in the CI log
-     - See the stage table below. Characterisation is not built yet (order of work, step 2).
+     - the stage table in the CI log, and one line of CPU-minutes per cell and corner from the characteriser
+     - See the stage table below. Each arc runs in one ngspice process, and a table's side state is chosen from its centre and four corners.
    * - R12
      - One spilled net per cell refused two spills that fit one track.
      - low
@@ -135,7 +135,7 @@ Review of the density, area-bound and slice changes
      - medium
      - The bound is the hd width in whole tracks, compared as a whole number.
      - ``arrange-bound-at``, ``arrange-bound-over`` and ``arrange-bound-ragged`` in tests/arrange.test; ``netlist-plan-area-*`` in tests/netlist.test; ``cells-bound-*`` in tests/cells.test, which asks for a pending width row for every cell over its bound
-     - Pass. cells/axtune_einvn_1/cell.tcl holds 5 tracks, and the cell uses 5.
+     - Pass. cells/axtune_einvn_1/cell.tcl holds 5 tracks, and the cell uses 5. axtune_mux2_1 holds 9 and uses 9.
 
 Second review of the plan
 -------------------------
@@ -227,6 +227,64 @@ We drew einvn_1 at other lengths and widths with the new placement and ran Magic
      - None yet. The refusal is an error, so the sizing loop must count such a point as infeasible. A pull-up of 1.2 um is twice the hd einvn_1's widest pfet.
      - the probe above, not a unit test
      - Open. Named for the sizing loop (order of work, step 5).
+
+Build of axtune_mux2_1 and the characteriser
+---------------------------------------------
+
+axtune_mux2_1 is the first cell with twelve devices. Its first layouts showed four faults of the generator, and the characteriser met one cost that the architecture did not foresee.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 22 22 21
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - latest result
+   * - pads of one net
+     - Two poly pads of S on one track, 0.43 um apart, left 0.16 um of poly between them. Magic's poly.2 holds within a net too.
+     - high
+     - Pads of one net on one track closer than the poly space are joined by poly. A gate column between them would be shorted, which is an error.
+     - ``draw-bridge-*`` in tests/draw.test, at 95 and 96 units apart and across a gate; signoff ``drc``
+     - Pass.
+   * - landings of one net
+     - Two mcon landings of A0 0.365 um apart, just over the mcon pitch, left 0.075 um of met1 between them (met1.2).
+     - high
+     - Pins of one net share a landing when their landings would stand closer than the met1 space, not the mcon pitch.
+     - ``draw-clusters-*`` in tests/draw.test, at 85 and 86 units apart; signoff ``drc``
+     - Pass.
+   * - one sweep direction
+     - The left-edge channel router packs from the left only. Of the four orientations of mux2_1's two sub-cells only one routed in the 7 tracks of its channel, and it put X on the left against the pin plan.
+     - medium
+     - Where the sweep from the left spills, the same pins are swept from the right, mirrored. Conflicts between shapes do not depend on the direction, so the tracks found hold for the cell as drawn. Of two arrangements of equal width, the one whose ports keep their planned sides better is kept.
+     - ``cells-sides-*`` in tests/cells.test; ``arrange-side-cost-*`` in tests/arrange.test
+     - Pass. mux2_1 has A0 and A1 at 1.15 um and X at 3.91 um, and needs 6 channel tracks instead of 7.
+   * - wide rows in mux2_1
+     - The channel height is set by the widest device of each row. With the hd output stage (pfet 1.0 um, nfet 0.65 um) mux2_1's channel has 5 tracks and the mux needs 6, so the cell is refused.
+     - medium
+     - None yet. The output stage is drawn at 0.75 and 0.5 um, the widest that routes. Pre-layout, A0 to X rising then takes 187 ps against 170 ps for the hd cell, and falling 239 ps against 245 ps, at 100 ps and 10 fF.
+     - the plan report's channel line
+     - Open, as for einvn_1 above. The sizing loop must count such points as infeasible (order of work, step 5).
+   * - sub-cell sign on mux2_1
+     - The direction-sign fault cannot move a pin of mux2_1 or einvn_1, since each of their networks is one Euler path and so one sub-cell. The plan is the same with and without the patch.
+     - low
+     - None. The cells-sides tests check the pin sides of every cell, and the fault stays caught by the ordering tests.
+     - ``cells-sides-*`` in tests/cells.test; the fault ``subcell_direction_sign``
+     - Open as a pending row until a cell has several sub-cells in a row.
+   * - two ports on one bus track
+     - mux2_1 has its A0 and A1 pins both on the bus track at 1.15 um, on channel tracks 0.34 um apart in y. Each port takes the track nearest its net, and with a track of its own per port the channel does not route. In the slice, the met2 stubs of both pins would stand on one x.
+     - medium
+     - None yet. The pin-access run finds access points for both, 3 on A0 and 6 on A1, in R0 and in MX.
+     - ``make pin-access``
+     - Open. The routed slice judges it (order of work, step 4).
+   * - model loading and reset
+     - ``alterparam`` with ``reset`` took 1.3 s a point on einvn_1, as the netlist is read again, against about 0.17 s for a transient alone. Loading the models takes about 8 s.
+     - low
+     - Each job drives one ngspice process through a pipe and changes the load, the ramp and the side levels with ``alter``, which needs no reset.
+     - the characteriser's CPU-minutes per cell and corner in the CI log
+     - Pass. See the stage table.
 
 Stage times
 -----------

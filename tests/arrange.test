@@ -378,4 +378,18 @@ test arrange-search-refusal-collected "refusals of every arrangement are reporte
     }
 } -match glob -result {arrange: no arrangement of * routes: *channel: no room*}
 
+# PIN SIDES
+
+test arrange-side-cost-kept "ports on their planned sides cost less" -body {
+    axtune::arrange::side_cost {ports {A 100 Z 300}} {A left Z right}
+} -result -200
+
+test arrange-side-cost-swapped "ports on the wrong sides cost more" -body {
+    axtune::arrange::side_cost {ports {A 300 Z 100}} {A left Z right}
+} -result 200
+
+test arrange-side-cost-top "a port on the top side costs nothing" -body {
+    axtune::arrange::side_cost {ports {S 300}} {S top}
+} -result 0
+
 cleanupTests

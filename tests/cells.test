@@ -154,6 +154,29 @@ foreach cell $cells {
         }
         return ok
     } -result ok
+
+    # The generated pin sides: every port planned on the left lies left of
+    # every port planned on the right.
+    test cells-sides-$cell "the ports of $cell keep their planned sides" -body {
+        set netlist [axtune::netlist::read $netlist_path($cell)]
+        set plan [axtune::netlist::read_plan [file join $folder cell.tcl]]
+        set ports [dict get [axtune::arrange::layout $netlist $plan] ports]
+        set left {}
+        set right {}
+        dict for {port x} $ports {
+            switch -- [dict get $plan pins $port side] {
+                left {lappend left $x}
+                right {lappend right $x}
+            }
+        }
+        if {![llength $left] || ![llength $right]} {
+            return "$cell has no ports on both sides to compare"
+        }
+        if {[tcl::mathfunc::max {*}$left] < [tcl::mathfunc::min {*}$right]} {
+            return ok
+        }
+        return "left ports at $left, right ports at $right"
+    } -result ok
 }
 
 file delete -force $scratch

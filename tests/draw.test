@@ -360,4 +360,30 @@ test draw-well-pull-up-fits "a pfet of W = 1.625 um is not refused for the n-wel
     string match *n-well* $message
 } -result 0
 
+# CLUSTERS AND POLY BRIDGES
+# Landings are 58 wide and met1 needs 28 between them, so pins of one net
+# 85 apart share a landing and 86 apart get two. Pads are 54 wide and poly
+# needs 42 between them, so pads of one net 95 apart are joined and 96 apart
+# are not.
+
+test draw-clusters-just-under "pins 85 apart share a cluster" -body {
+    axtune::draw::clusters {A {100 185}} 86
+} -result {A {{100 185}}}
+
+test draw-clusters-at-limit "pins 86 apart get two clusters" -body {
+    axtune::draw::clusters {A {100 186}} 86
+} -result {A {100 186}}
+
+test draw-bridge-just-under "pads of one net 95 apart are joined" -body {
+    axtune::draw::poly_bridges {S {100 195}} {S 400} {100 195} 27 27
+} -result {{poly 100 373 195 427}}
+
+test draw-bridge-at-limit "pads of one net 96 apart stay apart" -body {
+    axtune::draw::poly_bridges {S {196 100}} {S 400} {100 196} 27 27
+} -result {}
+
+test draw-bridge-across-gate "a bridge across another gate fails" -body {
+    axtune::draw::poly_bridges {S {100 190}} {S 400} {100 145 190} 27 27
+} -returnCodes error -result {draw: pads of net S at 100 and 190 are too close to join across the gate at 145}
+
 cleanupTests

@@ -1,0 +1,41 @@
+set name axtune_mux2_1
+set kind logic
+set function {X = S ? A1 : A0}
+
+# Two clocked inverters into XB, then the output inverter. A logic input may
+# drive gates only, so a transmission-gate mux is not allowed. Each branch has
+# its select device at the rail and its data device at XB. The middle node of
+# the selected branch then sits at the rail, and a pfet middle node reaches
+# 0 V only in the deselected branch with its data input at 0 and the other
+# input at 1, in 2 of the 8 vectors. With the data device at the rail it is 4
+# of 8. The worst vector has three pfet nodes at 0 V either way (SB, XB and
+# one middle node). The deselected branch's nfets are an off stack of two
+# whenever its data input is 0.
+
+# The output stage is 0.75 um (pfet) and 0.5 um (nfet), the widest at which
+# the channel of the mux still routes. These are starting sizes for the sizing
+# loop.
+set pins {
+    A0   {direction input  side left}
+    A1   {direction input  side left}
+    S    {direction input  side top}
+    X    {direction output side right}
+    VPWR {direction power  side both}
+    VGND {direction ground side both}
+    VPB  {direction power  side both}
+    VNB  {direction ground side both}
+}
+
+# Devices that must stay equal are one group.
+set groups {
+    data_pull_up       {MP_A0 MP_A1}
+    data_pull_down     {MN_A0 MN_A1}
+    select_pull_up     {MP_S MP_SB}
+    select_pull_down   {MN_S MN_SB}
+    inverter_pull_up   {MP_INV}
+    inverter_pull_down {MN_INV}
+    output_pull_up     {MP_OUT}
+    output_pull_down   {MN_OUT}
+}
+
+set area_bound 9

@@ -1,0 +1,359 @@
+package require tcltest
+namespace import ::tcltest::test ::tcltest::cleanupTests
+
+set here [file dirname [info script]]
+foreach step {template netlist function characterise views} {
+    source [file join $here .. axtune $step.tcl]
+}
+set cases [file join $here cases characterise]
+set root [file normalize [file join $here ..]]
+
+proc plan_of {cell} {
+    global root
+    return [axtune::netlist::read_plan [file join $root cells $cell cell.tcl]]
+}
+
+proc arcs_of {cell} {
+    set plan [plan_of $cell]
+    set function [axtune::function::parse [dict get $plan function]]
+    return [axtune::characterise::arcs $function [axtune::characterise::plan_inputs $plan]]
+}
+
+# Arcs as lines of pin, kind, sense, when and per table the input edge and
+# side vectors, for comparison.
+proc arc_lines {arcs} {
+    set lines {}
+    foreach arc $arcs {
+        set tables {}
+        dict for {table edge} [dict get $arc edges] {
+            lappend tables "$table<-[dict get $edge input] [dict get $edge sides]"
+        }
+        lappend lines "[dict get $arc pin] [dict get $arc kind] [dict get $arc sense] when{[dict get $arc when]} [join $tables {; }]"
+    }
+    return $lines
+}
+
+# FUNCTIONS
+
+test characterise-function-mux "a mux function reads as a ?: tree" -body {
+    set function [axtune::function::parse {X = S ? A1 : A0}]
+    list [dict get $function output] [dict get $function inputs] [dict get $function enable] \
+        [axtune::function::liberty [dict get $function expression]]
+} -result {X {A0 A1 S} {} ((S&A1)|(!S&A0))}
+
+test characterise-function-three-state "z in the outer ?: gives the enable" -body {
+    set function [axtune::function::parse {Z = TE_B ? z : !A}]
+    list [dict get $function enable] [dict get $function expression] \
+        [axtune::function::output $function {A 0 TE_B 0}] [axtune::function::output $function {A 0 TE_B 1}]
+} -result {{not {var TE_B}} {not {var A}} 1 z}
+
+test characterise-function-enable-high "z in the false branch enables on a high condition" -body {
+    dict get [axtune::function::parse {Z = TE ? !A : z}] enable
+} -result {var TE}
+
+test characterise-function-binding "& binds tighter than ^, and ^ tighter than |" -body {
+    axtune::function::liberty [dict get [axtune::function::parse {Y = A | B ^ C & D}] expression]
+} -result (A|(B^(C&D)))
+
+test characterise-function-no-equals "a function without = fails" -body {
+    axtune::function::parse {S ? A1 : A0}
+} -returnCodes error -result {function: 'S ? A1 : A0' is not 'OUTPUT = EXPRESSION'}
+
+test characterise-function-open-paren "an unclosed parenthesis fails" -body {
+    axtune::function::parse {X = (A & B}
+} -returnCodes error -result {function: '(' without ')'}
+
+test characterise-function-inner-z "z inside an expression fails" -body {
+    axtune::function::parse {X = A & (S ? z : B)}
+} -returnCodes error -match glob -result {*z inside an expression*}
+
+test characterise-function-bad-character "a character outside the grammar fails" -body {
+    axtune::function::parse {X = A + B}
+} -returnCodes error -result {function: unexpected '+' in ' A + B'}
+
+test characterise-function-left-over "a name after a whole expression fails" -body {
+    axtune::function::parse {X = A B}
+} -returnCodes error -result {function: 'X = A B' has 'B' left over}
+
+test characterise-function-own-output "a function that reads its output fails" -body {
+    axtune::function::parse {X = X & A}
+} -returnCodes error -result {function: 'X = X & A' reads its own output}
+
+test characterise-function-verilog "Verilog text keeps ?: and writes ! as ~" -body {
+    axtune::function::verilog [dict get [axtune::function::parse {X = S ? A1 : !(A0 & B)}] expression]
+} -result {(S ? A1 : ~((A0 & B)))}
+
+test characterise-vectors-order "vectors count up with the first name most significant" -body {
+    axtune::function::vectors {A B}
+} -result {{A 0 B 0} {A 0 B 1} {A 1 B 0} {A 1 B 1}}
+
+test characterise-condition-cube "vectors that form a cube give one cube" -body {
+    axtune::function::condition {A1 S} {{A1 0 S 0} {A1 1 S 0}}
+} -result !S
+
+test characterise-condition-minterms "vectors that form no cube give a sum of minterms" -body {
+    axtune::function::condition {A B} {{A 0 B 1} {A 1 B 0}}
+} -result {(!A&B)|(A&!B)}
+
+test characterise-condition-empty "a condition of no vectors fails" -body {
+    axtune::function::condition {A} {}
+} -returnCodes error -result {function: a condition of no vectors}
+
+# ARCS
+
+test characterise-arcs-einvn "einvn_1 has a data arc, an enable and a disable" -body {
+    arc_lines [arcs_of axtune_einvn_1]
+} -result [list \
+    "A combinational negative_unate when{!TE_B} rise<-fall {TE_B 0}; fall<-rise {TE_B 0}" \
+    "TE_B three_state_disable positive_unate when{} rise<-rise {A 1}; fall<-rise {A 0}" \
+    "TE_B three_state_enable negative_unate when{} rise<-fall {A 0}; fall<-fall {A 1}"]
+
+test characterise-arcs-mux2 "mux2_1 has its data arcs under the select and S both ways" -body {
+    arc_lines [arcs_of axtune_mux2_1]
+} -result [list \
+    "A0 combinational positive_unate when{!S} rise<-rise {A1 0 S 0} {A1 1 S 0}; fall<-fall {A1 0 S 0} {A1 1 S 0}" \
+    "A1 combinational positive_unate when{S} rise<-rise {A0 0 S 1} {A0 1 S 1}; fall<-fall {A0 0 S 1} {A0 1 S 1}" \
+    "S combinational negative_unate when{A0&!A1} rise<-fall {A0 1 A1 0}; fall<-rise {A0 1 A1 0}" \
+    "S combinational positive_unate when{!A0&A1} rise<-rise {A0 0 A1 1}; fall<-fall {A0 0 A1 1}"]
+
+test characterise-jobs-einvn "a three-state cell also gets the output capacitance and held leakage" -body {
+    set plan [plan_of axtune_einvn_1]
+    lmap job [axtune::characterise::jobs [axtune::function::parse [dict get $plan function]] \
+        [axtune::characterise::plan_inputs $plan]] {lindex $job 2}
+} -result {A_combinational_negative_unate TE_B_three_state_disable_positive_unate TE_B_three_state_enable_negative_unate capacitance leakage output_capacitance held_leakage}
+
+# CORNERS
+
+test characterise-corner-typical "tt_025C_1v80 reads as tt, 1.8 V and 25 C" -body {
+    axtune::characterise::corner tt_025C_1v80
+} -result {name tt_025C_1v80 process tt vdd 1.8 temperature 25}
+
+test characterise-corner-cold "a leading n is a negative temperature" -body {
+    dict get [axtune::characterise::corner ff_n40C_1v95] temperature
+} -result -40
+
+test characterise-corner-garbled "a corner name out of the pattern fails" -body {
+    axtune::characterise::corner nokit_25C
+} -returnCodes error -match glob -result {characterise: corner 'nokit_25C' is not *}
+
+test characterise-drive "the drive is the last part of the name" -body {
+    list [axtune::characterise::drive axtune_mux2_1] [axtune::characterise::drive axtune_ebufn_2]
+} -result {1 2}
+
+test characterise-drive-missing "a name without a drive fails" -body {
+    axtune::characterise::drive axtune_mux2
+} -returnCodes error -match glob -result {*no drive strength*}
+
+# SIDE STATE AND LEAKAGE REDUCTION
+
+test characterise-slowest-second "the slower side vector wins when it comes second" -body {
+    axtune::characterise::slowest {{S 0} {1.0 2.0} {S 1} {1.5 2.0}}
+} -result {S 1}
+
+test characterise-slowest-first "the slower side vector wins when it comes first" -body {
+    axtune::characterise::slowest {{S 0} {1.5 2.0} {S 1} {1.0 2.0}}
+} -result {S 0}
+
+test characterise-slowest-tie "of two equal side vectors the first wins" -body {
+    axtune::characterise::slowest {{S 0} {1.0 2.0} {S 1} {2.0 1.0}}
+} -result {S 0}
+
+test characterise-slowest-none "no side vector fails" -body {
+    axtune::characterise::slowest {}
+} -returnCodes error -result {characterise: no side vector to choose from}
+
+test characterise-worst-second "the worst vector wins when it comes second" -body {
+    axtune::characterise::worst_leakage {{A 0} 1e-12 {A 1} 3e-12}
+} -result {{A 1} 3e-12}
+
+test characterise-worst-first "the worst vector wins when it comes first" -body {
+    axtune::characterise::worst_leakage {{A 0} 3e-12 {A 1} 1e-12}
+} -result {{A 0} 3e-12}
+
+test characterise-worst-garbled "a leakage that is not a number fails" -body {
+    axtune::characterise::worst_leakage {{A 0} 3e-12 {A 1} nan}
+} -returnCodes error -result {characterise: leakage of A 1 is 'nan', not a number}
+
+test characterise-worst-empty "no leakage figures fail" -body {
+    axtune::characterise::worst_leakage {}
+} -returnCodes error -result {characterise: no leakage figures to reduce}
+
+test characterise-vector-drawn "a vector's leakage is the drawn current when that is larger" -body {
+    axtune::characterise::vector_leakage 4.5e-12 1.5e-12
+} -result 4.5e-12
+
+test characterise-vector-returned "a vector's leakage is the returned current when that is larger" -body {
+    axtune::characterise::vector_leakage 1.5e-12 4.5e-12
+} -result 4.5e-12
+
+# NGSPICE RESULTS
+
+test characterise-result-read "a measure line gives its value" -body {
+    axtune::characterise::result {{ngspice 7 -> meas tran delay trig v(A)} {delay               =  1.155460e-10 targ=  1.2e-09 trig=  1.0e-09}} delay
+} -result 1.15546e-10
+
+test characterise-result-print "a print line of a current gives its value" -body {
+    axtune::characterise::result {{i(v_pwr) = -3.25e-12}} i(v_pwr)
+} -result -3.25e-12
+
+test characterise-result-failed "a failed measure fails" -body {
+    axtune::characterise::result {{Error: measure  delay  (TRIG) : out of interval} { meas tran delay trig v(A) failed!}} delay
+} -returnCodes error -match glob -result {characterise: no value of delay in the ngspice output*}
+
+test characterise-result-garbled "a value that is not a number fails" -body {
+    axtune::characterise::result {{delay = failed}} delay
+} -returnCodes error -result {characterise: delay is 'failed', not a number}
+
+test characterise-result-missing-file "a job without a result file fails" -body {
+    axtune::characterise::read_result [file join $cases no_such_result.tcl]
+} -returnCodes error -match glob -result {characterise: no result *}
+
+test characterise-result-garbled-file "a result file that is not a job result fails" -body {
+    axtune::characterise::read_result [file join $cases middle.lib]
+} -returnCodes error -match glob -result {*is not a job result}
+
+test characterise-session-bad-deck "a bench that ngspice cannot read fails at the start" -setup {
+    close [file tempfile folder axtune_session]
+    file delete $folder
+} -body {
+    axtune::characterise::open_session $folder "* a bench with an unknown cell\nv_a a 0 1\nx_cell a nokit_cell\n.end\n"
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {characterise: ngspice could not read the bench*}
+
+# LIBERTY MIDDLES
+
+test characterise-middle-entry "the middle entry of each table is read" -body {
+    lmap entry [axtune::views::liberty_middles [file join $cases middle.lib]] {
+        list [dict get $entry pin] [dict get $entry table] [dict get $entry value]
+    }
+} -result {{A cell_rise 0.5} {A cell_fall 1.5}}
+
+test characterise-middle-short-row "a table row one value short fails" -body {
+    axtune::views::liberty_middles [file join $cases short_row.lib]
+} -returnCodes error -match glob -result {*a row of table cell_rise of case_1 has 2 values}
+
+test characterise-middle-garbled "a middle entry that is not a number fails" -body {
+    axtune::views::liberty_middles [file join $cases garbled_value.lib]
+} -returnCodes error -match glob -result {*'x.5' is not a number}
+
+test characterise-middle-missing "a missing Liberty fails" -body {
+    axtune::views::liberty_middles [file join $cases no_such.lib]
+} -returnCodes error -match glob -result {views: no Liberty *}
+
+# VERILOG AGAINST LIBERTY
+# Each specify delay of the committed Verilog is found again in the committed
+# typical Liberty, read here without the views code: the middle entry of
+# each table of the pin's timing groups, the largest where there are several.
+
+proc middle_of {text} {
+    regexp {index_1\("([^"]*)"\)} $text -> first
+    regexp {index_2\("([^"]*)"\)} $text -> second
+    set rows [regexp -all -inline {"[-0-9.e, ]+"} [lindex [regexp -inline {values\((.*?)\);} $text] 1]]
+    set row [split [string trim [lindex $rows [expr {[llength [split $first ,]] / 2}]] {"}] ,]
+    return [string trim [lindex $row [expr {[llength [split $second ,]] / 2}]]]
+}
+
+proc typical_delays {cell} {
+    global root
+    set channel [open [file join $root lib axtune__tt_025C_1v80.lib]]
+    set text [read $channel]
+    close $channel
+    set start [string first "cell (\"$cell\")" $text]
+    set end [string first "    cell (" $text [expr {$start + 10}]]
+    if {$end < 0} {
+        set end [string length $text]
+    }
+    set delays [dict create]
+    foreach group [lrange [split [string map [list "timing () \{" \x01] [string range $text $start $end]] \x01] 1 end] {
+        regexp {related_pin : "([^"]+)"} $group -> pin
+        regexp {timing_type : "([^"]+)"} $group -> kind
+        foreach table {cell_rise cell_fall} {
+            set at [string first "$table (table)" $group]
+            if {$at < 0} {
+                continue
+            }
+            set value [middle_of [string range $group $at [string first "\}" $group $at]]]
+            set key [list $pin $kind $table]
+            if {![dict exists $delays $key] || $value > [dict get $delays $key]} {
+                dict set delays $key $value
+            }
+        }
+    }
+    return $delays
+}
+
+proc specify_delays {cell} {
+    global root
+    set channel [open [file join $root verilog $cell.v]]
+    set text [read $channel]
+    close $channel
+    set paths [dict create]
+    foreach {- pin values} [regexp -all -inline {\((\w+) => \w+\) = \(([^)]*)\);} $text] {
+        dict set paths $pin [lmap value [split $values ,] {string trim $value}]
+    }
+    return $paths
+}
+
+test characterise-verilog-timescale "Verilog counts in ns, as the Liberty does" -body {
+    set channel [open [file join $root verilog axtune_mux2_1.v]]
+    set text [read $channel]
+    close $channel
+    regexp -inline {`timescale \S+} $text
+} -result {{`timescale 1ns}}
+
+test characterise-verilog-mux2 "each mux2_1 delay is the middle of its Liberty table" -body {
+    set liberty [typical_delays axtune_mux2_1]
+    set problems {}
+    dict for {pin values} [specify_delays axtune_mux2_1] {
+        set expected [list [dict get $liberty [list $pin combinational cell_rise]] \
+            [dict get $liberty [list $pin combinational cell_fall]]]
+        if {$values ne $expected} {
+            lappend problems "$pin: $values against $expected"
+        }
+    }
+    list [dict size [specify_delays axtune_mux2_1]] $problems
+} -result {3 {}}
+
+test characterise-verilog-einvn "the einvn_1 delays, the three-state ones from the enable and disable tables" -body {
+    set liberty [typical_delays axtune_einvn_1]
+    set specify [specify_delays axtune_einvn_1]
+    set expected_a [list [dict get $liberty {A combinational cell_rise}] [dict get $liberty {A combinational cell_fall}]]
+    set enable_rise [dict get $liberty {TE_B three_state_enable cell_rise}]
+    set enable_fall [dict get $liberty {TE_B three_state_enable cell_fall}]
+    set expected_te [list $enable_rise $enable_fall [dict get $liberty {TE_B three_state_disable cell_rise}] \
+        $enable_rise [dict get $liberty {TE_B three_state_disable cell_fall}] $enable_fall]
+    list [expr {[dict get $specify A] eq $expected_a}] [expr {[dict get $specify TE_B] eq $expected_te}]
+} -result {1 1}
+
+# KIT EBUFN_2 IN SLEEP
+# The design review's vector (R3): with TE_B = 1, A = 0 and Z held at 0,
+# most of the current of the kit's ebufn_2 comes from VPB, not VPWR. A
+# definition that missed the well current would give about 1.5 pA here.
+
+test characterise-ebufn2-well-current "the kit's ebufn_2 sleep vector counts the well current" -setup {
+    close [file tempfile folder axtune_ebufn2]
+    file delete $folder
+} -body {
+    set kit [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set cell sky130_fd_sc_hd__ebufn_2
+    set corner [axtune::characterise::corner tt_025C_1v80]
+    set deck [axtune::characterise::deck $cell [axtune::characterise::ports $kit $cell] $corner $kit {A TE_B Z} Z {}]
+    set session [axtune::characterise::open_session $folder $deck]
+    set status [catch {
+        axtune::characterise::side_levels $session {A 0 TE_B 1 Z 0} 1.8
+        axtune::characterise::supply_currents $session
+    } result]
+    axtune::characterise::close_session $session
+    if {$status} {
+        error $result
+    }
+    lassign $result drawn returned
+    set leakage [axtune::characterise::vector_leakage $drawn $returned]
+    list [expr {$drawn > 3.5e-12 && $drawn < 5.5e-12}] [expr {$returned < $drawn / 2}] [expr {$leakage == $drawn}] \
+        [format "drawn %.3g A, returned %.3g A" $drawn $returned]
+} -cleanup {
+    file delete -force $folder
+} -match glob -result {1 1 1 *}
+
+cleanupTests

@@ -2,30 +2,50 @@
 
 axtune is a library of pitch-matched SKY130 bus-multiplexer cells and the Tcl tool that makes them. The cells are sized for the lowest sleep leakage, and each one fits the 4.08 um slice pitch of a datapath. The source of a cell is a transistor-level xschem schematic. axtune lays the cell out by the polycell method of "A Polycell Layout Method with Automatic Cell Generation" (section 3, part 3), has Magic draw it, and writes its LEF.
 
-The design is in the project's architecture note and design review, and `doc/design_review.rst` holds the review table with the latest result of each finding. This first release step holds the generator core, `axtune_einvn_1` and the tap cell `axtune_tap_1`.
+The design is in the project's architecture note and design review, and `doc/design_review.rst` holds the review table with the latest result of each finding. This release step holds the generator core, the logic cells `axtune_einvn_1` and `axtune_mux2_1`, the tap cell `axtune_tap_1`, and the characteriser that writes their Liberty at two corners and their Verilog models.
 
 ## Cells
 
 The generator places gates and diffusion contacts at the kit's rule distances on Magic's 5 nm grid. Only the pins and the cell width sit on the 0.46 um track grid. Each plan report, `build/plan/CELL.report`, splits the width into gate pitches, contacts, width changes, uncontacted nodes, diffusion breaks, end margins, channel clearances and the rounding to whole tracks, and compares the width with the area bound in `cells/CELL/cell.tcl`. The bound is the hd neighbour's width in whole tracks. A cell over its bound still builds, and `signoff/pending` must then hold a width row for it.
 
-These widths come from the clean-clone run of `.ci/run` for the density repair.
+These widths come from the plan reports of the clean-clone run of `.ci/run` that added axtune_mux2_1.
 
 | cell | width (um) | tracks | bound (tracks) | hd neighbour (um) |
 |---|---|---|---|---|
 | axtune_einvn_1 | 2.30 | 5 | 5 | 2.30 |
+| axtune_mux2_1 | 4.14 | 9 | 9 | 4.14 |
 | axtune_tap_1 | 0.46 | 1 | none | none |
 
-The width of axtune_einvn_1 splits into contacts 0.43, width changes 0.475, uncontacted nodes 0.36, end margins 0.56, channel clearances 0.31 and rounding 0.165 um. The channel clearances keep poly pads and li1 branches of different nets apart where the diffusion rules alone would put them closer.
+The width of axtune_einvn_1 splits into contacts 0.43, width changes 0.475, uncontacted nodes 0.36, end margins 0.56, channel clearances 0.31 and rounding 0.165 um. That of axtune_mux2_1 splits into contacts 1.72, width changes 0.475, uncontacted nodes 0.72, end margins 0.56, channel clearances 0.62 and rounding 0.045 um. The channel clearances keep poly pads and li1 branches of different nets apart where the diffusion rules alone would put them closer.
+
+axtune_mux2_1 is two clocked inverters into an inner node and an output inverter, with each branch's select device at the rail. `cells/axtune_mux2_1/cell.tcl` says why. Its output stage is 0.75 um (pfet) and 0.5 um (nfet), the widest whose channel still routes. The sizes of both logic cells are starting points until the sizing loop is built.
+
+## Liberty and Verilog
+
+`make` characterises every logic cell at `tt_025C_1v80` and `ss_100C_1v60` into `build/lib/axtune__CORNER.lib`, and writes `build/verilog/CELL.v` from the typical Liberty. The characteriser simulates the very netlists that `signoff extract` writes, with the kit's combined models and ngspice init, gmin at 1e-15, and VPB and VNB tied to VPWR and VGND.
+
+- Each arc is one ngspice job with one thread and its own folder under `build/characterise/`. Up to `AXTUNE_JOBS` jobs run at once (default: the number of cores), and each job drives its ngspice through a pipe, changing loads, ramps and side levels with `alter`.
+- Tables are indexed by input transition (20 % to 80 %) and output load, with up to two extra points on each axis where a table bends. Delays are timed at 50 %.
+- Under a `when`, the table is swept at the slowest side vector, chosen from the table's centre and corners.
+- Enable arcs start with the output at the opposite rail. A disable arc runs from TE_B's 50 % point until the output has moved 10 % of the swing, with the nominal load and 100 kohm to the opposite rail.
+- Pin capacitance is charge over swing, the largest over the side vectors, and a three-state output's is taken with the driver off.
+- Leakage is given for every state, and the cell's figure is the worst state. With the driver off the output is held at 0 and at 1, and the larger counts.
+- Internal energy is the charge from VPWR times VDD, less leakage and, for a rising output, the load's C V^2.
+
+The Verilog model of a cell is its function from `cell.tcl` with a specify block. Each delay is the middle entry of its table in the typical Liberty, and the largest where a pin has several.
+
+`make check` runs our own checks of what signoff does not simulate again: the leakage of every state against an `.op` run whose four supply currents are summed by hand (`benches/check_leakage.sp`), and one disable point against a second simulation (`benches/check_disable_einvn_1.sp`). The unit tests compare each Verilog delay with its Liberty entry.
 
 ## Commands
 
 | command | does |
 |---|---|
-| `make` | builds every cell: xschem netlist, layout plan, Magic layout and LEF, all in `build/` |
-| `make test` | `make unit`, then `make`, then `make pin-access`, then `signoff run signoff/axtune.toml` |
+| `make` | builds every cell (xschem netlist, layout plan, Magic layout and LEF), extracts the logic cells with `signoff extract`, characterises them at both corners and writes the Verilog, all in `build/` |
+| `make test` | `make unit`, then `make`, then `make check`, then `make pin-access`, then `signoff run signoff/axtune.toml` |
+| `make check` | our own checks of the built Liberty, in `tests/built/` |
 | `make unit` | the tcltest suite, ending with a line `N passed, N failed` |
 | `make pin-access` | OpenROAD's detailed-router pin access on every row cell between two taps, in R0 and MX, printing the access points of every signal pin |
-| `make update` | copies the built layouts and LEF over the committed ones in `mag/` and `lef/` |
+| `make update` | copies the built layouts, LEF, Liberty and Verilog over the committed ones in `mag/`, `lef/`, `lib/` and `verilog/` |
 
 Each stage prints `nproc`, its wall time and its CPU time.
 
@@ -46,7 +66,7 @@ The flow uses the tools of the machine as installed. `.ci/run` installs the Debi
 | Tcl | 8.6 | tclsh 8.6 |
 | xschem | 3.4 | 3.4.7 |
 | Magic | 8.3 | 8.3.629 |
-| ngspice | 45 | 45 (not used yet) |
+| ngspice | 45 | 45 |
 | OpenROAD | as in `$FLOW_HOME` | 26Q2, with the sky130hd platform's tracks |
 | process kit | sky130A in `$PDK_ROOT` | sky130A |
 
@@ -56,9 +76,10 @@ xschem exits without a netlist when `HOME` has no `.xschem` folder, so the Makef
 
 | path | holds |
 |---|---|
-| `axtune/` | the Tcl steps: `template`, `netlist`, `euler`, `order`, `channel`, `arrange`, `draw`, `views`, and `axtune.tcl`, the command line |
-| `cells/CELL/` | the schematic and `cell.tcl`, the pin plan written by hand |
-| `mag/`, `lef/` | committed views, generated by `make` and compared with the rebuilt ones by sign-off |
+| `axtune/` | the Tcl steps: `template`, `netlist`, `euler`, `order`, `channel`, `arrange`, `draw`, `views`, `function`, `characterise`, and `axtune.tcl`, the command line |
+| `cells/CELL/` | the schematic and `cell.tcl`, the pin plan and function written by hand |
+| `mag/`, `lef/`, `lib/`, `verilog/` | committed views, generated by `make` and compared with the rebuilt ones by sign-off |
+| `benches/` | hand-written ngspice decks for our own checks, and probe decks in `benches/cases/` |
 | `signoff/` | the configuration, the locked specification and the pending list |
 | `tests/` | the tcltest suite, `cases/`, `fixtures/` and `faults/` |
 | `flow/` | the stage timer and the OpenROAD pin-access run |
