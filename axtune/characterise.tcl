@@ -264,6 +264,12 @@ proc axtune::characterise::set_ramp {session pin edge start transition vdd} {
     command $session "alter @v_$pin\[pwl\] = \[ 0 $from [format %.6g $start] $from [format %.6g [expr {$start + $full}]] $to 1 $to \]"
 }
 
+# A transient to stop, with a step of a 5000th of it, or 1 ps at least.
+proc axtune::characterise::run_transient {session stop} {
+    set step [format %.4g [expr {max(1e-12, $stop / 5000.0)}]]
+    command $session "tran $step [format %.6g $stop] 0 $step"
+}
+
 proc axtune::characterise::side_levels {session side vdd} {
     dict for {pin level} $side {
         set_level $session $pin $level $vdd
@@ -276,8 +282,7 @@ proc axtune::characterise::transient {session output final start transition load
     set settle [expr {[axtune::template::get settle_ns] * 1e-9 + $load * [axtune::template::get settle_per_farad]}]
     for {set try 0} {$try < [axtune::template::get settle_tries]} {incr try} {
         set stop [expr {$start + $transition / 0.6 + $settle}]
-        set step [expr {max(1e-12, $stop / 5000.0)}]
-        command $session "tran [format %.4g $step] [format %.6g $stop] 0 [format %.4g $step]"
+        run_transient $session $stop
         set end [measure $session "find v($output) at=[format %.6g [expr {$stop * 0.999}]]" end_level]
         set target [expr {$final * $vdd}]
         if {abs($end - $target) < 0.02 * $vdd} {
@@ -338,8 +343,7 @@ proc axtune::characterise::disable_point {session setup pin input_edge table sta
     set_ramp $session $pin $input_edge $start $transition $vdd
     set stop [expr {$start + $transition / 0.6 + [axtune::template::get disable_time_constants] \
         * [axtune::template::get disable_resistance] * $load + [axtune::template::get settle_ns] * 1e-9}]
-    set step [expr {max(1e-12, $stop / 5000.0)}]
-    command $session "tran [format %.4g $step] [format %.6g $stop] 0 [format %.4g $step]"
+    run_transient $session $stop
     set level [measure $session "find v($output) at=[format %.6g $start]" level]
     set share [axtune::template::get disable_share]
     if {$table eq "rise"} {
@@ -487,8 +491,7 @@ proc axtune::characterise::input_capacitance {session setup inputs} {
                 side_levels $session $side $vdd
                 set_ramp $session $pin $edge $start $transition $vdd
                 set stop [expr {$start + $transition / 0.6 + [axtune::template::get settle_ns] * 1e-9}]
-                set step [expr {max(1e-12, $stop / 5000.0)}]
-                command $session "tran [format %.4g $step] [format %.6g $stop] 0 [format %.4g $step]"
+                run_transient $session $stop
                 set charge [measure $session "integ i(v_$pin) from=0 to=[format %.6g [expr {$stop * 0.999}]]" charge]
                 set largest [max $largest [expr {abs($charge) / $vdd}]]
             }
@@ -515,8 +518,7 @@ proc axtune::characterise::output_capacitance {session setup function inputs} {
         foreach edge {rise fall} {
             set_ramp $session $output $edge $start $transition $vdd
             set stop [expr {$start + $transition / 0.6 + [axtune::template::get settle_ns] * 1e-9}]
-            set step [expr {max(1e-12, $stop / 5000.0)}]
-            command $session "tran [format %.4g $step] [format %.6g $stop] 0 [format %.4g $step]"
+            run_transient $session $stop
             set charge [measure $session "integ i(v_$output) from=0 to=[format %.6g [expr {$stop * 0.999}]]" charge]
             set largest [max $largest [expr {abs($charge) / $vdd}]]
         }
@@ -553,34 +555,24 @@ proc axtune::characterise::supply_currents {session} {
     return [list [expr {-[result $lines i(v_pwr)]}] [result $lines i(v_gnd)]]
 }
 
-# Leakage of every vector whose output is driven, with the output free.
-proc axtune::characterise::leakage {session setup function inputs} {
-    set vdd [dict get $setup vdd]
-    set result [dict create]
-    foreach vector [axtune::function::vectors $inputs] {
-        if {[axtune::function::output $function $vector] eq "z"} {
-            continue
-        }
-        side_levels $session $vector $vdd
-        dict set result $vector [vector_leakage {*}[supply_currents $session]]
-    }
-    return $result
-}
-
-# Leakage of every vector with the driver off, with the output held at 0
-# and at 1 by an ideal source, the larger of the two.
-proc axtune::characterise::held_leakage {session setup function inputs} {
+# Leakage of every vector. With held false these are the vectors whose
+# output is driven, with the output free. With held true they are the vectors
+# with the driver off, with the output held at 0 and at 1 by an ideal source,
+# and the larger of the two counts.
+proc axtune::characterise::leakage {session setup function inputs held} {
     set vdd [dict get $setup vdd]
     set output [dict get $setup output]
     set result [dict create]
     foreach vector [axtune::function::vectors $inputs] {
-        if {[axtune::function::output $function $vector] ne "z"} {
+        if {([axtune::function::output $function $vector] eq "z") != $held} {
             continue
         }
         side_levels $session $vector $vdd
         set currents {}
-        foreach level {0 1} {
-            set_level $session $output $level $vdd
+        foreach level [expr {$held ? {0 1} : {free}}] {
+            if {$level ne "free"} {
+                set_level $session $output $level $vdd
+            }
             lappend currents [vector_leakage {*}[supply_currents $session]]
         }
         dict set result $vector [max {*}$currents]
@@ -652,10 +644,10 @@ proc axtune::characterise::run_job {cell corner_name plan_path netlist folder jo
                 set result [output_capacitance $session $setup $function $inputs]
             }
             leakage {
-                set result [leakage $session $setup $function $inputs]
+                set result [leakage $session $setup $function $inputs 0]
             }
             held_leakage {
-                set result [held_leakage $session $setup $function $inputs]
+                set result [leakage $session $setup $function $inputs 1]
             }
         }
     } message options]

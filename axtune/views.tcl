@@ -174,6 +174,15 @@ proc axtune::views::write_liberty {out_path corner cells} {
     close $channel
 }
 
+# The related pin and condition of an arc's timing or power group.
+proc axtune::views::arc_lines {arc} {
+    set lines [list "                related_pin : \"[dict get $arc pin]\";"]
+    if {[dict get $arc when] ne ""} {
+        lappend lines "                when : \"[dict get $arc when]\";"
+    }
+    return $lines
+}
+
 proc axtune::views::liberty_cell {cell plan width results vdd} {
     set function [axtune::function::parse [dict get $plan function]]
     set output [dict get $function output]
@@ -231,11 +240,8 @@ proc axtune::views::liberty_cell {cell plan width results vdd} {
         }
         set arc [dict get $results $job result arc]
         set tables [dict get $results $job result tables]
-        lappend lines "            timing () \{" "                related_pin : \"[dict get $arc pin]\";" \
+        lappend lines "            timing () \{" {*}[arc_lines $arc] \
             "                timing_sense : \"[dict get $arc sense]\";" "                timing_type : \"[dict get $arc kind]\";"
-        if {[dict get $arc when] ne ""} {
-            lappend lines "                when : \"[dict get $arc when]\";"
-        }
         foreach table {rise fall} {
             if {![dict exists $tables $table]} {
                 continue
@@ -256,10 +262,7 @@ proc axtune::views::liberty_cell {cell plan width results vdd} {
         if {[dict get $arc kind] eq "three_state_disable"} {
             continue
         }
-        lappend lines "            internal_power () \{" "                related_pin : \"[dict get $arc pin]\";"
-        if {[dict get $arc when] ne ""} {
-            lappend lines "                when : \"[dict get $arc when]\";"
-        }
+        lappend lines "            internal_power () \{" {*}[arc_lines $arc]
         foreach table {rise fall} {
             if {![dict exists $tables $table]} {
                 continue
