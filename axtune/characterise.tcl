@@ -194,7 +194,10 @@ proc axtune::characterise::open_session {folder deck_text} {
         error "characterise: cannot start ngspice: $session"
     }
     fconfigure $session -buffering line
-    set lines [command $session "echo ready"]
+    if {[catch {command $session "echo ready"} lines]} {
+        close_session $session
+        error "characterise: ngspice could not read the bench in $folder: $lines"
+    }
     foreach line $lines {
         if {[regexp -nocase {^\s*error|could not find|unknown subckt|fatal} $line]} {
             close_session $session
@@ -205,7 +208,9 @@ proc axtune::characterise::open_session {folder deck_text} {
 }
 
 # Sends one command and returns its output lines. The marker is matched as a
-# whole line, because ngspice echoes each command after its prompt.
+# whole line, because ngspice echoes each command after its prompt. An error
+# that ngspice reports, such as an alter of a device that does not exist,
+# fails the command.
 proc axtune::characterise::command {session text} {
     puts $session $text
     puts $session "echo @@end"
@@ -215,10 +220,16 @@ proc axtune::characterise::command {session text} {
             error "characterise: ngspice ended during '$text': [join [lrange $lines end-5 end] { | }]"
         }
         if {$line eq "@@end"} {
-            return $lines
+            break
         }
         lappend lines $line
     }
+    foreach line $lines {
+        if {[regexp -nocase {^\s*error\M} $line]} {
+            error "characterise: ngspice refused '$text': $line"
+        }
+    }
+    return $lines
 }
 
 proc axtune::characterise::close_session {session} {

@@ -289,7 +289,7 @@ axtune_mux2_1 is the first cell with twelve devices. Its first layouts showed fo
 Stage times
 -----------
 
-The clean-clone run of ``.ci/run`` for the density repair gave these stage times on a machine with nproc 8.
+The clean-clone run of ``.ci/run`` at 86d6ca4 gave these stage times on a machine with nproc 8.
 
 .. list-table::
    :header-rows: 1
@@ -298,23 +298,51 @@ The clean-clone run of ``.ci/run`` for the density repair gave these stage times
      - wall (s)
      - CPU-minutes
      - budget, CPU-minutes
-   * - make unit (407 tests)
-     - 11.2
-     - 0.19
+   * - make unit (474 tests)
+     - 24.8
+     - 0.42
      - 2
    * - cell builds
-     - 1.5
-     - 0.03
+     - 2.6
+     - 0.04
      - 5
+   * - extraction and characterisation, tt and ss
+     - 112.3
+     - 10.59
+     - 30
+   * - own checks of the built views (make check)
+     - 16.1
+     - 0.27
+     -
    * - pin access
-     - 0.6
-     - 0.01
+     - 1.3
+     - 0.02
      -
    * - signoff run
-     - 16.9
-     - 0.59
+     - 31.8
+     - 1.45
      - 50
    * - all of make test
-     - 30.5
-     - 0.82
+     - 189.4
+     - 12.81
      - 100
+
+The characteriser's own lines in the same run give the CPU-minutes of each cell and corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - jobs
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - axtune_einvn_1
+     - 7
+     - 1.87
+     - 2.20
+   * - axtune_mux2_1
+     - 6
+     - 2.92
+     - 3.47
+
+We estimate that on 2 cores the 12.81 CPU-minutes of make test take about 7 minutes of wall time. We did not run it on 2 cores.

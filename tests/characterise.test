@@ -221,6 +221,18 @@ test characterise-session-bad-deck "a bench that ngspice cannot read fails at th
     file delete -force $folder
 } -returnCodes error -match glob -result {characterise: ngspice could not read the bench*}
 
+test characterise-session-refused "a command that ngspice refuses fails" -setup {
+    close [file tempfile folder axtune_session]
+    file delete $folder
+} -body {
+    set session [axtune::characterise::open_session $folder "* a divider\nv_a a 0 1\nr_a a 0 1k\n.end\n"]
+    set status [catch {axtune::characterise::command $session "alter r_nosuch 2k"} message]
+    axtune::characterise::close_session $session
+    list $status $message
+} -cleanup {
+    file delete -force $folder
+} -match glob -result {1 {characterise: ngspice refused 'alter r_nosuch 2k': *}}
+
 # LIBERTY MIDDLES
 
 test characterise-middle-entry "the middle entry of each table is read" -body {
