@@ -62,10 +62,9 @@ if {[catch {
             foreach cell $cells {
                 set plan [axtune::netlist::read_plan [file join $axtune_root cells $cell cell.tcl]]
                 set width [axtune::views::lef_width [file join $axtune_root build lef $cell.lef]]
-                set by_job [dict create]
+                set by_job [dict get $results $cell]
                 set cpu 0
-                dict for {job entry} [dict get $results $cell] {
-                    dict set by_job $job [dict create result [dict get $entry result]]
+                dict for {job entry} $by_job {
                     set cpu [expr {$cpu + [dict get $entry cpu]}]
                 }
                 lappend entries [list $cell $plan $width $by_job]

@@ -295,13 +295,17 @@ proc axtune::characterise::transient {session output final start transition load
         set stop [expr {$start + $transition / 0.6 + $settle}]
         run_transient $session $stop
         set end [measure $session "find v($output) at=[format %.6g [expr {$stop * 0.999}]]" end_level]
-        set target [expr {$final * $vdd}]
-        if {abs($end - $target) < 0.02 * $vdd} {
+        if {[settled $end $final $vdd]} {
             return $stop
         }
         set settle [expr {$settle * 2}]
     }
     error "characterise: $output did not settle at [expr {$final ? "the supply" : "ground"}] within [format %.3g $stop] s"
+}
+
+# An output has settled within 2 % of the swing from its final rail.
+proc axtune::characterise::settled {level final vdd} {
+    return [expr {abs($level - $final * $vdd) < 0.02 * $vdd}]
 }
 
 # POINTS
@@ -387,6 +391,15 @@ proc axtune::characterise::slowest {delays_by_side} {
     return $best
 }
 
+# How far a simulated midpoint misses the straight line between its two
+# neighbours, as a multiple of the bend limit: the larger of bend_share of
+# the value and bend_seconds. Above 1 the midpoint goes into the index.
+proc axtune::characterise::bend {left right share simulated} {
+    set line [expr {$left + $share * ($right - $left)}]
+    set limit [max [expr {[axtune::template::get bend_share] * abs($simulated)}] [axtune::template::get bend_seconds]]
+    return [expr {abs($simulated - $line) / $limit}]
+}
+
 proc axtune::characterise::probe_points {transitions loads} {
     set middle_t [lindex $transitions [expr {[llength $transitions] / 2}]]
     set middle_l [lindex $loads [expr {[llength $loads] / 2}]]
@@ -443,14 +456,10 @@ proc axtune::characterise::table {session setup arc table transitions loads} {
                     if {$figure eq "energy"} {
                         continue
                     }
-                    set a [dict get $values $at_left $figure]
-                    set b [dict get $values $at_right $figure]
-                    set line [expr {$a + $share * ($b - $a)}]
-                    set miss [expr {abs([dict get $simulated $figure] - $line)}]
-                    set limit [max [expr {[axtune::template::get bend_share] * abs([dict get $simulated $figure])}] \
-                        [expr {[axtune::template::get bend_seconds]}]]
-                    if {$miss > $limit && $miss / $limit > $worst} {
-                        set worst [expr {$miss / $limit}]
+                    set ratio [bend [dict get $values $at_left $figure] [dict get $values $at_right $figure] \
+                        $share [dict get $simulated $figure]]
+                    if {$ratio > 1 && $ratio > $worst} {
+                        set worst $ratio
                         set insert $middle
                     }
                 }

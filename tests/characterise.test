@@ -186,6 +186,30 @@ test characterise-vector-returned "a vector's leakage is the returned current wh
     axtune::characterise::vector_leakage 1.5e-12 4.5e-12
 } -result 4.5e-12
 
+# BEND AND SETTLING LIMITS
+# The bend limit is 2 % of the simulated value, or 1 ps where that is more.
+# A midpoint of 100 ps misses a line through 90 and 106.2 ps (98.1 ps at the
+# middle) by 1.9 ps, inside the 2 ps limit, and one through 90 and 105.8 ps
+# (97.9 ps) by 2.1 ps, past it.
+
+test characterise-bend-inside-limit "a midpoint off the line by less than the limit is not a bend" -body {
+    expr {[axtune::characterise::bend 90e-12 106.2e-12 0.5 100e-12] > 1}
+} -result 0
+
+test characterise-bend-past-limit "a midpoint off the line by a little more is a bend" -body {
+    expr {[axtune::characterise::bend 90e-12 105.8e-12 0.5 100e-12] > 1}
+} -result 1
+
+test characterise-bend-floor "under 50 ps the 1 ps floor holds" -body {
+    list [expr {[axtune::characterise::bend 10e-12 10e-12 0.5 10.9e-12] > 1}] \
+        [expr {[axtune::characterise::bend 10e-12 10e-12 0.5 11.1e-12] > 1}]
+} -result {0 1}
+
+test characterise-settled-limit "an output settles within 2 % of the swing" -body {
+    list [axtune::characterise::settled 1.765 1 1.8] [axtune::characterise::settled 1.763 1 1.8] \
+        [axtune::characterise::settled 0.035 0 1.8] [axtune::characterise::settled 0.037 0 1.8]
+} -result {1 0 1 0}
+
 # NGSPICE RESULTS
 
 test characterise-result-read "a measure line gives its value" -body {
