@@ -54,10 +54,22 @@ proc axtune::arrange::channel_options {spill_blocked} {
     return [dict create \
         spill_blocked $spill_blocked \
         reach_li [expr {[u li_width] + [u li_space] - 1}] \
+        reach_landing [landing_reach] \
         reach_pad [expr {2 * [pad_half] + [u poly_space] - 1}] \
         reach_line [line_reach [u length_min]] \
         separation [axtune::template::get channel_separation] \
         track_gap [expr {2 * $landing_half + [u met1_space]}]]
+}
+
+# Two met1 landings on neighbouring tracks are 0.11 um apart in y, so their
+# corners need this much more in x to keep the met1 spacing.
+proc axtune::arrange::landing_reach {} {
+    set landing_width [expr {[u contact_size] + 2 * [u met1_enclose_end]}]
+    set landing_height [expr {[u contact_size] + 2 * [u met1_enclose]}]
+    set gap_y [expr {[u met1_pitch] - $landing_height}]
+    set space [u met1_space]
+    set gap_x [expr {$gap_y >= $space ? 0 : int(ceil(sqrt($space * $space - $gap_y * $gap_y)))}]
+    return [expr {$landing_width + $gap_x - 1}]
 }
 
 # A poly pad beside the poly line of a gate of length L.
@@ -74,9 +86,9 @@ proc axtune::arrange::track_x {k} {
 
 # Lays out a logic cell. Tries both orientations of each sub-cell in a fixed
 # order, and keeps the narrowest arrangement in whole tracks that the channel
-# router accepts, then the one whose ports best keep their planned sides, then
-# the one with the least drawn width, then the one with fewer tracks, then the
-# first.
+# router accepts, then the one whose ports best keep their planned sides, as
+# drawn or mirrored, then one that is not mirrored, then the one with the least
+# drawn width, then the one with fewer tracks, then the first.
 proc axtune::arrange::layout {netlist plan} {
     set devices [dict create]
     foreach device [dict get $netlist devices] {
@@ -136,12 +148,18 @@ proc axtune::arrange::layout {netlist plan} {
             lappend failures $arrangement
             continue
         }
-        set score [list [dict get $arrangement width] [side_cost $arrangement $sides] \
+        # The mirror image of an arrangement is as wide, so it counts with the
+        # side cost of whichever of the two keeps the pin plan better.
+        set cost [side_cost $arrangement $sides]
+        set mirrored_cost [side_cost [mirrored $arrangement] $sides]
+        set mirror [expr {$mirrored_cost < $cost}]
+        set score [list [dict get $arrangement width] [min $cost $mirrored_cost] $mirror \
             [dict get $arrangement right] [dict get $arrangement used]]
         if {$best eq "" || [better $score $best_score]} {
             set best $arrangement
             set best_score $score
             dict set best variant $variant
+            dict set best mirror $mirror
         }
     }
     if {$best eq ""} {
@@ -165,6 +183,24 @@ proc axtune::arrange::side_cost {arrangement sides} {
         }
     }
     return $cost
+}
+
+# The ports of an arrangement as drawn: reflected about the middle of the
+# cell when the arrangement is mirrored.
+proc axtune::arrange::port_positions {arrangement} {
+    if {![dict exists $arrangement mirror] || ![dict get $arrangement mirror]} {
+        return [dict get $arrangement ports]
+    }
+    return [dict get [mirrored $arrangement] ports]
+}
+
+proc axtune::arrange::mirrored {arrangement} {
+    set width [dict get $arrangement width]
+    set ports [dict create]
+    dict for {port x} [dict get $arrangement ports] {
+        dict set ports $port [expr {$width - $x}]
+    }
+    return [dict replace $arrangement ports $ports]
 }
 
 # True when the first score list is smaller, key by key.
@@ -666,6 +702,7 @@ proc axtune::arrange::try_route {sequence columns devices plan extras port_choic
             }
             if {$refusal eq ""} {
                 set refusal $routing
+                set refusal_causes [lindex $error_code 3]
             }
             continue
         }
@@ -684,10 +721,13 @@ proc axtune::arrange::try_route {sequence columns devices plan extras port_choic
         }
         if {$refusal eq ""} {
             set refusal $unreachable
+            set refusal_causes [axtune::channel::longest_chain $route_pins [channel_options $blocked]]
         }
     }
+    # An overflow names the pin pairs of its longest constraint chain, so
+    # that the repairs can move one of them apart.
     if {$refusal ne ""} {
-        return [dict create status refused causes {} pins $pins placement $placement message $refusal]
+        return [dict create status refused causes $refusal_causes pins $pins placement $placement message $refusal]
     }
     set ports [dict create]
     foreach pin $port_list {
@@ -752,6 +792,7 @@ proc axtune::arrange::repairs {attempt} {
         }
         switch -- $layer {
             li1 { set need [expr {[u li_width] + [u li_space]}] }
+            landing { set need [expr {[landing_reach] + 1}] }
             pad { set need [expr {2 * [pad_half] + [u poly_space]}] }
             line {
                 set need [expr {1 + max([dict get $a reach_line], [dict get $b reach_line])}]

@@ -23,11 +23,14 @@ proc plan_cell {cell netlist_path} {
         error "netlist: $netlist_path holds [dict get $netlist name], not $cell"
     }
     axtune::netlist::check $netlist $plan
-    if {[dict get $plan kind] eq "tap"} {
+    if {[dict get $plan kind] in {tap fill}} {
         if {[llength [dict get $netlist devices]]} {
-            error "netlist: the tap $cell has devices"
+            error "netlist: the [dict get $plan kind] cell $cell has devices"
         }
-        return [list $plan $netlist "" [axtune::draw::tap]]
+        if {[dict get $plan kind] eq "tap"} {
+            return [list $plan $netlist "" [axtune::draw::tap]]
+        }
+        return [list $plan $netlist "" [axtune::draw::fill [dict get $plan tracks]]]
     }
     set arrangement [axtune::arrange::layout $netlist $plan]
     return [list $plan $netlist $arrangement [axtune::draw::geometry $arrangement $plan]]

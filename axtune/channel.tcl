@@ -10,6 +10,7 @@ proc axtune::channel::Defaults {} {
         spill_blocked {} \
         supplies      {VPWR VGND VPB VNB} \
         reach_li      1 \
+        reach_landing 1 \
         reach_pad     2 \
         reach_line    1 \
         separation    2 \
@@ -35,7 +36,7 @@ proc axtune::channel::Settings {options} {
         }
         dict set settings $key $value
     }
-    foreach {key least} {reach_li 0 reach_pad 0 reach_line 0 separation 1 track_gap 1} {
+    foreach {key least} {reach_li 0 reach_landing 0 reach_pad 0 reach_line 0 separation 1 track_gap 1} {
         set value [dict get $settings $key]
         if {![is_integer $value] || $value < $least} {
             error "channel: option $key must be an integer of at least $least, not '$value'"
@@ -219,16 +220,18 @@ proc axtune::channel::Original {cause routed} {
 # pairs, as net -> nets that must stay the separation away, and the pairs
 # that meet wherever they sit. A cause is {first second layer}, the indexes
 # of two pins in the list given and the layer on which they are too close:
-# li1, pad (two poly pads), line (a pad beside another gate's poly line) or
-# cut (two gates of one column, whose poly is cut in the channel).
+# li1, landing (two met1 landings), pad (two poly pads), line (a pad beside
+# another gate's poly line) or cut (two gates of one column, whose poly is cut
+# in the channel).
 proc axtune::channel::Constraints {pins settings} {
     set reachLi [dict get $settings reach_li]
     set reachPad [dict get $settings reach_pad]
+    set reachLanding [dict get $settings reach_landing]
     set edges [dict create]
     set apart [dict create]
     set meetings {}
     set count [llength $pins]
-    set farthest [expr {max($reachLi, $reachPad)}]
+    set farthest [expr {max($reachLi, $reachPad, $reachLanding)}]
     foreach pin $pins {
         if {[dict exists $pin reach_line]} {
             set farthest [expr {max($farthest, [dict get $pin reach_line])}]
@@ -257,6 +260,10 @@ proc axtune::channel::Constraints {pins settings} {
             set found {}
             if {$distance <= $reachLi} {
                 lappend found li1 $liA $liB
+            } elseif {$distance <= $reachLanding} {
+                # Every pin ends in a met1 landing on its trunk, and two of
+                # them on neighbouring tracks meet corner to corner.
+                lappend found landing point point
             }
             if {$polyA ne "" && $polyB ne ""} {
                 if {$distance <= $reachPad} {
@@ -401,46 +408,10 @@ proc axtune::channel::route {pins tracks {options {}}} {
             "channel: vertical constraint cycle [join $cycle { above }]"
     }
 
-    # Left-edge assignment, top track first
-    set placed [dict create]
-    for {set track [expr {$tracks - 1}]} {$track >= 0} {incr track -1} {
-        set onTrack {}
-        foreach net $order {
-            if {[dict exists $placed $net]} {
-                continue
-            }
-            set span [dict get $spans $net]
-            set fits 1
-            foreach upper [dict get $above $net] {
-                if {![dict exists $placed $upper]
-                        || [dict get $placed $upper] < $track + $separation} {
-                    set fits 0
-                    break
-                }
-            }
-            foreach other $onTrack {
-                if {!$fits} break
-                if {![Clear $span [dict get $spans $other] $gap]} {
-                    set fits 0
-                }
-            }
-            if {$fits && [dict exists $apart $net]} {
-                foreach partner [dict get $apart $net] {
-                    if {[dict exists $placed $partner]
-                            && abs([dict get $placed $partner] - $track) < $separation} {
-                        set fits 0
-                        break
-                    }
-                }
-            }
-            if {$fits} {
-                dict set placed $net $track
-                lappend onTrack $net
-            }
-        }
-        if {[dict size $placed] == [llength $order]} {
-            break
-        }
+    # Left-edge assignment
+    set placed [left_edge $order $spans $above $apart $tracks $separation $gap {}]
+    if {[dict size $placed] < [llength $order]} {
+        set placed [spill_first $order $spans $above $apart $tracks $separation $gap $routed $placed]
     }
 
     # Spill track
@@ -451,6 +422,9 @@ proc axtune::channel::route {pins tracks {options {}}} {
         }
     }
     # Supply pins count here too, since their li1 would meet the rising one.
+    # A top contact rises inside the pull-up row, where only the li1 of other
+    # top contacts lies; any other pin would cross the channel and meets
+    # every pin beside it.
     set blocks {}
     set sortedPins [sort_pins $allPins]
     foreach net $spill {
@@ -460,7 +434,11 @@ proc axtune::channel::route {pins tracks {options {}}} {
                 continue
             }
             set column [dict get $pin column]
+            set in_row [expr {[dict get $pin kind] eq "contact" && [dict get $pin side] eq "top"}]
             foreach other $sortedPins {
+                if {$in_row && ([dict get $other kind] ne "contact" || [dict get $other side] ne "top")} {
+                    continue
+                }
                 set otherColumn [dict get $other column]
                 if {[dict get $other net] ne $net && abs($otherColumn - $column) <= $reachLi} {
                     lappend reasons "column $column meets a pin of net [dict get $other net]\
@@ -481,7 +459,8 @@ proc axtune::channel::route {pins tracks {options {}}} {
         }
     }
     if {[llength $blocks]} {
-        return -code error -errorcode {AXTUNE CHANNEL SPILL} "channel: [join $blocks {, }]"
+        return -code error -errorcode [list AXTUNE CHANNEL SPILL [Chain $order $below $edges $routed]] \
+            "channel: [join $blocks {, }]"
     }
     set spillTrack {}
     set clashes {}
@@ -500,7 +479,7 @@ proc axtune::channel::route {pins tracks {options {}}} {
         }
     }
     if {[llength $clashes]} {
-        return -code error -errorcode {AXTUNE CHANNEL SPILL} \
+        return -code error -errorcode [list AXTUNE CHANNEL SPILL [Chain $order $below $edges $routed]] \
             "channel: spilled nets [join $spill {, }] need a second spill track\
             ([join $clashes {, }])"
     }
@@ -550,4 +529,191 @@ proc axtune::channel::density {pins {options {}}} {
         set greatest [expr {max($greatest, $crossing)}]
     }
     return $greatest
+}
+
+# Assigns tracks from the top down. Nets in spilled are already on the spill
+# track, above every channel track, so they hold no net below them back.
+proc axtune::channel::left_edge {order spans above apart tracks separation gap spilled} {
+    set placed [dict create]
+    foreach net $spilled {
+        dict set placed $net [expr {$tracks - 1 + $separation}]
+    }
+    for {set track [expr {$tracks - 1}]} {$track >= 0} {incr track -1} {
+        set onTrack {}
+        foreach net $order {
+            if {[dict exists $placed $net]} {
+                continue
+            }
+            set span [dict get $spans $net]
+            set fits 1
+            foreach upper [dict get $above $net] {
+                if {![dict exists $placed $upper]
+                        || [dict get $placed $upper] < $track + $separation} {
+                    set fits 0
+                    break
+                }
+            }
+            foreach other $onTrack {
+                if {!$fits} break
+                if {![Clear $span [dict get $spans $other] $gap]} {
+                    set fits 0
+                }
+            }
+            if {$fits && [dict exists $apart $net]} {
+                foreach partner [dict get $apart $net] {
+                    if {[dict exists $placed $partner]
+                            && abs([dict get $placed $partner] - $track) < $separation} {
+                        set fits 0
+                        break
+                    }
+                }
+            }
+            if {$fits} {
+                dict set placed $net $track
+                lappend onTrack $net
+            }
+        }
+        if {[dict size $placed] == [llength $order]} {
+            break
+        }
+    }
+    foreach net $spilled {
+        dict unset placed $net
+    }
+    return $placed
+}
+
+# When the channel overflows, a net whose pins are all pull-up contacts and
+# that no net must lie above can go to the spill track first, which frees
+# the nets below it. Sets of such nets are tried smallest first, in the
+# left-edge order, and the first that lets every other net in is taken.
+# Otherwise the plain assignment stands and its leftovers spill.
+proc axtune::channel::spill_first {order spans above apart tracks separation gap routed placed} {
+    set candidates {}
+    foreach net $order {
+        if {[llength [dict get $above $net]]} {
+            continue
+        }
+        set rising 1
+        foreach pin $routed {
+            if {[dict get $pin net] eq $net && ([dict get $pin kind] ne "contact" || [dict get $pin side] ne "top")} {
+                set rising 0
+                break
+            }
+        }
+        if {$rising} {
+            lappend candidates $net
+        }
+    }
+    set count [llength $candidates]
+    for {set size 1} {$size <= $count} {incr size} {
+        foreach subset [Subsets $candidates $size] {
+            set clear 1
+            foreach first $subset {
+                foreach second $subset {
+                    if {$first ne $second && ![Clear [dict get $spans $first] [dict get $spans $second] $gap]} {
+                        set clear 0
+                    }
+                }
+            }
+            if {!$clear} {
+                continue
+            }
+            set trial [left_edge $order $spans $above $apart $tracks $separation $gap $subset]
+            if {[dict size $trial] + $size == [llength $order]} {
+                return $trial
+            }
+        }
+    }
+    return $placed
+}
+
+# The subsets of size members of items, in the order of items.
+proc axtune::channel::Subsets {items size} {
+    if {$size == 0} {
+        return [list {}]
+    }
+    set result {}
+    for {set index 0} {$index <= [llength $items] - $size} {incr index} {
+        set first [lindex $items $index]
+        foreach rest [Subsets [lrange $items [expr {$index + 1}] end] [expr {$size - 1}]] {
+            lappend result [concat [list $first] $rest]
+        }
+    }
+    return $result
+}
+
+# The causes along a longest constraint chain of pins that route, for a
+# caller that refuses a routing whose spill it cannot reach.
+proc axtune::channel::longest_chain {pins {options {}}} {
+    set settings [Settings $options]
+    set routed [routed_pins [read_pins $pins] [dict get $settings supplies]]
+    set order [left_edge_order [Spans $routed]]
+    lassign [Constraints $routed $settings] edges
+    set below [dict create]
+    foreach net $order {
+        dict set below $net {}
+    }
+    foreach pair [dict keys $edges] {
+        dict lappend below [lindex $pair 0] [lindex $pair 1]
+    }
+    return [Chain $order $below $edges $routed]
+}
+
+# The causes of the constraint edges along a longest path of the vertical
+# constraint graph, the first such path in the left-edge order. Moving one
+# of those pin pairs apart is what can shorten the channel.
+proc axtune::channel::Chain {order below edges routed} {
+    set depth [dict create]
+    set next [dict create]
+    foreach net [lreverse [Topological $order $below]] {
+        set best 0
+        set through ""
+        foreach lower [dict get $below $net] {
+            if {[dict get $depth $lower] + 1 > $best} {
+                set best [expr {[dict get $depth $lower] + 1}]
+                set through $lower
+            }
+        }
+        dict set depth $net $best
+        dict set next $net $through
+    }
+    set start ""
+    foreach net $order {
+        if {$start eq "" || [dict get $depth $net] > [dict get $depth $start]} {
+            set start $net
+        }
+    }
+    set causes {}
+    set net $start
+    while {$net ne "" && [dict get $next $net] ne ""} {
+        set lower [dict get $next $net]
+        foreach cause [dict get $edges [list $net $lower]] {
+            lappend causes [Original $cause $routed]
+        }
+        set net $lower
+    }
+    return $causes
+}
+
+# The nets with every net above another before it; the graph is acyclic.
+proc axtune::channel::Topological {order below} {
+    set result {}
+    set state [dict create]
+    foreach net $order {
+        Finish $net $below state result
+    }
+    return [lreverse $result]
+}
+
+proc axtune::channel::Finish {net below stateName resultName} {
+    upvar 1 $stateName state $resultName result
+    if {[dict exists $state $net]} {
+        return
+    }
+    dict set state $net done
+    foreach lower [dict get $below $net] {
+        Finish $lower $below state result
+    }
+    lappend result $net
 }

@@ -308,7 +308,19 @@ proc axtune::draw::geometry {arrangement plan} {
         dict set labels $pin [box locali [expr {$x - $li_half}] $y1 [expr {$x + $li_half}] $y2]
     }
 
+    if {[dict exists $arrangement mirror] && [dict get $arrangement mirror]} {
+        set shapes [lmap shape $shapes {mirror $shape $width}]
+        dict for {net shape} $labels {
+            dict set labels $net [mirror $shape $width]
+        }
+    }
     return [finish $shapes $labels $width logic]
+}
+
+# A box reflected about the middle of a cell of the given width.
+proc axtune::draw::mirror {shape width} {
+    lassign $shape layer x1 y1 x2 y2
+    return [list $layer [expr {$width - $x2}] $y1 [expr {$width - $x1}] $y2]
 }
 
 # Groups each net's pin columns into clusters: neighbours closer than the
@@ -392,6 +404,8 @@ proc axtune::draw::finish {shapes labels width kind} {
             [expr {$width / 2 + $contact_half}] [expr {$height + $contact_half}]]
         dict set labels VNB [box pwell [expr {$width / 2 - $contact_half}] [expr {$contact_half}] \
             [expr {$width / 2 + $contact_half}] [expr {3 * $contact_half}]]
+    }
+    if {$kind in {logic fill}} {
         set hints [dict create \
             NSDM [list 0 0 $width $well_edge] \
             PSDM [list 0 $well_edge $width $height] \
@@ -429,6 +443,15 @@ proc axtune::draw::tap {} {
             [expr {$centre + ($centre > $rail_y ? 1 : -1) * ($contact_half + [u li_enclose_end])}]]
     }
     return [finish $shapes [dict create] $width tap]
+}
+
+# FILL
+
+# A fill cell is the frame alone: rails, wells and the hints of a logic cell
+# across its whole width, so that the implants and HVTP of its neighbours
+# run on through it.
+proc axtune::draw::fill {tracks} {
+    return [finish {} [dict create] [expr {$tracks * [u site_width]}] fill]
 }
 
 # PLAN FILE
@@ -510,10 +533,10 @@ proc axtune::draw::paint {plan_path out_path} {
     magic::property LEFsite [axtune::template::get site_name]
     magic::property LEFsymmetry {X Y}
     magic::property GENERATOR "axtune draw step from cells/$name, do not edit"
-    if {[dict get $plan kind] eq "tap"} {
-        magic::property LEFclass {CORE WELLTAP}
-    } else {
-        magic::property LEFclass CORE
+    switch -- [dict get $plan kind] {
+        tap { magic::property LEFclass {CORE WELLTAP} }
+        fill { magic::property LEFclass {CORE SPACER} }
+        default { magic::property LEFclass CORE }
     }
     # Magic names the cell after the path it is saved to, so save from its folder.
     file mkdir [file dirname $out_path]

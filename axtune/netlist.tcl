@@ -1,8 +1,8 @@
 namespace eval axtune::netlist {}
 
 # Reads the subcircuit that xschem writes for one cell. Returns a dict with
-# name, ports and devices; each device is a dict name model drain gate source
-# body w l nf m (um).
+# name, ports and devices; each device is one finger, a dict name model drain
+# gate source body w l nf (um).
 proc axtune::netlist::read {path} {
     if {![file exists $path]} {
         error "netlist: no file $path"
@@ -75,7 +75,7 @@ proc axtune::netlist::read {path} {
     if {!$ended} {
         error "netlist: $path: .subckt $name has no .ends"
     }
-    return [dict create name $name ports $ports devices $devices]
+    return [dict create name $name ports $ports devices [fold $devices]]
 }
 
 proc axtune::netlist::parse_device {path number words} {
@@ -121,13 +121,23 @@ proc axtune::netlist::parse_device {path number words} {
             error "netlist: $path line $number: [lindex $words 0] has $key=$value"
         }
     }
-    if {$nf != 1 || $multiplier != 1} {
-        error "netlist: $path line $number: [lindex $words 0] has nf=$nf m=$multiplier, draw each finger as one device"
+    if {$multiplier != 1} {
+        error "netlist: $path line $number: [lindex $words 0] has m=$multiplier, give wide devices nf fingers instead"
     }
     set width [dict get $parameters w]
     set length [dict get $parameters l]
-    if {$width < [axtune::template::get width_min] - 1e-9} {
-        error "netlist: $path line $number: [lindex $words 0] W=$width is under [axtune::template::get width_min]"
+    # W is the total of all fingers, as in the kit's xschem symbols.
+    set finger [expr {double($width) / $nf}]
+    set finger_units [expr {$finger * [axtune::template::get magic_scale]}]
+    if {$finger < [axtune::template::get width_min] - 1e-9} {
+        if {$nf == 1} {
+            error "netlist: $path line $number: [lindex $words 0] W=$width is under [axtune::template::get width_min]"
+        }
+        error "netlist: $path line $number: [lindex $words 0] W=$width in $nf fingers gives [format %.3f $finger], under [axtune::template::get width_min]"
+    }
+    if {abs($finger_units - round($finger_units)) > 1e-6} {
+        set split [expr {$nf == 1 ? "" : " in $nf fingers"}]
+        error "netlist: $path line $number: [lindex $words 0] W=$width$split is off the 5 nm grid"
     }
     if {$length < [axtune::template::get length_min] - 1e-9} {
         error "netlist: $path line $number: [lindex $words 0] L=$length is under [axtune::template::get length_min]"
@@ -135,7 +145,25 @@ proc axtune::netlist::parse_device {path number words} {
     lassign $nodes drain gate source body
     return [dict create name [lindex $words 0] model $model \
         drain $drain gate $gate source $source body $body \
-        w [format %.3f $width] l [format %.3f $length]]
+        w [format %.3f $finger] l [format %.3f $length] nf $nf]
+}
+
+# Folds each device of nf fingers into nf devices NAME.1 to NAME.nf, so that
+# every finger is one edge of the graph. Fingers keep the device's drain and
+# source; the cover decides which of them shares a diffusion.
+proc axtune::netlist::fold {devices} {
+    set fingers {}
+    foreach device $devices {
+        set count [dict get $device nf]
+        if {$count == 1} {
+            lappend fingers $device
+            continue
+        }
+        for {set index 1} {$index <= $count} {incr index} {
+            lappend fingers [dict merge $device [dict create name [dict get $device name].$index nf 1]]
+        }
+    }
+    return $fingers
 }
 
 # The pull-up and pull-down multigraphs: one edge {id gate a b} a device.
@@ -195,8 +223,9 @@ proc axtune::netlist::check {netlist plan} {
 }
 
 # Reads cells/CELL/cell.tcl in a safe interpreter. The plan sets name, kind
-# (logic or tap), function, pins (pin -> direction and side), and for logic
-# cells groups and area_bound, the hd neighbour's width in whole tracks.
+# (logic, tap or fill), function, pins (pin -> direction and side), for logic
+# cells groups and area_bound, the hd neighbour's width in whole tracks, and
+# for fill cells tracks, their width.
 proc axtune::netlist::read_plan {path} {
     if {![file exists $path]} {
         error "plan: no file $path"
@@ -210,7 +239,7 @@ proc axtune::netlist::read_plan {path} {
         error "plan: $path: $message"
     }
     set plan [dict create]
-    foreach key {name kind function pins groups area_bound} {
+    foreach key {name kind function pins groups area_bound tracks} {
         if {[$interpreter eval [list info exists $key]]} {
             dict set plan $key [$interpreter eval [list set $key]]
         }
@@ -221,8 +250,8 @@ proc axtune::netlist::read_plan {path} {
             error "plan: $path does not set $key"
         }
     }
-    if {[dict get $plan kind] ni {logic tap}} {
-        error "plan: $path: kind [dict get $plan kind] is neither logic nor tap"
+    if {[dict get $plan kind] ni {logic tap fill}} {
+        error "plan: $path: kind [dict get $plan kind] is not logic, tap or fill"
     }
     if {[catch {dict size [dict get $plan pins]}] || [llength [dict get $plan pins]] % 2} {
         error "plan: $path: pins is not a list of pins and their attributes"
@@ -251,6 +280,14 @@ proc axtune::netlist::read_plan {path} {
         }
         if {![regexp {^[1-9][0-9]*$} [dict get $plan area_bound]]} {
             error "plan: $path: area_bound [dict get $plan area_bound] is not a whole number of tracks"
+        }
+    }
+    if {[dict get $plan kind] eq "fill"} {
+        if {![dict exists $plan tracks]} {
+            error "plan: $path does not set tracks"
+        }
+        if {![regexp {^[1-9][0-9]*$} [dict get $plan tracks]]} {
+            error "plan: $path: tracks [dict get $plan tracks] is not a positive whole number"
         }
     }
     return $plan

@@ -1,4 +1,4 @@
-* Sleep leakage of every vector of axtune_einvn_1 and axtune_mux2_1 at tt, 25 C
+* Sleep leakage of every vector of axtune_einvn_1, axtune_mux2_1 and axtune_ebufn_2 at tt, 25 C
 * Each cell has four supply sources of its own, so that the currents of VPWR,
 * VPB, VGND and VNB are read apart and summed by the test that runs this deck.
 * Models and the extracted cells come from that test.
@@ -30,6 +30,18 @@ va1 A1 0 0
 vs S 0 0
 xm A0 A1 S VGND_M VNB_M VPB_M VPWR_M X_M axtune_mux2_1
 
+* EBUFN_2 WITH Z FREE AND WITH Z HELD
+vpwr_f VPWR_F 0 1.8
+vpb_f VPB_F 0 1.8
+vgnd_f VGND_F 0 0
+vnb_f VNB_F 0 0
+xf A TE_B VGND_F VNB_F VPB_F VPWR_F Z_F axtune_ebufn_2
+vpwr_g VPWR_G 0 1.8
+vpb_g VPB_G 0 1.8
+vgnd_g VGND_G 0 0
+vnb_g VNB_G 0 0
+xg A TE_B VGND_G VNB_G VPB_G VPWR_G Z_H axtune_ebufn_2
+
 .control
 foreach a 0 1.8
   foreach te 0 1.8
@@ -40,6 +52,8 @@ foreach a 0 1.8
       op
       echo "einvn a=$a te_b=$te z=$z"
       print i(vpwr_e) i(vpb_e) i(vgnd_e) i(vnb_e) i(vpwr_h) i(vpb_h) i(vgnd_h) i(vnb_h)
+      echo "ebufn a=$a te_b=$te z=$z"
+      print i(vpwr_f) i(vpb_f) i(vgnd_f) i(vnb_f) i(vpwr_g) i(vpb_g) i(vgnd_g) i(vnb_g)
     end
   end
 end

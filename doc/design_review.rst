@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table holds every finding of the design reviews of axtune: the review of the plan (R1 to R12 of "Design review of the architecture"), the review of the density, area-bound and slice changes (R13 to R17 in the same document), the second review of the plan, the probes of router access and of the density repair, and the findings of the build of axtune_mux2_1 and the characteriser. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its latest result.
+This table holds every finding of the design reviews of axtune: the review of the plan (R1 to R12 of "Design review of the architecture"), the review of the density, area-bound and slice changes (R13 to R17 in the same document), the second review of the plan, the probes of router access and of the density repair, and the findings of the builds of axtune_mux2_1 with the characteriser and of axtune_ebufn_2 with the fill cells. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its latest result.
 
 Results come from the clean-clone run of ``.ci/run`` for the change that last touched the row, unless the row names another run. A row whose part is not built yet names the step of the architecture's order of work, or the repair, that builds it.
 
@@ -43,7 +43,7 @@ Review of the plan
      - high
      - Disable arcs timed to a 10 % move of the output with a 100 kohm resistor to the opposite rail; enable arcs start at the opposite rail.
      - signoff ``liberty`` on axtune_einvn_1 and axtune_ebufn_2; ``built-disable-point`` in tests/built/models.test, which runs benches/check_disable_einvn_1.sp
-     - Pass for axtune_einvn_1. signoff ``liberty`` passes at both corners, and the disable point at 0.15 ns and 6 fF agrees with the second simulation within 2 %. axtune_ebufn_2 comes with step 3.
+     - Pass. signoff ``liberty`` passes on axtune_einvn_1 and axtune_ebufn_2 at both corners, and the einvn_1 disable point at 0.15 ns and 6 fF agrees with the second simulation within 2 %.
    * - R5
      - The plain search over edge orders would take about 12 hours per 13-edge mux4 network.
      - high
@@ -54,8 +54,8 @@ Review of the plan
      - Folding after the cover adds diffusion breaks that the cover does not count.
      - medium
      - Fold before the graph, one edge per finger, fingers of at least 0.42 um.
-     - a unit test counting the diffusion breaks in the drawn axtune_ebufn_2
-     - Not built. Order of work, step 3 (axtune_ebufn_2).
+     - ``cells-breaks-*`` in tests/cells.test, which count the diffusion strips of each drawn row of every logic cell against the paths of its cover; ``netlist-fold-*`` in tests/netlist.test
+     - Pass. A device of nf fingers is read as nf edges of W/nf, and a finger under 0.42 um or off the 5 nm grid is refused. axtune_ebufn_2 folds its output stack into two fingers per device, and each of its rows is one strip, as its cover is one path per network. signoff ``lvs`` matches the fingers to the schematic's W and nf.
    * - R7
      - A li1 branch beside a gate pad one half-track away leaves 0.06 um of li1 spacing, and neighbouring pads 0.19 um of poly spacing.
      - high
@@ -85,13 +85,13 @@ Review of the plan
      - medium
      - Stages budgeted in CPU-minutes, one ngspice process per arc table, the slowest side state found at the table's centre and corners.
      - the stage table in the CI log, and one line of CPU-minutes per cell and corner from the characteriser
-     - See the stage table below. Each arc runs in one ngspice process, and a table's side state is chosen from its centre and four corners.
+     - See the stage table below. Each arc runs in one ngspice process, and a table's side state is chosen from its centre and four corners. axtune_mux4_1 is not built, so its cost is not known yet.
    * - R12
      - One spilled net per cell refused two spills that fit one track.
      - low
      - The spill track takes any nets whose spans do not overlap; a second track is the error.
      - ``channel-spill-1`` (two disjoint spills accepted), ``channel-spill-2`` and ``-3`` (overlapping spills refused) in tests/channel.test
-     - Pass.
+     - Pass. axtune_ebufn_2 puts the node between its pull-up stacks on the spill track.
 
 Review of the density, area-bound and slice changes
 ---------------------------------------------------
@@ -285,6 +285,64 @@ axtune_mux2_1 is the first cell with twelve devices. Its first layouts showed fo
      - Each job drives one ngspice process through a pipe and changes the load, the ramp and the side levels with ``alter``, which needs no reset.
      - the characteriser's CPU-minutes per cell and corner in the CI log
      - Pass. See the stage table.
+
+Build of axtune_ebufn_2, the fill cells and the attempt at axtune_mux4_1
+-------------------------------------------------------------------------
+
+axtune_ebufn_2 is the first cell with folded devices and the first whose channel overflows. The fill cells are the frame of a logic cell with nothing inside. axtune_mux4_1 does not route yet, and its row records what was tried.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 22 22 21
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - latest result
+   * - a spill that frees the nets below it
+     - ebufn_2's pull-up middle node has only pull-up contacts, two of them, and lies above four other nets in the constraint graph. The left-edge router placed it in the channel first and ran out of tracks, and a spilled net held every net below it out of the channel too.
+     - high
+     - When the channel overflows, nets whose pins are all pull-up contacts go to the spill track first, in sets from the smallest, and the first set that lets every other net in is kept. A pull-up contact rises inside its own row, so only other pull-up li1 beside it blocks the rise.
+     - ``channel-spill-first-*``, ``channel-vertical-3`` and ``channel-spill-4`` in tests/channel.test
+     - Pass. ebufn_2 routes in 6 channel tracks with its middle node on the spill track.
+   * - a whole-number W in fingers
+     - xschem writes W=1 for a 1 um device, and Tcl divided it by nf=2 as whole numbers, which gave fingers of 0 um and refused the schematic.
+     - medium
+     - The finger width is worked out in floating point.
+     - ``netlist-fold-whole`` in tests/netlist.test
+     - Pass.
+   * - repairs for an overflow
+     - An overflow gave the repair loop no cause to act on, so a channel one track short was refused outright.
+     - medium
+     - An overflow names the pin pairs along the longest chain of its constraint graph, and the repairs move one pair apart, as for a cycle.
+     - ``channel-chain`` and ``channel-longest-chain`` in tests/channel.test
+     - Pass. The plan report gives the cost as channel clearances, 1.125 um in ebufn_2.
+   * - landings on neighbouring tracks
+     - ebufn_2's first layout had the landings of Z and of the pull-down middle node on neighbouring tracks with centres 0.345 um apart. The landings are 0.29 by 0.23 um, so their corners stood 0.12 um apart (met1.2 in Magic and KLayout).
+     - high
+     - Pins of different nets whose landings are closer than 0.376 um keep two tracks apart. This reach is worked out from the rules in the generator.
+     - ``channel-landing-*`` in tests/channel.test, at 75 and 76 units; ``arrange-landing-reach`` in tests/arrange.test against the hand figure; signoff ``drc``
+     - Pass. The rule cost ebufn_2 one track of width.
+   * - mirrored arrangements
+     - Of ebufn_2's narrowest arrangements, the only one at its width had A on the right of Z.
+     - medium
+     - The mirror image of an arrangement is as wide, so each is ranked by the better side cost of itself and its mirror, and is drawn mirrored where that is better. Of equal ones, the unmirrored is kept.
+     - ``arrange-mirrored-*`` in tests/arrange.test, ``draw-mirror`` in tests/draw.test, ``cells-sides-*`` in tests/cells.test
+     - Pass. einvn_1 is now drawn mirrored too, with A further left, and its layout, LEF, Liberty and Verilog were rebuilt.
+   * - ebufn_2 over its area bound
+     - ebufn_2 is 11 tracks (5.06 um) wide against 9 for the hd cell. With the hd output stage of 2.0 um pfets and 1.3 um nfets in two fingers the channel does not route at all.
+     - medium
+     - None yet. The output stack is drawn at 1.68 um (pfets) and 0.84 um (nfets) in two fingers each, and the input inverters at 0.84 and 0.42 um. The split column of the enable gates and the channel clearances cost the width.
+     - ``cells-bound-axtune_ebufn_2`` in tests/cells.test, which holds while the pending list has its width row
+     - Open. The sizing loop (order of work, step 5) decides the sizes.
+   * - mux4_1 does not route
+     - mux4_1's networks are 13 edges each with three sub-cells. In every arrangement tried, a net contacted in both rows stands beside a gate of both rows (M0 beside A0, for example), which makes a cycle or forces a channel clearance. With the clocked inverters' select devices at the rail, no arrangement routed in the 7 channel tracks of a cell of 0.42 um devices, and with 5 tracks more one did, 23 tracks wide against the bound of 21. With the data devices at the rail, as in the hd cell, the repairs oscillated past 60 rounds.
+     - high
+     - None yet. The generator needs pads that move off their gate line, or doglegs, before mux4_1 can be drawn.
+     - none; the cell is not in the repository
+     - Open as the pending row of axtune_mux4_1.
 
 Stage times
 -----------

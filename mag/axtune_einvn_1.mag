@@ -11,89 +11,89 @@ rect -38 408 498 854
 << pwell >>
 rect 0 0 460 408
 << nmos >>
-rect 109 47 139 131
-rect 204 47 234 177
-rect 288 47 318 177
+rect 142 47 172 131
+rect 237 47 267 177
+rect 321 47 351 177
 << pmoshvt >>
-rect 109 685 139 769
-rect 204 569 234 769
-rect 288 569 318 769
+rect 142 685 172 769
+rect 237 569 267 769
+rect 321 569 351 769
 << ndiff >>
-rect 154 131 204 177
-rect 27 119 109 131
-rect 27 85 39 119
-rect 73 85 109 119
-rect 27 47 109 85
-rect 139 93 204 131
-rect 139 59 150 93
-rect 184 59 204 93
-rect 139 47 204 59
-rect 234 47 288 177
-rect 318 165 400 177
-rect 318 131 354 165
-rect 388 131 400 165
-rect 318 47 400 131
+rect 187 131 237 177
+rect 60 119 142 131
+rect 60 85 72 119
+rect 106 85 142 119
+rect 60 47 142 85
+rect 172 93 237 131
+rect 172 59 192 93
+rect 226 59 237 93
+rect 172 47 237 59
+rect 267 47 321 177
+rect 351 165 433 177
+rect 351 131 387 165
+rect 421 131 433 165
+rect 351 47 433 131
 << pdiff >>
-rect 27 731 109 769
-rect 27 697 39 731
-rect 73 697 109 731
-rect 27 685 109 697
-rect 139 757 204 769
-rect 139 723 150 757
-rect 184 723 204 757
-rect 139 685 204 723
-rect 154 569 204 685
-rect 234 569 288 769
-rect 318 683 375 769
-rect 318 649 329 683
-rect 363 649 375 683
-rect 318 615 375 649
-rect 318 581 329 615
-rect 363 581 375 615
-rect 318 569 375 581
+rect 60 731 142 769
+rect 60 697 72 731
+rect 106 697 142 731
+rect 60 685 142 697
+rect 172 757 237 769
+rect 172 723 192 757
+rect 226 723 237 757
+rect 172 685 237 723
+rect 187 569 237 685
+rect 267 569 321 769
+rect 351 683 433 769
+rect 351 649 387 683
+rect 421 649 433 683
+rect 351 615 433 649
+rect 351 581 387 615
+rect 421 581 433 615
+rect 351 569 433 581
 << ndiffc >>
-rect 39 85 73 119
-rect 150 59 184 93
-rect 354 131 388 165
+rect 72 85 106 119
+rect 192 59 226 93
+rect 387 131 421 165
 << pdiffc >>
-rect 39 697 73 731
-rect 150 723 184 757
-rect 329 649 363 683
-rect 329 581 363 615
+rect 72 697 106 731
+rect 192 723 226 757
+rect 387 649 421 683
+rect 387 581 421 615
 << poly >>
-rect 109 769 139 795
-rect 204 769 234 795
-rect 288 769 318 795
-rect 109 401 139 685
-rect 204 537 234 569
-rect 192 521 246 537
-rect 192 487 202 521
-rect 236 487 246 521
-rect 192 471 246 487
-rect 97 385 151 401
-rect 97 351 107 385
-rect 141 351 151 385
-rect 97 335 151 351
-rect 109 131 139 335
-rect 204 177 234 471
-rect 288 401 318 569
-rect 276 385 330 401
-rect 276 351 286 385
-rect 320 351 330 385
-rect 276 335 330 351
-rect 276 249 330 265
-rect 276 215 286 249
-rect 320 215 330 249
-rect 276 199 330 215
-rect 288 177 318 199
-rect 109 21 139 47
-rect 204 21 234 47
-rect 288 21 318 47
+rect 142 769 172 795
+rect 237 769 267 795
+rect 321 769 351 795
+rect 142 401 172 685
+rect 237 537 267 569
+rect 225 521 279 537
+rect 225 487 235 521
+rect 269 487 279 521
+rect 225 471 279 487
+rect 130 385 184 401
+rect 130 351 140 385
+rect 174 351 184 385
+rect 130 335 184 351
+rect 142 131 172 335
+rect 237 177 267 471
+rect 321 401 351 569
+rect 309 385 363 401
+rect 309 351 319 385
+rect 353 351 363 385
+rect 309 335 363 351
+rect 309 249 363 265
+rect 309 215 319 249
+rect 353 215 363 249
+rect 309 199 363 215
+rect 321 177 351 199
+rect 142 21 172 47
+rect 237 21 267 47
+rect 321 21 351 47
 << polycont >>
-rect 202 487 236 521
-rect 107 351 141 385
-rect 286 351 320 385
-rect 286 215 320 249
+rect 235 487 269 521
+rect 140 351 174 385
+rect 319 351 353 385
+rect 319 215 353 249
 << locali >>
 rect 0 799 29 833
 rect 63 799 121 833
@@ -101,29 +101,29 @@ rect 155 799 213 833
 rect 247 799 305 833
 rect 339 799 397 833
 rect 431 799 460 833
-rect 150 757 184 799
-rect 39 731 73 747
-rect 150 707 184 723
-rect 39 249 73 697
-rect 329 683 363 699
-rect 329 615 363 649
-rect 329 537 363 581
-rect 202 521 247 537
-rect 236 487 247 521
-rect 202 471 247 487
-rect 305 471 388 537
-rect 107 385 155 401
-rect 107 335 155 351
-rect 286 385 320 401
-rect 286 335 320 351
-rect 39 119 73 215
-rect 286 249 320 265
-rect 286 199 320 215
-rect 354 165 388 471
-rect 354 115 388 131
-rect 39 69 73 85
-rect 150 93 184 109
-rect 150 17 184 59
+rect 192 757 226 799
+rect 72 731 106 747
+rect 192 707 226 723
+rect 72 249 106 697
+rect 387 683 421 699
+rect 387 615 421 649
+rect 387 537 421 581
+rect 213 521 269 537
+rect 213 487 235 521
+rect 213 471 269 487
+rect 387 471 431 537
+rect 140 385 174 401
+rect 140 335 174 351
+rect 305 385 353 401
+rect 305 335 353 351
+rect 72 119 106 215
+rect 319 249 353 265
+rect 319 199 353 215
+rect 387 165 421 471
+rect 387 115 421 131
+rect 72 69 106 85
+rect 192 93 226 109
+rect 192 17 226 59
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -136,11 +136,11 @@ rect 121 799 155 833
 rect 213 799 247 833
 rect 305 799 339 833
 rect 397 799 431 833
-rect 121 351 141 385
-rect 141 351 155 385
-rect 286 351 320 385
-rect 39 215 73 249
-rect 286 215 320 249
+rect 140 351 174 385
+rect 305 351 319 385
+rect 319 351 339 385
+rect 72 215 106 249
+rect 319 215 353 249
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -155,28 +155,28 @@ rect 247 799 305 833
 rect 339 799 397 833
 rect 431 799 460 833
 rect 0 768 460 799
-rect 109 385 167 391
-rect 109 351 121 385
-rect 155 382 167 385
-rect 274 385 332 391
-rect 274 382 286 385
-rect 155 354 286 382
-rect 155 351 167 354
-rect 109 345 167 351
-rect 274 351 286 354
-rect 320 351 332 385
-rect 274 345 332 351
-rect 27 249 85 255
-rect 27 215 39 249
-rect 73 246 85 249
-rect 274 249 332 255
-rect 274 246 286 249
-rect 73 218 286 246
-rect 73 215 85 218
-rect 27 209 85 215
-rect 274 215 286 218
-rect 320 215 332 249
-rect 274 209 332 215
+rect 128 385 186 391
+rect 128 351 140 385
+rect 174 382 186 385
+rect 293 385 351 391
+rect 293 382 305 385
+rect 174 354 305 382
+rect 174 351 186 354
+rect 128 345 186 351
+rect 293 351 305 354
+rect 339 351 351 385
+rect 293 345 351 351
+rect 60 249 118 255
+rect 60 215 72 249
+rect 106 246 118 249
+rect 307 249 365 255
+rect 307 246 319 249
+rect 106 218 319 246
+rect 106 215 118 218
+rect 60 209 118 215
+rect 307 215 319 218
+rect 353 215 365 249
+rect 307 209 365 215
 rect 0 17 460 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -188,7 +188,7 @@ rect 0 -48 460 -17
 << labels >>
 flabel locali 213 471 247 537 0 FreeSans 1 0 0 0 A
 port 1 nsew signal input
-flabel locali 121 385 155 401 0 FreeSans 1 0 0 0 TE_B
+flabel locali 305 385 339 401 0 FreeSans 1 0 0 0 TE_B
 port 2 nsew signal input
 flabel metal1 0 -48 460 48 0 FreeSans 1 0 0 0 VGND
 port 3 nsew ground bidirectional
@@ -198,7 +198,7 @@ flabel nwell 213 799 247 833 0 FreeSans 1 0 0 0 VPB
 port 5 nsew power bidirectional
 flabel metal1 0 768 460 864 0 FreeSans 1 0 0 0 VPWR
 port 6 nsew power bidirectional
-flabel locali 305 471 339 537 0 FreeSans 1 0 0 0 Z
+flabel locali 397 471 431 537 0 FreeSans 1 0 0 0 Z
 port 7 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 460 816

@@ -392,4 +392,23 @@ test arrange-side-cost-top "a port on the top side costs nothing" -body {
     axtune::arrange::side_cost {ports {S 300}} {S top}
 } -result 0
 
+test arrange-mirrored-ports "a mirrored arrangement reflects its ports about the middle" -body {
+    list [axtune::arrange::port_positions {width 460 ports {A 300 Z 100} mirror 1}] \
+        [axtune::arrange::port_positions {width 460 ports {A 300 Z 100} mirror 0}] \
+        [axtune::arrange::port_positions {width 460 ports {A 300 Z 100}}]
+} -result {{A 160 Z 360} {A 300 Z 100} {A 300 Z 100}}
+
+test arrange-mirrored-cost "the mirror of an arrangement with swapped sides keeps them" -body {
+    axtune::arrange::side_cost [axtune::arrange::mirrored {width 460 ports {A 300 Z 100}}] {A left Z right}
+} -result -200
+
+# LANDINGS
+
+# Landings are 0.29 by 0.23 um, so on tracks 0.34 um apart they are 0.11 um
+# apart in y, and the met1 spacing of 0.14 um needs sqrt(0.14^2 - 0.11^2) =
+# 0.0866 um in x: centres 0.3766 um apart, 76 units on the 5 nm grid.
+test arrange-landing-reach "landings closer than 76 units meet across neighbouring tracks" -body {
+    axtune::arrange::landing_reach
+} -result 75
+
 cleanupTests

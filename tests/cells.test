@@ -79,6 +79,47 @@ proc cover_report {edges} {
     return ok
 }
 
+# The number of separate diffusion strips among the boxes of the given
+# layers: boxes that touch or overlap are one strip.
+proc diffusion_strips {layout layers} {
+    set boxes {}
+    foreach shape [dict get $layout shapes] {
+        if {[lindex $shape 0] in $layers} {
+            lappend boxes [lrange $shape 1 4]
+        }
+    }
+    set count [llength $boxes]
+    for {set i 0} {$i < $count} {incr i} {
+        set parent($i) $i
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $boxes $i] ax1 ay1 ax2 ay2
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $boxes $j] bx1 by1 bx2 by2
+            if {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2} {
+                set parent([root parent $i]) [root parent $j]
+            }
+        }
+    }
+    set roots {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend roots [root parent $i]
+    }
+    return [llength [lsort -unique $roots]]
+}
+
+proc root {arrayName index} {
+    upvar 1 $arrayName parent
+    while {$parent($index) != $index} {
+        set index $parent($index)
+    }
+    return $index
+}
+
+test cells-strips-count "boxes that touch are one strip and a box apart is another" -body {
+    diffusion_strips [dict create shapes {{ndiff 0 0 10 10} {nfet 10 0 20 10} {ndiff 21 0 30 10} {pdiff 0 0 30 10}}] {ndiff nfet}
+} -result 2
+
 set cells {}
 foreach folder [lsort [glob -nocomplain -types d -directory $cells_folder *]] {
     set cell [file tail $folder]
@@ -107,12 +148,13 @@ foreach cell $cells {
         dict get $plan name
     } -result $cell
 
-    if {[string match *_tap_* $cell]} {
-        test cells-tap-$cell "$cell has no devices and is planned as a tap" -body {
+    set kind [dict get [axtune::netlist::read_plan [file join $folder cell.tcl]] kind]
+    if {$kind in {tap fill}} {
+        test cells-$kind-$cell "$cell has no devices and is planned as a $kind cell" -body {
             set netlist [axtune::netlist::read $netlist_path($cell)]
             set plan [axtune::netlist::read_plan [file join $folder cell.tcl]]
             list [llength [dict get $netlist devices]] [dict get $plan kind]
-        } -result {0 tap}
+        } -result [list 0 $kind]
         continue
     }
 
@@ -131,10 +173,12 @@ foreach cell $cells {
         } -result ok
     }
 
+    set arrangement($cell) ""
     test cells-layout-$cell "$cell lays out" -body {
         set netlist [axtune::netlist::read $netlist_path($cell)]
         set plan [axtune::netlist::read_plan [file join $folder cell.tcl]]
-        set layout [axtune::draw::geometry [axtune::arrange::layout $netlist $plan] $plan]
+        set arrangement($cell) [axtune::arrange::layout $netlist $plan]
+        set layout [axtune::draw::geometry $arrangement($cell) $plan]
         list [dict get $layout kind] [expr {[llength [dict get $layout shapes]] > 0}] \
             [expr {[dict get $layout width] % [axtune::template::units [axtune::template::get width_grid]]}]
     } -result {logic 1 0}
@@ -142,9 +186,8 @@ foreach cell $cells {
     # A cell over its area bound still builds, and the pending list holds a
     # width row for it. A cell within its bound has no such row.
     test cells-bound-$cell "$cell is within its area bound or has a pending width row" -body {
-        set netlist [axtune::netlist::read $netlist_path($cell)]
         set plan [axtune::netlist::read_plan [file join $folder cell.tcl]]
-        set check [axtune::arrange::width_check [axtune::arrange::layout $netlist $plan] $plan]
+        set check [axtune::arrange::width_check $arrangement($cell) $plan]
         set rows [pending_rows release:width:$cell]
         if {[dict get $check over] && ![llength $rows]} {
             return "over by [dict get $check over] tracks with no pending width row"
@@ -158,9 +201,8 @@ foreach cell $cells {
     # The generated pin sides: every port planned on the left lies left of
     # every port planned on the right.
     test cells-sides-$cell "the ports of $cell keep their planned sides" -body {
-        set netlist [axtune::netlist::read $netlist_path($cell)]
         set plan [axtune::netlist::read_plan [file join $folder cell.tcl]]
-        set ports [dict get [axtune::arrange::layout $netlist $plan] ports]
+        set ports [axtune::arrange::port_positions $arrangement($cell)]
         set left {}
         set right {}
         dict for {port x} $ports {
@@ -177,6 +219,23 @@ foreach cell $cells {
         }
         return "left ports at $left, right ports at $right"
     } -result ok
+
+    # Folding before the graph (design review R6): the diffusion strips drawn
+    # in each row are the sub-cells of its cover, so the breaks are the paths
+    # less one. Folding after the cover would break the row at each fold.
+    foreach row {up down} index {0 1} layers {{pdiff pfethvt} {ndiff nfet}} {
+        test cells-breaks-$cell-$row "the drawn $row row of $cell breaks where its cover does" -body {
+            set netlist [axtune::netlist::read $netlist_path($cell)]
+            set plan [axtune::netlist::read_plan [file join $folder cell.tcl]]
+            set edges [lindex [axtune::netlist::graphs [dict get $netlist devices]] $index]
+            set paths [llength [axtune::euler::cover $edges]]
+            set strips [diffusion_strips [axtune::draw::geometry $arrangement($cell) $plan] $layers]
+            if {$strips != $paths} {
+                return "[expr {$strips - 1}] breaks drawn, [expr {$paths - 1}] in the cover"
+            }
+            return ok
+        } -result ok
+    }
 }
 
 file delete -force $scratch

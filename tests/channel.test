@@ -59,8 +59,8 @@ test channel-plain-5 {net span from pins given in both orders} -body {
 # would already constrain two trunks this close. reach_li 0 isolates rule 3.
 test channel-plain-6 {trunks one half-track short of the gap need two tracks} -body {
     set pins [list [pin A 0 top contact] [pin A 9 bottom contact] [pin B 10 top contact]]
-    list [dict get [route $pins 2 {reach_li 0}] tracks] \
-        [dict get [route [reversed $pins] 2 {reach_li 0}] tracks]
+    list [dict get [route $pins 2 {reach_li 0 reach_landing 0}] tracks] \
+        [dict get [route [reversed $pins] 2 {reach_li 0 reach_landing 0}] tracks]
 } -result {{A 1 B 0} {A 1 B 0}}
 
 test channel-plain-7 {a single-column net gets a track} -body {
@@ -115,8 +115,13 @@ test channel-vertical-2 {the forced order does not depend on the pin order} -bod
     route [reversed $forced] 4
 } -result {tracks {B 0 A 2} spill {} used 3 constraints {{A B 2}}}
 
-test channel-vertical-3 {a weight-2 edge with two tracks cannot be routed} -body {
+test channel-vertical-3 {a weight-2 edge with two tracks sends the net of pull-up contacts to the spill track} -body {
     route $forced 2
+} -result {tracks {B 0} spill A used 1 constraints {{A B 2}}}
+
+test channel-vertical-3-bottom {the same edge with the pull-down contacts spilled cannot rise} -body {
+    route [list [pin B 0 bottom contact] [pin B 6 bottom contact] [pin A 6 top contact] [pin A 10 top contact] \
+        [pin A 14 bottom contact]] 2
 } -returnCodes error -result {channel: spilled net B cannot rise to the spill track (column 6 meets a pin of net A at column 6)}
 
 test channel-vertical-4 {neighbouring half-track still constrains} -body {
@@ -222,9 +227,9 @@ test channel-spill-3 {two overlapping spills with pins in reverse order} -body {
     route [reversed [case_pins spill_overlap]] 1
 } -returnCodes error -result {channel: spilled nets B, D need a second spill track (D clashes with B)}
 
-test channel-spill-4 {two spills one half-track short of the gap are refused} -body {
+test channel-spill-4 {a pull-down contact one half-track from another net cannot rise, a pull-up contact can} -body {
     route [case_pins spill_gap_short] 1
-} -returnCodes error -result {channel: spilled net B cannot rise to the spill track (column 6 meets a pin of net D at column 7), spilled net D cannot rise to the spill track (column 7 meets a pin of net B at column 6)}
+} -returnCodes error -result {channel: spilled net B cannot rise to the spill track (column 6 meets a pin of net D at column 7)}
 
 test channel-spill-5 {enough tracks leave the spill track empty} -body {
     route [case_pins spill_overlap] 3
@@ -286,7 +291,7 @@ test channel-input-8 {pin that is not a dict} -body {
 
 test channel-input-9 {unknown option} -body {
     route [list [pin A 3 top contact]] 2 {spill_track 1}
-} -returnCodes error -result {channel: unknown option 'spill_track' (known: spill_blocked, supplies, reach_li, reach_pad, reach_line, separation, track_gap)}
+} -returnCodes error -result {channel: unknown option 'spill_track' (known: spill_blocked, supplies, reach_li, reach_landing, reach_pad, reach_line, separation, track_gap)}
 
 test channel-input-10 {garbled spill_blocked entry} -body {
     route [list [pin A 3 top contact]] 2 {spill_blocked {{x VPWR}}}
@@ -362,9 +367,58 @@ test channel-units-pin-reach "a pin's own reach_line that is not a whole number 
 
 test channel-settings-1 {defaults suit a grid of 0.23 um columns} -body {
     set settings [axtune::channel::Settings {}]
-    lmap key {reach_li reach_pad reach_line separation track_gap} {
+    lmap key {reach_li reach_landing reach_pad reach_line separation track_gap} {
         dict get $settings $key
     }
-} -result {1 2 1 2 2}
+} -result {1 1 2 1 2 2}
+
+# SPILL FIRST
+
+# A and B each take the whole channel and C sits below B, so the plain
+# assignment leaves B and C over. B has only pull-up contacts, so it goes to
+# the spill track first and C takes the track below A.
+set crowded [list [pin A 0 top contact] [pin A 30 bottom contact] \
+    [pin B 2 top contact] [pin B 20 top contact] [pin C 3 bottom contact] [pin C 25 bottom contact]]
+
+test channel-spill-first-1 "a net of pull-up contacts goes to the spill track and frees the net below it" -body {
+    route $crowded 2
+} -result {tracks {A 1 C 0} spill B used 2 constraints {{B C 2}}}
+
+test channel-spill-first-2 "the same pins in reverse order" -body {
+    route [reversed $crowded] 2
+} -result {tracks {A 1 C 0} spill B used 2 constraints {{B C 2}}}
+
+test channel-spill-first-3 "a net with a pull-down contact is not sent to the spill track first" -body {
+    catch {route [concat $crowded [list [pin B 28 bottom contact]]] 2} message
+    set message
+} -result {channel: spilled net C cannot rise to the spill track (column 3 meets a pin of net B at column 2)}
+
+test channel-subsets "subsets come smallest first, in the order given" -body {
+    list [axtune::channel::Subsets {A B C} 1] [axtune::channel::Subsets {A B C} 2] [axtune::channel::Subsets {A B} 0]
+} -result {{A B C} {{A B} {A C} {B C}} {{}}}
+
+test channel-chain "an overflow names the pin pairs of its longest constraint chain" -body {
+    catch {route [list [pin A 0 top contact] [pin A 10 top contact] [pin B 1 bottom contact] [pin B 5 top gate] \
+        [pin C 6 bottom contact] [pin C 12 bottom contact]] 2} message details
+    list $message [dict get $details -errorcode]
+} -result {{channel: spilled net B cannot rise to the spill track (column 1 meets a pin of net A at column 0, column 5 meets a pin of net C at column 6), spilled net C cannot rise to the spill track (column 6 meets a pin of net B at column 5)} {AXTUNE CHANNEL SPILL {{0 2 li1} {3 4 li1}}}}
+
+test channel-longest-chain "the longest chain of a routing that places every net" -body {
+    axtune::channel::longest_chain [list [pin A 0 top contact] [pin A 10 top contact] [pin B 1 bottom contact] \
+        [pin B 5 top gate] [pin C 6 bottom contact] [pin C 12 bottom contact]]
+} -result {{0 2 li1} {3 4 li1}}
+
+# LANDINGS
+
+test channel-landing-reach "landings 75 apart keep two tracks apart and 76 apart do not" -body {
+    set options {reach_li 67 reach_landing 75 separation 2 track_gap 86}
+    set near [route [list [pin A 0 both point] [pin A 200 both point] [pin B 75 both point] [pin B 300 both point]] 3 $options]
+    set far [route [list [pin A 0 both point] [pin A 200 both point] [pin B 76 both point] [pin B 300 both point]] 3 $options]
+    list [dict get $near tracks] [dict get $far tracks]
+} -result {{A 2 B 0} {A 1 B 0}}
+
+test channel-landing-inside-li1 "within the li1 reach the li1 order stands" -body {
+    dict get [route [list [pin A 0 top contact] [pin B 67 both point]] 6 {reach_li 67 reach_landing 75}] constraints
+} -result {{A B 2}}
 
 cleanupTests

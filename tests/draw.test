@@ -386,4 +386,26 @@ test draw-bridge-across-gate "a bridge across another gate fails" -body {
     axtune::draw::poly_bridges {S {100 190}} {S 400} {100 145 190} 27 27
 } -returnCodes error -result {draw: pads of net S at 100 and 190 are too close to join across the gate at 145}
 
+# FILL
+
+test draw-fill-width "a fill cell is its tracks wide and holds only the frame" -body {
+    set fill [axtune::draw::fill 2]
+    list [dict get $fill width] [dict get $fill kind] \
+        [lsort -unique [lmap shape [dict get $fill shapes] {lindex $shape 0}]]
+} -result {184 fill {locali metal1 nwell pwell viali}}
+
+test draw-fill-hints "the fill hints are those of a logic cell, across the whole width" -body {
+    dict get [axtune::draw::fill 1] hints
+} -result {NSDM {0 0 92 408} PSDM {0 408 92 816} HVTP {0 408 92 816}}
+
+test draw-fill-ports "a fill cell labels only its rails" -body {
+    lsort [dict keys [dict get [axtune::draw::fill 1] labels]]
+} -result {VGND VPWR}
+
+# MIRROR
+
+test draw-mirror "a box reflects about the middle of the cell" -body {
+    axtune::draw::mirror {poly 10 20 40 50} 460
+} -result {poly 420 20 450 50}
+
 cleanupTests

@@ -111,13 +111,38 @@ test netlist-size-length-under "L = 0.149 is refused" -body {
     read_case length_under
 } -returnCodes error -match glob -result {netlist: *length_under.spice line 5: XMN L=0.149 is under 0.15}
 
-test netlist-size-fingers "nf=2 is refused" -body {
-    read_case fingers_two
-} -returnCodes error -match glob -result {netlist: *fingers_two.spice line 5: XMN has nf=2 m=1, draw each finger as one device}
+# FOLDING
+
+test netlist-fold-two "W = 0.84 in two fingers folds into two edges of 0.42" -body {
+    set netlist [read_case fingers_two]
+    lmap device [dict get $netlist devices] {
+        list [dict get $device name] [dict get $device drain] [dict get $device source] [dict get $device w]
+    }
+} -result {{XMP Y VPWR 0.420} {XMN.1 Y VGND 0.420} {XMN.2 Y VGND 0.420}}
+
+test netlist-fold-wide "W = 1.3 in two fingers gives two of 0.65" -body {
+    lmap device [lrange [dict get [read_case fingers_wide] devices] 1 end] {dict get $device w}
+} -result {0.650 0.650}
+
+test netlist-fold-whole "W = 1 written as a whole number folds into two of 0.5" -body {
+    lmap device [lrange [dict get [read_case fingers_whole] devices] 1 end] {dict get $device w}
+} -result {0.500 0.500}
+
+test netlist-fold-graph "each finger is one parallel edge of the pull-down graph" -body {
+    lindex [axtune::netlist::graphs [dict get [read_case fingers_two] devices]] 1
+} -result {{XMN.1 A Y VGND} {XMN.2 A Y VGND}}
+
+test netlist-fold-narrow "W = 0.82 in two fingers of 0.41 is refused" -body {
+    read_case fingers_narrow
+} -returnCodes error -match glob -result {netlist: *fingers_narrow.spice line 5: XMN W=0.82 in 2 fingers gives 0.410, under 0.42}
+
+test netlist-fold-off-grid "W = 1.3 in three fingers is off the drawing grid" -body {
+    read_case fingers_off_grid
+} -returnCodes error -match glob -result {netlist: *fingers_off_grid.spice line 5: XMN W=1.3 in 3 fingers is off the 5 nm grid}
 
 test netlist-size-multiplier "m=2 is refused" -body {
     read_case multiplier_two
-} -returnCodes error -match glob -result {netlist: *multiplier_two.spice line 5: XMN has nf=1 m=2, draw each finger as one device}
+} -returnCodes error -match glob -result {netlist: *multiplier_two.spice line 5: XMN has m=2, give wide devices nf fingers instead}
 
 # CHECK AGAINST THE PLAN
 
@@ -196,7 +221,7 @@ test netlist-plan-no-groups "a logic plan without groups is refused" -body {
 
 test netlist-plan-bad-kind "a plan of an unknown kind is refused" -body {
     axtune::netlist::read_plan [case plan_bad_kind.tcl]
-} -returnCodes error -match glob -result {plan: *plan_bad_kind.tcl: kind fill is neither logic nor tap}
+} -returnCodes error -match glob -result {plan: *plan_bad_kind.tcl: kind spacer is not logic, tap or fill}
 
 test netlist-plan-pins-garbled "a pin list that is not a dict is refused with the plan named" -body {
     axtune::netlist::read_plan [case plan_pins_garbled.tcl]
@@ -207,11 +232,24 @@ test netlist-plan-tap "a tap plan needs no groups" -body {
     list [dict get $plan kind] [dict keys [dict get $plan pins]] [dict exists $plan groups]
 } -result {tap {VPWR VGND} 0}
 
+test netlist-plan-fill "a fill plan gives its width in tracks" -body {
+    set plan [axtune::netlist::read_plan [case plan_fill.tcl]]
+    list [dict get $plan kind] [dict get $plan tracks] [dict exists $plan groups]
+} -result {fill 2 0}
+
+test netlist-plan-fill-no-tracks "a fill plan without tracks is refused" -body {
+    axtune::netlist::read_plan [case plan_fill_no_tracks.tcl]
+} -returnCodes error -match glob -result {plan: *plan_fill_no_tracks.tcl does not set tracks}
+
+test netlist-plan-fill-tracks-zero "a fill plan of 0 tracks is refused" -body {
+    axtune::netlist::read_plan [case plan_fill_tracks_zero.tcl]
+} -returnCodes error -match glob -result {plan: *plan_fill_tracks_zero.tcl: tracks 0 is not a positive whole number}
+
 foreach path [lsort [glob -directory $cells_folder */cell.tcl]] {
     set cell [file tail [file dirname $path]]
     test netlist-plan-cell-$cell "the plan of $cell reads" -body {
         set plan [axtune::netlist::read_plan $path]
-        expr {[dict get $plan name] eq $cell && [dict get $plan kind] in {logic tap}}
+        expr {[dict get $plan name] eq $cell && [dict get $plan kind] in {logic tap fill}}
     } -result 1
 }
 

@@ -15,8 +15,8 @@ module axtune_einvn_1 (Z, A, TE_B
 `endif
     assign Z = ~TE_B ? ~A : 1'bz;
     specify
-        (A => Z) = (0.270414, 0.132112);
-        (TE_B => Z) = (0.235703, 0.239036, 0.169841, 0.235703, 0.0350569, 0.239036);
+        (A => Z) = (0.271082, 0.132563);
+        (TE_B => Z) = (0.236071, 0.239707, 0.17068, 0.236071, 0.0760471, 0.239707);
     endspecify
 endmodule
 `endcelldefine

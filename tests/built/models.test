@@ -95,17 +95,20 @@ proc close_to {measured expected share} {
 
 set leakage_output ""
 test built-leakage-bench "the leakage bench runs" -body {
-    set leakage_output [run_bench check_leakage.sp {axtune_einvn_1 axtune_mux2_1}]
-    llength [blocks $leakage_output einvn]
-} -result 16
+    set leakage_output [run_bench check_leakage.sp {axtune_einvn_1 axtune_mux2_1 axtune_ebufn_2}]
+    list [llength [blocks $leakage_output einvn]] [llength [blocks $leakage_output ebufn]]
+} -result {16 16}
 
-test built-leakage-einvn "each einvn_1 state and the worst agree with an .op run summed by hand" -body {
-    lassign [liberty_leakage axtune_einvn_1] cell_figure states
+# A three-state cell's states by hand: with TE_B high the driver is off, and
+# the worse of Z held at 0 and at 1 counts.
+proc three_state_leakage {cell prefix free held} {
+    global leakage_output
+    lassign [liberty_leakage $cell] cell_figure states
     set by_state [dict create]
-    foreach {header currents} [blocks $leakage_output einvn] {
+    foreach {header currents} [blocks $leakage_output $prefix] {
         regexp {a=(\S+) te_b=(\S+) z=(\S+)} $header -> a te z
         set when "[expr {$a > 0.9 ? "A" : "!A"}]&[expr {$te > 0.9 ? "TE_B" : "!TE_B"}]"
-        set figure [by_hand $currents [expr {$te > 0.9 ? "h" : "e"}]]
+        set figure [by_hand $currents [expr {$te > 0.9 ? $held : $free}]]
         if {![dict exists $by_state $when] || $figure > [dict get $by_state $when]} {
             dict set by_state $when $figure
         }
@@ -121,6 +124,14 @@ test built-leakage-einvn "each einvn_1 state and the worst agree with an .op run
         lappend problems "cell: Liberty $cell_figure, by hand $worst"
     }
     list [dict size $by_state] $problems
+}
+
+test built-leakage-einvn "each einvn_1 state and the worst agree with an .op run summed by hand" -body {
+    three_state_leakage axtune_einvn_1 einvn e h
+} -result {4 {}}
+
+test built-leakage-ebufn "each ebufn_2 state and the worst agree with an .op run summed by hand" -body {
+    three_state_leakage axtune_ebufn_2 ebufn f g
 } -result {4 {}}
 
 test built-leakage-mux2 "each mux2_1 state and the worst agree with an .op run summed by hand" -body {

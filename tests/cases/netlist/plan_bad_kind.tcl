@@ -1,5 +1,5 @@
 set name inv_like
-set kind fill
+set kind spacer
 set function {Y = !A}
 set pins {
     A    {direction input  side left}

@@ -1,0 +1,33 @@
+set name axtune_ebufn_2
+set kind logic
+set function {Z = TE_B ? z : A}
+
+# A and TE_B are inverted to AB and TE, which drive an output stack of two
+# pfets and two nfets, each folded into two fingers. As in axtune_einvn_1 the
+# enable devices sit next to Z. In sleep (TE_B = 1) the node between the
+# pfets then sits at VPWR when A = 1, so Z is the only output-stage pfet
+# drain that the held bus can pull to 0 V. The kit cell puts its enable
+# pfets at the rail, which brings the inner node to 0 V with Z.
+set pins {
+    A    {direction input  side left}
+    TE_B {direction input  side top}
+    Z    {direction output side right three_state TE_B}
+    VPWR {direction power  side both}
+    VGND {direction ground side both}
+    VPB  {direction power  side both}
+    VNB  {direction ground side both}
+}
+
+# Devices that must stay equal are one group.
+set groups {
+    output_data_pull_up     {MP_A}
+    output_enable_pull_up   {MP_TE}
+    output_data_pull_down   {MN_A}
+    output_enable_pull_down {MN_TE}
+    data_inverter_pull_up   {MP_INV_A}
+    data_inverter_pull_down {MN_INV_A}
+    enable_inverter_pull_up   {MP_INV_TE}
+    enable_inverter_pull_down {MN_INV_TE}
+}
+
+set area_bound 9

@@ -1,0 +1,9 @@
+set name axtune_fill_2
+set kind fill
+set function {}
+set tracks 2
+
+set pins {
+    VPWR {direction power  side both}
+    VGND {direction ground side both}
+}

@@ -1,0 +1,8 @@
+set name fill_like
+set kind fill
+set function {}
+
+set pins {
+    VPWR {direction power  side both}
+    VGND {direction ground side both}
+}

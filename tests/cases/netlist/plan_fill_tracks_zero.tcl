@@ -1,0 +1,9 @@
+set name fill_like
+set kind fill
+set function {}
+set tracks 0
+
+set pins {
+    VPWR {direction power  side both}
+    VGND {direction ground side both}
+}

@@ -2,23 +2,30 @@
 
 axtune is a library of pitch-matched SKY130 bus-multiplexer cells and the Tcl tool that makes them. The cells are sized for the lowest sleep leakage, and each one fits the 4.08 um slice pitch of a datapath. The source of a cell is a transistor-level xschem schematic. axtune lays the cell out by the polycell method of "A Polycell Layout Method with Automatic Cell Generation" (section 3, part 3), has Magic draw it, and writes its LEF.
 
-The design is in the project's architecture note and design review, and `doc/design_review.rst` holds the review table with the latest result of each finding. This release step holds the generator core, the logic cells `axtune_einvn_1` and `axtune_mux2_1`, the tap cell `axtune_tap_1`, and the characteriser that writes their Liberty at two corners and their Verilog models.
+The design is in the project's architecture note and design review, and `doc/design_review.rst` holds the review table with the latest result of each finding. This release step holds the generator core, the logic cells `axtune_einvn_1`, `axtune_mux2_1` and `axtune_ebufn_2`, the tap cell `axtune_tap_1`, the fill cells `axtune_fill_1` and `axtune_fill_2`, and the characteriser that writes the logic cells' Liberty at two corners and their Verilog models. `axtune_mux4_1` is not drawn yet, since the channel router does not route its networks, and `signoff/pending` says so.
 
 ## Cells
 
 The generator places gates and diffusion contacts at the kit's rule distances on Magic's 5 nm grid. Only the pins and the cell width sit on the 0.46 um track grid. Each plan report, `build/plan/CELL.report`, splits the width into gate pitches, contacts, width changes, uncontacted nodes, diffusion breaks, end margins, channel clearances and the rounding to whole tracks, and compares the width with the area bound in `cells/CELL/cell.tcl`. The bound is the hd neighbour's width in whole tracks. A cell over its bound still builds, and `signoff/pending` must then hold a width row for it.
 
-These widths come from the plan reports of the clean-clone run of `.ci/run` that added axtune_mux2_1.
+These widths come from the plan reports of the clean-clone run of `.ci/run` that added axtune_ebufn_2.
 
 | cell | width (um) | tracks | bound (tracks) | hd neighbour (um) |
 |---|---|---|---|---|
 | axtune_einvn_1 | 2.30 | 5 | 5 | 2.30 |
 | axtune_mux2_1 | 4.14 | 9 | 9 | 4.14 |
+| axtune_ebufn_2 | 5.06 | 11 | 9 | 4.14 |
 | axtune_tap_1 | 0.46 | 1 | none | none |
+| axtune_fill_1 | 0.46 | 1 | none | none |
+| axtune_fill_2 | 0.92 | 2 | none | none |
 
-The width of axtune_einvn_1 splits into contacts 0.43, width changes 0.475, uncontacted nodes 0.36, end margins 0.56, channel clearances 0.31 and rounding 0.165 um. That of axtune_mux2_1 splits into contacts 1.72, width changes 0.475, uncontacted nodes 0.72, end margins 0.56, channel clearances 0.62 and rounding 0.045 um. The channel clearances keep poly pads and li1 branches of different nets apart where the diffusion rules alone would put them closer.
+The width of axtune_einvn_1 splits into contacts 0.43, width changes 0.475, uncontacted nodes 0.36, end margins 0.56, channel clearances 0.31 and rounding 0.165 um. That of axtune_mux2_1 splits into contacts 1.72, width changes 0.475, uncontacted nodes 0.72, end margins 0.56, channel clearances 0.62 and rounding 0.045 um. That of axtune_ebufn_2 splits into contacts 3.01, end margins 0.56, channel clearances 1.125 and rounding 0.365 um. The channel clearances keep poly pads, li1 branches and met1 landings of different nets apart where the diffusion rules alone would put them closer. axtune_ebufn_2 is two tracks over its bound, and `signoff/pending` holds its width row.
 
-axtune_mux2_1 is two clocked inverters into an inner node and an output inverter, with each branch's select device at the rail. `cells/axtune_mux2_1/cell.tcl` says why. Its output stage is 0.75 um (pfet) and 0.5 um (nfet), the widest whose channel still routes. The sizes of both logic cells are starting points until the sizing loop is built.
+axtune_mux2_1 is two clocked inverters into an inner node and an output inverter, with each branch's select device at the rail. `cells/axtune_mux2_1/cell.tcl` says why. Its output stage is 0.75 um (pfet) and 0.5 um (nfet), the widest whose channel still routes.
+
+axtune_ebufn_2 inverts A and TE_B and drives Z from a stack of two pfets and two nfets with the enable devices next to Z. Each device of the stack is written in the schematic with `nf=2`, and the generator folds it into two fingers of W/2 before it builds the graphs, so each finger is an edge of the cover. A finger must be at least 0.42 um. The node between the pull-up fingers goes over the cell on the spill track. The sizes of the logic cells are starting points until the sizing loop is built.
+
+The fill cells hold the rails, the n-well and the implant and HVTP hints of a logic cell across their whole width, so that wells and implants run on through a gap in a row. They have no devices, and their LEF class is `CORE SPACER`.
 
 ## Liberty and Verilog
 
@@ -34,7 +41,7 @@ axtune_mux2_1 is two clocked inverters into an inner node and an output inverter
 
 The Verilog model of a cell is its function from `cell.tcl` with a specify block. Each delay is the middle entry of its table in the typical Liberty, and the largest where a pin has several.
 
-`make check` runs our own checks of what signoff does not simulate again: the leakage of every state against an `.op` run whose four supply currents are summed by hand (`benches/check_leakage.sp`), and one disable point against a second simulation (`benches/check_disable_einvn_1.sp`). The unit tests compare each Verilog delay with its Liberty entry.
+`make check` runs our own checks of what signoff does not simulate again: the leakage of every state against an `.op` run whose four supply currents are summed by hand (`benches/check_leakage.sp`), and one einvn_1 disable point against a second simulation (`benches/check_disable_einvn_1.sp`). The leakage bench covers einvn_1, mux2_1 and ebufn_2. The unit tests compare each Verilog delay with its Liberty entry.
 
 ## Commands
 
