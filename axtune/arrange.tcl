@@ -677,6 +677,7 @@ proc axtune::arrange::try_route {sequence columns devices plan extras port_choic
     set pins [concat $pins $port_list]
     set tracks [channel_tracks $devices]
     lassign $tracks track_ys down_top up_bottom
+    set track_blocked [track_blockage $sequence $placement $devices $track_ys]
     # The left-edge packing depends on the direction it sweeps in, while the
     # conflicts between shapes do not. Where it spills, the same pins are
     # swept from the right, mirrored, and the tracks found hold for both.
@@ -685,11 +686,17 @@ proc axtune::arrange::try_route {sequence columns devices plan extras port_choic
     foreach mirrored {0 1} {
         set route_pins $pins
         set blocked $spill_blocked
+        set stretches $track_blocked
         if {$mirrored} {
             set route_pins [lmap pin $pins {dict set pin column [expr {$width - [dict get $pin column]}]}]
             set blocked [lmap entry $spill_blocked {list [expr {$width - [lindex $entry 0]}] [lindex $entry 1]}]
+            set stretches [lmap entry $track_blocked {
+                lassign $entry track from to
+                list $track [expr {$width - $to}] [expr {$width - $from}]
+            }]
         }
-        set code [catch {axtune::channel::route $route_pins [llength $track_ys] [channel_options $blocked]} \
+        set options [dict merge [channel_options $blocked] [dict create track_blocked $stretches]]
+        set code [catch {axtune::channel::route $route_pins [llength $track_ys] $options} \
             routing options]
         if {$code} {
             set error_code [dict get $options -errorcode]
@@ -721,7 +728,7 @@ proc axtune::arrange::try_route {sequence columns devices plan extras port_choic
         }
         if {$refusal eq ""} {
             set refusal $unreachable
-            set refusal_causes [axtune::channel::longest_chain $route_pins [channel_options $blocked]]
+            set refusal_causes [axtune::channel::longest_chain $route_pins $options]
         }
     }
     # An overflow names the pin pairs of its longest constraint chain, so
@@ -734,32 +741,84 @@ proc axtune::arrange::try_route {sequence columns devices plan extras port_choic
         dict set ports [dict get $pin net] [dict get $pin column]
     }
     set arrangement [dict merge $placement [dict create used [dict get $routing used] \
-        sequence $sequence devices $devices pins $pins routing $routing track_ys $track_ys \
+        sequence $sequence devices $devices pins $pins routing $routing track_ys $track_ys track_blocked $track_blocked \
         down_top $down_top up_bottom $up_bottom ports $ports]]
     return [dict create status routed arrangement $arrangement]
 }
 
-# Channel tracks keep the met1 pitch but start at the pull-down row.
+# Channel tracks keep the met1 pitch. They start where the widest devices
+# of the pull-down row leave the pad clearance, as in a channel of uniform
+# height, and go on at the same pitch into the room that narrower devices
+# leave above and below. Wider devices block the tracks that come within
+# the pad clearance of their diffusion, over its length.
 proc axtune::arrange::channel_tracks {devices} {
-    set up_width 0
-    set down_width 0
+    set widths [dict create up {} down {}]
     foreach edge [dict keys $devices] {
-        set width [axtune::template::units [dict get $devices $edge w]]
-        if {[dict get $devices $edge model] eq [axtune::template::get pull_up_model]} {
-            set up_width [max $up_width $width]
-        } else {
-            set down_width [max $down_width $width]
-        }
+        set row [expr {[dict get $devices $edge model] eq [axtune::template::get pull_up_model] ? "up" : "down"}]
+        dict lappend widths $row [axtune::template::units [dict get $devices $edge w]]
     }
-    set down_top [expr {[u ndiff_bottom] + $down_width}]
-    set up_bottom [expr {[u pdiff_top] - $up_width}]
-    set track_ys {}
+    set down_top [expr {[u ndiff_bottom] + [max {*}[dict get $widths down]]}]
+    set up_bottom [expr {[u pdiff_top] - [max {*}[dict get $widths up]]}]
+    set lowest [expr {[u ndiff_bottom] + [min {*}[dict get $widths down]] + [u pad_clearance_n]}]
+    set highest [expr {[u pdiff_top] - [min {*}[dict get $widths up]] - [u pad_clearance_p]}]
     set y [expr {$down_top + [u pad_clearance_n]}]
-    while {$y <= $up_bottom - [u pad_clearance_p]} {
+    while {$y - [u met1_pitch] >= $lowest} {
+        incr y -[u met1_pitch]
+    }
+    set track_ys {}
+    while {$y <= $highest} {
         lappend track_ys $y
         incr y [u met1_pitch]
     }
     return [list $track_ys $down_top $up_bottom]
+}
+
+# The stretches {track from to} of the channel tracks that wide devices
+# block. A device's diffusion reaches from the gate before it to the gate
+# after it, or past its end contact, and the stretch adds the pad clearance
+# on both sides, as a pad must keep it from any diffusion.
+proc axtune::arrange::track_blockage {sequence placement devices track_ys} {
+    set end_reach [expr {[u contact_size] / 2 + [u diff_enclose_side]}]
+    set gate_position [dict get $placement gate_position]
+    set contact_of [dict create]
+    foreach node [dict get $placement nodes] {
+        dict set contact_of [list [dict get $node row] [dict get $node path] [dict get $node index]] [dict get $node contact]
+    }
+    set stretches {}
+    foreach row {up down} {
+        set clearance [expr {$row eq "up" ? [u pad_clearance_p] : [u pad_clearance_n]}]
+        dict for {index path} [dict get $sequence $row paths] {
+            set edges [dict get $path edges]
+            set count [llength $edges]
+            for {set k 0} {$k < $count} {incr k} {
+                set edge [lindex $edges $k]
+                set width [axtune::template::units [dict get $devices $edge w]]
+                if {$row eq "up"} {
+                    set edge_y [expr {[u pdiff_top] - $width}]
+                } else {
+                    set edge_y [expr {[u ndiff_bottom] + $width}]
+                }
+                if {$k == 0} {
+                    set from [expr {[dict get $contact_of [list $row $index 0]] - $end_reach}]
+                } else {
+                    set from [dict get $gate_position [lindex $edges [expr {$k - 1}]]]
+                }
+                if {$k == $count - 1} {
+                    set to [expr {[dict get $contact_of [list $row $index $count]] + $end_reach}]
+                } else {
+                    set to [dict get $gate_position [lindex $edges [expr {$k + 1}]]]
+                }
+                set track 0
+                foreach y $track_ys {
+                    if {($row eq "up" && $y > $edge_y - $clearance) || ($row eq "down" && $y < $edge_y + $clearance)} {
+                        lappend stretches [list $track [expr {$from - $clearance}] [expr {$to + $clearance}]]
+                    }
+                    incr track
+                }
+            }
+        }
+    }
+    return [lsort -unique $stretches]
 }
 
 # REPAIRS

@@ -8,6 +8,7 @@ namespace eval axtune::channel {}
 proc axtune::channel::Defaults {} {
     return [dict create \
         spill_blocked {} \
+        track_blocked {} \
         supplies      {VPWR VGND VPB VNB} \
         reach_li      1 \
         reach_landing 1 \
@@ -45,6 +46,17 @@ proc axtune::channel::Settings {options} {
     }
     if {![is_list [dict get $settings supplies]]} {
         error "channel: option supplies must be a list of net names"
+    }
+    set entries [dict get $settings track_blocked]
+    if {![is_list $entries]} {
+        error "channel: option track_blocked must be a list of {track from to} entries"
+    }
+    foreach entry $entries {
+        if {![is_list $entry] || [llength $entry] != 3
+                || ![is_integer [lindex $entry 0]] || ![is_integer [lindex $entry 1]] || ![is_integer [lindex $entry 2]]
+                || [lindex $entry 1] > [lindex $entry 2]} {
+            error "channel: track_blocked entry '$entry' is not a {track from to} entry"
+        }
     }
     set blocked {}
     set entries [dict get $settings spill_blocked]
@@ -186,6 +198,13 @@ proc axtune::channel::left_edge_order {spans} {
 
 proc axtune::channel::compare_left {spans a b} {
     return [expr {[lindex [dict get $spans $a] 0] - [lindex [dict get $spans $b] 0]}]
+}
+
+# True when a span shares a column with a blocked stretch, both closed.
+proc axtune::channel::Meets {span stretch} {
+    lassign $span left right
+    lassign $stretch from to
+    return [expr {$left <= $to && $from <= $right}]
 }
 
 proc axtune::channel::Clear {span other gap} {
@@ -409,9 +428,14 @@ proc axtune::channel::route {pins tracks {options {}}} {
     }
 
     # Left-edge assignment
-    set placed [left_edge $order $spans $above $apart $tracks $separation $gap {}]
+    set blocked [dict create]
+    foreach entry [dict get $settings track_blocked] {
+        lassign $entry track from to
+        dict lappend blocked [scan $track %d] [list [scan $from %d] [scan $to %d]]
+    }
+    set placed [left_edge $order $spans $above $apart $tracks $separation $gap {} $blocked]
     if {[dict size $placed] < [llength $order]} {
-        set placed [spill_first $order $spans $above $apart $tracks $separation $gap $routed $placed]
+        set placed [spill_first $order $spans $above $apart $tracks $separation $gap $routed $placed $blocked]
     }
 
     # Spill track
@@ -486,10 +510,28 @@ proc axtune::channel::route {pins tracks {options {}}} {
 
     # The assignment leaves free tracks at the bottom. Move the used ones down
     # to track 0, so that used counts only the tracks the nets need.
+    # A net is never moved onto a blocked stretch.
     set used 0
     set result [dict create]
     if {[dict size $placed]} {
         set lowest [tcl::mathfunc::min {*}[dict values $placed]]
+        while {$lowest > 0} {
+            set free 1
+            dict for {net track} $placed {
+                set moved [expr {$track - $lowest}]
+                if {[dict exists $blocked $moved]} {
+                    foreach interval [dict get $blocked $moved] {
+                        if {[Meets [dict get $spans $net] $interval]} {
+                            set free 0
+                        }
+                    }
+                }
+            }
+            if {$free} {
+                break
+            }
+            incr lowest -1
+        }
         foreach net $order {
             if {[dict exists $placed $net]} {
                 set track [expr {[dict get $placed $net] - $lowest}]
@@ -532,8 +574,9 @@ proc axtune::channel::density {pins {options {}}} {
 }
 
 # Assigns tracks from the top down. Nets in spilled are already on the spill
-# track, above every channel track, so they hold no net below them back.
-proc axtune::channel::left_edge {order spans above apart tracks separation gap spilled} {
+# track, above every channel track, so they hold no net below them back. A
+# net whose span meets a blocked stretch of a track cannot take that track.
+proc axtune::channel::left_edge {order spans above apart tracks separation gap spilled blocked} {
     set placed [dict create]
     foreach net $spilled {
         dict set placed $net [expr {$tracks - 1 + $separation}]
@@ -546,7 +589,16 @@ proc axtune::channel::left_edge {order spans above apart tracks separation gap s
             }
             set span [dict get $spans $net]
             set fits 1
+            if {[dict exists $blocked $track]} {
+                foreach interval [dict get $blocked $track] {
+                    if {[Meets $span $interval]} {
+                        set fits 0
+                        break
+                    }
+                }
+            }
             foreach upper [dict get $above $net] {
+                if {!$fits} break
                 if {![dict exists $placed $upper]
                         || [dict get $placed $upper] < $track + $separation} {
                     set fits 0
@@ -588,7 +640,7 @@ proc axtune::channel::left_edge {order spans above apart tracks separation gap s
 # the nets below it. Sets of such nets are tried smallest first, in the
 # left-edge order, and the first that lets every other net in is taken.
 # Otherwise the plain assignment stands and its leftovers spill.
-proc axtune::channel::spill_first {order spans above apart tracks separation gap routed placed} {
+proc axtune::channel::spill_first {order spans above apart tracks separation gap routed placed blocked} {
     set candidates {}
     foreach net $order {
         if {[llength [dict get $above $net]]} {
@@ -619,7 +671,7 @@ proc axtune::channel::spill_first {order spans above apart tracks separation gap
             if {!$clear} {
                 continue
             }
-            set trial [left_edge $order $spans $above $apart $tracks $separation $gap $subset]
+            set trial [left_edge $order $spans $above $apart $tracks $separation $gap $subset $blocked]
             if {[dict size $trial] + $size == [llength $order]} {
                 return $trial
             }

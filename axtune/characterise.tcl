@@ -275,9 +275,10 @@ proc axtune::characterise::set_ramp {session pin edge start transition vdd} {
     command $session "alter @v_$pin\[pwl\] = \[ 0 $from [format %.6g $start] $from [format %.6g [expr {$start + $full}]] $to 1 $to \]"
 }
 
-# A transient to stop, with a step of a 5000th of it, or 1 ps at least.
+# A transient to stop, with a step of a transient_steps-th of it, or 1 ps at
+# least.
 proc axtune::characterise::run_transient {session stop} {
-    set step [format %.4g [expr {max(1e-12, $stop / 5000.0)}]]
+    set step [format %.4g [expr {max(1e-12, $stop / double([axtune::template::get transient_steps]))}]]
     command $session "tran $step [format %.6g $stop] 0 $step"
 }
 

@@ -405,19 +405,27 @@ proc axtune::draw::finish {shapes labels width kind} {
         dict set labels VNB [box pwell [expr {$width / 2 - $contact_half}] [expr {$contact_half}] \
             [expr {$width / 2 + $contact_half}] [expr {3 * $contact_half}]]
     }
+    # The implant hints reach one strip past each rail, as in the kit's
+    # cells, so that the implant along a rail is of the least width whatever
+    # lies on the other side of it.
+    set strip [u implant_strip]
     if {$kind in {logic fill}} {
         set hints [dict create \
-            NSDM [list 0 0 $width $well_edge] \
-            PSDM [list 0 $well_edge $width $height] \
+            NSDM [list 0 [expr {-$strip}] $width $well_edge] \
+            PSDM [list 0 $well_edge $width [expr {$height + $strip}]] \
             HVTP [list 0 $well_edge $width $height]]
     } else {
         # A tap takes the implant of its own diffusion, NSDM over the n-well tap
         # and PSDM over the substrate tap. Its hints stay one implant spacing off
         # the well edge, where the opposite hints of the logic cells beside it
-        # would meet them corner to corner.
+        # would meet them corner to corner. Along each rail it keeps the
+        # rail's implant of every other cell, so that taps in neighbouring
+        # rows never meet corner to corner.
         set hints [dict create \
-            NSDM [list 0 [expr {$well_edge + [u implant_space]}] $width $height] \
-            PSDM [list 0 0 $width [expr {$well_edge - [u implant_space]}]] \
+            NSDM [list 0 [expr {-$strip}] $width $strip \
+                0 [expr {$well_edge + [u implant_space]}] $width [expr {$height - $strip}]] \
+            PSDM [list 0 $strip $width [expr {$well_edge - [u implant_space]}] \
+                0 [expr {$height - $strip}] $width [expr {$height + $strip}]] \
             HVTP [list 0 $well_edge $width $height]]
     }
     return [dict create width $width height $height shapes $shapes labels $labels hints $hints kind $kind]
@@ -433,7 +441,8 @@ proc axtune::draw::tap {} {
     set tap_half [expr {[u tap_length] / 2}]
     set li_half [expr {[u li_width] / 2}]
     set shapes {}
-    set centre [expr {[u ndiff_bottom] + $tap_half}]
+    # The tap's grown implant stops where the rail's strip begins.
+    set centre [expr {[u implant_strip] + [u implant_growth] + $tap_half}]
     foreach {diffusion contact centre rail_y} [list \
         psubdiff psubdiffcont $centre 0 \
         nsubdiff nsubdiffcont [expr {$height - $centre}] $height] {

@@ -53,6 +53,7 @@ namespace eval axtune::template {
     dict set rule tap_length         0.50   ;# tap diffusion height, for the 0.0701 um2 tap area
     dict set rule implant_space      0.38   ;# nsdm and psdm spacing, keeps tap hints off the well edge
     dict set rule implant_growth     0.125  ;# Magic grows nsdm and psdm this far around diffusion
+    dict set rule implant_strip      0.19   ;# each cell has its rail's implant this far either side of the rail
     dict set rule li_rail_width      0.17   ;# li1 rail under each met1 rail
 
     # CHANNEL
@@ -70,6 +71,7 @@ namespace eval axtune::template {
     dict set rule slew_high          0.8
     dict set rule edge_start_ns      0.1    ;# input edge starts here
     dict set rule release_ns         0.05   ;# an enable arc's output is let go here, at the opposite rail
+    dict set rule transient_steps    1000   ;# a transient's largest step is its length over this, 1 ps at least
     dict set rule settle_ns          1.0    ;# time after the ramp before the output must settle
     dict set rule settle_per_farad   1e5    ;# s/F more settling time for the load
     dict set rule settle_tries       4      ;# doublings of the settling time before a point fails

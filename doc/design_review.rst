@@ -48,7 +48,7 @@ Review of the plan
      - The plain search over edge orders would take about 12 hours per 13-edge mux4 network.
      - high
      - A depth-first search over paths that remembers (edges used, end vertex); the plain search only up to 9 edges.
-     - ``euler-exhaustive-states-*`` in tests/euler.test on two 13-edge mux4 networks; the ``make unit`` stage time
+     - ``euler-exhaustive-states-*`` in tests/euler.test on two 13-edge mux4 networks; ``cells-euler-*`` in tests/cells.test on every network of every cell, axtune_mux4_1's two 14-edge networks among them; the ``make unit`` stage time
      - Pass. The and-or mux4 network takes 75,007 remembered states.
    * - R6
      - Folding after the cover adds diffusion breaks that the cover does not count.
@@ -85,7 +85,7 @@ Review of the plan
      - medium
      - Stages budgeted in CPU-minutes, one ngspice process per arc table, the slowest side state found at the table's centre and corners.
      - the stage table in the CI log, and one line of CPU-minutes per cell and corner from the characteriser
-     - See the stage table below. Each arc runs in one ngspice process, and a table's side state is chosen from its centre and four corners. axtune_mux4_1 is not built, so its cost is not known yet.
+     - See the stage table below. Each arc runs in one ngspice process, and a table's side state is chosen from its centre and four corners. The transient step was made coarser for mux4_1 (see the build of axtune_mux4_1).
    * - R12
      - One spilled net per cell refused two spills that fit one track.
      - low
@@ -264,15 +264,15 @@ axtune_mux2_1 is the first cell with twelve devices. Its first layouts showed fo
    * - wide rows in mux2_1
      - The channel height is set by the widest device of each row. With the hd output stage (pfet 1.0 um, nfet 0.65 um) mux2_1's channel has 5 tracks and the mux needs 6, so the cell is refused.
      - medium
-     - None yet. The output stage is drawn at 0.75 and 0.5 um, the widest that routes. Pre-layout, A0 to X rising then takes 187 ps against 170 ps for the hd cell, and falling 239 ps against 245 ps, at 100 ps and 10 fF.
+     - The output stage is drawn at 0.75 and 0.5 um. Pre-layout, A0 to X rising then takes 187 ps against 170 ps for the hd cell, and falling 239 ps against 245 ps, at 100 ps and 10 fF. The channel now also takes tracks beside narrow devices (see the build of axtune_mux4_1).
      - the plan report's channel line
-     - Open, as for einvn_1 above. The sizing loop must count such points as infeasible (order of work, step 5).
+     - Open. The sizing loop decides the sizes and counts points that do not route as infeasible (order of work, step 5).
    * - sub-cell sign on mux2_1
      - The direction-sign fault cannot move a pin of mux2_1 or einvn_1, since each of their networks is one Euler path and so one sub-cell. The plan is the same with and without the patch.
      - low
      - None. The cells-sides tests check the pin sides of every cell, and the fault stays caught by the ordering tests.
      - ``cells-sides-*`` in tests/cells.test; the fault ``subcell_direction_sign``
-     - Open as a pending row until a cell has several sub-cells in a row.
+     - Open as a pending row until a cell has several sub-cells in a row. Each network of ebufn_2 and mux4_1 is one Euler path too.
    * - two ports on one bus track
      - mux2_1 has its A0 and A1 pins both on the bus track at 1.15 um, on channel tracks 0.34 um apart in y. Each port takes the track nearest its net, and with a track of its own per port the channel does not route. In the slice, the met2 stubs of both pins would stand on one x.
      - medium
@@ -286,10 +286,10 @@ axtune_mux2_1 is the first cell with twelve devices. Its first layouts showed fo
      - the characteriser's CPU-minutes per cell and corner in the CI log
      - Pass. See the stage table.
 
-Build of axtune_ebufn_2, the fill cells and the attempt at axtune_mux4_1
--------------------------------------------------------------------------
+Build of axtune_ebufn_2, axtune_mux4_1 and the fill cells
+----------------------------------------------------------
 
-axtune_ebufn_2 is the first cell with folded devices and the first whose channel overflows. The fill cells are the frame of a logic cell with nothing inside. axtune_mux4_1 does not route yet, and its row records what was tried.
+axtune_ebufn_2 is the first cell with folded devices and the first whose channel overflows. axtune_mux4_1 is the largest cell of the release, and it routed only after a change of topology and of the channel's height. The fill cells are the frame of a logic cell with nothing inside.
 
 .. list-table::
    :header-rows: 1
@@ -337,12 +337,30 @@ axtune_ebufn_2 is the first cell with folded devices and the first whose channel
      - None yet. The output stack is drawn at 1.68 um (pfets) and 0.84 um (nfets) in two fingers each, and the input inverters at 0.84 and 0.42 um. The split column of the enable gates and the channel clearances cost the width.
      - ``cells-bound-axtune_ebufn_2`` in tests/cells.test, which holds while the pending list has its width row
      - Open. The sizing loop (order of work, step 5) decides the sizes.
-   * - mux4_1 does not route
-     - mux4_1's networks are 13 edges each with three sub-cells. In every arrangement tried, a net contacted in both rows stands beside a gate of both rows (M0 beside A0, for example), which makes a cycle or forces a channel clearance. With the clocked inverters' select devices at the rail, no arrangement routed in the 7 channel tracks of a cell of 0.42 um devices, and with 5 tracks more one did, 23 tracks wide against the bound of 21. With the data devices at the rail, as in the hd cell, the repairs oscillated past 60 rounds.
+   * - mux4_1 in the kit's topology
+     - The kit cell selects by S1 with transmission gates and an output inverter. Every stage then has a node contacted in both rows between gates of both rows (M0, M1 and XB), which makes a constraint cycle or a meeting of li1 and pads. With the clocked inverters' select devices at the rail no arrangement routed in the 7 channel tracks, with 5 more tracks one did at 23 tracks wide against the bound of 21, and with the data devices at the rail the repairs had not converged after 50 rounds, at 11 um.
      - high
-     - None yet. The generator needs pads that move off their gate line, or doglegs, before mux4_1 can be drawn.
-     - none; the cell is not in the repository
-     - Open as the pending row of axtune_mux4_1.
+     - axtune_mux4_1 selects by S1 with two more clocked inverters, which drive X. Each network is then one Euler path of 14 edges, and each node contacted in both rows has a data gate between its two contacts, as in mux2_1. The output stage is a stack of two, 0.84 um (pfets) and 0.5 um (nfets), the widest that routes within the bound.
+     - ``cells-*-axtune_mux4_1`` in tests/cells.test (cover, layout, bound, sides, breaks); signoff ``drc``, ``lvs``, ``logic``, ``liberty`` and ``arcs``
+     - Pass. mux4_1 is 21 tracks (9.66 um), the width of its hd neighbour. Its delay against the hd cell is for the re-measure decks and the sizing loop to judge.
+   * - channel height beside narrow devices
+     - The channel's height was set by the widest device of each row, so mux4_1's output stage at 0.84 and 0.5 um cost it two of its 7 tracks over the whole cell.
+     - medium
+     - The tracks go on at the met1 pitch into the room that narrower devices leave, and each wider device blocks the tracks within the pad clearance of its diffusion, from the gate before it to the gate after it. A net takes a track only where its span meets no blocked stretch, and the assignment is moved down to track 0 only where no net lands on a blocked stretch.
+     - ``channel-blocked-*`` in tests/channel.test (a stretch that meets a span and one a column short of it); ``arrange-channel-tracks`` and ``arrange-track-blockage*`` in tests/arrange.test against hand figures, with a track at the clearance and one unit nearer; signoff ``drc``
+     - Pass. mux4_1 routes in 7 tracks with its output stage. einvn_1 and mux2_1 keep their widths.
+   * - implants of taps in neighbouring rows
+     - With mux4_1 in the library, signoff's abutment sample put taps of neighbouring rows side by side across a rail, so that their NSDM met corner to corner at the rail (nsdm.1, nsdm.2, psdm.1 and psdm.2). The tap took its own implant up to the rail.
+     - high
+     - As in the kit's cells, every cell's hints reach 0.19 um past each rail, NSDM at VGND and PSDM at VPWR, and the tap keeps that rail implant too, with its tap diffusions moved inwards so that their grown implant stops where the strip begins. The tap's hints are two rectangles per implant.
+     - ``draw-tap-*`` and ``draw-logic-hints`` in tests/draw.test; signoff ``abutment`` and ``drc``; the fault ``tap_implant_hints``
+     - Pass. All layouts were rebuilt with the new hints.
+   * - transient step
+     - Characterising mux4_1 at one corner took 15.98 CPU-minutes, since each transient ran at a step of a 5000th of its length.
+     - medium
+     - The largest step is a 1000th of the transient's length, 1 ps at least (``transient_steps`` in the template). On mux4_1's A0 arc at tt every figure of the job stayed within 0.5 % of the finer step, and the job took 40 s instead of 106 s.
+     - signoff ``arcs``, which simulates the tables again; ``built-disable-point`` and ``built-leakage-*`` in tests/built/models.test
+     - Pass. See the stage table.
 
 Stage times
 -----------

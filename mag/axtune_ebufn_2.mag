@@ -458,6 +458,6 @@ string LEFclass CORE
 string LEFsite axtune_bit
 string LEFsymmetry X Y
 string MASKHINTS_HVTP 0 408 1012 816
-string MASKHINTS_NSDM 0 0 1012 408
-string MASKHINTS_PSDM 0 408 1012 816
+string MASKHINTS_NSDM 0 -38 1012 408
+string MASKHINTS_PSDM 0 408 1012 854
 << end >>

@@ -207,6 +207,6 @@ string LEFclass CORE
 string LEFsite axtune_bit
 string LEFsymmetry X Y
 string MASKHINTS_HVTP 0 408 460 816
-string MASKHINTS_NSDM 0 0 460 408
-string MASKHINTS_PSDM 0 408 460 816
+string MASKHINTS_NSDM 0 -38 460 408
+string MASKHINTS_PSDM 0 408 460 854
 << end >>

@@ -39,6 +39,6 @@ string LEFclass CORE SPACER
 string LEFsite axtune_bit
 string LEFsymmetry X Y
 string MASKHINTS_HVTP 0 408 92 816
-string MASKHINTS_NSDM 0 0 92 408
-string MASKHINTS_PSDM 0 408 92 816
+string MASKHINTS_NSDM 0 -38 92 408
+string MASKHINTS_PSDM 0 408 92 854
 << end >>

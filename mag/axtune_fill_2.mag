@@ -45,6 +45,6 @@ string LEFclass CORE SPACER
 string LEFsite axtune_bit
 string LEFsymmetry X Y
 string MASKHINTS_HVTP 0 408 184 816
-string MASKHINTS_NSDM 0 0 184 408
-string MASKHINTS_PSDM 0 408 184 816
+string MASKHINTS_NSDM 0 -38 184 408
+string MASKHINTS_PSDM 0 408 184 854
 << end >>

@@ -97,11 +97,11 @@ rect 585 769 615 795
 rect 680 769 710 795
 rect 109 371 139 685
 rect 195 371 225 685
-rect 390 507 420 685
-rect 378 491 432 507
-rect 378 457 388 491
-rect 422 457 432 491
-rect 378 441 432 457
+rect 390 575 420 685
+rect 378 559 432 575
+rect 378 525 388 559
+rect 422 525 432 559
+rect 378 509 432 525
 rect 97 355 237 371
 rect 97 321 107 355
 rect 141 321 193 355
@@ -114,18 +114,18 @@ rect 267 185 277 219
 rect 311 185 321 219
 rect 267 169 321 185
 rect 279 131 309 169
-rect 390 131 420 441
+rect 390 131 420 509
 rect 501 235 531 685
-rect 585 575 615 685
-rect 573 559 627 575
-rect 573 525 583 559
-rect 617 525 627 559
-rect 573 509 627 525
+rect 585 507 615 685
+rect 573 491 627 507
+rect 573 457 583 491
+rect 617 457 627 491
+rect 573 441 627 457
 rect 489 219 543 235
 rect 489 185 499 219
 rect 533 185 543 219
 rect 489 169 543 185
-rect 585 131 615 509
+rect 585 131 615 441
 rect 680 371 710 619
 rect 668 355 722 371
 rect 668 321 678 355
@@ -139,11 +139,11 @@ rect 390 21 420 47
 rect 585 21 615 47
 rect 680 21 710 47
 << polycont >>
-rect 388 457 422 491
+rect 388 525 422 559
 rect 107 321 141 355
 rect 193 321 227 355
 rect 277 185 311 219
-rect 583 525 617 559
+rect 583 457 617 491
 rect 499 185 533 219
 rect 678 321 712 355
 << locali >>
@@ -162,21 +162,21 @@ rect 39 731 73 747
 rect 626 757 660 799
 rect 150 707 184 723
 rect 456 731 490 747
-rect 39 559 73 697
-rect 39 119 73 525
+rect 39 491 73 697
 rect 626 707 660 723
 rect 721 733 755 749
-rect 213 491 247 507
-rect 213 441 247 457
-rect 388 491 422 507
-rect 388 441 422 457
+rect 213 559 247 575
+rect 213 509 247 525
+rect 388 559 422 575
+rect 388 509 422 525
+rect 39 119 73 457
 rect 107 355 227 371
 rect 456 355 490 697
 rect 721 665 755 699
-rect 721 575 755 631
-rect 583 559 617 575
-rect 583 509 617 525
-rect 721 509 799 575
+rect 721 507 755 631
+rect 583 491 617 507
+rect 583 441 617 457
+rect 721 441 799 507
 rect 141 321 193 355
 rect 107 305 227 321
 rect 678 355 712 371
@@ -189,7 +189,7 @@ rect 499 219 533 235
 rect 499 169 533 185
 rect 39 69 73 85
 rect 150 93 184 109
-rect 746 135 780 509
+rect 746 135 780 441
 rect 345 69 379 85
 rect 626 93 660 109
 rect 150 17 184 59
@@ -215,10 +215,10 @@ rect 489 799 523 833
 rect 581 799 615 833
 rect 673 799 707 833
 rect 765 799 799 833
-rect 39 525 73 559
-rect 213 457 247 491
-rect 388 457 422 491
-rect 583 525 617 559
+rect 213 525 247 559
+rect 388 525 422 559
+rect 39 457 73 491
+rect 583 457 617 491
 rect 345 321 379 355
 rect 456 321 490 355
 rect 678 321 712 355
@@ -246,28 +246,28 @@ rect 615 799 673 833
 rect 707 799 765 833
 rect 799 799 828 833
 rect 0 768 828 799
-rect 27 559 85 565
-rect 27 525 39 559
-rect 73 556 85 559
-rect 571 559 629 565
-rect 571 556 583 559
-rect 73 528 583 556
-rect 73 525 85 528
-rect 27 519 85 525
-rect 571 525 583 528
-rect 617 525 629 559
-rect 571 519 629 525
-rect 201 491 259 497
-rect 201 457 213 491
-rect 247 488 259 491
-rect 376 491 434 497
-rect 376 488 388 491
-rect 247 460 388 488
-rect 247 457 259 460
-rect 201 451 259 457
-rect 376 457 388 460
-rect 422 457 434 491
-rect 376 451 434 457
+rect 201 559 259 565
+rect 201 525 213 559
+rect 247 556 259 559
+rect 376 559 434 565
+rect 376 556 388 559
+rect 247 528 388 556
+rect 247 525 259 528
+rect 201 519 259 525
+rect 376 525 388 528
+rect 422 525 434 559
+rect 376 519 434 525
+rect 27 491 85 497
+rect 27 457 39 491
+rect 73 488 85 491
+rect 571 491 629 497
+rect 571 488 583 491
+rect 73 460 583 488
+rect 73 457 85 460
+rect 27 451 85 457
+rect 571 457 583 460
+rect 617 457 629 491
+rect 571 451 629 457
 rect 333 355 391 361
 rect 333 321 345 355
 rect 379 352 391 355
@@ -310,7 +310,7 @@ rect 707 -17 765 17
 rect 799 -17 828 17
 rect 0 -48 828 -17
 << labels >>
-flabel locali 213 491 247 507 0 FreeSans 1 0 0 0 A0
+flabel locali 213 559 247 575 0 FreeSans 1 0 0 0 A0
 port 1 nsew signal input
 flabel locali 213 219 247 235 0 FreeSans 1 0 0 0 A1
 port 2 nsew signal input
@@ -324,7 +324,7 @@ flabel nwell 397 799 431 833 0 FreeSans 1 0 0 0 VPB
 port 6 nsew power bidirectional
 flabel metal1 0 768 828 864 0 FreeSans 1 0 0 0 VPWR
 port 7 nsew power bidirectional
-flabel locali 765 509 799 575 0 FreeSans 1 0 0 0 X
+flabel locali 765 441 799 507 0 FreeSans 1 0 0 0 X
 port 8 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 828 816
@@ -333,6 +333,6 @@ string LEFclass CORE
 string LEFsite axtune_bit
 string LEFsymmetry X Y
 string MASKHINTS_HVTP 0 408 828 816
-string MASKHINTS_NSDM 0 0 828 408
-string MASKHINTS_PSDM 0 408 828 816
+string MASKHINTS_NSDM 0 -38 828 408
+string MASKHINTS_PSDM 0 408 828 854
 << end >>

@@ -11,22 +11,22 @@ rect -38 408 130 854
 << pwell >>
 rect 0 0 92 408
 << psubdiff >>
-rect 29 114 63 147
-rect 29 47 63 80
+rect 29 130 63 163
+rect 29 63 63 96
 << nsubdiff >>
-rect 29 736 63 769
-rect 29 669 63 702
+rect 29 720 63 753
+rect 29 653 63 686
 << psubdiffcont >>
-rect 29 80 63 114
+rect 29 96 63 130
 << nsubdiffcont >>
-rect 29 702 63 736
+rect 29 686 63 720
 << locali >>
 rect 0 799 29 833
 rect 63 799 92 833
-rect 29 736 63 799
-rect 29 686 63 702
-rect 29 114 63 130
-rect 29 17 63 80
+rect 29 720 63 799
+rect 29 670 63 686
+rect 29 130 63 146
+rect 29 17 63 96
 rect 0 -17 29 17
 rect 63 -17 92 17
 << viali >>
@@ -53,6 +53,6 @@ string LEFclass CORE WELLTAP
 string LEFsite axtune_bit
 string LEFsymmetry X Y
 string MASKHINTS_HVTP 0 408 92 816
-string MASKHINTS_NSDM 0 484 92 816
-string MASKHINTS_PSDM 0 0 92 332
+string MASKHINTS_NSDM 0 484 92 778 0 -38 92 38
+string MASKHINTS_PSDM 0 778 92 854 0 38 92 332
 << end >>

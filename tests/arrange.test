@@ -411,4 +411,37 @@ test arrange-landing-reach "landings closer than 76 units meet across neighbouri
     axtune::arrange::landing_reach
 } -result 75
 
+# CHANNEL HEIGHT
+
+# Pull-down diffusion from y = 47 and pull-up diffusion to y = 769; pad
+# clearances 55 (n) and 64 (p). The widest devices, 130 and 200 units, set
+# the first track at 47 + 130 + 55 = 232, and the narrowest, 84 and 84,
+# allow tracks up to 769 - 84 - 64 = 621 at the met1 pitch of 68.
+set mixed_devices [dict create \
+    p1 [dict create model sky130_fd_pr__pfet_01v8_hvt w 0.420] p2 [dict create model sky130_fd_pr__pfet_01v8_hvt w 1.000] \
+    n1 [dict create model sky130_fd_pr__nfet_01v8 w 0.420] n2 [dict create model sky130_fd_pr__nfet_01v8 w 0.650]]
+
+test arrange-channel-tracks "tracks run from the widest devices' channel into the narrow devices' room" -body {
+    axtune::arrange::channel_tracks $mixed_devices
+} -result {{232 300 368 436 504 572} 177 569}
+
+# The 1.0 um pfet's diffusion ends at 769 - 200 = 569, so tracks above
+# 569 - 64 = 505 are blocked from its left neighbour's gate at 100 to its end
+# contact at 250 plus 29 of diffusion, widened by 64 on both sides.
+test arrange-track-blockage "a wide device blocks the tracks within the pad clearance of its diffusion" -body {
+    set sequence [dict create up [dict create paths [dict create 0 [dict create nodes {A VPWR B} edges {p1 p2}]]] \
+        down [dict create paths {}]]
+    set placement [dict create gate_position {p1 100 p2 200} nodes [list \
+        [dict create row up path 0 index 0 contact 50] [dict create row up path 0 index 2 contact 250]]]
+    axtune::arrange::track_blockage $sequence $placement $mixed_devices {232 300 368 436 504 572}
+} -result {{5 36 343}}
+
+test arrange-track-blockage-limit "a track just at the pad clearance is free and one unit nearer is blocked" -body {
+    set sequence [dict create up [dict create paths [dict create 0 [dict create nodes {A VPWR B} edges {p1 p2}]]] \
+        down [dict create paths {}]]
+    set placement [dict create gate_position {p1 100 p2 200} nodes [list \
+        [dict create row up path 0 index 0 contact 50] [dict create row up path 0 index 2 contact 250]]]
+    axtune::arrange::track_blockage $sequence $placement $mixed_devices {505 506}
+} -result {{1 36 343}}
+
 cleanupTests

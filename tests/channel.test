@@ -291,7 +291,7 @@ test channel-input-8 {pin that is not a dict} -body {
 
 test channel-input-9 {unknown option} -body {
     route [list [pin A 3 top contact]] 2 {spill_track 1}
-} -returnCodes error -result {channel: unknown option 'spill_track' (known: spill_blocked, supplies, reach_li, reach_landing, reach_pad, reach_line, separation, track_gap)}
+} -returnCodes error -result {channel: unknown option 'spill_track' (known: spill_blocked, track_blocked, supplies, reach_li, reach_landing, reach_pad, reach_line, separation, track_gap)}
 
 test channel-input-10 {garbled spill_blocked entry} -body {
     route [list [pin A 3 top contact]] 2 {spill_blocked {{x VPWR}}}
@@ -420,5 +420,35 @@ test channel-landing-reach "landings 75 apart keep two tracks apart and 76 apart
 test channel-landing-inside-li1 "within the li1 reach the li1 order stands" -body {
     dict get [route [list [pin A 0 top contact] [pin B 67 both point]] 6 {reach_li 67 reach_landing 75}] constraints
 } -result {{A B 2}}
+
+# BLOCKED STRETCHES
+
+# A and B share a track and C lies under both. Track 2 is blocked over
+# columns 9 to 12, so B, which spans 8 to 14, goes below C, which the left
+# edge places first.
+set apart_pins [list [pin A 0 top contact] [pin A 6 top contact] [pin B 8 top contact] [pin B 14 top contact] \
+    [pin C 2 bottom contact] [pin C 12 bottom contact]]
+
+test channel-blocked-1 "a net whose span meets a blocked stretch takes a lower track" -body {
+    dict get [route $apart_pins 3 {track_blocked {{2 9 12}}}] tracks
+} -result {A 2 C 1 B 0}
+
+test channel-blocked-2 "the same pins without the stretch" -body {
+    dict get [route $apart_pins 3] tracks
+} -result {A 1 C 0 B 1}
+
+test channel-blocked-edge "a stretch that ends one column before the span leaves the track free" -body {
+    list [dict get [route [list [pin A 0 top contact] [pin A 6 top contact]] 2 {track_blocked {{1 7 9}}}] tracks] \
+        [dict get [route [list [pin A 0 top contact] [pin A 6 top contact]] 2 {track_blocked {{1 6 9} {0 6 9}}}] tracks]
+} -result {{A 0} {}}
+
+test channel-blocked-shift "the free tracks below are not taken where a stretch blocks them" -body {
+    list [dict get [route [list [pin A 0 top contact] [pin A 6 top contact]] 3 {track_blocked {{0 2 3} {1 2 3}}}] tracks] \
+        [dict get [route [list [pin A 0 top contact] [pin A 6 top contact]] 3 {track_blocked {{0 2 3}}}] tracks]
+} -result {{A 2} {A 1}}
+
+test channel-input-13 "a garbled track_blocked entry" -body {
+    route [list [pin A 3 top contact]] 2 {track_blocked {{1 9 2}}}
+} -returnCodes error -result {channel: track_blocked entry '1 9 2' is not a {track from to} entry}
 
 cleanupTests

@@ -168,11 +168,45 @@ test draw-contacts-down-supply-narrowest "a pull-down supply strap of W 74 holds
 
 # TAP AND MASK HINTS
 
-# Magic grows NSDM and PSDM around the tap diffusions by implant_growth.
-test draw-tap-own-implants "each tap hint stays an implant space off the well edge" -body {
+# Magic grows NSDM and PSDM around the tap diffusions by implant_growth. A
+# hint may hold several rectangles, four numbers each.
+proc rectangles {hint} {
+    set result {}
+    foreach {x1 y1 x2 y2} $hint {
+        lappend result [list $x1 $y1 $x2 $y2]
+    }
+    return $result
+}
+
+# Shapes that share more than a boundary.
+proc overlaps {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    expr {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2}
+}
+
+proc any_overlap {box hint} {
+    foreach rectangle [rectangles $hint] {
+        if {[overlaps $box $rectangle]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc inside_any {box hint} {
+    foreach rectangle [rectangles $hint] {
+        if {[inside $box $rectangle]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+test draw-tap-own-implants "each tap hint of its own diffusion stays an implant space off the well edge" -body {
     set hints [dict get [axtune::draw::tap] hints]
-    lassign [dict get $hints NSDM] - nsdm_low - -
-    lassign [dict get $hints PSDM] - - - psdm_high
+    set nsdm_low [lindex [lsort -integer -index 1 [rectangles [dict get $hints NSDM]]] end 1]
+    set psdm_high [lindex [lsort -integer -index 3 [rectangles [dict get $hints PSDM]]] 0 3]
     list [expr {$nsdm_low >= 408 + 76}] [expr {$psdm_high <= 408 - 76}]
 } -result {1 1}
 
@@ -181,7 +215,7 @@ test draw-tap-nsdm "the NSDM hint covers the grown n-tap and keeps off the grown
     set nsdm [dict get $tap hints NSDM]
     set n_tap [grow [shape_of $tap nsubdiff] [axtune::template::u implant_growth]]
     set p_tap [grow [shape_of $tap psubdiff] [axtune::template::u implant_growth]]
-    list [inside $n_tap $nsdm] [touches $p_tap $nsdm]
+    list [inside_any $n_tap $nsdm] [any_overlap $p_tap $nsdm]
 } -result {1 0}
 
 test draw-tap-psdm "the PSDM hint covers the grown p-tap and keeps off the grown n-tap" -body {
@@ -189,21 +223,33 @@ test draw-tap-psdm "the PSDM hint covers the grown p-tap and keeps off the grown
     set psdm [dict get $tap hints PSDM]
     set p_tap [grow [shape_of $tap psubdiff] [axtune::template::u implant_growth]]
     set n_tap [grow [shape_of $tap nsubdiff] [axtune::template::u implant_growth]]
-    list [inside $p_tap $psdm] [touches $n_tap $psdm]
+    list [inside_any $p_tap $psdm] [any_overlap $n_tap $psdm]
 } -result {1 0}
+
+# Along each rail every cell has the rail's implant 38 units either side of
+# it, 76 in all, the least implant width.
+test draw-tap-rail-strips "the tap keeps the rails' implants of the logic cells" -body {
+    set tap [dict get [axtune::draw::tap] hints]
+    set logic [dict get [axtune::draw::finish {} {} 92 logic] hints]
+    list [inside {0 -38 92 38} [lindex [rectangles [dict get $tap NSDM]] 0]] \
+        [inside {0 778 92 854} [lindex [rectangles [dict get $tap PSDM]] 1]] \
+        [inside {0 -38 92 38} [dict get $logic NSDM]] [inside {0 778 92 854} [dict get $logic PSDM]]
+} -result {1 1 1 1}
 
 test draw-tap-full-width "the tap hints span the tap width" -body {
     set tap [axtune::draw::tap]
     set spans {}
-    dict for {layer box} [dict get $tap hints] {
-        lappend spans $layer [lindex $box 0] [lindex $box 2]
+    dict for {layer hint} [dict get $tap hints] {
+        foreach rectangle [rectangles $hint] {
+            lappend spans $layer [lindex $rectangle 0] [lindex $rectangle 2]
+        }
     }
-    list [dict get $tap width] [dict get $tap kind] $spans
-} -result {92 tap {NSDM 0 92 PSDM 0 92 HVTP 0 92}}
+    list [dict get $tap width] [dict get $tap kind] [lsort -unique $spans]
+} -result {92 tap {0 92 HVTP NSDM PSDM}}
 
-test draw-logic-hints "logic hints split at the well edge across the full width" -body {
+test draw-logic-hints "logic hints split at the well edge across the full width and reach 38 past the rails" -body {
     dict get [axtune::draw::finish {} {} 920 logic] hints
-} -result {NSDM {0 0 920 408} PSDM {0 408 920 816} HVTP {0 408 920 816}}
+} -result {NSDM {0 -38 920 408} PSDM {0 408 920 854} HVTP {0 408 920 816}}
 
 # EINVN-LIKE LAYOUT
 
@@ -295,8 +341,8 @@ test draw-einvn-pin-mcon "each signal label lies on li1 that holds an mcon centr
 
 test draw-einvn-hints "the layout carries the logic hints across its width" -body {
     set width [dict get $einvn_layout width]
-    expr {[dict get $einvn_layout hints] eq [list NSDM [list 0 0 $width 408] \
-        PSDM [list 0 408 $width 816] HVTP [list 0 408 $width 816]]}
+    expr {[dict get $einvn_layout hints] eq [list NSDM [list 0 -38 $width 408] \
+        PSDM [list 0 408 $width 854] HVTP [list 0 408 $width 816]]}
 } -result 1
 
 # GATE LINES
@@ -396,7 +442,7 @@ test draw-fill-width "a fill cell is its tracks wide and holds only the frame" -
 
 test draw-fill-hints "the fill hints are those of a logic cell, across the whole width" -body {
     dict get [axtune::draw::fill 1] hints
-} -result {NSDM {0 0 92 408} PSDM {0 408 92 816} HVTP {0 408 92 816}}
+} -result {NSDM {0 -38 92 408} PSDM {0 408 92 854} HVTP {0 408 92 816}}
 
 test draw-fill-ports "a fill cell labels only its rails" -body {
     lsort [dict keys [dict get [axtune::draw::fill 1] labels]]

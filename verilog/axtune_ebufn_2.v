@@ -15,8 +15,8 @@ module axtune_ebufn_2 (Z, A, TE_B
 `endif
     assign Z = ~TE_B ? A : 1'bz;
     specify
-        (A => Z) = (0.329686, 0.310999);
-        (TE_B => Z) = (0.21296, 0.231997, 0.271699, 0.21296, 0.22631, 0.231997);
+        (A => Z) = (0.329681, 0.310993);
+        (TE_B => Z) = (0.212956, 0.232002, 0.271713, 0.212956, 0.226334, 0.232002);
     endspecify
 endmodule
 `endcelldefine

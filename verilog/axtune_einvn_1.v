@@ -15,8 +15,8 @@ module axtune_einvn_1 (Z, A, TE_B
 `endif
     assign Z = ~TE_B ? ~A : 1'bz;
     specify
-        (A => Z) = (0.271082, 0.132563);
-        (TE_B => Z) = (0.236071, 0.239707, 0.17068, 0.236071, 0.0760471, 0.239707);
+        (A => Z) = (0.271081, 0.132559);
+        (TE_B => Z) = (0.236072, 0.239707, 0.170685, 0.236072, 0.076062, 0.239707);
     endspecify
 endmodule
 `endcelldefine

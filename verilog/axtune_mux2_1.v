@@ -16,9 +16,9 @@ module axtune_mux2_1 (X, A0, A1, S
 `endif
     assign X = (S ? A1 : A0);
     specify
-        (A0 => X) = (0.236521, 0.501487);
-        (A1 => X) = (0.241524, 0.516378);
-        (S => X) = (0.469478, 0.479119);
+        (A0 => X) = (0.236425, 0.501057);
+        (A1 => X) = (0.241814, 0.516994);
+        (S => X) = (0.471324, 0.476793);
     endspecify
 endmodule
 `endcelldefine

@@ -2,30 +2,35 @@
 
 axtune is a library of pitch-matched SKY130 bus-multiplexer cells and the Tcl tool that makes them. The cells are sized for the lowest sleep leakage, and each one fits the 4.08 um slice pitch of a datapath. The source of a cell is a transistor-level xschem schematic. axtune lays the cell out by the polycell method of "A Polycell Layout Method with Automatic Cell Generation" (section 3, part 3), has Magic draw it, and writes its LEF.
 
-The design is in the project's architecture note and design review, and `doc/design_review.rst` holds the review table with the latest result of each finding. This release step holds the generator core, the logic cells `axtune_einvn_1`, `axtune_mux2_1` and `axtune_ebufn_2`, the tap cell `axtune_tap_1`, the fill cells `axtune_fill_1` and `axtune_fill_2`, and the characteriser that writes the logic cells' Liberty at two corners and their Verilog models. `axtune_mux4_1` is not drawn yet, since the channel router does not route its networks, and `signoff/pending` says so.
+The design is in the project's architecture note and design review, and `doc/design_review.rst` holds the review table with the latest result of each finding. This release step holds the generator core, the four first logic cells `axtune_einvn_1`, `axtune_mux2_1`, `axtune_ebufn_2` and `axtune_mux4_1`, the tap cell `axtune_tap_1`, the fill cells `axtune_fill_1` and `axtune_fill_2`, and the characteriser that writes the logic cells' Liberty at two corners and their Verilog models.
 
 ## Cells
 
 The generator places gates and diffusion contacts at the kit's rule distances on Magic's 5 nm grid. Only the pins and the cell width sit on the 0.46 um track grid. Each plan report, `build/plan/CELL.report`, splits the width into gate pitches, contacts, width changes, uncontacted nodes, diffusion breaks, end margins, channel clearances and the rounding to whole tracks, and compares the width with the area bound in `cells/CELL/cell.tcl`. The bound is the hd neighbour's width in whole tracks. A cell over its bound still builds, and `signoff/pending` must then hold a width row for it.
 
-These widths come from the plan reports of the clean-clone run of `.ci/run` that added axtune_ebufn_2.
+These widths come from the plan reports of the clean-clone run of `.ci/run` that added axtune_mux4_1.
 
 | cell | width (um) | tracks | bound (tracks) | hd neighbour (um) |
 |---|---|---|---|---|
 | axtune_einvn_1 | 2.30 | 5 | 5 | 2.30 |
 | axtune_mux2_1 | 4.14 | 9 | 9 | 4.14 |
 | axtune_ebufn_2 | 5.06 | 11 | 9 | 4.14 |
+| axtune_mux4_1 | 9.66 | 21 | 21 | 9.66 |
 | axtune_tap_1 | 0.46 | 1 | none | none |
 | axtune_fill_1 | 0.46 | 1 | none | none |
 | axtune_fill_2 | 0.92 | 2 | none | none |
 
-The width of axtune_einvn_1 splits into contacts 0.43, width changes 0.475, uncontacted nodes 0.36, end margins 0.56, channel clearances 0.31 and rounding 0.165 um. That of axtune_mux2_1 splits into contacts 1.72, width changes 0.475, uncontacted nodes 0.72, end margins 0.56, channel clearances 0.62 and rounding 0.045 um. That of axtune_ebufn_2 splits into contacts 3.01, end margins 0.56, channel clearances 1.125 and rounding 0.365 um. The channel clearances keep poly pads, li1 branches and met1 landings of different nets apart where the diffusion rules alone would put them closer. axtune_ebufn_2 is two tracks over its bound, and `signoff/pending` holds its width row.
+The width of axtune_einvn_1 splits into contacts 0.43, width changes 0.475, uncontacted nodes 0.36, end margins 0.56, channel clearances 0.31 and rounding 0.165 um. That of axtune_mux2_1 splits into contacts 1.72, width changes 0.475, uncontacted nodes 0.72, end margins 0.56, channel clearances 0.62 and rounding 0.045 um. That of axtune_ebufn_2 splits into contacts 3.01, end margins 0.56, channel clearances 1.125 and rounding 0.365 um, and that of axtune_mux4_1 into contacts 3.87, width changes 0.95, uncontacted nodes 2.16, end margins 0.56, channel clearances 2.11 and rounding 0.01 um. The channel clearances keep poly pads, li1 branches and met1 landings of different nets apart where the diffusion rules alone would put them closer. axtune_ebufn_2 is two tracks over its bound, and `signoff/pending` holds its width row.
 
 axtune_mux2_1 is two clocked inverters into an inner node and an output inverter, with each branch's select device at the rail. `cells/axtune_mux2_1/cell.tcl` says why. Its output stage is 0.75 um (pfet) and 0.5 um (nfet), the widest whose channel still routes.
 
 axtune_ebufn_2 inverts A and TE_B and drives Z from a stack of two pfets and two nfets with the enable devices next to Z. Each device of the stack is written in the schematic with `nf=2`, and the generator folds it into two fingers of W/2 before it builds the graphs, so each finger is an edge of the cover. A finger must be at least 0.42 um. The node between the pull-up fingers goes over the cell on the spill track. The sizes of the logic cells are starting points until the sizing loop is built.
 
-The fill cells hold the rails, the n-well and the implant and HVTP hints of a logic cell across their whole width, so that wells and implants run on through a gap in a row. They have no devices, and their LEF class is `CORE SPACER`.
+axtune_mux4_1 selects by S0 with four clocked inverters onto two inner nodes and by S1 with two more clocked inverters, which drive X. Each network is one Euler path of 14 edges. Its output stage is a stack of two at 0.84 um (pfets) and 0.5 um (nfets), the widest at which its channel routes within the 21 tracks of the hd cell. `cells/axtune_mux4_1/cell.tcl` says why it does not use the hd cell's transmission gates.
+
+The channel between the rows is as high as the narrowest devices allow. A wider device blocks the channel tracks that come within the pad clearance of its diffusion, over its length, so a wide output stage costs tracks only beside itself.
+
+The fill cells hold the rails, the n-well and the implant and HVTP hints of a logic cell across their whole width, so that wells and implants run on through a gap in a row. They have no devices, and their LEF class is `CORE SPACER`. In every cell the implant hints reach 0.19 um past each rail, NSDM at VGND and PSDM at VPWR, as in the kit's cells, and the tap keeps those strips too.
 
 ## Liberty and Verilog
 
@@ -33,6 +38,7 @@ The fill cells hold the rails, the n-well and the implant and HVTP hints of a lo
 
 - Each arc is one ngspice job with one thread and its own folder under `build/characterise/`. Up to `AXTUNE_JOBS` jobs run at once (default: the number of cores), and each job drives its ngspice through a pipe, changing loads, ramps and side levels with `alter`.
 - Tables are indexed by input transition (20 % to 80 %) and output load, with up to two extra points on each axis where a table bends. Delays are timed at 50 %.
+- Each transient's largest step is a 1000th of its length, and 1 ps at least.
 - Under a `when`, the table is swept at the slowest side vector, chosen from the table's centre and corners.
 - Enable arcs start with the output at the opposite rail. A disable arc runs from TE_B's 50 % point until the output has moved 10 % of the swing, with the nominal load and 100 kohm to the opposite rail.
 - Pin capacitance is charge over swing, the largest over the side vectors, and a three-state output's is taken with the driver off.
