@@ -695,8 +695,8 @@ proc axtune::arrange::try_route {sequence columns devices plan extras port_choic
                 list $track [expr {$width - $to}] [expr {$width - $from}]
             }]
         }
-        set options [dict merge [channel_options $blocked] [dict create track_blocked $stretches]]
-        set code [catch {axtune::channel::route $route_pins [llength $track_ys] $options} \
+        set route_options [dict merge [channel_options $blocked] [dict create track_blocked $stretches]]
+        set code [catch {axtune::channel::route $route_pins [llength $track_ys] $route_options} \
             routing options]
         if {$code} {
             set error_code [dict get $options -errorcode]
@@ -728,7 +728,7 @@ proc axtune::arrange::try_route {sequence columns devices plan extras port_choic
         }
         if {$refusal eq ""} {
             set refusal $unreachable
-            set refusal_causes [axtune::channel::longest_chain $route_pins $options]
+            set refusal_causes [axtune::channel::longest_chain $route_pins $route_options]
         }
     }
     # An overflow names the pin pairs of its longest constraint chain, so

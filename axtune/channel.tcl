@@ -695,8 +695,9 @@ proc axtune::channel::Subsets {items size} {
     return $result
 }
 
-# The causes along a longest constraint chain of pins that route, for a
-# caller that refuses a routing whose spill it cannot reach.
+# The causes along a longest constraint chain of the pins, or along a
+# cycle where they have one, for a caller that refuses a routing whose
+# spill it cannot reach.
 proc axtune::channel::longest_chain {pins {options {}}} {
     set settings [Settings $options]
     set routed [routed_pins [read_pins $pins] [dict get $settings supplies]]
@@ -708,6 +709,17 @@ proc axtune::channel::longest_chain {pins {options {}}} {
     }
     foreach pair [dict keys $edges] {
         dict lappend below [lindex $pair 0] [lindex $pair 1]
+    }
+    # A cycle has no longest chain; its own pairs are the ones to move.
+    set cycle [find_cycle $order $below]
+    if {[llength $cycle]} {
+        set causes {}
+        foreach upper [lrange $cycle 0 end-1] lower [lrange $cycle 1 end] {
+            foreach cause [dict get $edges [list $upper $lower]] {
+                lappend causes [Original $cause $routed]
+            }
+        }
+        return $causes
     }
     return [Chain $order $below $edges $routed]
 }

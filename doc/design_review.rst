@@ -319,6 +319,12 @@ axtune_ebufn_2 is the first cell with folded devices and the first whose channel
      - An overflow names the pin pairs along the longest chain of its constraint graph, and the repairs move one pair apart, as for a cycle.
      - ``channel-chain`` and ``channel-longest-chain`` in tests/channel.test
      - Pass. The plan report gives the cost as channel clearances, 1.125 um in ebufn_2.
+   * - causes of an unreachable spill
+     - Reading the change found that a routing whose spilled net has a pull-down pin asked for its longest chain with the options of the Tcl catch in place of the channel options. The error that followed read as a refusal, so such an arrangement was dropped without its repairs. Pins with a cycle also had no longest chain.
+     - medium
+     - The channel options keep a name of their own, and the pins of a cycle give the pairs of the cycle as causes.
+     - ``arrange-unreachable-spill-causes`` in tests/arrange.test; ``channel-longest-chain-cycle`` in tests/channel.test
+     - Pass. No committed layout changed.
    * - landings on neighbouring tracks
      - ebufn_2's first layout had the landings of Z and of the pull-down middle node on neighbouring tracks with centres 0.345 um apart. The landings are 0.29 by 0.23 um, so their corners stood 0.12 um apart (met1.2 in Magic and KLayout).
      - high

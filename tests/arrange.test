@@ -444,4 +444,22 @@ test arrange-track-blockage-limit "a track just at the pad clearance is free and
     axtune::arrange::track_blockage $sequence $placement $mixed_devices {505 506}
 } -result {{1 36 343}}
 
+# A routing that spills a net with a pin the spill track cannot reach is
+# refused, and the refusal names the longest chain of the pins as its causes,
+# so that the repairs move pins apart until none is left to try.
+test arrange-unreachable-spill-causes "a spill of a net with a pull-down pin is refused after its repairs" -body {
+    rename axtune::channel::route axtune::channel::saved_route
+    proc axtune::channel::route {pins tracks options} {
+        return [dict create tracks {} spill Z used 0 constraints {}]
+    }
+    try {
+        axtune::arrange::layout [einvn] [axtune::netlist::read_plan $einvn_plan]
+    } on error message {
+        set message
+    } finally {
+        rename axtune::channel::route {}
+        rename axtune::channel::saved_route axtune::channel::route
+    }
+} -result {arrange: no arrangement of einvn_like routes: arrange: spilled net Z has a pin that is not a pull-up contact, which the spill track cannot reach}
+
 cleanupTests
