@@ -371,7 +371,7 @@ axtune_ebufn_2 is the first cell with folded devices and the first whose channel
 Stage times
 -----------
 
-The clean-clone run of ``.ci/run`` at 86d6ca4 gave these stage times on a machine with nproc 8.
+The clean-clone run of ``.ci/run`` at 8261e51 gave these stage times on a machine with nproc 8.
 
 .. list-table::
    :header-rows: 1
@@ -380,33 +380,33 @@ The clean-clone run of ``.ci/run`` at 86d6ca4 gave these stage times on a machin
      - wall (s)
      - CPU-minutes
      - budget, CPU-minutes
-   * - make unit (474 tests)
-     - 24.8
-     - 0.42
+   * - make unit (547 tests)
+     - 24.3
+     - 0.41
      - 2
    * - cell builds
-     - 2.6
-     - 0.04
+     - 7.4
+     - 0.12
      - 5
    * - extraction and characterisation, tt and ss
-     - 112.3
-     - 10.59
+     - 321.4
+     - 21.88
      - 30
    * - own checks of the built views (make check)
-     - 16.1
-     - 0.27
+     - 10.4
+     - 0.18
      -
    * - pin access
-     - 1.3
-     - 0.02
+     - 3.5
+     - 0.06
      -
    * - signoff run
-     - 31.8
-     - 1.45
-     - 50
+     - 31.3
+     - 1.91
+     - 46
    * - all of make test
-     - 189.4
-     - 12.81
+     - 398.8
+     - 24.58
      - 100
 
 The characteriser's own lines in the same run give the CPU-minutes of each cell and corner.
@@ -420,11 +420,19 @@ The characteriser's own lines in the same run give the CPU-minutes of each cell 
      - ss_100C_1v60
    * - axtune_einvn_1
      - 7
-     - 1.87
-     - 2.20
+     - 0.91
+     - 0.98
    * - axtune_mux2_1
      - 6
-     - 2.92
-     - 3.47
+     - 1.06
+     - 1.36
+   * - axtune_ebufn_2
+     - 7
+     - 1.14
+     - 1.13
+   * - axtune_mux4_1
+     - 10
+     - 7.71
+     - 7.42
 
-We estimate that on 2 cores the 12.81 CPU-minutes of make test take about 7 minutes of wall time. We did not run it on 2 cores.
+Characterisation takes longer in wall time than its CPU time over 8 cores, since the two corners run one after the other and each waits for its longest arc job. We estimate that on 2 cores the 24.58 CPU-minutes of make test take about 13 minutes of wall time. We did not run it on 2 cores.
