@@ -148,7 +148,11 @@ foreach cell $cells {
         dict get $plan name
     } -result $cell
 
-    set kind [dict get [axtune::netlist::read_plan [file join $folder cell.tcl]] kind]
+    # A plan that cannot be read fails cells-check above; its cell is then
+    # taken as a logic cell, whose tests fail in turn.
+    if {[catch {dict get [axtune::netlist::read_plan [file join $folder cell.tcl]] kind} kind]} {
+        set kind logic
+    }
     if {$kind in {tap fill}} {
         test cells-$kind-$cell "$cell has no devices and is planned as a $kind cell" -body {
             set netlist [axtune::netlist::read $netlist_path($cell)]
