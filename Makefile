@@ -2,18 +2,20 @@ CELLS := axtune_einvn_1 axtune_mux2_1 axtune_ebufn_2 axtune_mux4_1 axtune_tap_1 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 STAGE := python3 flow/stage.py
+# The cell generator and characteriser, without the slice placement.
+GENERATOR := $(filter-out axtune/place.tcl,$(wildcard axtune/*.tcl))
 
 # xschem exits without a netlist when HOME has no .xschem folder.
 export HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all cells unit check pin-access test signoff update clean
+.PHONY: all cells slice unit check pin-access test signoff update clean
 .DELETE_ON_ERROR:
 
 CORNERS := tt_025C_1v80 ss_100C_1v60
 LOGIC_CELLS := axtune_einvn_1 axtune_mux2_1 axtune_ebufn_2 axtune_mux4_1
 TYPICAL := tt_025C_1v80
 
-all: cells characterise
+all: cells characterise slice
 
 
 cells:
@@ -29,7 +31,7 @@ build/spice/$(1).spice: cells/$(1)/$(1).sch
 	xschem -n -s -q -x --rcfile $$(XSCHEMRC) --tcl 'set top_is_subckt 1; set lvs_netlist 1' -o build/spice -N $(1).spice $$< > build/spice/$(1).xschem.log 2>&1
 	@test -s $$@ || { cat build/spice/$(1).xschem.log; echo "xschem wrote no netlist for $(1)"; exit 1; }
 
-build/plan/$(1).plan: build/spice/$(1).spice cells/$(1)/cell.tcl $$(wildcard axtune/*.tcl)
+build/plan/$(1).plan: build/spice/$(1).spice cells/$(1)/cell.tcl $$(GENERATOR)
 	@mkdir -p build/plan
 	tclsh axtune/axtune.tcl plan $(1) $$< $$@ > build/plan/$(1).report
 	@cat build/plan/$(1).report
@@ -60,13 +62,60 @@ build/extracted/stamp: $(foreach cell,$(CELLS),build/mag/$(cell).mag build/spice
 	signoff extract signoff/axtune.toml $(LOGIC_CELLS) > build/extracted/extract.log 2>&1 || { cat build/extracted/extract.log; exit 1; }
 	@touch $@
 
-build/lib/axtune__%.lib: build/extracted/stamp $(foreach cell,$(LOGIC_CELLS),cells/$(cell)/cell.tcl build/lef/$(cell).lef) $(wildcard axtune/*.tcl)
+build/lib/axtune__%.lib: build/extracted/stamp $(foreach cell,$(LOGIC_CELLS),cells/$(cell)/cell.tcl build/lef/$(cell).lef) $(GENERATOR)
 	@mkdir -p build/lib
 	tclsh axtune/axtune.tcl characterise $* $@ $(LOGIC_CELLS)
 
 build/verilog/%.v: build/lib/axtune__$(TYPICAL).lib cells/%/cell.tcl
 	@mkdir -p build/verilog
 	tclsh axtune/axtune.tcl verilog $* $< $@
+
+# BUS SLICE
+# The placement writes the netlist, the DEF of the placed order and that of
+# the listed order, which is routed too for the comparison in the report.
+SLICE := bus4_16
+SLICE_LEF := build/lef/axtune_bit.lef $(foreach cell,$(CELLS),build/lef/$(cell).lef)
+SLICE_MODELS := $(foreach cell,$(LOGIC_CELLS),build/verilog/$(cell).v)
+TECHNOLOGY_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+
+slice:
+	@$(STAGE) slice $(MAKE) --no-print-directory build-slice
+
+.PHONY: build-slice
+build-slice: build/slice/$(SLICE).odb build/slice/$(SLICE).gds build/slice/simulation.log build/slice/$(SLICE).report
+
+build/gds/%.gds: build/mag/%.mag flow/cell_gds.tcl
+	@mkdir -p build/gds
+	AXTUNE_CELL=$* AXTUNE_GDS_FOLDER=build/gds magic -dnull -noconsole -rcfile $(MAGICRC) flow/cell_gds.tcl > build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
+	@test -s $@
+
+build/slice/$(SLICE).v build/slice/$(SLICE).def build/slice/listed/$(SLICE).def build/slice/$(SLICE).place &: \
+		slices/$(SLICE)/slice.tcl $(SLICE_LEF) axtune/place.tcl axtune/axtune.tcl axtune/template.tcl $(foreach cell,$(CELLS),cells/$(cell)/cell.tcl)
+	@rm -rf build/slice && mkdir -p build/slice/listed
+	tclsh axtune/axtune.tcl slice slices/$(SLICE)/slice.tcl build/lef build/slice
+
+build/slice/simulation.log: build/slice/$(SLICE).v slices/$(SLICE)/$(SLICE)_test.v flow/simulate.tcl $(SLICE_MODELS)
+	tclsh flow/simulate.tcl $(SLICE)_test $@ slices/$(SLICE)/$(SLICE)_test.v build/slice/$(SLICE).v $(SLICE_MODELS)
+
+# Each route writes its database, routed DEF and DRC report in its folder.
+build/slice/%/$(SLICE).odb: build/slice/%/$(SLICE).def flow/slice.tcl $(SLICE_LEF)
+	@$(STAGE) route-$* sh -c 'AXTUNE_SLICE_DEF=$< AXTUNE_SLICE_RUN=build/slice/$* AXTUNE_SLICE_LEF="$(SLICE_LEF)" \
+		openroad -no_init -threads 1 -exit flow/slice.tcl > build/slice/$*/openroad.log 2>&1' \
+		|| { tail -30 build/slice/$*/openroad.log; exit 1; }
+
+build/slice/placed/$(SLICE).def: build/slice/$(SLICE).def
+	@mkdir -p build/slice/placed
+	cp $< $@
+
+build/slice/$(SLICE).odb: build/slice/placed/$(SLICE).odb
+	cp $< $@
+
+build/slice/$(SLICE).gds: build/slice/placed/$(SLICE).odb $(foreach cell,$(CELLS),build/gds/$(cell).gds) flow/slice_gds.py
+	$(PYTHON_EXE) flow/slice_gds.py build/slice/placed/$(SLICE).routed.def $@ build/gds $(TECHNOLOGY_LEF) $(SLICE_LEF)
+
+build/slice/$(SLICE).report: build/slice/placed/$(SLICE).odb build/slice/listed/$(SLICE).odb axtune/place.tcl axtune/axtune.tcl
+	tclsh axtune/axtune.tcl slice-report slices/$(SLICE)/slice.tcl build/lef build/slice/placed build/slice/listed $@
+	@cat $@
 
 unit:
 	@$(STAGE) unit tclsh tests/all.tcl
@@ -108,6 +157,7 @@ update: all
 	@mkdir -p lib verilog
 	cp $(foreach corner,$(CORNERS),build/lib/axtune__$(corner).lib) lib/
 	cp $(foreach cell,$(CELLS),build/verilog/$(cell).v) verilog/
+	cp build/slice/$(SLICE).v slices/$(SLICE)/
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 set axtune_root [file dirname [file dirname [file normalize [info script]]]]
-foreach step {template netlist euler order channel arrange draw views function characterise} {
+foreach step {template netlist euler order channel arrange draw views function characterise place} {
     source [file join $axtune_root axtune $step.tcl]
 }
 
@@ -7,7 +7,9 @@ proc usage {} {
     puts stderr "usage: tclsh axtune/axtune.tcl plan CELL NETLIST PLAN_OUT
        tclsh axtune/axtune.tcl characterise CORNER LIBERTY_OUT CELL ...
        tclsh axtune/axtune.tcl job CELL CORNER JOB FOLDER
-       tclsh axtune/axtune.tcl verilog CELL LIBERTY VERILOG_OUT"
+       tclsh axtune/axtune.tcl verilog CELL LIBERTY VERILOG_OUT
+       tclsh axtune/axtune.tcl slice DESCRIPTION LEF_FOLDER OUT_FOLDER
+       tclsh axtune/axtune.tcl slice-report DESCRIPTION LEF_FOLDER PLACED_RUN LISTED_RUN REPORT_OUT"
     exit 2
 }
 
@@ -34,6 +36,183 @@ proc plan_cell {cell netlist_path} {
     }
     set arrangement [axtune::arrange::layout $netlist $plan]
     return [list $plan $netlist $arrangement [axtune::draw::geometry $arrangement $plan]]
+}
+
+# Places a slice by the one-dimensional placement and writes its netlist,
+# the DEF of that placement and the DEF of the listed order.
+proc place_slice {description lef_folder out_folder} {
+    global axtune_root
+    set slice [axtune::place::read_slice $description $axtune_root]
+    lassign [axtune::place::bit_nets $slice] cells left right
+    set placement [axtune::place::order $cells $left $right]
+    axtune::place::check_tracks $placement
+    set listed [axtune::place::listed $cells $left $right]
+    set macros [dict create]
+    set masters [list [dict get $slice tap]]
+    dict for {instance attributes} [dict get $slice instances] {
+        lappend masters [dict get $attributes cell]
+    }
+    foreach master [lsort -unique $masters] {
+        set macro [axtune::place::read_lef [file join $lef_folder $master.lef]]
+        if {[dict get $macro name] ne $master} {
+            error "place: [file join $lef_folder $master.lef] holds [dict get $macro name]"
+        }
+        dict set macros $master $macro
+    }
+    set name [dict get $slice name]
+    set lines {}
+    set outputs {}
+    foreach {title folder result} [list placed $out_folder $placement listed [file join $out_folder listed] $listed] {
+        set row [axtune::place::row $slice [dict get $result order] $macros]
+        set trunks [axtune::place::trunks $slice $row $macros]
+        lappend lines {*}[axtune::place::report_lines $title $result]
+        lappend lines "$title row: [join [lmap item $row {format {%s %.2f} [lindex $item 0] [lindex $item 2]}] {, }] um"
+        dict for {port trunk} $trunks {
+            lappend lines "$title trunk $port: met2 at [lindex $trunk 2] um over [lindex $trunk 0]/[lindex $trunk 1]"
+        }
+        lappend outputs [list $row $trunks [file join $folder $name.def]]
+    }
+
+    # Nothing is written until both rows are made.
+    foreach output $outputs {
+        lassign $output row trunks path
+        axtune::place::write_def $slice $row $trunks $macros $path
+    }
+    axtune::place::write_verilog $slice $description [file join $out_folder $name.v]
+    set channel [open [file join $out_folder $name.place] w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $lines
+}
+
+# The figures of one routed row: the router's wire length and vias, read
+# from the routed DEF and held against the router's own totals in its log.
+proc route_figures {run name bits} {
+    set routes [axtune::place::read_routes [file join $run $name.routed.def]]
+    lassign [axtune::place::route_totals [dict get $routes nets]] lengths vias
+    set routed [expr {[tcl::mathop::+ 0 {*}[dict values $lengths]]}]
+    set log_path [file join $run openroad.log]
+    if {![file isfile $log_path]} {
+        error "slice report: no router log $log_path"
+    }
+    set channel [open $log_path r]
+    set log [read $channel]
+    close $channel
+    # The router prints its totals after each iteration; the last are final.
+    set log_lengths [regexp -all -inline -line {^Total wire length = ([0-9]+) um\.$} $log]
+    set log_via_counts [regexp -all -inline -line {^Total number of vias = ([0-9]+)\.$} $log]
+    if {![llength $log_lengths] || ![llength $log_via_counts]} {
+        error "slice report: $log_path gives no wire length and via count"
+    }
+    set log_length [lindex $log_lengths end]
+    set log_vias [lindex $log_via_counts end]
+    if {abs($routed - $log_length) > 1.0 || $vias != $log_vias} {
+        error "slice report: $run has [format %.1f $routed] um and $vias vias in its DEF, and the router's log gives $log_length um and $log_vias vias"
+    }
+    set trunk_lengths [dict create]
+    set trunk_vias 0
+    dict for {net route} [dict get $routes special] {
+        if {$net in [axtune::template::supplies]} {
+            continue
+        }
+        lassign [axtune::place::route_totals [dict create $net $route]] net_lengths net_vias
+        dict for {layer length} $net_lengths {
+            set before [expr {[dict exists $trunk_lengths $layer] ? [dict get $trunk_lengths $layer] : 0}]
+            dict set trunk_lengths $layer [expr {$before + $length}]
+        }
+        incr trunk_vias $net_vias
+    }
+    set time_path [file join $run route.time]
+    if {![file isfile $time_path]} {
+        error "slice report: no route time $time_path"
+    }
+    set channel [open $time_path r]
+    set time_line [read $channel]
+    close $channel
+    if {![regexp {^wall ([0-9.]+) cpu ([0-9.]+)\s*$} $time_line -> wall cpu]} {
+        error "slice report: $time_path reads '[string trim $time_line]'"
+    }
+    set trunk_total [expr {[tcl::mathop::+ 0 {*}[dict values $trunk_lengths]]}]
+    return [dict create routes $routes lengths $lengths vias $vias routed $routed trunk_lengths $trunk_lengths \
+        trunk_vias $trunk_vias trunk_total $trunk_total wall $wall cpu $cpu]
+}
+
+# The slice report: size, both orders, the met3 tracks that each gap needs
+# and those that the route used, the trunks and the routes' figures.
+proc slice_report {description lef_folder placed_run listed_run} {
+    global axtune_root
+    set slice [axtune::place::read_slice $description $axtune_root]
+    set name [dict get $slice name]
+    set bits [dict get $slice bits]
+    lassign [axtune::place::bit_nets $slice] cells left right
+    set macros [dict create]
+    set masters [list [dict get $slice tap]]
+    dict for {instance attributes} [dict get $slice instances] {
+        lappend masters [dict get $attributes cell]
+    }
+    foreach master [lsort -unique $masters] {
+        dict set macros $master [axtune::place::read_lef [file join $lef_folder $master.lef]]
+    }
+    set lines {}
+    set summary {}
+    foreach {title run placement} [list placed $placed_run [axtune::place::order $cells $left $right] \
+            listed $listed_run [axtune::place::listed $cells $left $right]] {
+        set row [axtune::place::row $slice [dict get $placement order] $macros]
+        set trunks [axtune::place::trunks $slice $row $macros]
+        set figures [route_figures $run $name $bits]
+        set all [dict merge [dict get $figures routes nets] [dict get $figures routes special]]
+        set last [lindex $row end]
+        set width [expr {[lindex $last 2] + [dict get $macros [lindex $last 1] width]}]
+        set height [expr {$bits * [axtune::template::get bit_pitch]}]
+        if {$title eq "placed"} {
+            lappend lines [format "%s: %d bits, %.2f um wide and %.2f um high" $name $bits $width $height]
+            lappend lines ""
+        }
+        lappend lines "$title order: [join [lmap item $row {lindex $item 0}] {, }]"
+        set positions [dict create]
+        foreach item $row {
+            dict set positions [lindex $item 0] [lindex $item 2]
+        }
+        foreach gap [dict get $placement gaps] {
+            lassign $gap before after nets
+            # The end gaps lie on the boundary of the tap column.
+            set boundary [expr {[dict exists $positions $after] ? [dict get $positions $after]
+                : [dict get $positions $before] + [dict get $macros [dict get $slice instances $before cell] width]}]
+            set counts [axtune::place::tracks_across $all $boundary $bits]
+            lappend lines [format "%s gap %s | %s at %.2f um: %d met3 tracks needed, %d to %d used in the route" \
+                $title $before $after $boundary [llength $nets] [tcl::mathfunc::min {*}$counts] [tcl::mathfunc::max {*}$counts]]
+        }
+        dict for {port trunk} $trunks {
+            lassign $trunk trunk_instance trunk_pin x
+            set branched [llength [axtune::place::branches $all $port $x $bits]]
+            set pins 0
+            dict for {cell_pin net} [concat {*}[lmap {instance attributes} [dict get $slice instances] {dict get $attributes pins}]] {
+                if {$net eq $port} {
+                    incr pins
+                }
+            }
+            if {$pins > 1 && $branched != $bits} {
+                error "slice report: $port has a met3 branch in $branched of $bits bits"
+            }
+            lappend lines [format "%s trunk %s: met2 at %.2f um over %s/%s, a met3 branch in %d of %d bits" \
+                $title $port $x $trunk_instance $trunk_pin $branched $bits]
+        }
+        set total [expr {[dict get $figures routed] + [dict get $figures trunk_total]}]
+        lappend lines [format "%s route: %.1f um of signal wire (router %.1f um, trunks and branches %.1f um), %d vias, wall %.1f s, cpu %.1f s" \
+            $title $total [dict get $figures routed] [dict get $figures trunk_total] \
+            [expr {[dict get $figures vias] + [dict get $figures trunk_vias]}] [dict get $figures wall] [dict get $figures cpu]]
+        set layers {}
+        dict for {layer length} [dict get $figures lengths] {
+            lappend layers [format "%s %.1f um" $layer $length]
+        }
+        lappend lines "$title router wire by layer: [join $layers {, }]"
+        lappend lines ""
+        lappend summary [format "%-7s %-40s %2d %8.1f %5d" $title [join [dict get $placement order] {, }] \
+            [dict get $placement tracks] $total [expr {[dict get $figures vias] + [dict get $figures trunk_vias]}]]
+    }
+    lappend lines "order   cells                                    tracks  wire um  vias"
+    lappend lines {*}$summary
+    return $lines
 }
 
 if {[llength $argv] < 1} {
@@ -90,6 +269,23 @@ if {[catch {
             lassign $argv - cell liberty_path out_path
             set plan [axtune::netlist::read_plan [file join $axtune_root cells $cell cell.tcl]]
             axtune::views::write_verilog $out_path $plan $liberty_path lib/[file tail $liberty_path]
+        }
+        slice {
+            if {[llength $argv] != 4} {
+                usage
+            }
+            lassign $argv - description lef_folder out_folder
+            puts [join [place_slice $description $lef_folder $out_folder] \n]
+        }
+        slice-report {
+            if {[llength $argv] != 6} {
+                usage
+            }
+            lassign $argv - description lef_folder placed_run listed_run out_path
+            set lines [slice_report $description $lef_folder $placed_run $listed_run]
+            set channel [open $out_path w]
+            puts $channel [join $lines \n]
+            close $channel
         }
         default {
             usage

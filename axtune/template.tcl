@@ -12,6 +12,12 @@ namespace eval axtune::template {
     dict set rule well_top           4.27   ;# n-well top, past the VPWR rail as the flipped row shares it
     dict set rule site_name          axtune_bit
     dict set rule site_width         0.46
+    dict set rule met3_pitch         0.68   ;# horizontal met3 track pitch, six tracks a bit
+    dict set rule met3_offset        0.34   ;# first met3 track above the bit's VGND rail
+    dict set rule tap_reach          15.0   ;# farthest a cell point may lie from a tap, the kit's tap distance
+    dict set rule pin_length         0.80   ;# a slice port's met3 pin along x, for the 0.24 um2 met3 area
+    dict set rule pin_width          0.30   ;# and across
+    dict set rule met2_width         0.14   ;# a slice trunk's met2 pin
 
     # DEVICES
     dict set rule pull_up_model      sky130_fd_pr__pfet_01v8_hvt

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table holds every finding of the design reviews of axtune: the review of the plan (R1 to R12 of "Design review of the architecture"), the review of the density, area-bound and slice changes (R13 to R17 in the same document), the second review of the plan, the probes of router access and of the density repair, and the findings of the builds of axtune_mux2_1 with the characteriser and of axtune_ebufn_2 with the fill cells. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its latest result.
+This table holds every finding of the design reviews of axtune: the review of the plan (R1 to R12 of "Design review of the architecture"), the review of the density, area-bound and slice changes (R13 to R17 in the same document), the second review of the plan, the probes of router access and of the density repair, and the findings of the builds of axtune_mux2_1 with the characteriser, of axtune_ebufn_2 with the fill cells, and of the bus slice. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its latest result.
 
 Results come from the clean-clone run of ``.ci/run`` for the change that last touched the row, unless the row names another run. A row whose part is not built yet names the step of the architecture's order of work, or the repair, that builds it.
 
@@ -25,7 +25,7 @@ Review of the plan
      - high
      - Every logic and tap cell carries MASKHINTS_NSDM, MASKHINTS_PSDM and MASKHINTS_HVTP across its full width, split at the well edge.
      - signoff ``drc`` and ``abutment`` on every pair and flip; signoff ``routed`` DRC; ``draw-logic-hints`` and ``draw-tap-*`` in tests/draw.test
-     - ``drc`` and ``abutment`` pass for axtune_einvn_1, axtune_mux2_1 and axtune_tap_1, and the draw tests pass. Fill cells come with step 3, ``routed`` with step 4.
+     - ``drc`` and ``abutment`` pass for every cell, and the draw tests pass. ``routed`` passes DRC in Magic and KLayout on bus4_16.
    * - R2
      - The sizing loop moved a W by 0.04 um in 80 evaluations, could not leave an infeasible start, and stopped at the first leakage bin edge.
      - high
@@ -67,7 +67,7 @@ Review of the plan
      - medium
      - Pin sides come only from cells/CELL/cell.tcl; the placement orders and flips the drawn cells.
      - signoff ``routed`` passing ``uses`` for every cell
-     - The generator reads sides only from cell.tcl. ``routed`` waits for order of work, step 4 (the slice).
+     - Pass. The placement orders the drawn cells by their nets, flips odd bits, and reads pin positions from the cells' LEF. ``routed`` passes ``uses`` for axtune_einvn_1, axtune_mux2_1, axtune_ebufn_2, axtune_mux4_1 and axtune_tap_1. The fill cells have no devices, and the slice has no gap for them.
    * - R9
      - Extra corners would leave committed Liberty files that CI never rebuilds.
      - low
@@ -117,7 +117,7 @@ Review of the density, area-bound and slice changes
      - high
      - One met2 track across the slice per select or enable, and a met3 branch in every bit to the second pin.
      - signoff ``routed`` on bus4_16; the slice's track report per gap
-     - Not built. Order of work, step 4 (the slice).
+     - Pass. flow/slice.tcl draws each trunk with a via stack to its pin in every bit and a met3 branch in every bit to the other pin, since the detailed router ran its own met2 lines instead (see the build of the bus slice). The report shows S0 at 6.21 um and OE_N at 19.09 um with a branch in 16 of 16 bits, and the met3 tracks used in each gap, 4, 4, 2, 3 and 2, equal those that the placement counts.
    * - R15
      - A shared column of two nets can make the vertical constraint graph cyclic, as in a clocked-inverter mux2.
      - medium
@@ -367,6 +367,58 @@ axtune_ebufn_2 is the first cell with folded devices and the first whose channel
      - The largest step is a 1000th of the transient's length, 1 ps at least (``transient_steps`` in the template). On mux4_1's A0 arc at tt every figure of the job stayed within 0.5 % of the finer step, and the job took 40 s instead of 106 s.
      - signoff ``arcs``, which simulates the tables again; ``built-disable-point`` and ``built-leakage-*`` in tests/built/models.test
      - Pass. See the stage table.
+
+Build of the bus slice
+----------------------
+
+bus4_16 is the first block of the release and the routed block of the signoff configuration. Its findings come from placing it, routing it in OpenROAD and from the tests of the placement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 22 22 21
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - latest result
+   * - open nets
+     - The paper counts a cell's open nets as every net that is started and not finished. Growth from both ends by that count put mux2_1 next to the right end, and the row needed 6 met3 tracks between einvn_1 and mux2_1. We ran that count once outside the test suite.
+     - medium
+     - A cell's open nets are those open at the cut beside it, on the side that it grows. Each count is then the track count of one gap of the final row, and the largest is the row's.
+     - ``place-slice-bus4-16-order`` and the growth cases in tests/place.test
+     - Pass. The placement is mux4_1, mux2_1, ebufn_2, einvn_1 with 4, 4, 2, 3 and 2 tracks, against 5 in one gap as listed.
+   * - trunk spines
+     - With the trunk as a pin along the slice, the detailed router touched it once and ran its own met2 lines through the S0 pins of mux4_1 and of mux2_1 in every bit, so S0 took two tracks across the slice.
+     - high
+     - flow/slice.tcl draws each trunk, its via stack in every bit and its met3 branch as a special net, which the router leaves alone and routes around.
+     - the slice report's branch count per trunk, which fails below 16 where a net has a second pin; signoff ``routed``
+     - Pass. S0 and OE_N have a branch in 16 of 16 bits.
+   * - power straps
+     - pdngen put a one-strap met2 stripe of VPWR at 10.81 um instead of over the left tap column, where it shorted S0 in every bit.
+     - high
+     - The straps are drawn with the database calls, over the tap columns that the script finds, with an M1M2_PR via on every rail of their net.
+     - signoff ``routed`` DRC and LVS
+     - Pass.
+   * - branch tracks
+     - A branch on the met3 track of an end pin cost the router 27 iterations and 5.6 CPU-minutes. In the listed order the branches of S0 and OE_N lay on one track and overlapped, a short that the router does not see between two special nets.
+     - high
+     - Each branch takes the nearest met3 track of its bit that keeps the met3 spacing from the end pins and the other branches. The bus ports of the description sit off the branch track.
+     - the listed route, whose report counts 5 tracks used where the placement needs 5; signoff ``routed`` on the placed route
+     - Pass. Both routes end with no violation, in 5 s each.
+   * - taps
+     - The first tap rule put an inner tap before the first cell out of reach, even where a tap already stood there, and refused two cells of 20 um.
+     - medium
+     - A tap goes before the cell when it reaches the first uncovered point from there, otherwise after the cell, and a point that no tap can reach is refused.
+     - ``place-row-*`` in tests/place.test
+     - Pass.
+   * - garbled inputs
+     - A track written 01 passed beside track 1, a LEF cut off inside a pin was read as whole, and a failure in the listed row left the placed DEF behind.
+     - medium
+     - Tracks are whole numbers without a leading zero, a LEF must end its pins and its macro, and the slice command writes nothing until both rows are made.
+     - ``place-slice-shared-track-zero``, ``place-lef-truncated*`` and ``place-command-late-failure`` in tests/place.test
+     - Pass.
 
 Stage times
 -----------

@@ -2,7 +2,7 @@
 
 axtune is a library of pitch-matched SKY130 bus-multiplexer cells and the Tcl tool that makes them. The cells are sized for the lowest sleep leakage, and each one fits the 4.08 um slice pitch of a datapath. The source of a cell is a transistor-level xschem schematic. axtune lays the cell out by the polycell method of "A Polycell Layout Method with Automatic Cell Generation" (section 3, part 3), has Magic draw it, and writes its LEF.
 
-The design is in the project's architecture note and design review, and `doc/design_review.rst` holds the review table with the latest result of each finding. This release step holds the generator core, the four first logic cells `axtune_einvn_1`, `axtune_mux2_1`, `axtune_ebufn_2` and `axtune_mux4_1`, the tap cell `axtune_tap_1`, the fill cells `axtune_fill_1` and `axtune_fill_2`, and the characteriser that writes the logic cells' Liberty at two corners and their Verilog models.
+The design is in the project's architecture note and design review, and `doc/design_review.rst` holds the review table with the latest result of each finding. This release step holds the generator core, the four first logic cells `axtune_einvn_1`, `axtune_mux2_1`, `axtune_ebufn_2` and `axtune_mux4_1`, the tap cell `axtune_tap_1`, the fill cells `axtune_fill_1` and `axtune_fill_2`, the characteriser that writes the logic cells' Liberty at two corners and their Verilog models, and the 16-bit bus slice `bus4_16`, placed by axtune and routed by OpenROAD.
 
 ## Cells
 
@@ -49,16 +49,52 @@ The Verilog model of a cell is its function from `cell.tcl` with a specify block
 
 `make check` runs our own checks of what signoff does not simulate again: the leakage of every state against an `.op` run whose four supply currents are summed by hand (`benches/check_leakage.sp`), and one einvn_1 disable point against a second simulation (`benches/check_disable_einvn_1.sp`). The leakage bench covers einvn_1, mux2_1 and ebufn_2. The unit tests compare each Verilog delay with its Liberty entry.
 
+## Bus slice
+
+`bus4_16` is a 16-bit 4:1 bus slice of the four first cells. Each bit is a row of axtune_mux4_1 into axtune_ebufn_2 for Z and axtune_mux2_1 into axtune_einvn_1 for W, between two taps. Odd bits are flipped (FS), so neighbouring bits share a rail.
+
+| port | width | direction | function |
+|---|---|---|---|
+| A0, A1, A2, A3 | 16 each | input | source buses, entering at the left end on met3 |
+| S0, S1 | 1 each | input | selects, each on one met2 trunk across the slice |
+| OE_N | 1 | input | drive enable, active low, on one met2 trunk; high puts Z and W in high impedance |
+| Z | 16 | three-state output | Z[i] = A{S1,S0}[i], leaving at the right end on met3 |
+| W | 16 | three-state output | W[i] = !(S0 ? A1[i] : A0[i]), leaving at the right end on met3 |
+| VPWR, VGND | | supply | one met2 strap each, over the left and the right tap column |
+
+The description is `slices/bus4_16/slice.tcl`. It gives the ports, the met3 track of each bus port counted from the bit's VGND rail, and the instances of one bit with their nets. `tclsh axtune/axtune.tcl slice` reads it with the cells' LEF and writes the structural Verilog (committed as `slices/bus4_16/bus4_16.v` and compared with the rebuilt one by sign-off), the DEF of the placement and the DEF of the cells in their listed order.
+
+The cells of a bit are ordered by the one-dimensional placement of "A Polycell Layout Method with Automatic Cell Generation" (section 3, part 2), in `axtune/place.tcl`. The bus ports at the two ends are zero-width pseudo cells. The row grows from both ends at once, a cell on the left and then one on the right, each the cell with the fewest open nets and on a tie the fewest finished nets. We count a cell's open nets at the cut beside it, on the side that it grows, so each count is the met3 track count of one gap of the final row. The paper's set of all nets that are started and not finished would put mux2_1 next to the right end, and that row needs 6 tracks in one gap instead of 4. A gap that needs more than the six met3 tracks of a bit is refused, and the error names it. Taps stand at both ends of a bit, and before any cell with a point farther than 15 um from every tap.
+
+`flow/slice.tcl` runs in OpenROAD with one thread. It reads the kit's technology LEF `sky130_fd_sc_hd__nom.tlef`, `lef/axtune_bit.lef` and the cells' LEF, checks the placement, and draws the parts that the slice's plan fixes:
+
+- the VPWR strap over the left tap column and the VGND strap over the right one, each 0.26 um of met2 with a via1 on every rail of its net, and each the block's pin of its supply. A tap column holds one such strap, and each rail runs the whole row, so one strap joins all the rails of its net.
+- the trunk of S0, S1 and OE_N, each on the met2 track over its pin in the leftmost cell that has one. A via stack drops from the trunk onto that pin in every bit, and a met3 branch on the nearest free track of the bit reaches the other pin through a met2 stub.
+
+The detailed router (TritonRoute) then routes the other nets on met2 and met3 and leaves met1 to the cells. A violation left after 30 iterations fails the route. `flow/slice_gds.py` writes the GDS with KLayout from the routed DEF, with each cell's GDS as Magic writes it from `build/mag/`, and labels every pin.
+
+Icarus Verilog simulates the slice's netlist with the cells' Verilog models before routing (`slices/bus4_16/bus4_16_test.v`). It applies every value of S0, S1 and OE_N with data from a fixed seed, 128 vectors in all, and compares every bit of Z and W with the function, including high impedance while OE_N is 1. The cases in `tests/cases/slice/` each move one connection and must fail it.
+
+The slice report `build/slice/bus4_16.report` gives the size, the order, the met3 tracks that each gap needs and those that the route used in it, the trunks and their branches, and the wire length, via count and time of each route. The report takes the router's wire length and vias from the routed DEF and fails unless they equal the totals in the router's log. These figures come from the clean-clone run of `.ci/run` that added the slice.
+
+| placement | order | tracks | signal wire (um) | vias |
+|---|---|---|---|---|
+| the paper's | mux4_1, mux2_1, ebufn_2, einvn_1 | 4 | 1188.4 | 703 |
+| as listed | mux4_1, ebufn_2, mux2_1, einvn_1 | 5 | 1432.8 | 670 |
+
+The slice is 22.08 um wide and 65.28 um high. Signal wire counts the router's wires and the trunks and branches. `signoff run` judges the routed slice in its `routed` check, which passes with every cell used as now drawn, no DRC violation in Magic or KLayout, and 864 devices matched in LVS.
+
 ## Commands
 
 | command | does |
 |---|---|
-| `make` | builds every cell (xschem netlist, layout plan, Magic layout and LEF), extracts the logic cells with `signoff extract`, characterises them at both corners and writes the Verilog, all in `build/` |
+| `make` | builds every cell (xschem netlist, layout plan, Magic layout and LEF), extracts the logic cells with `signoff extract`, characterises them at both corners, writes the Verilog, and places, simulates, routes and writes the bus slice, all in `build/` |
+| `make slice` | the bus slice alone: placement, the Icarus run, both routes, the GDS and the slice report, in `build/slice/` |
 | `make test` | `make unit`, then `make`, then `make check`, then `make pin-access`, then `signoff run signoff/axtune.toml` |
 | `make check` | our own checks of the built Liberty, in `tests/built/` |
 | `make unit` | the tcltest suite, ending with a line `N passed, N failed` |
 | `make pin-access` | OpenROAD's detailed-router pin access on every row cell between two taps, in R0 and MX, printing the access points of every signal pin |
-| `make update` | copies the built layouts, LEF, Liberty and Verilog over the committed ones in `mag/`, `lef/`, `lib/` and `verilog/` |
+| `make update` | copies the built layouts, LEF, Liberty and Verilog over the committed ones in `mag/`, `lef/`, `lib/` and `verilog/`, and the slice's netlist into `slices/bus4_16/` |
 
 Each stage prints `nproc`, its wall time and its CPU time.
 
@@ -81,6 +117,8 @@ The flow uses the tools of the machine as installed. `.ci/run` installs the Debi
 | Magic | 8.3 | 8.3.629 |
 | ngspice | 45 | 45 |
 | OpenROAD | as in `$FLOW_HOME` | 26Q2, with the sky130hd platform's tracks |
+| KLayout | with its Python module in `$PYTHON_EXE` | 0.30.8 |
+| Icarus Verilog | | 13.0 |
 | process kit | sky130A in `$PDK_ROOT` | sky130A |
 
 xschem exits without a netlist when `HOME` has no `.xschem` folder, so the Makefile and `.ci/run` make one.
@@ -89,11 +127,12 @@ xschem exits without a netlist when `HOME` has no `.xschem` folder, so the Makef
 
 | path | holds |
 |---|---|
-| `axtune/` | the Tcl steps: `template`, `netlist`, `euler`, `order`, `channel`, `arrange`, `draw`, `views`, `function`, `characterise`, and `axtune.tcl`, the command line |
+| `axtune/` | the Tcl steps: `template`, `netlist`, `euler`, `order`, `channel`, `arrange`, `draw`, `views`, `function`, `characterise`, `place`, and `axtune.tcl`, the command line |
 | `cells/CELL/` | the schematic and `cell.tcl`, the pin plan and function written by hand |
 | `mag/`, `lef/`, `lib/`, `verilog/` | committed views, generated by `make` and compared with the rebuilt ones by sign-off |
 | `benches/` | hand-written ngspice decks for our own checks, and probe decks in `benches/cases/` |
 | `signoff/` | the configuration, the locked specification and the pending list |
 | `tests/` | the tcltest suite, `cases/`, `fixtures/` and `faults/` |
-| `flow/` | the stage timer and the OpenROAD pin-access run |
+| `slices/bus4_16/` | the slice description, its generated netlist and its testbench |
+| `flow/` | the stage timer, the OpenROAD pin-access run, the slice's route, the Magic GDS of a cell, the slice's GDS and the slice's simulation run |
 | `doc/design_review.rst` | the review table, one row per design-review finding |
