@@ -6,9 +6,10 @@ set root [file dirname $here]
 foreach step {template netlist place} {
     source [file join $root axtune $step.tcl]
 }
+source [file join $here report_runs.tcl]
 set cases [file join $here cases place]
 set pin_access_cases [file join $here cases pin_access]
-set lef_folder [file join $root build lef]
+set lef_folder [file join $root lef]
 
 # SCRATCH FOLDER
 close [file tempfile scratch axtune_place]
@@ -56,12 +57,12 @@ proc lef_error {path} {
     return [string map [list $path [file tail $path]] $message]
 }
 
-# A missing build is an error, so that the command tests fail rather than skip.
+# A missing LEF is an error, so that the command tests fail rather than skip.
 proc require_lef {masters} {
     global lef_folder
     foreach master $masters {
         if {![file isfile [file join $lef_folder $master.lef]]} {
-            error "build/lef/$master.lef does not exist, build the cells with make first"
+            error "lef/$master.lef does not exist"
         }
     }
 }
@@ -421,14 +422,6 @@ proc rounded_totals {routes} {
     return [list [dict map {layer length} $lengths {format %.2f $length}] $vias]
 }
 
-# A new folder holding an empty placed and listed run.
-proc report_folder {} {
-    global scratch
-    set folder [file join $scratch report[incr ::run_count]]
-    file mkdir [file join $folder placed] [file join $folder listed]
-    return $folder
-}
-
 # Fills a run with routes.def and the given router log and route time from
 # the cases, leaving out the file whose case is "".
 proc hand_run {run log time} {
@@ -439,45 +432,6 @@ proc hand_run {run log time} {
     if {$time ne ""} {
         file copy [case $time] [file join $run route.time]
     }
-}
-
-# The routes of the build are copied, so that a test can spoil its copy.
-proc built_run {run title} {
-    global root
-    foreach file {bus4_16.routed.def openroad.log route.time} {
-        set path [file join $root build slice $title $file]
-        if {![file isfile $path]} {
-            error "build/slice/$title/$file does not exist, route the slice with make slice first"
-        }
-        file copy $path $run
-    }
-}
-
-# Runs the slice-report command on the two runs of a report folder and
-# returns its exit status, what it printed with the folder named RUN, and
-# the report's lines or 'no report'.
-proc run_report {folder} {
-    global root lef_folder
-    set report [file join $folder bus4_16.report]
-    set command [list [info nameofexecutable] [file join $root axtune axtune.tcl] slice-report \
-        [file join $root slices bus4_16 slice.tcl] $lef_folder \
-        [file join $folder placed] [file join $folder listed] $report]
-    set status 0
-    if {[catch {exec {*}$command 2>@1} output options]} {
-        set error_code [dict get $options -errorcode]
-        if {[lindex $error_code 0] ne "CHILDSTATUS"} {
-            error "the slice-report command did not run: $output"
-        }
-        set status [lindex $error_code 2]
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
-    set lines "no report"
-    if {[file exists $report]} {
-        set channel [open $report r]
-        set lines [split [string trimright [read $channel] \n] \n]
-        close $channel
-    }
-    return [list $status [string map [list $folder RUN] $output] $lines]
 }
 
 test place-routes-net "a routed net gives its wires and vias in um" -body {
@@ -596,32 +550,6 @@ test place-report-garbled-time "a run with a garbled route time writes no report
     hand_run [file join $folder placed] routes.log routes_garbled.time
     run_report $folder
 } -result {1 {axtune: slice report: RUN/placed/route.time reads 'wall 0.4 cpu'} {no report}}
-
-test place-report-built "the routes of the build give a report" -body {
-    require_lef $bus_masters
-    set folder [report_folder]
-    built_run [file join $folder placed] placed
-    built_run [file join $folder listed] listed
-    lassign [run_report $folder] status output lines
-    set routes {}
-    foreach line $lines {
-        if {[regexp {^(placed|listed) route: } $line -> title]} {
-            lappend routes $title
-        }
-    }
-    list $status $output [regexp {^bus4_16: 16 bits, [0-9.]+ um wide and 65.28 um high$} [lindex $lines 0]] \
-        $routes [lindex $lines end-2]
-} -result {0 {} 1 {placed listed} {order   cells                                    tracks  wire um  vias}}
-
-# The placed run is whole, so the failure comes after its figures are made.
-test place-report-listed-no-time "a listed run without its route time writes no report" -body {
-    require_lef $bus_masters
-    set folder [report_folder]
-    built_run [file join $folder placed] placed
-    built_run [file join $folder listed] listed
-    file delete [file join $folder listed route.time]
-    run_report $folder
-} -result {1 {axtune: slice report: no route time RUN/listed/route.time} {no report}}
 
 file delete -force $scratch
 cleanupTests

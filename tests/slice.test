@@ -7,7 +7,7 @@ set generator [file join $root axtune axtune.tcl]
 set simulator [file join $root flow simulate.tcl]
 set description [file join $root slices bus4_16 slice.tcl]
 set bench [file join $root slices bus4_16 bus4_16_test.v]
-set lef [file join $root build lef]
+set lef [file join $root lef]
 set cases [file join $here cases slice]
 set models [lsort [glob -directory [file join $root verilog] axtune_*.v]]
 
@@ -24,7 +24,7 @@ proc generate {description {lef_folder ""}} {
         set lef_folder $lef
     }
     if {[llength [glob -nocomplain -directory $lef_folder *.lef]] == 0} {
-        error "no LEF files in $lef_folder, run make cells first"
+        error "no LEF files in $lef_folder"
     }
     set folder [file join $scratch run[incr ::run_count]]
     if {[catch {exec [info nameofexecutable] $generator slice $description $lef_folder $folder 2>@1} output]} {
@@ -201,7 +201,7 @@ test slice-no-iverilog "a machine without iverilog fails the run" -body {
 
 test slice-no-lef "a missing LEF folder stops the generation with a clear message" -body {
     catch {generate $description [file join $scratch no_lef]} message
-    string match "no LEF files in */no_lef, run make cells first" $message
+    string match "no LEF files in */no_lef" $message
 } -result 1
 
 file delete -force $scratch

@@ -91,7 +91,7 @@ The slice is 22.08 um wide and 65.28 um high. Signal wire counts the router's wi
 | `make` | builds every cell (xschem netlist, layout plan, Magic layout and LEF), extracts the logic cells with `signoff extract`, characterises them at both corners, writes the Verilog, and places, simulates, routes and writes the bus slice, all in `build/` |
 | `make slice` | the bus slice alone: placement, the Icarus run, both routes, the GDS and the slice report, in `build/slice/` |
 | `make test` | `make unit`, then `make`, then `make check`, then `make pin-access`, then `signoff run signoff/axtune.toml` |
-| `make check` | our own checks of the built Liberty, in `tests/built/` |
+| `make check` | our own checks of the built Liberty and of the slice report on the built routes, in `tests/built/` |
 | `make unit` | the tcltest suite, ending with a line `N passed, N failed` |
 | `make pin-access` | OpenROAD's detailed-router pin access on every row cell between two taps, in R0 and MX, printing the access points of every signal pin |
 | `make update` | copies the built layouts, LEF, Liberty and Verilog over the committed ones in `mag/`, `lef/`, `lib/` and `verilog/`, and the slice's netlist into `slices/bus4_16/` |
