@@ -371,7 +371,7 @@ axtune_ebufn_2 is the first cell with folded devices and the first whose channel
 Build of the bus slice
 ----------------------
 
-bus4_16 is the first block of the release and the routed block of the signoff configuration. Its findings come from placing it, routing it in OpenROAD and from the tests of the placement.
+bus4_16 is the first block of the release and the routed block of the signoff configuration. Its findings come from placing it, routing it in OpenROAD and from the tests of the placement. Results are from the clean-clone run of ``.ci/run`` at 757f6fe.
 
 .. list-table::
    :header-rows: 1

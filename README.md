@@ -75,12 +75,12 @@ The detailed router (TritonRoute) then routes the other nets on met2 and met3 an
 
 Icarus Verilog simulates the slice's netlist with the cells' Verilog models before routing (`slices/bus4_16/bus4_16_test.v`). It applies every value of S0, S1 and OE_N with data from a fixed seed, 128 vectors in all, and compares every bit of Z and W with the function, including high impedance while OE_N is 1. The cases in `tests/cases/slice/` each move one connection and must fail it.
 
-The slice report `build/slice/bus4_16.report` gives the size, the order, the met3 tracks that each gap needs and those that the route used in it, the trunks and their branches, and the wire length, via count and time of each route. The report takes the router's wire length and vias from the routed DEF and fails unless they equal the totals in the router's log. These figures come from the clean-clone run of `.ci/run` that added the slice.
+The slice report `build/slice/bus4_16.report` gives the size, the order, the met3 tracks that each gap needs and those that the route used in it, the trunks and their branches, and the wire length, via count and time of each route. The report takes the router's wire length and vias from the routed DEF and fails unless they equal the totals in the router's log. These figures come from the clean-clone run of `.ci/run` at 757f6fe, with nproc 8. Each route took 4.6 and 5.7 s of CPU, and the slice stage with both routes, the GDS and the Icarus run 0.33 CPU-minutes.
 
 | placement | order | tracks | signal wire (um) | vias |
 |---|---|---|---|---|
 | the paper's | mux4_1, mux2_1, ebufn_2, einvn_1 | 4 | 1188.4 | 703 |
-| as listed | mux4_1, ebufn_2, mux2_1, einvn_1 | 5 | 1432.8 | 670 |
+| as listed | mux4_1, ebufn_2, mux2_1, einvn_1 | 5 | 1430.5 | 670 |
 
 The slice is 22.08 um wide and 65.28 um high. Signal wire counts the router's wires and the trunks and branches. `signoff run` judges the routed slice in its `routed` check, which passes with every cell used as now drawn, no DRC violation in Magic or KLayout, and 864 devices matched in LVS.
 
