@@ -8,7 +8,7 @@ GENERATOR := $(filter-out axtune/place.tcl,$(wildcard axtune/*.tcl))
 # xschem exits without a netlist when HOME has no .xschem folder.
 export HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all cells slice unit check pin-access test signoff update clean
+.PHONY: all cells slice measure unit check pin-access test signoff disagreement update clean
 .DELETE_ON_ERROR:
 
 CORNERS := tt_025C_1v80 ss_100C_1v60
@@ -69,6 +69,27 @@ build/lib/axtune__%.lib: build/extracted/stamp $(foreach cell,$(LOGIC_CELLS),cel
 build/verilog/%.v: build/lib/axtune__$(TYPICAL).lib cells/%/cell.tcl
 	@mkdir -p build/verilog
 	tclsh axtune/axtune.tcl verilog $* $< $@
+
+# MEASUREMENT
+# Each logic cell and its hd neighbour, both from signoff extract, at both
+# corners, to the definitions of the specification's rows.
+NEIGHBOURS := $(patsubst axtune_%,sky130_fd_sc_hd__%,$(LOGIC_CELLS))
+
+measure:
+	@$(STAGE) measure $(MAKE) --no-print-directory build-measure
+
+.PHONY: build-measure
+build-measure: $(foreach cell,$(LOGIC_CELLS),build/measure/$(cell).csv)
+
+build/extracted/neighbours.stamp: signoff/axtune.toml
+	@mkdir -p build/extracted
+	signoff extract signoff/axtune.toml $(NEIGHBOURS) > build/extracted/neighbours.log 2>&1 || { cat build/extracted/neighbours.log; exit 1; }
+	@touch $@
+
+$(foreach cell,$(LOGIC_CELLS),build/measure/$(cell).csv) &: build/extracted/stamp build/extracted/neighbours.stamp \
+		$(foreach cell,$(LOGIC_CELLS),cells/$(cell)/cell.tcl build/lef/$(cell).lef) $(GENERATOR)
+	@mkdir -p build/measure
+	tclsh axtune/axtune.tcl measure build/measure $(LOGIC_CELLS)
 
 # BUS SLICE
 # The placement writes the netlist, the DEF of the placed order and that of
@@ -139,6 +160,11 @@ run-pin-access: build-cells
 signoff:
 	@$(STAGE) signoff signoff run signoff/axtune.toml
 
+# The disagreement between make measure's delay ratios and the decks', from
+# the spec values of the last signoff run.
+disagreement:
+	tclsh axtune/axtune.tcl disagreement build/signoff/axtune/spec/values.csv build/measure build/measure/disagreement.report $(LOGIC_CELLS)
+
 # Own checks of the built views that signoff does not simulate again.
 check:
 	@$(STAGE) check tclsh tests/all.tcl 'built/*.test'
@@ -146,9 +172,11 @@ check:
 test:
 	@$(MAKE) --no-print-directory unit
 	@$(MAKE) --no-print-directory all
+	@$(MAKE) --no-print-directory measure
 	@$(MAKE) --no-print-directory check
 	@$(MAKE) --no-print-directory pin-access
 	@$(MAKE) --no-print-directory signoff
+	@$(MAKE) --no-print-directory disagreement
 
 # Copies the built views over the committed ones after a change to the generator.
 update: all

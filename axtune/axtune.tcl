@@ -1,5 +1,5 @@
 set axtune_root [file dirname [file dirname [file normalize [info script]]]]
-foreach step {template netlist euler order channel arrange draw views function characterise place} {
+foreach step {template netlist euler order channel arrange draw views function characterise measure place} {
     source [file join $axtune_root axtune $step.tcl]
 }
 
@@ -8,6 +8,9 @@ proc usage {} {
        tclsh axtune/axtune.tcl characterise CORNER LIBERTY_OUT CELL ...
        tclsh axtune/axtune.tcl job CELL CORNER JOB FOLDER
        tclsh axtune/axtune.tcl verilog CELL LIBERTY VERILOG_OUT
+       tclsh axtune/axtune.tcl measure OUT_FOLDER CELL ...
+       tclsh axtune/axtune.tcl measure-job CELL VARIANT CORNER JOB FOLDER
+       tclsh axtune/axtune.tcl disagreement SPEC_VALUES MEASURE_FOLDER REPORT_OUT CELL ...
        tclsh axtune/axtune.tcl slice DESCRIPTION LEF_FOLDER OUT_FOLDER
        tclsh axtune/axtune.tcl slice-report DESCRIPTION LEF_FOLDER PLACED_RUN LISTED_RUN REPORT_OUT"
     exit 2
@@ -269,6 +272,52 @@ if {[catch {
             lassign $argv - cell liberty_path out_path
             set plan [axtune::netlist::read_plan [file join $axtune_root cells $cell cell.tcl]]
             axtune::views::write_verilog $out_path $plan $liberty_path lib/[file tail $liberty_path]
+        }
+        measure {
+            if {[llength $argv] < 3} {
+                usage
+            }
+            set cells [lassign $argv - out_folder]
+            set limit [expr {[info exists env(AXTUNE_JOBS)] ? $env(AXTUNE_JOBS) : [exec nproc]}]
+            set corners {tt_025C_1v80 ss_100C_1v60}
+            lassign [axtune::measure::run $axtune_root $cells $corners $limit] rows cpu
+            foreach cell $cells {
+                axtune::measure::write_csv [file join $out_folder $cell.csv] [dict get $rows $cell]
+                foreach corner $corners {
+                    set row [dict get $rows $cell $corner]
+                    puts [format "measure %s %s: leakage %.3g A (hd %.3g A, ratio %.3f), delay %.4g s (hd %.4g s, ratio %.3f), energy ratio %.3f" \
+                        $cell $corner [dict get $row leakage_a] [dict get $row hd_leakage_a] [dict get $row leak_ratio] \
+                        [dict get $row delay_s] [dict get $row hd_delay_s] [dict get $row delay_ratio] [dict get $row energy_ratio]]
+                }
+                puts [format "measure %s: %.2f CPU-minutes" $cell [expr {[dict get $cpu $cell] / 60.0}]]
+            }
+        }
+        disagreement {
+            if {[llength $argv] < 5} {
+                usage
+            }
+            set cells [lassign $argv - values_path measure_folder out_path]
+            set lines {}
+            foreach entry [axtune::measure::disagreement $values_path $measure_folder $cells] {
+                lassign $entry cell corner own deck d
+                lappend lines [format "%s %s: delay ratio %.5f in make measure, %.5f in the deck, d %+.5f" $cell $corner $own $deck $d]
+            }
+            set channel [open $out_path w]
+            puts $channel [join $lines \n]
+            close $channel
+            puts [join $lines \n]
+        }
+        measure-job {
+            if {[llength $argv] != 6} {
+                usage
+            }
+            lassign $argv - cell variant corner_name job folder
+            if {$variant ni {axtune hd}} {
+                usage
+            }
+            set name [expr {$variant eq "hd" ? [axtune::measure::neighbour $cell] : $cell}]
+            axtune::measure::run_job $cell $variant $corner_name [file join $axtune_root cells $cell cell.tcl] \
+                [file join $axtune_root build extracted $name.spice] [file join $folder ngspice] $job [file join $folder result.tcl]
         }
         slice {
             if {[llength $argv] != 4} {

@@ -603,6 +603,32 @@ proc axtune::characterise::leakage {session setup function inputs held} {
 
 # JOBS
 
+# The load of an arc's bench, and for a three-state arc the switch that holds
+# the output at the opposite rail until just before an enable edge, or the
+# resistor that pulls it there after a disable edge.
+proc axtune::characterise::arc_extras {arc output load} {
+    set extra [list "c_load $output 0 $load"]
+    switch -- [dict get $arc kind] {
+        three_state_enable {
+            lappend extra "s_hold $output hold_node release 0 hold_switch" "v_hold hold_node 0 dc 0" \
+                "v_release release 0 pwl(0 1 [axtune::template::get release_ns]n 1 [expr {[axtune::template::get release_ns] + 0.01}]n 0)" \
+                ".model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12"
+        }
+        three_state_disable {
+            lappend extra "r_pull $output pull_node [axtune::template::get disable_resistance]" "v_pull pull_node 0 dc 0"
+        }
+    }
+    return $extra
+}
+
+# Writes a job's result file whole, or not at all.
+proc axtune::characterise::write_result {out_path result} {
+    set channel [open $out_path.part w]
+    puts $channel $result
+    close $channel
+    file rename -force $out_path.part $out_path
+}
+
 # Runs one job and writes its result as a Tcl dict.
 proc axtune::characterise::run_job {cell corner_name plan_path netlist folder job_name out_path} {
     set corner [corner $corner_name]
@@ -632,17 +658,7 @@ proc axtune::characterise::run_job {cell corner_name plan_path netlist folder jo
     switch -- $kind {
         arc {
             set arc [lindex [arcs $function $inputs] $index]
-            lappend extra "c_load $output 0 $nominal"
-            switch -- [dict get $arc kind] {
-                three_state_enable {
-                    lappend extra "s_hold $output hold_node release 0 hold_switch" "v_hold hold_node 0 dc 0" \
-                        "v_release release 0 pwl(0 1 [axtune::template::get release_ns]n 1 [expr {[axtune::template::get release_ns] + 0.01}]n 0)" \
-                        ".model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12"
-                }
-                three_state_disable {
-                    lappend extra "r_pull $output pull_node [axtune::template::get disable_resistance]" "v_pull pull_node 0 dc 0"
-                }
-            }
+            set extra [arc_extras $arc $output $nominal]
         }
         output_capacitance - held_leakage {
             lappend bench_inputs $output
@@ -676,10 +692,7 @@ proc axtune::characterise::run_job {cell corner_name plan_path netlist folder jo
     if {$status} {
         return -options $options $message
     }
-    set channel [open $out_path.part w]
-    puts $channel [list cell $cell corner $corner_name job $job_name result $result]
-    close $channel
-    file rename -force $out_path.part $out_path
+    write_result $out_path [list cell $cell corner $corner_name job $job_name result $result]
 }
 
 proc axtune::characterise::plan_inputs {plan} {
@@ -708,21 +721,35 @@ proc axtune::characterise::read_result {path} {
 
 # RUNS
 
-# Runs every job of the cells at one corner, at most limit at a time, each
-# under the stage timer, and returns a dict from cell to job name to its
-# result and CPU seconds. A job that fails stops the run once the running
-# ones have ended.
+# Runs every job of the cells at one corner, at most limit at a time, and
+# returns a dict from cell to job name to its result and CPU seconds.
 proc axtune::characterise::run_all {root corner_name cells limit} {
-    variable running
-    variable finished
     set queue {}
     foreach cell $cells {
         set plan [axtune::netlist::read_plan [file join $root cells $cell cell.tcl]]
         set function [axtune::function::parse [dict get $plan function]]
         foreach job [jobs $function [plan_inputs $plan]] {
-            lappend queue [list $cell [lindex $job 2]]
+            set name [lindex $job 2]
+            set folder [file join $root build characterise $corner_name $cell $name]
+            lappend queue [list [list $cell $name] $cell/$corner_name/$name $folder \
+                [list tclsh [file join $root axtune axtune.tcl] job $cell $corner_name $name $folder]]
         }
     }
+    set results [dict create]
+    dict for {key entry} [run_jobs $root $queue $limit] {
+        dict set results {*}$key $entry
+    }
+    return $results
+}
+
+# Runs a queue of jobs, each {key label folder command}, at most limit at a
+# time, each in its own emptied folder under the stage timer, and returns a
+# dict from key to the job's result and CPU seconds. The command writes its
+# result to result.tcl in its folder. A job that fails stops the run once
+# the running ones have ended.
+proc axtune::characterise::run_jobs {root queue limit} {
+    variable running
+    variable finished
     set running 0
     set finished {}
     set failures {}
@@ -730,29 +757,30 @@ proc axtune::characterise::run_all {root corner_name cells limit} {
     while {[llength $queue] || $running} {
         while {[llength $queue] && $running < $limit && ![llength $failures]} {
             set queue [lassign $queue next]
-            lassign $next cell job
-            set folder [file join $root build characterise $corner_name $cell $job]
+            lassign $next key label folder command
             file delete -force $folder
             file mkdir $folder
-            set command [list python3 [file join $root flow stage.py] $cell/$corner_name/$job \
-                tclsh [file join $root axtune axtune.tcl] job $cell $corner_name $job $folder]
-            set channel [open "|$command 2>@1" r]
+            set channel [open "|[list python3 [file join $root flow stage.py] $label {*}$command] 2>@1" r]
             fconfigure $channel -blocking 0
-            fileevent $channel readable [list axtune::characterise::Collect $channel $cell $job $folder]
+            fileevent $channel readable [list axtune::characterise::Collect $channel $key $label $folder]
             incr running
         }
         vwait axtune::characterise::finished
         foreach entry $finished {
-            lassign $entry cell job folder status output
+            lassign $entry key label folder status output
             if {$status} {
-                lappend failures "$cell $job: [string trim $output]"
+                lappend failures "$label: [string trim $output]"
                 continue
             }
             if {![regexp {cpu ([0-9.]+) s} $output -> cpu]} {
-                lappend failures "$cell $job: no CPU time in '[string trim $output]'"
+                lappend failures "$label: no CPU time in '[string trim $output]'"
                 continue
             }
-            dict set results $cell $job [dict create result [dict get [read_result [file join $folder result.tcl]] result] cpu $cpu]
+            if {[catch {dict get [read_result [file join $folder result.tcl]] result} result]} {
+                lappend failures "$label: $result"
+                continue
+            }
+            dict set results $key [dict create result $result cpu $cpu]
         }
         set finished {}
     }
@@ -762,7 +790,7 @@ proc axtune::characterise::run_all {root corner_name cells limit} {
     return $results
 }
 
-proc axtune::characterise::Collect {channel cell job folder} {
+proc axtune::characterise::Collect {channel key label folder} {
     variable running
     variable finished
     variable output
@@ -772,7 +800,7 @@ proc axtune::characterise::Collect {channel cell job folder} {
     }
     fconfigure $channel -blocking 1
     set status [catch {close $channel}]
-    lappend finished [list $cell $job $folder $status $output($channel)]
+    lappend finished [list $key $label $folder $status $output($channel)]
     unset output($channel)
     incr running -1
 }

@@ -239,7 +239,7 @@ proc axtune::netlist::read_plan {path} {
         error "plan: $path: $message"
     }
     set plan [dict create]
-    foreach key {name kind function pins groups area_bound tracks} {
+    foreach key {name kind function pins groups area_bound tracks delay_disagreement} {
         if {[$interpreter eval [list info exists $key]]} {
             dict set plan $key [$interpreter eval [list set $key]]
         }

@@ -73,6 +73,7 @@ namespace eval axtune::template {
     dict set rule transitions        {0.01 0.04 0.15 0.5 1.5} ;# ns, 20 % to 80 %, first table index
     dict set rule loads              {0.0005 0.002 0.006 0.018 0.05} ;# pF at drive 1, second table index
     dict set rule nominal_load       0.01   ;# pF at drive 1, for arcs timed at one load
+    dict set rule measure_transition_ps 100 ;# input ramp of the measurement, 20 % to 80 %
     dict set rule slew_low           0.2    ;# transition thresholds, share of the swing
     dict set rule slew_high          0.8
     dict set rule edge_start_ns      0.1    ;# input edge starts here

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table holds every finding of the design reviews of axtune: the review of the plan (R1 to R12 of "Design review of the architecture"), the review of the density, area-bound and slice changes (R13 to R17 in the same document), the second review of the plan, the probes of router access and of the density repair, and the findings of the builds of axtune_mux2_1 with the characteriser, of axtune_ebufn_2 with the fill cells, and of the bus slice. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its latest result.
+This table holds every finding of the design reviews of axtune: the review of the plan (R1 to R12 of "Design review of the architecture"), the review of the density, area-bound and slice changes (R13 to R17 in the same document), the review of the sizing loop (R18 to R22), the second review of the plan, the probes of router access and of the density repair, and the findings of the builds of axtune_mux2_1 with the characteriser, of axtune_ebufn_2 with the fill cells, and of the bus slice. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its latest result.
 
 Results come from the clean-clone run of ``.ci/run`` for the change that last touched the row, unless the row names another run. A row whose part is not built yet names the step of the architecture's order of work, or the repair, that builds it.
 
@@ -136,6 +136,52 @@ Review of the density, area-bound and slice changes
      - The bound is the hd width in whole tracks, compared as a whole number.
      - ``arrange-bound-at``, ``arrange-bound-over`` and ``arrange-bound-ragged`` in tests/arrange.test; ``netlist-plan-area-*`` in tests/netlist.test; ``cells-bound-*`` in tests/cells.test, which asks for a pending width row for every cell over its bound
      - Pass. cells/axtune_einvn_1/cell.tcl holds 5 tracks, and the cell uses 5. axtune_mux2_1 holds 9 and uses 9.
+
+Review of the sizing loop
+-------------------------
+
+R18 to R22 of "Design review of the architecture" were raised before the sizing loop was filed. R21 and R22 concern the measurement, which is built. R18 to R20 concern the loop itself, which the next step builds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 22 22 21
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - latest result
+   * - R18
+     - An evaluation cap ended every sizing run before the search converged, with the W step still coarser than the 0.01 um leakage bins.
+     - high
+     - The search stops on convergence or at 15 rounds, and a device map gives each group's next bin edge as a move of its own.
+     - sizing.csv of einvn_1 and mux2_1 saying converged; a unit test of the search on a made-up cost with a one-grid-step bin
+     - Not built. Order of work, step 5 (the sizing loop, the next issue).
+   * - R19
+     - One point that the generator refused stopped the whole sizing run.
+     - high
+     - A refusal or a point in the pfet bin defect is infeasible with its reason, found by the plan step before any simulation. Only a crash or a missing or unparsed result stops the loop.
+     - a unit test where one move of a round is refused and the round goes on; the refused points in sizing.csv
+     - Not built. Order of work, step 5 (the sizing loop, the next issue).
+   * - R20
+     - Feasibility judged on a few arcs let a longer enable pfet slow an untimed arc, and the written-back cell failed its delay row.
+     - high
+     - Every evaluation times every arc at the slowest side state of the last accepted point. ``make measure`` already times every arc at every side state and keeps the slowest.
+     - ``measure-figures-*`` in tests/measure.test; a unit test of the loop where only an untimed arc slows
+     - The measurement passes. The loop is not built (order of work, step 5).
+   * - R21
+     - The loop's bench and the separate deck differ slightly, so a point just under 1.10 in the loop can fail the row in CI.
+     - high
+     - ``make disagreement`` writes d, the deck's delay ratio over that of ``make measure`` less 1, per cell and corner, and each cell.tcl records it with its run. The loop will hold itself to 1.10 / (1 + d).
+     - build/measure/disagreement.report in every CI run; ``measure-disagreement-*`` in tests/measure.test
+     - Pass. Every d lies within 0.00003 of zero, since the decks time each edge from its own operating point as ``make measure`` does. A first deck that timed the second edge of a pulse read 1 % fast, because inner nodes had not settled back to their leakage levels.
+   * - R22
+     - An agreement of leakage ratios could hide the least-vector fault, where the same wrong vector is picked for both cells.
+     - medium
+     - The agreement rows compare absolute worst-vector currents, the deck's over ``make measure``'s, between 0.95 and 1.05.
+     - the fault ``least_vector`` with ``fails = "spec:mux2_1_leak_agreement"``
+     - Pass. Every agreement row reads between 0.99997 and 1.00001. On mux2_1 the worst vector leaks 4.5 times the least at tt, so the fault moves the row far outside its band. einvn_1's two driver-off vectors differ by only 0.1 % at tt, so its row could not catch the fault there.
 
 Second review of the plan
 -------------------------

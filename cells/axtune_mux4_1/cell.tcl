@@ -44,4 +44,10 @@ set groups {
     inverter_pull_down     {MN_S0B MN_S1B}
 }
 
+# The disagreement d of each corner between the delay ratio of make measure
+# and that of benches/sleep_mux4_1.sp, as make disagreement reported it in
+# the clean-clone run of .ci/run that added make measure. The sizing loop
+# holds itself to 1.10 / (1 + d).
+set delay_disagreement {tt_025C_1v80 0.00003 ss_100C_1v60 0.00001}
+
 set area_bound 21

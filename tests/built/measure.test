@@ -1,0 +1,297 @@
+package require tcltest
+namespace import ::tcltest::test ::tcltest::cleanupTests
+
+set here [file dirname [info script]]
+set root [file normalize [file join $here .. ..]]
+foreach step {template netlist function characterise} {
+    source [file join $root axtune $step.tcl]
+}
+set cell axtune_mux2_1
+set neighbour sky130_fd_sc_hd__mux2_1
+set plan [axtune::netlist::read_plan [file join $root cells $cell cell.tcl]]
+set function [axtune::function::parse [dict get $plan function]]
+set inputs [axtune::characterise::plan_inputs $plan]
+
+# The typical row of the built measure file, read here without read_csv,
+# which has a known miss in tests/measure.test.
+proc measured_row {cell corner} {
+    global root
+    set path [file join $root build measure $cell.csv]
+    if {![file exists $path]} {
+        error "no measure file build/measure/$cell.csv; run make measure first"
+    }
+    set channel [open $path]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set names [split [lindex $lines 0] ,]
+    foreach line [lrange $lines 1 end] {
+        set row [dict create]
+        foreach name $names value [split $line ,] {
+            dict set row $name $value
+        }
+        if {[dict get $row corner] eq $corner} {
+            return $row
+        }
+    }
+    error "build/measure/$cell.csv has no row at $corner"
+}
+
+# A side or vector as the measure file writes it, such as 'A0=1 A1=0 S=1'.
+proc levels {text} {
+    set result [dict create]
+    foreach word $text {
+        lassign [split $word =] pin level
+        dict set result $pin $level
+    }
+    return $result
+}
+
+proc close_to {measured expected share} {
+    return [expr {abs($measured - $expected) <= $share * abs($expected)}]
+}
+
+set row [measured_row $cell tt_025C_1v80]
+
+# LEAKAGE AT THE WORST VECTORS
+# Each cell gets four supply sources of its own, so that the currents of
+# VPWR, VPB, VGND and VNB are read apart and summed here by hand.
+
+proc subcircuit_ports {netlist name} {
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^\\.subckt $name (.*)$" $text -> ports]} {
+        error "$netlist has no subcircuit $name"
+    }
+    return $ports
+}
+
+proc cell_lines {name suffix vector} {
+    global root
+    set netlist [file join $root build extracted $name.spice]
+    if {![file exists $netlist]} {
+        error "no extracted netlist build/extracted/$name.spice; run make measure first"
+    }
+    set lines [list ".include \"$netlist\""]
+    foreach supply {vpwr vpb} {
+        lappend lines "${supply}_$suffix ${supply}_$suffix 0 1.8"
+    }
+    foreach supply {vgnd vnb} {
+        lappend lines "${supply}_$suffix ${supply}_$suffix 0 0"
+    }
+    set nodes {}
+    foreach port [subcircuit_ports $netlist $name] {
+        set node [string tolower $port]_$suffix
+        if {[dict exists $vector $port]} {
+            lappend lines "vin_$node $node 0 [expr {[dict get $vector $port] ? 1.8 : 0}]"
+        }
+        lappend nodes $node
+    }
+    lappend lines "x_cell_$suffix $nodes $name"
+    return $lines
+}
+
+# Runs one .op of both cells at tt, 25 C, with the kit's ngspice init, and
+# returns the supply currents by source name.
+proc supply_currents {own_vector hd_vector} {
+    global env cell neighbour
+    set lines [list "* $cell and $neighbour at their worst vectors" \
+        ".lib \"[file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" tt" \
+        ".options gmin=1e-15" ".temp 25"]
+    lappend lines {*}[cell_lines $cell a $own_vector] {*}[cell_lines $neighbour h $hd_vector]
+    set sources {}
+    foreach suffix {a h} {
+        foreach supply {vpwr vpb vgnd vnb} {
+            lappend sources i(${supply}_$suffix)
+        }
+    }
+    lappend lines .control op "print $sources" .endc .end
+    close [file tempfile folder axtune_measure_op]
+    file delete $folder
+    file mkdir $folder
+    file copy [file join $env(PDK_ROOT) sky130A libs.tech ngspice spinit] [file join $folder .spiceinit]
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel [join $lines \n]
+    close $channel
+    set status [catch {exec sh -c "cd '$folder' && ngspice -b deck.sp 2>&1"} output]
+    file delete -force $folder
+    if {$status} {
+        error "ngspice failed: [string range $output end-400 end]"
+    }
+    set currents [dict create]
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*error} $line]} {
+            error "ngspice reported: $line"
+        }
+        if {[regexp {^(i\([a-z_]+\)) = (\S+)$} $line -> name value]} {
+            dict set currents $name $value
+        }
+    }
+    if {[dict size $currents] != 8} {
+        error "ngspice printed [dict size $currents] of the 8 supply currents"
+    }
+    return $currents
+}
+
+# A vector leaks the larger of what VPWR and VPB give together and what VGND
+# and VNB take together.
+proc by_hand {currents suffix} {
+    set drawn [expr {-([dict get $currents i(vpwr_$suffix)] + [dict get $currents i(vpb_$suffix)])}]
+    set returned [expr {[dict get $currents i(vgnd_$suffix)] + [dict get $currents i(vnb_$suffix)]}]
+    return [expr {max($drawn, $returned)}]
+}
+
+test built-measure-leak-ratio "the mux2_1 leak ratio agrees with an .op run summed by hand" -body {
+    set currents [supply_currents [levels [dict get $row worst_vector]] [levels [dict get $row hd_worst_vector]]]
+    set own [by_hand $currents a]
+    set hd [by_hand $currents h]
+    set problems {}
+    if {![close_to [expr {$own / $hd}] [dict get $row leak_ratio] 0.02]} {
+        lappend problems "ratio: by hand [expr {$own / $hd}], measured [dict get $row leak_ratio]"
+    }
+    if {![close_to $own [dict get $row leakage_a] 0.02]} {
+        lappend problems "$cell: by hand $own A, measured [dict get $row leakage_a] A"
+    }
+    if {![close_to $hd [dict get $row hd_leakage_a] 0.02]} {
+        lappend problems "$neighbour: by hand $hd A, measured [dict get $row hd_leakage_a] A"
+    }
+    set problems
+} -result {}
+
+# DELAY AGAINST THE LIBERTY
+# The slowest arc of each cell is looked up in its Liberty at the
+# measurement's 0.1 ns ramp and 0.01 pF load. The kit's tables come from
+# another extraction than build/extracted, so the band is 15 %, which still
+# catches a factor of 2 or a swapped edge.
+
+proc liberty_cell {path name} {
+    if {![file exists $path]} {
+        error "no Liberty $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set start [string first "cell (\"$name\")" $text]
+    if {$start < 0} {
+        error "[file tail $path] has no cell $name"
+    }
+    set end [string first "\n    cell (" $text [expr {$start + 10}]]
+    if {$end < 0} {
+        set end [string length $text]
+    }
+    return [string range $text $start $end]
+}
+
+# The text of each timing group, up to its matching brace.
+proc timing_groups {block} {
+    set groups {}
+    foreach {start} [regexp -all -indices -inline {timing \(\) \{} $block] {
+        set open [lindex $start 1]
+        set depth 0
+        foreach brace [regexp -all -indices -inline -start $open {[{}]} $block] {
+            set at [lindex $brace 0]
+            incr depth [expr {[string index $block $at] eq "\{" ? 1 : -1}]
+            if {$depth == 0} {
+                lappend groups [string range $block $open $at]
+                break
+            }
+        }
+    }
+    return $groups
+}
+
+proc attribute {group name} {
+    if {![regexp "$name : \"(\[^\"\]*)\";" $group -> value]} {
+        return ""
+    }
+    return $value
+}
+
+# A table as index_1, index_2 and its rows of values.
+proc liberty_table {group table} {
+    if {![regexp "$table \\(\[^)\]*\\) \\{(\[^\}\]*)\\}" $group -> body]} {
+        error "a timing group has no $table table"
+    }
+    set numbers {}
+    foreach name {index_1 index_2} {
+        regexp "$name\\(\"(\[^\"\]*)\"\\)" $body -> list
+        lappend numbers [lmap value [split $list ,] {string trim $value}]
+    }
+    regexp {values\((.*)\);} $body -> values
+    set rows [lmap row [regexp -all -inline {"[^"]*"} $values] {
+        lmap value [split [string trim $row {"}] ,] {string trim $value}
+    }]
+    return [list {*}$numbers $rows]
+}
+
+# The two index points around a value and its share of the way between them.
+proc bracket {index value} {
+    set last [expr {[llength $index] - 2}]
+    for {set low 0} {$low < $last && [lindex $index [expr {$low + 1}]] < $value} {incr low} {}
+    set left [lindex $index $low]
+    set right [lindex $index [expr {$low + 1}]]
+    return [list $low [expr {($value - $left) / ($right - $left)}]]
+}
+
+proc bilinear {table transition load} {
+    lassign $table index_1 index_2 rows
+    lassign [bracket $index_1 $transition] row share_1
+    lassign [bracket $index_2 $load] column share_2
+    set corners {}
+    foreach r [list $row [expr {$row + 1}]] {
+        foreach c [list $column [expr {$column + 1}]] {
+            lappend corners [lindex $rows $r $c]
+        }
+    }
+    lassign $corners low_low low_high high_low high_high
+    set low [expr {$low_low + ($low_high - $low_low) * $share_2}]
+    set high [expr {$high_low + ($high_high - $high_low) * $share_2}]
+    return [expr {$low + ($high - $low) * $share_1}]
+}
+
+# The table delay in ns of an arc named as in the measure file, such as
+# 'S fall at A0=1 A1=0'. Its side gives the sense, and the kit's groups have
+# no when, so pin and sense find the group.
+proc arc_delay {path name arc} {
+    global function
+    if {![regexp {^(\S+) (rise|fall)(?: at (.*))?$} $arc -> pin table side]} {
+        error "'$arc' is not PIN TABLE at SIDE"
+    }
+    set side [levels $side]
+    set low [axtune::function::output $function [dict replace $side $pin 0]]
+    set high [axtune::function::output $function [dict replace $side $pin 1]]
+    if {"z" in [list $low $high] || $low eq $high} {
+        error "'$arc' is not a combinational arc"
+    }
+    set sense [expr {$high ? "positive_unate" : "negative_unate"}]
+    set found {}
+    foreach group [timing_groups [liberty_cell $path $name]] {
+        if {[attribute $group related_pin] eq $pin && [attribute $group timing_sense] eq $sense
+                && [attribute $group timing_type] in {combinational ""}} {
+            lappend found $group
+        }
+    }
+    if {[llength $found] != 1} {
+        error "[file tail $path] has [llength $found] $sense groups of $pin in $name"
+    }
+    return [bilinear [liberty_table [lindex $found 0] cell_$table] 0.1 0.01]
+}
+
+test built-measure-delay-ratio "the mux2_1 delay ratio agrees with the Liberty tables of both cells" -body {
+    set own [arc_delay [file join $root lib axtune__tt_025C_1v80.lib] $cell [dict get $row slowest_arc]]
+    set kit [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+    set hd [arc_delay $kit $neighbour [dict get $row hd_slowest_arc]]
+    set problems {}
+    if {![close_to [expr {$own / $hd}] [dict get $row delay_ratio] 0.15]} {
+        lappend problems "ratio: tables [expr {$own / $hd}], measured [dict get $row delay_ratio]"
+    }
+    if {![close_to [expr {$own * 1e-9}] [dict get $row delay_s] 0.15]} {
+        lappend problems "$cell: table $own ns, measured [dict get $row delay_s] s"
+    }
+    if {![close_to [expr {$hd * 1e-9}] [dict get $row hd_delay_s] 0.15]} {
+        lappend problems "$neighbour: table $hd ns, measured [dict get $row hd_delay_s] s"
+    }
+    set problems
+} -result {}
+
+cleanupTests

@@ -1,0 +1,1 @@
+cell axtune_mux2_1 corner tt_025C_1v80 job arc0 result {arc {pin A0 kind combinational sense positive_unate when !S} tables {rise {{{A1 0 S 0} 2.0e-10 8.0e-15} {{A1 1 S 0} 2.1e-10 7.0e-15}} fall {{{A1 0 S 0} 3.0e-10 1.4e-14} {{A1 1 S 0} 2.9e-10 1.5e-14}}}}

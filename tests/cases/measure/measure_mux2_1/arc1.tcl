@@ -1,0 +1,1 @@
+cell axtune_mux2_1 corner tt_025C_1v80 job arc1 result {arc {pin A1 kind combinational sense positive_unate when S} tables {rise {{{A0 0 S 1} 2.2e-10 9.0e-15} {{A0 1 S 1} 2.15e-10 8.0e-15}} fall {{{A0 0 S 1} 3.1e-10 1.6e-14} {{A0 1 S 1} 3.3e-10 1.7e-14}}}}

@@ -1,0 +1,1 @@
+cell axtune_mux2_1 corner tt_025C_1v80 job arc2 result {arc {pin S kind combinational sense negative_unate when A0&!A1} tables {rise {{{A0 1 A1 0} 2.8e-10 2.0e-14}} fall {{{A0 1 A1 0} 4.2e-10 1.2e-14}}}}

@@ -1,0 +1,1 @@
+cell axtune_mux2_1 corner tt_025C_1v80 job arc3 result {arc {pin S kind combinational sense positive_unate when !A0&A1} tables {rise {{{A0 0 A1 1} 2.05e-10 8.0e-15}} fall {{{A0 0 A1 1} 3.9e-10 2.5e-14}}}}

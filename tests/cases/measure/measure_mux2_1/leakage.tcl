@@ -1,0 +1,1 @@
+cell axtune_mux2_1 corner tt_025C_1v80 job leakage result {{A0 0 A1 0 S 0} 1.2e-12 {A0 0 A1 0 S 1} 3.1e-12 {A0 0 A1 1 S 0} 1.4e-12 {A0 0 A1 1 S 1} 5.5e-12 {A0 1 A1 0 S 0} 2.2e-12 {A0 1 A1 0 S 1} 3.3e-12 {A0 1 A1 1 S 0} 4.1e-12 {A0 1 A1 1 S 1} 5.2e-12}

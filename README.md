@@ -49,6 +49,37 @@ The Verilog model of a cell is its function from `cell.tcl` with a specify block
 
 `make check` runs our own checks of what signoff does not simulate again: the leakage of every state against an `.op` run whose four supply currents are summed by hand (`benches/check_leakage.sp`), and one einvn_1 disable point against a second simulation (`benches/check_disable_einvn_1.sp`). The leakage bench covers einvn_1, mux2_1 and ebufn_2. The unit tests compare each Verilog delay with its Liberty entry.
 
+## Measurement
+
+`make measure` holds each logic cell against its hd neighbour at `tt_025C_1v80` and `ss_100C_1v60`, to the definitions of the specification's rows, and writes `build/measure/CELL.csv`. Both cells are measured on the netlists that `signoff extract` writes, the hd cell's from the kit's own layout. The kit's Liberty is never used for the comparison.
+
+- Sleep leakage is that of the worst vector, the larger of the current drawn through VPWR and VPB and the current returned through VGND and VNB. A three-state cell counts only the vectors with its driver off, with the output held at 0 and at 1.
+- Delay is the largest 50 % to 50 % delay over every data, select and enable arc, both output edges, each at its slowest side state, with a 100 ps ramp (20 % to 80 %) and 10 fF per unit of drive.
+- The disable time of a three-state cell runs from TE_B's 50 % point until the output has moved 10 % of the swing, against 100 kohm to the other rail.
+- Energy is that of one rise and one fall through the first input, less leakage and the load's C V^2.
+- Area is the LEF width times the 4.08 um bit pitch, for the hd cell too.
+
+`axtune/measure.tcl` uses the characteriser's leakage reduction, its ngspice session and its job runner. Each job is one ngspice process with one thread, in its own folder under `build/measure/`.
+
+The specification's rows judge separate decks, `benches/sleep_CELL.sp`, written by hand. Each deck drives the axtune cell and its hd neighbour from the same inputs and prints `leak_ratio`, `delay_ratio` and the axtune cell's absolute leakage `leak`. Its post script `benches/leak_agreement.tcl` prints `leak_agreement`, the deck's absolute leakage over that of `make measure`, which our own rows hold between 0.95 and 1.05. After `signoff run`, `make disagreement` writes `build/measure/disagreement.report` with d, the deck's delay ratio over that of `make measure` less 1, for each cell and corner. The sizing loop will hold itself to 1.10 / (1 + d), with d from `cells/CELL/cell.tcl`.
+
+These figures come from `make measure` in the clean-clone run of `.ci/run` that added it. Currents are in pA and delays in ps.
+
+| cell | corner | leakage | hd leakage | leak ratio | delay | hd delay | delay ratio | energy ratio |
+|---|---|---|---|---|---|---|---|---|
+| einvn_1 | tt | 3.76 | 2.94 | 1.279 | 265.8 | 239.2 | 1.111 | 1.692 |
+| einvn_1 | ss | 6.63 | 6.48 | 1.023 | 376.0 | 334.6 | 1.124 | 1.648 |
+| mux2_1 | tt | 6.82 | 6.87 | 0.992 | 425.2 | 388.8 | 1.094 | 0.918 |
+| mux2_1 | ss | 7.68 | 9.44 | 0.813 | 723.0 | 650.3 | 1.112 | 0.919 |
+| ebufn_2 | tt | 5.89 | 4.47 | 1.318 | 355.1 | 278.1 | 1.277 | 1.393 |
+| ebufn_2 | ss | 7.78 | 11.96 | 0.651 | 525.7 | 409.2 | 1.285 | 1.376 |
+| mux4_1 | tt | 13.58 | 13.81 | 0.984 | 586.4 | 685.7 | 0.855 | 0.805 |
+| mux4_1 | ss | 17.46 | 19.06 | 0.916 | 1011.0 | 1226.0 | 0.825 | 0.833 |
+
+The decks give the same ratios to four places, and every d lies within 0.00003 of zero. axtune_mux4_1 meets both of its rows at both corners, and axtune_mux2_1 meets its leakage row. The other rows miss, and `signoff/pending` holds each with its figures. The cells carry their starting sizes until the sizing loop re-sizes them.
+
+`make check` compares one point of each kind of figure with a second calculation. It sums the four supply currents of an `.op` run at mux2_1's worst vectors by hand, for its leakage ratio, and it interpolates both cells' Liberty tables at 100 ps and 10 fF, for its delay ratio (`tests/built/measure.test`).
+
 ## Bus slice
 
 `bus4_16` is a 16-bit 4:1 bus slice of the four first cells. Each bit is a row of axtune_mux4_1 into axtune_ebufn_2 for Z and axtune_mux2_1 into axtune_einvn_1 for W, between two taps. Odd bits are flipped (FS), so neighbouring bits share a rail.
@@ -89,8 +120,10 @@ The slice is 22.08 um wide and 65.28 um high. Signal wire counts the router's wi
 | command | does |
 |---|---|
 | `make` | builds every cell (xschem netlist, layout plan, Magic layout and LEF), extracts the logic cells with `signoff extract`, characterises them at both corners, writes the Verilog, and places, simulates, routes and writes the bus slice, all in `build/` |
+| `make measure` | each logic cell against its hd neighbour at both corners, into `build/measure/CELL.csv` |
+| `make disagreement` | after `signoff run`, the disagreement d between the delay ratios of `make measure` and of the decks |
 | `make slice` | the bus slice alone: placement, the Icarus run, both routes, the GDS and the slice report, in `build/slice/` |
-| `make test` | `make unit`, then `make`, then `make check`, then `make pin-access`, then `signoff run signoff/axtune.toml` |
+| `make test` | `make unit`, then `make`, then `make measure`, then `make check`, then `make pin-access`, then `signoff run signoff/axtune.toml`, then `make disagreement` |
 | `make check` | our own checks of the built Liberty and of the slice report on the built routes, in `tests/built/` |
 | `make unit` | the tcltest suite, ending with a line `N passed, N failed` |
 | `make pin-access` | OpenROAD's detailed-router pin access on every row cell between two taps, in R0 and MX, printing the access points of every signal pin |
@@ -127,10 +160,10 @@ xschem exits without a netlist when `HOME` has no `.xschem` folder, so the Makef
 
 | path | holds |
 |---|---|
-| `axtune/` | the Tcl steps: `template`, `netlist`, `euler`, `order`, `channel`, `arrange`, `draw`, `views`, `function`, `characterise`, `place`, and `axtune.tcl`, the command line |
+| `axtune/` | the Tcl steps: `template`, `netlist`, `euler`, `order`, `channel`, `arrange`, `draw`, `views`, `function`, `characterise`, `measure`, `place`, and `axtune.tcl`, the command line |
 | `cells/CELL/` | the schematic and `cell.tcl`, the pin plan and function written by hand |
 | `mag/`, `lef/`, `lib/`, `verilog/` | committed views, generated by `make` and compared with the rebuilt ones by sign-off |
-| `benches/` | hand-written ngspice decks for our own checks, and probe decks in `benches/cases/` |
+| `benches/` | hand-written ngspice decks: the re-measure decks `sleep_CELL.sp` that the specification's rows judge, our own checks, and probe decks in `benches/cases/` |
 | `signoff/` | the configuration, the locked specification and the pending list |
 | `tests/` | the tcltest suite, `cases/`, `fixtures/` and `faults/` |
 | `slices/bus4_16/` | the slice description, its generated netlist and its testbench |
