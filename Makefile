@@ -8,7 +8,7 @@ GENERATOR := $(filter-out axtune/place.tcl,$(wildcard axtune/*.tcl))
 # xschem exits without a netlist when HOME has no .xschem folder.
 export HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all cells slice measure unit check pin-access test signoff disagreement update clean
+.PHONY: all cells slice measure size unit check pin-access test signoff disagreement update clean
 .DELETE_ON_ERROR:
 
 CORNERS := tt_025C_1v80 ss_100C_1v60
@@ -91,6 +91,18 @@ $(foreach cell,$(LOGIC_CELLS),build/measure/$(cell).csv) &: build/extracted/stam
 	@mkdir -p build/measure
 	tclsh axtune/axtune.tcl measure build/measure $(LOGIC_CELLS)
 
+# SIZING
+# make size CELL=axtune_einvn_1 re-sizes one cell on its extracted layout. It
+# is never part of make test, and it needs make measure for the hd figures.
+build/size/devices.csv: axtune/size.tcl axtune/characterise.tcl axtune/template.tcl
+	@mkdir -p build/size
+	tclsh axtune/axtune.tcl size-map $@.part build/size/map
+	mv $@.part $@
+
+size: build/size/devices.csv build-measure
+	@test -n "$(CELL)" || { echo "make size needs CELL=axtune_..."; exit 1; }
+	@$(STAGE) size-$(CELL) tclsh axtune/axtune.tcl size $(CELL)
+
 # BUS SLICE
 # The placement writes the netlist, the DEF of the placed order and that of
 # the listed order, which is routed too for the comparison in the report.
@@ -166,7 +178,7 @@ disagreement:
 	tclsh axtune/axtune.tcl disagreement build/signoff/axtune/spec/values.csv build/measure build/measure/disagreement.report $(LOGIC_CELLS)
 
 # Own checks of the built views that signoff does not simulate again.
-check:
+check: build/size/devices.csv
 	@$(STAGE) check tclsh tests/all.tcl 'built/*.test'
 
 test:

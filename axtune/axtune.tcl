@@ -1,5 +1,5 @@
 set axtune_root [file dirname [file dirname [file normalize [info script]]]]
-foreach step {template netlist euler order channel arrange draw views function characterise measure place} {
+foreach step {template netlist euler order channel arrange draw views function characterise measure place size} {
     source [file join $axtune_root axtune $step.tcl]
 }
 
@@ -11,6 +11,8 @@ proc usage {} {
        tclsh axtune/axtune.tcl measure OUT_FOLDER CELL ...
        tclsh axtune/axtune.tcl measure-job CELL VARIANT CORNER JOB FOLDER
        tclsh axtune/axtune.tcl disagreement SPEC_VALUES MEASURE_FOLDER REPORT_OUT CELL ...
+       tclsh axtune/axtune.tcl size CELL
+       tclsh axtune/axtune.tcl size-finish CELL SUMMARY
        tclsh axtune/axtune.tcl slice DESCRIPTION LEF_FOLDER OUT_FOLDER
        tclsh axtune/axtune.tcl slice-report DESCRIPTION LEF_FOLDER PLACED_RUN LISTED_RUN REPORT_OUT"
     exit 2
@@ -306,6 +308,99 @@ if {[catch {
             puts $channel [join $lines \n]
             close $channel
             puts [join $lines \n]
+        }
+        size {
+            if {[llength $argv] != 2} {
+                usage
+            }
+            set cell [lindex $argv 1]
+            set limit [expr {[info exists env(AXTUNE_JOBS)] ? $env(AXTUNE_JOBS) : [exec nproc]}]
+            set record [axtune::size::run_cell $axtune_root $cell $limit]
+            axtune::size::write_record [file join $axtune_root build size $cell sizing.csv] $record
+            puts "size $cell: [llength [dict get $record points]] evaluations, [expr {[dict get $record converged] ? "converged" : "capped"}] after [dict get $record rounds] rounds"
+        }
+        size-finish {
+            if {[llength $argv] != 3} {
+                usage
+            }
+            lassign $argv - cell summary
+            set record_path [file join $axtune_root build size $cell sizing.csv]
+            set chosen [axtune::size::chosen_row $record_path]
+            if {$chosen eq ""} {
+                puts "size $cell: no feasible point, the schematic stays as it is"
+                exit 0
+            }
+            lassign $chosen number row
+            set folder [file join $axtune_root build size $cell $number]
+            set figures [axtune::size::deck_check $axtune_root $cell $folder]
+            set failures {}
+            dict for {corner_name values} $figures {
+                if {[dict get $values leak_ratio] > 1.0} {
+                    lappend failures "leak ratio [dict get $values leak_ratio] at $corner_name"
+                }
+                if {[dict get $values delay_ratio] > 1.10} {
+                    lappend failures "delay ratio [dict get $values delay_ratio] at $corner_name"
+                }
+            }
+            set deck_line "# the deck on the chosen point: [join [lmap {corner_name values} $figures {format {%s leak ratio %.4f, delay ratio %.4f} $corner_name [dict get $values leak_ratio] [dict get $values delay_ratio]}] {; }]"
+            set channel [open $record_path]
+            set table [read $channel]
+            close $channel
+            set channel [open [file join $axtune_root cells $cell sizing.csv] w]
+            puts $channel "# $summary"
+            puts $channel "# each row is one evaluation, whose folder was build/size/$cell/N with N its place among the rows"
+            puts $channel "# chosen: evaluation $number ([dict get $row move] in round [dict get $row round])"
+            puts $channel $deck_line
+            if {[llength $failures]} {
+                puts $channel "# not written back: the deck fails its rows with [join $failures {, }]"
+            }
+            puts -nonewline $channel $table
+            close $channel
+            if {[llength $failures]} {
+                puts "size $cell: the deck fails the chosen point with [join $failures {, }], so the schematic stays as it is"
+                exit 0
+            }
+            file copy -force [file join $folder $cell.sch] [file join $axtune_root cells $cell $cell.sch]
+            puts "size $cell: evaluation $number written back to cells/$cell/$cell.sch"
+        }
+        size-eval {
+            if {[llength $argv] != 4} {
+                usage
+            }
+            lassign $argv - cell point_path folder
+            set channel [open $point_path]
+            set point [read $channel]
+            close $channel
+            set devices [dict create]
+            set map_path [file join $axtune_root build size devices.csv]
+            if {[file exists $map_path]} {
+                set devices [axtune::size::read_device_currents $map_path]
+            }
+            set result [axtune::size::evaluate $axtune_root $cell $point $folder $devices]
+            axtune::characterise::write_result [file join $folder result.tcl] [list cell $cell job evaluate result $result]
+        }
+        size-map {
+            if {[llength $argv] != 3} {
+                usage
+            }
+            lassign $argv - out_path folder
+            set rows {}
+            foreach type {nfet pfet} {
+                foreach corner_name {tt_025C_1v80 ss_100C_1v60} {
+                    set widths {}
+                    for {set w 42} {$w <= 200} {incr w} {
+                        lappend widths [format %.2f [expr {$w / 100.0}]]
+                    }
+                    lappend rows {*}[axtune::size::device_map $type $corner_name $widths \
+                        [axtune::template::get length_ladder] [file join $folder $type $corner_name]]
+                }
+            }
+            set channel [open $out_path w]
+            puts $channel type,corner,l,w,current
+            foreach row $rows {
+                puts $channel [join $row ,]
+            }
+            close $channel
         }
         measure-job {
             if {[llength $argv] != 6} {

@@ -24,7 +24,8 @@ namespace eval axtune::template {
     dict set rule pull_down_model    sky130_fd_pr__nfet_01v8
     dict set rule width_min          0.42   ;# no standard-cell area marker is drawn
     dict set rule length_min         0.15
-    dict set rule length_ladder      {0.15 0.16 0.17 0.18 0.20 0.25 0.35 0.50}
+    dict set rule width_max          2.00   ;# um, the largest W of a sizing group
+    dict set rule length_ladder      {0.15 0.16 0.17 0.18 0.20 0.25 0.36 0.60} ;# um, the sizing loop's L values, clear of the pfet bin defect
 
     # ROWS
     dict set rule ndiff_bottom       0.235  ;# pull-down diffusion starts here

@@ -140,7 +140,7 @@ Review of the density, area-bound and slice changes
 Review of the sizing loop
 -------------------------
 
-R18 to R22 of "Design review of the architecture" were raised before the sizing loop was filed. R21 and R22 concern the measurement, which is built. R18 to R20 concern the loop itself, which the next step builds.
+R18 to R22 of "Design review of the architecture" were raised before the sizing loop was filed. R21 and R22 concern the measurement, and R18 to R20 the loop itself.
 
 .. list-table::
    :header-rows: 1
@@ -156,20 +156,20 @@ R18 to R22 of "Design review of the architecture" were raised before the sizing 
      - An evaluation cap ended every sizing run before the search converged, with the W step still coarser than the 0.01 um leakage bins.
      - high
      - The search stops on convergence or at 15 rounds, and a device map gives each group's next bin edge as a move of its own.
-     - sizing.csv of einvn_1 and mux2_1 saying converged; a unit test of the search on a made-up cost with a one-grid-step bin
-     - Not built. Order of work, step 5 (the sizing loop, the next issue).
+     - sizing.csv of einvn_1 and mux2_1 saying converged; ``size-bin-edge-*`` in tests/size.test, a search on a made-up cost with a one-grid-step bin
+     - Built. The search test passes. einvn_1's run is in its sizing.csv (see the build of the sizing loop). mux2_1, ebufn_2 and mux4_1 are not sized yet.
    * - R19
      - One point that the generator refused stopped the whole sizing run.
      - high
      - A refusal or a point in the pfet bin defect is infeasible with its reason, found by the plan step before any simulation. Only a crash or a missing or unparsed result stops the loop.
-     - a unit test where one move of a round is refused and the round goes on; the refused points in sizing.csv
-     - Not built. Order of work, step 5 (the sizing loop, the next issue).
+     - ``size-refused-*`` in tests/size.test, where one move of a round is refused and the round goes on; the refused points in sizing.csv
+     - Built. The test passes, and einvn_1's record lists its refused points with the generator's reasons.
    * - R20
      - Feasibility judged on a few arcs let a longer enable pfet slow an untimed arc, and the written-back cell failed its delay row.
      - high
      - Every evaluation times every arc at the slowest side state of the last accepted point. ``make measure`` already times every arc at every side state and keeps the slowest.
-     - ``measure-figures-*`` in tests/measure.test; a unit test of the loop where only an untimed arc slows
-     - The measurement passes. The loop is not built (order of work, step 5).
+     - ``measure-figures-*`` in tests/measure.test; ``size-slower-arc-*`` in tests/size.test, where only one arc slows
+     - Pass. Each evaluation of the loop times every arc at every side state, the disable arcs too, which is stricter than the slowest side states of the last accepted point and costs more.
    * - R21
      - The loop's bench and the separate deck differ slightly, so a point just under 1.10 in the loop can fail the row in CI.
      - high
@@ -465,6 +465,52 @@ bus4_16 is the first block of the release and the routed block of the signoff co
      - Tracks are whole numbers without a leading zero, a LEF must end its pins and its macro, and the slice command writes nothing until both rows are made.
      - ``place-slice-shared-track-zero``, ``place-lef-truncated*`` and ``place-command-late-failure`` in tests/place.test
      - Pass.
+
+Build of the sizing loop
+------------------------
+
+The loop was built and run on axtune_einvn_1. Its findings come from that run and from the tests of the search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 22 22 21
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - latest result
+   * - L ladder
+     - The template's L ladder held 0.35 and 0.50 um. At 0.50 um a pfet_01v8_hvt finger of 0.42 um draws 0.44 uA off at ss, the bin defect of the architecture.
+     - high
+     - The ladder is the architecture's, 0.15 to 0.60 um with 0.36 um in place of 0.35. A point that puts any finger over 1 nA in the device map is infeasible before it is drawn.
+     - ``built-size-device-map`` in tests/built/size.test, which holds ten entries of the map against the architecture's table within 3 %
+     - Pass. Every entry agrees within 3 %.
+   * - record commas
+     - The first run of einvn_1 converged after 212 evaluations and then stopped, because the record writer refuses a comma and a refused point's reason quoted the generator's message with commas.
+     - medium
+     - The evaluation writes the generator's commas as semicolons. The run was made again from the start.
+     - ``size-record-comma`` in tests/size.test shows the writer's refusal; the second run of einvn_1 wrote its record
+     - Pass.
+   * - deck exit
+     - signoff sim exits 1 when any row of a bench misses. On a new point the agreement row always misses, since make measure still holds the old sizes.
+     - low
+     - The write-back reads the leak and delay ratios that signoff sim prints and judges them itself. A run that prints neither fails.
+     - the write-back of einvn_1
+     - Pass. The deck read 0.6246 and 1.0880 at tt, and 0.6315 and 1.0977 at ss.
+   * - evaluation cost
+     - One evaluation of einvn_1 takes about 40 CPU-seconds against the 20 to 25 of the architecture, as each of its eight measurement jobs starts ngspice and loads the models. mux2_1's first round holds about 80 evaluations of ten jobs each.
+     - medium
+     - None yet. One ngspice session per corner for all jobs of an evaluation would cut most of the loading.
+     - the stage time of make size
+     - Open. einvn_1 took 1356 s and 152.4 CPU-minutes on nproc 8. mux2_1, ebufn_2 and mux4_1 are not sized yet.
+   * - search gaps
+     - The search changes finger counts only in its first round. A deck that fails on the chosen point stops the write-back, where the architecture goes on with the search.
+     - low
+     - None yet. Both are written down here and in the README.
+     - the tests of the search
+     - Open.
 
 Stage times
 -----------

@@ -11,89 +11,96 @@ rect -38 408 498 854
 << pwell >>
 rect 0 0 460 408
 << nmos >>
-rect 142 47 172 131
-rect 237 47 267 177
-rect 321 47 351 177
+rect 109 47 139 131
+rect 225 47 255 145
+rect 309 47 339 145
 << pmoshvt >>
-rect 142 685 172 769
-rect 237 569 267 769
-rect 321 569 351 769
+rect 88 609 160 769
+rect 225 573 255 769
+rect 309 573 339 769
 << ndiff >>
-rect 187 131 237 177
-rect 60 119 142 131
-rect 60 85 72 119
-rect 106 85 142 119
-rect 60 47 142 85
-rect 172 93 237 131
-rect 172 59 192 93
-rect 226 59 237 93
-rect 172 47 237 59
-rect 267 47 321 177
-rect 351 165 433 177
-rect 351 131 387 165
-rect 421 131 433 165
-rect 351 47 433 131
+rect 154 131 225 145
+rect 27 119 109 131
+rect 27 85 39 119
+rect 73 85 109 119
+rect 27 47 109 85
+rect 139 93 225 131
+rect 139 59 150 93
+rect 184 59 225 93
+rect 139 47 225 59
+rect 255 47 309 145
+rect 339 133 421 145
+rect 339 99 375 133
+rect 409 99 421 133
+rect 339 47 421 99
 << pdiff >>
-rect 60 731 142 769
-rect 60 697 72 731
-rect 106 697 142 731
-rect 60 685 142 697
-rect 172 757 237 769
-rect 172 723 192 757
-rect 226 723 237 757
-rect 172 685 237 723
-rect 187 569 237 685
-rect 267 569 321 769
-rect 351 683 433 769
-rect 351 649 387 683
-rect 421 649 433 683
-rect 351 615 433 649
-rect 351 581 387 615
-rect 421 581 433 615
-rect 351 569 433 581
+rect 27 723 88 769
+rect 27 689 39 723
+rect 73 689 88 723
+rect 27 655 88 689
+rect 27 621 39 655
+rect 73 621 88 655
+rect 27 609 88 621
+rect 160 757 225 769
+rect 160 723 171 757
+rect 205 723 225 757
+rect 160 689 225 723
+rect 160 655 171 689
+rect 205 655 225 689
+rect 160 609 225 655
+rect 175 573 225 609
+rect 255 573 309 769
+rect 339 687 396 769
+rect 339 653 350 687
+rect 384 653 396 687
+rect 339 619 396 653
+rect 339 585 350 619
+rect 384 585 396 619
+rect 339 573 396 585
 << ndiffc >>
-rect 72 85 106 119
-rect 192 59 226 93
-rect 387 131 421 165
+rect 39 85 73 119
+rect 150 59 184 93
+rect 375 99 409 133
 << pdiffc >>
-rect 72 697 106 731
-rect 192 723 226 757
-rect 387 649 421 683
-rect 387 581 421 615
+rect 39 689 73 723
+rect 39 621 73 655
+rect 171 723 205 757
+rect 171 655 205 689
+rect 350 653 384 687
+rect 350 585 384 619
 << poly >>
-rect 142 769 172 795
-rect 237 769 267 795
-rect 321 769 351 795
-rect 142 401 172 685
-rect 237 537 267 569
-rect 225 521 279 537
-rect 225 487 235 521
-rect 269 487 279 521
-rect 225 471 279 487
-rect 130 385 184 401
-rect 130 351 140 385
-rect 174 351 184 385
-rect 130 335 184 351
-rect 142 131 172 335
-rect 237 177 267 471
-rect 321 401 351 569
-rect 309 385 363 401
-rect 309 351 319 385
-rect 353 351 363 385
-rect 309 335 363 351
-rect 309 249 363 265
-rect 309 215 319 249
-rect 353 215 363 249
-rect 309 199 363 215
-rect 321 177 351 199
-rect 142 21 172 47
-rect 237 21 267 47
-rect 321 21 351 47
+rect 88 769 160 795
+rect 225 769 255 795
+rect 309 769 339 795
+rect 88 353 160 609
+rect 225 505 255 573
+rect 213 489 267 505
+rect 213 455 223 489
+rect 257 455 267 489
+rect 213 439 267 455
+rect 88 319 107 353
+rect 141 319 160 353
+rect 88 303 160 319
+rect 109 131 139 303
+rect 225 145 255 439
+rect 309 369 339 573
+rect 297 353 351 369
+rect 297 319 307 353
+rect 341 319 351 353
+rect 297 303 351 319
+rect 297 217 351 233
+rect 297 183 307 217
+rect 341 183 351 217
+rect 297 167 351 183
+rect 309 145 339 167
+rect 109 21 139 47
+rect 225 21 255 47
+rect 309 21 339 47
 << polycont >>
-rect 235 487 269 521
-rect 140 351 174 385
-rect 319 351 353 385
-rect 319 215 353 249
+rect 223 455 257 489
+rect 107 319 141 353
+rect 307 319 341 353
+rect 307 183 341 217
 << locali >>
 rect 0 799 29 833
 rect 63 799 121 833
@@ -101,29 +108,31 @@ rect 155 799 213 833
 rect 247 799 305 833
 rect 339 799 397 833
 rect 431 799 460 833
-rect 192 757 226 799
-rect 72 731 106 747
-rect 192 707 226 723
-rect 72 249 106 697
-rect 387 683 421 699
-rect 387 615 421 649
-rect 387 537 421 581
-rect 213 521 269 537
-rect 213 487 235 521
-rect 213 471 269 487
-rect 387 471 431 537
-rect 140 385 174 401
-rect 140 335 174 351
-rect 305 385 353 401
-rect 305 335 353 351
-rect 72 119 106 215
-rect 319 249 353 265
-rect 319 199 353 215
-rect 387 165 421 471
-rect 387 115 421 131
-rect 72 69 106 85
-rect 192 93 226 109
-rect 192 17 226 59
+rect 171 757 205 799
+rect 39 723 73 739
+rect 39 655 73 689
+rect 171 689 205 723
+rect 171 639 205 655
+rect 350 687 384 703
+rect 39 217 73 621
+rect 350 619 384 653
+rect 350 505 384 585
+rect 213 489 257 505
+rect 213 455 223 489
+rect 213 439 257 455
+rect 350 439 431 505
+rect 107 353 141 369
+rect 107 303 141 319
+rect 305 353 341 369
+rect 305 303 341 319
+rect 39 119 73 183
+rect 307 217 341 233
+rect 307 167 341 183
+rect 375 133 409 439
+rect 39 69 73 85
+rect 150 93 184 109
+rect 375 83 409 99
+rect 150 17 184 59
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -136,11 +145,11 @@ rect 121 799 155 833
 rect 213 799 247 833
 rect 305 799 339 833
 rect 397 799 431 833
-rect 140 351 174 385
-rect 305 351 319 385
-rect 319 351 339 385
-rect 72 215 106 249
-rect 319 215 353 249
+rect 107 319 141 353
+rect 305 319 307 353
+rect 307 319 339 353
+rect 39 183 73 217
+rect 307 183 341 217
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -155,28 +164,28 @@ rect 247 799 305 833
 rect 339 799 397 833
 rect 431 799 460 833
 rect 0 768 460 799
-rect 128 385 186 391
-rect 128 351 140 385
-rect 174 382 186 385
-rect 293 385 351 391
-rect 293 382 305 385
-rect 174 354 305 382
-rect 174 351 186 354
-rect 128 345 186 351
-rect 293 351 305 354
-rect 339 351 351 385
-rect 293 345 351 351
-rect 60 249 118 255
-rect 60 215 72 249
-rect 106 246 118 249
-rect 307 249 365 255
-rect 307 246 319 249
-rect 106 218 319 246
-rect 106 215 118 218
-rect 60 209 118 215
-rect 307 215 319 218
-rect 353 215 365 249
-rect 307 209 365 215
+rect 95 353 153 359
+rect 95 319 107 353
+rect 141 350 153 353
+rect 293 353 351 359
+rect 293 350 305 353
+rect 141 322 305 350
+rect 141 319 153 322
+rect 95 313 153 319
+rect 293 319 305 322
+rect 339 319 351 353
+rect 293 313 351 319
+rect 27 217 85 223
+rect 27 183 39 217
+rect 73 214 85 217
+rect 295 217 353 223
+rect 295 214 307 217
+rect 73 186 307 214
+rect 73 183 85 186
+rect 27 177 85 183
+rect 295 183 307 186
+rect 341 183 353 217
+rect 295 177 353 183
 rect 0 17 460 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -186,9 +195,9 @@ rect 339 -17 397 17
 rect 431 -17 460 17
 rect 0 -48 460 -17
 << labels >>
-flabel locali 213 471 247 537 0 FreeSans 1 0 0 0 A
+flabel locali 213 439 247 505 0 FreeSans 1 0 0 0 A
 port 1 nsew signal input
-flabel locali 305 385 339 401 0 FreeSans 1 0 0 0 TE_B
+flabel locali 305 353 339 369 0 FreeSans 1 0 0 0 TE_B
 port 2 nsew signal input
 flabel metal1 0 -48 460 48 0 FreeSans 1 0 0 0 VGND
 port 3 nsew ground bidirectional
@@ -198,7 +207,7 @@ flabel nwell 213 799 247 833 0 FreeSans 1 0 0 0 VPB
 port 5 nsew power bidirectional
 flabel metal1 0 768 460 864 0 FreeSans 1 0 0 0 VPWR
 port 6 nsew power bidirectional
-flabel locali 397 471 431 537 0 FreeSans 1 0 0 0 Z
+flabel locali 397 439 431 505 0 FreeSans 1 0 0 0 Z
 port 7 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 460 816

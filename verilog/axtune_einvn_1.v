@@ -15,8 +15,8 @@ module axtune_einvn_1 (Z, A, TE_B
 `endif
     assign Z = ~TE_B ? ~A : 1'bz;
     specify
-        (A => Z) = (0.271081, 0.132559);
-        (TE_B => Z) = (0.236072, 0.239707, 0.170685, 0.236072, 0.076062, 0.239707);
+        (A => Z) = (0.264641, 0.155524);
+        (TE_B => Z) = (0.234141, 0.41595, 0.168403, 0.234141, 0.0360415, 0.41595);
     endspecify
 endmodule
 `endcelldefine

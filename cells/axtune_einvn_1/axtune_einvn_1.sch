@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -300 0 0 {name=MP_INV
-W=0.42
-L=0.15
+W=0.8
+L=0.36
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 180 -100 0 0 {name=l6 sig_type=std_logic lab=TE_B}
 C {devices/lab_pin.sym} 220 -70 0 1 {name=l7 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 220 -100 0 1 {name=l8 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -400 0 0 {name=MP_A
-W=1
+W=0.98
 L=0.15
 nf=1
 mult=1
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 480 -400 0 0 {name=l10 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 520 -430 0 1 {name=l11 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 520 -400 0 1 {name=l12 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -250 0 0 {name=MP_TE
-W=1
+W=0.98
 L=0.15
 nf=1
 mult=1
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 480 -250 0 0 {name=l14 sig_type=std_logic lab=TE_B}
 C {devices/lab_pin.sym} 520 -280 0 1 {name=l15 sig_type=std_logic lab=up_middle}
 C {devices/lab_pin.sym} 520 -250 0 1 {name=l16 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 0 {name=MN_TE
-W=0.65
+W=0.49
 L=0.15
 nf=1
 mult=1
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 480 -100 0 0 {name=l18 sig_type=std_logic lab=TE}
 C {devices/lab_pin.sym} 520 -70 0 1 {name=l19 sig_type=std_logic lab=down_middle}
 C {devices/lab_pin.sym} 520 -100 0 1 {name=l20 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 500 50 0 0 {name=MN_A
-W=0.65
+W=0.49
 L=0.15
 nf=1
 mult=1

@@ -26,9 +26,9 @@ set groups {
 }
 
 # The disagreement d of each corner between the delay ratio of make measure
-# and that of benches/sleep_einvn_1.sp, as make disagreement reported it in
-# the clean-clone run of .ci/run that added make measure. The sizing loop
-# holds itself to 1.10 / (1 + d).
-set delay_disagreement {tt_025C_1v80 0.00001 ss_100C_1v60 0.00000}
+# and that of benches/sleep_einvn_1.sp at the sizes that make size chose, as
+# make disagreement reported it after the sizing run. The sizing loop holds
+# itself to 1.10 / (1 + d).
+set delay_disagreement {tt_025C_1v80 0.00001 ss_100C_1v60 -0.00002}
 
 set area_bound 5

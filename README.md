@@ -63,12 +63,12 @@ The Verilog model of a cell is its function from `cell.tcl` with a specify block
 
 The specification's rows judge separate decks, `benches/sleep_CELL.sp`, written by hand. Each deck drives the axtune cell and its hd neighbour from the same inputs and prints `leak_ratio`, `delay_ratio` and the axtune cell's absolute leakage `leak`. Its post script `benches/leak_agreement.tcl` prints `leak_agreement`, the deck's absolute leakage over that of `make measure`, which our own rows hold between 0.95 and 1.05. After `signoff run`, `make disagreement` writes `build/measure/disagreement.report` with d, the deck's delay ratio over that of `make measure` less 1, for each cell and corner. The sizing loop will hold itself to 1.10 / (1 + d), with d from `cells/CELL/cell.tcl`.
 
-These figures come from `make measure` in the clean-clone run of `.ci/run` that added it. Currents are in pA and delays in ps.
+These figures come from `make measure` in the clean-clone run of `.ci/run` that added it, and those of einvn_1 from `make measure` after its sizing run. Currents are in pA and delays in ps.
 
 | cell | corner | leakage | hd leakage | leak ratio | delay | hd delay | delay ratio | energy ratio |
 |---|---|---|---|---|---|---|---|---|
-| einvn_1 | tt | 3.76 | 2.94 | 1.279 | 265.8 | 239.2 | 1.111 | 1.692 |
-| einvn_1 | ss | 6.63 | 6.48 | 1.023 | 376.0 | 334.6 | 1.124 | 1.648 |
+| einvn_1 | tt | 1.84 | 2.94 | 0.625 | 260.3 | 239.2 | 1.088 | 1.492 |
+| einvn_1 | ss | 4.09 | 6.48 | 0.631 | 367.3 | 334.6 | 1.098 | 1.443 |
 | mux2_1 | tt | 6.82 | 6.87 | 0.992 | 425.2 | 388.8 | 1.094 | 0.918 |
 | mux2_1 | ss | 7.68 | 9.44 | 0.813 | 723.0 | 650.3 | 1.112 | 0.919 |
 | ebufn_2 | tt | 5.89 | 4.47 | 1.318 | 355.1 | 278.1 | 1.277 | 1.393 |
@@ -76,9 +76,33 @@ These figures come from `make measure` in the clean-clone run of `.ci/run` that 
 | mux4_1 | tt | 13.58 | 13.81 | 0.984 | 586.4 | 685.7 | 0.855 | 0.805 |
 | mux4_1 | ss | 17.46 | 19.06 | 0.916 | 1011.0 | 1226.0 | 0.825 | 0.833 |
 
-The decks give the same ratios to four places, and every d lies within 0.00003 of zero. axtune_mux4_1 meets both of its rows at both corners, and axtune_mux2_1 meets its leakage row. The other rows miss, and `signoff/pending` holds each with its figures. The cells carry their starting sizes until the sizing loop re-sizes them.
+The decks give the same ratios to four places, and every d lies within 0.00003 of zero. axtune_einvn_1, as sized, and axtune_mux4_1 meet both of their rows at both corners, and axtune_mux2_1 meets its leakage row. The other rows miss, and `signoff/pending` holds each with its figures. mux2_1, ebufn_2 and mux4_1 carry their starting sizes until the sizing loop re-sizes them.
 
 `make check` compares one point of each kind of figure with a second calculation. It sums the four supply currents of an `.op` run at mux2_1's worst vectors by hand, for its leakage ratio, and it interpolates both cells' Liberty tables at 100 ps and 10 fF, for its delay ratio (`tests/built/measure.test`).
+
+## Sizing
+
+`make size CELL=axtune_einvn_1` re-sizes one logic cell on its extracted layout for the lowest sleep leakage under the delay and area bounds. It is never part of `make test`, and it reads the hd figures of `make measure`.
+
+- The device map `build/size/devices.csv` holds the off current of one finger of each device type over W from 0.42 to 2.00 um and the L ladder (0.15, 0.16, 0.17, 0.18, 0.20, 0.25, 0.36 and 0.60 um) at both corners. Every device is its own instance, so one operating point per type and corner gives the whole map. `make check` builds it and compares ten entries with the architecture's table.
+- The variables are the W, L and finger count of each sizing group of `cells/CELL/cell.tcl`. The search starts from the schematic's own sizes.
+- Each round tries W up and down, L up and down, L up with W up, the next leakage bin edge below and above each group's finger W, and a row move that gives every group of a diffusion row one finger W. The first round also tries two fingers of 0.42 um, L = 0.17 um and L = 0.25 um in each group. W steps start at 0.16 um and halve down to 0.01 um, and L strides start at two ladder values.
+- Phase 1 lowers the excess over the bounds until the point is feasible. Phase 2 lowers the larger of the two corners' leakage ratios among feasible points. The best move of a round wins, and a tie goes to the earlier move, so the result does not depend on `AXTUNE_JOBS`. The search stops when a round at the smallest steps brings nothing (converged) or after 15 rounds (capped).
+- Each evaluation runs in `build/size/CELL/N` as its own process. It writes the schematic, netlists it with xschem, plans, draws in Magic and extracts with `signoff extract` through the configuration's `mag` and `spice` variables. A point that the generator refuses, that is over the area bound, or that puts a finger in the pfet bin defect (over 1 nA off) is infeasible and costs no simulation.
+- A point is measured with the jobs of `make measure` at both corners, every arc at every side state. Its delay ratio at a corner is the larger of the worst arc's and the disable arc's, each over the hd cell's, and it must be at most 1.10 / (1 + d) with d from `cell.tcl`.
+- Two parts differ from the architecture's loop. The finger count of a group changes only in the first round, and a deck that fails on the chosen point stops the write-back instead of sending the search on.
+- `tclsh axtune/axtune.tcl size-finish CELL SUMMARY` then runs the cell's deck through `signoff sim` on the chosen point at both corners. If both rows pass, it writes the chosen schematic back. In every case it writes `cells/CELL/sizing.csv` with every evaluated point and the deck's figures.
+
+axtune_einvn_1 is the first cell sized. Its run converged after 13 rounds and 212 evaluations, in 1356 s of wall time and 152.4 CPU-minutes on nproc 8, and its record is `cells/axtune_einvn_1/sizing.csv`. That time holds the rebuild of the cells, `make measure` and the device map before the search, and about 40 CPU-seconds for each evaluation, most of them in its eight ngspice runs, each of which loads the models anew.
+
+| group | before (W / L, um) | after (W / L, um) |
+|---|---|---|
+| output_pull_up (MP_A, MP_TE) | 1.00 / 0.15 | 0.98 / 0.15 |
+| output_pull_down (MN_A, MN_TE) | 0.65 / 0.15 | 0.49 / 0.15 |
+| enable_pull_up (MP_INV) | 0.42 / 0.15 | 0.80 / 0.36 |
+| enable_pull_down (MN_INV) | 0.42 / 0.15 | 0.42 / 0.15 |
+
+Its leakage ratio fell from 1.279 to 0.625 at tt and from 1.023 to 0.632 at ss, and its delay ratio from 1.111 to 1.088 at tt and from 1.124 to 1.098 at ss, at the same 5 tracks. The longer enable pfet takes the most leakage out, since its drain sits at 0 V in sleep. mux2_1, ebufn_2 and mux4_1 are not sized yet. mux2_1's first round alone holds about 80 evaluations.
 
 ## Bus slice
 
@@ -122,6 +146,7 @@ The slice is 22.08 um wide and 65.28 um high. Signal wire counts the router's wi
 | `make` | builds every cell (xschem netlist, layout plan, Magic layout and LEF), extracts the logic cells with `signoff extract`, characterises them at both corners, writes the Verilog, and places, simulates, routes and writes the bus slice, all in `build/` |
 | `make measure` | each logic cell against its hd neighbour at both corners, into `build/measure/CELL.csv` |
 | `make disagreement` | after `signoff run`, the disagreement d between the delay ratios of `make measure` and of the decks |
+| `make size CELL=...` | the sizing loop on one cell, in `build/size/CELL/` |
 | `make slice` | the bus slice alone: placement, the Icarus run, both routes, the GDS and the slice report, in `build/slice/` |
 | `make test` | `make unit`, then `make`, then `make measure`, then `make check`, then `make pin-access`, then `signoff run signoff/axtune.toml`, then `make disagreement` |
 | `make check` | our own checks of the built Liberty and of the slice report on the built routes, in `tests/built/` |
