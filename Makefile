@@ -178,8 +178,12 @@ disagreement:
 	tclsh axtune/axtune.tcl disagreement build/signoff/axtune/spec/values.csv build/measure build/measure/disagreement.report $(LOGIC_CELLS)
 
 # Own checks of the built views that signoff does not simulate again.
-check: build/size/devices.csv
-	@$(STAGE) check tclsh tests/all.tcl 'built/*.test'
+check:
+	@$(STAGE) check $(MAKE) --no-print-directory build-check
+
+.PHONY: build-check
+build-check: build/size/devices.csv
+	tclsh tests/all.tcl 'built/*.test'
 
 test:
 	@$(MAKE) --no-print-directory unit
