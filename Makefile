@@ -2,8 +2,10 @@ CELLS := axtune_einvn_1 axtune_mux2_1 axtune_ebufn_2 axtune_mux4_1 axtune_tap_1 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 STAGE := python3 flow/stage.py
-# The cell generator and characteriser, without the slice placement.
-GENERATOR := $(filter-out axtune/place.tcl,$(wildcard axtune/*.tcl))
+# The steps that a cell's plan and layout come from, and those that its
+# Liberty and measurement add.
+GENERATOR := $(addprefix axtune/,template.tcl netlist.tcl euler.tcl order.tcl channel.tcl arrange.tcl draw.tcl views.tcl magic.tcl axtune.tcl)
+CHARACTERISER := $(GENERATOR) axtune/function.tcl axtune/characterise.tcl
 
 # xschem exits without a netlist when HOME has no .xschem folder.
 export HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
@@ -62,7 +64,7 @@ build/extracted/stamp: $(foreach cell,$(CELLS),build/mag/$(cell).mag build/spice
 	signoff extract signoff/axtune.toml $(LOGIC_CELLS) > build/extracted/extract.log 2>&1 || { cat build/extracted/extract.log; exit 1; }
 	@touch $@
 
-build/lib/axtune__%.lib: build/extracted/stamp $(foreach cell,$(LOGIC_CELLS),cells/$(cell)/cell.tcl build/lef/$(cell).lef) $(GENERATOR)
+build/lib/axtune__%.lib: build/extracted/stamp $(foreach cell,$(LOGIC_CELLS),cells/$(cell)/cell.tcl build/lef/$(cell).lef) $(CHARACTERISER)
 	@mkdir -p build/lib
 	tclsh axtune/axtune.tcl characterise $* $@ $(LOGIC_CELLS)
 
@@ -87,7 +89,7 @@ build/extracted/neighbours.stamp: signoff/axtune.toml
 	@touch $@
 
 $(foreach cell,$(LOGIC_CELLS),build/measure/$(cell).csv) &: build/extracted/stamp build/extracted/neighbours.stamp \
-		$(foreach cell,$(LOGIC_CELLS),cells/$(cell)/cell.tcl build/lef/$(cell).lef) $(GENERATOR)
+		$(foreach cell,$(LOGIC_CELLS),cells/$(cell)/cell.tcl build/lef/$(cell).lef) $(CHARACTERISER) axtune/measure.tcl
 	@mkdir -p build/measure
 	tclsh axtune/axtune.tcl measure build/measure $(LOGIC_CELLS)
 

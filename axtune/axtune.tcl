@@ -52,18 +52,7 @@ proc place_slice {description lef_folder out_folder} {
     set placement [axtune::place::order $cells $left $right]
     axtune::place::check_tracks $placement
     set listed [axtune::place::listed $cells $left $right]
-    set macros [dict create]
-    set masters [list [dict get $slice tap]]
-    dict for {instance attributes} [dict get $slice instances] {
-        lappend masters [dict get $attributes cell]
-    }
-    foreach master [lsort -unique $masters] {
-        set macro [axtune::place::read_lef [file join $lef_folder $master.lef]]
-        if {[dict get $macro name] ne $master} {
-            error "place: [file join $lef_folder $master.lef] holds [dict get $macro name]"
-        }
-        dict set macros $master $macro
-    }
+    set macros [axtune::place::read_macros $slice $lef_folder]
     set name [dict get $slice name]
     set lines {}
     set outputs {}
@@ -150,14 +139,7 @@ proc slice_report {description lef_folder placed_run listed_run} {
     set name [dict get $slice name]
     set bits [dict get $slice bits]
     lassign [axtune::place::bit_nets $slice] cells left right
-    set macros [dict create]
-    set masters [list [dict get $slice tap]]
-    dict for {instance attributes} [dict get $slice instances] {
-        lappend masters [dict get $attributes cell]
-    }
-    foreach master [lsort -unique $masters] {
-        dict set macros $master [axtune::place::read_lef [file join $lef_folder $master.lef]]
-    }
+    set macros [axtune::place::read_macros $slice $lef_folder]
     set lines {}
     set summary {}
     foreach {title run placement} [list placed $placed_run [axtune::place::order $cells $left $right] \
@@ -371,11 +353,7 @@ if {[catch {
             set channel [open $point_path]
             set point [read $channel]
             close $channel
-            set devices [dict create]
-            set map_path [file join $axtune_root build size devices.csv]
-            if {[file exists $map_path]} {
-                set devices [axtune::size::read_device_currents $map_path]
-            }
+            set devices [axtune::size::read_map [file join $axtune_root build size devices.csv]]
             set result [axtune::size::evaluate $axtune_root $cell $point $folder $devices]
             axtune::characterise::write_result [file join $folder result.tcl] [list cell $cell job evaluate result $result]
         }

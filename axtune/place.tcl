@@ -442,6 +442,25 @@ proc axtune::place::read_lef {path} {
     return [dict create name $macro class $class width $width height $height pins $pins]
 }
 
+# The LEF abstract of every master of a slice, its tap included, each from
+# MASTER.lef in the folder, which must hold that macro.
+proc axtune::place::read_macros {slice lef_folder} {
+    set masters [list [dict get $slice tap]]
+    dict for {instance attributes} [dict get $slice instances] {
+        lappend masters [dict get $attributes cell]
+    }
+    set macros [dict create]
+    foreach master [lsort -unique $masters] {
+        set path [file join $lef_folder $master.lef]
+        set macro [read_lef $path]
+        if {[dict get $macro name] ne $master} {
+            error "place: $path holds [dict get $macro name]"
+        }
+        dict set macros $master $macro
+    }
+    return $macros
+}
+
 # The bus tracks over a pin where its li1 holds a whole mcon, left to right.
 proc axtune::place::pin_tracks {macro pin} {
     if {![dict exists $macro pins $pin]} {

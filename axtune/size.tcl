@@ -353,7 +353,18 @@ proc axtune::size::judge {result disagreement area} {
                 error "size: a refused point has no reason"
             }
             dict set result feasible 0
-            return [dict create class 2 excess "" objective "" result $result]
+            # A point refused only for its width still tells phase 1 how far
+            # over the area bound it is, so a cell that starts over the bound
+            # can move towards it.
+            set excess 0.0
+            if {[dict exists $result tracks]} {
+                set tracks [dict get $result tracks]
+                if {![is_number $tracks] || $tracks < 0} {
+                    error "size: the result has tracks '$tracks'"
+                }
+                set excess [expr {$area_weight * max(0, $tracks - $area)}]
+            }
+            return [dict create class 2 excess $excess objective "" result $result]
         }
     }
 
@@ -409,7 +420,7 @@ proc axtune::size::judge {result disagreement area} {
 # have no excess, the lower objective ranks first.
 proc axtune::size::rank {judgement} {
     if {[dict get $judgement class] == 2} {
-        return {2 0 0}
+        return [list 2 [dict get $judgement excess] 0]
     }
     set tail [expr {[dict get $judgement result feasible] ? [dict get $judgement objective] : 0}]
     return [list [dict get $judgement class] [dict get $judgement excess] $tail]
@@ -930,7 +941,8 @@ proc axtune::size::Chunks {items size} {
 # returns its result: refused with the generator's reason, infeasible over
 # the area bound or in the pfet bin defect with no simulation, or measured
 # with its leakage and delay ratios at both corners against the hd figures
-# of build/measure/CELL.csv. The delay ratio of a corner is the larger of
+# of build/measure/CELL.csv. devices is the device map of read_map. The
+# delay ratio of a corner is the larger of
 # the worst arc's and the disable arc's.
 proc axtune::size::evaluate {root cell point folder devices} {
     global env
@@ -969,10 +981,13 @@ proc axtune::size::evaluate {root cell point folder devices} {
     dict for {group sizes} $point {
         set finger [format %.3f [expr {[dict get $sizes w] / double([dict get $sizes fingers])}]]
         set type [group_type $text [dict get $groups $group]]
-        foreach corner_name {tt_025C_1v80 ss_100C_1v60} {
-            set key [list $type $corner_name [format %.2f [dict get $sizes l]] $finger]
-            if {[dict exists $devices $key] && [dict get $devices $key] > 1e-9} {
-                return [dict create refused 1 feasible 0 tracks $tracks reason "bin defect: group $group leaks [dict get $devices $key] A a finger at $corner_name"]
+        set key [list $type [um [nm [dict get $sizes l]]] [um [nm $finger]]]
+        if {![dict exists $devices {*}$key]} {
+            return [dict create refused 1 feasible 0 tracks $tracks reason "bin defect: the device map has no $type finger of L [lindex $key 1] and W [lindex $key 2]"]
+        }
+        dict for {corner_name current} [dict get $devices {*}$key] {
+            if {$current > 1e-9} {
+                return [dict create refused 1 feasible 0 tracks $tracks reason "bin defect: group $group leaks $current A a finger at $corner_name"]
             }
         }
     }
@@ -1016,29 +1031,6 @@ proc axtune::size::evaluate {root cell point folder devices} {
         dict set figures $corner_name $own
     }
     return [dict create refused 0 feasible 1 reason "" tracks $tracks leak $leak delay $delay figures $figures]
-}
-
-# The device map as {type corner l w} to a finger's off current, with l and
-# w formatted as the evaluation looks them up.
-proc axtune::size::read_device_currents {path} {
-    if {![file exists $path]} {
-        error "size: no device map $path"
-    }
-    set channel [open $path]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
-    if {[lindex $lines 0] ne "type,corner,l,w,current"} {
-        error "size: $path has the header '[lindex $lines 0]'"
-    }
-    set devices [dict create]
-    foreach line [lrange $lines 1 end] {
-        lassign [split $line ,] type corner l w current
-        if {![axtune::characterise::is_number $l] || ![axtune::characterise::is_number $w] || ![axtune::characterise::is_number $current]} {
-            error "size: $path has the line '$line'"
-        }
-        dict set devices [list $type $corner [format %.2f $l] [format %.3f $w]] $current
-    }
-    return $devices
 }
 
 # RUN

@@ -332,6 +332,18 @@ test size-rank-refused "a refused point ranks behind every simulated point" -bod
         [axtune::size::better 1 $refused [judged 0.5 9.0 40]] [axtune::size::better 1 $refused $refused]
 } -result {1 0 0}
 
+# Bound 9 tracks: 11 tracks are 0.2 of excess and 10 tracks 0.1.
+test size-rank-refused-width "a refused point nearer the area bound ranks first, in both orders" -body {
+    set wider [axtune::size::judge [dict merge [refusal "width 11 tracks over the bound of 9"] {tracks 11}] {tt 0.0 ss 0.0} 9]
+    set narrower [axtune::size::judge [dict merge [refusal "width 10 tracks over the bound of 9"] {tracks 10}] {tt 0.0 ss 0.0} 9]
+    list [axtune::size::better 1 $narrower $wider] [axtune::size::better 1 $wider $narrower] \
+        [axtune::size::better 1 [judged 0.5 9.0 40] $narrower] [axtune::size::better 1 $narrower [judged 0.5 9.0 40]]
+} -result {1 0 1 0}
+
+test size-rank-refused-garbled-tracks "a refused point with garbled tracks fails" -body {
+    axtune::size::judge [dict merge [refusal "width"] {tracks 1x}] {tt 0.0 ss 0.0} 9
+} -returnCodes error -result {size: the result has tracks '1x'}
+
 test size-rank-feasible "in phase 1 a feasible point beats any excess and the lower leak breaks a tie" -body {
     list [axtune::size::better 1 [judged 0.9 1.0] [judged 0.1 1.1001]] \
         [axtune::size::better 1 [judged 0.8 1.0] [judged 0.9 1.0]]

@@ -56,20 +56,6 @@ test size-evaluation-type-missing "a group of a device that does not exist fails
     axtune::size::group_type $einvn {MP_NONE}
 } -returnCodes error -result {size: the schematic has no device MP_NONE}
 
-# DEVICE MAP
-
-test size-evaluation-map-missing "a missing device map fails" -body {
-    axtune::size::read_device_currents [file join $cases no_such_map.csv]
-} -returnCodes error -match glob -result {size: no device map *no_such_map.csv}
-
-test size-evaluation-map-header "a device map with another header fails" -body {
-    axtune::size::read_device_currents [file join $cases header_map.csv]
-} -returnCodes error -match glob -result {size: *header_map.csv has the header 'type,corner,length,width,current'}
-
-test size-evaluation-map-garbled "a garbled current fails" -body {
-    axtune::size::read_device_currents [file join $cases garbled_map.csv]
-} -returnCodes error -match glob -result {size: *garbled_map.csv has the line 'nfet,tt_025C_1v80,0.15,0.430,4.5e-1x'}
-
 # SIZING RECORD
 
 # The second row is chosen, so its evaluation is number 2.

@@ -30,16 +30,16 @@ test built-size-device-map "the device map agrees with the architecture's table"
     if {![file exists $map_path]} {
         error "no device map $map_path; make check builds it"
     }
-    set devices [axtune::size::read_device_currents $map_path]
+    set devices [axtune::size::read_map $map_path]
     set misses {}
     foreach entry $table {
         lassign $entry type corner l w expected
-        set key [list $type $corner $l $w]
-        if {![dict exists $devices $key]} {
+        set key [list $type [expr {double($l)}] [expr {double($w)}] $corner]
+        if {![dict exists $devices {*}$key]} {
             lappend misses "$key missing"
             continue
         }
-        set current [dict get $devices $key]
+        set current [dict get $devices {*}$key]
         if {abs($current / $expected - 1) > 0.03} {
             lappend misses "$key [format %.4g $current] A against [format %.4g $expected] A"
         }
