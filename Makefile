@@ -77,11 +77,16 @@ build/verilog/%.v: build/lib/axtune__$(TYPICAL).lib cells/%/cell.tcl
 # corners, to the definitions of the specification's rows.
 NEIGHBOURS := $(patsubst axtune_%,sky130_fd_sc_hd__%,$(LOGIC_CELLS))
 
+# make measure also holds each sized cell's committed chosen point against
+# its sizing record, within 2 %.
 measure:
-	@$(STAGE) measure $(MAKE) --no-print-directory build-measure
+	@$(STAGE) measure $(MAKE) --no-print-directory build-measure sizing-agreement
 
-.PHONY: build-measure
+.PHONY: build-measure sizing-agreement
 build-measure: $(foreach cell,$(LOGIC_CELLS),build/measure/$(cell).csv)
+
+sizing-agreement: build-measure
+	tclsh axtune/axtune.tcl sizing-agreement build/measure $(LOGIC_CELLS)
 
 build/extracted/neighbours.stamp: signoff/axtune.toml
 	@mkdir -p build/extracted

@@ -11,6 +11,7 @@ proc usage {} {
        tclsh axtune/axtune.tcl measure OUT_FOLDER CELL ...
        tclsh axtune/axtune.tcl measure-job CELL VARIANT CORNER JOB FOLDER
        tclsh axtune/axtune.tcl disagreement SPEC_VALUES MEASURE_FOLDER REPORT_OUT CELL ...
+       tclsh axtune/axtune.tcl sizing-agreement MEASURE_FOLDER CELL ...
        tclsh axtune/axtune.tcl size CELL
        tclsh axtune/axtune.tcl size-finish CELL SUMMARY
        tclsh axtune/axtune.tcl slice DESCRIPTION LEF_FOLDER OUT_FOLDER
@@ -290,6 +291,35 @@ if {[catch {
             puts $channel [join $lines \n]
             close $channel
             puts [join $lines \n]
+        }
+        sizing-agreement {
+            if {[llength $argv] < 3} {
+                usage
+            }
+            set cells [lassign $argv - measure_folder]
+            set misses 0
+            foreach cell $cells {
+                set record_path [file join $axtune_root cells $cell sizing.csv]
+                if {![file exists $record_path]} {
+                    puts "$cell: not sized, no record to compare"
+                    continue
+                }
+                set lines [axtune::measure::sizing_agreement $record_path [file join $measure_folder $cell.csv] 0.02]
+                if {![llength $lines]} {
+                    puts "$cell: the chosen point was not written back, so make measure does not measure it"
+                    continue
+                }
+                foreach line $lines {
+                    lassign $line corner figure record measured miss
+                    puts [format "%s %s: %s ratio %.5f in the sizing record, %.5f in make measure%s" $cell $corner $figure \
+                        $record $measured [expr {$miss ? ", more than 2 % apart" : ""}]]
+                    incr misses $miss
+                }
+            }
+            if {$misses} {
+                puts stderr "sizing-agreement: $misses figures differ from their sizing records by more than 2 %"
+                exit 1
+            }
         }
         size {
             if {[llength $argv] != 2} {

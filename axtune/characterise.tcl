@@ -121,14 +121,79 @@ proc axtune::characterise::jobs {function inputs} {
 
 # DECKS
 
+# The model lines of one process corner: the section of the kit's combined
+# library with its paths made whole, less the legacy discrete models (RF,
+# vpp caps, SONOS and SRAM). No cell uses those, and reading them took six
+# of the seven seconds of every ngspice start. The FET models and their
+# parameters are the section's own, so a bench gives the same figures.
+proc axtune::characterise::models {process {library ""}} {
+    variable model_lines
+    global env
+    if {$library eq ""} {
+        set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    }
+    if {[info exists model_lines($library,$process)]} {
+        return $model_lines($library,$process)
+    }
+    if {![file exists $library]} {
+        error "characterise: no model library $library"
+    }
+    set channel [open $library]
+    set text [read $channel]
+    close $channel
+    set folder [file dirname [file normalize $library]]
+    set inside 0
+    set found 0
+    set lines {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {!$inside} {
+            if {$first eq ".lib" && [llength $words] == 2 && [lindex $words 1] eq $process} {
+                set inside 1
+                set found 1
+            }
+            continue
+        }
+        if {$first eq ".endl"} {
+            set inside 0
+            break
+        }
+        if {$first eq ".include"} {
+            set path [string trim [lindex $words 1] {"'}]
+            if {[regexp {^(corners|rescap)/} $path]} {
+                continue
+            }
+            if {[file pathtype $path] ne "absolute"} {
+                set path [file join $folder $path]
+            }
+            lappend lines ".include \"$path\""
+        } elseif {$first eq ".param"} {
+            lappend lines [string trim $line]
+        } elseif {[llength $words] && ![string match {\**} $first]} {
+            error "characterise: section $process of $library has a line that the bench does not read: [string trim $line]"
+        }
+    }
+    if {!$found} {
+        error "characterise: $library has no section $process"
+    }
+    if {$inside} {
+        error "characterise: section $process of $library has no .endl"
+    }
+    if {![llength [lsearch -all -regexp $lines {models_fet\.spice"$}]]} {
+        error "characterise: section $process of $library includes no FET models"
+    }
+    set model_lines($library,$process) $lines
+    return $lines
+}
+
 # The bench around the extracted cell: a supply per rail, with VPB on VPWR
 # and VNB on VGND as the taps tie them, and a PWL source on every input.
 proc axtune::characterise::deck {cell ports corner netlist inputs output extra} {
     global env
     set vdd [dict get $corner vdd]
-    set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set lines [list "* $cell at [dict get $corner name]"]
-    lappend lines ".lib \"$models\" [dict get $corner process]"
+    lappend lines {*}[models [dict get $corner process]]
     lappend lines ".include \"[file normalize $netlist]\""
     lappend lines ".options gmin=[axtune::template::get gmin]"
     lappend lines ".temp [dict get $corner temperature]"

@@ -343,3 +343,51 @@ proc axtune::measure::disagreement {values_path measure_folder cells} {
     }
     return $result
 }
+
+# SIZING AGREEMENT
+
+# Holds the committed chosen point of a cell's sizing record against make
+# measure on the committed schematic. The record's delay ratio is the larger
+# of the worst arc's and the disable arc's, as the sizing loop takes it.
+# Returns one line per corner and figure as {corner figure record measured
+# miss}, or {} for a record whose point was not written back. A record
+# without a chosen row, or a measure file without a corner, fails.
+proc axtune::measure::sizing_agreement {record_path measure_path tolerance} {
+    if {![file exists $record_path]} {
+        error "measure: no sizing record $record_path"
+    }
+    set channel [open $record_path]
+    set text [read $channel]
+    close $channel
+    if {[lsearch -glob [split $text \n] "# not written back*"] >= 0} {
+        return {}
+    }
+    set chosen [axtune::size::chosen_row $record_path]
+    if {$chosen eq ""} {
+        error "measure: $record_path has no chosen row"
+    }
+    set record [lindex $chosen 1]
+    set rows [read_csv $measure_path]
+    set lines {}
+    foreach corner {tt_025C_1v80 ss_100C_1v60} {
+        if {![dict exists $rows $corner]} {
+            error "measure: $measure_path has no row at $corner"
+        }
+        set row [dict get $rows $corner]
+        set delay [dict get $row delay_ratio]
+        if {[dict get $row disable_s] ne ""} {
+            set delay [max $delay [expr {[dict get $row disable_s] / [dict get $row hd_disable_s]}]]
+        }
+        foreach figure {leak delay} measured [list [dict get $row leak_ratio] $delay] {
+            if {![dict exists $record ${figure}_$corner]} {
+                error "measure: $record_path has no ${figure}_$corner"
+            }
+            set value [dict get $record ${figure}_$corner]
+            if {![axtune::characterise::is_number $value] || $value <= 0} {
+                error "measure: $record_path has ${figure}_$corner '$value' in its chosen row"
+            }
+            lappend lines [list $corner $figure $value $measured [expr {abs($measured / $value - 1) > $tolerance}]]
+        }
+    }
+    return $lines
+}

@@ -353,16 +353,19 @@ proc axtune::size::judge {result disagreement area} {
                 error "size: a refused point has no reason"
             }
             dict set result feasible 0
-            # A point refused only for its width still tells phase 1 how far
-            # over the area bound it is, so a cell that starts over the bound
-            # can move towards it.
-            set excess 0.0
+            # A point refused over the area bound still tells phase 1 how far
+            # over it is, so a cell that starts over the bound can move
+            # towards it. Any other refused point, with no width or one
+            # within the bound, ranks behind all of them.
+            set excess Inf
             if {[dict exists $result tracks]} {
                 set tracks [dict get $result tracks]
                 if {![is_number $tracks] || $tracks < 0} {
                     error "size: the result has tracks '$tracks'"
                 }
-                set excess [expr {$area_weight * max(0, $tracks - $area)}]
+                if {$tracks > $area} {
+                    set excess [expr {$area_weight * ($tracks - $area)}]
+                }
             }
             return [dict create class 2 excess $excess objective "" result $result]
         }
@@ -888,9 +891,7 @@ proc axtune::size::device_map {type corner_name widths lengths folder} {
         pfet {set model sky130_fd_pr__pfet_01v8_hvt}
         default {error "size: no device type $type"}
     }
-    global env
-    set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set lines [list "* $type off currents at $corner_name" ".lib \"$models\" [dict get $corner process]" \
+    set lines [list "* $type off currents at $corner_name" {*}[axtune::characterise::models [dict get $corner process]] \
         ".options gmin=[axtune::template::get gmin]" ".temp [dict get $corner temperature]" "v_supply supply 0 $vdd"]
     set index 0
     set names {}
@@ -1117,13 +1118,14 @@ proc axtune::size::deck_check {root cell folder} {
 }
 
 # The chosen row of a sizing record and its evaluation number, which is its
-# place among the rows, as the evaluations are numbered in that order.
+# place among the rows, as the evaluations are numbered in that order. The
+# committed record's lines that start with # are not rows.
 proc axtune::size::chosen_row {path} {
     if {![file exists $path]} {
         error "size: no sizing record $path"
     }
     set channel [open $path]
-    set lines [split [string trimright [read $channel] \n] \n]
+    set lines [lsearch -all -inline -not [split [string trimright [read $channel] \n] \n] #*]
     close $channel
     set header [split [lindex $lines 0] ,]
     set column [lsearch -exact $header chosen]

@@ -392,4 +392,45 @@ test characterise-ebufn2-well-current "the kit's ebufn_2 sleep vector counts the
     file delete -force $folder
 } -match glob -result {1 1 1 *}
 
+# MODELS
+
+set models_library [file join $cases models library.spice]
+set models_folder [file dirname [file normalize $models_library]]
+
+test characterise-models-section "the section's parameters and continuous models, with whole paths" -body {
+    axtune::characterise::models tt $models_library
+} -result [list {.param MC_MM_SWITCH=0} {.param corner_factor=1} \
+    ".include \"$models_folder/continuous/parameters_fet_tt.spice\"" \
+    ".include \"$models_folder/continuous/models_fet.spice\""]
+
+test characterise-models-prefix "tt does not read the section tt_mm" -body {
+    lindex [axtune::characterise::models tt_mm $models_library] 0
+} -result {.param MC_MM_SWITCH=1}
+
+test characterise-models-no-section "a process that the library lacks fails" -body {
+    axtune::characterise::models fs $models_library
+} -returnCodes error -match glob -result "*has no section fs"
+
+test characterise-models-no-fet "a section without the FET models fails" -body {
+    axtune::characterise::models ss $models_library
+} -returnCodes error -match glob -result "*includes no FET models"
+
+test characterise-models-unread-line "a line other than a parameter or an include fails" -body {
+    axtune::characterise::models ff $models_library
+} -returnCodes error -match glob -result "*does not read: .option scale=1e-6"
+
+test characterise-models-no-end "a section without .endl fails" -body {
+    axtune::characterise::models sf $models_library
+} -returnCodes error -match glob -result "*has no .endl"
+
+test characterise-models-no-library "a missing library fails" -body {
+    axtune::characterise::models tt [file join $cases models nokit.spice]
+} -returnCodes error -match glob -result "*no model library*"
+
+test characterise-models-kit "the kit's typical section keeps the FET models and drops the legacy ones" -body {
+    set lines [axtune::characterise::models tt]
+    list [llength [lsearch -all -regexp $lines {continuous/models_fet\.spice"$}]] \
+        [llength [lsearch -all -regexp $lines {corners/|rescap/}]]
+} -result {1 0}
+
 cleanupTests

@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::test ::tcltest::cleanupTests
 
 set here [file dirname [info script]]
-foreach step {template netlist function characterise views measure} {
+foreach step {template netlist function characterise views measure size} {
     source [file join $here .. axtune $step.tcl]
 }
 set cases [file join $here cases measure]
@@ -503,5 +503,72 @@ test measure-disagreement-no-measure "a cell without a measure file fails" -body
     set folder [file join $cases disagreement]
     axtune::measure::disagreement [file join $folder values.csv] $folder axtune_mux2_1
 } -returnCodes error -match glob -result {measure: no measure file *axtune_mux2_1.csv}
+
+# SIZING AGREEMENT
+# The sample rows give a leak ratio of 0.75 and a delay ratio of 1.25 at both
+# corners, and at tt a disable ratio of 1.0.
+
+proc agreement {record rows} {
+    global cases
+    close [file tempfile path axtune_measure_csv]
+    axtune::measure::write_csv $path $rows
+    set status [catch {axtune::measure::sizing_agreement [file join $cases sizing $record] $path 0.02} result]
+    file delete $path
+    if {$status} {
+        error $result
+    }
+    return $result
+}
+
+proc misses {lines} {
+    return [lmap line $lines {if {[lindex $line 4]} {lrange $line 0 1} else continue}]
+}
+
+test measure-sizing-agree "a record that make measure repeats has no miss" -body {
+    set lines [agreement agree.csv $two_corners]
+    list [llength $lines] [misses $lines] [lindex $lines 0]
+} -result {4 {} {tt_025C_1v80 leak 0.75 0.75 0}}
+
+test measure-sizing-past-above "a record 2.1 % below make measure misses" -body {
+    misses [agreement past_above.csv $two_corners]
+} -result {{tt_025C_1v80 leak}}
+
+test measure-sizing-within-above "a record 1.9 % below make measure agrees" -body {
+    misses [agreement within_above.csv $two_corners]
+} -result {}
+
+test measure-sizing-past-below "a record 2.1 % above make measure misses" -body {
+    misses [agreement past_below.csv $two_corners]
+} -result {{ss_100C_1v60 leak}}
+
+test measure-sizing-disable-larger "a disable ratio over the arcs' is the delay ratio compared" -body {
+    set rows [dict replace $two_corners tt_025C_1v80 [dict replace [sample_row tt_025C_1v80 3e-10] hd_disable_s 2e-10]]
+    set lines [agreement agree.csv $rows]
+    list [misses $lines] [lindex $lines 1 3]
+} -result {{{tt_025C_1v80 delay}} 1.5}
+
+test measure-sizing-disable-smaller "a disable ratio under the arcs' leaves the arcs' ratio" -body {
+    lindex [agreement agree.csv $two_corners] 1 3
+} -result 1.25
+
+test measure-sizing-not-written "a record whose point was not written back is not compared" -body {
+    agreement not_written.csv $two_corners
+} -result {}
+
+test measure-sizing-no-chosen "a record without a chosen row fails" -body {
+    agreement no_chosen.csv $two_corners
+} -returnCodes error -match glob -result "*has no chosen row"
+
+test measure-sizing-garbled "a garbled figure in the chosen row fails" -body {
+    agreement garbled.csv $two_corners
+} -returnCodes error -match glob -result "*delay_ss_100C_1v60 '1.2x'*"
+
+test measure-sizing-no-corner "a measure file without the slow corner fails" -body {
+    agreement agree.csv [dict remove $two_corners ss_100C_1v60]
+} -returnCodes error -match glob -result "*has no row at ss_100C_1v60"
+
+test measure-sizing-no-record "a missing record fails" -body {
+    agreement no_such.csv $two_corners
+} -returnCodes error -match glob -result "*no sizing record*"
 
 cleanupTests

@@ -340,6 +340,17 @@ test size-rank-refused-width "a refused point nearer the area bound ranks first,
         [axtune::size::better 1 [judged 0.5 9.0 40] $narrower] [axtune::size::better 1 $narrower [judged 0.5 9.0 40]]
 } -result {1 0 1 0}
 
+# The generator refuses a point with no width, and a point within the area
+# bound is refused for another reason. Both rank behind a point over it.
+test size-rank-refused-other "a point refused for another reason ranks behind one refused over the area bound, in both orders" -body {
+    set wider [axtune::size::judge [dict merge [refusal "width 11 tracks over the bound of 9"] {tracks 11}] {tt 0.0 ss 0.0} 9]
+    set unrouted [axtune::size::judge [refusal "generator: no route"] {tt 0.0 ss 0.0} 9]
+    set defect [axtune::size::judge [dict merge [refusal "bin defect"] {tracks 9}] {tt 0.0 ss 0.0} 9]
+    list [axtune::size::better 1 $wider $unrouted] [axtune::size::better 1 $unrouted $wider] \
+        [axtune::size::better 1 $wider $defect] [axtune::size::better 1 $defect $wider] \
+        [axtune::size::better 1 $defect $unrouted] [axtune::size::better 1 $unrouted $defect]
+} -result {1 0 1 0 0 0}
+
 test size-rank-refused-garbled-tracks "a refused point with garbled tracks fails" -body {
     axtune::size::judge [dict merge [refusal "width"] {tracks 1x}] {tt 0.0 ss 0.0} 9
 } -returnCodes error -result {size: the result has tracks '1x'}

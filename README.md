@@ -36,6 +36,8 @@ The fill cells hold the rails, the n-well and the implant and HVTP hints of a lo
 
 `make` characterises every logic cell at `tt_025C_1v80` and `ss_100C_1v60` into `build/lib/axtune__CORNER.lib`, and writes `build/verilog/CELL.v` from the typical Liberty. The characteriser simulates the very netlists that `signoff extract` writes, with the kit's combined models and ngspice init, gmin at 1e-15, and VPB and VNB tied to VPWR and VGND.
 
+Each bench reads the corner's section of the kit's combined library without its legacy discrete models (RF, vpp caps, SONOS and SRAM), which no cell uses. Those took about 6 of the 7 seconds of every ngspice start. The FET models and their parameters are the section's own. We built the Liberty files with the whole section and again without the legacy part, on nproc 8 in the work tree of the commit that made the change. Both files were byte for byte the same, and the characterisation fell from 24.9 to 16.5 CPU-minutes. `make measure` then took 2.25 CPU-minutes, against 10.95 in the clean-clone run of the commit that added it.
+
 - Each arc is one ngspice job with one thread and its own folder under `build/characterise/`. Up to `AXTUNE_JOBS` jobs run at once (default: the number of cores), and each job drives its ngspice through a pipe, changing loads, ramps and side levels with `alter`.
 - Tables are indexed by input transition (20 % to 80 %) and output load, with up to two extra points on each axis where a table bends. Delays are timed at 50 %.
 - Each transient's largest step is a 1000th of its length, and 1 ps at least.
@@ -52,6 +54,8 @@ The Verilog model of a cell is its function from `cell.tcl` with a specify block
 ## Measurement
 
 `make measure` holds each logic cell against its hd neighbour at `tt_025C_1v80` and `ss_100C_1v60`, to the definitions of the specification's rows, and writes `build/measure/CELL.csv`. Both cells are measured on the netlists that `signoff extract` writes, the hd cell's from the kit's own layout. The kit's Liberty is never used for the comparison.
+
+`make measure` then holds each sized cell's committed chosen point against its sizing record. It fails where a leakage or delay ratio at either corner differs from the record's chosen row by more than 2 %. A cell without a record, or whose chosen point was not written back, is named and not compared.
 
 - Sleep leakage is that of the worst vector, the larger of the current drawn through VPWR and VPB and the current returned through VGND and VNB. A three-state cell counts only the vectors with its driver off, with the output held at 0 and at 1.
 - Delay is the largest 50 % to 50 % delay over every data, select and enable arc, both output edges, each at its slowest side state, with a 100 ps ramp (20 % to 80 %) and 10 fF per unit of drive.
