@@ -306,7 +306,7 @@ if {[catch {
                 }
                 set lines [axtune::measure::sizing_agreement $record_path [file join $measure_folder $cell.csv] 0.02]
                 if {![llength $lines]} {
-                    puts "$cell: the chosen point was not written back, so make measure does not measure it"
+                    puts "$cell: the sizing run wrote no point back, so make measure does not measure one"
                     continue
                 }
                 foreach line $lines {
@@ -339,6 +339,15 @@ if {[catch {
             set record_path [file join $axtune_root build size $cell sizing.csv]
             set chosen [axtune::size::chosen_row $record_path]
             if {$chosen eq ""} {
+                set channel [open $record_path]
+                set table [read $channel]
+                close $channel
+                set channel [open [file join $axtune_root cells $cell sizing.csv] w]
+                puts $channel "# $summary"
+                puts $channel "# each row is one evaluation, whose folder was build/size/$cell/N with N its place among the rows"
+                puts $channel "# no feasible point: the schematic keeps its sizes"
+                puts -nonewline $channel $table
+                close $channel
                 puts "size $cell: no feasible point, the schematic stays as it is"
                 exit 0
             }

@@ -350,7 +350,7 @@ proc axtune::measure::disagreement {values_path measure_folder cells} {
 # measure on the committed schematic. The record's delay ratio is the larger
 # of the worst arc's and the disable arc's, as the sizing loop takes it.
 # Returns one line per corner and figure as {corner figure record measured
-# miss}, or {} for a record whose point was not written back. A record
+# miss}, or {} for a record that wrote no point back. A record
 # without a chosen row, or a measure file without a corner, fails.
 proc axtune::measure::sizing_agreement {record_path measure_path tolerance} {
     if {![file exists $record_path]} {
@@ -359,7 +359,8 @@ proc axtune::measure::sizing_agreement {record_path measure_path tolerance} {
     set channel [open $record_path]
     set text [read $channel]
     close $channel
-    if {[lsearch -glob [split $text \n] "# not written back*"] >= 0} {
+    set lines [split $text \n]
+    if {[lsearch -glob $lines "# not written back*"] >= 0 || [lsearch -glob $lines "# no feasible point*"] >= 0} {
         return {}
     }
     set chosen [axtune::size::chosen_row $record_path]

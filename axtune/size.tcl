@@ -10,6 +10,7 @@ namespace eval axtune::size {
     variable delay_limit 1.10
     variable round_cap 15
     variable area_weight 0.1
+    variable cpu_seconds 0.0
 }
 
 # UNITS
@@ -469,7 +470,7 @@ proc axtune::size::ratio_text {ratios} {
     return [join $words " "]
 }
 
-proc axtune::size::progress {round phase entry evaluations accepted} {
+proc axtune::size::progress {round phase entry evaluations accepted {cpu ""}} {
     set result [dict get $entry result]
     if {[dict get $entry class] == 2} {
         set figures "refused"
@@ -477,7 +478,14 @@ proc axtune::size::progress {round phase entry evaluations accepted} {
         set figures "leak [ratio_text [dict get $result leak]], delay [ratio_text [dict get $result delay]]"
     }
     set move [expr {$accepted eq "" ? "no move accepted" : "accepted $accepted"}]
-    return "size round $round, phase $phase, $figures, $evaluations evaluations, $move"
+    set line "size round $round, phase $phase, $figures, $evaluations evaluations, $move"
+    if {$cpu ne ""} {
+        if {![is_number $cpu] || $cpu < 0} {
+            error "size: the CPU time '$cpu' is not a number of seconds"
+        }
+        append line [format ", %.2f CPU-minutes" [expr {$cpu / 60.0}]]
+    }
+    return $line
 }
 
 # Evaluates the candidates of one round and judges each result. An error of
@@ -519,7 +527,8 @@ proc axtune::size::public {entry} {
 # Sizes the groups from the start point. The evaluator is called once per
 # round as {*}$evaluate $points and returns one result per point in order.
 # Options are -area (the area bound in tracks), -disagreement (corner to d),
-# -map (the device map), and -channel or -print for the progress lines.
+# -map (the device map), -channel or -print for the progress lines, and
+# -cpu, a command that gives the CPU seconds spent so far for those lines.
 proc axtune::size::search {groups start evaluate args} {
     variable round_cap
     variable first_step
@@ -527,7 +536,7 @@ proc axtune::size::search {groups start evaluate args} {
     variable first_stride
 
     # OPTIONS
-    set options [dict create -area "" -disagreement "" -map {} -channel stdout -print {}]
+    set options [dict create -area "" -disagreement "" -map {} -channel stdout -print {} -cpu {}]
     if {[llength $args] % 2} {
         error "size: the options '$args' are not pairs of option and value"
     }
@@ -615,7 +624,8 @@ proc axtune::size::search {groups start evaluate args} {
         set current $best
 
         # PROGRESS
-        set line [progress $round $phase $current [llength $points] $accepted]
+        set cpu [expr {[llength [dict get $options -cpu]] ? [{*}[dict get $options -cpu]] : ""}]
+        set line [progress $round $phase $current [llength $points] $accepted $cpu]
         if {[llength $print]} {
             {*}$print $line
         } else {
@@ -1041,6 +1051,7 @@ proc axtune::size::evaluate {root cell point folder devices} {
 # time, by a process of its own.
 proc axtune::size::run_cell {root cell limit} {
     variable evaluations
+    variable cpu_seconds
     set plan [axtune::netlist::read_plan [file join $root cells $cell cell.tcl]]
     if {![dict exists $plan delay_disagreement]} {
         error "size: cells/$cell/cell.tcl has no delay_disagreement"
@@ -1060,14 +1071,17 @@ proc axtune::size::run_cell {root cell limit} {
     file delete -force $folder
     file mkdir $folder
     set evaluations 0
+    set cpu_seconds 0.0
     set record [search $groups $start [list axtune::size::evaluate_points $root $cell $folder $limit] \
-        -area [dict get $plan area_bound] -disagreement [dict get $plan delay_disagreement] -map $map]
+        -area [dict get $plan area_bound] -disagreement [dict get $plan delay_disagreement] -map $map \
+        -cpu {set axtune::size::cpu_seconds}]
     return $record
 }
 
 # The evaluator of the search: each point in its own process and folder.
 proc axtune::size::evaluate_points {root cell folder limit points} {
     variable evaluations
+    variable cpu_seconds
     set queue {}
     set keys {}
     foreach point $points {
@@ -1086,6 +1100,7 @@ proc axtune::size::evaluate_points {root cell folder limit points} {
     set list {}
     foreach key $keys {
         set result [dict get $results $key result]
+        set cpu_seconds [expr {$cpu_seconds + [dict get $results $key cpu]}]
         dict set result folder [file join build size $cell $key]
         lappend list $result
     }

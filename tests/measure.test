@@ -555,6 +555,10 @@ test measure-sizing-not-written "a record whose point was not written back is no
     agreement not_written.csv $two_corners
 } -result {}
 
+test measure-sizing-no-feasible "a record with no feasible point is not compared" -body {
+    agreement no_feasible.csv $two_corners
+} -result {}
+
 test measure-sizing-no-chosen "a record without a chosen row fails" -body {
     agreement no_chosen.csv $two_corners
 } -returnCodes error -match glob -result "*has no chosen row"

@@ -660,6 +660,15 @@ test size-channel "the progress lines go to the channel given" -body {
     lindex [split $text \n] 0
 } -result {size round 1, phase 1, leak tt 0.5000 ss 0.5000, delay tt 2.0000 ss 2.0000, 7 evaluations, no move accepted}
 
+test size-progress-cpu "the progress line ends with the CPU time that -cpu gives" -body {
+    run $one_group [one_finger 1.0 0.15] slow_model -cpu {expr 90.0}
+    lindex $::lines 0
+} -result {size round 1, phase 1, leak tt 0.5000 ss 0.5000, delay tt 2.0000 ss 2.0000, 7 evaluations, no move accepted, 1.50 CPU-minutes}
+
+test size-progress-cpu-garbled "a CPU time that is not a number stops the search" -body {
+    run $one_group [one_finger 1.0 0.15] slow_model -cpu {list soon}
+} -returnCodes error -result {size: the CPU time 'soon' is not a number of seconds}
+
 # DEVICE MAP
 
 test size-map-read "the reader gives type, L, finger W and corner currents" -body {

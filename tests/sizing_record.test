@@ -9,8 +9,8 @@ foreach step {template netlist function characterise measure size} {
 
 # COMMITTED SIZING RECORDS
 # Each committed record's chosen row must be feasible and must be the sizes
-# of the committed schematic, unless the record says why it was not written
-# back.
+# of the committed schematic. A record with no feasible point has none, and
+# its start row is the schematic, which kept its sizes.
 foreach record [lsort [glob -nocomplain -directory [file join $root cells] */sizing.csv]] {
     set cell [file tail [file dirname $record]]
     test sizing-record-$cell "the chosen row of $cell is feasible and is its schematic" -body {
@@ -25,26 +25,43 @@ foreach record [lsort [glob -nocomplain -directory [file join $root cells] */siz
         close $channel
         set chosen [axtune::size::chosen_row $table_path]
         file delete $table_path
-        if {$chosen eq ""} {
+        set header [split [lindex [split $table \n] 0] ,]
+        set rows [lrange [split [string trim $table \n] \n] 1 end]
+        set problems {}
+        if {[lsearch -glob $comments "# no feasible point*"] >= 0} {
+            if {$chosen ne ""} {
+                lappend problems "a chosen row"
+            }
+            if {[llength [lsearch -all -regexp $rows {,feasible,[01]$}]]} {
+                lappend problems "a feasible row"
+            }
+            set row [dict create {*}[concat {*}[lmap key $header value [split [lindex $rows 0] ,] {list $key $value}]]]
+        } elseif {$chosen eq ""} {
             error "no chosen row"
+        } else {
+            set row [lindex $chosen 1]
+            if {[dict get $row verdict] ne "feasible"} {
+                lappend problems "the chosen row is [dict get $row verdict]"
+            }
+            if {[lsearch -glob $comments "# not written back*"] >= 0} {
+                lappend problems "not written back"
+            }
         }
-        lassign $chosen number row
+
         set plan [axtune::netlist::read_plan [file join $root cells $cell cell.tcl]]
         set channel [open [file join $root cells $cell $cell.sch]]
         set schematic [read $channel]
         close $channel
         set sizes [axtune::size::schematic_sizes $schematic [dict get $plan groups]]
-        set differ {}
         dict for {group values} $sizes {
             foreach field {w l fingers} {
                 if {[dict get $row ${group}_$field] != [dict get $values $field]} {
-                    lappend differ "$group $field [dict get $row ${group}_$field] in the record, [dict get $values $field] drawn"
+                    lappend problems "$group $field [dict get $row ${group}_$field] in the record, [dict get $values $field] drawn"
                 }
             }
         }
-        set written [expr {[lsearch -glob $comments "# not written back*"] < 0}]
-        list [dict get $row verdict] [expr {$written ? $differ : "not written back"}]
-    } -result {feasible {}}
+        set problems
+    } -result {}
 }
 
 cleanupTests

@@ -16,9 +16,9 @@ module axtune_mux2_1 (X, A0, A1, S
 `endif
     assign X = (S ? A1 : A0);
     specify
-        (A0 => X) = (0.236425, 0.501057);
-        (A1 => X) = (0.241814, 0.516994);
-        (S => X) = (0.471324, 0.476793);
+        (A0 => X) = (0.283472, 0.436489);
+        (A1 => X) = (0.287362, 0.448336);
+        (S => X) = (0.510554, 0.409382);
     endspecify
 endmodule
 `endcelldefine

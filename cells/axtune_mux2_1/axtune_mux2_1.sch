@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -400 0 0 {name=MP_INV
-W=0.42
-L=0.15
+W=0.75
+L=0.2
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 480 -400 0 0 {name=l6 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 520 -370 0 1 {name=l7 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 520 -400 0 1 {name=l8 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 -400 0 0 {name=MP_S
-W=0.42
+W=0.75
 L=0.15
 nf=1
 mult=1
@@ -41,8 +41,8 @@ C {devices/lab_pin.sym} 780 -400 0 0 {name=l10 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 820 -430 0 1 {name=l11 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l12 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 -400 0 0 {name=MP_A0
-W=0.42
-L=0.15
+W=0.75
+L=0.17
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 1080 -400 0 0 {name=l14 sig_type=std_logic lab=A0}
 C {devices/lab_pin.sym} 1120 -430 0 1 {name=l15 sig_type=std_logic lab=up0}
 C {devices/lab_pin.sym} 1120 -400 0 1 {name=l16 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -150 0 0 {name=MP_SB
-W=0.42
+W=0.75
 L=0.15
 nf=1
 mult=1
@@ -65,8 +65,8 @@ C {devices/lab_pin.sym} 180 -150 0 0 {name=l18 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 220 -180 0 1 {name=l19 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 220 -150 0 1 {name=l20 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -150 0 0 {name=MP_A1
-W=0.42
-L=0.15
+W=0.75
+L=0.17
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -126,7 +126,7 @@ C {devices/lab_pin.sym} 520 130 0 1 {name=l39 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 520 100 0 1 {name=l40 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 100 0 0 {name=MP_OUT
 W=0.75
-L=0.15
+L=0.2
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -137,8 +137,8 @@ C {devices/lab_pin.sym} 780 100 0 0 {name=l42 sig_type=std_logic lab=XB}
 C {devices/lab_pin.sym} 820 70 0 1 {name=l43 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 820 100 0 1 {name=l44 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MN_OUT
-W=0.5
-L=0.15
+W=0.48
+L=0.17
 nf=1
 mult=1
 model=nfet_01v8
