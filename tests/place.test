@@ -87,11 +87,14 @@ proc contents {folder} {
 
 # Runs the slice command into a new empty folder and returns its exit status,
 # what it printed and what it left in the folder.
-proc run_slice {description} {
+proc run_slice {description {lefs ""}} {
     global root lef_folder scratch
+    if {$lefs eq ""} {
+        set lefs $lef_folder
+    }
     set out [file join $scratch run[incr ::run_count]]
     file mkdir $out
-    set command [list [info nameofexecutable] [file join $root axtune axtune.tcl] slice $description $lef_folder $out]
+    set command [list [info nameofexecutable] [file join $root axtune axtune.tcl] slice $description $lefs $out]
     set code [catch {exec {*}$command 2>@1} output options]
     set status 0
     if {$code} {
@@ -314,10 +317,11 @@ test place-command-missing-cell "a run on a cell that does not exist writes noth
 } -result {1 {}}
 
 # The placed row reads, and the listed row fails on the trunks of P and Q,
-# so the failure comes after the placed DEF could have been written.
+# so the failure comes after the placed DEF could have been written. The
+# case keeps the LEF of mux2_1 at its starting sizes, where A0 and A1 share
+# the x of their first mcon. The sized cell has no such pair of pins.
 test place-command-late-failure "a run that fails on the listed row writes nothing" -body {
-    require_lef {axtune_tap_1 axtune_mux2_1 axtune_einvn_1}
-    lassign [run_slice [case late_failure.tcl]] status output files
+    lassign [run_slice [case late_failure.tcl] [case late_failure_lef]] status output files
     list [expr {$status != 0}] $output $files
 } -result {1 {axtune: place: the trunks of P and Q share the met2 track at 1.610 um} {}}
 
