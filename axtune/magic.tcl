@@ -9,7 +9,7 @@ set build [expr {[info exists env(AXTUNE_BUILD)] ? $env(AXTUNE_BUILD) : "build"}
 if {[catch {
     file mkdir $build/mag $build/lef
     axtune::draw::paint $build/plan/$cell.plan $build/mag/$cell.mag
-    axtune::views::write_lef $cell $build/lef/$cell.lef
+    axtune::views::write_lef $cell $build/mag/$cell.mag $build/lef/$cell.lef
 } message]} {
     puts stderr "axtune: $message"
     exit 1

@@ -30,8 +30,8 @@ Review of the plan
      - The sizing loop moved a W by 0.04 um in 80 evaluations, could not leave an infeasible start, and stopped at the first leakage bin edge.
      - high
      - Two phases, a pattern search with halving steps, L moves both ways, paired and row moves, bin edges tried first, an evaluation cap, and runs in folders of their own.
-     - sizing runs on axtune_einvn_1 and axtune_mux4_1; a unit test of the search; runs with ``AXTUNE_JOBS=1`` and ``=4``
-     - Not built. Order of work, step 5 (the sizing loop).
+     - sizing runs on the four first cells, recorded in their sizing.csv; ``size-*`` in tests/size.test, with ``size-jobs-same`` for one job and four shuffled jobs
+     - Built. einvn_1 converged after 13 rounds and mux2_1 was capped after 15, with its leakage ratio still falling by about 0.01 a round. mux4_1 was capped after 15 rounds, with each of its last five rounds gaining less than 0.01. ebufn_2 converged with no point within its area bound, since none of its points is narrower than 10 tracks against the bound of 9.
    * - R3
      - Leakage taken from VPWR and VGND alone missed the pfet drain-to-well current and picked the wrong worst vector of the kit's ebufn_2.
      - high
@@ -156,26 +156,26 @@ R18 to R22 of "Design review of the architecture" were raised before the sizing 
      - An evaluation cap ended every sizing run before the search converged, with the W step still coarser than the 0.01 um leakage bins.
      - high
      - The search stops on convergence or at 15 rounds, and a device map gives each group's next bin edge as a move of its own.
-     - sizing.csv of einvn_1 and mux2_1 saying converged; ``size-bin-edge-*`` in tests/size.test, a search on a made-up cost with a one-grid-step bin
-     - Built. The search test passes. einvn_1's run is in its sizing.csv (see the build of the sizing loop). mux2_1, ebufn_2 and mux4_1 are not sized yet.
+     - the sizing.csv of each sized cell, saying converged or capped; ``size-bin-edge-*`` in tests/size.test, a search on a made-up cost with a one-grid-step bin
+     - Built. The search test passes. einvn_1 and ebufn_2 converged, and mux2_1 and mux4_1 were capped after 15 rounds (their sizing.csv).
    * - R19
      - One point that the generator refused stopped the whole sizing run.
      - high
      - A refusal or a point in the pfet bin defect is infeasible with its reason, found by the plan step before any simulation. Only a crash or a missing or unparsed result stops the loop.
      - ``size-refused-*`` in tests/size.test, where one move of a round is refused and the round goes on; the refused points in sizing.csv
-     - Built. The test passes, and einvn_1's record lists its refused points with the generator's reasons.
+     - Built. The test passes. The four records list 18, 330, 144 and 208 refused points with the generator's reasons, and no run stopped on one.
    * - R20
      - Feasibility judged on a few arcs let a longer enable pfet slow an untimed arc, and the written-back cell failed its delay row.
      - high
      - Every evaluation times every arc at the slowest side state of the last accepted point. ``make measure`` already times every arc at every side state and keeps the slowest.
      - ``measure-figures-*`` in tests/measure.test; ``size-slower-arc-*`` in tests/size.test, where only one arc slows
-     - Pass. Each evaluation of the loop times every arc at every side state, the disable arcs too, which is stricter than the slowest side states of the last accepted point and costs more.
+     - Pass. Each evaluation of the loop times every arc at every side state, the disable arcs too, which is stricter than the slowest side states of the last accepted point and costs more. ``make measure`` repeats each written-back point within 2 % of its record in every CI run.
    * - R21
      - The loop's bench and the separate deck differ slightly, so a point just under 1.10 in the loop can fail the row in CI.
      - high
      - ``make disagreement`` writes d, the deck's delay ratio over that of ``make measure`` less 1, per cell and corner, and each cell.tcl records it with its run. The loop will hold itself to 1.10 / (1 + d).
      - build/measure/disagreement.report in every CI run; ``measure-disagreement-*`` in tests/measure.test
-     - Pass. Every d lies within 0.00003 of zero, since the decks time each edge from its own operating point as ``make measure`` does. A first deck that timed the second edge of a pulse read 1 % fast, because inner nodes had not settled back to their leakage levels.
+     - Pass. Every d lies within 0.0001 of zero, on the sized cells too, since the decks time each edge from its own operating point as ``make measure`` does. A first deck that timed the second edge of a pulse read 1 % fast, because inner nodes had not settled back to their leakage levels.
    * - R22
      - An agreement of leakage ratios could hide the least-vector fault, where the same wrong vector is picked for both cells.
      - medium
@@ -580,3 +580,43 @@ The characteriser's own lines in the same run give the CPU-minutes of each cell 
      - 7.42
 
 Characterisation takes longer in wall time than its CPU time over 8 cores, since the two corners run one after the other and each waits for its longest arc job. We estimate that on 2 cores the 24.58 CPU-minutes of make test take about 13 minutes of wall time. We did not run it on 2 cores.
+
+Sizing runs of the four first cells
+-----------------------------------
+
+The runs of make size on mux2_1, ebufn_2 and mux4_1, and the clean-clone run of .ci/run after mux2_1 was written back, found these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 22 22 21
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - latest result
+   * - a router mcon beside the cell's own
+     - After mux2_1 was sized, the detailed router landed an mcon on the li1 of its A0 pin a few nm off the mcon under the pin's met1. The two made one cut longer than 0.17 um in every bit of bus4_16 (ct.1_b in KLayout), while the router's own check and Magic's passed.
+     - high
+     - Each cell's LEF lists the cell's mcons under OBS, so that the router keeps its own mcons clear of them and lands on the met1 instead.
+     - ``views-contacts-*`` and ``views-cuts-*`` in tests/views.test; signoff ``routed``
+     - Pass. ``routed`` passes DRC in Magic and KLayout, and ``lef`` passes with the new OBS.
+   * - a refused point ranked over a wider one
+     - A point that the generator refused had no width and so no excess, and phase 1 ranked it before ebufn_2's start, which was over the area bound. The run moved onto a point that could not be drawn.
+     - high
+     - A refused point ranks by its excess only when it is over the area bound. Any other refused point ranks behind all of them.
+     - ``size-rank-refused-other`` in tests/size.test, in both orders
+     - Pass. The run of ebufn_2 was repeated with the fix.
+   * - a slice case tied to a cell's pins
+     - The late-failure case of the slice command needed two pins of mux2_1 on one met2 track, which the sized cell no longer has.
+     - medium
+     - The case keeps the LEF of mux2_1 at its starting sizes in tests/cases/place/late_failure_lef.
+     - ``place-command-late-failure`` in tests/place.test
+     - Pass.
+   * - a fault refused by its build
+     - The least-vector fault made make measure's comparison with the sizing records fail, and signoff counts a failed build as no catch.
+     - medium
+     - The fault's build is make build-measure, which stops before that comparison, so that the agreement row of mux2_1 is the catch.
+     - the fault ``least_vector``
+     - Pass. ``faults`` passed 6 of 6 in a run of ``signoff run --only faults`` on the work tree of the commit that wrote mux4_1 back.

@@ -11,289 +11,297 @@ rect -38 408 1970 854
 << pwell >>
 rect 0 0 1932 408
 << nmos >>
-rect 111 47 141 131
-rect 197 47 227 131
-rect 417 47 447 131
-rect 553 47 583 131
-rect 637 47 667 131
-rect 723 47 753 131
-rect 943 47 973 131
-rect 1079 47 1109 131
-rect 1163 47 1193 131
-rect 1258 47 1288 147
-rect 1478 47 1508 147
-rect 1614 47 1644 147
-rect 1698 47 1728 147
-rect 1793 47 1823 131
+rect 109 47 139 131
+rect 207 47 237 131
+rect 291 47 321 131
+rect 385 47 415 131
+rect 626 47 656 131
+rect 712 47 742 131
+rect 796 47 826 131
+rect 890 47 920 131
+rect 1131 47 1161 131
+rect 1226 47 1256 139
+rect 1310 47 1342 139
+rect 1446 47 1478 139
+rect 1617 47 1647 139
+rect 1715 47 1745 131
 << pmoshvt >>
-rect 111 685 141 769
-rect 197 685 227 769
-rect 281 685 311 769
-rect 417 685 447 769
-rect 637 685 667 769
-rect 723 685 753 769
-rect 807 685 837 769
-rect 943 685 973 769
-rect 1163 685 1193 769
-rect 1258 601 1288 769
-rect 1342 601 1372 769
-rect 1478 601 1508 769
-rect 1698 601 1728 769
-rect 1793 685 1823 769
+rect 106 671 142 769
+rect 207 685 237 769
+rect 375 673 425 769
+rect 511 673 561 769
+rect 626 685 656 769
+rect 712 685 742 769
+rect 880 673 930 769
+rect 1016 673 1066 769
+rect 1131 685 1161 769
+rect 1226 601 1256 769
+rect 1447 601 1477 769
+rect 1533 601 1563 769
+rect 1617 601 1647 769
+rect 1712 671 1748 769
 << ndiff >>
-rect 1208 131 1258 147
-rect 29 119 111 131
-rect 29 85 41 119
-rect 75 85 111 119
-rect 29 47 111 85
-rect 141 93 197 131
-rect 141 59 152 93
-rect 186 59 197 93
-rect 141 47 197 59
-rect 227 47 417 131
-rect 447 119 553 131
-rect 447 85 483 119
-rect 517 85 553 119
-rect 447 47 553 85
-rect 583 47 637 131
-rect 667 93 723 131
-rect 667 59 678 93
-rect 712 59 723 93
-rect 667 47 723 59
-rect 753 47 943 131
-rect 973 119 1079 131
-rect 973 85 1009 119
-rect 1043 85 1079 119
-rect 973 47 1079 85
-rect 1109 47 1163 131
-rect 1193 93 1258 131
-rect 1193 59 1213 93
-rect 1247 59 1258 93
-rect 1193 47 1258 59
-rect 1288 47 1478 147
-rect 1508 135 1614 147
-rect 1508 101 1544 135
-rect 1578 101 1614 135
-rect 1508 47 1614 101
-rect 1644 47 1698 147
-rect 1728 131 1778 147
-rect 1728 93 1793 131
-rect 1728 59 1748 93
-rect 1782 59 1793 93
-rect 1728 47 1793 59
-rect 1823 119 1905 131
-rect 1823 85 1859 119
-rect 1893 85 1905 119
-rect 1823 47 1905 85
+rect 1176 131 1226 139
+rect 27 119 109 131
+rect 27 85 39 119
+rect 73 85 109 119
+rect 27 47 109 85
+rect 139 93 207 131
+rect 139 59 150 93
+rect 184 59 207 93
+rect 139 47 207 59
+rect 237 47 291 131
+rect 321 119 385 131
+rect 321 85 332 119
+rect 366 85 385 119
+rect 321 47 385 85
+rect 415 47 626 131
+rect 656 93 712 131
+rect 656 59 667 93
+rect 701 59 712 93
+rect 656 47 712 59
+rect 742 47 796 131
+rect 826 119 890 131
+rect 826 85 837 119
+rect 871 85 890 119
+rect 826 47 890 85
+rect 920 47 1131 131
+rect 1161 93 1226 131
+rect 1161 59 1172 93
+rect 1206 59 1226 93
+rect 1161 47 1226 59
+rect 1256 47 1310 139
+rect 1342 127 1446 139
+rect 1342 93 1377 127
+rect 1411 93 1446 127
+rect 1342 47 1446 93
+rect 1478 47 1617 139
+rect 1647 131 1700 139
+rect 1647 93 1715 131
+rect 1647 59 1658 93
+rect 1692 59 1715 93
+rect 1647 47 1715 59
+rect 1745 119 1827 131
+rect 1745 85 1781 119
+rect 1815 85 1827 119
+rect 1745 47 1827 85
 << pdiff >>
-rect 29 731 111 769
-rect 29 697 41 731
-rect 75 697 111 731
-rect 29 685 111 697
-rect 141 757 197 769
-rect 141 723 152 757
-rect 186 723 197 757
-rect 141 685 197 723
-rect 227 685 281 769
-rect 311 731 417 769
-rect 311 697 347 731
-rect 381 697 417 731
-rect 311 685 417 697
-rect 447 685 637 769
-rect 667 757 723 769
-rect 667 723 678 757
-rect 712 723 723 757
-rect 667 685 723 723
-rect 753 685 807 769
-rect 837 731 943 769
-rect 837 697 873 731
-rect 907 697 943 731
-rect 837 685 943 697
-rect 973 685 1163 769
-rect 1193 757 1258 769
-rect 1193 723 1213 757
-rect 1247 723 1258 757
-rect 1193 685 1258 723
-rect 1208 601 1258 685
-rect 1288 601 1342 769
-rect 1372 715 1478 769
-rect 1372 681 1408 715
-rect 1442 681 1478 715
-rect 1372 647 1478 681
-rect 1372 613 1408 647
-rect 1442 613 1478 647
-rect 1372 601 1478 613
-rect 1508 601 1698 769
-rect 1728 757 1793 769
-rect 1728 723 1748 757
-rect 1782 723 1793 757
-rect 1728 685 1793 723
-rect 1823 731 1905 769
-rect 1823 697 1859 731
-rect 1893 697 1905 731
-rect 1823 685 1905 697
-rect 1728 601 1778 685
+rect 27 717 106 769
+rect 27 683 39 717
+rect 73 683 106 717
+rect 27 671 106 683
+rect 142 757 207 769
+rect 142 723 153 757
+rect 187 723 207 757
+rect 142 685 207 723
+rect 237 685 375 769
+rect 142 671 192 685
+rect 252 673 375 685
+rect 425 719 511 769
+rect 425 685 451 719
+rect 485 685 511 719
+rect 425 673 511 685
+rect 561 685 626 769
+rect 656 757 712 769
+rect 656 723 667 757
+rect 701 723 712 757
+rect 656 685 712 723
+rect 742 685 880 769
+rect 561 673 611 685
+rect 757 673 880 685
+rect 930 719 1016 769
+rect 930 685 956 719
+rect 990 685 1016 719
+rect 930 673 1016 685
+rect 1066 685 1131 769
+rect 1161 757 1226 769
+rect 1161 723 1172 757
+rect 1206 723 1226 757
+rect 1161 685 1226 723
+rect 1066 673 1116 685
+rect 1176 601 1226 685
+rect 1256 601 1447 769
+rect 1477 715 1533 769
+rect 1477 681 1488 715
+rect 1522 681 1533 715
+rect 1477 647 1533 681
+rect 1477 613 1488 647
+rect 1522 613 1533 647
+rect 1477 601 1533 613
+rect 1563 601 1617 769
+rect 1647 757 1712 769
+rect 1647 723 1658 757
+rect 1692 723 1712 757
+rect 1647 671 1712 723
+rect 1748 717 1805 769
+rect 1748 683 1759 717
+rect 1793 683 1805 717
+rect 1748 671 1805 683
+rect 1647 601 1697 671
 << ndiffc >>
-rect 41 85 75 119
-rect 152 59 186 93
-rect 483 85 517 119
-rect 678 59 712 93
-rect 1009 85 1043 119
-rect 1213 59 1247 93
-rect 1544 101 1578 135
-rect 1748 59 1782 93
-rect 1859 85 1893 119
+rect 39 85 73 119
+rect 150 59 184 93
+rect 332 85 366 119
+rect 667 59 701 93
+rect 837 85 871 119
+rect 1172 59 1206 93
+rect 1377 93 1411 127
+rect 1658 59 1692 93
+rect 1781 85 1815 119
 << pdiffc >>
-rect 41 697 75 731
-rect 152 723 186 757
-rect 347 697 381 731
-rect 678 723 712 757
-rect 873 697 907 731
-rect 1213 723 1247 757
-rect 1408 681 1442 715
-rect 1408 613 1442 647
-rect 1748 723 1782 757
-rect 1859 697 1893 731
+rect 39 683 73 717
+rect 153 723 187 757
+rect 451 685 485 719
+rect 667 723 701 757
+rect 956 685 990 719
+rect 1172 723 1206 757
+rect 1488 681 1522 715
+rect 1488 613 1522 647
+rect 1658 723 1692 757
+rect 1759 683 1793 717
 << poly >>
-rect 111 769 141 795
-rect 197 769 227 795
-rect 281 769 311 795
-rect 417 769 447 795
-rect 637 769 667 795
-rect 723 769 753 795
-rect 807 769 837 795
-rect 943 769 973 795
-rect 1163 769 1193 795
-rect 1258 769 1288 795
-rect 1342 769 1372 795
-rect 1478 769 1508 795
-rect 1698 769 1728 795
-rect 1793 769 1823 795
-rect 111 371 141 685
-rect 99 355 153 371
-rect 99 321 109 355
-rect 143 321 153 355
-rect 99 305 153 321
-rect 111 131 141 305
-rect 197 235 227 685
-rect 281 507 311 685
-rect 417 643 447 685
-rect 405 627 459 643
-rect 405 593 415 627
-rect 449 593 459 627
-rect 405 577 459 593
-rect 269 491 323 507
-rect 269 457 279 491
-rect 313 457 323 491
-rect 269 441 323 457
-rect 185 219 239 235
-rect 185 185 195 219
-rect 229 185 239 219
-rect 185 169 239 185
-rect 197 131 227 169
-rect 417 131 447 577
-rect 541 491 595 507
-rect 541 457 551 491
-rect 585 457 595 491
-rect 541 441 595 457
-rect 553 131 583 441
-rect 637 371 667 685
-rect 625 355 679 371
-rect 625 321 635 355
-rect 669 321 679 355
-rect 625 305 679 321
-rect 637 131 667 305
-rect 723 235 753 685
-rect 807 643 837 685
-rect 795 627 849 643
-rect 795 593 805 627
-rect 839 593 849 627
-rect 795 577 849 593
-rect 943 507 973 685
-rect 1067 627 1121 643
-rect 1067 593 1077 627
-rect 1111 593 1121 627
-rect 1067 577 1121 593
-rect 931 491 985 507
-rect 931 457 941 491
-rect 975 457 985 491
-rect 931 441 985 457
-rect 711 219 765 235
-rect 711 185 721 219
-rect 755 185 765 219
-rect 711 169 765 185
-rect 723 131 753 169
-rect 943 131 973 441
-rect 1079 131 1109 577
-rect 1163 371 1193 685
-rect 1258 507 1288 601
-rect 1246 491 1300 507
-rect 1246 457 1256 491
-rect 1290 457 1300 491
-rect 1246 441 1300 457
-rect 1151 355 1205 371
-rect 1151 321 1161 355
-rect 1195 321 1205 355
-rect 1151 305 1205 321
-rect 1163 131 1193 305
-rect 1258 147 1288 441
-rect 1342 235 1372 601
-rect 1478 303 1508 601
-rect 1698 371 1728 601
-rect 1793 371 1823 685
-rect 1686 355 1835 371
-rect 1686 321 1696 355
-rect 1730 321 1791 355
-rect 1825 321 1835 355
-rect 1686 305 1835 321
-rect 1466 287 1520 303
-rect 1466 253 1476 287
-rect 1510 253 1520 287
-rect 1466 237 1520 253
-rect 1330 219 1384 235
-rect 1330 185 1340 219
-rect 1374 185 1384 219
-rect 1330 169 1384 185
-rect 1478 147 1508 237
-rect 1602 219 1656 235
-rect 1602 185 1612 219
-rect 1646 185 1656 219
-rect 1602 169 1656 185
-rect 1614 147 1644 169
-rect 1698 147 1728 305
-rect 1793 131 1823 305
-rect 111 21 141 47
-rect 197 21 227 47
-rect 417 21 447 47
-rect 553 21 583 47
-rect 637 21 667 47
-rect 723 21 753 47
-rect 943 21 973 47
-rect 1079 21 1109 47
-rect 1163 21 1193 47
-rect 1258 21 1288 47
-rect 1478 21 1508 47
-rect 1614 21 1644 47
-rect 1698 21 1728 47
-rect 1793 21 1823 47
+rect 106 769 142 795
+rect 207 769 237 795
+rect 375 769 425 795
+rect 511 769 561 795
+rect 626 769 656 795
+rect 712 769 742 795
+rect 880 769 930 795
+rect 1016 769 1066 795
+rect 1131 769 1161 795
+rect 1226 769 1256 795
+rect 1447 769 1477 795
+rect 1533 769 1563 795
+rect 1617 769 1647 795
+rect 1712 769 1748 795
+rect 106 431 142 671
+rect 97 415 151 431
+rect 97 381 107 415
+rect 141 381 151 415
+rect 97 365 151 381
+rect 109 131 139 365
+rect 207 295 237 685
+rect 279 619 333 635
+rect 279 585 289 619
+rect 323 585 333 619
+rect 279 569 333 585
+rect 195 279 249 295
+rect 195 245 205 279
+rect 239 245 249 279
+rect 195 229 249 245
+rect 207 131 237 229
+rect 291 131 321 569
+rect 375 499 425 673
+rect 511 635 561 673
+rect 509 619 563 635
+rect 509 585 519 619
+rect 553 585 563 619
+rect 509 569 563 585
+rect 373 483 427 499
+rect 373 449 383 483
+rect 417 449 427 483
+rect 373 433 427 449
+rect 385 131 415 433
+rect 626 431 656 685
+rect 614 415 668 431
+rect 614 381 624 415
+rect 658 381 668 415
+rect 614 365 668 381
+rect 626 131 656 365
+rect 712 295 742 685
+rect 784 619 838 635
+rect 784 585 794 619
+rect 828 585 838 619
+rect 784 569 838 585
+rect 700 279 754 295
+rect 700 245 710 279
+rect 744 245 754 279
+rect 700 229 754 245
+rect 712 131 742 229
+rect 796 131 826 569
+rect 880 499 930 673
+rect 1016 635 1066 673
+rect 1014 619 1068 635
+rect 1014 585 1024 619
+rect 1058 585 1068 619
+rect 1014 569 1068 585
+rect 878 483 932 499
+rect 878 449 888 483
+rect 922 449 932 483
+rect 878 433 932 449
+rect 890 131 920 433
+rect 1131 431 1161 685
+rect 1226 567 1256 601
+rect 1214 551 1268 567
+rect 1214 517 1224 551
+rect 1258 517 1268 551
+rect 1214 501 1268 517
+rect 1119 415 1173 431
+rect 1119 381 1129 415
+rect 1163 381 1173 415
+rect 1119 365 1173 381
+rect 1131 131 1161 365
+rect 1226 139 1256 501
+rect 1447 363 1477 601
+rect 1435 347 1489 363
+rect 1435 313 1445 347
+rect 1479 313 1489 347
+rect 1435 297 1489 313
+rect 1299 211 1353 227
+rect 1299 177 1309 211
+rect 1343 177 1353 211
+rect 1299 161 1353 177
+rect 1310 139 1342 161
+rect 1446 139 1478 297
+rect 1533 227 1563 601
+rect 1617 431 1647 601
+rect 1712 431 1748 671
+rect 1605 415 1659 431
+rect 1605 381 1615 415
+rect 1649 381 1659 415
+rect 1605 365 1659 381
+rect 1703 415 1757 431
+rect 1703 381 1713 415
+rect 1747 381 1757 415
+rect 1703 365 1757 381
+rect 1521 211 1575 227
+rect 1521 177 1531 211
+rect 1565 177 1575 211
+rect 1521 161 1575 177
+rect 1617 139 1647 365
+rect 1715 131 1745 365
+rect 109 21 139 47
+rect 207 21 237 47
+rect 291 21 321 47
+rect 385 21 415 47
+rect 626 21 656 47
+rect 712 21 742 47
+rect 796 21 826 47
+rect 890 21 920 47
+rect 1131 21 1161 47
+rect 1226 21 1256 47
+rect 1310 21 1342 47
+rect 1446 21 1478 47
+rect 1617 21 1647 47
+rect 1715 21 1745 47
 << polycont >>
-rect 109 321 143 355
-rect 415 593 449 627
-rect 279 457 313 491
-rect 195 185 229 219
-rect 551 457 585 491
-rect 635 321 669 355
-rect 805 593 839 627
-rect 1077 593 1111 627
-rect 941 457 975 491
-rect 721 185 755 219
-rect 1256 457 1290 491
-rect 1161 321 1195 355
-rect 1696 321 1730 355
-rect 1791 321 1825 355
-rect 1476 253 1510 287
-rect 1340 185 1374 219
-rect 1612 185 1646 219
+rect 107 381 141 415
+rect 289 585 323 619
+rect 205 245 239 279
+rect 519 585 553 619
+rect 383 449 417 483
+rect 624 381 658 415
+rect 794 585 828 619
+rect 710 245 744 279
+rect 1024 585 1058 619
+rect 888 449 922 483
+rect 1224 517 1258 551
+rect 1129 381 1163 415
+rect 1445 313 1479 347
+rect 1309 177 1343 211
+rect 1615 381 1649 415
+rect 1713 381 1747 415
+rect 1531 177 1565 211
 << locali >>
 rect 0 799 29 833
 rect 63 799 121 833
@@ -317,88 +325,88 @@ rect 1627 799 1685 833
 rect 1719 799 1777 833
 rect 1811 799 1869 833
 rect 1903 799 1932 833
-rect 152 757 186 799
-rect 41 731 75 747
-rect 678 757 712 799
-rect 152 707 186 723
-rect 347 731 381 747
-rect 41 219 75 697
-rect 1213 757 1247 799
-rect 678 707 712 723
-rect 873 731 907 747
-rect 279 491 313 507
-rect 279 441 313 457
-rect 109 355 143 371
-rect 109 305 143 321
-rect 347 287 381 697
-rect 1748 757 1782 799
-rect 1213 707 1247 723
-rect 1408 715 1442 731
-rect 415 627 449 643
-rect 415 577 449 593
-rect 581 627 615 643
-rect 581 577 615 593
-rect 673 627 707 643
-rect 673 577 707 593
-rect 805 627 839 643
-rect 805 577 839 593
-rect 551 491 585 507
-rect 551 441 585 457
-rect 673 491 707 507
-rect 673 441 707 457
-rect 765 491 799 507
-rect 765 441 799 457
-rect 635 355 669 371
-rect 635 305 669 321
-rect 41 119 75 185
-rect 195 219 229 235
-rect 195 169 229 185
-rect 483 119 517 253
-rect 721 219 755 235
-rect 873 219 907 697
-rect 1748 707 1782 723
-rect 1859 731 1893 747
-rect 1408 647 1442 681
-rect 1077 627 1111 643
-rect 1077 577 1111 593
-rect 941 491 975 507
-rect 941 441 975 457
-rect 1256 491 1290 507
-rect 1256 441 1290 457
-rect 1408 439 1442 613
-rect 1859 491 1893 697
-rect 1408 423 1443 439
-rect 1408 389 1409 423
-rect 1408 373 1443 389
-rect 1133 355 1195 371
-rect 1133 305 1195 321
-rect 1476 287 1510 303
-rect 1476 237 1510 253
-rect 1340 219 1374 235
-rect 721 169 755 185
-rect 41 69 75 85
-rect 152 93 186 109
-rect 1009 119 1043 185
-rect 1340 169 1374 185
-rect 483 69 517 85
-rect 678 93 712 109
-rect 152 17 186 59
-rect 1544 135 1578 389
-rect 1685 355 1730 371
-rect 1685 305 1730 321
-rect 1791 355 1825 371
-rect 1791 305 1825 321
-rect 1612 219 1646 235
-rect 1612 169 1646 185
-rect 1009 69 1043 85
-rect 1213 93 1247 109
-rect 678 17 712 59
-rect 1859 119 1893 457
-rect 1544 85 1578 101
-rect 1748 93 1782 109
-rect 1213 17 1247 59
-rect 1859 69 1893 85
-rect 1748 17 1782 59
+rect 153 757 187 799
+rect 39 717 73 733
+rect 667 757 701 799
+rect 153 707 187 723
+rect 451 719 485 735
+rect 39 279 73 683
+rect 1172 757 1206 799
+rect 667 707 701 723
+rect 956 719 990 735
+rect 289 619 323 635
+rect 289 569 323 585
+rect 213 483 247 499
+rect 213 433 247 449
+rect 383 483 417 499
+rect 383 433 417 449
+rect 107 415 141 431
+rect 107 365 141 381
+rect 39 119 73 245
+rect 205 279 239 295
+rect 205 229 239 245
+rect 451 211 485 685
+rect 1658 757 1692 799
+rect 1172 707 1206 723
+rect 1488 715 1522 731
+rect 519 619 615 635
+rect 553 585 581 619
+rect 519 569 615 585
+rect 794 619 828 635
+rect 794 569 828 585
+rect 765 483 799 499
+rect 765 433 799 449
+rect 888 483 922 499
+rect 888 433 922 449
+rect 624 415 658 431
+rect 624 365 658 381
+rect 956 347 990 685
+rect 1658 707 1692 723
+rect 1759 717 1793 733
+rect 1488 647 1522 681
+rect 1024 619 1075 635
+rect 1024 569 1075 585
+rect 1224 551 1258 567
+rect 1224 501 1258 517
+rect 1488 499 1522 613
+rect 1759 567 1793 683
+rect 1759 551 1815 567
+rect 1793 517 1815 551
+rect 1759 501 1815 517
+rect 1488 483 1535 499
+rect 1129 415 1167 431
+rect 1129 365 1167 381
+rect 710 279 744 295
+rect 710 229 744 245
+rect 332 119 366 177
+rect 39 69 73 85
+rect 150 93 184 109
+rect 837 119 871 313
+rect 1309 211 1343 227
+rect 1309 161 1343 177
+rect 332 69 366 85
+rect 667 93 701 109
+rect 150 17 184 59
+rect 1377 127 1411 449
+rect 1488 449 1501 483
+rect 1488 433 1535 449
+rect 1593 415 1649 431
+rect 1593 365 1649 381
+rect 1713 415 1747 431
+rect 1713 365 1747 381
+rect 1445 347 1479 363
+rect 1445 297 1479 313
+rect 1531 211 1565 227
+rect 1531 161 1565 177
+rect 837 69 871 85
+rect 1172 93 1206 109
+rect 667 17 701 59
+rect 1781 119 1815 501
+rect 1377 77 1411 93
+rect 1658 93 1692 109
+rect 1172 17 1206 59
+rect 1781 69 1815 85
+rect 1658 17 1692 59
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -443,37 +451,36 @@ rect 1593 799 1627 833
 rect 1685 799 1719 833
 rect 1777 799 1811 833
 rect 1869 799 1903 833
-rect 279 457 313 491
-rect 109 321 143 355
-rect 415 593 449 627
-rect 581 593 615 627
-rect 673 593 707 627
-rect 805 593 839 627
-rect 551 457 585 491
-rect 673 457 707 491
-rect 765 457 799 491
-rect 635 321 669 355
-rect 347 253 381 287
-rect 483 253 517 287
-rect 41 185 75 219
-rect 195 185 229 219
-rect 721 185 755 219
-rect 1077 593 1111 627
-rect 941 457 975 491
-rect 1256 457 1290 491
-rect 1859 457 1893 491
-rect 1409 389 1443 423
-rect 1544 389 1578 423
-rect 1133 321 1161 355
-rect 1161 321 1167 355
-rect 1476 253 1510 287
-rect 873 185 907 219
-rect 1009 185 1043 219
-rect 1340 185 1374 219
-rect 1685 321 1696 355
-rect 1696 321 1719 355
-rect 1791 321 1825 355
-rect 1612 185 1646 219
+rect 289 585 323 619
+rect 213 449 247 483
+rect 383 449 417 483
+rect 107 381 141 415
+rect 39 245 73 279
+rect 205 245 239 279
+rect 581 585 615 619
+rect 794 585 828 619
+rect 765 449 799 483
+rect 888 449 922 483
+rect 624 381 658 415
+rect 1041 585 1058 619
+rect 1058 585 1075 619
+rect 1224 517 1258 551
+rect 1759 517 1793 551
+rect 1377 449 1411 483
+rect 1133 381 1163 415
+rect 1163 381 1167 415
+rect 837 313 871 347
+rect 956 313 990 347
+rect 710 245 744 279
+rect 332 177 366 211
+rect 451 177 485 211
+rect 1309 177 1343 211
+rect 1501 449 1535 483
+rect 1593 381 1615 415
+rect 1615 381 1627 415
+rect 1713 381 1747 415
+rect 1445 313 1479 347
+rect 1531 177 1565 211
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -520,176 +527,162 @@ rect 1719 799 1777 833
 rect 1811 799 1869 833
 rect 1903 799 1932 833
 rect 0 768 1932 799
-rect 403 627 461 633
-rect 403 593 415 627
-rect 449 624 461 627
-rect 569 627 627 633
-rect 569 624 581 627
-rect 449 596 581 624
-rect 449 593 461 596
-rect 403 587 461 593
-rect 569 593 581 596
-rect 615 593 627 627
-rect 569 587 627 593
-rect 661 627 719 633
-rect 661 593 673 627
-rect 707 624 719 627
-rect 793 627 851 633
-rect 793 624 805 627
-rect 707 596 805 624
-rect 707 593 719 596
-rect 661 587 719 593
-rect 793 593 805 596
-rect 839 624 851 627
-rect 1065 627 1123 633
-rect 1065 624 1077 627
-rect 839 596 1077 624
-rect 839 593 851 596
-rect 793 587 851 593
-rect 1065 593 1077 596
-rect 1111 593 1123 627
-rect 1065 587 1123 593
-rect 267 491 325 497
-rect 267 457 279 491
-rect 313 488 325 491
-rect 539 491 597 497
-rect 539 488 551 491
-rect 313 460 551 488
-rect 313 457 325 460
-rect 267 451 325 457
-rect 539 457 551 460
-rect 585 488 597 491
-rect 661 491 719 497
-rect 661 488 673 491
-rect 585 460 673 488
-rect 585 457 597 460
-rect 539 451 597 457
-rect 661 457 673 460
-rect 707 457 719 491
-rect 661 451 719 457
-rect 753 491 811 497
-rect 753 457 765 491
-rect 799 488 811 491
-rect 929 491 987 497
-rect 929 488 941 491
-rect 799 460 941 488
-rect 799 457 811 460
-rect 753 451 811 457
-rect 929 457 941 460
-rect 975 457 987 491
-rect 929 451 987 457
-rect 1244 491 1302 497
-rect 1244 457 1256 491
-rect 1290 488 1302 491
-rect 1847 491 1905 497
-rect 1847 488 1859 491
-rect 1290 460 1859 488
-rect 1290 457 1302 460
-rect 1244 451 1302 457
-rect 1847 457 1859 460
-rect 1893 457 1905 491
-rect 1847 451 1905 457
-rect 1397 423 1455 429
-rect 1397 389 1409 423
-rect 1443 420 1455 423
-rect 1532 423 1590 429
-rect 1532 420 1544 423
-rect 1443 392 1544 420
-rect 1443 389 1455 392
-rect 1397 383 1455 389
-rect 1532 389 1544 392
-rect 1578 389 1590 423
-rect 1532 383 1590 389
-rect 97 355 155 361
-rect 97 321 109 355
-rect 143 352 155 355
-rect 623 355 681 361
-rect 623 352 635 355
-rect 143 324 635 352
-rect 143 321 155 324
-rect 97 315 155 321
-rect 623 321 635 324
-rect 669 352 681 355
-rect 1121 355 1179 361
-rect 1121 352 1133 355
-rect 669 324 1133 352
-rect 669 321 681 324
-rect 623 315 681 321
-rect 1121 321 1133 324
-rect 1167 321 1179 355
-rect 1121 315 1179 321
-rect 1673 355 1731 361
-rect 1673 321 1685 355
-rect 1719 352 1731 355
-rect 1779 355 1837 361
-rect 1779 352 1791 355
-rect 1719 324 1791 352
-rect 1719 321 1731 324
-rect 1673 315 1731 321
-rect 1779 321 1791 324
-rect 1825 321 1837 355
-rect 1779 315 1837 321
-rect 335 287 393 293
-rect 335 253 347 287
-rect 381 284 393 287
-rect 471 287 529 293
-rect 471 284 483 287
-rect 381 256 483 284
-rect 381 253 393 256
-rect 335 247 393 253
-rect 471 253 483 256
-rect 517 284 529 287
-rect 1464 287 1522 293
-rect 1464 284 1476 287
-rect 517 256 1476 284
-rect 517 253 529 256
-rect 471 247 529 253
-rect 1464 253 1476 256
-rect 1510 253 1522 287
-rect 1464 247 1522 253
-rect 29 219 87 225
-rect 29 185 41 219
-rect 75 216 87 219
-rect 183 219 241 225
-rect 183 216 195 219
-rect 75 188 195 216
-rect 75 185 87 188
-rect 29 179 87 185
-rect 183 185 195 188
-rect 229 216 241 219
-rect 709 219 767 225
-rect 709 216 721 219
-rect 229 188 721 216
-rect 229 185 241 188
-rect 183 179 241 185
-rect 709 185 721 188
-rect 755 185 767 219
-rect 709 179 767 185
-rect 861 219 919 225
-rect 861 185 873 219
-rect 907 216 919 219
-rect 997 219 1055 225
-rect 997 216 1009 219
-rect 907 188 1009 216
-rect 907 185 919 188
-rect 861 179 919 185
-rect 997 185 1009 188
-rect 1043 216 1055 219
-rect 1328 219 1386 225
-rect 1328 216 1340 219
-rect 1043 188 1340 216
-rect 1043 185 1055 188
-rect 997 179 1055 185
-rect 1328 185 1340 188
-rect 1374 216 1386 219
-rect 1600 219 1658 225
-rect 1600 216 1612 219
-rect 1374 188 1612 216
-rect 1374 185 1386 188
-rect 1328 179 1386 185
-rect 1600 185 1612 188
-rect 1646 185 1658 219
-rect 1600 179 1658 185
+rect 277 619 335 625
+rect 277 585 289 619
+rect 323 616 335 619
+rect 569 619 627 625
+rect 569 616 581 619
+rect 323 588 581 616
+rect 323 585 335 588
+rect 277 579 335 585
+rect 569 585 581 588
+rect 615 585 627 619
+rect 569 579 627 585
+rect 782 619 840 625
+rect 782 585 794 619
+rect 828 616 840 619
+rect 1029 619 1087 625
+rect 1029 616 1041 619
+rect 828 588 1041 616
+rect 828 585 840 588
+rect 782 579 840 585
+rect 1029 585 1041 588
+rect 1075 585 1087 619
+rect 1029 579 1087 585
+rect 1212 551 1270 557
+rect 1212 517 1224 551
+rect 1258 548 1270 551
+rect 1747 551 1805 557
+rect 1747 548 1759 551
+rect 1258 520 1759 548
+rect 1258 517 1270 520
+rect 1212 511 1270 517
+rect 1747 517 1759 520
+rect 1793 517 1805 551
+rect 1747 511 1805 517
+rect 201 483 259 489
+rect 201 449 213 483
+rect 247 480 259 483
+rect 371 483 429 489
+rect 371 480 383 483
+rect 247 452 383 480
+rect 247 449 259 452
+rect 201 443 259 449
+rect 371 449 383 452
+rect 417 449 429 483
+rect 371 443 429 449
+rect 753 483 811 489
+rect 753 449 765 483
+rect 799 480 811 483
+rect 876 483 934 489
+rect 876 480 888 483
+rect 799 452 888 480
+rect 799 449 811 452
+rect 753 443 811 449
+rect 876 449 888 452
+rect 922 449 934 483
+rect 876 443 934 449
+rect 1365 483 1423 489
+rect 1365 449 1377 483
+rect 1411 480 1423 483
+rect 1489 483 1547 489
+rect 1489 480 1501 483
+rect 1411 452 1501 480
+rect 1411 449 1423 452
+rect 1365 443 1423 449
+rect 1489 449 1501 452
+rect 1535 449 1547 483
+rect 1489 443 1547 449
+rect 95 415 153 421
+rect 95 381 107 415
+rect 141 412 153 415
+rect 612 415 670 421
+rect 612 412 624 415
+rect 141 384 624 412
+rect 141 381 153 384
+rect 95 375 153 381
+rect 612 381 624 384
+rect 658 412 670 415
+rect 1121 415 1179 421
+rect 1121 412 1133 415
+rect 658 384 1133 412
+rect 658 381 670 384
+rect 612 375 670 381
+rect 1121 381 1133 384
+rect 1167 381 1179 415
+rect 1121 375 1179 381
+rect 1581 415 1639 421
+rect 1581 381 1593 415
+rect 1627 412 1639 415
+rect 1701 415 1759 421
+rect 1701 412 1713 415
+rect 1627 384 1713 412
+rect 1627 381 1639 384
+rect 1581 375 1639 381
+rect 1701 381 1713 384
+rect 1747 381 1759 415
+rect 1701 375 1759 381
+rect 825 347 883 353
+rect 825 313 837 347
+rect 871 344 883 347
+rect 944 347 1002 353
+rect 944 344 956 347
+rect 871 316 956 344
+rect 871 313 883 316
+rect 825 307 883 313
+rect 944 313 956 316
+rect 990 344 1002 347
+rect 1433 347 1491 353
+rect 1433 344 1445 347
+rect 990 316 1445 344
+rect 990 313 1002 316
+rect 944 307 1002 313
+rect 1433 313 1445 316
+rect 1479 313 1491 347
+rect 1433 307 1491 313
+rect 27 279 85 285
+rect 27 245 39 279
+rect 73 276 85 279
+rect 193 279 251 285
+rect 193 276 205 279
+rect 73 248 205 276
+rect 73 245 85 248
+rect 27 239 85 245
+rect 193 245 205 248
+rect 239 276 251 279
+rect 698 279 756 285
+rect 698 276 710 279
+rect 239 248 710 276
+rect 239 245 251 248
+rect 193 239 251 245
+rect 698 245 710 248
+rect 744 245 756 279
+rect 698 239 756 245
+rect 320 211 378 217
+rect 320 177 332 211
+rect 366 208 378 211
+rect 439 211 497 217
+rect 439 208 451 211
+rect 366 180 451 208
+rect 366 177 378 180
+rect 320 171 378 177
+rect 439 177 451 180
+rect 485 208 497 211
+rect 1297 211 1355 217
+rect 1297 208 1309 211
+rect 485 180 1309 208
+rect 485 177 497 180
+rect 439 171 497 177
+rect 1297 177 1309 180
+rect 1343 208 1355 211
+rect 1519 211 1577 217
+rect 1519 208 1531 211
+rect 1343 180 1531 208
+rect 1343 177 1355 180
+rect 1297 171 1355 177
+rect 1519 177 1531 180
+rect 1565 177 1577 211
+rect 1519 171 1577 177
 rect 0 17 1932 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -715,17 +708,17 @@ rect 1811 -17 1869 17
 rect 1903 -17 1932 17
 rect 0 -48 1932 -17
 << labels >>
-flabel locali 581 627 615 643 0 FreeSans 1 0 0 0 A0
+flabel locali 581 619 615 635 0 FreeSans 1 0 0 0 A0
 port 1 nsew signal input
-flabel locali 673 491 707 507 0 FreeSans 1 0 0 0 A1
+flabel locali 213 483 247 499 0 FreeSans 1 0 0 0 A1
 port 2 nsew signal input
-flabel locali 765 491 799 507 0 FreeSans 1 0 0 0 A2
+flabel locali 1041 619 1075 635 0 FreeSans 1 0 0 0 A2
 port 3 nsew signal input
-flabel locali 673 627 707 643 0 FreeSans 1 0 0 0 A3
+flabel locali 765 483 799 499 0 FreeSans 1 0 0 0 A3
 port 4 nsew signal input
-flabel locali 1133 355 1167 371 0 FreeSans 1 0 0 0 S0
+flabel locali 1133 415 1167 431 0 FreeSans 1 0 0 0 S0
 port 5 nsew signal input
-flabel locali 1685 355 1719 371 0 FreeSans 1 0 0 0 S1
+flabel locali 1593 415 1627 431 0 FreeSans 1 0 0 0 S1
 port 6 nsew signal input
 flabel metal1 0 -48 1932 48 0 FreeSans 1 0 0 0 VGND
 port 7 nsew ground bidirectional
@@ -735,7 +728,7 @@ flabel nwell 949 799 983 833 0 FreeSans 1 0 0 0 VPB
 port 9 nsew power bidirectional
 flabel metal1 0 768 1932 864 0 FreeSans 1 0 0 0 VPWR
 port 10 nsew power bidirectional
-flabel locali 1409 423 1443 439 0 FreeSans 1 0 0 0 X
+flabel locali 1501 483 1535 499 0 FreeSans 1 0 0 0 X
 port 11 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1932 816

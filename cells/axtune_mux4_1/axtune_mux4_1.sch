@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -400 0 0 {name=MP_S0B
-W=0.42
-L=0.15
+W=0.49
+L=0.18
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -17,8 +17,8 @@ C {devices/lab_pin.sym} 180 -400 0 0 {name=l2 sig_type=std_logic lab=S0}
 C {devices/lab_pin.sym} 220 -430 0 1 {name=l3 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 220 -400 0 1 {name=l4 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -400 0 0 {name=MP_S1B
-W=0.42
-L=0.15
+W=0.49
+L=0.18
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -41,8 +41,8 @@ C {devices/lab_pin.sym} 780 -400 0 0 {name=l10 sig_type=std_logic lab=S0}
 C {devices/lab_pin.sym} 820 -430 0 1 {name=l11 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l12 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 -400 0 0 {name=MP_A0
-W=0.42
-L=0.15
+W=0.48
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -65,8 +65,8 @@ C {devices/lab_pin.sym} 180 -150 0 0 {name=l18 sig_type=std_logic lab=S0B}
 C {devices/lab_pin.sym} 220 -180 0 1 {name=l19 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 220 -150 0 1 {name=l20 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -150 0 0 {name=MP_A1
-W=0.42
-L=0.15
+W=0.48
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -89,8 +89,8 @@ C {devices/lab_pin.sym} 780 -150 0 0 {name=l26 sig_type=std_logic lab=S0}
 C {devices/lab_pin.sym} 820 -180 0 1 {name=l27 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 820 -150 0 1 {name=l28 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 -150 0 0 {name=MP_A2
-W=0.42
-L=0.15
+W=0.48
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -113,8 +113,8 @@ C {devices/lab_pin.sym} 180 100 0 0 {name=l34 sig_type=std_logic lab=S0B}
 C {devices/lab_pin.sym} 220 70 0 1 {name=l35 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l36 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 100 0 0 {name=MP_A3
-W=0.42
-L=0.15
+W=0.48
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -293,7 +293,7 @@ C {devices/lab_pin.sym} 1080 850 0 0 {name=l94 sig_type=std_logic lab=A3}
 C {devices/lab_pin.sym} 1120 880 0 1 {name=l95 sig_type=std_logic lab=down3}
 C {devices/lab_pin.sym} 1120 850 0 1 {name=l96 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1100 0 0 {name=MN_S1B_M0
-W=0.5
+W=0.46
 L=0.15
 nf=1
 mult=1
@@ -305,8 +305,8 @@ C {devices/lab_pin.sym} 180 1100 0 0 {name=l98 sig_type=std_logic lab=S1B}
 C {devices/lab_pin.sym} 220 1130 0 1 {name=l99 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 220 1100 0 1 {name=l100 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1100 0 0 {name=MN_M0
-W=0.5
-L=0.15
+W=0.46
+L=0.16
 nf=1
 mult=1
 model=nfet_01v8
@@ -317,7 +317,7 @@ C {devices/lab_pin.sym} 480 1100 0 0 {name=l102 sig_type=std_logic lab=M0}
 C {devices/lab_pin.sym} 520 1130 0 1 {name=l103 sig_type=std_logic lab=down4}
 C {devices/lab_pin.sym} 520 1100 0 1 {name=l104 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1100 0 0 {name=MN_S1_M1
-W=0.5
+W=0.46
 L=0.15
 nf=1
 mult=1
@@ -329,8 +329,8 @@ C {devices/lab_pin.sym} 780 1100 0 0 {name=l106 sig_type=std_logic lab=S1}
 C {devices/lab_pin.sym} 820 1130 0 1 {name=l107 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 820 1100 0 1 {name=l108 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 1100 0 0 {name=MN_M1
-W=0.5
-L=0.15
+W=0.46
+L=0.16
 nf=1
 mult=1
 model=nfet_01v8

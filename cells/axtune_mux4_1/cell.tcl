@@ -45,9 +45,9 @@ set groups {
 }
 
 # The disagreement d of each corner between the delay ratio of make measure
-# and that of benches/sleep_mux4_1.sp, as make disagreement reported it in
-# the clean-clone run of .ci/run that added make measure. The sizing loop
-# holds itself to 1.10 / (1 + d).
-set delay_disagreement {tt_025C_1v80 0.00003 ss_100C_1v60 0.00001}
+# and that of benches/sleep_mux4_1.sp, as make disagreement reported it on
+# the sized cell, in the work tree of the commit that wrote its sizes back.
+# The sizing loop holds itself to 1.10 / (1 + d).
+set delay_disagreement {tt_025C_1v80 0.00004 ss_100C_1v60 0.00000}
 
 set area_bound 21

@@ -67,20 +67,32 @@ The Verilog model of a cell is its function from `cell.tcl` with a specify block
 
 The specification's rows judge separate decks, `benches/sleep_CELL.sp`, written by hand. Each deck drives the axtune cell and its hd neighbour from the same inputs and prints `leak_ratio`, `delay_ratio` and the axtune cell's absolute leakage `leak`. Its post script `benches/leak_agreement.tcl` prints `leak_agreement`, the deck's absolute leakage over that of `make measure`, which our own rows hold between 0.95 and 1.05. After `signoff run`, `make disagreement` writes `build/measure/disagreement.report` with d, the deck's delay ratio over that of `make measure` less 1, for each cell and corner. The sizing loop will hold itself to 1.10 / (1 + d), with d from `cells/CELL/cell.tcl`.
 
-These figures come from `make measure` in the clean-clone run of `.ci/run` that added it, and those of einvn_1 from `make measure` after its sizing run. Currents are in pA and delays in ps.
+These figures come from `make measure` on the sized cells, in the work tree of the commit that wrote axtune_mux4_1's sizes back. Currents are in pA and delays in ps.
 
 | cell | corner | leakage | hd leakage | leak ratio | delay | hd delay | delay ratio | energy ratio |
 |---|---|---|---|---|---|---|---|---|
 | einvn_1 | tt | 1.84 | 2.94 | 0.625 | 260.3 | 239.2 | 1.088 | 1.492 |
 | einvn_1 | ss | 4.09 | 6.48 | 0.631 | 367.3 | 334.6 | 1.098 | 1.443 |
-| mux2_1 | tt | 6.82 | 6.87 | 0.992 | 425.2 | 388.8 | 1.094 | 0.918 |
-| mux2_1 | ss | 7.68 | 9.44 | 0.813 | 723.0 | 650.3 | 1.112 | 0.919 |
+| mux2_1 | tt | 2.81 | 6.87 | 0.409 | 384.5 | 388.8 | 0.989 | 1.081 |
+| mux2_1 | ss | 6.93 | 9.44 | 0.734 | 585.3 | 650.3 | 0.900 | 1.079 |
 | ebufn_2 | tt | 5.89 | 4.47 | 1.318 | 355.1 | 278.1 | 1.277 | 1.393 |
 | ebufn_2 | ss | 7.78 | 11.96 | 0.651 | 525.7 | 409.2 | 1.285 | 1.376 |
-| mux4_1 | tt | 13.58 | 13.81 | 0.984 | 586.4 | 685.7 | 0.855 | 0.805 |
-| mux4_1 | ss | 17.46 | 19.06 | 0.916 | 1011.0 | 1226.0 | 0.825 | 0.833 |
+| mux4_1 | tt | 9.71 | 13.81 | 0.703 | 669.3 | 685.7 | 0.976 | 0.829 |
+| mux4_1 | ss | 13.50 | 19.06 | 0.708 | 1115.2 | 1226.0 | 0.910 | 0.855 |
 
-The decks give the same ratios to four places, and every d lies within 0.00003 of zero. axtune_einvn_1, as sized, and axtune_mux4_1 meet both of their rows at both corners, and axtune_mux2_1 meets its leakage row. The other rows miss, and `signoff/pending` holds each with its figures. mux2_1, ebufn_2 and mux4_1 carry their starting sizes until the sizing loop re-sizes them.
+Before and after sizing, each ratio against the hd neighbour. The figures before come from `make measure` in the clean-clone run of `.ci/run` at 250d643, and those after from the run above. Width is in tracks of 0.46 um, against the hd neighbour's.
+
+| cell | leak tt | leak ss | delay tt | delay ss | width |
+|---|---|---|---|---|---|
+| einvn_1 before | 1.279 | 1.023 | 1.111 | 1.124 | 5 / 5 |
+| einvn_1 after | 0.625 | 0.631 | 1.088 | 1.098 | 5 / 5 |
+| mux2_1 before | 0.992 | 0.813 | 1.094 | 1.112 | 9 / 9 |
+| mux2_1 after | 0.409 | 0.734 | 0.989 | 0.900 | 9 / 9 |
+| ebufn_2, not sized | 1.318 | 0.651 | 1.277 | 1.285 | 11 / 9 |
+| mux4_1 before | 0.984 | 0.916 | 0.855 | 0.825 | 21 / 21 |
+| mux4_1 after | 0.703 | 0.708 | 0.976 | 0.910 | 21 / 21 |
+
+The decks give the same ratios to four places, and every d lies within 0.0001 of zero. einvn_1, mux2_1 and mux4_1 meet both of their rows at both corners. ebufn_2 misses both, since its sizing run found no point within its area bound, and `signoff/pending` holds its rows with their figures.
 
 `make check` compares one point of each kind of figure with a second calculation. It sums the four supply currents of an `.op` run at mux2_1's worst vectors by hand, for its leakage ratio, and it interpolates both cells' Liberty tables at 100 ps and 10 fF, for its delay ratio (`tests/built/measure.test`).
 
@@ -91,22 +103,62 @@ The decks give the same ratios to four places, and every d lies within 0.00003 o
 - The device map `build/size/devices.csv` holds the off current of one finger of each device type over W from 0.42 to 2.00 um and the L ladder (0.15, 0.16, 0.17, 0.18, 0.20, 0.25, 0.36 and 0.60 um) at both corners. Every device is its own instance, so one operating point per type and corner gives the whole map. `make check` builds it and compares ten entries with the architecture's table.
 - The variables are the W, L and finger count of each sizing group of `cells/CELL/cell.tcl`. The search starts from the schematic's own sizes.
 - Each round tries W up and down, L up and down, L up with W up, the next leakage bin edge below and above each group's finger W, and a row move that gives every group of a diffusion row one finger W. The first round also tries two fingers of 0.42 um, L = 0.17 um and L = 0.25 um in each group. W steps start at 0.16 um and halve down to 0.01 um, and L strides start at two ladder values.
-- Phase 1 lowers the excess over the bounds until the point is feasible. Phase 2 lowers the larger of the two corners' leakage ratios among feasible points. The best move of a round wins, and a tie goes to the earlier move, so the result does not depend on `AXTUNE_JOBS`. The search stops when a round at the smallest steps brings nothing (converged) or after 15 rounds (capped).
+- Phase 1 lowers the excess over the bounds until the point is feasible. A point that the generator refuses over the area bound ranks by how far over it is, and any other refused point ranks behind it. Phase 2 lowers the larger of the two corners' leakage ratios among feasible points. The best move of a round wins, and a tie goes to the earlier move, so the result does not depend on `AXTUNE_JOBS`. The search stops when a round at the smallest steps brings nothing (converged) or after 15 rounds (capped).
 - Each evaluation runs in `build/size/CELL/N` as its own process. It writes the schematic, netlists it with xschem, plans, draws in Magic and extracts with `signoff extract` through the configuration's `mag` and `spice` variables. A point that the generator refuses, that is over the area bound, or that puts a finger in the pfet bin defect (over 1 nA off) is infeasible and costs no simulation.
 - A point is measured with the jobs of `make measure` at both corners, every arc at every side state. Its delay ratio at a corner is the larger of the worst arc's and the disable arc's, each over the hd cell's, and it must be at most 1.10 / (1 + d) with d from `cell.tcl`.
-- Two parts differ from the architecture's loop. The finger count of a group changes only in the first round, and a deck that fails on the chosen point stops the write-back instead of sending the search on.
-- `tclsh axtune/axtune.tcl size-finish CELL SUMMARY` then runs the cell's deck through `signoff sim` on the chosen point at both corners. If both rows pass, it writes the chosen schematic back. In every case it writes `cells/CELL/sizing.csv` with every evaluated point and the deck's figures.
+- Each round prints one line with the best point's ratios, the evaluations so far and their CPU time.
+- Two parts differ from the architecture's loop. The finger count of a group changes only in the first round, and a deck that fails on the chosen point stops the write-back instead of sending the search on. Timing every side state at every point also costs more than the architecture's loop, which times only the slowest side states of the last accepted point.
+- `tclsh axtune/axtune.tcl size-finish CELL SUMMARY` then runs the cell's deck through `signoff sim` on the chosen point at both corners. If both rows pass, it writes the chosen schematic back. In every case it writes `cells/CELL/sizing.csv` with every evaluated point and the deck's figures. A cell with no feasible point keeps its schematic, and its record says so.
 
-axtune_einvn_1 is the first cell sized. Its run converged after 13 rounds and 212 evaluations, in 1356 s of wall time and 152.4 CPU-minutes on nproc 8, and its record is `cells/axtune_einvn_1/sizing.csv`. That time holds the rebuild of the cells, `make measure` and the device map before the search, and about 40 CPU-seconds for each evaluation, most of them in its eight ngspice runs, each of which loads the models anew.
+`make measure` holds every written-back point against its record (see Measurement).
 
-| group | before (W / L, um) | after (W / L, um) |
-|---|---|---|
-| output_pull_up (MP_A, MP_TE) | 1.00 / 0.15 | 0.98 / 0.15 |
-| output_pull_down (MN_A, MN_TE) | 0.65 / 0.15 | 0.49 / 0.15 |
-| enable_pull_up (MP_INV) | 0.42 / 0.15 | 0.80 / 0.36 |
-| enable_pull_down (MN_INV) | 0.42 / 0.15 | 0.42 / 0.15 |
+### Sizing runs
 
-Its leakage ratio fell from 1.279 to 0.625 at tt and from 1.023 to 0.632 at ss, and its delay ratio from 1.111 to 1.088 at tt and from 1.124 to 1.098 at ss, at the same 5 tracks. The longer enable pfet takes the most leakage out, since its drain sits at 0 V in sleep. mux2_1, ebufn_2 and mux4_1 are not sized yet. mux2_1's first round alone holds about 80 evaluations.
+Each run is recorded in `cells/CELL/sizing.csv`, whose first line names the run. The times are those of the stage line of `make size` on nproc 8, and the runs of mux2_1, ebufn_2 and mux4_1 shared the cores.
+
+| cell | evaluations | refused | end | wall | CPU-minutes | AXTUNE_JOBS |
+|---|---|---|---|---|---|---|
+| einvn_1 | 212 | 18 | converged after 13 rounds | 1356 s | 152.4 | 8 |
+| mux2_1 | 541 | 330 | capped after 15 rounds | 662.6 s | 30.34 | 3 |
+| ebufn_2 | 144 | 144 | converged after 5 rounds, no feasible point | 101.2 s | 2.48 | 2 |
+| mux4_1 | 667 | 208 | capped after 15 rounds | 5459.9 s | 593.19 | 8 |
+
+The einvn_1 run read the whole model library in each of its eight ngspice runs per evaluation, at about 40 CPU-seconds an evaluation. The later runs read the corner's models without the legacy ones (see Liberty and Verilog), at about 4 CPU-seconds an evaluation of mux2_1.
+
+Chosen sizes, W / L in um, one finger each:
+
+| cell | group | before | after |
+|---|---|---|---|
+| einvn_1 | output_pull_up (MP_A, MP_TE) | 1.00 / 0.15 | 0.98 / 0.15 |
+| einvn_1 | output_pull_down (MN_A, MN_TE) | 0.65 / 0.15 | 0.49 / 0.15 |
+| einvn_1 | enable_pull_up (MP_INV) | 0.42 / 0.15 | 0.80 / 0.36 |
+| einvn_1 | enable_pull_down (MN_INV) | 0.42 / 0.15 | 0.42 / 0.15 |
+| mux2_1 | data_pull_up (MP_A0, MP_A1) | 0.42 / 0.15 | 0.75 / 0.17 |
+| mux2_1 | data_pull_down (MN_A0, MN_A1) | 0.42 / 0.15 | 0.42 / 0.15 |
+| mux2_1 | select_pull_up (MP_S, MP_SB) | 0.42 / 0.15 | 0.75 / 0.15 |
+| mux2_1 | select_pull_down (MN_S, MN_SB) | 0.42 / 0.15 | 0.42 / 0.15 |
+| mux2_1 | inverter_pull_up (MP_INV) | 0.42 / 0.15 | 0.75 / 0.20 |
+| mux2_1 | inverter_pull_down (MN_INV) | 0.42 / 0.15 | 0.42 / 0.15 |
+| mux2_1 | output_pull_up (MP_OUT) | 0.75 / 0.15 | 0.75 / 0.20 |
+| mux2_1 | output_pull_down (MN_OUT) | 0.50 / 0.15 | 0.48 / 0.17 |
+| mux4_1 | data_pull_up (MP_A0 to MP_A3) | 0.42 / 0.15 | 0.48 / 0.25 |
+| mux4_1 | data_pull_down (MN_A0 to MN_A3) | 0.42 / 0.15 | 0.42 / 0.15 |
+| mux4_1 | select_pull_up (MP_S0_A0 and three more) | 0.42 / 0.15 | 0.42 / 0.15 |
+| mux4_1 | select_pull_down (MN_S0B_A0 and three more) | 0.42 / 0.15 | 0.42 / 0.15 |
+| mux4_1 | output_data_pull_up (MP_M0, MP_M1) | 0.84 / 0.15 | 0.84 / 0.15 |
+| mux4_1 | output_data_pull_down (MN_M0, MN_M1) | 0.50 / 0.15 | 0.46 / 0.16 |
+| mux4_1 | output_select_pull_up (MP_S1_M0, MP_S1B_M1) | 0.84 / 0.15 | 0.84 / 0.15 |
+| mux4_1 | output_select_pull_down (MN_S1B_M0, MN_S1_M1) | 0.50 / 0.15 | 0.46 / 0.15 |
+| mux4_1 | inverter_pull_up (MP_S0B, MP_S1B) | 0.42 / 0.15 | 0.49 / 0.18 |
+| mux4_1 | inverter_pull_down (MN_S0B, MN_S1B) | 0.42 / 0.15 | 0.42 / 0.15 |
+
+In einvn_1 the longer enable pfet takes the most leakage out, since its drain sits at 0 V in sleep. In mux2_1 the first round's row move gave every pfet 0.75 um, which made the cell faster than its hd neighbour, and the later rounds spent that margin on longer channels.
+
+In mux4_1 the longer data pfets and slightly narrower output nfets took the leakage ratio from 0.98 to 0.70 at tt. Its run was capped, and each of its last five rounds gained less than 0.01. Over a third of its moves were refused, as most W steps break the routing of its 21 tracks.
+
+ebufn_2 has no point within its area bound of 9 tracks. Its start is 11 tracks wide, and no point of the run is narrower than 10. The cell keeps its starting sizes, and its rows stay on the list of misses in `signoff/pending`.
+
+mux2_1 and mux4_1 were capped while their leakage still fell, so a longer run would go further. The median of the three sized cells' larger leakage ratios is 0.71, against the architecture's aim of 0.2 or less.
 
 ## Bus slice
 
@@ -130,16 +182,16 @@ The cells of a bit are ordered by the one-dimensional placement of "A Polycell L
 - the VPWR strap over the left tap column and the VGND strap over the right one, each 0.26 um of met2 with a via1 on every rail of its net, and each the block's pin of its supply. A tap column holds one such strap, and each rail runs the whole row, so one strap joins all the rails of its net.
 - the trunk of S0, S1 and OE_N, each on the met2 track over its pin in the leftmost cell that has one. A via stack drops from the trunk onto that pin in every bit, and a met3 branch on the nearest free track of the bit reaches the other pin through a met2 stub.
 
-The detailed router (TritonRoute) then routes the other nets on met2 and met3 and leaves met1 to the cells. A violation left after 30 iterations fails the route. `flow/slice_gds.py` writes the GDS with KLayout from the routed DEF, with each cell's GDS as Magic writes it from `build/mag/`, and labels every pin.
+The detailed router (TritonRoute) then routes the other nets on met2 and met3 and leaves met1 to the cells. A violation left after 30 iterations fails the route. Each cell's LEF lists the cell's mcons under OBS, so that the router keeps its own mcons clear of them. Without them, after the sizing of mux2_1, the router landed an mcon on A0 of mux2_1 a few nm off the cell's own, and KLayout's DRC of the slice found a cut longer than 0.17 um in every bit. `flow/slice_gds.py` writes the GDS with KLayout from the routed DEF, with each cell's GDS as Magic writes it from `build/mag/`, and labels every pin.
 
 Icarus Verilog simulates the slice's netlist with the cells' Verilog models before routing (`slices/bus4_16/bus4_16_test.v`). It applies every value of S0, S1 and OE_N with data from a fixed seed, 128 vectors in all, and compares every bit of Z and W with the function, including high impedance while OE_N is 1. The cases in `tests/cases/slice/` each move one connection and must fail it.
 
-The slice report `build/slice/bus4_16.report` gives the size, the order, the met3 tracks that each gap needs and those that the route used in it, the trunks and their branches, and the wire length, via count and time of each route. The report takes the router's wire length and vias from the routed DEF and fails unless they equal the totals in the router's log. These figures come from the clean-clone run of `.ci/run` at 757f6fe, with nproc 8. Each route took 4.6 and 5.7 s of CPU, and the slice stage with both routes, the GDS and the Icarus run 0.33 CPU-minutes.
+The slice report `build/slice/bus4_16.report` gives the size, the order, the met3 tracks that each gap needs and those that the route used in it, the trunks and their branches, and the wire length, via count and time of each route. The report takes the router's wire length and vias from the routed DEF and fails unless they equal the totals in the router's log. These figures come from `make update` on nproc 8 in the work tree of the commit that wrote axtune_mux4_1's sizes back. Each route took 9.5 and 10.4 s of CPU, and the slice stage with both routes, the GDS and the Icarus run 0.57 CPU-minutes.
 
 | placement | order | tracks | signal wire (um) | vias |
 |---|---|---|---|---|
-| the paper's | mux4_1, mux2_1, ebufn_2, einvn_1 | 4 | 1188.4 | 703 |
-| as listed | mux4_1, ebufn_2, mux2_1, einvn_1 | 5 | 1430.5 | 670 |
+| the paper's | mux4_1, mux2_1, ebufn_2, einvn_1 | 4 | 1240.5 | 703 |
+| as listed | mux4_1, ebufn_2, mux2_1, einvn_1 | 5 | 1507.1 | 676 |
 
 The slice is 22.08 um wide and 65.28 um high. Signal wire counts the router's wires and the trunks and branches. `signoff run` judges the routed slice in its `routed` check, which passes with every cell used as now drawn, no DRC violation in Magic or KLayout, and 864 devices matched in LVS.
 
