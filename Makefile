@@ -10,14 +10,14 @@ CHARACTERISER := $(GENERATOR) axtune/function.tcl axtune/characterise.tcl
 # xschem exits without a netlist when HOME has no .xschem folder.
 export HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all cells slice measure size unit check pin-access test signoff disagreement update clean
+.PHONY: all cells slice measure datasheets size unit check pin-access test signoff disagreement update clean
 .DELETE_ON_ERROR:
 
 CORNERS := tt_025C_1v80 ss_100C_1v60
 LOGIC_CELLS := axtune_einvn_1 axtune_mux2_1 axtune_ebufn_2 axtune_mux4_1
 TYPICAL := tt_025C_1v80
 
-all: cells characterise slice
+all: cells characterise slice measure datasheets
 
 
 cells:
@@ -28,7 +28,9 @@ build-cells: $(foreach cell,$(CELLS),build/mag/$(cell).mag build/lef/$(cell).lef
 
 # A pattern rule substitutes only the first %, so each cell gets its own rules.
 define cell_rules
-build/spice/$(1).spice: cells/$(1)/$(1).sch
+# xschem takes the port order of the subcircuit from the symbol beside the
+# schematic, so the netlist depends on both.
+build/spice/$(1).spice: cells/$(1)/$(1).sch $(wildcard cells/$(1)/$(1).sym)
 	@mkdir -p $$(HOME)/.xschem build/spice
 	xschem -n -s -q -x --rcfile $$(XSCHEMRC) --tcl 'set top_is_subckt 1; set lvs_netlist 1' -o build/spice -N $(1).spice $$< > build/spice/$(1).xschem.log 2>&1
 	@test -s $$@ || { cat build/spice/$(1).xschem.log; echo "xschem wrote no netlist for $(1)"; exit 1; }
@@ -93,10 +95,24 @@ build/extracted/neighbours.stamp: signoff/axtune.toml
 	signoff extract signoff/axtune.toml $(NEIGHBOURS) > build/extracted/neighbours.log 2>&1 || { cat build/extracted/neighbours.log; exit 1; }
 	@touch $@
 
-$(foreach cell,$(LOGIC_CELLS),build/measure/$(cell).csv) &: build/extracted/stamp build/extracted/neighbours.stamp \
+$(foreach cell,$(LOGIC_CELLS),build/measure/$(cell).csv build/measure/$(cell)_arcs.csv) &: build/extracted/stamp build/extracted/neighbours.stamp \
 		$(foreach cell,$(LOGIC_CELLS),cells/$(cell)/cell.tcl build/lef/$(cell).lef) $(CHARACTERISER) axtune/measure.tcl
 	@mkdir -p build/measure
 	tclsh axtune/axtune.tcl measure build/measure $(LOGIC_CELLS)
+
+# DATASHEETS
+# One page and one plot per logic cell from make measure, both Liberty files
+# and the committed sizing record.
+datasheets:
+	@$(STAGE) datasheets $(MAKE) --no-print-directory build-datasheets
+
+.PHONY: build-datasheets
+build-datasheets: $(foreach cell,$(LOGIC_CELLS),build/datasheets/$(cell).md)
+
+build/datasheets/%.md: build/measure/%.csv build/measure/%_arcs.csv $(foreach corner,$(CORNERS),build/lib/axtune__$(corner).lib) \
+		cells/%/sizing.csv cells/%/cell.tcl axtune/datasheet.tcl axtune/measure.tcl axtune/size.tcl
+	@mkdir -p build/datasheets
+	tclsh axtune/axtune.tcl datasheet $* build/measure build/lib build/datasheets
 
 # SIZING
 # make size CELL=axtune_einvn_1 re-sizes one cell on its extracted layout. It
@@ -195,7 +211,6 @@ build-check: build/size/devices.csv
 test:
 	@$(MAKE) --no-print-directory unit
 	@$(MAKE) --no-print-directory all
-	@$(MAKE) --no-print-directory measure
 	@$(MAKE) --no-print-directory check
 	@$(MAKE) --no-print-directory pin-access
 	@$(MAKE) --no-print-directory signoff
@@ -209,6 +224,8 @@ update: all
 	cp $(foreach corner,$(CORNERS),build/lib/axtune__$(corner).lib) lib/
 	cp $(foreach cell,$(CELLS),build/verilog/$(cell).v) verilog/
 	cp build/slice/$(SLICE).v slices/$(SLICE)/
+	@mkdir -p datasheets
+	cp $(foreach cell,$(LOGIC_CELLS),build/datasheets/$(cell).md build/datasheets/$(cell).svg) datasheets/
 
 clean:
 	rm -rf build

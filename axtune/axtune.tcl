@@ -1,5 +1,5 @@
 set axtune_root [file dirname [file dirname [file normalize [info script]]]]
-foreach step {template netlist euler order channel arrange draw views function characterise measure place size} {
+foreach step {template netlist euler order channel arrange draw views function characterise measure place size datasheet} {
     source [file join $axtune_root axtune $step.tcl]
 }
 
@@ -12,6 +12,7 @@ proc usage {} {
        tclsh axtune/axtune.tcl measure-job CELL VARIANT CORNER JOB FOLDER
        tclsh axtune/axtune.tcl disagreement SPEC_VALUES MEASURE_FOLDER REPORT_OUT CELL ...
        tclsh axtune/axtune.tcl sizing-agreement MEASURE_FOLDER CELL ...
+       tclsh axtune/axtune.tcl datasheet CELL MEASURE_FOLDER LIBERTY_FOLDER OUT_FOLDER
        tclsh axtune/axtune.tcl size CELL
        tclsh axtune/axtune.tcl size-finish CELL SUMMARY
        tclsh axtune/axtune.tcl slice DESCRIPTION LEF_FOLDER OUT_FOLDER
@@ -265,9 +266,10 @@ if {[catch {
             set cells [lassign $argv - out_folder]
             set limit [expr {[info exists env(AXTUNE_JOBS)] ? $env(AXTUNE_JOBS) : [exec nproc]}]
             set corners {tt_025C_1v80 ss_100C_1v60}
-            lassign [axtune::measure::run $axtune_root $cells $corners $limit] rows cpu
+            lassign [axtune::measure::run $axtune_root $cells $corners $limit] rows cpu arc_rows
             foreach cell $cells {
                 axtune::measure::write_csv [file join $out_folder $cell.csv] [dict get $rows $cell]
+                axtune::measure::write_arcs [file join $out_folder ${cell}_arcs.csv] [dict get $arc_rows $cell]
                 foreach corner $corners {
                     set row [dict get $rows $cell $corner]
                     puts [format "measure %s %s: leakage %.3g A (hd %.3g A, ratio %.3f), delay %.4g s (hd %.4g s, ratio %.3f), energy ratio %.3f" \
@@ -291,6 +293,13 @@ if {[catch {
             puts $channel [join $lines \n]
             close $channel
             puts [join $lines \n]
+        }
+        datasheet {
+            if {[llength $argv] != 5} {
+                usage
+            }
+            lassign $argv - cell measure_folder liberty_folder out_folder
+            axtune::datasheet::write $axtune_root $cell $measure_folder $liberty_folder $out_folder
         }
         sizing-agreement {
             if {[llength $argv] < 3} {

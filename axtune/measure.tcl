@@ -109,10 +109,24 @@ proc axtune::measure::side_text {side} {
     return [join $words " "]
 }
 
+# The name of one table of an arc, as the datasheets give it.
+proc axtune::measure::arc_label {arc table output} {
+    set text "[dict get $arc pin] [dict get $arc edges $table input] to $output $table"
+    switch -- [dict get $arc kind] {
+        three_state_enable {append text " (enable)"}
+        three_state_disable {append text " (disable)"}
+    }
+    if {[dict get $arc when] ne ""} {
+        append text " when [dict get $arc when]"
+    }
+    return $text
+}
+
 # The figures of one variant at one corner from its job results: the worst
 # vector's leakage, the worst delay over the data, select and enable arcs
 # with the slowest arc named, the slowest disable arc of a three-state cell,
-# and the energy of one rise and one fall through the first input.
+# the energy of one rise and one fall through the first input, and arcs, the
+# slowest delay of every table of every arc as {label delay}.
 proc axtune::measure::figures {function inputs results} {
     if {![dict exists $results leakage]} {
         error "measure: no leakage result"
@@ -122,8 +136,9 @@ proc axtune::measure::figures {function inputs results} {
     set slowest ""
     set disable ""
     set energy ""
-    set arc_count [llength [axtune::characterise::arcs $function $inputs]]
-    for {set index 0} {$index < $arc_count} {incr index} {
+    set arcs {}
+    set all_arcs [axtune::characterise::arcs $function $inputs]
+    for {set index 0} {$index < [llength $all_arcs]} {incr index} {
         if {![dict exists $results arc$index]} {
             error "measure: no result of arc $index"
         }
@@ -134,6 +149,7 @@ proc axtune::measure::figures {function inputs results} {
         set energies {}
         dict for {table points} [dict get $result tables] {
             lassign [slowest_point $points] side point_delay point_energy
+            lappend arcs [list [arc_label [lindex $all_arcs $index] $table [dict get $function output]] $point_delay]
             if {$kind eq "three_state_disable"} {
                 if {$disable eq "" || $point_delay > $disable} {
                     set disable $point_delay
@@ -157,7 +173,7 @@ proc axtune::measure::figures {function inputs results} {
         error "measure: no data arc of [lindex $inputs 0] to time"
     }
     return [dict create leakage $leakage worst_vector [side_text $vector] delay $delay slowest_arc $slowest \
-        disable $disable energy $energy]
+        disable $disable energy $energy arcs $arcs]
 }
 
 # WIDTHS
@@ -182,7 +198,8 @@ proc axtune::measure::kit_width {name} {
 # RUN
 
 # Measures each cell and its hd neighbour at every corner, at most limit
-# jobs at a time, and returns cell to corner to a row of figures.
+# jobs at a time. Returns cell to corner to a row of figures, cell to CPU
+# seconds, and cell to its arc rows {corner label delay hd_delay}.
 proc axtune::measure::run {root cells corners limit} {
     set queue {}
     foreach cell $cells {
@@ -212,13 +229,20 @@ proc axtune::measure::run {root cells corners limit} {
         set inputs [axtune::characterise::plan_inputs $plan]
         set width [axtune::views::lef_width [file join $root build lef $cell.lef]]
         set hd_width [kit_width [neighbour $cell]]
+        dict set arc_rows $cell {}
         foreach corner $corners {
             set own [figures $function $inputs [dict get $by_job $cell $corner axtune]]
             set hd [figures $function $inputs [dict get $by_job $cell $corner hd]]
             dict set rows $cell $corner [row $corner $own $hd $width $hd_width]
+            foreach entry [dict get $own arcs] hd_entry [dict get $hd arcs] {
+                if {[lindex $entry 0] ne [lindex $hd_entry 0]} {
+                    error "measure: the arcs of $cell and its hd neighbour differ at $corner"
+                }
+                dict lappend arc_rows $cell [list $corner [lindex $entry 0] [lindex $entry 1] [lindex $hd_entry 1]]
+            }
         }
     }
-    return [list $rows $cpu]
+    return [list $rows $cpu $arc_rows]
 }
 
 # One row of the measure file. Area is the LEF width times the bit pitch,
@@ -267,6 +291,58 @@ proc axtune::measure::write_csv {path rows} {
     puts $channel [join $lines \n]
     close $channel
     file rename -force $path.part $path
+}
+
+# The arc file of a cell: the slowest delay of every table of every arc at
+# each corner, for the cell and its hd neighbour.
+proc axtune::measure::write_arcs {path entries} {
+    set lines [list corner,arc,delay_s,hd_delay_s,delay_ratio]
+    foreach entry $entries {
+        lassign $entry corner label delay hd_delay
+        if {[string first , $label] >= 0} {
+            error "measure: the arc '$label' holds a comma"
+        }
+        if {$hd_delay <= 0} {
+            error "measure: the hd delay of $label at $corner is $hd_delay"
+        }
+        lappend lines [join [list $corner $label [format %.6g $delay] [format %.6g $hd_delay] \
+            [format %.6g [expr {$delay / $hd_delay}]]] ,]
+    }
+    file mkdir [file dirname $path]
+    set channel [open $path.part w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $path.part $path
+}
+
+# Reads an arc file back as a list of {corner label delay hd_delay ratio}.
+proc axtune::measure::read_arcs {path} {
+    if {![file exists $path]} {
+        error "measure: no arc file $path"
+    }
+    set channel [open $path]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    if {[lindex $lines 0] ne "corner,arc,delay_s,hd_delay_s,delay_ratio"} {
+        error "measure: $path has the header '[lindex $lines 0]'"
+    }
+    set entries {}
+    foreach line [lrange $lines 1 end] {
+        set values [split $line ,]
+        if {[llength $values] != 5} {
+            error "measure: $path has a row of [llength $values] fields: '$line'"
+        }
+        foreach value [lrange $values 2 end] {
+            if {![axtune::characterise::is_number $value] || $value <= 0} {
+                error "measure: $path has the figure '$value' in '$line'"
+            }
+        }
+        lappend entries $values
+    }
+    if {![llength $entries]} {
+        error "measure: $path has no rows"
+    }
+    return $entries
 }
 
 # Reads a measure file back as corner to row. Every column must be there,

@@ -52,8 +52,10 @@ proc and2_results {leakage a_fall b_fall} {
 
 set and2_leakage {{A 0 B 0} 1e-12 {A 0 B 1} 1e-12 {A 1 B 0} 1e-12 {A 1 B 1} 1e-12}
 
-# A figure dict with the floating figures at six digits, for comparison.
+# A figure dict with the floating figures at six digits and without the
+# arcs, which a test of their own covers, for comparison.
 proc rounded {figures} {
+    set figures [dict remove $figures arcs]
     foreach name {leakage delay disable energy} {
         if {[dict get $figures $name] ne ""} {
             dict set figures $name [format %.6g [dict get $figures $name]]
@@ -127,6 +129,12 @@ test measure-slowest-point-garbled "a delay that is not a number fails" -body {
 test measure-figures-mux2 "a mux2_1's figures from job results in run_job's shape" -body {
     rounded [axtune::measure::figures [function_of axtune_mux2_1] [inputs_of axtune_mux2_1] [mux2_results]]
 } -result {leakage 5.5e-12 worst_vector {A0=0 A1=1 S=1} delay 4.2e-10 slowest_arc {S fall at A0=1 A1=0} disable {} energy 2.1e-14}
+
+# The rise of A0 is slowest at its second side state and the fall at its
+# first.
+test measure-figures-arcs "every table of every arc gives its slowest side state" -body {
+    lrange [dict get [axtune::measure::figures [function_of axtune_mux2_1] [inputs_of axtune_mux2_1] [mux2_results]] arcs] 0 1
+} -result {{{A0 rise to X rise when !S} 2.1e-10} {{A0 fall to X fall when !S} 3.0e-10}}
 
 test measure-figures-worst-second "the worst vector wins when it comes last" -body {
     set figures [axtune::measure::figures $and2 {A B} \
@@ -574,5 +582,77 @@ test measure-sizing-no-corner "a measure file without the slow corner fails" -bo
 test measure-sizing-no-record "a missing record fails" -body {
     agreement no_such.csv $two_corners
 } -returnCodes error -match glob -result "*no sizing record*"
+
+# ARC FILE
+
+test measure-arc-label "each kind of arc is named with its edges, kind and condition" -body {
+    set labels {}
+    foreach cell {axtune_einvn_1 axtune_mux2_1} {
+        set plan [plan_of $cell]
+        set function [axtune::function::parse [dict get $plan function]]
+        set arc_list [axtune::characterise::arcs $function [axtune::characterise::plan_inputs $plan]]
+        foreach index {0 1 2} {
+            set arc [lindex $arc_list $index]
+            lappend labels [axtune::measure::arc_label $arc [lindex [dict keys [dict get $arc edges]] 0] [dict get $function output]]
+        }
+    }
+    set labels
+} -result {{A fall to Z rise when !TE_B} {TE_B rise to Z rise (disable)} {TE_B fall to Z rise (enable)} {A0 rise to X rise when !S} {A1 rise to X rise when S} {S fall to X rise when A0&!A1}}
+
+test measure-arc-file-round-trip "an arc file reads back with its quotients" -setup {
+    close [file tempfile path axtune_measure_arcs]
+} -body {
+    axtune::measure::write_arcs $path {{tt_025C_1v80 {A fall to Z rise when !TE_B} 2.5e-10 2e-10}}
+    axtune::measure::read_arcs $path
+} -cleanup {
+    file delete $path
+} -result {{tt_025C_1v80 {A fall to Z rise when !TE_B} 2.5e-10 2e-10 1.25}}
+
+test measure-arc-file-comma "an arc name with a comma is not written" -setup {
+    close [file tempfile path axtune_measure_arcs]
+} -body {
+    axtune::measure::write_arcs $path {{tt_025C_1v80 {A fall, Z rise} 2.5e-10 2e-10}}
+} -cleanup {
+    file delete $path
+} -returnCodes error -result {measure: the arc 'A fall, Z rise' holds a comma}
+
+test measure-arc-file-header "an arc file with another header fails" -setup {
+    close [file tempfile path axtune_measure_arcs]
+    set channel [open $path w]
+    puts $channel "corner,arc,delay_s,hd_delay_s"
+    puts $channel "tt_025C_1v80,A,1e-10,1e-10"
+    close $channel
+} -body {
+    axtune::measure::read_arcs $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result "*has the header 'corner,arc,delay_s,hd_delay_s'"
+
+test measure-arc-file-garbled "an arc file with a garbled delay fails" -setup {
+    close [file tempfile path axtune_measure_arcs]
+    set channel [open $path w]
+    puts $channel "corner,arc,delay_s,hd_delay_s,delay_ratio"
+    puts $channel "tt_025C_1v80,A,1e-1O,1e-10,1.0"
+    close $channel
+} -body {
+    axtune::measure::read_arcs $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result "*the figure '1e-1O'*"
+
+test measure-arc-file-empty "an arc file without rows fails" -setup {
+    close [file tempfile path axtune_measure_arcs]
+    set channel [open $path w]
+    puts $channel "corner,arc,delay_s,hd_delay_s,delay_ratio"
+    close $channel
+} -body {
+    axtune::measure::read_arcs $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result "*has no rows"
+
+test measure-arc-file-missing "a missing arc file fails" -body {
+    axtune::measure::read_arcs [file join $cases no_such_arcs.csv]
+} -returnCodes error -match glob -result "*no arc file*"
 
 cleanupTests

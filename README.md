@@ -2,7 +2,7 @@
 
 axtune is a library of pitch-matched SKY130 bus-multiplexer cells and the Tcl tool that makes them. The cells are sized for the lowest sleep leakage, and each one fits the 4.08 um slice pitch of a datapath. The source of a cell is a transistor-level xschem schematic. axtune lays the cell out by the polycell method of "A Polycell Layout Method with Automatic Cell Generation" (section 3, part 3), has Magic draw it, and writes its LEF.
 
-The design is in the project's architecture note and design review, and `doc/design_review.rst` holds the review table with the latest result of each finding. This release step holds the generator core, the four first logic cells `axtune_einvn_1`, `axtune_mux2_1`, `axtune_ebufn_2` and `axtune_mux4_1`, the tap cell `axtune_tap_1`, the fill cells `axtune_fill_1` and `axtune_fill_2`, the characteriser that writes the logic cells' Liberty at two corners and their Verilog models, and the 16-bit bus slice `bus4_16`, placed by axtune and routed by OpenROAD.
+The design is in the project's architecture note and design review, and `doc/design_review.rst` holds the review table with the latest result of each finding. This release step holds the generator core, the four first logic cells `axtune_einvn_1`, `axtune_mux2_1`, `axtune_ebufn_2` and `axtune_mux4_1`, the tap cell `axtune_tap_1`, the fill cells `axtune_fill_1` and `axtune_fill_2`, the characteriser that writes the logic cells' Liberty at two corners and their Verilog models, the sizing loop, an xschem symbol for every cell, a datasheet for every logic cell, and the 16-bit bus slice `bus4_16`, placed by axtune and routed by OpenROAD.
 
 ## Cells
 
@@ -31,6 +31,8 @@ axtune_mux4_1 selects by S0 with four clocked inverters onto two inner nodes and
 The channel between the rows is as high as the narrowest devices allow. A wider device blocks the channel tracks that come within the pad clearance of its diffusion, over its length, so a wide output stage costs tracks only beside itself.
 
 The fill cells hold the rails, the n-well and the implant and HVTP hints of a logic cell across their whole width, so that wells and implants run on through a gap in a row. They have no devices, and their LEF class is `CORE SPACER`. In every cell the implant hints reach 0.19 um past each rail, NSDM at VGND and PSDM at VPWR, as in the kit's cells, and the tap keeps those strips too.
+
+Each cell has an xschem symbol, `cells/CELL/CELL.sym`, so that a schematic above it can place the cell. The symbol of a logic cell is a box with the inputs on the left, the output on the right, VPWR and VPB on top and VGND and VNB below. The tap and fill cells have a smaller box with VPWR on top and VGND below. xschem takes the port order of a cell's `.subckt` from the symbol beside its schematic, in every netlist it writes, the Makefile's too. We therefore list the pins of each symbol in the order that xschem gives the schematic alone. `tests/symbols.test` places all seven symbols in `tests/cases/symbols/top.sch`, netlists it, and holds each call against the cell's `.subckt` and the pins of its `cell.tcl`.
 
 ## Liberty and Verilog
 
@@ -95,6 +97,19 @@ Before and after sizing, each ratio against the hd neighbour. The figures before
 The decks give the same ratios to four places, and every d lies within 0.0001 of zero. einvn_1, mux2_1 and mux4_1 meet both of their rows at both corners. ebufn_2 misses both, since its sizing run found no point within its area bound, and `signoff/pending` holds its rows with their figures.
 
 `make check` compares one point of each kind of figure with a second calculation. It sums the four supply currents of an `.op` run at mux2_1's worst vectors by hand, for its leakage ratio, and it interpolates both cells' Liberty tables at 100 ps and 10 fF, for its delay ratio (`tests/built/measure.test`).
+
+## Datasheets
+
+`make` writes one datasheet per logic cell, `datasheets/CELL.md`, with a plot of its sizing run, `datasheets/CELL.svg`. `axtune/datasheet.tcl` takes every figure from `build/measure/CELL.csv`, the arc file `build/measure/CELL_arcs.csv`, both Liberty files and `cells/CELL/sizing.csv`. No figure on a page is typed by hand. gnuplot draws the plot, and both files are compared with the rebuilt ones by sign-off.
+
+| cell | datasheet |
+|---|---|
+| axtune_einvn_1 | [datasheets/axtune_einvn_1.md](datasheets/axtune_einvn_1.md) |
+| axtune_mux2_1 | [datasheets/axtune_mux2_1.md](datasheets/axtune_mux2_1.md) |
+| axtune_ebufn_2 | [datasheets/axtune_ebufn_2.md](datasheets/axtune_ebufn_2.md) |
+| axtune_mux4_1 | [datasheets/axtune_mux4_1.md](datasheets/axtune_mux4_1.md) |
+
+A page gives the function and the pins with their capacitance, the width and area, the worst-vector sleep leakage with its vector, the delay of every arc and the energy at both corners, each against the hd neighbour. It then gives the chosen sizes and the sizing run that chose them. The arc file holds the slowest side state of every table of every arc, for the cell and its neighbour, from the same jobs as `build/measure/CELL.csv`.
 
 ## Sizing
 
@@ -199,16 +214,17 @@ The slice is 22.08 um wide and 65.28 um high. Signal wire counts the router's wi
 
 | command | does |
 |---|---|
-| `make` | builds every cell (xschem netlist, layout plan, Magic layout and LEF), extracts the logic cells with `signoff extract`, characterises them at both corners, writes the Verilog, and places, simulates, routes and writes the bus slice, all in `build/` |
-| `make measure` | each logic cell against its hd neighbour at both corners, into `build/measure/CELL.csv` |
+| `make` | builds every cell (xschem netlist, layout plan, Magic layout and LEF), extracts the logic cells with `signoff extract`, characterises them at both corners, writes the Verilog, places, simulates, routes and writes the bus slice, measures the logic cells and writes their datasheets, all in `build/` |
+| `make measure` | each logic cell against its hd neighbour at both corners, into `build/measure/CELL.csv` and `build/measure/CELL_arcs.csv`, and each written-back sizing point against its record |
+| `make datasheets` | the datasheet and sizing plot of each logic cell, into `build/datasheets/` |
 | `make disagreement` | after `signoff run`, the disagreement d between the delay ratios of `make measure` and of the decks |
 | `make size CELL=...` | the sizing loop on one cell, in `build/size/CELL/` |
 | `make slice` | the bus slice alone: placement, the Icarus run, both routes, the GDS and the slice report, in `build/slice/` |
-| `make test` | `make unit`, then `make`, then `make measure`, then `make check`, then `make pin-access`, then `signoff run signoff/axtune.toml`, then `make disagreement` |
+| `make test` | `make unit`, then `make`, then `make check`, then `make pin-access`, then `signoff run signoff/axtune.toml`, then `make disagreement` |
 | `make check` | our own checks of the built Liberty and of the slice report on the built routes, in `tests/built/` |
 | `make unit` | the tcltest suite, ending with a line `N passed, N failed` |
 | `make pin-access` | OpenROAD's detailed-router pin access on every row cell between two taps, in R0 and MX, printing the access points of every signal pin |
-| `make update` | copies the built layouts, LEF, Liberty and Verilog over the committed ones in `mag/`, `lef/`, `lib/` and `verilog/`, and the slice's netlist into `slices/bus4_16/` |
+| `make update` | copies the built layouts, LEF, Liberty, Verilog and datasheets over the committed ones in `mag/`, `lef/`, `lib/`, `verilog/` and `datasheets/`, and the slice's netlist into `slices/bus4_16/` |
 
 Each stage prints `nproc`, its wall time and its CPU time.
 
@@ -233,6 +249,7 @@ The flow uses the tools of the machine as installed. `.ci/run` installs the Debi
 | OpenROAD | as in `$FLOW_HOME` | 26Q2, with the sky130hd platform's tracks |
 | KLayout | with its Python module in `$PYTHON_EXE` | 0.30.8 |
 | Icarus Verilog | | 13.0 |
+| gnuplot | Debian's gnuplot-nox | 6.0 patchlevel 2 |
 | process kit | sky130A in `$PDK_ROOT` | sky130A |
 
 xschem exits without a netlist when `HOME` has no `.xschem` folder, so the Makefile and `.ci/run` make one.
@@ -241,9 +258,9 @@ xschem exits without a netlist when `HOME` has no `.xschem` folder, so the Makef
 
 | path | holds |
 |---|---|
-| `axtune/` | the Tcl steps: `template`, `netlist`, `euler`, `order`, `channel`, `arrange`, `draw`, `views`, `function`, `characterise`, `measure`, `place`, and `axtune.tcl`, the command line |
-| `cells/CELL/` | the schematic and `cell.tcl`, the pin plan and function written by hand |
-| `mag/`, `lef/`, `lib/`, `verilog/` | committed views, generated by `make` and compared with the rebuilt ones by sign-off |
+| `axtune/` | the Tcl steps: `template`, `netlist`, `euler`, `order`, `channel`, `arrange`, `draw`, `views`, `function`, `characterise`, `measure`, `place`, `size`, `datasheet`, and `axtune.tcl`, the command line |
+| `cells/CELL/` | the schematic, the symbol, and `cell.tcl`, the pin plan and function written by hand |
+| `mag/`, `lef/`, `lib/`, `verilog/`, `datasheets/` | committed views, generated by `make` and compared with the rebuilt ones by sign-off |
 | `benches/` | hand-written ngspice decks: the re-measure decks `sleep_CELL.sp` that the specification's rows judge, our own checks, and probe decks in `benches/cases/` |
 | `signoff/` | the configuration, the locked specification and the pending list |
 | `tests/` | the tcltest suite, `cases/`, `fixtures/` and `faults/` |
