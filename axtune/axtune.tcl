@@ -45,6 +45,21 @@ proc plan_cell {cell netlist_path} {
     return [list $plan $netlist $arrangement [axtune::draw::geometry $arrangement $plan]]
 }
 
+# Copies a cell's sizing record from build/size into cells/CELL/sizing.csv,
+# headed by the summary of its run and the comment lines given.
+proc commit_record {cell summary comments} {
+    global axtune_root
+    set channel [open [file join $axtune_root build size $cell sizing.csv]]
+    set table [read $channel]
+    close $channel
+    set channel [open [file join $axtune_root cells $cell sizing.csv] w]
+    puts $channel "# $summary"
+    puts $channel "# each row is one evaluation, whose folder was build/size/$cell/N with N its place among the rows"
+    puts $channel [join $comments \n]
+    puts -nonewline $channel $table
+    close $channel
+}
+
 # Places a slice by the one-dimensional placement and writes its netlist,
 # the DEF of that placement and the DEF of the listed order.
 proc place_slice {description lef_folder out_folder} {
@@ -348,15 +363,7 @@ if {[catch {
             set record_path [file join $axtune_root build size $cell sizing.csv]
             set chosen [axtune::size::chosen_row $record_path]
             if {$chosen eq ""} {
-                set channel [open $record_path]
-                set table [read $channel]
-                close $channel
-                set channel [open [file join $axtune_root cells $cell sizing.csv] w]
-                puts $channel "# $summary"
-                puts $channel "# each row is one evaluation, whose folder was build/size/$cell/N with N its place among the rows"
-                puts $channel "# no feasible point: the schematic keeps its sizes"
-                puts -nonewline $channel $table
-                close $channel
+                commit_record $cell $summary [list "# no feasible point: the schematic keeps its sizes"]
                 puts "size $cell: no feasible point, the schematic stays as it is"
                 exit 0
             }
@@ -373,19 +380,11 @@ if {[catch {
                 }
             }
             set deck_line "# the deck on the chosen point: [join [lmap {corner_name values} $figures {format {%s leak ratio %.4f, delay ratio %.4f} $corner_name [dict get $values leak_ratio] [dict get $values delay_ratio]}] {; }]"
-            set channel [open $record_path]
-            set table [read $channel]
-            close $channel
-            set channel [open [file join $axtune_root cells $cell sizing.csv] w]
-            puts $channel "# $summary"
-            puts $channel "# each row is one evaluation, whose folder was build/size/$cell/N with N its place among the rows"
-            puts $channel "# chosen: evaluation $number ([dict get $row move] in round [dict get $row round])"
-            puts $channel $deck_line
+            set comments [list "# chosen: evaluation $number ([dict get $row move] in round [dict get $row round])" $deck_line]
             if {[llength $failures]} {
-                puts $channel "# not written back: the deck fails its rows with [join $failures {, }]"
+                lappend comments "# not written back: the deck fails its rows with [join $failures {, }]"
             }
-            puts -nonewline $channel $table
-            close $channel
+            commit_record $cell $summary $comments
             if {[llength $failures]} {
                 puts "size $cell: the deck fails the chosen point with [join $failures {, }], so the schematic stays as it is"
                 exit 0
