@@ -69,76 +69,46 @@ proc axtune::datasheet::liberty_pins {path cell} {
 
 # SIZING RECORD
 
-# A committed sizing record: its comment lines without the #, and its rows
-# as dicts. The first comment names the run that made it.
+# A committed sizing record as read by axtune::size::read_record, checked
+# for what a page needs. The first comment names the run that made it.
 proc axtune::datasheet::read_record {path} {
-    if {![file exists $path]} {
-        error "datasheet: no sizing record $path"
-    }
-    set channel [open $path]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
-    set comments {}
-    set table {}
-    foreach line $lines {
-        if {[string match #* $line]} {
-            lappend comments [string trim [string range $line 1 end]]
-        } else {
-            lappend table $line
-        }
-    }
+    set record [axtune::size::read_record $path]
+    set comments [dict get $record comments]
     if {![llength $comments] || ![string match "made by *" [lindex $comments 0]]} {
         error "datasheet: $path does not name the run that made it"
     }
-    set header [split [lindex $table 0] ,]
-    foreach column {round move tracks leak_ss_100C_1v60 delay_ss_100C_1v60 verdict chosen} {
-        if {$column ni $header} {
+    foreach column {round move tracks leak_ss_100C_1v60 delay_ss_100C_1v60 verdict} {
+        if {$column ni [dict get $record header]} {
             error "datasheet: $path has no column $column"
         }
     }
-    set rows {}
-    foreach line [lrange $table 1 end] {
-        set values [split $line ,]
-        if {[llength $values] != [llength $header]} {
-            error "datasheet: $path has a row of [llength $values] fields: '$line'"
-        }
-        set row [dict create]
-        foreach column $header value $values {
+    foreach row [dict get $record rows] {
+        dict for {column value} $row {
             if {[regexp {^(leak|delay)_} $column] && $value ne "" && ![axtune::characterise::is_number $value]} {
                 error "datasheet: $path has $column '$value'"
             }
-            dict set row $column $value
         }
         if {[dict get $row chosen] ni {0 1}} {
             error "datasheet: $path has chosen '[dict get $row chosen]'"
         }
-        lappend rows $row
     }
-    if {![llength $rows]} {
+    if {![llength [dict get $record rows]]} {
         error "datasheet: $path has no rows"
     }
-    return [dict create comments $comments rows $rows]
+    return $record
 }
 
 # The chosen row of a record, or "" for a run with no feasible point, which
 # its record must say.
 proc axtune::datasheet::chosen {record} {
-    set found {}
-    foreach row [dict get $record rows] {
-        if {[dict get $row chosen]} {
-            lappend found $row
-        }
-    }
-    if {[llength $found] > 1} {
-        error "datasheet: the sizing record has [llength $found] chosen rows"
-    }
-    if {![llength $found]} {
+    set found [axtune::size::chosen $record]
+    if {$found eq ""} {
         if {"no feasible point: the schematic keeps its sizes" ni [dict get $record comments]} {
             error "datasheet: the sizing record has no chosen row and does not say why"
         }
         return ""
     }
-    return [lindex $found 0]
+    return [lindex $found 1]
 }
 
 # PAGE

@@ -429,17 +429,12 @@ proc axtune::measure::disagreement {values_path measure_folder cells} {
 # miss}, or {} for a record that wrote no point back. A record
 # without a chosen row, or a measure file without a corner, fails.
 proc axtune::measure::sizing_agreement {record_path measure_path tolerance} {
-    if {![file exists $record_path]} {
-        error "measure: no sizing record $record_path"
-    }
-    set channel [open $record_path]
-    set text [read $channel]
-    close $channel
-    set lines [split $text \n]
-    if {[lsearch -glob $lines "# not written back*"] >= 0 || [lsearch -glob $lines "# no feasible point*"] >= 0} {
+    set sizing [axtune::size::read_record $record_path]
+    set comments [dict get $sizing comments]
+    if {[lsearch -glob $comments "not written back*"] >= 0 || [lsearch -glob $comments "no feasible point*"] >= 0} {
         return {}
     }
-    set chosen [axtune::size::chosen_row $record_path]
+    set chosen [axtune::size::chosen $sizing]
     if {$chosen eq ""} {
         error "measure: $record_path has no chosen row"
     }

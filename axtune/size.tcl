@@ -1132,35 +1132,54 @@ proc axtune::size::deck_check {root cell folder} {
     return $figures
 }
 
-# The chosen row of a sizing record and its evaluation number, which is its
-# place among the rows, as the evaluations are numbered in that order. The
-# committed record's lines that start with # are not rows.
-proc axtune::size::chosen_row {path} {
+# A sizing record as path, comments (its lines that start with #, without
+# the # and the spaces after it), header and rows, each row a dict of the
+# header's fields.
+proc axtune::size::read_record {path} {
     if {![file exists $path]} {
         error "size: no sizing record $path"
     }
     set channel [open $path]
-    set lines [lsearch -all -inline -not [split [string trimright [read $channel] \n] \n] #*]
+    set lines [split [string trimright [read $channel] \n] \n]
     close $channel
-    set header [split [lindex $lines 0] ,]
-    set column [lsearch -exact $header chosen]
-    if {$column < 0} {
+    set comments {}
+    foreach line [lsearch -all -inline $lines #*] {
+        lappend comments [string trim [string range $line 1 end]]
+    }
+    set table [lsearch -all -inline -not $lines #*]
+    set header [split [lindex $table 0] ,]
+    if {"chosen" ni $header} {
         error "size: $path has no chosen column"
     }
-    set found {}
-    set number 0
-    foreach line [lrange $lines 1 end] {
-        incr number
+    set rows {}
+    foreach line [lrange $table 1 end] {
         set values [split $line ,]
         if {[llength $values] != [llength $header]} {
-            error "size: $path has a row of [llength $values] fields"
+            error "size: $path has a row of [llength $values] fields: '$line'"
         }
-        if {[lindex $values $column] eq "1"} {
-            lappend found [list $number [dict create {*}[concat {*}[lmap key $header value $values {list $key $value}]]]]
+        lappend rows [dict create {*}[concat {*}[lmap key $header value $values {list $key $value}]]]
+    }
+    return [dict create path $path comments $comments header $header rows $rows]
+}
+
+# The chosen row of a record read by read_record and its evaluation number,
+# which is its place among the rows, as the evaluations are numbered in that
+# order, or "" when no row is chosen.
+proc axtune::size::chosen {record} {
+    set found {}
+    set number 0
+    foreach row [dict get $record rows] {
+        incr number
+        if {[dict get $row chosen] eq "1"} {
+            lappend found [list $number $row]
         }
     }
     if {[llength $found] > 1} {
-        error "size: $path has [llength $found] chosen rows"
+        error "size: [dict get $record path] has [llength $found] chosen rows"
     }
     return [lindex $found 0]
+}
+
+proc axtune::size::chosen_row {path} {
+    return [chosen [read_record $path]]
 }

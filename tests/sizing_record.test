@@ -14,28 +14,21 @@ foreach step {template netlist function characterise measure size} {
 foreach record [lsort [glob -nocomplain -directory [file join $root cells] */sizing.csv]] {
     set cell [file tail [file dirname $record]]
     test sizing-record-$cell "the chosen row of $cell is feasible and is its schematic" -body {
-        set channel [open $record]
-        set text [read $channel]
-        close $channel
-        set comments [lsearch -all -inline [split $text \n] #*]
-        set table [join [lsearch -all -inline -not [split $text \n] #*] \n]
-        close [file tempfile table_path axtune_sizing_record]
-        set channel [open $table_path w]
-        puts -nonewline $channel $table
-        close $channel
-        set chosen [axtune::size::chosen_row $table_path]
-        file delete $table_path
-        set header [split [lindex [split $table \n] 0] ,]
-        set rows [lrange [split [string trim $table \n] \n] 1 end]
+        set sizing [axtune::size::read_record $record]
+        set comments [dict get $sizing comments]
+        set rows [dict get $sizing rows]
+        set chosen [axtune::size::chosen $sizing]
         set problems {}
-        if {[lsearch -glob $comments "# no feasible point*"] >= 0} {
+        if {[lsearch -glob $comments "no feasible point*"] >= 0} {
             if {$chosen ne ""} {
                 lappend problems "a chosen row"
             }
-            if {[llength [lsearch -all -regexp $rows {,feasible,[01]$}]]} {
-                lappend problems "a feasible row"
+            foreach row $rows {
+                if {[dict get $row verdict] eq "feasible"} {
+                    lappend problems "a feasible row"
+                }
             }
-            set row [dict create {*}[concat {*}[lmap key $header value [split [lindex $rows 0] ,] {list $key $value}]]]
+            set row [lindex $rows 0]
         } elseif {$chosen eq ""} {
             error "no chosen row"
         } else {
@@ -43,7 +36,7 @@ foreach record [lsort [glob -nocomplain -directory [file join $root cells] */siz
             if {[dict get $row verdict] ne "feasible"} {
                 lappend problems "the chosen row is [dict get $row verdict]"
             }
-            if {[lsearch -glob $comments "# not written back*"] >= 0} {
+            if {[lsearch -glob $comments "not written back*"] >= 0} {
                 lappend problems "not written back"
             }
         }
