@@ -1,5 +1,8 @@
 namespace eval axtune::arrange {
     namespace path {::tcl::mathfunc ::axtune::template}
+    # Nodes of the search over repairs, each a placement and at most one
+    # channel route. It is counted, never timed.
+    variable node_limit_default 2000
 }
 
 # All positions are Magic database units of 5 nm (magscale 1 2). Gates and
@@ -88,8 +91,67 @@ proc axtune::arrange::track_x {k} {
 # order, and keeps the narrowest arrangement in whole tracks that the channel
 # router accepts, then the one whose ports best keep their planned sides, as
 # drawn or mirrored, then one that is not mirrored, then the one with the least
-# drawn width, then the one with fewer tracks, then the first.
-proc axtune::arrange::layout {netlist plan} {
+# drawn width, then the one with fewer tracks, then the first. Each
+# orientation takes the narrowest repair of each round. Only when that greedy
+# result is over the area bound, or refused, does the depth-first search over
+# the same repairs run.
+proc axtune::arrange::layout {netlist plan {node_limit ""}} {
+    variable node_limit_default
+    if {$node_limit eq ""} {
+        set node_limit $node_limit_default
+    }
+    lassign [prepare $netlist $plan] rows devices sides weights
+    set path_count [expr {[llength [dict get $rows up]] + [llength [dict get $rows down]]}]
+
+    # GREEDY CHOICE
+    set best ""
+    set failures {}
+    for {set variant 0} {$variant < 2 ** $path_count} {incr variant} {
+        set flips [variant_flips $rows $variant]
+        # A refused arrangement is the next one's chance; any other error is a fault.
+        if {[catch {arrange $rows $flips $devices $plan} arrangement options]} {
+            if {![regexp {^(channel|arrange): } $arrangement]} {
+                return -options $options $arrangement
+            }
+            lappend failures $arrangement
+            continue
+        }
+        set score [score $arrangement $sides]
+        if {$best eq "" || [better $score $best_score]} {
+            set best [dict merge $arrangement [dict create variant $variant mirror [lindex $score 2]]]
+            set best_score $score
+        }
+    }
+
+    # SEARCH OVER REPAIRS
+    set search [dict create run 0 nodes 0 complete 1 limit $node_limit]
+    set bound [dict get $plan area_bound]
+    if {![string is integer -strict $bound] || $bound < 1} {
+        error "arrange: the area bound '$bound' is not a whole number of tracks"
+    }
+    if {$best eq "" || [tracks_of $best] > $bound} {
+        set search [search $rows $devices $plan $sides [expr {$best eq "" ? "" : [tracks_of $best]}] $node_limit]
+        if {[dict get $search arrangement] ne ""} {
+            set best [dict get $search arrangement]
+        }
+        dict unset search arrangement
+    }
+    if {$best eq ""} {
+        set reasons [lsort -unique $failures]
+        set line "arrange: no arrangement of [dict get $netlist name] routes: [join [lrange $reasons 0 3] {; }]"
+        if {![dict get $search complete]} {
+            append line "; the search stopped at its limit of $node_limit nodes"
+        }
+        error $line
+    }
+    dict set best weights $weights
+    dict set best search $search
+    return $best
+}
+
+# The rows, devices, port sides and gate weights of a netlist, after the
+# checks that no arrangement could pass.
+proc axtune::arrange::prepare {netlist plan} {
     set devices [dict create]
     foreach device [dict get $netlist devices] {
         dict set devices [dict get $device name] $device
@@ -125,49 +187,175 @@ proc axtune::arrange::layout {netlist plan} {
     if {$path_count > 6} {
         error "arrange: $path_count sub-cells are more than the arrangement search takes"
     }
+    return [list $rows $devices $sides $weights]
+}
 
-    set best ""
-    set failures {}
-    set variants [expr {2 ** $path_count}]
-    for {set variant 0} {$variant < $variants} {incr variant} {
-        set flips [dict create]
-        set bit 0
-        foreach row {up down} {
-            set index 0
-            foreach path [dict get $rows $row] {
-                dict set flips $row $index [expr {($variant >> $bit) & 1}]
-                incr bit
-                incr index
-            }
+# The orientation of each sub-cell in variant number v: bit k flips the k-th
+# sub-cell, pull-up sub-cells first.
+proc axtune::arrange::variant_flips {rows variant} {
+    set flips [dict create]
+    set bit 0
+    foreach row {up down} {
+        set index 0
+        foreach path [dict get $rows $row] {
+            dict set flips $row $index [expr {($variant >> $bit) & 1}]
+            incr bit
+            incr index
         }
-        # A refused arrangement is the next one's chance; any other error is a fault.
-        if {[catch {arrange $rows $flips $devices $plan} arrangement options]} {
-            if {![regexp {^(channel|arrange): } $arrangement]} {
-                return -options $options $arrangement
-            }
-            lappend failures $arrangement
+    }
+    return $flips
+}
+
+# The mirror image of an arrangement is as wide, so it counts with the side
+# cost of whichever of the two keeps the pin plan better.
+proc axtune::arrange::score {arrangement sides} {
+    set cost [side_cost $arrangement $sides]
+    set mirrored_cost [side_cost [mirrored $arrangement] $sides]
+    return [list [dict get $arrangement width] [min $cost $mirrored_cost] [expr {$mirrored_cost < $cost}] \
+        [dict get $arrangement right] [dict get $arrangement used]]
+}
+
+proc axtune::arrange::tracks_of {arrangement} {
+    return [expr {[dict get $arrangement width] / [u width_grid]}]
+}
+
+# Depth-first search over the repairs, from the unrepaired arrangement of
+# each orientation in turn. A state is an orientation with its columns,
+# clearances and port choices, and each state is taken once, whatever the
+# order of the repairs that reached it. Every state placed is a node. A state
+# as wide as the best arrangement found so far, in whole tracks, is cut,
+# since a repair never narrows a cell. The search stops at the first
+# arrangement within the area bound, and after limit nodes. best_tracks is
+# the width of the greedy result, or "" when it was refused. Returns run,
+# nodes, complete (0 when the limit stopped it), limit and arrangement, the
+# narrowest arrangement narrower than best_tracks, or "".
+proc axtune::arrange::search {rows devices plan sides best_tracks limit} {
+    if {![string is integer -strict $limit] || $limit < 1} {
+        error "arrange: the node limit '$limit' is not a positive whole number"
+    }
+    set bound [dict get $plan area_bound]
+    set ports [dict keys [dict get $plan pins]]
+    set grid [u width_grid]
+    set path_count [expr {[llength [dict get $rows up]] + [llength [dict get $rows down]]}]
+    set seen [dict create]
+    set nodes 0
+    set complete 1
+    set found ""
+    set stack {}
+    for {set variant [expr {2 ** $path_count - 1}]} {$variant >= 0} {incr variant -1} {
+        set sequence [orient $rows [variant_flips $rows $variant]]
+        set columns [share_columns [align $sequence $devices]]
+        lappend stack [dict create variant $variant sequence $sequence columns $columns extras {} \
+            port_choice [dict create]]
+    }
+    while {[llength $stack]} {
+        set state [lindex $stack end]
+        set stack [lrange $stack 0 end-1]
+        set key [state_key $state]
+        if {[dict exists $seen $key]} {
             continue
         }
-        # The mirror image of an arrangement is as wide, so it counts with the
-        # side cost of whichever of the two keeps the pin plan better.
-        set cost [side_cost $arrangement $sides]
-        set mirrored_cost [side_cost [mirrored $arrangement] $sides]
-        set mirror [expr {$mirrored_cost < $cost}]
-        set score [list [dict get $arrangement width] [min $cost $mirrored_cost] $mirror \
-            [dict get $arrangement right] [dict get $arrangement used]]
-        if {$best eq "" || [better $score $best_score]} {
-            set best $arrangement
-            set best_score $score
-            dict set best variant $variant
-            dict set best mirror $mirror
+        if {$nodes >= $limit} {
+            set complete 0
+            break
         }
+        dict set seen $key 1
+        incr nodes
+        if {[catch {place [dict get $state sequence] [dict get $state columns] $devices \
+                [dict get $state extras] $ports} placement]} {
+            if {![string match {arrange: *} $placement]} {
+                error $placement
+            }
+            continue
+        }
+        if {$best_tracks ne "" && [dict get $placement width] / $grid >= $best_tracks} {
+            continue
+        }
+        # A refusal ends the branch as it ends a greedy choice; any other
+        # error is a fault.
+        if {[catch {route_placed [dict get $state sequence] $placement $devices $plan \
+                [dict get $state port_choice]} attempt options]} {
+            if {![regexp {^(channel|arrange): } $attempt]} {
+                return -options $options $attempt
+            }
+            continue
+        }
+        if {[dict get $attempt status] eq "routed"} {
+            set found [dict merge [dict get $attempt arrangement] [dict create variant [dict get $state variant]]]
+            set best_tracks [tracks_of $found]
+            dict set found mirror [lindex [score $found $sides] 2]
+            if {$best_tracks <= $bound} {
+                break
+            }
+            continue
+        }
+
+        # CHILDREN
+        # The repairs are taken in their sorted order, so that the order in
+        # which the refusal listed them does not matter.
+        set children {}
+        foreach repair [lsort -dictionary [repairs $attempt]] {
+            lassign [apply_repair $repair [dict get $state columns] [dict get $state extras] \
+                [dict get $state port_choice]] columns extras port_choice
+            lappend children [dict replace $state columns $columns extras $extras port_choice $port_choice]
+        }
+        lappend stack {*}[lreverse $children]
     }
-    if {$best eq ""} {
-        set reasons [lsort -unique $failures]
-        error "arrange: no arrangement of [dict get $netlist name] routes: [join [lrange $reasons 0 3] {; }]"
+    return [dict create run 1 nodes $nodes complete $complete limit $limit arrangement $found]
+}
+
+# A state as the same key whatever the order of the repairs that made it.
+proc axtune::arrange::state_key {state} {
+    set choices {}
+    foreach port [lsort [dict keys [dict get $state port_choice]]] {
+        lappend choices $port [dict get $state port_choice $port]
     }
-    dict set best weights $weights
-    return $best
+    return [list [dict get $state variant] [dict get $state columns] [lsort -unique [dict get $state extras]] $choices]
+}
+
+# The report line of the search.
+proc axtune::arrange::search_line {cell arrangement bound} {
+    set search [dict get $arrangement search]
+    if {![dict get $search run]} {
+        return "$cell arrangement search not run, as the greedy choice is within the area bound"
+    }
+    set tracks [tracks_of $arrangement]
+    set line "$cell arrangement search [dict get $search nodes] nodes of [dict get $search limit]"
+    if {![dict get $search complete]} {
+        return "$line, stopped at the node limit, keeps the narrowest arrangement found, $tracks tracks"
+    }
+    if {$tracks <= $bound} {
+        return "$line, complete, stopped at the first arrangement within the area bound, $tracks tracks"
+    }
+    return "$line, complete, none narrower than $tracks tracks"
+}
+
+# CPU TIME
+
+# The CPU seconds, user and system, that this process has used, from the
+# text of /proc/self/stat and the clock ticks a second.
+proc axtune::arrange::cpu_seconds {{stat ""} {ticks ""}} {
+    if {$stat eq ""} {
+        set channel [open /proc/self/stat]
+        set stat [read $channel]
+        close $channel
+    }
+    if {$ticks eq ""} {
+        set ticks [exec getconf CLK_TCK]
+    }
+    # The command name may hold spaces and parentheses, so the fields are
+    # read after its last closing parenthesis.
+    set end [string last ")" $stat]
+    set fields [regexp -all -inline {\S+} [string range $stat [expr {$end + 1}] end]]
+    if {$end < 0 || [llength $fields] < 13} {
+        error "arrange: no CPU times in the process status '[string range $stat 0 80]'"
+    }
+    lassign [lrange $fields 11 12] user system
+    if {![string is integer -strict $user] || ![string is integer -strict $system]
+            || ![string is integer -strict $ticks] || $ticks < 1} {
+        error "arrange: the process status gives CPU times '$user' and '$system' at '$ticks' ticks a second"
+    }
+    return [expr {($user + $system) / double($ticks)}]
 }
 
 # Ports planned on the left should lie left and those on the right should lie
@@ -670,6 +858,10 @@ proc axtune::arrange::port_pins {pins plan width port_choice} {
 
 proc axtune::arrange::try_route {sequence columns devices plan extras port_choice} {
     set placement [place $sequence $columns $devices $extras [dict keys [dict get $plan pins]]]
+    return [route_placed $sequence $placement $devices $plan $port_choice]
+}
+
+proc axtune::arrange::route_placed {sequence placement devices plan port_choice} {
     lassign [channel_pins $sequence $placement $devices] pins spill_blocked
     if {[catch {port_pins $pins $plan [dict get $placement width] $port_choice} port_list]} {
         return [dict create status refused message $port_list causes {} pins $pins placement $placement]
@@ -880,6 +1072,9 @@ proc axtune::arrange::apply_repair {repair columns extras port_choice} {
         }
         clear {
             lappend extras [lrange $repair 1 3]
+        }
+        default {
+            error "arrange: '$repair' is no repair"
         }
     }
     return [list $columns $extras $port_choice]

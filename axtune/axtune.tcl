@@ -230,12 +230,16 @@ if {[catch {
                 usage
             }
             lassign $argv - cell netlist_path out_path
+            set cpu_start [axtune::arrange::cpu_seconds]
             lassign [plan_cell $cell $netlist_path] plan netlist arrangement layout
+            set cpu [expr {[axtune::arrange::cpu_seconds] - $cpu_start}]
             axtune::draw::write_plan $out_path $layout $cell [dict get $netlist ports] $plan
             if {$arrangement ne ""} {
                 puts [axtune::views::arrangement_report $cell $arrangement]
                 puts [axtune::arrange::bound_line $cell [axtune::arrange::width_check $arrangement $plan]]
+                puts [axtune::arrange::search_line $cell $arrangement [dict get $plan area_bound]]
             }
+            puts [format "%s plan CPU time %.2f s" $cell $cpu]
         }
         characterise {
             if {[llength $argv] < 4} {

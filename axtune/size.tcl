@@ -4,6 +4,9 @@ namespace eval axtune::size {
     # grids and the comparisons of points are exact.
     variable ladder {150 160 170 180 200 250 360 600}
     variable minimum_finger 420
+    # The widest finger that each row holds: a pfet finger inside the n-well
+    # and an nfet finger clear of it, from the slice template's rows.
+    variable maximum_finger {pfet 1620 nfet 1460}
     variable first_step 160
     variable last_step 10
     variable first_stride 2
@@ -82,6 +85,7 @@ proc axtune::size::key {point} {
 proc axtune::size::problem {groups point} {
     variable ladder
     variable minimum_finger
+    variable maximum_finger
     dict for {group description} $groups {
         lassign [sizes $point $group] w l fingers
         if {$w % 10} {
@@ -95,6 +99,10 @@ proc axtune::size::problem {groups point} {
         }
         if {$w / $fingers < $minimum_finger} {
             return "$group finger W [um [expr {$w / $fingers}]] is under [um $minimum_finger]"
+        }
+        set widest [dict get $maximum_finger [dict get $description type]]
+        if {$w > $widest * $fingers} {
+            return "$group finger W [um [expr {$w / $fingers}]] is over the row's [um $widest]"
         }
         if {$l ni $ladder} {
             return "$group L [um $l] is off the ladder"
@@ -259,6 +267,12 @@ proc axtune::size::moves {groups point steps map first} {
         if {$above ne ""} {
             lappend moves [list $group bin_above [with $point $group [expr {$above * $fingers}] $l $fingers]]
         }
+        lappend moves [list $group finger_more [with $point $group [split_width $w [expr {$fingers + 1}]] $l \
+            [expr {$fingers + 1}]]]
+        if {$fingers > 1} {
+            lappend moves [list $group finger_less [with $point $group [split_width $w [expr {$fingers - 1}]] $l \
+                [expr {$fingers - 1}]]]
+        }
     }
 
     # ROW MOVES
@@ -301,6 +315,19 @@ proc axtune::size::moves {groups point steps map first} {
         }
     }
     return $valid
+}
+
+# The W nearest w, the lower of two at one distance, that is on the 0.01 um
+# grid and splits into fingers on the 0.005 um grid, so that a finger move
+# keeps the group's total W where it can.
+proc axtune::size::split_width {w fingers} {
+    set grid 10
+    while {$grid % (5 * $fingers)} {
+        incr grid 10
+    }
+    set below [expr {$w / $grid * $grid}]
+    set above [expr {$below + $grid}]
+    return [expr {$w - $below <= $above - $w ? $below : $above}]
 }
 
 # JUDGEMENT

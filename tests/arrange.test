@@ -378,6 +378,174 @@ test arrange-search-refusal-collected "refusals of every arrangement are reporte
     }
 } -match glob -result {arrange: no arrangement of * routes: *channel: no room*}
 
+# SEARCH OVER REPAIRS
+
+proc ebufn_case {{bound_file ebufn_bound_10.tcl}} {
+    global arrange_cases
+    list [axtune::netlist::read [file join $arrange_cases ebufn_two_fingers.spice]] \
+        [axtune::netlist::read_plan [file join $arrange_cases $bound_file]]
+}
+
+# At two output fingers of 0.84 um (pfet) over 0.42 um (nfet) the greedy
+# choice is 11 tracks. With a bound of 10 the search runs and stops at its
+# 11th node, the first arrangement of 10 tracks.
+test arrange-search-within "the search finds an arrangement within the bound where the greedy choice is over it" -body {
+    lassign [ebufn_case] netlist plan
+    set arrangement [axtune::arrange::layout $netlist $plan]
+    list [axtune::arrange::tracks_of $arrangement] [dict get $arrangement search]
+} -result {10 {run 1 nodes 11 complete 1 limit 2000}}
+
+test arrange-search-at-limit "a search that needs exactly its node limit completes" -body {
+    lassign [ebufn_case] netlist plan
+    set arrangement [axtune::arrange::layout $netlist $plan 11]
+    list [axtune::arrange::tracks_of $arrangement] [dict get $arrangement search] \
+        [axtune::arrange::search_line cell $arrangement 10]
+} -result {10 {run 1 nodes 11 complete 1 limit 11} {cell arrangement search 11 nodes of 11, complete, stopped at the first arrangement within the area bound, 10 tracks}}
+
+test arrange-search-under-limit "a search one node short stops and keeps the greedy choice" -body {
+    lassign [ebufn_case] netlist plan
+    set arrangement [axtune::arrange::layout $netlist $plan 10]
+    list [axtune::arrange::tracks_of $arrangement] [dict get $arrangement search] \
+        [axtune::arrange::search_line cell $arrangement 10]
+} -result {11 {run 1 nodes 10 complete 0 limit 10} {cell arrangement search 10 nodes of 10, stopped at the node limit, keeps the narrowest arrangement found, 11 tracks}}
+
+test arrange-search-line-complete "a complete search over the bound says that none is narrower" -body {
+    axtune::arrange::search_line cell {width 920 search {run 1 nodes 956 complete 1 limit 2000}} 9
+} -result {cell arrangement search 956 nodes of 2000, complete, none narrower than 10 tracks}
+
+test arrange-search-not-run "a greedy choice within the bound is kept without a search" -body {
+    set arrangement [axtune::arrange::layout [einvn] [axtune::netlist::read_plan $einvn_plan]]
+    list [dict get $arrangement search] [axtune::arrange::search_line cell $arrangement 5]
+} -result {{run 0 nodes 0 complete 1 limit 2000} {cell arrangement search not run, as the greedy choice is within the area bound}}
+
+# Listed in either order, the repairs of a refusal give the same search. It
+# starts from the greedy choice's 11 tracks, as layout starts it.
+proc ebufn_search {{bound 10}} {
+    lassign [ebufn_case] netlist plan
+    dict set plan area_bound $bound
+    lassign [axtune::arrange::prepare $netlist $plan] rows devices sides
+    axtune::arrange::search $rows $devices $plan $sides 11 2000
+}
+
+test arrange-search-repair-order "repairs listed in reverse give the same arrangement and node count" -body {
+    set forward [ebufn_search]
+    rename axtune::arrange::repairs axtune::arrange::saved_repairs
+    proc axtune::arrange::repairs {attempt} {
+        lreverse [axtune::arrange::saved_repairs $attempt]
+    }
+    try {
+        set backward [ebufn_search]
+    } finally {
+        rename axtune::arrange::repairs {}
+        rename axtune::arrange::saved_repairs axtune::arrange::repairs
+    }
+    list [expr {[dict get $forward arrangement columns] eq [dict get $backward arrangement columns]}] \
+        [expr {[dict get $forward arrangement positions] eq [dict get $backward arrangement positions]}] \
+        [dict get $forward nodes] [dict get $backward nodes]
+} -result {1 1 11 11}
+
+# Two clearances of the same 90 units, applied in both orders, and a split
+# with a clearance whose column it renumbers, in both orders.
+test arrange-search-same-state "one set of repairs reached in two orders is one state" -body {
+    set columns {{0 0} {1 1} {2 2}}
+    set first {clear {column 0} {column 1} 90}
+    set second {clear {column 1} {column 2} 90}
+    set keys {}
+    foreach order [list [list $first $second] [list $second $first]] {
+        set state [dict create variant 0 columns $columns extras {} port_choice {}]
+        foreach repair $order {
+            lassign [axtune::arrange::apply_repair $repair [dict get $state columns] [dict get $state extras] \
+                [dict get $state port_choice]] c e p
+            set state [dict replace $state columns $c extras $e port_choice $p]
+        }
+        lappend keys [axtune::arrange::state_key $state]
+    }
+    set split_first [axtune::arrange::apply_repair {clear {column 0} {column 3} 90} \
+        {*}[axtune::arrange::apply_repair {split 1} $columns {} {}]]
+    set clear_first [axtune::arrange::apply_repair {split 1} \
+        {*}[axtune::arrange::apply_repair {clear {column 0} {column 2} 90} $columns {} {}]]
+    list [expr {[lindex $keys 0] eq [lindex $keys 1]}] [expr {$split_first eq $clear_first}] $split_first
+} -result {1 1 {{{0 0} {1 -1} {-1 1} {2 2}} {{{column 0} {column 3} 90}} {}}}
+
+# With a bound of 9 the search is complete at 956 nodes with 10 tracks, and
+# it takes states off its stack that it reached before.
+test arrange-search-counted-once "a search places each state once, however often it reaches it" -body {
+    set ::placed {}
+    set ::taken 0
+    rename axtune::arrange::place axtune::arrange::saved_place
+    proc axtune::arrange::place {sequence columns devices extras {ports {}}} {
+        lappend ::placed [axtune::arrange::state_key [uplevel 1 {set state}]]
+        axtune::arrange::saved_place $sequence $columns $devices $extras $ports
+    }
+    rename axtune::arrange::state_key axtune::arrange::saved_state_key
+    proc axtune::arrange::state_key {state} {
+        incr ::taken
+        axtune::arrange::saved_state_key $state
+    }
+    try {
+        set search [ebufn_search 9]
+    } finally {
+        rename axtune::arrange::place {}
+        rename axtune::arrange::saved_place axtune::arrange::place
+        rename axtune::arrange::state_key {}
+        rename axtune::arrange::saved_state_key axtune::arrange::state_key
+    }
+    list [llength $::placed] [llength [lsort -unique $::placed]] [dict get $search nodes] \
+        [dict get $search complete] [axtune::arrange::tracks_of [dict get $search arrangement]] \
+        [expr {$::taken - [llength $::placed] > 100}]
+} -result {956 956 956 1 10 1}
+
+test arrange-search-garbled-repair "a repair of no known kind is refused" -body {
+    axtune::arrange::apply_repair {move {column 1}} {{0 0}} {} {}
+} -returnCodes error -result {arrange: 'move {column 1}' is no repair}
+
+test arrange-search-garbled-limit "a node limit that is not a whole number is refused" -body {
+    lassign [ebufn_case] netlist plan
+    axtune::arrange::layout $netlist $plan many
+} -returnCodes error -result {arrange: the node limit 'many' is not a positive whole number}
+
+test arrange-search-garbled-bound "an area bound that is not a whole number is refused" -body {
+    lassign [ebufn_case] netlist plan
+    axtune::arrange::layout $netlist [dict replace $plan area_bound nine]
+} -returnCodes error -result {arrange: the area bound 'nine' is not a whole number of tracks}
+
+# The plan command of a copy of the tool, whose cell has a garbled area
+# bound, fails with the plan reader's message and writes no plan.
+test arrange-plan-garbled-writes-nothing "a garbled plan fails the plan command and writes nothing" -body {
+    set root [file join [tcltest::temporaryDirectory] garbled_plan_root]
+    file delete -force $root
+    file mkdir [file join $root cells axtune_ebufn_2]
+    file copy [file join $here .. axtune] [file join $root axtune]
+    file copy [file join $arrange_cases garbled_bound.tcl] [file join $root cells axtune_ebufn_2 cell.tcl]
+    set out [file join $root axtune_ebufn_2.plan]
+    set code [catch {exec tclsh [file join $root axtune axtune.tcl] plan axtune_ebufn_2 \
+        [file join $arrange_cases ebufn_two_fingers.spice] $out 2>@1} message]
+    set written [file exists $out]
+    file delete -force $root
+    list $code $written [regsub {plan: \S+: } [lindex [split $message \n] 0] {plan: CELL: }]
+} -result {1 0 {axtune: plan: CELL: area_bound nine is not a whole number of tracks}}
+
+# CPU TIME
+
+# The fields after the command name: state, parent, group, session, terminal,
+# foreground group, flags, four fault counts, then user 250 and system 50
+# ticks.
+test arrange-cpu-seconds "user and system ticks over the ticks a second" -body {
+    axtune::arrange::cpu_seconds {8055 (tcl (sh)) R 8053 8053 5505 0 -1 4194304 102 0 0 0 250 50 0 0 20 0} 100
+} -result 3.0
+
+test arrange-cpu-seconds-garbled "a process status without the CPU fields is refused" -body {
+    axtune::arrange::cpu_seconds {8055 (tclsh) R 8053} 100
+} -returnCodes error -result {arrange: no CPU times in the process status '8055 (tclsh) R 8053'}
+
+test arrange-cpu-seconds-ticks "a clock of no ticks a second is refused" -body {
+    axtune::arrange::cpu_seconds {8055 (tclsh) R 8053 8053 5505 0 -1 4194304 102 0 0 0 250 50 0 0 20 0} 0
+} -returnCodes error -result {arrange: the process status gives CPU times '250' and '50' at '0' ticks a second}
+
+test arrange-cpu-seconds-own "this process has used some CPU time" -body {
+    expr {[axtune::arrange::cpu_seconds] > 0}
+} -result 1
+
 # PIN SIDES
 
 test arrange-side-cost-kept "ports on their planned sides cost less" -body {
@@ -460,6 +628,6 @@ test arrange-unreachable-spill-causes "a spill of a net with a pull-down pin is 
         rename axtune::channel::route {}
         rename axtune::channel::saved_route axtune::channel::route
     }
-} -result {arrange: no arrangement of einvn_like routes: arrange: spilled net Z has a pin that is not a pull-up contact, which the spill track cannot reach}
+} -result {arrange: no arrangement of einvn_like routes: arrange: spilled net Z has a pin that is not a pull-up contact, which the spill track cannot reach; the search stopped at its limit of 2000 nodes}
 
 cleanupTests

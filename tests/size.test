@@ -171,7 +171,7 @@ test size-refused-round-goes-on "a refused move leaves the round to accept anoth
     list [dict get $refused result] [lindex $::lines 0] \
         [expr {[dict get $search rounds] > 1}] [expr {[dict get $search chosen] ne ""}]
 } -result {{refused 1 reason {no room for the spill track} feasible 0}\
-    {size round 1, phase 2, leak tt 0.8824 ss 0.8824, delay tt 0.8500 ss 0.8500, 7 evaluations, accepted n l_up}\
+    {size round 1, phase 2, leak tt 0.8824 ss 0.8824, delay tt 0.8500 ss 0.8500, 8 evaluations, accepted n l_up}\
     1 1}
 
 test size-refused-start "a refused start gives way to a simulated point" -body {
@@ -520,7 +520,7 @@ test size-missing-corner "a result without the ss delay ratio stops the search" 
 test size-short-results "an evaluator that gives fewer results than points stops the search" -body {
     axtune::size::search $one_group [one_finger 1.0 0.15] {apply {{points} {return [list [result 1.0 1.0]]}}} \
         -area 6 -disagreement $even -print keep_line
-} -returnCodes error -result {size: the evaluation of round 1 gave 1 results for 7 points}
+} -returnCodes error -result {size: the evaluation of round 1 gave 1 results for 8 points}
 
 test size-refused-without-reason "a refusal without a reason stops the search" -body {
     run $one_group [one_finger 1.0 0.15] {apply {{point} {return {refused 1}}}}
@@ -574,16 +574,18 @@ test size-moves-first-round "the first round adds two fingers and L of 0.17 and 
 
 test size-moves-later-round "later rounds leave out the first round's moves" -body {
     move_names [axtune::size::moves $one_group [one_finger 1.0 0.25] $unit_steps {} 0]
-} -result {{n w_up} {n w_down} {n l_up} {n l_down} {n l_up_w_up}}
+} -result {{n w_up} {n w_down} {n l_up} {n l_down} {n l_up_w_up} {n finger_more}}
 
 test size-moves-points "each move changes its own sizes by the group's steps" -body {
     set moves [axtune::size::moves $one_group [one_finger 1.0 0.25] {n {w_step 40 l_stride 1}} {} 0]
     lmap move $moves {sizes_of [dict create point [lindex $move 2]] n}
-} -result {{1.04 0.25 1} {0.96 0.25 1} {1.0 0.36 1} {1.0 0.2 1} {1.04 0.36 1}}
+} -result {{1.04 0.25 1} {0.96 0.25 1} {1.0 0.36 1} {1.0 0.2 1} {1.04 0.36 1} {1.0 0.25 2}}
 
-test size-moves-maximum "no move goes over the group's maximum W or off the top of the ladder" -body {
-    move_names [axtune::size::moves $one_group [one_finger 1.5 0.6] $unit_steps {} 0]
-} -result {{n w_down} {n l_down}}
+# At 1.5 um in two fingers, W up passes the maximum of 1.5 um and one finger
+# less is one finger of 1.5 um, wider than the nfet row's 1.46 um.
+test size-moves-maximum "no move goes over the group's maximum W, a finger's row or the top of the ladder" -body {
+    move_names [axtune::size::moves $one_group {n {w 1.5 l 0.6 fingers 2}} $unit_steps {} 0]
+} -result {{n w_down} {n l_down} {n finger_more}}
 
 test size-moves-row "a row move gives every group of the row the widest finger" -body {
     set groups {a {type nfet row down maximum 2.0} b {type nfet row down maximum 2.0} c {type pfet row up maximum 2.0}}
@@ -608,7 +610,77 @@ test size-problem-narrow-finger "two fingers of 0.4 um are under the narrowest f
 
 test size-moves-two-fingers "a W step that takes a finger under 0.42 um is left out" -body {
     move_names [axtune::size::moves $one_group {n {w 0.84 l 0.15 fingers 2}} {n {w_step 10 l_stride 1}} {} 0]
-} -result {{n w_up} {n l_up} {n l_up_w_up}}
+} -result {{n w_up} {n l_up} {n l_up_w_up} {n finger_less}}
+
+# FINGER MOVES
+
+test size-moves-fingers "one finger more and one finger less keep the total W" -body {
+    set moves [axtune::size::moves $one_group {n {w 1.44 l 0.25 fingers 2}} $unit_steps {} 0]
+    lmap move [lrange $moves end-1 end] {list [lindex $move 1] [sizes_of [dict create point [lindex $move 2]] n]}
+} -result {{finger_more {1.44 0.25 3}} {finger_less {1.44 0.25 1}}}
+
+test size-split-width "a W that does not split evenly takes the nearest that does, the lower of two" -body {
+    list [axtune::size::split_width 1300 3] [axtune::size::split_width 1000 3] \
+        [axtune::size::split_width 1030 4] [axtune::size::split_width 840 2]
+} -result {1290 990 1020 840}
+
+# The template gives the rows: a pfet finger may reach from the pull-up
+# diffusion's top to the n-well edge less its enclosure, 1.625 um, and an nfet
+# finger from the pull-down diffusion's bottom to the well spacing, 1.465 um,
+# each taken down to the 0.01 um W grid.
+test size-finger-row-limits "the widest fingers are those of the slice template's rows" -body {
+    source [file join $here .. axtune template.tcl]
+    set pfet [expr {[axtune::template::u pdiff_top] - [axtune::template::u well_enclose_pdiff] - [axtune::template::u well_edge]}]
+    set nfet [expr {[axtune::template::u well_edge] - [axtune::template::u well_space_ndiff] - [axtune::template::u ndiff_bottom]}]
+    list [expr {$pfet * 5 / 10 * 10}] [expr {$nfet * 5 / 10 * 10}] $axtune::size::maximum_finger
+} -result {1620 1460 {pfet 1620 nfet 1460}}
+
+set pfet_group {p {type pfet row up maximum 4.0}}
+
+test size-finger-pfet-widest "a pfet finger of 1.62 um is in the row and one of 1.63 um is not" -body {
+    list [axtune::size::problem $pfet_group {p {w 1.62 l 0.15 fingers 1}}] \
+        [axtune::size::problem $pfet_group {p {w 1.63 l 0.15 fingers 1}}] \
+        [axtune::size::problem $pfet_group {p {w 3.24 l 0.15 fingers 2}}] \
+        [axtune::size::problem $pfet_group {p {w 3.26 l 0.15 fingers 2}}]
+} -result {{} {p finger W 1.63 is over the row's 1.62} {} {p finger W 1.63 is over the row's 1.62}}
+
+test size-finger-nfet-widest "an nfet finger of 1.46 um is in the row and one of 1.47 um is not" -body {
+    set group {n {type nfet row down maximum 4.0}}
+    list [axtune::size::problem $group {n {w 1.46 l 0.15 fingers 1}}] \
+        [axtune::size::problem $group {n {w 1.47 l 0.15 fingers 1}}]
+} -result {{} {n finger W 1.47 is over the row's 1.46}}
+
+# The made-up evaluator's leakage falls with W, so the search would widen
+# the finger if it could.
+proc widening_model {point} {
+    set w [dict get $point p w]
+    return [result [expr {1.0 / $w}] 0.5]
+}
+
+test size-finger-widest-search "the search evaluates a pfet finger of 1.62 um and never one of 1.63 um" -body {
+    set search [run $pfet_group {p {w 1.46 l 0.15 fingers 1}} widening_model]
+    set fingers {}
+    foreach entry [dict get $search points] {
+        set sizes [dict get $entry point p]
+        lappend fingers [expr {round(1000 * [dict get $sizes w] / [dict get $sizes fingers])}]
+    }
+    list [expr {1620 in $fingers}] [expr {[tcl::mathfunc::max {*}$fingers] <= 1620}]
+} -result {1 1}
+
+test size-finger-widest-start "a start of one pfet finger of 1.62 um is sized and one of 1.63 um is refused" -body {
+    set accepted [dict get [run $pfet_group {p {w 1.62 l 0.15 fingers 1}} widening_model] rounds]
+    list [expr {$accepted > 0}] [catch {run $pfet_group {p {w 1.63 l 0.15 fingers 1}} widening_model} message] $message
+} -result {1 1 {size: the start point cannot be sized, p finger W 1.63 is over the row's 1.62}}
+
+test size-finger-narrowest-start "a start of one finger of 0.42 um is sized and one of 0.41 um is refused" -body {
+    set accepted [dict get [run $pfet_group {p {w 0.42 l 0.15 fingers 1}} widening_model] rounds]
+    list [expr {$accepted > 0}] [catch {run $pfet_group {p {w 0.41 l 0.15 fingers 1}} widening_model} message] $message
+} -result {1 1 {size: the start point cannot be sized, p finger W 0.41 is under 0.42}}
+
+test size-finger-narrowest-moves "a finger move to fingers of 0.42 um is tried and one to 0.41 um is not" -body {
+    list [move_names [axtune::size::moves $pfet_group {p {w 1.26 l 0.15 fingers 2}} {p {w_step 10 l_stride 1}} {} 0]] \
+        [move_names [axtune::size::moves $pfet_group {p {w 1.23 l 0.15 fingers 2}} {p {w_step 10 l_stride 1}} {} 0]]
+} -result {{{p w_up} {p w_down} {p l_up} {p l_up_w_up} {p finger_more} {p finger_less}} {{p w_up} {p w_down} {p l_up} {p l_up_w_up} {p finger_less}}}
 
 test size-steps-halve "the W step halves after each round that a W move does not improve" -body {
     set search [run $one_group [one_finger 1.0 0.15] slow_model]
@@ -658,12 +730,12 @@ test size-channel "the progress lines go to the channel given" -body {
     close $channel
     file delete $path
     lindex [split $text \n] 0
-} -result {size round 1, phase 1, leak tt 0.5000 ss 0.5000, delay tt 2.0000 ss 2.0000, 7 evaluations, no move accepted}
+} -result {size round 1, phase 1, leak tt 0.5000 ss 0.5000, delay tt 2.0000 ss 2.0000, 8 evaluations, no move accepted}
 
 test size-progress-cpu "the progress line ends with the CPU time that -cpu gives" -body {
     run $one_group [one_finger 1.0 0.15] slow_model -cpu {expr 90.0}
     lindex $::lines 0
-} -result {size round 1, phase 1, leak tt 0.5000 ss 0.5000, delay tt 2.0000 ss 2.0000, 7 evaluations, no move accepted, 1.50 CPU-minutes}
+} -result {size round 1, phase 1, leak tt 0.5000 ss 0.5000, delay tt 2.0000 ss 2.0000, 8 evaluations, no move accepted, 1.50 CPU-minutes}
 
 test size-progress-cpu-garbled "a CPU time that is not a number stops the search" -body {
     run $one_group [one_finger 1.0 0.15] slow_model -cpu {list soon}

@@ -3,11 +3,21 @@ set kind logic
 set function {Z = TE_B ? z : A}
 
 # A and TE_B are inverted to AB and TE, which drive an output stack of two
-# pfets and two nfets, each folded into two fingers. As in axtune_einvn_1 the
-# enable devices sit next to Z. In sleep (TE_B = 1) the node between the
-# pfets then sits at VPWR when A = 1, so Z is the only output-stage pfet
-# drain that the held bus can pull to 0 V. The kit cell puts its enable
-# pfets at the rail, which brings the inner node to 0 V with Z.
+# pfets and two nfets, each folded into two fingers. As in the kit cell the
+# enable devices sit at the rails and the data devices next to Z.
+#
+# The first drawing put the enable devices next to Z, as axtune_einvn_1
+# does, so that in sleep (TE_B = 1) with A = 1 the node between the pfets
+# sits at VPWR and Z is the only output-stage pfet drain that the held bus
+# can pull to 0 V. That order does not fit the area bound of 9 tracks with
+# an output stage strong enough for the delay bound. The arrangement search
+# finds nine-track points of that order only up to two pfet fingers of
+# 0.84 um over one nfet finger of 0.42 um, and make measure gives it 1.32
+# and 1.49 times the hd delay at tt and ss. With the enable devices at the
+# rails the kit's own output stage, two fingers of 1.0 um over two of
+# 0.65 um with the inverters as wide, fits 9 tracks, at 0.96 and 0.95 times
+# the hd delay. The leakage that this order costs is left to the sizing
+# loop.
 set pins {
     A    {direction input  side left}
     TE_B {direction input  side top}

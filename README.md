@@ -24,9 +24,11 @@ The width of axtune_einvn_1 splits into contacts 0.43, width changes 0.475, unco
 
 axtune_mux2_1 is two clocked inverters into an inner node and an output inverter, with each branch's select device at the rail. `cells/axtune_mux2_1/cell.tcl` says why. Its output stage is 0.75 um (pfet) and 0.5 um (nfet), the widest whose channel still routes.
 
-axtune_ebufn_2 inverts A and TE_B and drives Z from a stack of two pfets and two nfets with the enable devices next to Z. Each device of the stack is written in the schematic with `nf=2`, and the generator folds it into two fingers of W/2 before it builds the graphs, so each finger is an edge of the cover. A finger must be at least 0.42 um. The node between the pull-up fingers goes over the cell on the spill track. The sizes of the logic cells are starting points until the sizing loop is built.
+axtune_ebufn_2 inverts A and TE_B and drives Z from a stack of two pfets and two nfets with the enable devices at the rails, as in the kit cell. Each device of the stack is written in the schematic with `nf=2`, and the generator folds it into two fingers of W/2 before it builds the graphs, so each finger is an edge of the cover. A finger must be at least 0.42 um. The node between the pull-up fingers goes over the cell on the spill track. The first drawing put the enable devices next to Z, which leaves fewer pfet drains at 0 V in sleep, but that order has no nine-track point strong enough for the delay bound. `cells/axtune_ebufn_2/cell.tcl` gives the figures of both orders.
 
 axtune_mux4_1 selects by S0 with four clocked inverters onto two inner nodes and by S1 with two more clocked inverters, which drive X. Each network is one Euler path of 14 edges. Its output stage is a stack of two at 0.84 um (pfets) and 0.5 um (nfets), the widest at which its channel routes within the 21 tracks of the hd cell. `cells/axtune_mux4_1/cell.tcl` says why it does not use the hd cell's transmission gates.
+
+When the channel router refuses an arrangement, the generator repairs it by splitting a shared gate column, moving two shapes of different nets apart, or moving a port pin to its next track. It first takes the narrowest repair of each round for every orientation of the sub-cells. Only when that greedy result is over the area bound, or refused, does a depth-first search over the same repairs run. The search takes the repairs in their sorted order, places each state (an orientation with its columns, clearances and port tracks) once however it was reached, cuts a branch as soon as it is as wide as the best arrangement found, and stops at the first arrangement within the area bound. It ends after 2,000 nodes, counted and never timed, where a node is one placement and at most one channel route. A search that ends at that limit keeps the narrowest arrangement that it found. The plan report gives the nodes used, whether the search was complete, and the plan's CPU time.
 
 The channel between the rows is as high as the narrowest devices allow. A wider device blocks the channel tracks that come within the pad clearance of its diffusion, over its length, so a wide output stage costs tracks only beside itself.
 
@@ -117,12 +119,12 @@ A page gives the function and the pins with their capacitance, the width and are
 
 - The device map `build/size/devices.csv` holds the off current of one finger of each device type over W from 0.42 to 2.00 um and the L ladder (0.15, 0.16, 0.17, 0.18, 0.20, 0.25, 0.36 and 0.60 um) at both corners. Every device is its own instance, so one operating point per type and corner gives the whole map. `make check` builds it and compares ten entries with the architecture's table.
 - The variables are the W, L and finger count of each sizing group of `cells/CELL/cell.tcl`. The search starts from the schematic's own sizes.
-- Each round tries W up and down, L up and down, L up with W up, the next leakage bin edge below and above each group's finger W, and a row move that gives every group of a diffusion row one finger W. The first round also tries two fingers of 0.42 um, L = 0.17 um and L = 0.25 um in each group. W steps start at 0.16 um and halve down to 0.01 um, and L strides start at two ladder values.
+- Each round tries W up and down, L up and down, L up with W up, the next leakage bin edge below and above each group's finger W, one finger more and one finger less at the same total W, and a row move that gives every group of a diffusion row one finger W. A finger is at least 0.42 um, a pfet finger at most 1.62 um (inside the n-well) and an nfet finger at most 1.46 um. Where the total W does not split into fingers on the 0.005 um grid, a finger move takes the nearest W that does. The first round also tries two fingers of 0.42 um, L = 0.17 um and L = 0.25 um in each group. W steps start at 0.16 um and halve down to 0.01 um, and L strides start at two ladder values.
 - Phase 1 lowers the excess over the bounds until the point is feasible. A point that the generator refuses over the area bound ranks by how far over it is, and any other refused point ranks behind it. Phase 2 lowers the larger of the two corners' leakage ratios among feasible points. The best move of a round wins, and a tie goes to the earlier move, so the result does not depend on `AXTUNE_JOBS`. The search stops when a round at the smallest steps brings nothing (converged) or after 15 rounds (capped).
 - Each evaluation runs in `build/size/CELL/N` as its own process. It writes the schematic, netlists it with xschem, plans, draws in Magic and extracts with `signoff extract` through the configuration's `mag` and `spice` variables. A point that the generator refuses, that is over the area bound, or that puts a finger in the pfet bin defect (over 1 nA off) is infeasible and costs no simulation.
 - A point is measured with the jobs of `make measure` at both corners, every arc at every side state. Its delay ratio at a corner is the larger of the worst arc's and the disable arc's, each over the hd cell's, and it must be at most 1.10 / (1 + d) with d from `cell.tcl`.
 - Each round prints one line with the best point's ratios, the evaluations so far and their CPU time.
-- Two parts differ from the architecture's loop. The finger count of a group changes only in the first round, and a deck that fails on the chosen point stops the write-back instead of sending the search on. Timing every side state at every point also costs more than the architecture's loop, which times only the slowest side states of the last accepted point.
+- Some parts differ from the architecture's loop and wait for its next change. The objective has no second key, the cap is 15 rounds instead of 30, every evaluation times every side state in one ngspice process per job instead of the last accepted point's slowest side states in one process per corner, and a deck that fails on the chosen point stops the write-back instead of sending the search on.
 - `tclsh axtune/axtune.tcl size-finish CELL SUMMARY` then runs the cell's deck through `signoff sim` on the chosen point at both corners. If both rows pass, it writes the chosen schematic back. In every case it writes `cells/CELL/sizing.csv` with every evaluated point and the deck's figures. A cell with no feasible point keeps its schematic, and its record says so.
 
 `make measure` holds every written-back point against its record (see Measurement).
