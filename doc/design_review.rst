@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table holds every finding of the design reviews of axtune: the review of the plan (R1 to R12 of "Design review of the architecture"), the review of the density, area-bound and slice changes (R13 to R17 in the same document), the review of the sizing loop (R18 to R22), the second review of the plan, the probes of router access and of the density repair, and the findings of the builds of axtune_mux2_1 with the characteriser, of axtune_ebufn_2 with the fill cells, and of the bus slice. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its latest result.
+This table holds every finding of the design reviews of axtune: the review of the plan (R1 to R12 of "Design review of the architecture"), the review of the density, area-bound and slice changes (R13 to R17 in the same document), the review of the sizing loop (R18 to R22), the review of the arrangement search and the sizing loop's second pass (R23 to R27), the second review of the plan, the probes of router access and of the density repair, and the findings of the builds of axtune_mux2_1 with the characteriser, of axtune_ebufn_2 with the fill cells, and of the bus slice. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its latest result.
 
 Results come from the clean-clone run of ``.ci/run`` for the change that last touched the row, unless the row names another run. A row whose part is not built yet names the step of the architecture's order of work, or the repair, that builds it.
 
@@ -31,7 +31,7 @@ Review of the plan
      - high
      - Two phases, a pattern search with halving steps, L moves both ways, paired and row moves, bin edges tried first, an evaluation cap, and runs in folders of their own.
      - sizing runs on the four first cells, recorded in their sizing.csv; ``size-*`` in tests/size.test, with ``size-jobs-same`` for one job and four shuffled jobs
-     - Built. einvn_1 converged after 13 rounds and mux2_1 was capped after 15, with its leakage ratio still falling by about 0.01 a round. mux4_1 was capped after 15 rounds, with each of its last five rounds gaining less than 0.01. ebufn_2 converged with no point within its area bound, since none of its points is narrower than 10 tracks against the bound of 9.
+     - Built. einvn_1 converged after 13 rounds and mux2_1 was capped after 15, with its leakage ratio still falling by about 0.01 a round. mux4_1 was capped after 15 rounds, with each of its last five rounds gaining less than 0.01. ebufn_2, with its enable devices at the rails, was capped after 15 rounds with its leakage ratio at 0.38 (tt) and 0.60 (ss).
    * - R3
      - Leakage taken from VPWR and VGND alone missed the pfet drain-to-well current and picked the wrong worst vector of the kit's ebufn_2.
      - high
@@ -620,3 +620,49 @@ The runs of make size on mux2_1, ebufn_2 and mux4_1, and the clean-clone run of 
      - The fault's build is make build-measure, which stops before that comparison, so that the agreement row of mux2_1 is the catch.
      - the fault ``least_vector``
      - Pass. ``faults`` passed 6 of 6 in a run of ``signoff run --only faults`` on the work tree of the commit that wrote mux4_1 back.
+
+Review of the arrangement search and the sizing loop's second pass
+------------------------------------------------------------------
+
+R23 to R27 of "Design review of the architecture" come from the review of the arrangement search, the sizing loop's second pass and the second slice. R23 and R25 concern the arrangement search and axtune_ebufn_2, and R24, R26 and R27 the sizing loop, whose second pass is step 7 of the order of work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 22 22 21
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - latest result
+   * - R23
+     - The only nine-track arrangements of ebufn_2 that the search had found had single output fingers, which a pre-layout run put at 1.35 times the hd delay, so ebufn_2 could not pass its rows within nine tracks.
+     - high
+     - The widest nine-track point of each stack order is drawn, extracted and measured before the sizing run. The search looks for a two-finger output stage too, and ebufn_2 is a listed miss if none passes.
+     - make measure on both points in copies of the work tree; the sizing run of ebufn_2; ebufn_2's spec rows in CI
+     - Built. With the enable devices next to Z, the nine-track points found go up to two pfet fingers of 0.84 um over one nfet finger of 0.42 um, at 1.32 (tt) and 1.49 (ss) times the hd delay. With the enable devices at the rails, the kit's output stage of two fingers of 1.0 um over two of 0.65 um fits 9 tracks at 0.93 and 0.92. ebufn_2 now uses that order, and its sizing run reached leakage ratios of 0.38 and 0.60 at delay ratios of 1.06 and 1.08. Both spec rows pass.
+   * - R24
+     - Phase 1 would refuse every best point that fails a bound at every side state, so it could never accept a point.
+     - high
+     - In phase 1 the best point is accepted when its excess at every side state is below the current point's.
+     - Not built yet. Step 7 of the order of work builds the side states at acceptance with this rule.
+     - Not built yet. Today's loop times every side state at every point, so it has no acceptance test to get wrong.
+   * - R25
+     - A search over the repairs cut only at the best width could take 50,000 nodes of 2 to 12 ms each on a point that has no arrangement within the bound.
+     - high
+     - The search runs only when the greedy choice is over the bound or refused, places each state once, stops at the first arrangement within the bound, and ends after 2,000 nodes.
+     - ``arrange-search-*`` in tests/arrange.test, with a search at its node limit and one node under it; the plan reports
+     - Pass. No built cell searches, as each greedy choice is within its bound. In the sizing run of ebufn_2, 88 points ended at the node limit with no arrangement that routes. In a scan of the plan step alone over 140 output-stage sizes of ebufn_2, made to choose its stack order and not kept, each of the 121 plans whose search found no arrangement took 7.5 to 17.6 CPU-seconds.
+   * - R26
+     - The cost stated for a sizing run left out the cap, so a mux4_1 run to 30 rounds would take about twice the 20 minutes stated.
+     - medium
+     - The plan states the cost at the cap.
+     - the wall and CPU time of each sizing run in its record
+     - Not built yet. Step 7 of the order of work sizes the four first cells again at the new cap.
+   * - R27
+     - A tolerance on the first key of the objective was not transitive, so a round's best point depended on the order of comparison.
+     - medium
+     - The larger ratio is rounded to three decimals and compared first, then the smaller ratio.
+     - Not built yet. Step 7 of the order of work adds the second key with a test of three points in every order.
+     - Not built yet. Today's objective has one key and no tolerance.

@@ -3,195 +3,198 @@ tech sky130A
 magscale 1 2
 timestamp 1767225600
 << checkpaint >>
-rect -1260 2114 2272 2124
-rect -1298 -852 2310 2114
-rect -1260 -1308 2272 -852
+rect -1260 2114 2088 2124
+rect -1298 -852 2126 2114
+rect -1260 -1308 2088 -852
 << nwell >>
-rect -38 408 1050 854
+rect -38 408 866 854
 << pwell >>
-rect 0 0 1012 408
+rect 0 0 828 408
 << nmos >>
-rect 109 47 139 131
-rect 195 47 225 131
-rect 467 47 497 131
-rect 603 47 633 131
-rect 714 47 744 131
-rect 800 47 830 131
+rect 156 47 188 143
+rect 253 47 283 131
+rect 348 47 380 151
+rect 484 47 516 151
+rect 581 47 611 131
+rect 689 47 719 177
 << pmoshvt >>
-rect 109 601 139 769
-rect 195 601 225 769
-rect 331 601 361 769
-rect 467 601 497 769
-rect 714 601 744 769
-rect 800 601 830 769
+rect 157 569 187 769
+rect 252 569 284 769
+rect 346 569 382 769
+rect 482 569 518 769
+rect 580 569 612 769
+rect 668 569 740 769
 << ndiff >>
-rect 27 119 109 131
-rect 27 85 39 119
-rect 73 85 109 119
-rect 27 47 109 85
-rect 139 93 195 131
-rect 139 59 150 93
-rect 184 59 195 93
-rect 139 47 195 59
-rect 225 119 467 131
-rect 225 85 236 119
-rect 270 85 467 119
-rect 225 47 467 85
-rect 497 119 603 131
-rect 497 85 533 119
-rect 567 85 603 119
-rect 497 47 603 85
-rect 633 119 714 131
-rect 633 85 669 119
-rect 703 85 714 119
-rect 633 47 714 85
-rect 744 93 800 131
-rect 744 59 755 93
-rect 789 59 800 93
-rect 744 47 800 59
-rect 830 119 912 131
-rect 830 85 866 119
-rect 900 85 912 119
-rect 830 47 912 85
+rect 75 131 156 143
+rect 75 97 87 131
+rect 121 97 156 131
+rect 75 47 156 97
+rect 188 131 238 143
+rect 298 131 348 151
+rect 188 93 253 131
+rect 188 59 208 93
+rect 242 59 253 93
+rect 188 47 253 59
+rect 283 119 348 131
+rect 283 85 303 119
+rect 337 85 348 119
+rect 283 47 348 85
+rect 380 139 484 151
+rect 380 105 415 139
+rect 449 105 484 139
+rect 380 47 484 105
+rect 516 131 566 151
+rect 626 131 689 177
+rect 516 119 581 131
+rect 516 85 536 119
+rect 570 85 581 119
+rect 516 47 581 85
+rect 611 93 689 131
+rect 611 59 644 93
+rect 678 59 689 93
+rect 611 47 689 59
+rect 719 165 801 177
+rect 719 131 755 165
+rect 789 131 801 165
+rect 719 47 801 131
 << pdiff >>
-rect 27 715 109 769
-rect 27 681 39 715
-rect 73 681 109 715
-rect 27 647 109 681
-rect 27 613 39 647
-rect 73 613 109 647
-rect 27 601 109 613
-rect 139 757 195 769
-rect 139 723 150 757
-rect 184 723 195 757
-rect 139 689 195 723
-rect 139 655 150 689
-rect 184 655 195 689
-rect 139 601 195 655
-rect 225 715 331 769
-rect 225 681 261 715
-rect 295 681 331 715
-rect 225 647 331 681
-rect 225 613 261 647
-rect 295 613 331 647
-rect 225 601 331 613
-rect 361 715 467 769
-rect 361 681 397 715
-rect 431 681 467 715
-rect 361 647 467 681
-rect 361 613 397 647
-rect 431 613 467 647
-rect 361 601 467 613
-rect 497 715 714 769
-rect 497 681 533 715
-rect 567 681 714 715
-rect 497 647 714 681
-rect 497 613 533 647
-rect 567 613 714 647
-rect 497 601 714 613
-rect 744 757 800 769
-rect 744 723 755 757
-rect 789 723 800 757
-rect 744 689 800 723
-rect 744 655 755 689
-rect 789 655 800 689
-rect 744 601 800 655
-rect 830 715 912 769
-rect 830 681 866 715
-rect 900 681 912 715
-rect 830 647 912 681
-rect 830 613 866 647
-rect 900 613 912 647
-rect 830 601 912 613
+rect 100 683 157 769
+rect 100 649 112 683
+rect 146 649 157 683
+rect 100 615 157 649
+rect 100 581 112 615
+rect 146 581 157 615
+rect 100 569 157 581
+rect 187 757 252 769
+rect 187 723 207 757
+rect 241 723 252 757
+rect 187 689 252 723
+rect 187 655 207 689
+rect 241 655 252 689
+rect 187 569 252 655
+rect 284 683 346 769
+rect 284 649 301 683
+rect 335 649 346 683
+rect 284 615 346 649
+rect 284 581 301 615
+rect 335 581 346 615
+rect 284 569 346 581
+rect 382 683 482 769
+rect 382 649 415 683
+rect 449 649 482 683
+rect 382 615 482 649
+rect 382 581 415 615
+rect 449 581 482 615
+rect 382 569 482 581
+rect 518 683 580 769
+rect 518 649 535 683
+rect 569 649 580 683
+rect 518 615 580 649
+rect 518 581 535 615
+rect 569 581 580 615
+rect 518 569 580 581
+rect 612 757 668 769
+rect 612 723 623 757
+rect 657 723 668 757
+rect 612 689 668 723
+rect 612 655 623 689
+rect 657 655 668 689
+rect 612 569 668 655
+rect 740 683 801 769
+rect 740 649 755 683
+rect 789 649 801 683
+rect 740 615 801 649
+rect 740 581 755 615
+rect 789 581 801 615
+rect 740 569 801 581
 << ndiffc >>
-rect 39 85 73 119
-rect 150 59 184 93
-rect 236 85 270 119
-rect 533 85 567 119
-rect 669 85 703 119
-rect 755 59 789 93
-rect 866 85 900 119
+rect 87 97 121 131
+rect 208 59 242 93
+rect 303 85 337 119
+rect 415 105 449 139
+rect 536 85 570 119
+rect 644 59 678 93
+rect 755 131 789 165
 << pdiffc >>
-rect 39 681 73 715
-rect 39 613 73 647
-rect 150 723 184 757
-rect 150 655 184 689
-rect 261 681 295 715
-rect 261 613 295 647
-rect 397 681 431 715
-rect 397 613 431 647
-rect 533 681 567 715
-rect 533 613 567 647
-rect 755 723 789 757
-rect 755 655 789 689
-rect 866 681 900 715
-rect 866 613 900 647
+rect 112 649 146 683
+rect 112 581 146 615
+rect 207 723 241 757
+rect 207 655 241 689
+rect 301 649 335 683
+rect 301 581 335 615
+rect 415 649 449 683
+rect 415 581 449 615
+rect 535 649 569 683
+rect 535 581 569 615
+rect 623 723 657 757
+rect 623 655 657 689
+rect 755 649 789 683
+rect 755 581 789 615
 << poly >>
-rect 109 769 139 795
-rect 195 769 225 795
-rect 331 769 361 795
-rect 467 769 497 795
-rect 714 769 744 795
-rect 800 769 830 795
-rect 109 423 139 601
-rect 195 559 225 601
-rect 183 543 237 559
-rect 183 509 193 543
-rect 227 509 237 543
-rect 183 493 237 509
-rect 97 407 151 423
-rect 97 373 107 407
-rect 141 373 151 407
-rect 97 357 151 373
-rect 109 131 139 357
-rect 195 131 225 493
-rect 331 355 361 601
-rect 467 355 497 601
-rect 714 559 744 601
-rect 702 543 756 559
-rect 702 509 712 543
-rect 746 509 756 543
-rect 702 493 756 509
-rect 319 339 373 355
-rect 319 305 329 339
-rect 363 305 373 339
-rect 319 289 373 305
-rect 455 339 509 355
-rect 455 305 465 339
-rect 499 305 509 339
-rect 455 289 509 305
-rect 455 203 509 219
-rect 455 169 465 203
-rect 499 169 509 203
-rect 455 153 509 169
-rect 591 203 645 219
-rect 591 169 601 203
-rect 635 169 645 203
-rect 591 153 645 169
-rect 467 131 497 153
-rect 603 131 633 153
-rect 714 131 744 493
-rect 800 355 830 601
-rect 788 339 842 355
-rect 788 305 798 339
-rect 832 305 842 339
-rect 788 289 842 305
-rect 800 131 830 289
-rect 109 21 139 47
-rect 195 21 225 47
-rect 467 21 497 47
-rect 603 21 633 47
-rect 714 21 744 47
-rect 800 21 830 47
+rect 157 769 187 795
+rect 252 769 284 795
+rect 346 769 382 795
+rect 482 769 518 795
+rect 580 769 612 795
+rect 668 769 740 795
+rect 157 265 187 569
+rect 252 537 284 569
+rect 241 521 295 537
+rect 241 487 251 521
+rect 285 487 295 521
+rect 241 471 295 487
+rect 346 469 382 569
+rect 482 469 518 569
+rect 580 537 612 569
+rect 569 521 623 537
+rect 569 487 579 521
+rect 613 487 623 521
+rect 569 471 623 487
+rect 668 521 740 569
+rect 668 487 687 521
+rect 721 487 740 521
+rect 668 471 740 487
+rect 337 453 391 469
+rect 337 419 347 453
+rect 381 419 391 453
+rect 337 403 391 419
+rect 473 453 527 469
+rect 473 419 483 453
+rect 517 419 527 453
+rect 473 403 527 419
+rect 241 385 295 401
+rect 241 351 251 385
+rect 285 351 295 385
+rect 241 335 295 351
+rect 145 249 199 265
+rect 145 215 155 249
+rect 189 215 199 249
+rect 145 199 199 215
+rect 156 143 188 199
+rect 253 131 283 335
+rect 348 151 380 403
+rect 484 151 516 403
+rect 569 385 623 401
+rect 569 351 579 385
+rect 613 351 623 385
+rect 569 335 623 351
+rect 581 131 611 335
+rect 689 177 719 471
+rect 156 21 188 47
+rect 253 21 283 47
+rect 348 21 380 47
+rect 484 21 516 47
+rect 581 21 611 47
+rect 689 21 719 47
 << polycont >>
-rect 193 509 227 543
-rect 107 373 141 407
-rect 712 509 746 543
-rect 329 305 363 339
-rect 465 305 499 339
-rect 465 169 499 203
-rect 601 169 635 203
-rect 798 305 832 339
+rect 251 487 285 521
+rect 579 487 613 521
+rect 687 487 721 521
+rect 347 419 381 453
+rect 483 419 517 453
+rect 251 351 285 385
+rect 155 215 189 249
+rect 579 351 613 385
 << locali >>
 rect 0 799 29 833
 rect 63 799 121 833
@@ -202,64 +205,63 @@ rect 431 799 489 833
 rect 523 799 581 833
 rect 615 799 673 833
 rect 707 799 765 833
-rect 799 799 857 833
-rect 891 799 949 833
-rect 983 799 1012 833
-rect 150 757 184 799
-rect 39 715 73 731
-rect 39 647 73 681
-rect 755 757 789 799
-rect 150 689 184 723
-rect 150 639 184 655
-rect 261 647 295 681
-rect 39 543 73 613
-rect 261 597 295 613
-rect 397 715 431 731
-rect 397 647 431 681
-rect 39 119 73 509
-rect 193 543 227 559
-rect 193 493 227 509
-rect 397 475 431 613
-rect 533 647 567 681
-rect 755 689 789 723
-rect 755 639 789 655
-rect 866 715 900 731
-rect 866 647 900 681
-rect 533 597 567 613
-rect 712 543 746 559
-rect 712 493 746 509
-rect 533 475 615 491
-rect 533 441 581 475
-rect 533 425 615 441
-rect 107 407 155 423
-rect 141 373 155 407
-rect 107 357 155 373
-rect 236 119 270 373
-rect 329 339 363 355
-rect 329 289 363 305
-rect 465 339 499 355
-rect 465 289 499 305
-rect 465 203 499 219
-rect 465 153 499 169
-rect 39 69 73 85
-rect 150 93 184 109
-rect 236 69 270 85
-rect 533 119 567 425
-rect 601 203 635 219
-rect 601 153 635 169
-rect 533 69 567 85
-rect 669 119 703 373
-rect 798 339 832 355
-rect 798 289 832 305
-rect 866 203 900 613
-rect 949 339 983 355
-rect 949 289 983 305
-rect 866 119 900 169
-rect 669 69 703 85
-rect 755 93 789 109
-rect 150 17 184 59
-rect 866 69 900 85
-rect 755 17 789 59
+rect 799 799 828 833
+rect 207 757 241 799
+rect 623 757 657 799
+rect 112 683 146 699
+rect 112 615 146 649
+rect 207 689 241 723
+rect 207 639 241 655
+rect 301 683 335 697
+rect 112 469 146 581
+rect 301 615 335 649
+rect 301 565 335 581
+rect 415 683 449 699
+rect 415 615 449 649
+rect 251 521 285 537
+rect 251 471 285 487
+rect 87 453 146 469
+rect 87 419 112 453
+rect 87 403 146 419
+rect 347 453 381 469
+rect 347 403 381 419
+rect 87 131 121 403
+rect 251 385 285 401
+rect 251 335 285 351
+rect 415 333 449 581
+rect 535 683 569 697
+rect 535 615 569 649
+rect 623 689 657 723
+rect 623 639 657 655
+rect 755 683 789 699
+rect 535 565 569 581
+rect 755 615 789 649
+rect 579 521 615 537
+rect 579 471 615 487
+rect 687 521 721 537
+rect 687 471 721 487
+rect 483 453 517 469
+rect 483 403 517 419
+rect 579 385 613 401
+rect 579 335 613 351
+rect 755 385 789 581
+rect 397 267 449 333
+rect 155 249 247 265
+rect 189 215 247 249
+rect 155 199 247 215
+rect 303 119 337 215
+rect 87 81 121 97
+rect 208 93 242 109
+rect 415 139 449 267
+rect 415 89 449 105
+rect 536 119 570 215
+rect 303 69 337 85
+rect 755 165 789 351
+rect 755 115 789 131
+rect 536 69 570 85
+rect 644 93 678 109
+rect 208 17 242 59
+rect 644 17 678 59
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -269,9 +271,7 @@ rect 431 -17 489 17
 rect 523 -17 581 17
 rect 615 -17 673 17
 rect 707 -17 765 17
-rect 799 -17 857 17
-rect 891 -17 949 17
-rect 983 -17 1012 17
+rect 799 -17 828 17
 << viali >>
 rect 29 799 63 833
 rect 121 799 155 833
@@ -282,26 +282,20 @@ rect 489 799 523 833
 rect 581 799 615 833
 rect 673 799 707 833
 rect 765 799 799 833
-rect 857 799 891 833
-rect 949 799 983 833
-rect 261 715 295 731
-rect 261 697 295 715
-rect 39 509 73 543
-rect 193 509 227 543
-rect 533 715 567 731
-rect 533 697 567 715
-rect 712 509 746 543
-rect 397 441 431 475
-rect 581 441 615 475
-rect 236 373 270 407
-rect 329 305 363 339
-rect 465 305 499 339
-rect 465 169 499 203
-rect 669 373 703 407
-rect 601 169 635 203
-rect 798 305 832 339
-rect 949 305 983 339
-rect 866 169 900 203
+rect 301 697 335 731
+rect 251 487 285 521
+rect 112 419 146 453
+rect 347 419 381 453
+rect 251 351 285 385
+rect 535 697 569 731
+rect 581 487 613 521
+rect 613 487 615 521
+rect 687 487 721 521
+rect 483 419 517 453
+rect 579 351 613 385
+rect 755 351 789 385
+rect 303 215 337 249
+rect 536 215 570 249
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -311,10 +305,8 @@ rect 489 -17 523 17
 rect 581 -17 615 17
 rect 673 -17 707 17
 rect 765 -17 799 17
-rect 857 -17 891 17
-rect 949 -17 983 17
 << metal1 >>
-rect 0 833 1012 864
+rect 0 833 828 864
 rect 0 799 29 833
 rect 63 799 121 833
 rect 155 799 213 833
@@ -324,105 +316,85 @@ rect 431 799 489 833
 rect 523 799 581 833
 rect 615 799 673 833
 rect 707 799 765 833
-rect 799 799 857 833
-rect 891 799 949 833
-rect 983 799 1012 833
-rect 0 768 1012 799
-rect 249 731 307 737
-rect 249 697 261 731
-rect 295 728 307 731
-rect 521 731 579 737
-rect 521 728 533 731
-rect 295 700 533 728
-rect 295 697 307 700
-rect 249 691 307 697
-rect 521 697 533 700
-rect 567 697 579 731
-rect 521 691 579 697
-rect 27 543 85 549
-rect 27 509 39 543
-rect 73 540 85 543
-rect 181 543 239 549
-rect 181 540 193 543
-rect 73 512 193 540
-rect 73 509 85 512
-rect 27 503 85 509
-rect 181 509 193 512
-rect 227 540 239 543
-rect 700 543 758 549
-rect 700 540 712 543
-rect 227 512 712 540
-rect 227 509 239 512
-rect 181 503 239 509
-rect 700 509 712 512
-rect 746 509 758 543
-rect 700 503 758 509
-rect 385 475 443 481
-rect 385 441 397 475
-rect 431 472 443 475
-rect 569 475 627 481
-rect 569 472 581 475
-rect 431 444 581 472
-rect 431 441 443 444
-rect 385 435 443 441
-rect 569 441 581 444
-rect 615 441 627 475
-rect 569 435 627 441
-rect 224 407 282 413
-rect 224 373 236 407
-rect 270 404 282 407
-rect 657 407 715 413
-rect 657 404 669 407
-rect 270 376 669 404
-rect 270 373 282 376
-rect 224 367 282 373
-rect 657 373 669 376
-rect 703 373 715 407
-rect 657 367 715 373
-rect 317 339 375 345
-rect 317 305 329 339
-rect 363 336 375 339
-rect 453 339 511 345
-rect 453 336 465 339
-rect 363 308 465 336
-rect 363 305 375 308
-rect 317 299 375 305
-rect 453 305 465 308
-rect 499 336 511 339
-rect 786 339 844 345
-rect 786 336 798 339
-rect 499 308 798 336
-rect 499 305 511 308
-rect 453 299 511 305
-rect 786 305 798 308
-rect 832 336 844 339
-rect 937 339 995 345
-rect 937 336 949 339
-rect 832 308 949 336
-rect 832 305 844 308
-rect 786 299 844 305
-rect 937 305 949 308
-rect 983 305 995 339
-rect 937 299 995 305
-rect 453 203 511 209
-rect 453 169 465 203
-rect 499 200 511 203
-rect 589 203 647 209
-rect 589 200 601 203
-rect 499 172 601 200
-rect 499 169 511 172
-rect 453 163 511 169
-rect 589 169 601 172
-rect 635 200 647 203
-rect 854 203 912 209
-rect 854 200 866 203
-rect 635 172 866 200
-rect 635 169 647 172
-rect 589 163 647 169
-rect 854 169 866 172
-rect 900 169 912 203
-rect 854 163 912 169
-rect 0 17 1012 48
+rect 799 799 828 833
+rect 0 768 828 799
+rect 289 731 347 737
+rect 289 697 301 731
+rect 335 728 347 731
+rect 523 731 581 737
+rect 523 728 535 731
+rect 335 700 535 728
+rect 335 697 347 700
+rect 289 691 347 697
+rect 523 697 535 700
+rect 569 697 581 731
+rect 523 691 581 697
+rect 239 521 297 527
+rect 239 487 251 521
+rect 285 518 297 521
+rect 569 521 627 527
+rect 569 518 581 521
+rect 285 490 581 518
+rect 285 487 297 490
+rect 239 481 297 487
+rect 569 487 581 490
+rect 615 518 627 521
+rect 675 521 733 527
+rect 675 518 687 521
+rect 615 490 687 518
+rect 615 487 627 490
+rect 569 481 627 487
+rect 675 487 687 490
+rect 721 487 733 521
+rect 675 481 733 487
+rect 100 453 158 459
+rect 100 419 112 453
+rect 146 450 158 453
+rect 335 453 393 459
+rect 335 450 347 453
+rect 146 422 347 450
+rect 146 419 158 422
+rect 100 413 158 419
+rect 335 419 347 422
+rect 381 450 393 453
+rect 471 453 529 459
+rect 471 450 483 453
+rect 381 422 483 450
+rect 381 419 393 422
+rect 335 413 393 419
+rect 471 419 483 422
+rect 517 419 529 453
+rect 471 413 529 419
+rect 239 385 297 391
+rect 239 351 251 385
+rect 285 382 297 385
+rect 567 385 625 391
+rect 567 382 579 385
+rect 285 354 579 382
+rect 285 351 297 354
+rect 239 345 297 351
+rect 567 351 579 354
+rect 613 382 625 385
+rect 743 385 801 391
+rect 743 382 755 385
+rect 613 354 755 382
+rect 613 351 625 354
+rect 567 345 625 351
+rect 743 351 755 354
+rect 789 351 801 385
+rect 743 345 801 351
+rect 291 249 349 255
+rect 291 215 303 249
+rect 337 246 349 249
+rect 524 249 582 255
+rect 524 246 536 249
+rect 337 218 536 246
+rect 337 215 349 218
+rect 291 209 349 215
+rect 524 215 536 218
+rect 570 215 582 249
+rect 524 209 582 215
+rect 0 17 828 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -432,32 +404,30 @@ rect 431 -17 489 17
 rect 523 -17 581 17
 rect 615 -17 673 17
 rect 707 -17 765 17
-rect 799 -17 857 17
-rect 891 -17 949 17
-rect 983 -17 1012 17
-rect 0 -48 1012 -17
+rect 799 -17 828 17
+rect 0 -48 828 -17
 << labels >>
-flabel locali 121 357 155 423 0 FreeSans 1 0 0 0 A
+flabel locali 213 199 247 265 0 FreeSans 1 0 0 0 A
 port 1 nsew signal input
-flabel locali 949 339 983 355 0 FreeSans 1 0 0 0 TE_B
+flabel locali 581 521 615 537 0 FreeSans 1 0 0 0 TE_B
 port 2 nsew signal input
-flabel metal1 0 -48 1012 48 0 FreeSans 1 0 0 0 VGND
+flabel metal1 0 -48 828 48 0 FreeSans 1 0 0 0 VGND
 port 3 nsew ground bidirectional
-flabel pwell 489 17 523 51 0 FreeSans 1 0 0 0 VNB
+flabel pwell 397 17 431 51 0 FreeSans 1 0 0 0 VNB
 port 4 nsew ground bidirectional
-flabel nwell 489 799 523 833 0 FreeSans 1 0 0 0 VPB
+flabel nwell 397 799 431 833 0 FreeSans 1 0 0 0 VPB
 port 5 nsew power bidirectional
-flabel metal1 0 768 1012 864 0 FreeSans 1 0 0 0 VPWR
+flabel metal1 0 768 828 864 0 FreeSans 1 0 0 0 VPWR
 port 6 nsew power bidirectional
-flabel locali 581 475 615 491 0 FreeSans 1 0 0 0 Z
+flabel locali 397 267 431 333 0 FreeSans 1 0 0 0 Z
 port 7 nsew signal output
 << properties >>
-string FIXED_BBOX 0 0 1012 816
+string FIXED_BBOX 0 0 828 816
 string GENERATOR axtune draw step from cells/axtune_ebufn_2, do not edit
 string LEFclass CORE
 string LEFsite axtune_bit
 string LEFsymmetry X Y
-string MASKHINTS_HVTP 0 408 1012 816
-string MASKHINTS_NSDM 0 -38 1012 408
-string MASKHINTS_PSDM 0 408 1012 854
+string MASKHINTS_HVTP 0 408 828 816
+string MASKHINTS_NSDM 0 -38 828 408
+string MASKHINTS_PSDM 0 408 828 854
 << end >>

@@ -15,8 +15,8 @@ module axtune_ebufn_2 (Z, A, TE_B
 `endif
     assign Z = ~TE_B ? A : 1'bz;
     specify
-        (A => Z) = (0.329681, 0.310993);
-        (TE_B => Z) = (0.212956, 0.232002, 0.271713, 0.212956, 0.226334, 0.232002);
+        (A => Z) = (0.272779, 0.273197);
+        (TE_B => Z) = (0.261707, 0.458151, 0.284137, 0.261707, 0.153086, 0.458151);
     endspecify
 endmodule
 `endcelldefine

@@ -9,15 +9,16 @@ set function {Z = TE_B ? z : A}
 # The first drawing put the enable devices next to Z, as axtune_einvn_1
 # does, so that in sleep (TE_B = 1) with A = 1 the node between the pfets
 # sits at VPWR and Z is the only output-stage pfet drain that the held bus
-# can pull to 0 V. That order does not fit the area bound of 9 tracks with
-# an output stage strong enough for the delay bound. The arrangement search
-# finds nine-track points of that order only up to two pfet fingers of
-# 0.84 um over one nfet finger of 0.42 um, and make measure gives it 1.32
-# and 1.49 times the hd delay at tt and ss. With the enable devices at the
-# rails the kit's own output stage, two fingers of 1.0 um over two of
-# 0.65 um with the inverters as wide, fits 9 tracks, at 0.96 and 0.95 times
-# the hd delay. The leakage that this order costs is left to the sizing
-# loop.
+# can pull to 0 V. That order has no nine-track point strong enough for the
+# delay bound. Of the output stages that we scanned, the widest nine-track
+# point that the arrangement search finds in it has two pfet fingers of 0.84 um over one nfet finger of 0.42 um, and
+# make measure gives it leakage ratios of 1.32 (tt) and 0.65 (ss) at delay
+# ratios of 1.32 and 1.49. With the enable devices at the rails the kit's
+# own output stage, two fingers of 1.0 um over two of 0.65 um with the
+# inverters as wide, fits 9 tracks at leakage ratios of 1.03 and 1.33 and
+# delay ratios of 0.93 and 0.92. We keep that order, since only it leaves
+# the sizing loop a margin to spend on leakage, which took both leakage
+# ratios below those of the first order.
 set pins {
     A    {direction input  side left}
     TE_B {direction input  side top}
@@ -42,8 +43,8 @@ set groups {
 
 # The disagreement d of each corner between the delay ratio of make measure
 # and that of benches/sleep_ebufn_2.sp, as make disagreement reported it in
-# the clean-clone run of .ci/run that added make measure. The sizing loop
-# holds itself to 1.10 / (1 + d).
-set delay_disagreement {tt_025C_1v80 -0.00001 ss_100C_1v60 0.00000}
+# the work tree of the commit that wrote the sized point back. The sizing
+# loop holds itself to 1.10 / (1 + d).
+set delay_disagreement {tt_025C_1v80 -0.00000 ss_100C_1v60 0.00000}
 
 set area_bound 9

@@ -8,19 +8,21 @@ The design is in the project's architecture note and design review, and `doc/des
 
 The generator places gates and diffusion contacts at the kit's rule distances on Magic's 5 nm grid. Only the pins and the cell width sit on the 0.46 um track grid. Each plan report, `build/plan/CELL.report`, splits the width into gate pitches, contacts, width changes, uncontacted nodes, diffusion breaks, end margins, channel clearances and the rounding to whole tracks, and compares the width with the area bound in `cells/CELL/cell.tcl`. The bound is the hd neighbour's width in whole tracks. A cell over its bound still builds, and `signoff/pending` must then hold a width row for it.
 
-These widths come from the plan reports of the clean-clone run of `.ci/run` that added axtune_mux4_1.
+These widths come from the plan reports of `make update` in the work tree of the commit that wrote axtune_ebufn_2's sizes back.
 
 | cell | width (um) | tracks | bound (tracks) | hd neighbour (um) |
 |---|---|---|---|---|
 | axtune_einvn_1 | 2.30 | 5 | 5 | 2.30 |
 | axtune_mux2_1 | 4.14 | 9 | 9 | 4.14 |
-| axtune_ebufn_2 | 5.06 | 11 | 9 | 4.14 |
+| axtune_ebufn_2 | 4.14 | 9 | 9 | 4.14 |
 | axtune_mux4_1 | 9.66 | 21 | 21 | 9.66 |
 | axtune_tap_1 | 0.46 | 1 | none | none |
 | axtune_fill_1 | 0.46 | 1 | none | none |
 | axtune_fill_2 | 0.92 | 2 | none | none |
 
-The width of axtune_einvn_1 splits into contacts 0.43, width changes 0.475, uncontacted nodes 0.36, end margins 0.56, channel clearances 0.31 and rounding 0.165 um. That of axtune_mux2_1 splits into contacts 1.72, width changes 0.475, uncontacted nodes 0.72, end margins 0.56, channel clearances 0.62 and rounding 0.045 um. That of axtune_ebufn_2 splits into contacts 3.01, end margins 0.56, channel clearances 1.125 and rounding 0.365 um, and that of axtune_mux4_1 into contacts 3.87, width changes 0.95, uncontacted nodes 2.16, end margins 0.56, channel clearances 2.11 and rounding 0.01 um. The channel clearances keep poly pads, li1 branches and met1 landings of different nets apart where the diffusion rules alone would put them closer. axtune_ebufn_2 is two tracks over its bound, and `signoff/pending` holds its width row.
+The width of axtune_einvn_1 splits into contacts 0.43, width changes 0.58, uncontacted nodes 0.36, end margins 0.56, channel clearances 0.31 and rounding 0.06 um. That of axtune_mux2_1 splits into contacts 1.775, width changes 0.485, uncontacted nodes 0.73, end margins 0.56 and channel clearances 0.59 um. That of axtune_ebufn_2 splits into contacts 1.415, width changes 1.44, end margins 0.56, channel clearances 0.485 and rounding 0.24 um, and that of axtune_mux4_1 into gate pitches 0.82, contacts 2.79, width changes 2.505, uncontacted nodes 1.445, end margins 0.56, channel clearances 1.15 and rounding 0.39 um. The channel clearances keep poly pads, li1 branches and met1 landings of different nets apart where the diffusion rules alone would put them closer. Every cell is within its bound.
+
+Before the arrangement search, axtune_ebufn_2 was 11 tracks at its first sizes, against the bound of 9. At those sizes the search ends complete at 10 tracks after 956 nodes, and the cell now reaches 9 tracks with its enable devices at the rails (below). In those plan reports no cell searches, since each greedy choice is within its bound, and the plan step takes 0.11 (einvn_1), 0.36 (mux2_1), 0.52 (ebufn_2) and 1.57 CPU-seconds (mux4_1).
 
 axtune_mux2_1 is two clocked inverters into an inner node and an output inverter, with each branch's select device at the rail. `cells/axtune_mux2_1/cell.tcl` says why. Its output stage is 0.75 um (pfet) and 0.5 um (nfet), the widest whose channel still routes.
 
@@ -71,7 +73,7 @@ The Verilog model of a cell is its function from `cell.tcl` with a specify block
 
 The specification's rows judge separate decks, `benches/sleep_CELL.sp`, written by hand. Each deck drives the axtune cell and its hd neighbour from the same inputs and prints `leak_ratio`, `delay_ratio` and the axtune cell's absolute leakage `leak`. Its post script `benches/leak_agreement.tcl` prints `leak_agreement`, the deck's absolute leakage over that of `make measure`, which our own rows hold between 0.95 and 1.05. After `signoff run`, `make disagreement` writes `build/measure/disagreement.report` with d, the deck's delay ratio over that of `make measure` less 1, for each cell and corner. The sizing loop will hold itself to 1.10 / (1 + d), with d from `cells/CELL/cell.tcl`.
 
-These figures come from `make measure` on the sized cells, in the work tree of the commit that wrote axtune_mux4_1's sizes back. Currents are in pA and delays in ps.
+These figures come from `make measure` on the sized cells, in the work tree of the commit that wrote axtune_ebufn_2's sizes back. Currents are in pA and delays in ps.
 
 | cell | corner | leakage | hd leakage | leak ratio | delay | hd delay | delay ratio | energy ratio |
 |---|---|---|---|---|---|---|---|---|
@@ -79,12 +81,12 @@ These figures come from `make measure` on the sized cells, in the work tree of t
 | einvn_1 | ss | 4.09 | 6.48 | 0.631 | 367.3 | 334.6 | 1.098 | 1.443 |
 | mux2_1 | tt | 2.81 | 6.87 | 0.409 | 384.5 | 388.8 | 0.989 | 1.081 |
 | mux2_1 | ss | 6.93 | 9.44 | 0.734 | 585.3 | 650.3 | 0.900 | 1.079 |
-| ebufn_2 | tt | 5.89 | 4.47 | 1.318 | 355.1 | 278.1 | 1.277 | 1.393 |
-| ebufn_2 | ss | 7.78 | 11.96 | 0.651 | 525.7 | 409.2 | 1.285 | 1.376 |
+| ebufn_2 | tt | 1.69 | 4.47 | 0.378 | 295.8 | 278.1 | 1.064 | 1.080 |
+| ebufn_2 | ss | 7.21 | 11.96 | 0.603 | 442.8 | 409.2 | 1.082 | 1.076 |
 | mux4_1 | tt | 9.71 | 13.81 | 0.703 | 669.3 | 685.7 | 0.976 | 0.829 |
 | mux4_1 | ss | 13.50 | 19.06 | 0.708 | 1115.2 | 1226.0 | 0.910 | 0.855 |
 
-Before and after sizing, each ratio against the hd neighbour. The figures before come from `make measure` in the clean-clone run of `.ci/run` at 250d643, and those after from the run above. Width is in tracks of 0.46 um, against the hd neighbour's.
+Before and after sizing, each ratio against the hd neighbour. The figures before come from `make measure` in the clean-clone run of `.ci/run` at 250d643, except for ebufn_2, whose start with its enable devices at the rails was measured by `make measure` before its sizing run. Those after come from the run above. Width is in tracks of 0.46 um, against the hd neighbour's.
 
 | cell | leak tt | leak ss | delay tt | delay ss | width |
 |---|---|---|---|---|---|
@@ -92,11 +94,13 @@ Before and after sizing, each ratio against the hd neighbour. The figures before
 | einvn_1 after | 0.625 | 0.631 | 1.088 | 1.098 | 5 / 5 |
 | mux2_1 before | 0.992 | 0.813 | 1.094 | 1.112 | 9 / 9 |
 | mux2_1 after | 0.409 | 0.734 | 0.989 | 0.900 | 9 / 9 |
-| ebufn_2, not sized | 1.318 | 0.651 | 1.277 | 1.285 | 11 / 9 |
+| ebufn_2, first drawing | 1.318 | 0.651 | 1.277 | 1.285 | 11 / 9 |
+| ebufn_2 before | 1.034 | 1.329 | 0.932 | 0.915 | 9 / 9 |
+| ebufn_2 after | 0.378 | 0.603 | 1.064 | 1.082 | 9 / 9 |
 | mux4_1 before | 0.984 | 0.916 | 0.855 | 0.825 | 21 / 21 |
 | mux4_1 after | 0.703 | 0.708 | 0.976 | 0.910 | 21 / 21 |
 
-The decks give the same ratios to four places, and every d lies within 0.0001 of zero. einvn_1, mux2_1 and mux4_1 meet both of their rows at both corners. ebufn_2 misses both, since its sizing run found no point within its area bound, and `signoff/pending` holds its rows with their figures.
+The decks give the same ratios to four places, and every d lies within 0.0001 of zero. All four cells meet both of their rows at both corners.
 
 `make check` compares one point of each kind of figure with a second calculation. It sums the four supply currents of an `.op` run at mux2_1's worst vectors by hand, for its leakage ratio, and it interpolates both cells' Liberty tables at 100 ps and 10 fF, for its delay ratio (`tests/built/measure.test`).
 
@@ -131,18 +135,18 @@ A page gives the function and the pins with their capacitance, the width and are
 
 ### Sizing runs
 
-Each run is recorded in `cells/CELL/sizing.csv`, whose first line names the run. The times are those of the stage line of `make size` on nproc 8, and the runs of mux2_1, ebufn_2 and mux4_1 shared the cores.
+Each run is recorded in `cells/CELL/sizing.csv`, whose first line names the run. The times are those of the stage line of `make size` on nproc 8. The runs of mux2_1 and mux4_1 shared the cores with each other and with a first run of ebufn_2, which found no point within 9 tracks with the enable devices next to Z. The run of ebufn_2 below had the machine to itself but for a run of the unit tests.
 
 | cell | evaluations | refused | end | wall | CPU-minutes | AXTUNE_JOBS |
 |---|---|---|---|---|---|---|
 | einvn_1 | 212 | 18 | converged after 13 rounds | 1356 s | 152.4 | 8 |
 | mux2_1 | 541 | 330 | capped after 15 rounds | 662.6 s | 30.34 | 3 |
-| ebufn_2 | 144 | 144 | converged after 5 rounds, no feasible point | 101.2 s | 2.48 | 2 |
+| ebufn_2 | 564 | 276 | capped after 15 rounds | 589.6 s | 67.57 | 8 |
 | mux4_1 | 667 | 208 | capped after 15 rounds | 5459.9 s | 593.19 | 8 |
 
 The einvn_1 run read the whole model library in each of its eight ngspice runs per evaluation, at about 40 CPU-seconds an evaluation. The later runs read the corner's models without the legacy ones (see Liberty and Verilog), at about 4 CPU-seconds an evaluation of mux2_1.
 
-Chosen sizes, W / L in um, one finger each:
+Chosen sizes, W / L in um, one finger each unless the table says otherwise:
 
 | cell | group | before | after |
 |---|---|---|---|
@@ -158,6 +162,14 @@ Chosen sizes, W / L in um, one finger each:
 | mux2_1 | inverter_pull_down (MN_INV) | 0.42 / 0.15 | 0.42 / 0.15 |
 | mux2_1 | output_pull_up (MP_OUT) | 0.75 / 0.15 | 0.75 / 0.20 |
 | mux2_1 | output_pull_down (MN_OUT) | 0.50 / 0.15 | 0.48 / 0.17 |
+| ebufn_2 | output_data_pull_up (MP_A), 2 fingers | 2.00 / 0.15 | 2.00 / 0.18 |
+| ebufn_2 | output_enable_pull_up (MP_TE), 2 fingers | 2.00 / 0.15 | 2.00 / 0.16 |
+| ebufn_2 | output_data_pull_down (MN_A), 2 fingers | 1.30 / 0.15 | 1.04 / 0.16 |
+| ebufn_2 | output_enable_pull_down (MN_TE), 2 fingers | 1.30 / 0.15 | 0.84 / 0.15 |
+| ebufn_2 | data_inverter_pull_up (MP_INV_A) | 1.00 / 0.15 | 1.00 / 0.15 |
+| ebufn_2 | data_inverter_pull_down (MN_INV_A) | 0.65 / 0.15 | 0.48 / 0.16 |
+| ebufn_2 | enable_inverter_pull_up (MP_INV_TE) | 1.00 / 0.15 | 1.00 / 0.36 |
+| ebufn_2 | enable_inverter_pull_down (MN_INV_TE) | 0.65 / 0.15 | 0.65 / 0.15 |
 | mux4_1 | data_pull_up (MP_A0 to MP_A3) | 0.42 / 0.15 | 0.48 / 0.25 |
 | mux4_1 | data_pull_down (MN_A0 to MN_A3) | 0.42 / 0.15 | 0.42 / 0.15 |
 | mux4_1 | select_pull_up (MP_S0_A0 and three more) | 0.42 / 0.15 | 0.42 / 0.15 |
@@ -173,9 +185,9 @@ In einvn_1 the longer enable pfet takes the most leakage out, since its drain si
 
 In mux4_1 the longer data pfets and slightly narrower output nfets took the leakage ratio from 0.98 to 0.70 at tt. Its run was capped, and each of its last five rounds gained less than 0.01. Over a third of its moves were refused, as most W steps break the routing of its 21 tracks.
 
-ebufn_2 has no point within its area bound of 9 tracks. Its start is 11 tracks wide, and no point of the run is narrower than 10. The cell keeps its starting sizes, and its rows stay on the list of misses in `signoff/pending`.
+ebufn_2 starts from the kit's output stage with its enable devices at the rails, at 9 tracks and 0.93 times the hd delay, and spends that margin. Its first round moved the enable nfets to two fingers of 0.42 um, which took the ss leakage ratio from 1.33 to 1.01, as an nfet finger of 0.42 um leaks far less at ss than one of 0.65 um (the architecture's table of off currents). Longer channels in the enable inverter's pfet (0.36 um) and the data pfets (0.18 um) then did most of the work at tt, from 1.03 to 0.38. Of its 564 points, 132 were over the area bound, 88 had no arrangement that routes (each after a search that ended at its node limit), and 56 had a finger W on the 0.005 um grid that the device map, on its 0.01 um grid, does not hold. 11 more were simulated and over the delay bound.
 
-mux2_1 and mux4_1 were capped while their leakage still fell, so a longer run would go further. The median of the three sized cells' larger leakage ratios is 0.71, against the architecture's aim of 0.2 or less.
+mux2_1, ebufn_2 and mux4_1 were capped while their leakage still fell, so a longer run would go further. The median of the four sized cells' larger leakage ratios is 0.67, against the architecture's aim of 0.2 or less.
 
 ## Bus slice
 
@@ -203,14 +215,14 @@ The detailed router (TritonRoute) then routes the other nets on met2 and met3 an
 
 Icarus Verilog simulates the slice's netlist with the cells' Verilog models before routing (`slices/bus4_16/bus4_16_test.v`). It applies every value of S0, S1 and OE_N with data from a fixed seed, 128 vectors in all, and compares every bit of Z and W with the function, including high impedance while OE_N is 1. The cases in `tests/cases/slice/` each move one connection and must fail it.
 
-The slice report `build/slice/bus4_16.report` gives the size, the order, the met3 tracks that each gap needs and those that the route used in it, the trunks and their branches, and the wire length, via count and time of each route. The report takes the router's wire length and vias from the routed DEF and fails unless they equal the totals in the router's log. These figures come from `make update` on nproc 8 in the work tree of the commit that wrote axtune_mux4_1's sizes back. Each route took 9.5 and 10.4 s of CPU, and the slice stage with both routes, the GDS and the Icarus run 0.57 CPU-minutes.
+The slice report `build/slice/bus4_16.report` gives the size, the order, the met3 tracks that each gap needs and those that the route used in it, the trunks and their branches, and the wire length, via count and time of each route. The report takes the router's wire length and vias from the routed DEF and fails unless they equal the totals in the router's log. These figures come from `make update` on nproc 8 in the work tree of the commit that wrote axtune_ebufn_2's sizes back. The routes took 11.2 and 8.4 s of CPU, and the slice stage with both routes, the GDS and the Icarus run 0.59 CPU-minutes.
 
 | placement | order | tracks | signal wire (um) | vias |
 |---|---|---|---|---|
-| the paper's | mux4_1, mux2_1, ebufn_2, einvn_1 | 4 | 1240.5 | 703 |
-| as listed | mux4_1, ebufn_2, mux2_1, einvn_1 | 5 | 1507.1 | 676 |
+| the paper's | mux4_1, mux2_1, ebufn_2, einvn_1 | 4 | 1302.2 | 743 |
+| as listed | mux4_1, ebufn_2, mux2_1, einvn_1 | 5 | 1498.2 | 676 |
 
-The slice is 22.08 um wide and 65.28 um high. Signal wire counts the router's wires and the trunks and branches. `signoff run` judges the routed slice in its `routed` check, which passes with every cell used as now drawn, no DRC violation in Magic or KLayout, and 864 devices matched in LVS.
+The slice is 21.16 um wide and 65.28 um high. It was 22.08 um wide while axtune_ebufn_2 took 11 tracks. Signal wire counts the router's wires and the trunks and branches. `signoff run` judges the routed slice in its `routed` check, which passes with every cell used as now drawn, no DRC violation in Magic or KLayout, and 864 devices matched in LVS.
 
 ## Commands
 

@@ -4,23 +4,23 @@
 
 `Z = TE_B ? z : A`, held against sky130_fd_sc_hd__ebufn_2.
 
-Against sky130_fd_sc_hd__ebufn_2: sleep leakage 1.318 and worst delay 1.277 at tt_025C_1v80, sleep leakage 0.651 and worst delay 1.285 at ss_100C_1v60, in 11 tracks against 9.
+Against sky130_fd_sc_hd__ebufn_2: sleep leakage 0.378 and worst delay 1.064 at tt_025C_1v80, sleep leakage 0.603 and worst delay 1.082 at ss_100C_1v60, in 9 tracks against 9.
 
 ## Pins
 
 | pin | direction | tt_025C_1v80 (fF) | ss_100C_1v60 (fF) |
 |---|---|---|---|
-| A | input | 2.36 | 2.32 |
-| TE_B | input | 5.58 | 5.41 |
-| Z | output | 2.23 | 2.36 |
+| A | input | 2.50 | 2.45 |
+| TE_B | input | 6.71 | 6.47 |
+| Z | output | 5.19 | 5.38 |
 
 ## Area
 
 | | axtune_ebufn_2 | sky130_fd_sc_hd__ebufn_2 | ratio |
 |---|---|---|---|
-| width (um) | 5.06 | 4.14 | 1.222 |
-| tracks of 0.46 um | 11 | 9 | |
-| area (um2) | 20.645 | 16.891 | 1.222 |
+| width (um) | 4.14 | 4.14 | 1.000 |
+| tracks of 0.46 um | 9 | 9 | |
+| area (um2) | 16.891 | 16.891 | 1.000 |
 
 ## Sleep leakage
 
@@ -28,8 +28,8 @@ Each figure is that of the worst vector, the larger of the current drawn through
 
 | corner | axtune_ebufn_2 (pA) | its worst vector | sky130_fd_sc_hd__ebufn_2 (pA) | its worst vector | ratio |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 5.89 | A=1 TE_B=1 | 4.47 | A=0 TE_B=1 | 1.318 |
-| ss_100C_1v60 | 7.78 | A=1 TE_B=1 | 11.96 | A=0 TE_B=1 | 0.651 |
+| tt_025C_1v80 | 1.69 | A=1 TE_B=1 | 4.47 | A=0 TE_B=1 | 0.378 |
+| ss_100C_1v60 | 7.21 | A=1 TE_B=1 | 11.96 | A=0 TE_B=1 | 0.603 |
 
 ## Delay
 
@@ -37,18 +37,18 @@ Each arc is timed at 50 % with a 100 ps ramp and 10 fF per unit of drive, at its
 
 | corner | arc | axtune_ebufn_2 (ps) | sky130_fd_sc_hd__ebufn_2 (ps) | ratio |
 |---|---|---|---|---|
-| tt_025C_1v80 | A rise to Z rise when !TE_B | 355.1 | 278.1 | 1.277 |
-| tt_025C_1v80 | A fall to Z fall when !TE_B | 269.3 | 227.6 | 1.183 |
-| tt_025C_1v80 | TE_B rise to Z rise (disable) | 336.0 | 402.6 | 0.835 |
-| tt_025C_1v80 | TE_B rise to Z fall (disable) | 269.6 | 325.0 | 0.829 |
-| tt_025C_1v80 | TE_B fall to Z rise (enable) | 257.4 | 244.7 | 1.052 |
-| tt_025C_1v80 | TE_B fall to Z fall (enable) | 200.9 | 192.1 | 1.046 |
-| ss_100C_1v60 | A rise to Z rise when !TE_B | 525.7 | 409.2 | 1.285 |
-| ss_100C_1v60 | A fall to Z fall when !TE_B | 426.3 | 332.7 | 1.282 |
-| ss_100C_1v60 | TE_B rise to Z rise (disable) | 360.2 | 437.6 | 0.823 |
-| ss_100C_1v60 | TE_B rise to Z fall (disable) | 270.7 | 335.0 | 0.808 |
-| ss_100C_1v60 | TE_B fall to Z rise (enable) | 361.4 | 343.0 | 1.054 |
-| ss_100C_1v60 | TE_B fall to Z fall (enable) | 315.7 | 281.2 | 1.123 |
+| tt_025C_1v80 | A rise to Z rise when !TE_B | 295.8 | 278.1 | 1.064 |
+| tt_025C_1v80 | A fall to Z fall when !TE_B | 228.7 | 227.6 | 1.005 |
+| tt_025C_1v80 | TE_B rise to Z rise (disable) | 365.6 | 402.6 | 0.908 |
+| tt_025C_1v80 | TE_B rise to Z fall (disable) | 351.3 | 325.0 | 1.081 |
+| tt_025C_1v80 | TE_B fall to Z rise (enable) | 261.3 | 244.7 | 1.068 |
+| tt_025C_1v80 | TE_B fall to Z fall (enable) | 275.7 | 192.1 | 1.435 |
+| ss_100C_1v60 | A rise to Z rise when !TE_B | 442.8 | 409.2 | 1.082 |
+| ss_100C_1v60 | A fall to Z fall when !TE_B | 342.5 | 332.7 | 1.030 |
+| ss_100C_1v60 | TE_B rise to Z rise (disable) | 395.8 | 437.6 | 0.904 |
+| ss_100C_1v60 | TE_B rise to Z fall (disable) | 362.2 | 335.0 | 1.081 |
+| ss_100C_1v60 | TE_B fall to Z rise (enable) | 377.9 | 343.0 | 1.102 |
+| ss_100C_1v60 | TE_B fall to Z fall (enable) | 427.9 | 281.2 | 1.522 |
 
 ## Energy
 
@@ -56,31 +56,31 @@ The energy of one rise and one fall through A, less leakage and the load's C V^2
 
 | corner | axtune_ebufn_2 (fJ) | sky130_fd_sc_hd__ebufn_2 (fJ) | ratio |
 |---|---|---|---|
-| tt_025C_1v80 | 46.80 | 33.60 | 1.393 |
-| ss_100C_1v60 | 37.60 | 27.34 | 1.376 |
+| tt_025C_1v80 | 36.28 | 33.60 | 1.080 |
+| ss_100C_1v60 | 29.41 | 27.34 | 1.076 |
 
 ## Sizes
 
-Its sizing record says that it was made by make size CELL=axtune_ebufn_2 with AXTUNE_JOBS=2 and the code of commit f6959ea: 144 evaluations, converged after 5 rounds, 101.2 s wall and 2.48 CPU-minutes on nproc 8, beside the sizing runs of mux2_1 and mux4_1.
+Its sizing record says that it was made by make size CELL=axtune_ebufn_2 with AXTUNE_JOBS=8 and the code of commit 7e3915a: 564 evaluations, capped after 15 rounds, 589.6 s wall and 67.57 CPU-minutes on nproc 8, beside a run of the unit tests.
 
-It found no point within the area bound, so the cell keeps its starting sizes, which the table gives.
+The table gives the sizes that it chose, in round 15 by the move data_inverter_pull_down w_down.
 
 | group | devices | W (um) | L (um) | fingers |
 |---|---|---|---|---|
-| output_data_pull_up | MP_A | 1.68 | 0.15 | 2 |
-| output_enable_pull_up | MP_TE | 1.68 | 0.15 | 2 |
-| output_data_pull_down | MN_A | 0.84 | 0.15 | 2 |
+| output_data_pull_up | MP_A | 2.00 | 0.18 | 2 |
+| output_enable_pull_up | MP_TE | 2.00 | 0.16 | 2 |
+| output_data_pull_down | MN_A | 1.04 | 0.16 | 2 |
 | output_enable_pull_down | MN_TE | 0.84 | 0.15 | 2 |
-| data_inverter_pull_up | MP_INV_A | 0.84 | 0.15 | 1 |
-| data_inverter_pull_down | MN_INV_A | 0.42 | 0.15 | 1 |
-| enable_inverter_pull_up | MP_INV_TE | 0.84 | 0.15 | 1 |
-| enable_inverter_pull_down | MN_INV_TE | 0.42 | 0.15 | 1 |
+| data_inverter_pull_up | MP_INV_A | 1.00 | 0.15 | 1 |
+| data_inverter_pull_down | MN_INV_A | 0.48 | 0.16 | 1 |
+| enable_inverter_pull_up | MP_INV_TE | 1.00 | 0.36 | 1 |
+| enable_inverter_pull_down | MN_INV_TE | 0.65 | 0.15 | 1 |
 
 ![The sizing run at ss_100C_1v60](axtune_ebufn_2.svg)
 
 The plot shows every simulated point of the run at ss_100C_1v60, the delay bound, the hd neighbour at (1, 1) and the chosen point. The points that the generator refused or that lay over the area bound have no figures. The run lowers the larger of the two corners' leakage ratios, so a point may lie below the chosen one here and above it at tt_025C_1v80.
 
-None of the run's 144 points was simulated, so the plot shows only the bound and the hd neighbour.
+288 of the run's 564 points were simulated.
 
 ## Source
 
