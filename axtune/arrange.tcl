@@ -100,6 +100,11 @@ proc axtune::arrange::layout {netlist plan {node_limit ""}} {
     if {$node_limit eq ""} {
         set node_limit $node_limit_default
     }
+    check_limit $node_limit
+    set bound [dict get $plan area_bound]
+    if {![string is integer -strict $bound] || $bound < 1} {
+        error "arrange: the area bound '$bound' is not a whole number of tracks"
+    }
     lassign [prepare $netlist $plan] rows devices sides weights
     set path_count [expr {[llength [dict get $rows up]] + [llength [dict get $rows down]]}]
 
@@ -125,10 +130,6 @@ proc axtune::arrange::layout {netlist plan {node_limit ""}} {
 
     # SEARCH OVER REPAIRS
     set search [dict create run 0 nodes 0 complete 1 limit $node_limit]
-    set bound [dict get $plan area_bound]
-    if {![string is integer -strict $bound] || $bound < 1} {
-        error "arrange: the area bound '$bound' is not a whole number of tracks"
-    }
     if {$best eq "" || [tracks_of $best] > $bound} {
         set search [search $rows $devices $plan $sides [expr {$best eq "" ? "" : [tracks_of $best]}] $node_limit]
         if {[dict get $search arrangement] ne ""} {
@@ -147,6 +148,12 @@ proc axtune::arrange::layout {netlist plan {node_limit ""}} {
     dict set best weights $weights
     dict set best search $search
     return $best
+}
+
+proc axtune::arrange::check_limit {limit} {
+    if {![string is integer -strict $limit] || $limit < 1} {
+        error "arrange: the node limit '$limit' is not a positive whole number"
+    }
 }
 
 # The rows, devices, port sides and gate weights of a netlist, after the
@@ -230,9 +237,7 @@ proc axtune::arrange::tracks_of {arrangement} {
 # nodes, complete (0 when the limit stopped it), limit and arrangement, the
 # narrowest arrangement narrower than best_tracks, or "".
 proc axtune::arrange::search {rows devices plan sides best_tracks limit} {
-    if {![string is integer -strict $limit] || $limit < 1} {
-        error "arrange: the node limit '$limit' is not a positive whole number"
-    }
+    check_limit $limit
     set bound [dict get $plan area_bound]
     set ports [dict keys [dict get $plan pins]]
     set grid [u width_grid]

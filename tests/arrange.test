@@ -504,6 +504,10 @@ test arrange-search-garbled-limit "a node limit that is not a whole number is re
     axtune::arrange::layout $netlist $plan many
 } -returnCodes error -result {arrange: the node limit 'many' is not a positive whole number}
 
+test arrange-search-garbled-limit-unused "a garbled node limit is refused where no search would run" -body {
+    axtune::arrange::layout [einvn] [axtune::netlist::read_plan $einvn_plan] 0
+} -returnCodes error -result {arrange: the node limit '0' is not a positive whole number}
+
 test arrange-search-garbled-bound "an area bound that is not a whole number is refused" -body {
     lassign [ebufn_case] netlist plan
     axtune::arrange::layout $netlist [dict replace $plan area_bound nine]
