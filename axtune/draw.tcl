@@ -12,10 +12,16 @@ proc axtune::draw::box {layer x1 y1 x2 y2} {
 }
 
 # Licon centres along a diffusion strap, as offsets counted from the rail
-# side of the row. Supply straps start at the rail side and stop short of
-# the channel, so that a gate pad on the nearest track clears their li1.
-# Other straps start at the channel side and stop short of the li1 rail.
-proc axtune::draw::contact_centres {row width supply} {
+# side of the row. A strap is of kind supply, spilled or channel. Supply
+# straps start at the rail side and stop short of the channel, so that a gate
+# pad on the nearest track clears their li1. Channel straps start at the
+# channel side and stop short of the li1 rail. The strap of a net on the
+# spill track rises over the row like a supply strap but must not meet the
+# li1 rail, so it stops short of both.
+proc axtune::draw::contact_centres {row width kind} {
+    if {$kind ni {supply spilled channel}} {
+        error "draw: '$kind' is no kind of diffusion strap"
+    }
     set size [u contact_size]
     set pitch [u contact_pitch]
     set side [u diff_enclose_side]
@@ -23,14 +29,17 @@ proc axtune::draw::contact_centres {row width supply} {
     set pad_li_half [expr {$size / 2 + [u li_enclose_end]}]
     set rail_edge [expr {[u li_rail_width] / 2}]
     set outer [expr {$row eq "up" ? [u bit_pitch] - [u pdiff_top] : [u ndiff_bottom]}]
-    if {$supply} {
-        set reach [expr {[u li_space] + $pad_li_half - $clearance}]
+    if {$kind eq "supply"} {
         set first [expr {$side + $size / 2}]
-        set last [expr {$width - $reach - $size / 2 - [u li_enclose_end]}]
     } else {
-        set last [expr {$width - $side - $size / 2}]
         set first [max [expr {$side + $size / 2}] \
             [expr {$rail_edge + [u li_space] + [u li_enclose_end] + $size / 2 - $outer}]]
+    }
+    if {$kind eq "channel"} {
+        set last [expr {$width - $side - $size / 2}]
+    } else {
+        set reach [expr {[u li_space] + $pad_li_half - $clearance}]
+        set last [expr {$width - $reach - $size / 2 - [u li_enclose_end]}]
     }
     set count [expr {$last < $first ? 0 : ($last - $first) / $pitch + 1}]
     if {$count < 1} {
@@ -38,7 +47,7 @@ proc axtune::draw::contact_centres {row width supply} {
     }
     set offsets {}
     for {set i 0} {$i < $count} {incr i} {
-        if {$supply} {
+        if {$kind eq "supply"} {
             lappend offsets [expr {$first + $i * $pitch}]
         } else {
             lappend offsets [expr {$last - $i * $pitch}]
@@ -221,7 +230,17 @@ proc axtune::draw::geometry {arrangement plan} {
         set x [dict get $node contact]
         set node_width [axtune::template::units [dict get $node width]]
         set supply [expr {$net in [supplies]}]
-        set centres [contact_centres $row $node_width $supply]
+        # A pull-up strap of a spilled net rises to the spill track, and its
+        # end towards the channel must clear a gate pad on the top track as a
+        # supply strap does. Drawn from the channel side, it came 0.14 um
+        # above such a pad in axtune_ebufn_2.
+        set kind channel
+        if {$supply} {
+            set kind supply
+        } elseif {$row eq "up" && $net in [dict get $routing spill]} {
+            set kind spilled
+        }
+        set centres [contact_centres $row $node_width $kind]
         set contact_layer [expr {$row eq "up" ? "pdiffc" : "ndiffc"}]
         foreach centre $centres {
             lappend shapes [box $contact_layer [expr {$x - $contact_half}] [expr {$centre - $contact_half}] \

@@ -584,7 +584,7 @@ Characterisation takes longer in wall time than its CPU time over 8 cores, since
 Sizing runs of the four first cells
 -----------------------------------
 
-The runs of make size on mux2_1, ebufn_2 and mux4_1, and the clean-clone run of .ci/run after mux2_1 was written back, found these.
+The runs of make size on mux2_1, ebufn_2 and mux4_1, the clean-clone run of .ci/run after mux2_1 was written back, and the clean-clone run after ebufn_2 was sized within its nine tracks found these.
 
 .. list-table::
    :header-rows: 1
@@ -602,6 +602,12 @@ The runs of make size on mux2_1, ebufn_2 and mux4_1, and the clean-clone run of 
      - Each cell's LEF lists the cell's mcons under OBS, so that the router keeps its own mcons clear of them and lands on the met1 instead.
      - ``views-contacts-*`` and ``views-cuts-*`` in tests/views.test; signoff ``routed``
      - Pass. ``routed`` passes DRC in Magic and KLayout, and ``lef`` passes with the new OBS.
+   * - a spilled net's strap beside a top-track pad
+     - The sized ebufn_2 put gate pads on the top channel track beside the two pull-up contacts of up_middle, which rises to the spill track. Drawn from the channel side, each strap ended 0.02 um below the diffusion edge, 0.14 um above the pad's li1, and li.3 failed in ``drc``, ``abutment`` and ``routed``. The sizing loop does not run DRC, so the chosen point carried the fault to sign-off.
+     - high
+     - A pull-up strap of a spilled net takes its licons from the channel side limit of a supply strap up to the rail-side limit of any other strap, so it clears both the pad and the li1 rail.
+     - ``draw-contacts-up-spilled-*`` and ``draw-contacts-spilled-net`` in tests/draw.test; signoff ``drc``, ``abutment`` and ``routed``
+     - Pass. ``draw-contacts-spilled-net`` gives the old straps 0.02 um below the edge and the new ones 0.015 um above it. ``drc`` and ``abutment`` pass in a run of ``signoff run --only`` on the work tree of the fix.
    * - a refused point ranked over a wider one
      - A point that the generator refused had no width and so no excess, and phase 1 ranked it before ebufn_2's start, which was over the area bound. The run moved onto a point that could not be drawn.
      - high

@@ -72,13 +72,13 @@ rect 187 689 252 723
 rect 187 655 207 689
 rect 241 655 252 689
 rect 187 569 252 655
-rect 284 683 346 769
-rect 284 649 301 683
-rect 335 649 346 683
-rect 284 615 346 649
-rect 284 581 301 615
-rect 335 581 346 615
-rect 284 569 346 581
+rect 284 690 346 769
+rect 284 656 301 690
+rect 335 656 346 690
+rect 284 622 346 656
+rect 284 588 301 622
+rect 335 588 346 622
+rect 284 569 346 588
 rect 382 683 482 769
 rect 382 649 415 683
 rect 449 649 482 683
@@ -86,13 +86,13 @@ rect 382 615 482 649
 rect 382 581 415 615
 rect 449 581 482 615
 rect 382 569 482 581
-rect 518 683 580 769
-rect 518 649 535 683
-rect 569 649 580 683
-rect 518 615 580 649
-rect 518 581 535 615
-rect 569 581 580 615
-rect 518 569 580 581
+rect 518 690 580 769
+rect 518 656 535 690
+rect 569 656 580 690
+rect 518 622 580 656
+rect 518 588 535 622
+rect 569 588 580 622
+rect 518 569 580 588
 rect 612 757 668 769
 rect 612 723 623 757
 rect 657 723 668 757
@@ -120,12 +120,12 @@ rect 112 649 146 683
 rect 112 581 146 615
 rect 207 723 241 757
 rect 207 655 241 689
-rect 301 649 335 683
-rect 301 581 335 615
+rect 301 656 335 690
+rect 301 588 335 622
 rect 415 649 449 683
 rect 415 581 449 615
-rect 535 649 569 683
-rect 535 581 569 615
+rect 535 656 569 690
+rect 535 588 569 622
 rect 623 723 657 757
 rect 623 655 657 689
 rect 755 649 789 683
@@ -212,10 +212,10 @@ rect 112 683 146 699
 rect 112 615 146 649
 rect 207 689 241 723
 rect 207 639 241 655
-rect 301 683 335 697
+rect 301 690 335 697
 rect 112 469 146 581
-rect 301 615 335 649
-rect 301 565 335 581
+rect 301 622 335 656
+rect 301 572 335 588
 rect 415 683 449 699
 rect 415 615 449 649
 rect 251 521 285 537
@@ -229,12 +229,12 @@ rect 87 131 121 403
 rect 251 385 285 401
 rect 251 335 285 351
 rect 415 333 449 581
-rect 535 683 569 697
-rect 535 615 569 649
+rect 535 690 569 697
+rect 535 622 569 656
 rect 623 689 657 723
 rect 623 639 657 655
 rect 755 683 789 699
-rect 535 565 569 581
+rect 535 572 569 588
 rect 755 615 789 649
 rect 579 521 615 537
 rect 579 471 615 487

@@ -68,7 +68,7 @@ proc shape_of {layout layer} {
 
 # Returns the rule breaks of the licon centres of one strap. The diffusion
 # runs from y = 47 up (pull-down) or down from y = 769 (pull-up).
-proc contact_problems {row width supply centres} {
+proc contact_problems {row width kind centres} {
     set contact_half [expr {[rule_units contact_size] / 2}]
     set li_end [rule_units li_enclose_end]
     if {$row eq "down"} {
@@ -96,14 +96,15 @@ proc contact_problems {row width supply centres} {
     set strap_low [expr {[lindex $centres 0] - $contact_half - $li_end}]
     set strap_high [expr {[lindex $centres end] + $contact_half + $li_end}]
     set rail_half [expr {[rule_units li_rail_width] / 2}]
-    if {$supply} {
+    if {$kind in {supply spilled}} {
         if {$row eq "down" && $strap_high + [rule_units li_space] + $pad_half > $pad_centre} {
             lappend problems "strap top $strap_high is within li_space and half a pad of the pad at $pad_centre"
         }
         if {$row eq "up" && $strap_low - [rule_units li_space] - $pad_half < $pad_centre} {
             lappend problems "strap bottom $strap_low is within li_space and half a pad of the pad at $pad_centre"
         }
-    } else {
+    }
+    if {$kind in {spilled channel}} {
         if {$row eq "down" && $strap_low - [rule_units li_space] < $rail_half} {
             lappend problems "strap bottom $strap_low is within li_space of the li1 rail"
         }
@@ -129,7 +130,17 @@ proc contact_problems {row width supply centres} {
 # last centre is W - 36 into the diffusion and count = floor((W - 65) / 68) + 1.
 #   W 84: 19 / 68 -> 1, W 130: 65 / 68 -> 1, W 200: 135 / 68 -> 2,
 #   W 132: 67 / 68 -> 1, W 133: 68 / 68 -> 2.
-foreach {row supply width count} {
+# Pull-up strap of a spilled net: first centre 37 from the rail side as for
+# other straps, last centre W - 36 as for supply straps, so count =
+# floor((W - 73) / 68) + 1.
+#   W 84: 11 / 68 -> 1, W 200: 127 / 68 -> 2, W 140: 67 / 68 -> 1,
+#   W 141: 68 / 68 -> 2, W 73: 0 / 68 -> 1, W 72: -1 -> none.
+foreach {row kind width count} {
+    up   spilled  84 1
+    up   spilled 200 2
+    up   spilled 140 1
+    up   spilled 141 2
+    up   spilled  73 1
     down 0  84 1
     down 0 130 1
     down 0 200 2
@@ -151,20 +162,54 @@ foreach {row supply width count} {
     up   1 132 1
     up   1 133 2
 } {
-    set kind [expr {$supply ? "supply" : "other"}]
+    set kind [string map {0 channel 1 supply} $kind]
     test draw-contacts-$row-$kind-$width "$count licons on a $kind strap of W $width in the $row row" -body {
-        set centres [axtune::draw::contact_centres $row $width $supply]
-        list [llength $centres] [contact_problems $row $width $supply $centres]
+        set centres [axtune::draw::contact_centres $row $width $kind]
+        list [llength $centres] [contact_problems $row $width $kind $centres]
     } -result [list $count {}]
 }
 
 test draw-contacts-down-supply-too-narrow "a pull-down supply strap of W 73 holds no licon" -body {
-    axtune::draw::contact_centres down 73 1
+    axtune::draw::contact_centres down 73 supply
 } -returnCodes error -result {draw: a diffusion of width 0.365 holds no contact}
 
 test draw-contacts-down-supply-narrowest "a pull-down supply strap of W 74 holds one licon" -body {
-    llength [axtune::draw::contact_centres down 74 1]
+    llength [axtune::draw::contact_centres down 74 supply]
 } -result 1
+
+test draw-contacts-up-spilled-too-narrow "a pull-up strap of a spilled net of W 72 holds no licon" -body {
+    axtune::draw::contact_centres up 72 spilled
+} -returnCodes error -result {draw: a diffusion of width 0.36 holds no contact}
+
+# The sized axtune_ebufn_2 spills up_middle, whose two pull-up contacts sit
+# beside gate pads on the top channel track. Their li1 must end as far from
+# the channel as a supply strap's, 3 units past the diffusion edge.
+test draw-contacts-spilled-net "the straps of a spilled pull-up net stop short of the channel" -body {
+    set netlist [axtune::netlist::read [file join $here cases arrange ebufn_sized.spice]]
+    set plan [axtune::netlist::read_plan [file join $here .. cells axtune_ebufn_2 cell.tcl]]
+    set arrangement [axtune::arrange::layout $netlist $plan]
+    dict set arrangement mirror 0
+    set layout [axtune::draw::geometry $arrangement $plan]
+    set bottoms {}
+    foreach node [dict get $arrangement nodes] {
+        if {[dict get $node net] ne "up_middle" || [dict get $node contact] eq ""} {
+            continue
+        }
+        set x [dict get $node contact]
+        set edge [expr {[rule_units pdiff_top] - [axtune::template::units [dict get $node width]]}]
+        foreach shape [dict get $layout shapes] {
+            lassign $shape layer x1 y1 x2 y2
+            if {$layer eq "locali" && $x1 < $x && $x < $x2 && $y1 < [rule_units pdiff_top] && $y2 > $edge} {
+                lappend bottoms [expr {$y1 - $edge}]
+            }
+        }
+    }
+    list [dict get $arrangement routing spill] $bottoms
+} -result {up_middle {3 3}}
+
+test draw-contacts-unknown-kind "a strap of no known kind is refused" -body {
+    axtune::draw::contact_centres up 200 rail
+} -returnCodes error -result {draw: 'rail' is no kind of diffusion strap}
 
 # TAP AND MASK HINTS
 

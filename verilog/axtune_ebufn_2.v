@@ -15,8 +15,8 @@ module axtune_ebufn_2 (Z, A, TE_B
 `endif
     assign Z = ~TE_B ? A : 1'bz;
     specify
-        (A => Z) = (0.272779, 0.273197);
-        (TE_B => Z) = (0.261707, 0.458151, 0.284137, 0.261707, 0.153086, 0.458151);
+        (A => Z) = (0.272775, 0.273183);
+        (TE_B => Z) = (0.261656, 0.45815, 0.284174, 0.261656, 0.153003, 0.45815);
     endspecify
 endmodule
 `endcelldefine

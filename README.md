@@ -26,7 +26,7 @@ Before the arrangement search, axtune_ebufn_2 was 11 tracks at its first sizes, 
 
 axtune_mux2_1 is two clocked inverters into an inner node and an output inverter, with each branch's select device at the rail. `cells/axtune_mux2_1/cell.tcl` says why. Its output stage is 0.75 um (pfet) and 0.5 um (nfet), the widest whose channel still routes.
 
-axtune_ebufn_2 inverts A and TE_B and drives Z from a stack of two pfets and two nfets with the enable devices at the rails, as in the kit cell. Each device of the stack is written in the schematic with `nf=2`, and the generator folds it into two fingers of W/2 before it builds the graphs, so each finger is an edge of the cover. A finger must be at least 0.42 um. The node between the pull-up fingers goes over the cell on the spill track. The first drawing put the enable devices next to Z, which leaves fewer pfet drains at 0 V in sleep, but that order has no nine-track point strong enough for the delay bound. `cells/axtune_ebufn_2/cell.tcl` gives the figures of both orders.
+axtune_ebufn_2 inverts A and TE_B and drives Z from a stack of two pfets and two nfets with the enable devices at the rails, as in the kit cell. Each device of the stack is written in the schematic with `nf=2`, and the generator folds it into two fingers of W/2 before it builds the graphs, so each finger is an edge of the cover. A finger must be at least 0.42 um. The node between the pull-up fingers goes over the cell on the spill track. Its li1 straps rise from licons that stop short of the channel, as those of a supply strap do, so that they clear a gate pad on the top channel track. The first drawing put the enable devices next to Z, which leaves fewer pfet drains at 0 V in sleep, but that order has no nine-track point strong enough for the delay bound. `cells/axtune_ebufn_2/cell.tcl` gives the figures of both orders.
 
 axtune_mux4_1 selects by S0 with four clocked inverters onto two inner nodes and by S1 with two more clocked inverters, which drive X. Each network is one Euler path of 14 edges. Its output stage is a stack of two at 0.84 um (pfets) and 0.5 um (nfets), the widest at which its channel routes within the 21 tracks of the hd cell. `cells/axtune_mux4_1/cell.tcl` says why it does not use the hd cell's transmission gates.
 
@@ -187,6 +187,8 @@ In mux4_1 the longer data pfets and slightly narrower output nfets took the leak
 
 ebufn_2 starts from the kit's output stage with its enable devices at the rails, at 9 tracks and 0.93 times the hd delay, and spends that margin. Its first round moved the enable nfets to two fingers of 0.42 um, which took the ss leakage ratio from 1.33 to 1.01, as an nfet finger of 0.42 um leaks far less at ss than one of 0.65 um (the architecture's table of off currents). Longer channels in the enable inverter's pfet (0.36 um) and the data pfets (0.18 um) then did most of the work at tt, from 1.03 to 0.38. Of its 564 points, 132 were over the area bound, 88 had no arrangement that routes (each after a search that ended at its node limit), and 56 had a finger W on the 0.005 um grid that the device map, on its 0.01 um grid, does not hold. 11 more were simulated and over the delay bound.
 
+The delay figure of the specification is the cell's slowest arc over the hd cell's slowest arc, so a single arc may be slower than the bound. In ebufn_2 the enable arc TE_B fall to Z fall takes 275.7 ps against the hd cell's 192.1 ps at tt (1.44) and 427.9 against 281.2 ps at ss (1.52), since the enable inverter's pfet is 0.36 um long. Its slowest arc, A rise to Z rise, is the one that the ratio of 1.06 compares. The datasheet gives every arc.
+
 mux2_1, ebufn_2 and mux4_1 were capped while their leakage still fell, so a longer run would go further. The median of the four sized cells' larger leakage ratios is 0.67, against the architecture's aim of 0.2 or less.
 
 ## Bus slice
@@ -215,7 +217,7 @@ The detailed router (TritonRoute) then routes the other nets on met2 and met3 an
 
 Icarus Verilog simulates the slice's netlist with the cells' Verilog models before routing (`slices/bus4_16/bus4_16_test.v`). It applies every value of S0, S1 and OE_N with data from a fixed seed, 128 vectors in all, and compares every bit of Z and W with the function, including high impedance while OE_N is 1. The cases in `tests/cases/slice/` each move one connection and must fail it.
 
-The slice report `build/slice/bus4_16.report` gives the size, the order, the met3 tracks that each gap needs and those that the route used in it, the trunks and their branches, and the wire length, via count and time of each route. The report takes the router's wire length and vias from the routed DEF and fails unless they equal the totals in the router's log. These figures come from `make update` on nproc 8 in the work tree of the commit that wrote axtune_ebufn_2's sizes back. The routes took 11.2 and 8.4 s of CPU, and the slice stage with both routes, the GDS and the Icarus run 0.59 CPU-minutes.
+The slice report `build/slice/bus4_16.report` gives the size, the order, the met3 tracks that each gap needs and those that the route used in it, the trunks and their branches, and the wire length, via count and time of each route. The report takes the router's wire length and vias from the routed DEF and fails unless they equal the totals in the router's log. These figures come from `make update` on nproc 8 in the work tree of the commit that wrote axtune_ebufn_2's sizes back. The routes took 10.1 and 11.5 s of CPU, and the slice stage with both routes, the GDS and the Icarus run 0.68 CPU-minutes.
 
 | placement | order | tracks | signal wire (um) | vias |
 |---|---|---|---|---|

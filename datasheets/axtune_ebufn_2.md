@@ -11,8 +11,8 @@ Against sky130_fd_sc_hd__ebufn_2: sleep leakage 0.378 and worst delay 1.064 at t
 | pin | direction | tt_025C_1v80 (fF) | ss_100C_1v60 (fF) |
 |---|---|---|---|
 | A | input | 2.50 | 2.45 |
-| TE_B | input | 6.71 | 6.47 |
-| Z | output | 5.19 | 5.38 |
+| TE_B | input | 6.71 | 6.46 |
+| Z | output | 5.19 | 5.37 |
 
 ## Area
 
@@ -39,15 +39,15 @@ Each arc is timed at 50 % with a 100 ps ramp and 10 fF per unit of drive, at its
 |---|---|---|---|---|
 | tt_025C_1v80 | A rise to Z rise when !TE_B | 295.8 | 278.1 | 1.064 |
 | tt_025C_1v80 | A fall to Z fall when !TE_B | 228.7 | 227.6 | 1.005 |
-| tt_025C_1v80 | TE_B rise to Z rise (disable) | 365.6 | 402.6 | 0.908 |
-| tt_025C_1v80 | TE_B rise to Z fall (disable) | 351.3 | 325.0 | 1.081 |
+| tt_025C_1v80 | TE_B rise to Z rise (disable) | 365.7 | 402.6 | 0.908 |
+| tt_025C_1v80 | TE_B rise to Z fall (disable) | 351.1 | 325.0 | 1.080 |
 | tt_025C_1v80 | TE_B fall to Z rise (enable) | 261.3 | 244.7 | 1.068 |
 | tt_025C_1v80 | TE_B fall to Z fall (enable) | 275.7 | 192.1 | 1.435 |
 | ss_100C_1v60 | A rise to Z rise when !TE_B | 442.8 | 409.2 | 1.082 |
 | ss_100C_1v60 | A fall to Z fall when !TE_B | 342.5 | 332.7 | 1.030 |
 | ss_100C_1v60 | TE_B rise to Z rise (disable) | 395.8 | 437.6 | 0.904 |
-| ss_100C_1v60 | TE_B rise to Z fall (disable) | 362.2 | 335.0 | 1.081 |
-| ss_100C_1v60 | TE_B fall to Z rise (enable) | 377.9 | 343.0 | 1.102 |
+| ss_100C_1v60 | TE_B rise to Z fall (disable) | 362.0 | 335.0 | 1.081 |
+| ss_100C_1v60 | TE_B fall to Z rise (enable) | 377.8 | 343.0 | 1.102 |
 | ss_100C_1v60 | TE_B fall to Z fall (enable) | 427.9 | 281.2 | 1.522 |
 
 ## Energy
