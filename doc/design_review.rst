@@ -386,9 +386,9 @@ axtune_ebufn_2 is the first cell with folded devices and the first whose channel
    * - ebufn_2 over its area bound
      - ebufn_2 is 11 tracks (5.06 um) wide against 9 for the hd cell. With the hd output stage of 2.0 um pfets and 1.3 um nfets in two fingers the channel does not route at all.
      - medium
-     - None yet. The output stack is drawn at 1.68 um (pfets) and 0.84 um (nfets) in two fingers each, and the input inverters at 0.84 and 0.42 um. The split column of the enable gates and the channel clearances cost the width.
-     - ``cells-bound-axtune_ebufn_2`` in tests/cells.test, which holds while the pending list has its width row
-     - Open. The sizing loop (order of work, step 5) decides the sizes.
+     - The arrangement search over the repairs (R25), and the enable devices moved to the rails as in the kit cell (R23). With them the hd output stage of 2.0 um pfets and 1.3 um nfets in two fingers, with the inverters as wide, fits 9 tracks.
+     - ``cells-bound-axtune_ebufn_2`` in tests/cells.test, which fails while the cell is within its bound and the pending list still has a width row
+     - Pass. ebufn_2 is 9 tracks (4.14 um), and its width row has left the pending list.
    * - mux4_1 in the kit's topology
      - The kit cell selects by S1 with transmission gates and an output inverter. Every stage then has a node contacted in both rows between gates of both rows (M0, M1 and XB), which makes a constraint cycle or a meeting of li1 and pads. With the clocked inverters' select devices at the rail no arrangement routed in the 7 channel tracks, with 5 more tracks one did at 23 tracks wide against the bound of 21, and with the data devices at the rail the repairs had not converged after 50 rounds, at 11 um.
      - high

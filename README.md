@@ -22,7 +22,7 @@ These widths come from the plan reports of `make update` in the work tree of the
 
 The width of axtune_einvn_1 splits into contacts 0.43, width changes 0.58, uncontacted nodes 0.36, end margins 0.56, channel clearances 0.31 and rounding 0.06 um. That of axtune_mux2_1 splits into contacts 1.775, width changes 0.485, uncontacted nodes 0.73, end margins 0.56 and channel clearances 0.59 um. That of axtune_ebufn_2 splits into contacts 1.415, width changes 1.44, end margins 0.56, channel clearances 0.485 and rounding 0.24 um, and that of axtune_mux4_1 into gate pitches 0.82, contacts 2.79, width changes 2.505, uncontacted nodes 1.445, end margins 0.56, channel clearances 1.15 and rounding 0.39 um. The channel clearances keep poly pads, li1 branches and met1 landings of different nets apart where the diffusion rules alone would put them closer. Every cell is within its bound.
 
-Before the arrangement search, axtune_ebufn_2 was 11 tracks at its first sizes, against the bound of 9. At those sizes the search ends complete at 10 tracks after 956 nodes, and the cell now reaches 9 tracks with its enable devices at the rails (below). In those plan reports no cell searches, since each greedy choice is within its bound, and the plan step takes 0.11 (einvn_1), 0.36 (mux2_1), 0.52 (ebufn_2) and 1.57 CPU-seconds (mux4_1).
+Before the arrangement search, axtune_ebufn_2 was 11 tracks at its first sizes, against the bound of 9. At those sizes the search ends complete at 10 tracks after 956 nodes, and the cell now reaches 9 tracks with its enable devices at the rails (below). In the plan reports of the clean-clone run of `.ci/run` at 52d9629 no cell searches, since each greedy choice is within its bound, and the plan step takes 0.12 (einvn_1), 0.35 (mux2_1), 0.49 (ebufn_2) and 1.16 CPU-seconds (mux4_1).
 
 axtune_mux2_1 is two clocked inverters into an inner node and an output inverter, with each branch's select device at the rail. `cells/axtune_mux2_1/cell.tcl` says why. Its output stage is 0.75 um (pfet) and 0.5 um (nfet), the widest whose channel still routes.
 
