@@ -130,7 +130,7 @@ proc axtune::arrange::layout {netlist plan {node_limit ""}} {
 
     # SEARCH OVER REPAIRS
     set search [dict create run 0 nodes 0 complete 1 limit $node_limit]
-    if {$best eq "" || [tracks_of $best] > $bound} {
+    if {$best eq "" || [dict get [width_check $best $plan] over]} {
         set search [search $rows $devices $plan $sides [expr {$best eq "" ? "" : [tracks_of $best]}] $node_limit]
         if {[dict get $search arrangement] ne ""} {
             set best [dict get $search arrangement]
@@ -238,7 +238,6 @@ proc axtune::arrange::tracks_of {arrangement} {
 # narrowest arrangement narrower than best_tracks, or "".
 proc axtune::arrange::search {rows devices plan sides best_tracks limit} {
     check_limit $limit
-    set bound [dict get $plan area_bound]
     set ports [dict keys [dict get $plan pins]]
     set grid [u width_grid]
     set path_count [expr {[llength [dict get $rows up]] + [llength [dict get $rows down]]}]
@@ -267,9 +266,9 @@ proc axtune::arrange::search {rows devices plan sides best_tracks limit} {
         dict set seen $key 1
         incr nodes
         if {[catch {place [dict get $state sequence] [dict get $state columns] $devices \
-                [dict get $state extras] $ports} placement]} {
+                [dict get $state extras] $ports} placement options]} {
             if {![string match {arrange: *} $placement]} {
-                error $placement
+                return -options $options $placement
             }
             continue
         }
@@ -289,7 +288,7 @@ proc axtune::arrange::search {rows devices plan sides best_tracks limit} {
             set found [dict merge [dict get $attempt arrangement] [dict create variant [dict get $state variant]]]
             set best_tracks [tracks_of $found]
             dict set found mirror [lindex [score $found $sides] 2]
-            if {$best_tracks <= $bound} {
+            if {![dict get [width_check $found $plan] over]} {
                 break
             }
             continue
