@@ -619,10 +619,13 @@ test size-moves-fingers "one finger more and one finger less keep the total W" -
     lmap move [lrange $moves end-1 end] {list [lindex $move 1] [sizes_of [dict create point [lindex $move 2]] n]}
 } -result {{finger_more {1.44 0.25 3}} {finger_less {1.44 0.25 1}}}
 
+# Of the Ws on the grid of 30 nm for three fingers, 1290 lies nearer 1300
+# than 1320, and 1020 nearer 1010 than 990. For four fingers 1020 and 1040
+# lie as near 1030, and the lower is taken.
 test size-split-width "a W that does not split evenly takes the nearest that does, the lower of two" -body {
-    list [axtune::size::split_width 1300 3] [axtune::size::split_width 1000 3] \
+    list [axtune::size::split_width 1300 3] [axtune::size::split_width 1010 3] \
         [axtune::size::split_width 1030 4] [axtune::size::split_width 840 2]
-} -result {1290 990 1020 840}
+} -result {1290 1020 1020 840}
 
 # The template gives the rows: a pfet finger may reach from the pull-up
 # diffusion's top to the n-well edge less its enclosure, 1.625 um, and an nfet
