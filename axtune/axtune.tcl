@@ -1,5 +1,5 @@
 set axtune_root [file dirname [file dirname [file normalize [info script]]]]
-foreach step {template netlist euler order channel arrange draw views function characterise measure place size datasheet} {
+foreach step {template netlist euler order channel arrange draw views function characterise measure place size evaluate datasheet} {
     source [file join $axtune_root axtune $step.tcl]
 }
 
@@ -15,6 +15,7 @@ proc usage {} {
        tclsh axtune/axtune.tcl datasheet CELL MEASURE_FOLDER LIBERTY_FOLDER OUT_FOLDER
        tclsh axtune/axtune.tcl size CELL
        tclsh axtune/axtune.tcl size-finish CELL SUMMARY
+       tclsh axtune/axtune.tcl size-eval CELL REQUEST FOLDER
        tclsh axtune/axtune.tcl slice DESCRIPTION LEF_FOLDER OUT_FOLDER
        tclsh axtune/axtune.tcl slice-report DESCRIPTION LEF_FOLDER PLACED_RUN LISTED_RUN REPORT_OUT"
     exit 2
@@ -373,6 +374,14 @@ if {[catch {
             }
             lassign $chosen number row
             set folder [file join $axtune_root build size $cell $number]
+            # A point timed again at every side state was measured on the
+            # layout of its earlier evaluation, whose folder holds it.
+            set channel [open [file join $axtune_root build size $cell $number.request]]
+            set request [read $channel]
+            close $channel
+            if {[dict get $request from] ne ""} {
+                set folder [dict get $request from]
+            }
             set figures [axtune::size::deck_check $axtune_root $cell $folder]
             set failures {}
             dict for {corner_name values} $figures {
@@ -400,12 +409,17 @@ if {[catch {
             if {[llength $argv] != 4} {
                 usage
             }
-            lassign $argv - cell point_path folder
-            set channel [open $point_path]
-            set point [read $channel]
+            lassign $argv - cell request_path folder
+            set channel [open $request_path]
+            set request [read $channel]
             close $channel
+            foreach field {point sides from} {
+                if {[catch {dict get $request $field} $field]} {
+                    error "size-eval: $request_path gives no $field"
+                }
+            }
             set devices [axtune::size::read_map [file join $axtune_root build size devices.csv]]
-            set result [axtune::size::evaluate $axtune_root $cell $point $folder $devices]
+            set result [axtune::evaluate::point $axtune_root $cell $point $folder $devices $sides $from]
             axtune::characterise::write_result [file join $folder result.tcl] [list cell $cell job evaluate result $result]
         }
         size-map {

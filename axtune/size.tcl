@@ -11,9 +11,8 @@ namespace eval axtune::size {
     variable last_step 10
     variable first_stride 2
     variable delay_limit 1.10
-    variable round_cap 15
+    variable round_cap 30
     variable area_weight 0.1
-    variable cpu_seconds 0.0
 }
 
 # UNITS
@@ -438,10 +437,18 @@ proc axtune::size::judge {result disagreement area} {
         lappend reasons "$tracks tracks over $area"
         set excess [expr {$excess + $area_weight * ($tracks - $area)}]
     }
-    set objective [tcl::mathfunc::max {*}[dict values [dict get $result leak]]]
+    set objective [objective [dict get $result leak]]
     dict set result feasible [expr {![llength $reasons]}]
     dict set result reason [join $reasons " and "]
     return [dict create class [expr {$allowed ? 0 : 1}] excess $excess objective $objective result $result]
+}
+
+# The objective of the leakage ratios of a point: the larger rounded to
+# three decimals, then the smaller. Rounding keeps the order transitive,
+# where a tolerance on the larger ratio would not.
+proc axtune::size::objective {ratios} {
+    set values [lsort -real [dict values $ratios]]
+    return [list [format %.3f [lindex $values end]] [lindex $values 0]]
 }
 
 # RANKING
@@ -451,10 +458,24 @@ proc axtune::size::judge {result disagreement area} {
 # have no excess, the lower objective ranks first.
 proc axtune::size::rank {judgement} {
     if {[dict get $judgement class] == 2} {
-        return [list 2 [dict get $judgement excess] 0]
+        return [list 2 [dict get $judgement excess] 0 0]
     }
-    set tail [expr {[dict get $judgement result feasible] ? [dict get $judgement objective] : 0}]
-    return [list [dict get $judgement class] [dict get $judgement excess] $tail]
+    set tail [expr {[dict get $judgement result feasible] ? [dict get $judgement objective] : {0 0}}]
+    return [list [dict get $judgement class] [dict get $judgement excess] {*}$tail]
+}
+
+# True when the first list of numbers comes before the second, compared
+# value by value.
+proc axtune::size::lower {values others} {
+    foreach value $values other $others {
+        if {$value < $other} {
+            return 1
+        }
+        if {$value > $other} {
+            return 0
+        }
+    }
+    return 0
 }
 
 # True when the candidate is strictly better than the reference in the
@@ -462,15 +483,18 @@ proc axtune::size::rank {judgement} {
 proc axtune::size::better {phase candidate reference} {
     if {$phase == 2} {
         return [expr {[dict get $candidate result feasible]
-            && [dict get $candidate objective] < [dict get $reference objective]}]
+            && [lower [dict get $candidate objective] [dict get $reference objective]]}]
     }
-    foreach value [rank $candidate] other [rank $reference] {
-        if {$value < $other} {
-            return 1
-        }
-        if {$value > $other} {
-            return 0
-        }
+    return [lower [rank $candidate] [rank $reference]]
+}
+
+# The order of the candidates of a round, the best first.
+proc axtune::size::Compare {phase candidate other} {
+    if {[better $phase $candidate $other]} {
+        return -1
+    }
+    if {[better $phase $other $candidate]} {
+        return 1
     }
     return 0
 }
@@ -515,9 +539,10 @@ proc axtune::size::progress {round phase entry evaluations accepted {cpu ""}} {
     return $line
 }
 
-# Evaluates the candidates of one round and judges each result. An error of
-# the evaluator or a result that cannot be read stops the search.
-proc axtune::size::evaluate_round {evaluate batch round disagreement area} {
+# Evaluates the candidates of one round at the side states given and judges
+# each result. An error of the evaluator or a result that cannot be read
+# stops the search.
+proc axtune::size::evaluate_round {evaluate batch round disagreement area sides} {
     if {![llength $batch]} {
         return {}
     }
@@ -525,7 +550,7 @@ proc axtune::size::evaluate_round {evaluate batch round disagreement area} {
     foreach move $batch {
         lappend points [lindex $move 2]
     }
-    if {[catch {{*}$evaluate $points} results]} {
+    if {[catch {{*}$evaluate $points $sides} results]} {
         error "size: the evaluation of round $round failed: $results"
     }
     if {[catch {llength $results} count]} {
@@ -547,15 +572,25 @@ proc axtune::size::evaluate_round {evaluate batch round disagreement area} {
 }
 
 proc axtune::size::public {entry} {
-    return [dict create round [dict get $entry round] move [dict get $entry move] \
+    return [dict create number [dict get $entry number] round [dict get $entry round] move [dict get $entry move] \
         point [dict get $entry point] result [dict get $entry result]]
 }
 
-# Sizes the groups from the start point. The evaluator is called once per
-# round as {*}$evaluate $points and returns one result per point in order.
-# Options are -area (the area bound in tracks), -disagreement (corner to d),
-# -map (the device map), -channel or -print for the progress lines, and
-# -cpu, a command that gives the CPU seconds spent so far for those lines.
+# The side states of an accepted point, which the next round's evaluations
+# are timed at. A point that gives none, such as a refused one, leaves the
+# next round to time every side state.
+proc axtune::size::sides_of {entry} {
+    set result [dict get $entry result]
+    return [expr {[dict exists $result sides] ? [dict get $result sides] : ""}]
+}
+
+# Sizes the groups from the start point. The evaluator is called as
+# {*}$evaluate $points $sides and returns one result per point in order,
+# each timed at the side states given, or at every side state when sides is
+# "", when a measured result gives the slowest as sides. Options are -area
+# (the area bound in tracks), -disagreement (corner to d), -map (the device
+# map), -channel or -print for the progress lines, and -cpu, a command that
+# gives the CPU seconds spent so far for those lines.
 proc axtune::size::search {groups start evaluate args} {
     variable round_cap
     variable first_step
@@ -598,22 +633,23 @@ proc axtune::size::search {groups start evaluate args} {
     }
     set points {}
     set seen [dict create]
-    set current ""
     set converged 0
     set round 0
+
+    # START
+    # The start is the first accepted point, so it is timed at every side
+    # state before the first round's moves.
+    dict set seen [key $start] 1
+    set current [lindex [evaluate_round $evaluate [list [list start "" $start]] 1 $disagreement $area ""] 0]
+    dict set current number [expr {[llength $points] + 1}]
+    lappend points [public $current]
+
     while {$round < $round_cap} {
         incr round
 
         # CANDIDATES
         set batch {}
-        if {$round == 1} {
-            set base $start
-            lappend batch [list start "" $start]
-            dict set seen [key $start] 1
-        } else {
-            set base [dict get $current point]
-        }
-        foreach move [moves $groups $base $steps $map [expr {$round == 1}]] {
+        foreach move [moves $groups [dict get $current point] $steps $map [expr {$round == 1}]] {
             set point_key [key [lindex $move 2]]
             if {![dict exists $seen $point_key]} {
                 dict set seen $point_key 1
@@ -622,42 +658,53 @@ proc axtune::size::search {groups start evaluate args} {
         }
 
         # EVALUATION
-        set entries [evaluate_round $evaluate $batch $round $disagreement $area]
-        foreach entry $entries {
+        set sides [sides_of $current]
+        set entries {}
+        foreach entry [evaluate_round $evaluate $batch $round $disagreement $area $sides] {
+            dict set entry number [expr {[llength $points] + 1}]
             lappend points [public $entry]
-        }
-        if {$round == 1} {
-            set current [lindex $entries 0]
-            set entries [lrange $entries 1 end]
+            lappend entries $entry
         }
 
         # BEST CANDIDATE
-        # Candidates are taken in the fixed order and a later one must be
-        # strictly better, so a tie goes to the earlier move.
+        # The candidates better than the current point are tried from the
+        # best, with ties in the moves' fixed order, since the sort is stable.
         set phase [expr {[dict get $current result feasible] ? 2 : 1}]
-        set best $current
-        set accepted ""
+        set candidates {}
         set improved [dict create]
         foreach entry $entries {
-            if {![better $phase $entry $current]} {
-                continue
-            }
-            dict set improved [dict get $entry group] [kind_of [dict get $entry kind]] 1
-            if {[better $phase $entry $best]} {
-                set best $entry
-                set accepted [dict get $entry move]
+            if {[better $phase $entry $current]} {
+                dict set improved [dict get $entry group] [kind_of [dict get $entry kind]] 1
+                lappend candidates $entry
             }
         }
-        set current $best
+        set candidates [lsort -command [list axtune::size::Compare $phase] $candidates]
+
+        # ACCEPTANCE
+        # Each candidate is timed at every side state before it is accepted.
+        # In phase 2 one that fails a bound there stays in the record with
+        # that reason, and in phase 1 one must still have less excess than
+        # the current point, and otherwise the next one is tried.
+        set accepted ""
+        foreach candidate $candidates {
+            set judged $candidate
+            if {$sides ne "" && [dict get $candidate class] != 2} {
+                set kind [string trim "[dict get $candidate kind] at every side state"]
+                set move [list [dict get $candidate group] $kind [dict get $candidate point]]
+                set judged [lindex [evaluate_round $evaluate [list $move] $round $disagreement $area ""] 0]
+                dict set judged number [expr {[llength $points] + 1}]
+                lappend points [public $judged]
+            }
+            if {[better $phase $judged $current]} {
+                set current $judged
+                set accepted [dict get $candidate move]
+                break
+            }
+        }
 
         # PROGRESS
         set cpu [expr {[llength [dict get $options -cpu]] ? [{*}[dict get $options -cpu]] : ""}]
-        set line [progress $round $phase $current [llength $points] $accepted $cpu]
-        if {[llength $print]} {
-            {*}$print $line
-        } else {
-            puts $channel $line
-        }
+        Print $print $channel [progress $round $phase $current [llength $points] $accepted $cpu]
 
         # STEPS
         set smallest 1
@@ -679,10 +726,20 @@ proc axtune::size::search {groups start evaluate args} {
             }
         }
     }
+    Print $print $channel "size [expr {$converged ? "converged" : "capped"}] after $round rounds,\
+        [llength $points] evaluations"
 
     set chosen [expr {[dict get $current result feasible] ? [public $current] : ""}]
     return [dict create points $points converged $converged rounds $round chosen $chosen \
         groups [dict keys $groups] corners [dict keys $disagreement]]
+}
+
+proc axtune::size::Print {print channel line} {
+    if {[llength $print]} {
+        {*}$print $line
+    } else {
+        puts $channel $line
+    }
 }
 
 # FILES
@@ -774,7 +831,8 @@ proc axtune::size::write_record {path record} {
             error "size: the column '$column' holds a comma"
         }
     }
-    set lines [list [join $header ,]]
+    set stop [expr {[dict get $record converged] ? "converged" : "capped"}]
+    set lines [list "# $stop after [dict get $record rounds] rounds" [join $header ,]]
     foreach entry [dict get $record points] {
         set point [dict get $entry point]
         set result [dict get $entry result]
@@ -792,7 +850,7 @@ proc axtune::size::write_record {path record} {
             }
         }
         dict set row verdict [expr {[dict get $result feasible] ? "feasible" : [dict get $result reason]}]
-        dict set row chosen [expr {$chosen ne "" && [dict get $chosen point] eq $point}]
+        dict set row chosen [expr {$chosen ne "" && [dict get $chosen number] == [dict get $entry number]}]
         set values {}
         foreach column $header {
             set value [dict get $row $column]
@@ -815,111 +873,22 @@ proc axtune::size::write_record {path record} {
     file rename -force $path.part $path
 }
 
-# SCHEMATIC SIZES
-
-# The device blocks of an xschem schematic: device name to the start and end
-# of its property text.
-proc axtune::size::device_blocks {text} {
-    set blocks [dict create]
-    foreach {device symbol range} [Devices $text] {
-        dict set blocks $device $range
-    }
-    return $blocks
-}
-
-# Device name to the symbol of each device.
-proc axtune::size::device_symbols {text} {
-    set symbols [dict create]
-    foreach {device symbol range} [Devices $text] {
-        dict set symbols $device $symbol
-    }
-    return $symbols
-}
-
-# Each device of the schematic as name, symbol and the range of its
-# property text.
-proc axtune::size::Devices {text} {
-    set pattern {C \{sky130_fd_pr/([a-z0-9_]+)\.sym\}[^\{\n]*\{name=([A-Za-z0-9_]+)\n([^\}]*)\}}
-    set devices {}
-    set start 0
-    while {[regexp -start $start -indices $pattern $text whole symbol name body]} {
-        lappend devices [string range $text {*}$name] [string range $text {*}$symbol] $body
-        set start [expr {[lindex $whole 1] + 1}]
-    }
-    return $devices
-}
-
-proc axtune::size::property {text range key} {
-    set body [string range $text {*}$range]
-    if {![regexp "(?n)^$key=(\\S+)\$" $body -> value]} {
-        error "size: a device has no $key"
-    }
-    return $value
-}
-
-# The device type of a group, from the symbol of its first device.
-proc axtune::size::group_type {text devices} {
-    set symbols [device_symbols $text]
-    set device [lindex $devices 0]
-    if {![dict exists $symbols $device]} {
-        error "size: the schematic has no device $device"
-    }
-    set symbol [dict get $symbols $device]
-    switch -glob -- $symbol {
-        nfet* {return nfet}
-        pfet* {return pfet}
-    }
-    error "size: device $device is a $symbol, not a MOSFET"
-}
-
-# The sizes of each group in the schematic, as group to {w W l L fingers N},
-# W the total width. Every device of a group must have the same sizes.
-proc axtune::size::schematic_sizes {text groups} {
-    set blocks [device_blocks $text]
-    set point [dict create]
-    dict for {group devices} $groups {
-        set sizes ""
-        foreach device $devices {
-            if {![dict exists $blocks $device]} {
-                error "size: the schematic has no device $device of group $group"
-            }
-            set range [dict get $blocks $device]
-            set these [dict create w [property $text $range W] l [property $text $range L] fingers [property $text $range nf]]
-            if {$sizes ne "" && $these ne $sizes} {
-                error "size: group $group has $device at [list $these] and another device at [list $sizes]"
-            }
-            set sizes $these
-        }
-        dict set point $group $sizes
-    }
-    return $point
-}
-
-# The schematic with each group's devices at the point's sizes.
-proc axtune::size::write_schematic {text groups point} {
-    dict for {group devices} $groups {
-        set sizes [dict get $point $group]
-        foreach device $devices {
-            set range [dict get [device_blocks $text] $device]
-            set body [string range $text {*}$range]
-            foreach {key field} {W w L l nf fingers} {
-                set value [dict get $sizes $field]
-                if {![regsub "(?n)^$key=\\S+\$" $body "$key=$value" body]} {
-                    error "size: device $device has no $key"
-                }
-            }
-            set text [string replace $text {*}$range $body]
-        }
-    }
-    return $text
-}
-
 # DEVICE MAP
+
+# The drain or source diffusion of one finger, contacted at its end at the
+# generator's rule distances, as its area in um2 and perimeter in um. The
+# perimeter runs round the whole diffusion, as Magic extracts it.
+proc axtune::size::diffusion {w} {
+    set length [expr {[axtune::template::get gate_to_contact] + [axtune::template::get contact_size]
+        + [axtune::template::get diff_enclose_side]}]
+    return [list [expr {$w * $length}] [expr {2 * ($w + $length)}]]
+}
 
 # Off current of one finger of a device type over widths and lengths at one
 # corner: the gate at its off rail, the drain at the opposite rail, source
-# and body on the supply rail of the type. Every device is its own instance,
-# so one operating point gives them all.
+# and body on the supply rail of the type. Each finger has the diffusions of
+# diffusion, so that the drain junction's current counts. Every device is
+# its own instance, so one operating point gives them all.
 proc axtune::size::device_map {type corner_name widths lengths folder} {
     set corner [axtune::characterise::corner $corner_name]
     set vdd [dict get $corner vdd]
@@ -934,10 +903,12 @@ proc axtune::size::device_map {type corner_name widths lengths folder} {
     set names {}
     foreach l $lengths {
         foreach w $widths {
+            lassign [diffusion $w] area perimeter
+            set geometry [format "w=%s l=%s ad=%.6g as=%.6g pd=%.6g ps=%.6g" $w $l $area $area $perimeter $perimeter]
             if {$type eq "nfet"} {
-                lappend lines "v_d$index d$index 0 $vdd" "x$index d$index 0 0 0 $model w=$w l=$l"
+                lappend lines "v_d$index d$index 0 $vdd" "x$index d$index 0 0 0 $model $geometry"
             } else {
-                lappend lines "v_d$index d$index 0 0" "x$index d$index supply supply supply $model w=$w l=$l"
+                lappend lines "v_d$index d$index 0 0" "x$index d$index supply supply supply $model $geometry"
             }
             lappend names [list $index $l $w]
             incr index
@@ -973,112 +944,12 @@ proc axtune::size::Chunks {items size} {
     return $chunks
 }
 
-# EVALUATION
-
-# Draws, extracts and measures one point of a cell in its own folder, and
-# returns its result: refused with the generator's reason, infeasible over
-# the area bound or in the pfet bin defect with no simulation, or measured
-# with its leakage and delay ratios at both corners against the hd figures
-# of build/measure/CELL.csv. devices is the device map of read_map. The
-# delay ratio of a corner is the larger of
-# the worst arc's and the disable arc's.
-proc axtune::size::evaluate {root cell point folder devices} {
-    global env
-    set folder [file normalize $folder]
-    set plan [axtune::netlist::read_plan [file join $root cells $cell cell.tcl]]
-    set groups [dict get $plan groups]
-    set channel [open [file join $root cells $cell $cell.sch]]
-    set text [read $channel]
-    close $channel
-    file mkdir $folder [file join $folder spice] [file join $folder plan]
-    set schematic [file join $folder $cell.sch]
-    set channel [open $schematic w]
-    puts -nonewline $channel [write_schematic $text $groups $point]
-    close $channel
-
-    # NETLIST
-    set rc [file join $env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
-    set spice [file join $folder spice]
-    if {[catch {exec xschem -n -s -q -x --rcfile $rc --tcl {set top_is_subckt 1; set lvs_netlist 1; set undo_type memory} \
-            -o $spice -N $cell.spice $schematic >& [file join $folder xschem.log]} message]
-            || ![file exists [file join $spice $cell.spice]]} {
-        error "size: xschem wrote no netlist of $cell in $folder"
-    }
-
-    # PLAN
-    # The record is a CSV file, so the generator's commas become semicolons.
-    if {[catch {plan_cell $cell [file join $spice $cell.spice]} planned]} {
-        return [dict create refused 1 feasible 0 reason "generator: [string map {, ;} $planned]"]
-    }
-    lassign $planned plan_dict netlist arrangement layout
-    set check [axtune::arrange::width_check $arrangement $plan_dict]
-    set tracks [dict get $check tracks]
-    if {[dict get $check over]} {
-        return [dict create refused 1 feasible 0 tracks $tracks reason "width $tracks tracks over the bound of [dict get $check bound]"]
-    }
-    dict for {group sizes} $point {
-        set finger [format %.3f [expr {[dict get $sizes w] / double([dict get $sizes fingers])}]]
-        set type [group_type $text [dict get $groups $group]]
-        set key [list $type [um [nm [dict get $sizes l]]] [um [nm $finger]]]
-        if {![dict exists $devices {*}$key]} {
-            return [dict create refused 1 feasible 0 tracks $tracks reason "bin defect: the device map has no $type finger of L [lindex $key 1] and W [lindex $key 2]"]
-        }
-        dict for {corner_name current} [dict get $devices {*}$key] {
-            if {$current > 1e-9} {
-                return [dict create refused 1 feasible 0 tracks $tracks reason "bin defect: group $group leaks $current A a finger at $corner_name"]
-            }
-        }
-    }
-    axtune::draw::write_plan [file join $folder plan $cell.plan] $layout $cell [dict get $netlist ports] $plan_dict
-
-    # DRAW AND EXTRACT
-    set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    if {[catch {exec env AXTUNE_CELL=$cell AXTUNE_BUILD=$folder magic -dnull -noconsole -rcfile $magicrc \
-            [file join $root axtune magic.tcl] >& [file join $folder magic.log]} message]} {
-        error "size: Magic failed on $cell in $folder: $message"
-    }
-    if {[catch {exec signoff extract [file join $root signoff axtune.toml] $cell -j 1 -D mag=[file join $folder mag] \
-            -D spice=$spice --out [file join $folder signoff] --to [file join $folder extracted] >& [file join $folder extract.log]} message]} {
-        error "size: signoff extract failed on $cell in $folder: $message"
-    }
-    set netlist_path [file join $folder extracted $cell.spice]
-
-    # MEASURE
-    set hd [axtune::measure::read_csv [file join $root build measure $cell.csv]]
-    set function [axtune::function::parse [dict get $plan function]]
-    set inputs [axtune::characterise::plan_inputs $plan]
-    set leak [dict create]
-    set delay [dict create]
-    set figures [dict create]
-    foreach corner_name {tt_025C_1v80 ss_100C_1v60} {
-        set results [dict create]
-        foreach job [axtune::measure::jobs $function $inputs] {
-            set job_folder [file join $folder measure $corner_name $job]
-            axtune::measure::run_job $cell axtune $corner_name [file join $root cells $cell cell.tcl] $netlist_path \
-                $job_folder $job [file join $job_folder result.tcl]
-            dict set results $job [dict get [axtune::characterise::read_result [file join $job_folder result.tcl]] result]
-        }
-        set own [axtune::measure::figures $function $inputs $results]
-        set row [dict get $hd $corner_name]
-        dict set leak $corner_name [expr {[dict get $own leakage] / [dict get $row hd_leakage_a]}]
-        set ratio [expr {[dict get $own delay] / [dict get $row hd_delay_s]}]
-        if {[dict get $own disable] ne ""} {
-            set ratio [max $ratio [expr {[dict get $own disable] / [dict get $row hd_disable_s]}]]
-        }
-        dict set delay $corner_name $ratio
-        dict set figures $corner_name $own
-    }
-    return [dict create refused 0 feasible 1 reason "" tracks $tracks leak $leak delay $delay figures $figures]
-}
-
 # RUN
 
 # Sizes one cell from its schematic's sizes. Every point of a round is
 # evaluated in a folder of its own, build/size/CELL/N, at most limit at a
 # time, by a process of its own.
 proc axtune::size::run_cell {root cell limit} {
-    variable evaluations
-    variable cpu_seconds
     set plan [axtune::netlist::read_plan [file join $root cells $cell cell.tcl]]
     if {![dict exists $plan delay_disagreement]} {
         error "size: cells/$cell/cell.tcl has no delay_disagreement"
@@ -1086,10 +957,10 @@ proc axtune::size::run_cell {root cell limit} {
     set channel [open [file join $root cells $cell $cell.sch]]
     set text [read $channel]
     close $channel
-    set start [schematic_sizes $text [dict get $plan groups]]
+    set start [axtune::evaluate::schematic_sizes $text [dict get $plan groups]]
     set groups [dict create]
     dict for {group devices} [dict get $plan groups] {
-        set type [group_type $text $devices]
+        set type [axtune::evaluate::group_type $text $devices]
         dict set groups $group [dict create type $type row [expr {$type eq "pfet" ? "up" : "down"}] \
             maximum [axtune::template::get width_max]]
     }
@@ -1097,41 +968,13 @@ proc axtune::size::run_cell {root cell limit} {
     set folder [file join $root build size $cell]
     file delete -force $folder
     file mkdir $folder
-    set evaluations 0
-    set cpu_seconds 0.0
-    set record [search $groups $start [list axtune::size::evaluate_points $root $cell $folder $limit] \
+    set axtune::evaluate::evaluations 0
+    set axtune::evaluate::cpu_seconds 0.0
+    set axtune::evaluate::folders [dict create]
+    set record [search $groups $start [list axtune::evaluate::points $root $cell $folder $limit] \
         -area [dict get $plan area_bound] -disagreement [dict get $plan delay_disagreement] -map $map \
-        -cpu {set axtune::size::cpu_seconds}]
+        -cpu {set axtune::evaluate::cpu_seconds}]
     return $record
-}
-
-# The evaluator of the search: each point in its own process and folder.
-proc axtune::size::evaluate_points {root cell folder limit points} {
-    variable evaluations
-    variable cpu_seconds
-    set queue {}
-    set keys {}
-    foreach point $points {
-        set number [incr evaluations]
-        set point_folder [file join $folder $number]
-        file mkdir $point_folder
-        set point_path [file join $folder $number.point]
-        set channel [open $point_path w]
-        puts $channel $point
-        close $channel
-        lappend keys $number
-        lappend queue [list $number $cell/$number $point_folder \
-            [list tclsh [file join $root axtune axtune.tcl] size-eval $cell $point_path $point_folder]]
-    }
-    set results [axtune::characterise::run_jobs $root $queue $limit]
-    set list {}
-    foreach key $keys {
-        set result [dict get $results $key result]
-        set cpu_seconds [expr {$cpu_seconds + [dict get $results $key cpu]}]
-        dict set result folder [file join build size $cell $key]
-        lappend list $result
-    }
-    return $list
 }
 
 # WRITE-BACK

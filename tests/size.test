@@ -16,13 +16,21 @@ proc result {leak delay {tracks 5}} {
         tracks $tracks]
 }
 
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc refusal {reason} {
     return [dict create refused 1 reason $reason]
 }
 
 # Evaluates a round one point at a time with a model, a command prefix that
-# takes one point and gives its result.
-proc each {model points} {
+# takes one point and gives its result. Its results give no side states, so
+# every round is timed at all of them.
+proc each {model points sides} {
     set results {}
     foreach point $points {
         lappend results [{*}$model $point]
@@ -368,7 +376,7 @@ test size-rank-phase-2 "in phase 2 only a feasible point of a lower objective is
 
 test size-phase-1-start "the search leaves an infeasible start and then lowers the leakage" -body {
     set search [run $one_group [one_finger 0.6 0.15] {cell_model bin_current}]
-    list [lindex $::lines 0] [string match "size round *, phase 2, *" [lindex $::lines end]] \
+    list [lindex $::lines 0] [string match "size round *, phase 2, *" [lindex $::lines end-1]] \
         [sizes_of [dict get $search chosen] n]
 } -match glob -result {{size round 1, phase 1, leak tt 0.7600 *, accepted n w_up} 1 {0.69 0.15 1}}
 
@@ -428,7 +436,7 @@ proc three_model {point} {
 # Evaluates the points in batches of size jobs, each batch in an order
 # shuffled from the seed, and gives the results back in the order of the
 # points.
-proc batched {jobs seed model points} {
+proc batched {jobs seed model points sides} {
     set results [lrepeat [llength $points] ""]
     set random $seed
     for {set first 0} {$first < [llength $points]} {incr first $jobs} {
@@ -518,9 +526,9 @@ test size-missing-corner "a result without the ss delay ratio stops the search" 
 } -returnCodes error -result {size: the result has no delay ratio at ss, in round 2 at n w_up}
 
 test size-short-results "an evaluator that gives fewer results than points stops the search" -body {
-    axtune::size::search $one_group [one_finger 1.0 0.15] {apply {{points} {return [list [result 1.0 1.0]]}}} \
+    axtune::size::search $one_group [one_finger 1.0 0.15] {apply {{points sides} {return [list [result 1.0 1.0]]}}} \
         -area 6 -disagreement $even -print keep_line
-} -returnCodes error -result {size: the evaluation of round 1 gave 1 results for 8 points}
+} -returnCodes error -result {size: the evaluation of round 1 gave 1 results for 7 points}
 
 test size-refused-without-reason "a refusal without a reason stops the search" -body {
     run $one_group [one_finger 1.0 0.15] {apply {{point} {return {refused 1}}}}
@@ -553,16 +561,190 @@ test size-none-feasible-capped "a cell with no feasible point stops at the cap w
     set ::count 0
     set search [run $one_group [one_finger 1.0 0.15] creeping_model]
     list [dict get $search converged] [dict get $search rounds] [dict get $search chosen]
-} -result {0 15 {}}
+} -result {0 30 {}}
+
+# OBJECTIVE
+# The objective is the larger leakage ratio rounded to three decimals, then
+# the smaller ratio (R27).
+
+# Every point leaks 1.5 at both corners but the start, which leaks 1.0, and
+# the points that the table gives by W and L, as {tt ss}.
+proc corner_model {table point} {
+    set key "[dict get $point n w] [dict get $point n l]"
+    set leak {1.0 1.0}
+    if {[dict get $point n w] != 1.0 || [dict get $point n l] != 0.15} {
+        set leak {1.5 1.5}
+    }
+    if {[dict exists $table $key]} {
+        set leak [dict get $table $key]
+    }
+    return [dict create feasible 1 reason "" leak [list tt [lindex $leak 0] ss [lindex $leak 1]] \
+        delay {tt 1.0 ss 1.0} tracks 5]
+}
+
+proc chosen_leak {search} {
+    set leak [dict get $search chosen result leak]
+    return [list [dict get $leak tt] [dict get $leak ss]]
+}
+
+test size-objective-rounded "the larger ratio is rounded to three decimals, then the smaller one counts" -body {
+    list [axtune::size::objective {tt 0.60049 ss 0.3}] [axtune::size::objective {tt 0.2 ss 0.6006}]
+} -result {{0.600 0.3} {0.601 0.2}}
+
+test size-objective-tie-first "of two tied larger ratios the smaller second ratio wins, coming first" -body {
+    chosen_leak [run $one_group [one_finger 1.0 0.15] {corner_model {{1.16 0.15} {0.20 0.6004} {0.84 0.15} {0.6001 0.30}}}]
+} -result {0.20 0.6004}
+
+test size-objective-tie-second "of two tied larger ratios the smaller second ratio wins, coming second" -body {
+    chosen_leak [run $one_group [one_finger 1.0 0.15] {corner_model {{1.16 0.15} {0.6001 0.30} {0.84 0.15} {0.20 0.6004}}}]
+} -result {0.20 0.6004}
+
+# P1 (0.6000, 0.30), P2 (0.6005, 0.20) and P3 (0.6010, 0.10) of R27 on the
+# first round's W up, W down and L of 0.25, in every order. 0.6005 rounds to
+# 0.601, since its double is just over it, so P1 wins each time.
+test size-objective-transitive "the three points of R27 in every order give the same best" -body {
+    set points {{0.6000 0.30} {0.6005 0.20} {0.6010 0.10}}
+    set best {}
+    foreach order {{0 1 2} {0 2 1} {1 0 2} {1 2 0} {2 0 1} {2 1 0}} {
+        set table {}
+        foreach key {{1.16 0.15} {0.84 0.15} {1.0 0.25}} index $order {
+            dict set table $key [lindex $points $index]
+        }
+        lappend best [chosen_leak [run $one_group [one_finger 1.0 0.15] [list corner_model $table]]]
+    }
+    lsort -unique $best
+} -result {{0.6000 0.30}}
+
+# SIDE STATES
+# A made-up cell with two side states, a and b. Each point is timed at the
+# side state given, or at both when none is given, when the result gives the
+# slower as its sides. The table gives the delay ratio at b by W and L, and
+# the delay at a is 1.0. The leakage falls with W and L from the start.
+proc sided_model {table point sides} {
+    set key "[dict get $point n w] [dict get $point n l]"
+    set at_b [expr {[dict exists $table $key] ? [dict get $table $key] : 0.9}]
+    switch -- $sides {
+        "" {
+            set delay [expr {max(1.0, $at_b)}]
+        }
+        a {
+            set delay 1.0
+        }
+        b {
+            set delay $at_b
+        }
+        default {
+            error "no side state $sides"
+        }
+    }
+    set leak [expr {1.0 - ([dict get $point n w] - 1.0) - 0.2 * ([dict get $point n l] - 0.15)}]
+    set result [dict create feasible 1 reason "" leak [list tt $leak ss $leak] delay [list tt $delay ss $delay] \
+        tracks 5]
+    if {$sides eq ""} {
+        dict set result sides [expr {$at_b > 1.0 ? "b" : "a"}]
+    }
+    return $result
+}
+
+proc sided {model points sides} {
+    lappend ::sides_seen $sides
+    set results {}
+    foreach point $points {
+        lappend results [{*}$model $point $sides]
+    }
+    return $results
+}
+
+proc run_sided {model args} {
+    set ::lines {}
+    set ::sides_seen {}
+    return [axtune::size::search $::one_group [one_finger 1.0 0.15] [list sided $model] \
+        -area 6 -disagreement {tt 0.0 ss 0.0} -print keep_line {*}$args]
+}
+
+# W up with L up leaks least of the first round, and W up to 1.16 next,
+# but both are slow at b, which the round times at a. W down leaks more, so
+# L of 0.25 is next, and it is fast at both.
+test size-side-state-next-best "a best point that fails at a side state it was not timed at gives way to the next-best" -body {
+    set search [run_sided {sided_model {{1.16 0.15} 1.3 {1.16 0.16} 1.2}}]
+    set first [entries $search 1]
+    set retimed [lmap entry $first {
+        if {![string match "* at every side state" [dict get $entry move]]} {
+            continue
+        }
+        list [dict get $entry move] [dict get $entry result feasible] [dict get $entry result reason]
+    }]
+    list [lindex $::sides_seen 0] [lindex $::sides_seen 1] $retimed [lindex $::lines 0]
+} -match glob -result {{} a {{{n l_up_w_up at every side state} 0 {delay ratio 1.2000 at tt over 1.1000 and delay ratio 1.2000 at ss over 1.1000}} {{n w_up at every side state} 0 {delay ratio 1.3000 at tt over 1.1000 and delay ratio 1.3000 at ss over 1.1000}} {{n l_0.25 at every side state} 1 {}}} {size round 1, phase 2, *, accepted n l_0.25}}
+
+test size-side-state-chosen "the chosen row is the one timed at every side state" -body {
+    set search [run_sided {sided_model {{1.16 0.15} 1.3 {1.16 0.16} 1.2}}]
+    string match "* at every side state" [dict get $search chosen move]
+} -result 1
+
+test size-side-state-record "the record marks one chosen row although the point was evaluated twice" -body {
+    set search [run_sided {sided_model {{1.16 0.15} 1.3 {1.16 0.16} 1.2}}]
+    close [file tempfile path axtune_size_record]
+    axtune::size::write_record $path $search
+    set lines [lrange [split [string trimright [read_text $path] \n] \n] 2 end]
+    file delete $path
+    set chosen {}
+    foreach line $lines {
+        set fields [split $line ,]
+        if {[lindex $fields end]} {
+            lappend chosen [lindex $fields 1]
+        }
+    }
+    list [llength $chosen] [string match "* at every side state" [lindex $chosen 0]]
+} -result {1 1}
+
+# A made-up cell that starts over both bounds: 7 tracks where W is over
+# 1.2 um and 9 in two fingers, and a delay ratio that grows with W, 2 % more at
+# every side state than at the one timed. W down in the first round is
+# still over both bounds at every side state, but less so (R24).
+proc over_model {point sides} {
+    set w [dict get $point n w]
+    set delay [expr {1.3 * $w / 1.4 * ($sides eq "" ? 1.02 : 1.0)}]
+    set tracks [expr {[dict get $point n fingers] > 1 ? 9 : $w > 1.2 ? 7 : 6}]
+    set result [dict create feasible 1 reason "" leak [list tt $w ss $w] delay [list tt $delay ss $delay] \
+        tracks $tracks]
+    if {$sides eq ""} {
+        dict set result sides slow
+    }
+    return $result
+}
+
+test size-phase-1-side-states "a start over both bounds reaches a feasible point through phase 1 (R24)" -body {
+    set ::lines {}
+    set ::sides_seen {}
+    set search [axtune::size::search $one_group [one_finger 1.4 0.15] {sided over_model} \
+        -area 6 -disagreement {tt 0.0 ss 0.0} -print keep_line]
+    set first [lindex $::lines 0]
+    set accepted [lindex [entries $search 1 {n w_down at every side state}] 0]
+    list [string match "size round 1, phase 1, *, accepted n w_down" $first] \
+        [dict get $accepted result feasible] [dict get $accepted result tracks] \
+        [expr {[dict get $search chosen] ne ""}] [dict get $search chosen result feasible]
+} -result {1 0 7 1 1}
 
 # CAP
 
-test size-cap "a search that always improves stops after 15 rounds" -body {
+test size-cap "a search that always improves stops after 30 rounds and says that it is capped" -body {
     set ::count 0
     set search [run $one_group [one_finger 1.0 0.15] improving_model]
     list [dict get $search converged] [dict get $search rounds] [llength $::lines] \
-        [expr {[dict get $search chosen] ne ""}] [dict get [lindex [dict get $search points] end] round]
-} -result {0 15 15 1 15}
+        [expr {[dict get $search chosen] ne ""}] [dict get [lindex [dict get $search points] end] round] \
+        [lindex $::lines end]
+} -match glob -result {0 30 31 1 30 {size capped after 30 rounds, * evaluations}}
+
+test size-cap-record "the record of a capped search says so in its first line" -body {
+    set ::count 0
+    set search [run $one_group [one_finger 1.0 0.15] improving_model]
+    close [file tempfile path axtune_size_record]
+    axtune::size::write_record $path $search
+    set first [lindex [split [read_text $path] \n] 0]
+    file delete $path
+    set first
+} -result {# capped after 30 rounds}
 
 # MOVES
 
@@ -791,13 +973,6 @@ test size-map-search "the map that the reader gives drives the bin moves" -body 
 
 # SIZING RECORD
 
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 test size-record-rows "the record has a row per point with the refused point's reason and one chosen row" -body {
     set search [run $one_group [one_finger 1.0 0.15] refusing_model]
     close [file tempfile path axtune_size_record]
@@ -805,12 +980,12 @@ test size-record-rows "the record has a row per point with the refused point's r
     set lines [split [string trimright [read_text $path] \n] \n]
     file delete $path
     set chosen 0
-    foreach line [lrange $lines 1 end] {
+    foreach line [lrange $lines 2 end] {
         incr chosen [lindex [split $line ,] end]
     }
-    list [lindex $lines 0] [lrange $lines 1 3] [expr {[llength $lines] - 1 == [llength [dict get $search points]]}] \
-        $chosen
-} -result {round,move,n_w,n_l,n_fingers,tracks,leak_tt,leak_ss,delay_tt,delay_ss,verdict,chosen {1,start,1.0,0.15,1,5,1,1,0.75,0.75,feasible,0 {1,n w_up,1.16,0.15,1,5,1.16,1.16,0.646552,0.646552,feasible,0} {1,n w_down,0.84,0.15,1,,,,,,no room for the spill track,0}} 1 1}
+    list [lindex $lines 0] [lindex $lines 1] [lrange $lines 2 4] \
+        [expr {[llength $lines] - 2 == [llength [dict get $search points]]}] $chosen
+} -match glob -result {{# converged after * rounds} round,move,n_w,n_l,n_fingers,tracks,leak_tt,leak_ss,delay_tt,delay_ss,verdict,chosen {1,start,1.0,0.15,1,5,1,1,0.75,0.75,feasible,0 {1,n w_up,1.16,0.15,1,5,1.16,1.16,0.646552,0.646552,feasible,0} {1,n w_down,0.84,0.15,1,,,,,,no room for the spill track,0}} 1 1}
 
 test size-record-comma "a reason with a comma is refused" -body {
     set search [run $one_group [one_finger 1.0 0.15] {apply {{point} {return {refused 1 reason {no room, no route}}}}}]

@@ -3,7 +3,7 @@ namespace import ::tcltest::test ::tcltest::cleanupTests
 
 set here [file dirname [info script]]
 set root [file normalize [file join $here ..]]
-foreach step {template netlist function characterise measure size} {
+foreach step {template netlist function characterise measure size evaluate} {
     source [file join $root axtune $step.tcl]
 }
 set cases [file join $here cases size_evaluation]
@@ -22,38 +22,38 @@ set einvn_groups [dict get [axtune::netlist::read_plan [file join $root cells ax
 # SCHEMATIC SIZES
 
 test size-evaluation-sizes "the sizes of each group of einvn_1's schematic" -body {
-    axtune::size::schematic_sizes $einvn $einvn_groups
+    axtune::evaluate::schematic_sizes $einvn $einvn_groups
 } -result {output_pull_up {w 1 l 0.15 fingers 1} output_pull_down {w 0.65 l 0.15 fingers 1} enable_pull_up {w 0.42 l 0.15 fingers 1} enable_pull_down {w 0.42 l 0.15 fingers 1}}
 
 test size-evaluation-write "a written point reads back, and only its sizes change" -body {
-    set point [axtune::size::schematic_sizes $einvn $einvn_groups]
+    set point [axtune::evaluate::schematic_sizes $einvn $einvn_groups]
     dict set point output_pull_up {w 1.2 l 0.25 fingers 2}
-    set text [axtune::size::write_schematic $einvn $einvn_groups $point]
+    set text [axtune::evaluate::write_schematic $einvn $einvn_groups $point]
     set changed {}
     foreach old [split $einvn \n] new [split $text \n] {
         if {$old ne $new} {
             lappend changed $new
         }
     }
-    list [dict get [axtune::size::schematic_sizes $text $einvn_groups] output_pull_up] $changed
+    list [dict get [axtune::evaluate::schematic_sizes $text $einvn_groups] output_pull_up] $changed
 } -result {{w 1.2 l 0.25 fingers 2} {W=1.2 L=0.25 nf=2 W=1.2 L=0.25 nf=2}}
 
 test size-evaluation-unequal "a group whose devices differ fails" -body {
-    axtune::size::schematic_sizes [read_text [file join $cases unequal.sch]] $einvn_groups
+    axtune::evaluate::schematic_sizes [read_text [file join $cases unequal.sch]] $einvn_groups
 } -returnCodes error -result {size: group output_pull_up has MP_TE at {w 0.8 l 0.15 fingers 1} and another device at {w 1 l 0.15 fingers 1}}
 
 test size-evaluation-missing-device "a group device that the schematic lacks fails" -body {
-    axtune::size::schematic_sizes $einvn {output_pull_up {MP_A MP_NONE}}
+    axtune::evaluate::schematic_sizes $einvn {output_pull_up {MP_A MP_NONE}}
 } -returnCodes error -result {size: the schematic has no device MP_NONE of group output_pull_up}
 
 test size-evaluation-types "each group's type comes from its first device's symbol" -body {
     lmap group {output_pull_up output_pull_down enable_pull_up enable_pull_down} {
-        axtune::size::group_type $einvn [dict get $einvn_groups $group]
+        axtune::evaluate::group_type $einvn [dict get $einvn_groups $group]
     }
 } -result {pfet nfet pfet nfet}
 
 test size-evaluation-type-missing "a group of a device that does not exist fails" -body {
-    axtune::size::group_type $einvn {MP_NONE}
+    axtune::evaluate::group_type $einvn {MP_NONE}
 } -returnCodes error -result {size: the schematic has no device MP_NONE}
 
 # SIZING RECORD

@@ -3,7 +3,7 @@ namespace import ::tcltest::test ::tcltest::cleanupTests
 
 set here [file dirname [info script]]
 set root [file normalize [file join $here ..]]
-foreach step {template netlist function characterise measure size} {
+foreach step {template netlist function characterise measure size evaluate} {
     source [file join $root axtune $step.tcl]
 }
 
@@ -45,7 +45,7 @@ foreach record [lsort [glob -nocomplain -directory [file join $root cells] */siz
         set channel [open [file join $root cells $cell $cell.sch]]
         set schematic [read $channel]
         close $channel
-        set sizes [axtune::size::schematic_sizes $schematic [dict get $plan groups]]
+        set sizes [axtune::evaluate::schematic_sizes $schematic [dict get $plan groups]]
         dict for {group values} $sizes {
             foreach field {w l fingers} {
                 if {[dict get $row ${group}_$field] != [dict get $values $field]} {

@@ -38,7 +38,7 @@ proc plan_of {cell} {
     return [axtune::netlist::read_plan [file join $cells_folder $cell cell.tcl]]
 }
 
-# Runs xschem as axtune::size::evaluate does, with a folder appended to the
+# Runs xschem as axtune::evaluate::Draw does, with a folder appended to the
 # library search path, and returns its exit status, what it printed and the
 # netlist path. xschem writes no netlist when HOME has no .xschem folder, so
 # the child gets a home of its own.

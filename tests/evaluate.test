@@ -1,0 +1,134 @@
+package require tcltest
+namespace import ::tcltest::test ::tcltest::cleanupTests
+
+set here [file dirname [info script]]
+set root [file normalize [file join $here ..]]
+foreach step {template netlist function characterise measure size evaluate} {
+    source [file join $root axtune $step.tcl]
+}
+set cases [file join $here cases evaluate]
+set plan [axtune::netlist::read_plan [file join $root cells axtune_einvn_1 cell.tcl]]
+set function [axtune::function::parse [dict get $plan function]]
+set arcs [axtune::characterise::arcs $function [axtune::characterise::plan_inputs $plan]]
+
+# SIDE STATES
+
+test evaluate-timed-every "with no side states every table times all of its own" -body {
+    set timed [axtune::evaluate::Timed $arcs ""]
+    set counts {}
+    set index 0
+    foreach arc $arcs {
+        dict for {table edge} [dict get $arc edges] {
+            lappend counts [expr {[llength [dict get $timed arc$index $table]] == [llength [dict get $edge sides]]}]
+        }
+        incr index
+    }
+    lsort -unique $counts
+} -result 1
+
+# The slowest side states that a full timing gives, fed back.
+proc slowest_sides {} {
+    set sides [dict create]
+    set index 0
+    foreach arc $::arcs {
+        dict for {table edge} [dict get $arc edges] {
+            dict set sides arc$index $table [lindex [dict get $edge sides] end]
+        }
+        incr index
+    }
+    return $sides
+}
+
+test evaluate-timed-given "the side states given time one side each" -body {
+    set timed [axtune::evaluate::Timed $arcs [slowest_sides]]
+    set counts {}
+    dict for {job tables} $timed {
+        dict for {table sides} $tables {
+            lappend counts [llength $sides]
+        }
+    }
+    lsort -unique $counts
+} -result 1
+
+test evaluate-timed-missing-arc "side states without one arc fail" -body {
+    axtune::evaluate::Timed $arcs [dict remove [slowest_sides] arc0]
+} -returnCodes error -match glob -result {evaluate: the side states '*' are not one entry for each of 3 arcs}
+
+test evaluate-timed-foreign-side "a side state that the arc does not have fails" -body {
+    set sides [slowest_sides]
+    dict set sides arc0 rise {TE_B 1}
+    axtune::evaluate::Timed $arcs $sides
+} -returnCodes error -result {evaluate: the side states give no side state of arc 0 rise that the arc has}
+
+test evaluate-timed-garbled "garbled side states fail" -body {
+    axtune::evaluate::Timed $arcs "arc0 \{"
+} -returnCodes error -match glob -result {evaluate: the side states * are not one entry for each of 3 arcs}
+
+# BENCH
+
+test evaluate-extras-combinational "a driven output has only its load" -body {
+    axtune::evaluate::Extras 0 X 1e-14
+} -result {{c_load X 0 1e-14}}
+
+test evaluate-extras-three-state "a three-state output has one load, the hold switch and the pull resistor" -body {
+    set extra [axtune::evaluate::Extras 1 Z 1e-14]
+    list [llength [lsearch -all -glob $extra "c_load *"]] [llength [lsearch -all -glob $extra "s_hold *"]] \
+        [llength [lsearch -all -glob $extra "r_pull *"]] [llength [lsearch -all -glob $extra "v_pull *"]]
+} -result {1 1 1 1}
+
+# ONE NGSPICE PROCESS
+# tests/cases/evaluate/ngspice stands in for ngspice. It answers each print
+# with a garbled value, or with none, as AXTUNE_FAKE_NGSPICE says, so the
+# corner's single process gives a result that cannot be read.
+
+proc with_fake {mode script} {
+    global env cases
+    set path $env(PATH)
+    set env(PATH) $cases:$path
+    set env(AXTUNE_FAKE_NGSPICE) $mode
+    set status [catch {uplevel 1 $script} message]
+    set env(PATH) $path
+    unset env(AXTUNE_FAKE_NGSPICE)
+    return -code $status $message
+}
+
+set scratch [file join $root build tests evaluate]
+file delete -force $scratch
+
+proc fake_corner {points sides} {
+    global plan cases scratch
+    set results {}
+    foreach point $points {
+        axtune::evaluate::corner axtune_einvn_1 $plan [file join $cases einvn.spice] tt_025C_1v80 \
+            [file join $scratch [incr ::fake_runs]] $sides
+        lappend results {}
+    }
+    return $results
+}
+
+test evaluate-fake-garbled "a garbled current from the single process fails" -body {
+    with_fake garbled {
+        fake_corner {{}} ""
+    }
+} -returnCodes error -result {characterise: i(v_pwr) is '1.5e-1x', not a number}
+
+test evaluate-fake-missing "a missing current from the single process fails" -body {
+    with_fake missing {
+        fake_corner {{}} ""
+    }
+} -returnCodes error -match glob -result {characterise: no value of i(v_pwr) in the ngspice output*}
+
+set one_group {n {type nfet row down maximum 1.5}}
+
+foreach mode {garbled missing} {
+    test evaluate-fake-search-$mode "a $mode result from the single process stops the sizing loop" -body {
+        with_fake $mode {
+            axtune::size::search $one_group {n {w 1.0 l 0.15 fingers 1}} fake_corner -area 6 \
+                -disagreement {tt 0.0 ss 0.0} -print list
+        }
+    } -returnCodes error -match glob -result {size: the evaluation of round 1 failed: characterise: *i(v_pwr)*}
+}
+
+file delete -force $scratch
+
+cleanupTests
