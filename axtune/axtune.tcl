@@ -16,6 +16,7 @@ proc usage {} {
        tclsh axtune/axtune.tcl size CELL
        tclsh axtune/axtune.tcl size-finish CELL SUMMARY
        tclsh axtune/axtune.tcl size-eval CELL REQUEST FOLDER
+       tclsh axtune/axtune.tcl size-corner CELL CORNER FOLDER
        tclsh axtune/axtune.tcl slice DESCRIPTION LEF_FOLDER OUT_FOLDER
        tclsh axtune/axtune.tcl slice-report DESCRIPTION LEF_FOLDER PLACED_RUN LISTED_RUN REPORT_OUT"
     exit 2
@@ -421,6 +422,19 @@ if {[catch {
             set devices [axtune::size::read_map [file join $axtune_root build size devices.csv]]
             set result [axtune::evaluate::point $axtune_root $cell $point $folder $devices $sides $from]
             axtune::characterise::write_result [file join $folder result.tcl] [list cell $cell job evaluate result $result]
+        }
+        size-corner {
+            if {[llength $argv] != 4} {
+                usage
+            }
+            lassign $argv - cell corner_name folder
+            set channel [open [file join $folder request.tcl]]
+            set request [read $channel]
+            close $channel
+            set plan [axtune::netlist::read_plan [file join $axtune_root cells $cell cell.tcl]]
+            set result [axtune::evaluate::corner $cell $plan [dict get $request netlist] $corner_name \
+                [file join $folder ngspice] [dict get $request sides]]
+            axtune::characterise::write_result [file join $folder result.tcl] [list cell $cell job $corner_name result $result]
         }
         size-map {
             if {[llength $argv] != 3} {

@@ -141,19 +141,43 @@ proc axtune::evaluate::point {root cell point folder devices sides {from ""}} {
     }
 
     # MEASURE
+    # The ss corner runs in a process of its own beside the tt corner, so
+    # that a point timed alone at every side state waits for one corner.
     set hd [axtune::measure::read_csv [file join $root build measure $cell.csv]]
+    set corner_sides [dict create]
+    foreach corner_name {tt_025C_1v80 ss_100C_1v60} {
+        dict set corner_sides $corner_name ""
+        if {$sides ne ""} {
+            if {[catch {dict get $sides $corner_name} these]} {
+                error "evaluate: the side states '$sides' give none at $corner_name"
+            }
+            dict set corner_sides $corner_name $these
+        }
+    }
+    set ss_folder [file join $folder measure ss_100C_1v60]
+    file mkdir $ss_folder
+    set channel [open [file join $ss_folder request.tcl] w]
+    puts $channel [dict create netlist $netlist sides [dict get $corner_sides ss_100C_1v60]]
+    close $channel
+    set child [open "|[list tclsh [file join $root axtune axtune.tcl] size-corner $cell ss_100C_1v60 $ss_folder] 2>@1" r]
+    set status [catch {
+        corner $cell $plan $netlist tt_025C_1v80 [file join $folder measure tt_025C_1v80] \
+            [dict get $corner_sides tt_025C_1v80]
+    } tt options]
+    set output [read $child]
+    if {[catch {close $child} message]} {
+        error "evaluate: the ss corner of $cell failed: [string trim $output] $message"
+    }
+    if {$status} {
+        return -options $options $tt
+    }
+    set measured_by_corner [dict create tt_025C_1v80 $tt \
+        ss_100C_1v60 [dict get [axtune::characterise::read_result [file join $ss_folder result.tcl]] result]]
     set leak [dict create]
     set delay [dict create]
     set figures [dict create]
     set slowest [dict create]
-    foreach corner_name {tt_025C_1v80 ss_100C_1v60} {
-        set corner_sides ""
-        if {$sides ne ""} {
-            if {[catch {dict get $sides $corner_name} corner_sides]} {
-                error "evaluate: the side states '$sides' give none at $corner_name"
-            }
-        }
-        set measured [corner $cell $plan $netlist $corner_name [file join $folder measure $corner_name] $corner_sides]
+    dict for {corner_name measured} $measured_by_corner {
         set own [dict get $measured figures]
         set row [dict get $hd $corner_name]
         dict set leak $corner_name [expr {[dict get $own leakage] / [dict get $row hd_leakage_a]}]

@@ -102,7 +102,7 @@ Before and after sizing, each ratio against the hd neighbour. The figures before
 
 The decks give the same ratios to four places, and every d lies within 0.0001 of zero. All four cells meet both of their rows at both corners.
 
-`make check` compares one point of each kind of figure with a second calculation. It sums the four supply currents of an `.op` run at mux2_1's worst vectors by hand, for its leakage ratio, and it interpolates both cells' Liberty tables at 100 ps and 10 fF, for its delay ratio (`tests/built/measure.test`).
+`make check` compares one point of each kind of figure with a second calculation. It sums the four supply currents of an `.op` run at mux2_1's worst vectors by hand, for its leakage ratio, and it interpolates both cells' Liberty tables at 100 ps and 10 fF, for its delay ratio (`tests/built/measure.test`). It also measures each cell's committed layout as the sizing loop does, in one ngspice process per corner at every side state, and holds the leakage, delay, disable time, energy and every arc's delay within 0.5 % of `make measure` (`tests/built/size.test`).
 
 ## Datasheets
 
@@ -121,14 +121,15 @@ A page gives the function and the pins with their capacitance, the width and are
 
 `make size CELL=axtune_einvn_1` re-sizes one logic cell on its extracted layout for the lowest sleep leakage under the delay and area bounds. It is never part of `make test`, and it reads the hd figures of `make measure`.
 
-- The device map `build/size/devices.csv` holds the off current of one finger of each device type over W from 0.42 to 2.00 um and the L ladder (0.15, 0.16, 0.17, 0.18, 0.20, 0.25, 0.36 and 0.60 um) at both corners. Every device is its own instance, so one operating point per type and corner gives the whole map. `make check` builds it and compares ten entries with the architecture's table.
+- The device map `build/size/devices.csv` holds the off current of one finger of each device type over W from 0.42 to 2.00 um and the L ladder (0.15, 0.16, 0.17, 0.18, 0.20, 0.25, 0.36 and 0.60 um) at both corners. Each finger has the drain and source of a contacted diffusion at the generator's rule distances (0.055 um gate to licon, 0.17 um licon, 0.06 um diffusion past it), so its ss current holds the drain junction's current. Every device is its own instance, so one operating point per type and corner gives the whole map. `make check` builds it and compares one pfet and one nfet entry at ss with a hand-written deck that reads the kit's whole combined library, within 2 %.
 - The variables are the W, L and finger count of each sizing group of `cells/CELL/cell.tcl`. The search starts from the schematic's own sizes.
 - Each round tries W up and down, L up and down, L up with W up, the next leakage bin edge below and above each group's finger W, one finger more and one finger less at the same total W, and a row move that gives every group of a diffusion row one finger W. A finger is at least 0.42 um, a pfet finger at most 1.62 um (inside the n-well) and an nfet finger at most 1.46 um. Where the total W does not split into fingers on the 0.005 um grid, a finger move takes the nearest W that does. The first round also tries two fingers of 0.42 um, L = 0.17 um and L = 0.25 um in each group. W steps start at 0.16 um and halve down to 0.01 um, and L strides start at two ladder values.
-- Phase 1 lowers the excess over the bounds until the point is feasible. A point that the generator refuses over the area bound ranks by how far over it is, and any other refused point ranks behind it. Phase 2 lowers the larger of the two corners' leakage ratios among feasible points. The best move of a round wins, and a tie goes to the earlier move, so the result does not depend on `AXTUNE_JOBS`. The search stops when a round at the smallest steps brings nothing (converged) or after 15 rounds (capped).
-- Each evaluation runs in `build/size/CELL/N` as its own process. It writes the schematic, netlists it with xschem, plans, draws in Magic and extracts with `signoff extract` through the configuration's `mag` and `spice` variables. A point that the generator refuses, that is over the area bound, or that puts a finger in the pfet bin defect (over 1 nA off) is infeasible and costs no simulation.
-- A point is measured with the jobs of `make measure` at both corners, every arc at every side state. Its delay ratio at a corner is the larger of the worst arc's and the disable arc's, each over the hd cell's, and it must be at most 1.10 / (1 + d) with d from `cell.tcl`.
+- Phase 1 lowers the excess over the bounds until the point is feasible. A point that the generator refuses over the area bound ranks by how far over it is, and any other refused point ranks behind it. Phase 2 lowers the objective among feasible points: the larger of the two corners' leakage ratios rounded to three decimals, then the smaller ratio. The best move of a round wins, and a tie goes to the earlier move, so the result does not depend on `AXTUNE_JOBS`. The search stops when a round at the smallest steps brings nothing (converged) or after 30 rounds (capped), and the record's first line says which.
+- Each evaluation runs in `build/size/CELL/N` as its own process (`axtune/evaluate.tcl`). It writes the schematic, netlists it with xschem, plans, draws in Magic and extracts with `signoff extract` through the configuration's `mag` and `spice` variables. A point that the generator refuses, that is over the area bound, or that puts a finger in the pfet bin defect (over 1 nA off) is infeasible and costs no simulation.
+- A point is measured in one ngspice process per corner, which loads the models once and runs every leakage vector and every arc in turn with `alter`. A three-state bench holds the hold switch of the enable arcs and the pull resistor of the disable arcs, and each job switches them in and out. Each arc is timed at the slowest side state of the last accepted point. Its delay ratio at a corner is the larger of the worst arc's and the disable arc's, each over the hd cell's, and it must be at most 1.10 / (1 + d) with d from `cell.tcl`.
+- The best point of a round is timed again at every side state, on the layout of its first evaluation, before it is accepted. In phase 2 a point that fails a bound there stays in the record with that reason, and the next-best point is tried. In phase 1 the point is accepted when its excess at every side state is below the current point's. The record names such a row with the move and "at every side state", and the chosen row is always one of them, so that `make measure` repeats it.
 - Each round prints one line with the best point's ratios, the evaluations so far and their CPU time.
-- Some parts differ from the architecture's loop and wait for its next change. The objective has no second key, the cap is 15 rounds instead of 30, every evaluation times every side state in one ngspice process per job instead of the last accepted point's slowest side states in one process per corner, and a deck that fails on the chosen point stops the write-back instead of sending the search on.
+- One part differs from the architecture's loop. A deck that fails on the chosen point stops the write-back instead of sending the search on.
 - `tclsh axtune/axtune.tcl size-finish CELL SUMMARY` then runs the cell's deck through `signoff sim` on the chosen point at both corners. If both rows pass, it writes the chosen schematic back. In every case it writes `cells/CELL/sizing.csv` with every evaluated point and the deck's figures. A cell with no feasible point keeps its schematic, and its record says so.
 
 `make measure` holds every written-back point against its record (see Measurement).
