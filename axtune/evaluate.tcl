@@ -364,15 +364,17 @@ proc axtune::evaluate::Extras {three_state output load} {
 }
 
 # Sets the hold switch and the pull resistor of a three-state bench for one
-# use: hold (the output held by v_hold, for the leakage), enable (held until
-# the release time), disable (pulled through the resistor) or free.
+# use: hold (the output held by v_pull through 1 ohm, for the leakage),
+# enable (held by the switch until the release time), disable (pulled
+# through the resistor) or free.
 proc axtune::evaluate::Connect {session use} {
     variable open_ohms
     set release [expr {[axtune::template::get release_ns] * 1e-9}]
     set pull $open_ohms
     switch -- $use {
         hold {
-            set levels {0 1 1 1}
+            set levels {0 0 1 0}
+            set pull 1
         }
         enable {
             set levels [list 0 1 [format %.6g $release] 1 [format %.6g [expr {$release + 0.01e-9}]] 0]
@@ -393,8 +395,12 @@ proc axtune::evaluate::Connect {session use} {
 }
 
 # The leakage of each vector with the driver off, the output held at 0 and
-# at 1 through the hold switch, the larger of the two, as
-# characterise::leakage gives it with the output held by a source.
+# at 1, the larger of the two, as characterise::leakage gives it with the
+# output held by a source. The output is held through the pull resistor at
+# 1 ohm, not through the closed switch. With the switch the operating point
+# of the sized ebufn_2 settled 0.22 pA lower at tt, within ngspice's
+# default abstol of 1 pA, while a source, a resistor or the switch at an
+# abstol of 1e-18 all gave the same current.
 proc axtune::evaluate::Held_leakage {session setup function inputs} {
     set vdd [dict get $setup vdd]
     set result [dict create]
@@ -405,7 +411,9 @@ proc axtune::evaluate::Held_leakage {session setup function inputs} {
         axtune::characterise::side_levels $session $vector $vdd
         set currents {}
         foreach level {0 1} {
-            axtune::characterise::command $session "alter v_hold dc [expr {$level ? $vdd : 0}]"
+            foreach source {v_pull v_hold} {
+                axtune::characterise::command $session "alter $source dc [expr {$level ? $vdd : 0}]"
+            }
             lappend currents [axtune::characterise::vector_leakage {*}[axtune::characterise::supply_currents $session]]
         }
         dict set result $vector [max {*}$currents]

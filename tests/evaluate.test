@@ -129,6 +129,61 @@ foreach mode {garbled missing} {
     } -returnCodes error -match glob -result {size: the evaluation of round 1 failed: characterise: *i(v_pwr)*}
 }
 
+# THE SEARCH'S EVALUATOR
+# The job runner is replaced by one that reads each request and answers a
+# point whose W is 0.5 um with a refusal, so that the requests that the
+# evaluator writes can be read back.
+
+rename axtune::characterise::run_jobs real_run_jobs
+proc axtune::characterise::run_jobs {root queue limit} {
+    set results [dict create]
+    foreach job $queue {
+        lassign $job key label folder command
+        set channel [open [lindex $command end-1]]
+        set request [read $channel]
+        close $channel
+        lappend ::requests $request
+        set result [dict create refused 0 feasible 1 reason "" tracks 5]
+        if {[dict get $request point n w] == 0.5} {
+            set result {refused 1 feasible 0 reason "width 6 tracks over the bound of 5"}
+        }
+        dict set results $key [dict create result $result cpu 1.0]
+    }
+    return $results
+}
+
+proc evaluate_requests {batches} {
+    global scratch
+    set ::requests {}
+    set axtune::evaluate::evaluations 0
+    set axtune::evaluate::cpu_seconds 0.0
+    set axtune::evaluate::folders [dict create]
+    file mkdir $scratch
+    foreach {points sides} $batches {
+        axtune::evaluate::points $::root axtune_einvn_1 $scratch 2 $points $sides
+    }
+    return [lmap request $::requests {
+        list [dict get $request point n w] [dict get $request sides] [file tail [dict get $request from]]
+    }]
+}
+
+test evaluate-points-again "a point timed again at every side state is measured on its first layout" -body {
+    evaluate_requests {{{n {w 1.0 l 0.15 fingers 1}} {n {w 0.8 l 0.15 fingers 1}}} slow
+        {{n {w 0.8 l 0.15 fingers 1}}} {}}
+} -result {{1.0 slow {}} {0.8 slow {}} {0.8 {} 2}}
+
+test evaluate-points-refused "a point that was refused is drawn again" -body {
+    evaluate_requests {{{n {w 0.5 l 0.15 fingers 1}}} slow {{n {w 0.5 l 0.15 fingers 1}}} {}}
+} -result {{0.5 slow {}} {0.5 {} {}}}
+
+test evaluate-points-cpu "the evaluator adds up the CPU time of its jobs" -body {
+    evaluate_requests {{{n {w 1.0 l 0.15 fingers 1}} {n {w 0.8 l 0.15 fingers 1}}} slow}
+    set axtune::evaluate::cpu_seconds
+} -result 2.0
+
+rename axtune::characterise::run_jobs {}
+rename real_run_jobs axtune::characterise::run_jobs
+
 file delete -force $scratch
 
 cleanupTests

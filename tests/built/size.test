@@ -123,4 +123,39 @@ foreach cell {axtune_einvn_1 axtune_mux2_1 axtune_ebufn_2 axtune_mux4_1} {
     } -result {1 {}}
 }
 
+# HELD OUTPUT
+# At one sized point of ebufn_2 the single process once held the output
+# through the closed hold switch and read the worst vector's tt leakage
+# 0.22 pA low, within ngspice's default abstol, while make measure's source
+# and the deck read the same current. The point is drawn and extracted
+# again, and each vector's held leakage must agree with make measure's job
+# within 0.5 %.
+test built-size-held-output "the single process holds a three-state output as make measure does" -body {
+    set folder [file join $root build size held]
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $here .. cases evaluate ebufn_2_held.point]]
+    set point [string trim [read $channel]]
+    close $channel
+    set channel [open [file join $folder request.tcl] w]
+    puts $channel [dict create point $point sides "" from ""]
+    close $channel
+    exec tclsh [file join $root axtune axtune.tcl] size-eval axtune_ebufn_2 [file join $folder request.tcl] \
+        [file join $folder point]
+    set result [dict get [axtune::characterise::read_result [file join $folder point result.tcl]] result]
+    set netlist [file join $folder point extracted axtune_ebufn_2.spice]
+    set misses {}
+    foreach corner {tt_025C_1v80 ss_100C_1v60} {
+        axtune::measure::run_job axtune_ebufn_2 axtune $corner [file join $root cells axtune_ebufn_2 cell.tcl] \
+            $netlist [file join $folder job $corner] leakage [file join $folder $corner.tcl]
+        set job [dict get [axtune::characterise::read_result [file join $folder $corner.tcl]] result]
+        set measured [lindex [axtune::characterise::worst_leakage $job] 1]
+        set single [dict get $result figures $corner leakage]
+        if {abs($single / $measured - 1) > 0.005} {
+            lappend misses "$corner [format %.4g $single] A against [format %.4g $measured] A"
+        }
+    }
+    set misses
+} -result {}
+
 cleanupTests
