@@ -298,6 +298,9 @@ proc axtune::evaluate::corner {cell plan netlist corner_name folder sides} {
                 set points {}
                 foreach side [dict get $timed arc$index $table] {
                     set point [axtune::characterise::point $session $setup $arc $table $side $transition $load]
+                    # Each transient keeps its plot, and a session of a few
+                    # hundred of them ran a fifth slower without this.
+                    axtune::characterise::command $session "destroy all"
                     lappend points [list $side [dict get $point delay] \
                         [expr {[dict exists $point energy] ? [dict get $point energy] : ""}]]
                 }
