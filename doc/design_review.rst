@@ -155,21 +155,21 @@ R18 to R22 of "Design review of the architecture" were raised before the sizing 
    * - R18
      - An evaluation cap ended every sizing run before the search converged, with the W step still coarser than the 0.01 um leakage bins.
      - high
-     - The search stops on convergence or at 15 rounds, and a device map gives each group's next bin edge as a move of its own.
+     - The search stops on convergence or at 30 rounds, and a device map gives each group's next bin edge as a move of its own.
      - the sizing.csv of each sized cell, saying converged or capped; ``size-bin-edge-*`` in tests/size.test, a search on a made-up cost with a one-grid-step bin
-     - Built. The search test passes. einvn_1 and ebufn_2 converged, and mux2_1 and mux4_1 were capped after 15 rounds (their sizing.csv).
+     - Built. The search test passes. All four second runs converged, after 5 to 12 rounds (their sizing.csv).
    * - R19
      - One point that the generator refused stopped the whole sizing run.
      - high
      - A refusal or a point in the pfet bin defect is infeasible with its reason, found by the plan step before any simulation. Only a crash or a missing or unparsed result stops the loop.
      - ``size-refused-*`` in tests/size.test, where one move of a round is refused and the round goes on; the refused points in sizing.csv
-     - Built. The test passes. The four records list 18, 330, 144 and 208 refused points with the generator's reasons, and no run stopped on one.
+     - Built. The test passes. The four records of the second runs list 12, 230, 87 and 37 refused points with their reasons, and no run stopped on one.
    * - R20
      - Feasibility judged on a few arcs let a longer enable pfet slow an untimed arc, and the written-back cell failed its delay row.
      - high
-     - Every evaluation times every arc at the slowest side state of the last accepted point. ``make measure`` already times every arc at every side state and keeps the slowest.
-     - ``measure-figures-*`` in tests/measure.test; ``size-slower-arc-*`` in tests/size.test, where only one arc slows
-     - Pass. Each evaluation of the loop times every arc at every side state, the disable arcs too, which is stricter than the slowest side states of the last accepted point and costs more. ``make measure`` repeats each written-back point within 2 % of its record in every CI run.
+     - Every evaluation times every arc at the slowest side state of the last accepted point, and the best point of a round is timed at every side state before it is accepted. ``make measure`` already times every arc at every side state and keeps the slowest.
+     - ``measure-figures-*`` in tests/measure.test; ``size-slower-arc-*`` and ``size-side-state-*`` in tests/size.test, where only one arc slows or a best point is slow at a side state it was not timed at
+     - Pass. Each evaluation of the loop times every arc, the disable arcs too, at the last accepted point's slowest side states, and each accepted point at all of them. ``make measure`` repeats each written-back point within 2 % of its record in every CI run.
    * - R21
      - The loop's bench and the separate deck differ slightly, so a point just under 1.10 in the loop can fail the row in CI.
      - high
@@ -652,8 +652,8 @@ R23 to R27 of "Design review of the architecture" come from the review of the ar
      - Phase 1 would refuse every best point that fails a bound at every side state, so it could never accept a point.
      - high
      - In phase 1 the best point is accepted when its excess at every side state is below the current point's.
-     - Not built yet. Step 7 of the order of work builds the side states at acceptance with this rule.
-     - Not built yet. Today's loop times every side state at every point, so it has no acceptance test to get wrong.
+     - ``size-phase-1-side-states`` in tests/size.test, a made-up cell that starts over both bounds, whose first accepted point is still over both at every side state
+     - Pass. The search accepts that point in round 1 and reaches a feasible one.
    * - R25
      - A search over the repairs cut only at the best width could take 50,000 nodes of 2 to 12 ms each on a point that has no arrangement within the bound.
      - high
@@ -665,10 +665,44 @@ R23 to R27 of "Design review of the architecture" come from the review of the ar
      - medium
      - The plan states the cost at the cap.
      - the wall and CPU time of each sizing run in its record
-     - Not built yet. Step 7 of the order of work sizes the four first cells again at the new cap.
+     - Pass. The second run of mux4_1 converged after 12 rounds and 480 evaluations, in 1718 s and 153 CPU-minutes with 6 jobs on a machine that it shared, about 19 CPU-seconds an evaluation. On an idle machine one of its evaluations takes 14 to 15 CPU-seconds, against 65 before. None of the four second runs reached the cap.
    * - R27
      - A tolerance on the first key of the objective was not transitive, so a round's best point depended on the order of comparison.
      - medium
      - The larger ratio is rounded to three decimals and compared first, then the smaller ratio.
-     - Not built yet. Step 7 of the order of work adds the second key with a test of three points in every order.
-     - Not built yet. Today's objective has one key and no tolerance.
+     - ``size-objective-*`` in tests/size.test, with two points whose rounded larger ratios tie in both orders and the three points of the failing case in all six orders
+     - Pass. The tied points give the one with the smaller second ratio in both orders, and the three points give P1 in every order, since 0.6005 rounds to 0.601 as a double.
+
+Second sizing runs of the four first cells
+------------------------------------------
+
+The second runs of make size on the four first cells, with the loop of step 7 of the order of work, and the measurements of one evaluation before and after found these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 22 22 21
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - latest result
+   * - a held output within abstol
+     - The single process first held a three-state output through the closed hold switch. At a sized point of ebufn_2 its operating point gave 0.58 pA at tt for the worst vector, where make measure's source and the deck gave 0.80 pA. Both lie within ngspice's default abstol of 1 pA, and with an abstol of 1e-18 the switch gave 0.80 pA too. The run chose that point at a tt ratio of 0.130, and make measure's 0.179 would have failed its comparison with the sizing record.
+     - high
+     - The output is held through the pull resistor at 1 ohm, which gives make measure's current within 0.05 %. The runs of einvn_1 and ebufn_2 were made again with the fix.
+     - ``built-size-held-output`` in tests/built/size.test, which draws that point again and compares each corner's held leakage with make measure's job
+     - Pass. The test fails on the code before the fix with 0.58 against 0.80 pA. Every bench of the project still runs at the default abstol, so two benches of different topology can differ by a fraction of a pA on another cell.
+   * - a longer data pfet of mux2_1 over the area bound
+     - The architecture's study put mux2_1 at a tt ratio of 0.27 with its data pfets at L = 0.20 um. In the second run every W and L move of the data pfets came out at 10 tracks against the bound of 9, so the loop could not take it.
+     - medium
+     - None yet. The width of mux2_1 leaves no room for longer data gates in its present arrangement.
+     - the second run's record of mux2_1
+     - Open. mux2_1 ends at 0.406 (tt) and 0.710 (ss).
+   * - the fixed cost of an evaluation
+     - xschem, the plan, Magic and signoff extract take about 3.4 of the 5 to 7 CPU-seconds of an evaluation of the smaller cells, so one process per corner saves them little.
+     - low
+     - None. The extraction is signoff's.
+     - the CPU-seconds of one evaluation in the README's sizing runs
+     - Open. einvn_1, mux2_1 and ebufn_2 take 5 to 7 CPU-seconds an evaluation, before and after.

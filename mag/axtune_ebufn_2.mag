@@ -11,26 +11,26 @@ rect -38 408 866 854
 << pwell >>
 rect 0 0 828 408
 << nmos >>
-rect 156 47 188 143
+rect 154 47 188 141
 rect 253 47 283 131
-rect 348 47 380 151
-rect 484 47 516 151
+rect 348 47 380 143
+rect 484 47 516 143
 rect 581 47 611 131
 rect 689 47 719 177
 << pmoshvt >>
-rect 157 569 187 769
+rect 146 569 196 769
 rect 252 569 284 769
 rect 346 569 382 769
 rect 482 569 518 769
 rect 580 569 612 769
 rect 668 569 740 769
 << ndiff >>
-rect 75 131 156 143
-rect 75 97 87 131
-rect 121 97 156 131
-rect 75 47 156 97
-rect 188 131 238 143
-rect 298 131 348 151
+rect 74 129 154 141
+rect 74 95 86 129
+rect 120 95 154 129
+rect 74 47 154 95
+rect 188 131 238 141
+rect 298 131 348 143
 rect 188 93 253 131
 rect 188 59 208 93
 rect 242 59 253 93
@@ -39,11 +39,11 @@ rect 283 119 348 131
 rect 283 85 303 119
 rect 337 85 348 119
 rect 283 47 348 85
-rect 380 139 484 151
-rect 380 105 415 139
-rect 449 105 484 139
-rect 380 47 484 105
-rect 516 131 566 151
+rect 380 131 484 143
+rect 380 97 415 131
+rect 449 97 484 131
+rect 380 47 484 97
+rect 516 131 566 143
 rect 626 131 689 177
 rect 516 119 581 131
 rect 516 85 536 119
@@ -58,20 +58,20 @@ rect 719 131 755 165
 rect 789 131 801 165
 rect 719 47 801 131
 << pdiff >>
-rect 100 683 157 769
-rect 100 649 112 683
-rect 146 649 157 683
-rect 100 615 157 649
-rect 100 581 112 615
-rect 146 581 157 615
-rect 100 569 157 581
-rect 187 757 252 769
-rect 187 723 207 757
+rect 89 683 146 769
+rect 89 649 101 683
+rect 135 649 146 683
+rect 89 615 146 649
+rect 89 581 101 615
+rect 135 581 146 615
+rect 89 569 146 581
+rect 196 757 252 769
+rect 196 723 207 757
 rect 241 723 252 757
-rect 187 689 252 723
-rect 187 655 207 689
+rect 196 689 252 723
+rect 196 655 207 689
 rect 241 655 252 689
-rect 187 569 252 655
+rect 196 569 252 655
 rect 284 690 346 769
 rect 284 656 301 690
 rect 335 656 346 690
@@ -108,16 +108,16 @@ rect 740 581 755 615
 rect 789 581 801 615
 rect 740 569 801 581
 << ndiffc >>
-rect 87 97 121 131
+rect 86 95 120 129
 rect 208 59 242 93
 rect 303 85 337 119
-rect 415 105 449 139
+rect 415 97 449 131
 rect 536 85 570 119
 rect 644 59 678 93
 rect 755 131 789 165
 << pdiffc >>
-rect 112 649 146 683
-rect 112 581 146 615
+rect 101 649 135 683
+rect 101 581 135 615
 rect 207 723 241 757
 rect 207 655 241 689
 rect 301 656 335 690
@@ -131,13 +131,13 @@ rect 623 655 657 689
 rect 755 649 789 683
 rect 755 581 789 615
 << poly >>
-rect 157 769 187 795
+rect 146 769 196 795
 rect 252 769 284 795
 rect 346 769 382 795
 rect 482 769 518 795
 rect 580 769 612 795
 rect 668 769 740 795
-rect 157 265 187 569
+rect 146 265 196 569
 rect 252 537 284 569
 rect 241 521 295 537
 rect 241 487 251 521
@@ -166,21 +166,21 @@ rect 241 385 295 401
 rect 241 351 251 385
 rect 285 351 295 385
 rect 241 335 295 351
-rect 145 249 199 265
-rect 145 215 155 249
-rect 189 215 199 249
-rect 145 199 199 215
-rect 156 143 188 199
+rect 144 249 198 265
+rect 144 215 154 249
+rect 188 215 198 249
+rect 144 199 198 215
+rect 154 141 188 199
 rect 253 131 283 335
-rect 348 151 380 403
-rect 484 151 516 403
+rect 348 143 380 403
+rect 484 143 516 403
 rect 569 385 623 401
 rect 569 351 579 385
 rect 613 351 623 385
 rect 569 335 623 351
 rect 581 131 611 335
 rect 689 177 719 471
-rect 156 21 188 47
+rect 154 21 188 47
 rect 253 21 283 47
 rect 348 21 380 47
 rect 484 21 516 47
@@ -193,7 +193,7 @@ rect 687 487 721 521
 rect 347 419 381 453
 rect 483 419 517 453
 rect 251 351 285 385
-rect 155 215 189 249
+rect 154 215 188 249
 rect 579 351 613 385
 << locali >>
 rect 0 799 29 833
@@ -208,24 +208,24 @@ rect 707 799 765 833
 rect 799 799 828 833
 rect 207 757 241 799
 rect 623 757 657 799
-rect 112 683 146 699
-rect 112 615 146 649
+rect 101 683 135 699
+rect 101 615 135 649
 rect 207 689 241 723
 rect 207 639 241 655
 rect 301 690 335 697
-rect 112 469 146 581
+rect 101 469 135 581
 rect 301 622 335 656
 rect 301 572 335 588
 rect 415 683 449 699
 rect 415 615 449 649
 rect 251 521 285 537
 rect 251 471 285 487
-rect 87 453 146 469
-rect 87 419 112 453
-rect 87 403 146 419
+rect 86 453 135 469
+rect 86 419 101 453
+rect 86 403 135 419
 rect 347 453 381 469
 rect 347 403 381 419
-rect 87 131 121 403
+rect 86 129 120 403
 rect 251 385 285 401
 rect 251 335 285 351
 rect 415 333 449 581
@@ -246,16 +246,16 @@ rect 579 385 613 401
 rect 579 335 613 351
 rect 755 385 789 581
 rect 397 267 449 333
-rect 155 249 247 265
-rect 189 215 247 249
-rect 155 199 247 215
+rect 154 249 247 265
+rect 188 215 247 249
+rect 154 199 247 215
 rect 303 119 337 215
-rect 87 81 121 97
+rect 86 79 120 95
 rect 208 93 242 109
-rect 415 139 449 267
-rect 415 89 449 105
-rect 536 119 570 215
 rect 303 69 337 85
+rect 415 131 449 267
+rect 415 81 449 97
+rect 536 119 570 215
 rect 755 165 789 351
 rect 755 115 789 131
 rect 536 69 570 85
@@ -284,7 +284,7 @@ rect 673 799 707 833
 rect 765 799 799 833
 rect 301 697 335 731
 rect 251 487 285 521
-rect 112 419 146 453
+rect 101 419 135 453
 rect 347 419 381 453
 rect 251 351 285 385
 rect 535 697 569 731
@@ -347,14 +347,14 @@ rect 569 481 627 487
 rect 675 487 687 490
 rect 721 487 733 521
 rect 675 481 733 487
-rect 100 453 158 459
-rect 100 419 112 453
-rect 146 450 158 453
+rect 89 453 147 459
+rect 89 419 101 453
+rect 135 450 147 453
 rect 335 453 393 459
 rect 335 450 347 453
-rect 146 422 347 450
-rect 146 419 158 422
-rect 100 413 158 419
+rect 135 422 347 450
+rect 135 419 147 422
+rect 89 413 147 419
 rect 335 419 347 422
 rect 381 450 393 453
 rect 471 453 529 459

@@ -11,74 +11,74 @@ rect -38 408 866 854
 << pwell >>
 rect 0 0 828 408
 << nmos >>
-rect 109 47 139 131
-rect 200 47 230 131
-rect 284 47 314 131
-rect 370 47 400 131
-rect 592 47 622 131
-rect 687 47 721 143
+rect 108 47 140 133
+rect 205 47 237 131
+rect 291 47 321 131
+rect 377 47 407 131
+rect 597 47 629 131
+rect 686 47 722 131
 << pmoshvt >>
-rect 104 619 144 769
-rect 200 619 230 769
-rect 368 619 402 769
-rect 504 619 538 769
-rect 592 619 622 769
+rect 99 619 149 769
+rect 206 619 236 769
+rect 376 619 408 769
+rect 512 619 544 769
+rect 598 619 628 769
 rect 684 619 724 769
 << ndiff >>
-rect 637 131 687 143
-rect 27 119 109 131
-rect 27 85 39 119
-rect 73 85 109 119
-rect 27 47 109 85
-rect 139 93 200 131
-rect 139 59 150 93
-rect 184 59 200 93
-rect 139 47 200 59
-rect 230 47 284 131
-rect 314 119 370 131
-rect 314 85 325 119
-rect 359 85 370 119
-rect 314 47 370 85
-rect 400 47 592 131
-rect 622 93 687 131
-rect 622 59 633 93
-rect 667 59 687 93
-rect 622 47 687 59
-rect 721 131 801 143
-rect 721 97 755 131
-rect 789 97 801 131
-rect 721 47 801 97
+rect 27 121 108 133
+rect 27 87 39 121
+rect 73 87 108 121
+rect 27 47 108 87
+rect 140 131 190 133
+rect 140 93 205 131
+rect 140 59 151 93
+rect 185 59 205 93
+rect 140 47 205 59
+rect 237 47 291 131
+rect 321 119 377 131
+rect 321 85 332 119
+rect 366 85 377 119
+rect 321 47 377 85
+rect 407 47 597 131
+rect 629 93 686 131
+rect 629 59 640 93
+rect 674 59 686 93
+rect 629 47 686 59
+rect 722 119 801 131
+rect 722 85 755 119
+rect 789 85 801 119
+rect 722 47 801 85
 << pdiff >>
-rect 27 733 104 769
+rect 27 733 99 769
 rect 27 699 39 733
-rect 73 699 104 733
-rect 27 665 104 699
+rect 73 699 99 733
+rect 27 665 99 699
 rect 27 631 39 665
-rect 73 631 104 665
-rect 27 619 104 631
-rect 144 757 200 769
-rect 144 723 155 757
-rect 189 723 200 757
-rect 144 689 200 723
-rect 144 655 155 689
-rect 189 655 200 689
-rect 144 619 200 655
-rect 230 619 368 769
-rect 402 733 504 769
-rect 402 699 436 733
-rect 470 699 504 733
-rect 402 665 504 699
-rect 402 631 436 665
-rect 470 631 504 665
-rect 402 619 504 631
-rect 538 619 592 769
-rect 622 757 684 769
-rect 622 723 633 757
-rect 667 723 684 757
-rect 622 689 684 723
-rect 622 655 633 689
-rect 667 655 684 689
-rect 622 619 684 655
+rect 73 631 99 665
+rect 27 619 99 631
+rect 149 757 206 769
+rect 149 723 160 757
+rect 194 723 206 757
+rect 149 689 206 723
+rect 149 655 160 689
+rect 194 655 206 689
+rect 149 619 206 655
+rect 236 619 376 769
+rect 408 733 512 769
+rect 408 699 443 733
+rect 477 699 512 733
+rect 408 665 512 699
+rect 408 631 443 665
+rect 477 631 512 665
+rect 408 619 512 631
+rect 544 619 598 769
+rect 628 757 684 769
+rect 628 723 639 757
+rect 673 723 684 757
+rect 628 689 684 723
+rect 628 655 639 689
+rect 673 655 684 689
+rect 628 619 684 655
 rect 724 733 781 769
 rect 724 699 735 733
 rect 769 699 781 733
@@ -87,80 +87,83 @@ rect 724 631 735 665
 rect 769 631 781 665
 rect 724 619 781 631
 << ndiffc >>
-rect 39 85 73 119
-rect 150 59 184 93
-rect 325 85 359 119
-rect 633 59 667 93
-rect 755 97 789 131
+rect 39 87 73 121
+rect 151 59 185 93
+rect 332 85 366 119
+rect 640 59 674 93
+rect 755 85 789 119
 << pdiffc >>
 rect 39 699 73 733
 rect 39 631 73 665
-rect 155 723 189 757
-rect 155 655 189 689
-rect 436 699 470 733
-rect 436 631 470 665
-rect 633 723 667 757
-rect 633 655 667 689
+rect 160 723 194 757
+rect 160 655 194 689
+rect 443 699 477 733
+rect 443 631 477 665
+rect 639 723 673 757
+rect 639 655 673 689
 rect 735 699 769 733
 rect 735 631 769 665
 << poly >>
-rect 104 769 144 795
-rect 200 769 230 795
-rect 368 769 402 795
-rect 504 769 538 795
-rect 592 769 622 795
+rect 99 769 149 795
+rect 206 769 236 795
+rect 376 769 408 795
+rect 512 769 544 795
+rect 598 769 628 795
 rect 684 769 724 795
-rect 104 231 144 619
-rect 200 231 230 619
-rect 368 503 402 619
-rect 358 487 412 503
-rect 358 453 368 487
-rect 402 453 412 487
-rect 358 437 412 453
-rect 272 351 326 367
-rect 272 317 282 351
-rect 316 317 326 351
-rect 272 301 326 317
-rect 97 215 242 231
-rect 97 181 107 215
-rect 141 181 198 215
-rect 232 181 242 215
-rect 97 165 242 181
-rect 109 131 139 165
-rect 200 131 230 165
-rect 284 131 314 301
-rect 370 131 400 437
-rect 504 367 538 619
-rect 592 571 622 619
-rect 580 555 634 571
-rect 580 521 590 555
-rect 624 521 634 555
-rect 580 505 634 521
-rect 494 351 548 367
-rect 494 317 504 351
-rect 538 317 548 351
-rect 494 301 548 317
-rect 592 131 622 505
-rect 684 231 724 619
-rect 677 215 731 231
-rect 677 181 687 215
-rect 721 181 731 215
-rect 677 165 731 181
-rect 687 143 721 165
-rect 109 21 139 47
-rect 200 21 230 47
-rect 284 21 314 47
-rect 370 21 400 47
-rect 592 21 622 47
-rect 687 21 721 47
+rect 99 221 149 619
+rect 206 221 236 619
+rect 376 493 408 619
+rect 365 477 419 493
+rect 365 443 375 477
+rect 409 443 419 477
+rect 365 427 419 443
+rect 279 341 333 357
+rect 279 307 289 341
+rect 323 307 333 341
+rect 279 291 333 307
+rect 97 205 151 221
+rect 97 171 107 205
+rect 141 171 151 205
+rect 97 155 151 171
+rect 194 205 248 221
+rect 194 171 204 205
+rect 238 171 248 205
+rect 194 155 248 171
+rect 108 133 140 155
+rect 205 131 237 155
+rect 291 131 321 291
+rect 377 131 407 427
+rect 512 357 544 619
+rect 598 561 628 619
+rect 586 545 640 561
+rect 586 511 596 545
+rect 630 511 640 545
+rect 586 495 640 511
+rect 501 341 555 357
+rect 501 307 511 341
+rect 545 307 555 341
+rect 501 291 555 307
+rect 597 131 629 495
+rect 684 221 724 619
+rect 677 205 731 221
+rect 677 171 687 205
+rect 721 171 731 205
+rect 677 155 731 171
+rect 686 131 722 155
+rect 108 21 140 47
+rect 205 21 237 47
+rect 291 21 321 47
+rect 377 21 407 47
+rect 597 21 629 47
+rect 686 21 722 47
 << polycont >>
-rect 368 453 402 487
-rect 282 317 316 351
-rect 107 181 141 215
-rect 198 181 232 215
-rect 590 521 624 555
-rect 504 317 538 351
-rect 687 181 721 215
+rect 375 443 409 477
+rect 289 307 323 341
+rect 107 171 141 205
+rect 204 171 238 205
+rect 596 511 630 545
+rect 511 307 545 341
+rect 687 171 721 205
 << locali >>
 rect 0 799 29 833
 rect 63 799 121 833
@@ -172,47 +175,49 @@ rect 523 799 581 833
 rect 615 799 673 833
 rect 707 799 765 833
 rect 799 799 828 833
-rect 155 757 189 799
+rect 160 757 194 799
 rect 39 733 73 749
 rect 39 665 73 699
-rect 633 757 667 799
-rect 155 689 189 723
-rect 155 639 189 655
-rect 436 733 470 749
-rect 436 665 470 699
-rect 39 555 73 631
-rect 39 119 73 521
-rect 633 689 667 723
-rect 633 639 667 655
+rect 639 757 673 799
+rect 160 689 194 723
+rect 160 639 194 655
+rect 443 733 477 749
+rect 443 665 477 699
+rect 39 545 73 631
+rect 39 121 73 511
+rect 639 689 673 723
+rect 639 639 673 655
 rect 735 733 769 749
 rect 735 665 769 699
-rect 213 487 247 503
-rect 213 437 247 453
-rect 368 487 402 503
-rect 368 437 402 453
-rect 282 351 339 367
-rect 282 301 339 317
-rect 107 215 232 231
-rect 436 215 470 631
-rect 735 571 769 631
-rect 590 555 624 571
-rect 590 505 624 521
-rect 735 505 799 571
-rect 504 351 538 367
-rect 504 301 538 317
-rect 141 181 198 215
-rect 107 165 232 181
-rect 687 215 721 231
-rect 325 119 359 181
-rect 687 165 721 181
-rect 39 69 73 85
-rect 150 93 184 109
-rect 755 131 789 505
-rect 325 69 359 85
-rect 633 93 667 109
-rect 150 17 184 59
-rect 755 81 789 97
-rect 633 17 667 59
+rect 213 477 247 493
+rect 213 427 247 443
+rect 375 477 409 493
+rect 375 427 409 443
+rect 289 341 323 357
+rect 289 291 323 307
+rect 107 205 141 221
+rect 107 155 141 171
+rect 204 205 247 221
+rect 443 205 477 631
+rect 735 561 769 631
+rect 596 545 630 561
+rect 596 495 630 511
+rect 735 495 799 561
+rect 511 341 615 357
+rect 545 307 581 341
+rect 511 291 615 307
+rect 204 155 247 171
+rect 687 205 721 221
+rect 332 119 366 171
+rect 687 155 721 171
+rect 39 71 73 87
+rect 151 93 185 109
+rect 755 119 789 495
+rect 332 69 366 85
+rect 640 93 674 109
+rect 151 17 185 59
+rect 755 69 789 85
+rect 640 17 674 59
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -233,16 +238,18 @@ rect 489 799 523 833
 rect 581 799 615 833
 rect 673 799 707 833
 rect 765 799 799 833
-rect 39 521 73 555
-rect 213 453 247 487
-rect 368 453 402 487
-rect 305 317 316 351
-rect 316 317 339 351
-rect 590 521 624 555
-rect 504 317 538 351
-rect 325 181 359 215
-rect 436 181 470 215
-rect 687 181 721 215
+rect 39 511 73 545
+rect 213 443 247 477
+rect 375 443 409 477
+rect 289 307 323 341
+rect 107 171 141 205
+rect 596 511 630 545
+rect 581 307 615 341
+rect 213 171 238 205
+rect 238 171 247 205
+rect 332 171 366 205
+rect 443 171 477 205
+rect 687 171 721 205
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -265,57 +272,68 @@ rect 615 799 673 833
 rect 707 799 765 833
 rect 799 799 828 833
 rect 0 768 828 799
-rect 27 555 85 561
-rect 27 521 39 555
-rect 73 552 85 555
-rect 578 555 636 561
-rect 578 552 590 555
-rect 73 524 590 552
-rect 73 521 85 524
-rect 27 515 85 521
-rect 578 521 590 524
-rect 624 521 636 555
-rect 578 515 636 521
-rect 201 487 259 493
-rect 201 453 213 487
-rect 247 484 259 487
-rect 356 487 414 493
-rect 356 484 368 487
-rect 247 456 368 484
-rect 247 453 259 456
-rect 201 447 259 453
-rect 356 453 368 456
-rect 402 453 414 487
-rect 356 447 414 453
-rect 293 351 351 357
-rect 293 317 305 351
-rect 339 348 351 351
-rect 492 351 550 357
-rect 492 348 504 351
-rect 339 320 504 348
-rect 339 317 351 320
-rect 293 311 351 317
-rect 492 317 504 320
-rect 538 317 550 351
-rect 492 311 550 317
-rect 313 215 371 221
-rect 313 181 325 215
-rect 359 212 371 215
-rect 424 215 482 221
-rect 424 212 436 215
-rect 359 184 436 212
-rect 359 181 371 184
-rect 313 175 371 181
-rect 424 181 436 184
-rect 470 212 482 215
-rect 675 215 733 221
-rect 675 212 687 215
-rect 470 184 687 212
-rect 470 181 482 184
-rect 424 175 482 181
-rect 675 181 687 184
-rect 721 181 733 215
-rect 675 175 733 181
+rect 27 545 85 551
+rect 27 511 39 545
+rect 73 542 85 545
+rect 584 545 642 551
+rect 584 542 596 545
+rect 73 514 596 542
+rect 73 511 85 514
+rect 27 505 85 511
+rect 584 511 596 514
+rect 630 511 642 545
+rect 584 505 642 511
+rect 201 477 259 483
+rect 201 443 213 477
+rect 247 474 259 477
+rect 363 477 421 483
+rect 363 474 375 477
+rect 247 446 375 474
+rect 247 443 259 446
+rect 201 437 259 443
+rect 363 443 375 446
+rect 409 443 421 477
+rect 363 437 421 443
+rect 277 341 335 347
+rect 277 307 289 341
+rect 323 338 335 341
+rect 569 341 627 347
+rect 569 338 581 341
+rect 323 310 581 338
+rect 323 307 335 310
+rect 277 301 335 307
+rect 569 307 581 310
+rect 615 307 627 341
+rect 569 301 627 307
+rect 95 205 153 211
+rect 95 171 107 205
+rect 141 202 153 205
+rect 201 205 259 211
+rect 201 202 213 205
+rect 141 174 213 202
+rect 141 171 153 174
+rect 95 165 153 171
+rect 201 171 213 174
+rect 247 171 259 205
+rect 201 165 259 171
+rect 320 205 378 211
+rect 320 171 332 205
+rect 366 202 378 205
+rect 431 205 489 211
+rect 431 202 443 205
+rect 366 174 443 202
+rect 366 171 378 174
+rect 320 165 378 171
+rect 431 171 443 174
+rect 477 202 489 205
+rect 675 205 733 211
+rect 675 202 687 205
+rect 477 174 687 202
+rect 477 171 489 174
+rect 431 165 489 171
+rect 675 171 687 174
+rect 721 171 733 205
+rect 675 165 733 171
 rect 0 17 828 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -329,11 +347,11 @@ rect 707 -17 765 17
 rect 799 -17 828 17
 rect 0 -48 828 -17
 << labels >>
-flabel locali 213 487 247 503 0 FreeSans 1 0 0 0 A0
+flabel locali 213 477 247 493 0 FreeSans 1 0 0 0 A0
 port 1 nsew signal input
-flabel locali 305 351 339 367 0 FreeSans 1 0 0 0 A1
+flabel locali 581 341 615 357 0 FreeSans 1 0 0 0 A1
 port 2 nsew signal input
-flabel locali 121 165 155 231 0 FreeSans 1 0 0 0 S
+flabel locali 213 205 247 221 0 FreeSans 1 0 0 0 S
 port 3 nsew signal input
 flabel metal1 0 -48 828 48 0 FreeSans 1 0 0 0 VGND
 port 4 nsew ground bidirectional
@@ -343,7 +361,7 @@ flabel nwell 397 799 431 833 0 FreeSans 1 0 0 0 VPB
 port 6 nsew power bidirectional
 flabel metal1 0 768 828 864 0 FreeSans 1 0 0 0 VPWR
 port 7 nsew power bidirectional
-flabel locali 765 505 799 571 0 FreeSans 1 0 0 0 X
+flabel locali 765 495 799 561 0 FreeSans 1 0 0 0 X
 port 8 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 828 816

@@ -15,8 +15,8 @@ module axtune_ebufn_2 (Z, A, TE_B
 `endif
     assign Z = ~TE_B ? A : 1'bz;
     specify
-        (A => Z) = (0.272775, 0.273183);
-        (TE_B => Z) = (0.261656, 0.45815, 0.284174, 0.261656, 0.153003, 0.45815);
+        (A => Z) = (0.277191, 0.458568);
+        (TE_B => Z) = (0.261363, 0.45991, 0.281579, 0.261363, 0.152292, 0.45991);
     endspecify
 endmodule
 `endcelldefine

@@ -16,9 +16,9 @@ module axtune_mux2_1 (X, A0, A1, S
 `endif
     assign X = (S ? A1 : A0);
     specify
-        (A0 => X) = (0.283472, 0.436489);
-        (A1 => X) = (0.287362, 0.448336);
-        (S => X) = (0.510554, 0.409382);
+        (A0 => X) = (0.283862, 0.436345);
+        (A1 => X) = (0.288074, 0.448413);
+        (S => X) = (0.558009, 0.419328);
     endspecify
 endmodule
 `endcelldefine

@@ -6,7 +6,7 @@ S {}
 E {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -400 0 0 {name=MP_INV_A
 W=1.0
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -53,8 +53,8 @@ C {devices/lab_pin.sym} 1080 -400 0 0 {name=l14 sig_type=std_logic lab=TE_B}
 C {devices/lab_pin.sym} 1120 -430 0 1 {name=l15 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 1120 -400 0 1 {name=l16 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -150 0 0 {name=MN_INV_A
-W=0.48
-L=0.16
+W=0.47
+L=0.17
 nf=1
 mult=1
 model=nfet_01v8
@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 480 -150 0 0 {name=l22 sig_type=std_logic lab=TE_B}
 C {devices/lab_pin.sym} 520 -120 0 1 {name=l23 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 520 -150 0 1 {name=l24 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -150 0 0 {name=MN_A
-W=1.04
+W=0.96
 L=0.16
 nf=2
 mult=1

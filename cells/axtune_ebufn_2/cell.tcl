@@ -45,6 +45,6 @@ set groups {
 # and that of benches/sleep_ebufn_2.sp, as make disagreement reported it in
 # the work tree of the commit that wrote the sized point back. The sizing
 # loop holds itself to 1.10 / (1 + d).
-set delay_disagreement {tt_025C_1v80 -0.00000 ss_100C_1v60 0.00000}
+set delay_disagreement {tt_025C_1v80 -0.00001 ss_100C_1v60 -0.00000}
 
 set area_bound 9

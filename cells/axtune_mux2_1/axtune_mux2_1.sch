@@ -6,7 +6,7 @@ S {}
 E {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -400 0 0 {name=MP_INV
 W=0.75
-L=0.2
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -17,8 +17,8 @@ C {devices/lab_pin.sym} 180 -400 0 0 {name=l2 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 220 -430 0 1 {name=l3 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 220 -400 0 1 {name=l4 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -400 0 0 {name=MN_INV
-W=0.42
-L=0.15
+W=0.43
+L=0.16
 nf=1
 mult=1
 model=nfet_01v8
@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 820 -430 0 1 {name=l11 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l12 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 -400 0 0 {name=MP_A0
 W=0.75
-L=0.17
+L=0.16
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 220 -180 0 1 {name=l19 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 220 -150 0 1 {name=l20 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -150 0 0 {name=MP_A1
 W=0.75
-L=0.17
+L=0.16
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 820 -120 0 1 {name=l27 sig_type=std_logic lab=down0}
 C {devices/lab_pin.sym} 820 -150 0 1 {name=l28 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -150 0 0 {name=MN_SB
 W=0.42
-L=0.15
+L=0.16
 nf=1
 mult=1
 model=nfet_01v8
@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} 220 130 0 1 {name=l35 sig_type=std_logic lab=down1}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l36 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=MN_S
 W=0.42
-L=0.15
+L=0.16
 nf=1
 mult=1
 model=nfet_01v8
@@ -137,8 +137,8 @@ C {devices/lab_pin.sym} 780 100 0 0 {name=l42 sig_type=std_logic lab=XB}
 C {devices/lab_pin.sym} 820 70 0 1 {name=l43 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 820 100 0 1 {name=l44 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MN_OUT
-W=0.48
-L=0.17
+W=0.42
+L=0.18
 nf=1
 mult=1
 model=nfet_01v8

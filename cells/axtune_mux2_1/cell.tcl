@@ -42,6 +42,6 @@ set groups {
 # and that of benches/sleep_mux2_1.sp, as make disagreement reported it on
 # the sized cell, in the work tree of the commit that wrote its sizes back.
 # The sizing loop holds itself to 1.10 / (1 + d).
-set delay_disagreement {tt_025C_1v80 0.00001 ss_100C_1v60 0.00007}
+set delay_disagreement {tt_025C_1v80 0.00000 ss_100C_1v60 0.00006}
 
 set area_bound 9

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -400 0 0 {name=MP_S0B
-W=0.49
-L=0.18
+W=0.85
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -17,8 +17,8 @@ C {devices/lab_pin.sym} 180 -400 0 0 {name=l2 sig_type=std_logic lab=S0}
 C {devices/lab_pin.sym} 220 -430 0 1 {name=l3 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 220 -400 0 1 {name=l4 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -400 0 0 {name=MP_S1B
-W=0.49
-L=0.18
+W=0.85
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 780 -400 0 0 {name=l10 sig_type=std_logic lab=S0}
 C {devices/lab_pin.sym} 820 -430 0 1 {name=l11 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l12 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 -400 0 0 {name=MP_A0
-W=0.48
+W=0.51
 L=0.25
 nf=1
 mult=1
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 180 -150 0 0 {name=l18 sig_type=std_logic lab=S0B}
 C {devices/lab_pin.sym} 220 -180 0 1 {name=l19 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 220 -150 0 1 {name=l20 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -150 0 0 {name=MP_A1
-W=0.48
+W=0.51
 L=0.25
 nf=1
 mult=1
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 780 -150 0 0 {name=l26 sig_type=std_logic lab=S0}
 C {devices/lab_pin.sym} 820 -180 0 1 {name=l27 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 820 -150 0 1 {name=l28 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 -150 0 0 {name=MP_A2
-W=0.48
+W=0.51
 L=0.25
 nf=1
 mult=1
@@ -113,7 +113,7 @@ C {devices/lab_pin.sym} 180 100 0 0 {name=l34 sig_type=std_logic lab=S0B}
 C {devices/lab_pin.sym} 220 70 0 1 {name=l35 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l36 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 100 0 0 {name=MP_A3
-W=0.48
+W=0.51
 L=0.25
 nf=1
 mult=1
@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 520 320 0 1 {name=l55 sig_type=std_logic lab=up5}
 C {devices/lab_pin.sym} 520 350 0 1 {name=l56 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 800 350 0 0 {name=MN_S0B
 W=0.42
-L=0.15
+L=0.17
 nf=1
 mult=1
 model=nfet_01v8
@@ -186,7 +186,7 @@ C {devices/lab_pin.sym} 820 380 0 1 {name=l59 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 820 350 0 1 {name=l60 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 350 0 0 {name=MN_S1B
 W=0.42
-L=0.15
+L=0.17
 nf=1
 mult=1
 model=nfet_01v8
@@ -210,7 +210,7 @@ C {devices/lab_pin.sym} 220 630 0 1 {name=l67 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 220 600 0 1 {name=l68 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=MN_A0
 W=0.42
-L=0.15
+L=0.17
 nf=1
 mult=1
 model=nfet_01v8
@@ -234,7 +234,7 @@ C {devices/lab_pin.sym} 820 630 0 1 {name=l75 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l76 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 600 0 0 {name=MN_A1
 W=0.42
-L=0.15
+L=0.17
 nf=1
 mult=1
 model=nfet_01v8
@@ -258,7 +258,7 @@ C {devices/lab_pin.sym} 220 880 0 1 {name=l83 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 220 850 0 1 {name=l84 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 500 850 0 0 {name=MN_A2
 W=0.42
-L=0.15
+L=0.17
 nf=1
 mult=1
 model=nfet_01v8
@@ -282,7 +282,7 @@ C {devices/lab_pin.sym} 820 880 0 1 {name=l91 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 820 850 0 1 {name=l92 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 850 0 0 {name=MN_A3
 W=0.42
-L=0.15
+L=0.17
 nf=1
 mult=1
 model=nfet_01v8

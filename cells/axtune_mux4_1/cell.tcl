@@ -48,6 +48,6 @@ set groups {
 # and that of benches/sleep_mux4_1.sp, as make disagreement reported it on
 # the sized cell, in the work tree of the commit that wrote its sizes back.
 # The sizing loop holds itself to 1.10 / (1 + d).
-set delay_disagreement {tt_025C_1v80 0.00004 ss_100C_1v60 0.00000}
+set delay_disagreement {tt_025C_1v80 0.00005 ss_100C_1v60 0.00000}
 
 set area_bound 21

@@ -73,32 +73,36 @@ The Verilog model of a cell is its function from `cell.tcl` with a specify block
 
 The specification's rows judge separate decks, `benches/sleep_CELL.sp`, written by hand. Each deck drives the axtune cell and its hd neighbour from the same inputs and prints `leak_ratio`, `delay_ratio` and the axtune cell's absolute leakage `leak`. Its post script `benches/leak_agreement.tcl` prints `leak_agreement`, the deck's absolute leakage over that of `make measure`, which our own rows hold between 0.95 and 1.05. After `signoff run`, `make disagreement` writes `build/measure/disagreement.report` with d, the deck's delay ratio over that of `make measure` less 1, for each cell and corner. The sizing loop will hold itself to 1.10 / (1 + d), with d from `cells/CELL/cell.tcl`.
 
-These figures come from `make measure` on the sized cells, in the work tree of the commit that wrote axtune_ebufn_2's sizes back. Currents are in pA and delays in ps.
+These figures come from `make measure` on the cells of the second sizing runs, in the work tree of the commit that wrote them back. Currents are in pA and delays in ps.
 
 | cell | corner | leakage | hd leakage | leak ratio | delay | hd delay | delay ratio | energy ratio |
 |---|---|---|---|---|---|---|---|---|
 | einvn_1 | tt | 1.84 | 2.94 | 0.625 | 260.3 | 239.2 | 1.088 | 1.492 |
 | einvn_1 | ss | 4.09 | 6.48 | 0.631 | 367.3 | 334.6 | 1.098 | 1.443 |
-| mux2_1 | tt | 2.81 | 6.87 | 0.409 | 384.5 | 388.8 | 0.989 | 1.081 |
-| mux2_1 | ss | 6.93 | 9.44 | 0.734 | 585.3 | 650.3 | 0.900 | 1.079 |
-| ebufn_2 | tt | 1.69 | 4.47 | 0.378 | 295.8 | 278.1 | 1.064 | 1.080 |
-| ebufn_2 | ss | 7.21 | 11.96 | 0.603 | 442.8 | 409.2 | 1.082 | 1.076 |
-| mux4_1 | tt | 9.71 | 13.81 | 0.703 | 669.3 | 685.7 | 0.976 | 0.829 |
-| mux4_1 | ss | 13.50 | 19.06 | 0.708 | 1115.2 | 1226.0 | 0.910 | 0.855 |
+| mux2_1 | tt | 2.79 | 6.87 | 0.406 | 411.8 | 388.8 | 1.059 | 1.076 |
+| mux2_1 | ss | 6.70 | 9.44 | 0.710 | 628.9 | 650.3 | 0.967 | 1.058 |
+| ebufn_2 | tt | 0.80 | 4.47 | 0.179 | 298.7 | 278.1 | 1.074 | 1.069 |
+| ebufn_2 | ss | 6.77 | 11.96 | 0.566 | 449.8 | 409.2 | 1.099 | 1.067 |
+| mux4_1 | tt | 6.42 | 13.81 | 0.465 | 677.8 | 685.7 | 0.989 | 0.834 |
+| mux4_1 | ss | 13.14 | 19.06 | 0.689 | 1117.9 | 1226.0 | 0.912 | 0.862 |
 
-Before and after sizing, each ratio against the hd neighbour. The figures before come from `make measure` in the clean-clone run of `.ci/run` at 250d643, except for ebufn_2, whose start with its enable devices at the rails was measured by `make measure` before its sizing run. Those after come from the run above. Width is in tracks of 0.46 um, against the hd neighbour's.
+Before and after sizing, each ratio against the hd neighbour. The unsized figures come from `make measure` in the clean-clone run of `.ci/run` at 250d643, except for ebufn_2, whose start with its enable devices at the rails was measured by `make measure` before its first sizing run. The first runs' figures come from `make measure` in the clean-clone run at ae70529, and the second runs' from the table above. Width is in tracks of 0.46 um, against the hd neighbour's.
 
 | cell | leak tt | leak ss | delay tt | delay ss | width |
 |---|---|---|---|---|---|
-| einvn_1 before | 1.279 | 1.023 | 1.111 | 1.124 | 5 / 5 |
-| einvn_1 after | 0.625 | 0.631 | 1.088 | 1.098 | 5 / 5 |
-| mux2_1 before | 0.992 | 0.813 | 1.094 | 1.112 | 9 / 9 |
-| mux2_1 after | 0.409 | 0.734 | 0.989 | 0.900 | 9 / 9 |
+| einvn_1 unsized | 1.279 | 1.023 | 1.111 | 1.124 | 5 / 5 |
+| einvn_1 first run | 0.625 | 0.631 | 1.088 | 1.098 | 5 / 5 |
+| einvn_1 second run | 0.625 | 0.631 | 1.088 | 1.098 | 5 / 5 |
+| mux2_1 unsized | 0.992 | 0.813 | 1.094 | 1.112 | 9 / 9 |
+| mux2_1 first run | 0.409 | 0.734 | 0.989 | 0.900 | 9 / 9 |
+| mux2_1 second run | 0.406 | 0.710 | 1.059 | 0.967 | 9 / 9 |
 | ebufn_2, first drawing | 1.318 | 0.651 | 1.277 | 1.285 | 11 / 9 |
-| ebufn_2 before | 1.034 | 1.329 | 0.932 | 0.915 | 9 / 9 |
-| ebufn_2 after | 0.378 | 0.603 | 1.064 | 1.082 | 9 / 9 |
-| mux4_1 before | 0.984 | 0.916 | 0.855 | 0.825 | 21 / 21 |
-| mux4_1 after | 0.703 | 0.708 | 0.976 | 0.910 | 21 / 21 |
+| ebufn_2 unsized | 1.034 | 1.329 | 0.932 | 0.915 | 9 / 9 |
+| ebufn_2 first run | 0.378 | 0.603 | 1.064 | 1.082 | 9 / 9 |
+| ebufn_2 second run | 0.179 | 0.566 | 1.074 | 1.099 | 9 / 9 |
+| mux4_1 unsized | 0.984 | 0.916 | 0.855 | 0.825 | 21 / 21 |
+| mux4_1 first run | 0.703 | 0.708 | 0.976 | 0.910 | 21 / 21 |
+| mux4_1 second run | 0.465 | 0.689 | 0.989 | 0.912 | 21 / 21 |
 
 The decks give the same ratios to four places, and every d lies within 0.0001 of zero. All four cells meet both of their rows at both corners.
 
@@ -136,7 +140,9 @@ A page gives the function and the pins with their capacitance, the width and are
 
 ### Sizing runs
 
-Each run is recorded in `cells/CELL/sizing.csv`, whose first line names the run. The times are those of the stage line of `make size` on nproc 8. The runs of mux2_1 and mux4_1 shared the cores with each other and with a first run of ebufn_2, which found no point within 9 tracks with the enable devices next to Z. The run of ebufn_2 below had the machine to itself but for a run of the unit tests.
+Each run is recorded in `cells/CELL/sizing.csv`, whose first line names the run and the commit of its code. The times are those of the stage line of `make size` on nproc 8.
+
+The first runs started from the unsized schematics. They timed every side state of every point in one ngspice process per job, ranked by the larger leakage ratio alone and stopped at 15 rounds. The runs of mux2_1 and mux4_1 shared the cores with each other and with a first run of ebufn_2, which found no point within 9 tracks with the enable devices next to Z. The run of ebufn_2 below had the machine to itself but for a run of the unit tests.
 
 | cell | evaluations | refused | end | wall | CPU-minutes | AXTUNE_JOBS |
 |---|---|---|---|---|---|---|
@@ -145,52 +151,76 @@ Each run is recorded in `cells/CELL/sizing.csv`, whose first line names the run.
 | ebufn_2 | 564 | 276 | capped after 15 rounds | 589.6 s | 67.57 | 8 |
 | mux4_1 | 667 | 208 | capped after 15 rounds | 5459.9 s | 593.19 | 8 |
 
-The einvn_1 run read the whole model library in each of its eight ngspice runs per evaluation, at about 40 CPU-seconds an evaluation. The later runs read the corner's models without the legacy ones (see Liberty and Verilog), at about 4 CPU-seconds an evaluation of mux2_1.
+The einvn_1 run read the whole model library in each of its eight ngspice runs per evaluation, at about 40 CPU-seconds an evaluation. The later first runs read the corner's models without the legacy ones (see Liberty and Verilog), at about 4 CPU-seconds an evaluation of mux2_1.
 
-Chosen sizes, W / L in um, one finger each unless the table says otherwise:
+The second runs started from the first runs' sizes, with the second key, the cap of 30 rounds, the side states of the last accepted point, one ngspice process per corner and the device map with diffusions. The four ran side by side on the 8 cores in two waves, so their times are those of a shared machine. An evaluation timed again at every side state counts as one evaluation of its own.
+
+| cell | evaluations | timed again | refused | end | wall | CPU-minutes | AXTUNE_JOBS |
+|---|---|---|---|---|---|---|---|
+| einvn_1 | 74 | 0 | 12 | converged after 5 rounds | 197.4 s | 6.24 | 2 |
+| mux2_1 | 316 | 8 | 230 | converged after 9 rounds | 671.9 s | 19.83 | 2 |
+| ebufn_2 | 220 | 4 | 87 | converged after 6 rounds | 580.4 s | 20.81 | 2 |
+| mux4_1 | 480 | 9 | 37 | converged after 12 rounds | 1718.0 s | 153.19 | 6 |
+
+No point that a round timed at the last accepted point's side states failed a bound when it was timed again at every side state.
+
+One evaluation of each cell's first-run point on an otherwise idle machine took these CPU-seconds, from the stage line of `tclsh axtune/axtune.tcl size-eval` in work trees of ae70529 (before) and 83bb510 (after). About 3.4 s of each is xschem, the plan, Magic and `signoff extract`. Timed again at every side state, on the layout of the first evaluation, mux4_1 takes 58 to 66 CPU-seconds and the others 1 to 3.
+
+| cell | before | after, at the last accepted point's side states |
+|---|---|---|
+| einvn_1 | 5.8 | 5.1 to 5.9 |
+| mux2_1 | 7.8 | 6.5 to 7.1 |
+| ebufn_2 | 6.5 | 6.3 to 6.5 |
+| mux4_1 | 64.9 | 14.4 to 15.0 |
+
+The ranges are two timings of the same evaluation at 962b049 and 83bb510, whose only change frees each transient's plot, and they show the spread of the machine.
+
+Chosen sizes, W / L in um, one finger each unless the table says otherwise. The first runs' sizes are those before, the second runs' after.
 
 | cell | group | before | after |
 |---|---|---|---|
-| einvn_1 | output_pull_up (MP_A, MP_TE) | 1.00 / 0.15 | 0.98 / 0.15 |
-| einvn_1 | output_pull_down (MN_A, MN_TE) | 0.65 / 0.15 | 0.49 / 0.15 |
-| einvn_1 | enable_pull_up (MP_INV) | 0.42 / 0.15 | 0.80 / 0.36 |
+| einvn_1 | output_pull_up (MP_A, MP_TE) | 0.98 / 0.15 | 0.98 / 0.15 |
+| einvn_1 | output_pull_down (MN_A, MN_TE) | 0.49 / 0.15 | 0.49 / 0.15 |
+| einvn_1 | enable_pull_up (MP_INV) | 0.80 / 0.36 | 0.80 / 0.36 |
 | einvn_1 | enable_pull_down (MN_INV) | 0.42 / 0.15 | 0.42 / 0.15 |
-| mux2_1 | data_pull_up (MP_A0, MP_A1) | 0.42 / 0.15 | 0.75 / 0.17 |
+| mux2_1 | data_pull_up (MP_A0, MP_A1) | 0.75 / 0.17 | 0.75 / 0.16 |
 | mux2_1 | data_pull_down (MN_A0, MN_A1) | 0.42 / 0.15 | 0.42 / 0.15 |
-| mux2_1 | select_pull_up (MP_S, MP_SB) | 0.42 / 0.15 | 0.75 / 0.15 |
-| mux2_1 | select_pull_down (MN_S, MN_SB) | 0.42 / 0.15 | 0.42 / 0.15 |
-| mux2_1 | inverter_pull_up (MP_INV) | 0.42 / 0.15 | 0.75 / 0.20 |
-| mux2_1 | inverter_pull_down (MN_INV) | 0.42 / 0.15 | 0.42 / 0.15 |
-| mux2_1 | output_pull_up (MP_OUT) | 0.75 / 0.15 | 0.75 / 0.20 |
-| mux2_1 | output_pull_down (MN_OUT) | 0.50 / 0.15 | 0.48 / 0.17 |
-| ebufn_2 | output_data_pull_up (MP_A), 2 fingers | 2.00 / 0.15 | 2.00 / 0.18 |
-| ebufn_2 | output_enable_pull_up (MP_TE), 2 fingers | 2.00 / 0.15 | 2.00 / 0.16 |
-| ebufn_2 | output_data_pull_down (MN_A), 2 fingers | 1.30 / 0.15 | 1.04 / 0.16 |
-| ebufn_2 | output_enable_pull_down (MN_TE), 2 fingers | 1.30 / 0.15 | 0.84 / 0.15 |
-| ebufn_2 | data_inverter_pull_up (MP_INV_A) | 1.00 / 0.15 | 1.00 / 0.15 |
-| ebufn_2 | data_inverter_pull_down (MN_INV_A) | 0.65 / 0.15 | 0.48 / 0.16 |
-| ebufn_2 | enable_inverter_pull_up (MP_INV_TE) | 1.00 / 0.15 | 1.00 / 0.36 |
+| mux2_1 | select_pull_up (MP_S, MP_SB) | 0.75 / 0.15 | 0.75 / 0.15 |
+| mux2_1 | select_pull_down (MN_S, MN_SB) | 0.42 / 0.15 | 0.42 / 0.16 |
+| mux2_1 | inverter_pull_up (MP_INV) | 0.75 / 0.20 | 0.75 / 0.25 |
+| mux2_1 | inverter_pull_down (MN_INV) | 0.42 / 0.15 | 0.43 / 0.16 |
+| mux2_1 | output_pull_up (MP_OUT) | 0.75 / 0.20 | 0.75 / 0.20 |
+| mux2_1 | output_pull_down (MN_OUT) | 0.48 / 0.17 | 0.42 / 0.18 |
+| ebufn_2 | output_data_pull_up (MP_A), 2 fingers | 2.00 / 0.18 | 2.00 / 0.18 |
+| ebufn_2 | output_enable_pull_up (MP_TE), 2 fingers | 2.00 / 0.16 | 2.00 / 0.16 |
+| ebufn_2 | output_data_pull_down (MN_A), 2 fingers | 1.04 / 0.16 | 0.96 / 0.16 |
+| ebufn_2 | output_enable_pull_down (MN_TE), 2 fingers | 0.84 / 0.15 | 0.84 / 0.15 |
+| ebufn_2 | data_inverter_pull_up (MP_INV_A) | 1.00 / 0.15 | 1.00 / 0.25 |
+| ebufn_2 | data_inverter_pull_down (MN_INV_A) | 0.48 / 0.16 | 0.47 / 0.17 |
+| ebufn_2 | enable_inverter_pull_up (MP_INV_TE) | 1.00 / 0.36 | 1.00 / 0.36 |
 | ebufn_2 | enable_inverter_pull_down (MN_INV_TE) | 0.65 / 0.15 | 0.65 / 0.15 |
-| mux4_1 | data_pull_up (MP_A0 to MP_A3) | 0.42 / 0.15 | 0.48 / 0.25 |
-| mux4_1 | data_pull_down (MN_A0 to MN_A3) | 0.42 / 0.15 | 0.42 / 0.15 |
+| mux4_1 | data_pull_up (MP_A0 to MP_A3) | 0.48 / 0.25 | 0.51 / 0.25 |
+| mux4_1 | data_pull_down (MN_A0 to MN_A3) | 0.42 / 0.15 | 0.42 / 0.17 |
 | mux4_1 | select_pull_up (MP_S0_A0 and three more) | 0.42 / 0.15 | 0.42 / 0.15 |
 | mux4_1 | select_pull_down (MN_S0B_A0 and three more) | 0.42 / 0.15 | 0.42 / 0.15 |
 | mux4_1 | output_data_pull_up (MP_M0, MP_M1) | 0.84 / 0.15 | 0.84 / 0.15 |
-| mux4_1 | output_data_pull_down (MN_M0, MN_M1) | 0.50 / 0.15 | 0.46 / 0.16 |
+| mux4_1 | output_data_pull_down (MN_M0, MN_M1) | 0.46 / 0.16 | 0.46 / 0.16 |
 | mux4_1 | output_select_pull_up (MP_S1_M0, MP_S1B_M1) | 0.84 / 0.15 | 0.84 / 0.15 |
-| mux4_1 | output_select_pull_down (MN_S1B_M0, MN_S1_M1) | 0.50 / 0.15 | 0.46 / 0.15 |
-| mux4_1 | inverter_pull_up (MP_S0B, MP_S1B) | 0.42 / 0.15 | 0.49 / 0.18 |
-| mux4_1 | inverter_pull_down (MN_S0B, MN_S1B) | 0.42 / 0.15 | 0.42 / 0.15 |
+| mux4_1 | output_select_pull_down (MN_S1B_M0, MN_S1_M1) | 0.46 / 0.15 | 0.46 / 0.15 |
+| mux4_1 | inverter_pull_up (MP_S0B, MP_S1B) | 0.49 / 0.18 | 0.85 / 0.25 |
+| mux4_1 | inverter_pull_down (MN_S0B, MN_S1B) | 0.42 / 0.15 | 0.42 / 0.17 |
 
-In einvn_1 the longer enable pfet takes the most leakage out, since its drain sits at 0 V in sleep. In mux2_1 the first round's row move gave every pfet 0.75 um, which made the cell faster than its hd neighbour, and the later rounds spent that margin on longer channels.
+In einvn_1 the longer enable pfet takes the most leakage out, since its drain sits at 0 V in sleep. Its second run found no better point, since its ss delay ratio of 1.098 is at the bound and every move that lowers the leakage slows it.
 
-In mux4_1 the longer data pfets and slightly narrower output nfets took the leakage ratio from 0.98 to 0.70 at tt. Its run was capped, and each of its last five rounds gained less than 0.01. Over a third of its moves were refused, as most W steps break the routing of its 21 tracks.
+In mux2_1 the first run's row move gave every pfet 0.75 um, which made the cell faster than its hd neighbour, and the later rounds spent that margin on longer channels. In the second run 228 of its 316 points were over the area bound of 9 tracks, among them every W and L move of the data pfets. A longer data pfet, which would cut the tt figure most, does not fit. Its ss figure went from 0.734 to 0.710 through the select, inverter and output nfets.
 
-ebufn_2 starts from the kit's output stage with its enable devices at the rails, at 9 tracks and 0.93 times the hd delay, and spends that margin. Its first round moved the enable nfets to two fingers of 0.42 um, which took the ss leakage ratio from 1.33 to 1.01, as an nfet finger of 0.42 um leaks far less at ss than one of 0.65 um (the architecture's table of off currents). Longer channels in the enable inverter's pfet (0.36 um) and the data pfets (0.18 um) then did most of the work at tt, from 1.03 to 0.38. Of its 564 points, 132 were over the area bound, 88 had no arrangement that routes (each after a search that ended at its node limit), and 56 had a finger W on the 0.005 um grid that the device map, on its 0.01 um grid, does not hold. 11 more were simulated and over the delay bound.
+In mux4_1 the longer data pfets and slightly narrower output nfets of the first run took the leakage ratio from 0.98 to 0.70 at tt. In the second run the longer and wider select inverter pfets took it to 0.46, while the ss figure moved only from 0.708 to 0.689. Several of its accepted moves kept the rounded ss ratio at 0.689 and lowered the tt ratio, which the second key ranks.
 
-The delay figure of the specification is the cell's slowest arc over the hd cell's slowest arc, so a single arc may be slower than the bound. In ebufn_2 the enable arc TE_B fall to Z fall takes 275.7 ps against the hd cell's 192.1 ps at tt (1.44) and 427.9 against 281.2 ps at ss (1.52), since the enable inverter's pfet is 0.36 um long. Its slowest arc, A rise to Z rise, is the one that the ratio of 1.06 compares. The datasheet gives every arc.
+ebufn_2 starts from the kit's output stage with its enable devices at the rails, at 9 tracks and 0.93 times the hd delay, and spends that margin. Its first round moved the enable nfets to two fingers of 0.42 um, which took the ss leakage ratio from 1.33 to 1.01, as an nfet finger of 0.42 um leaks far less at ss than one of 0.65 um (the architecture's table of off currents). Longer channels in the enable inverter's pfet (0.36 um) and the data pfets (0.18 um) then did most of the work at tt, from 1.03 to 0.38. The second run's first round gave the data inverter's pfet L = 0.25 um, which halved the tt figure again, to 0.18.
 
-mux2_1, ebufn_2 and mux4_1 were capped while their leakage still fell, so a longer run would go further. The median of the four sized cells' larger leakage ratios is 0.67, against the architecture's aim of 0.2 or less.
+The delay figure of the specification is the cell's slowest arc over the hd cell's slowest arc, so a single arc may be slower than the bound. In ebufn_2 the enable arc TE_B fall to Z fall is 1.45 (tt) and 1.55 (ss) times the hd cell's, since the enable inverter's pfet is 0.36 um long. The datasheet gives every arc.
+
+All four second runs converged. The median of the four cells' larger leakage ratios is 0.66, against 0.67 after the first runs and the architecture's aim of 0.2 or less. The ss figure is the larger ratio of every cell, and at ss most of the leakage is drain junction current (the architecture's Sizing loop section), which sizing moves little.
 
 ## Bus slice
 
@@ -238,7 +268,7 @@ The slice is 21.16 um wide and 65.28 um high. It was 22.08 um wide while axtune_
 | `make size CELL=...` | the sizing loop on one cell, in `build/size/CELL/` |
 | `make slice` | the bus slice alone: placement, the Icarus run, both routes, the GDS and the slice report, in `build/slice/` |
 | `make test` | `make unit`, then `make`, then `make check`, then `make pin-access`, then `signoff run signoff/axtune.toml`, then `make disagreement` |
-| `make check` | our own checks of the built Liberty and of the slice report on the built routes, in `tests/built/` |
+| `make check` | our own checks of the built Liberty, of the slice report on the built routes, of the device map and of the sizing loop's measurement, in `tests/built/` |
 | `make unit` | the tcltest suite, ending with a line `N passed, N failed` |
 | `make pin-access` | OpenROAD's detailed-router pin access on every row cell between two taps, in R0 and MX, printing the access points of every signal pin |
 | `make update` | copies the built layouts, LEF, Liberty, Verilog and datasheets over the committed ones in `mag/`, `lef/`, `lib/`, `verilog/` and `datasheets/`, and the slice's netlist into `slices/bus4_16/` |
@@ -275,7 +305,7 @@ xschem exits without a netlist when `HOME` has no `.xschem` folder, so the Makef
 
 | path | holds |
 |---|---|
-| `axtune/` | the Tcl steps: `template`, `netlist`, `euler`, `order`, `channel`, `arrange`, `draw`, `views`, `function`, `characterise`, `measure`, `place`, `size`, `datasheet`, and `axtune.tcl`, the command line |
+| `axtune/` | the Tcl steps: `template`, `netlist`, `euler`, `order`, `channel`, `arrange`, `draw`, `views`, `function`, `characterise`, `measure`, `place`, `size` (the search and its record), `evaluate` (one point of the search), `datasheet`, and `axtune.tcl`, the command line |
 | `cells/CELL/` | the schematic, the symbol, and `cell.tcl`, the pin plan and function written by hand |
 | `mag/`, `lef/`, `lib/`, `verilog/`, `datasheets/` | committed views, generated by `make` and compared with the rebuilt ones by sign-off |
 | `benches/` | hand-written ngspice decks: the re-measure decks `sleep_CELL.sp` that the specification's rows judge, our own checks, and probe decks in `benches/cases/` |

@@ -4,15 +4,15 @@
 
 `Z = TE_B ? z : A`, held against sky130_fd_sc_hd__ebufn_2.
 
-Against sky130_fd_sc_hd__ebufn_2: sleep leakage 0.378 and worst delay 1.064 at tt_025C_1v80, sleep leakage 0.603 and worst delay 1.082 at ss_100C_1v60, in 9 tracks against 9.
+Against sky130_fd_sc_hd__ebufn_2: sleep leakage 0.179 and worst delay 1.074 at tt_025C_1v80, sleep leakage 0.566 and worst delay 1.099 at ss_100C_1v60, in 9 tracks against 9.
 
 ## Pins
 
 | pin | direction | tt_025C_1v80 (fF) | ss_100C_1v60 (fF) |
 |---|---|---|---|
-| A | input | 2.50 | 2.45 |
-| TE_B | input | 6.71 | 6.46 |
-| Z | output | 5.19 | 5.37 |
+| A | input | 2.99 | 2.92 |
+| TE_B | input | 6.70 | 6.46 |
+| Z | output | 5.14 | 5.32 |
 
 ## Area
 
@@ -28,8 +28,8 @@ Each figure is that of the worst vector, the larger of the current drawn through
 
 | corner | axtune_ebufn_2 (pA) | its worst vector | sky130_fd_sc_hd__ebufn_2 (pA) | its worst vector | ratio |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 1.69 | A=1 TE_B=1 | 4.47 | A=0 TE_B=1 | 0.378 |
-| ss_100C_1v60 | 7.21 | A=1 TE_B=1 | 11.96 | A=0 TE_B=1 | 0.603 |
+| tt_025C_1v80 | 0.80 | A=0 TE_B=1 | 4.47 | A=0 TE_B=1 | 0.179 |
+| ss_100C_1v60 | 6.77 | A=0 TE_B=1 | 11.96 | A=0 TE_B=1 | 0.566 |
 
 ## Delay
 
@@ -37,18 +37,18 @@ Each arc is timed at 50 % with a 100 ps ramp and 10 fF per unit of drive, at its
 
 | corner | arc | axtune_ebufn_2 (ps) | sky130_fd_sc_hd__ebufn_2 (ps) | ratio |
 |---|---|---|---|---|
-| tt_025C_1v80 | A rise to Z rise when !TE_B | 295.8 | 278.1 | 1.064 |
-| tt_025C_1v80 | A fall to Z fall when !TE_B | 228.7 | 227.6 | 1.005 |
-| tt_025C_1v80 | TE_B rise to Z rise (disable) | 365.7 | 402.6 | 0.908 |
-| tt_025C_1v80 | TE_B rise to Z fall (disable) | 351.1 | 325.0 | 1.080 |
-| tt_025C_1v80 | TE_B fall to Z rise (enable) | 261.3 | 244.7 | 1.068 |
-| tt_025C_1v80 | TE_B fall to Z fall (enable) | 275.7 | 192.1 | 1.435 |
-| ss_100C_1v60 | A rise to Z rise when !TE_B | 442.8 | 409.2 | 1.082 |
-| ss_100C_1v60 | A fall to Z fall when !TE_B | 342.5 | 332.7 | 1.030 |
-| ss_100C_1v60 | TE_B rise to Z rise (disable) | 395.8 | 437.6 | 0.904 |
-| ss_100C_1v60 | TE_B rise to Z fall (disable) | 362.0 | 335.0 | 1.081 |
-| ss_100C_1v60 | TE_B fall to Z rise (enable) | 377.8 | 343.0 | 1.102 |
-| ss_100C_1v60 | TE_B fall to Z fall (enable) | 427.9 | 281.2 | 1.522 |
+| tt_025C_1v80 | A rise to Z rise when !TE_B | 298.7 | 278.1 | 1.074 |
+| tt_025C_1v80 | A fall to Z fall when !TE_B | 289.2 | 227.6 | 1.270 |
+| tt_025C_1v80 | TE_B rise to Z rise (disable) | 363.3 | 402.6 | 0.902 |
+| tt_025C_1v80 | TE_B rise to Z fall (disable) | 350.5 | 325.0 | 1.079 |
+| tt_025C_1v80 | TE_B fall to Z rise (enable) | 261.1 | 244.7 | 1.067 |
+| tt_025C_1v80 | TE_B fall to Z fall (enable) | 278.9 | 192.1 | 1.452 |
+| ss_100C_1v60 | A rise to Z rise when !TE_B | 449.8 | 409.2 | 1.099 |
+| ss_100C_1v60 | A fall to Z fall when !TE_B | 448.8 | 332.7 | 1.349 |
+| ss_100C_1v60 | TE_B rise to Z rise (disable) | 393.8 | 437.6 | 0.900 |
+| ss_100C_1v60 | TE_B rise to Z fall (disable) | 361.2 | 335.0 | 1.078 |
+| ss_100C_1v60 | TE_B fall to Z rise (enable) | 378.0 | 343.0 | 1.102 |
+| ss_100C_1v60 | TE_B fall to Z fall (enable) | 436.2 | 281.2 | 1.551 |
 
 ## Energy
 
@@ -56,23 +56,23 @@ The energy of one rise and one fall through A, less leakage and the load's C V^2
 
 | corner | axtune_ebufn_2 (fJ) | sky130_fd_sc_hd__ebufn_2 (fJ) | ratio |
 |---|---|---|---|
-| tt_025C_1v80 | 36.28 | 33.60 | 1.080 |
-| ss_100C_1v60 | 29.41 | 27.34 | 1.076 |
+| tt_025C_1v80 | 35.92 | 33.60 | 1.069 |
+| ss_100C_1v60 | 29.15 | 27.34 | 1.066 |
 
 ## Sizes
 
-Its sizing record says that it was made by make size CELL=axtune_ebufn_2 with AXTUNE_JOBS=8 and the code of commit 7e3915a: 564 evaluations, capped after 15 rounds, 589.6 s wall and 67.57 CPU-minutes on nproc 8, beside a run of the unit tests.
+Its sizing record says that it was made by make size CELL=axtune_ebufn_2 with AXTUNE_JOBS=2 and the code of commit 962b049: 220 evaluations, converged after 6 rounds, 580.4 s wall and 20.81 CPU-minutes on nproc 8, beside the sizing runs of einvn_1 and mux4_1.
 
-The table gives the sizes that it chose, in round 15 by the move data_inverter_pull_down w_down.
+The table gives the sizes that it chose, in round 4 by the move data_inverter_pull_down bin_below at every side state.
 
 | group | devices | W (um) | L (um) | fingers |
 |---|---|---|---|---|
 | output_data_pull_up | MP_A | 2.00 | 0.18 | 2 |
 | output_enable_pull_up | MP_TE | 2.00 | 0.16 | 2 |
-| output_data_pull_down | MN_A | 1.04 | 0.16 | 2 |
+| output_data_pull_down | MN_A | 0.96 | 0.16 | 2 |
 | output_enable_pull_down | MN_TE | 0.84 | 0.15 | 2 |
-| data_inverter_pull_up | MP_INV_A | 1.00 | 0.15 | 1 |
-| data_inverter_pull_down | MN_INV_A | 0.48 | 0.16 | 1 |
+| data_inverter_pull_up | MP_INV_A | 1.00 | 0.25 | 1 |
+| data_inverter_pull_down | MN_INV_A | 0.47 | 0.17 | 1 |
 | enable_inverter_pull_up | MP_INV_TE | 1.00 | 0.36 | 1 |
 | enable_inverter_pull_down | MN_INV_TE | 0.65 | 0.15 | 1 |
 
@@ -80,7 +80,7 @@ The table gives the sizes that it chose, in round 15 by the move data_inverter_p
 
 The plot shows every simulated point of the run at ss_100C_1v60, the delay bound, the hd neighbour at (1, 1) and the chosen point. The points that the generator refused or that lay over the area bound have no figures. The run lowers the larger of the two corners' leakage ratios, so a point may lie below the chosen one here and above it at tt_025C_1v80.
 
-288 of the run's 564 points were simulated.
+133 of the run's 220 points were simulated.
 
 ## Source
 

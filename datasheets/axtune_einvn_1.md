@@ -61,9 +61,9 @@ The energy of one rise and one fall through A, less leakage and the load's C V^2
 
 ## Sizes
 
-Its sizing record says that it was made by make size CELL=axtune_einvn_1 with AXTUNE_JOBS=8 on the work tree of the commit that adds the sizing loop: 212 evaluations, converged after 13 rounds, 1356 s wall and 152.4 CPU-minutes on nproc 8.
+Its sizing record says that it was made by make size CELL=axtune_einvn_1 with AXTUNE_JOBS=2 and the code of commit 962b049: 74 evaluations, converged after 5 rounds, 197.4 s wall and 6.24 CPU-minutes on nproc 8, beside the sizing runs of ebufn_2 and mux4_1.
 
-The table gives the sizes that it chose, in round 11 by the move output_pull_up w_down.
+The table gives the sizes that it chose, in round 1 by the move start.
 
 | group | devices | W (um) | L (um) | fingers |
 |---|---|---|---|---|
@@ -76,7 +76,7 @@ The table gives the sizes that it chose, in round 11 by the move output_pull_up 
 
 The plot shows every simulated point of the run at ss_100C_1v60, the delay bound, the hd neighbour at (1, 1) and the chosen point. The points that the generator refused or that lay over the area bound have no figures. The run lowers the larger of the two corners' leakage ratios, so a point may lie below the chosen one here and above it at tt_025C_1v80.
 
-194 of the run's 212 points were simulated.
+62 of the run's 74 points were simulated.
 
 ## Source
 

@@ -4,15 +4,15 @@
 
 `X = S ? A1 : A0`, held against sky130_fd_sc_hd__mux2_1.
 
-Against sky130_fd_sc_hd__mux2_1: sleep leakage 0.409 and worst delay 0.989 at tt_025C_1v80, sleep leakage 0.734 and worst delay 0.900 at ss_100C_1v60, in 9 tracks against 9.
+Against sky130_fd_sc_hd__mux2_1: sleep leakage 0.406 and worst delay 1.059 at tt_025C_1v80, sleep leakage 0.710 and worst delay 0.967 at ss_100C_1v60, in 9 tracks against 9.
 
 ## Pins
 
 | pin | direction | tt_025C_1v80 (fF) | ss_100C_1v60 (fF) |
 |---|---|---|---|
-| A0 | input | 2.40 | 2.35 |
-| A1 | input | 2.66 | 2.62 |
-| S | input | 4.05 | 3.95 |
+| A0 | input | 2.36 | 2.32 |
+| A1 | input | 2.71 | 2.67 |
+| S | input | 4.40 | 4.31 |
 | X | output | not given | not given |
 
 ## Area
@@ -29,8 +29,8 @@ Each figure is that of the worst vector, the larger of the current drawn through
 
 | corner | axtune_mux2_1 (pA) | its worst vector | sky130_fd_sc_hd__mux2_1 (pA) | its worst vector | ratio |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 2.81 | A0=1 A1=1 S=1 | 6.87 | A0=1 A1=1 S=1 | 0.409 |
-| ss_100C_1v60 | 6.93 | A0=1 A1=0 S=1 | 9.44 | A0=0 A1=1 S=1 | 0.734 |
+| tt_025C_1v80 | 2.79 | A0=1 A1=1 S=1 | 6.87 | A0=1 A1=1 S=1 | 0.406 |
+| ss_100C_1v60 | 6.70 | A0=1 A1=0 S=1 | 9.44 | A0=0 A1=1 S=1 | 0.710 |
 
 ## Delay
 
@@ -38,22 +38,22 @@ Each arc is timed at 50 % with a 100 ps ramp and 10 fF per unit of drive, at its
 
 | corner | arc | axtune_mux2_1 (ps) | sky130_fd_sc_hd__mux2_1 (ps) | ratio |
 |---|---|---|---|---|
-| tt_025C_1v80 | A0 rise to X rise when !S | 281.7 | 207.5 | 1.357 |
-| tt_025C_1v80 | A0 fall to X fall when !S | 288.0 | 361.2 | 0.797 |
-| tt_025C_1v80 | A1 rise to X rise when S | 284.8 | 209.7 | 1.358 |
-| tt_025C_1v80 | A1 fall to X fall when S | 299.5 | 368.4 | 0.813 |
-| tt_025C_1v80 | S fall to X rise when A0&!A1 | 384.5 | 293.1 | 1.312 |
-| tt_025C_1v80 | S rise to X fall when A0&!A1 | 345.6 | 382.2 | 0.904 |
-| tt_025C_1v80 | S rise to X rise when !A0&A1 | 277.1 | 209.2 | 1.325 |
-| tt_025C_1v80 | S fall to X fall when !A0&A1 | 293.9 | 388.8 | 0.756 |
-| ss_100C_1v60 | A0 rise to X rise when !S | 434.4 | 320.0 | 1.357 |
-| ss_100C_1v60 | A0 fall to X fall when !S | 436.2 | 599.5 | 0.728 |
-| ss_100C_1v60 | A1 rise to X rise when S | 440.4 | 324.4 | 1.358 |
-| ss_100C_1v60 | A1 fall to X fall when S | 455.3 | 613.6 | 0.742 |
-| ss_100C_1v60 | S fall to X rise when A0&!A1 | 585.3 | 456.7 | 1.282 |
-| ss_100C_1v60 | S rise to X fall when A0&!A1 | 541.9 | 646.7 | 0.838 |
-| ss_100C_1v60 | S rise to X rise when !A0&A1 | 432.5 | 328.9 | 1.315 |
-| ss_100C_1v60 | S fall to X fall when !A0&A1 | 447.3 | 650.3 | 0.688 |
+| tt_025C_1v80 | A0 rise to X rise when !S | 282.0 | 207.5 | 1.359 |
+| tt_025C_1v80 | A0 fall to X fall when !S | 296.7 | 361.2 | 0.821 |
+| tt_025C_1v80 | A1 rise to X rise when S | 285.5 | 209.7 | 1.361 |
+| tt_025C_1v80 | A1 fall to X fall when S | 308.2 | 368.4 | 0.837 |
+| tt_025C_1v80 | S fall to X rise when A0&!A1 | 411.8 | 293.1 | 1.405 |
+| tt_025C_1v80 | S rise to X fall when A0&!A1 | 357.9 | 382.2 | 0.936 |
+| tt_025C_1v80 | S rise to X rise when !A0&A1 | 278.5 | 209.2 | 1.332 |
+| tt_025C_1v80 | S fall to X fall when !A0&A1 | 304.8 | 388.8 | 0.784 |
+| ss_100C_1v60 | A0 rise to X rise when !S | 437.8 | 320.0 | 1.368 |
+| ss_100C_1v60 | A0 fall to X fall when !S | 447.6 | 599.5 | 0.747 |
+| ss_100C_1v60 | A1 rise to X rise when S | 444.4 | 324.4 | 1.370 |
+| ss_100C_1v60 | A1 fall to X fall when S | 465.5 | 613.6 | 0.759 |
+| ss_100C_1v60 | S fall to X rise when A0&!A1 | 628.9 | 456.7 | 1.377 |
+| ss_100C_1v60 | S rise to X fall when A0&!A1 | 557.2 | 646.7 | 0.861 |
+| ss_100C_1v60 | S rise to X rise when !A0&A1 | 437.7 | 328.9 | 1.331 |
+| ss_100C_1v60 | S fall to X fall when !A0&A1 | 460.0 | 650.3 | 0.707 |
 
 ## Energy
 
@@ -61,31 +61,31 @@ The energy of one rise and one fall through A0, less leakage and the load's C V^
 
 | corner | axtune_mux2_1 (fJ) | sky130_fd_sc_hd__mux2_1 (fJ) | ratio |
 |---|---|---|---|
-| tt_025C_1v80 | 24.78 | 22.91 | 1.081 |
-| ss_100C_1v60 | 20.10 | 18.62 | 1.079 |
+| tt_025C_1v80 | 24.65 | 22.91 | 1.076 |
+| ss_100C_1v60 | 19.70 | 18.62 | 1.058 |
 
 ## Sizes
 
-Its sizing record says that it was made by make size CELL=axtune_mux2_1 with AXTUNE_JOBS=3 and the code of commit f6959ea: 541 evaluations, capped after 15 rounds, 662.6 s wall and 30.34 CPU-minutes on nproc 8, beside the sizing runs of ebufn_2 and mux4_1.
+Its sizing record says that it was made by make size CELL=axtune_mux2_1 with AXTUNE_JOBS=2 and the code of commit d4148d4: 316 evaluations, converged after 9 rounds, 671.9 s wall and 19.83 CPU-minutes on nproc 8, beside the sizing runs of einvn_1, ebufn_2 and mux4_1.
 
-The table gives the sizes that it chose, in round 15 by the move output_pull_down w_down.
+The table gives the sizes that it chose, in round 8 by the move inverter_pull_down l_up_w_up at every side state.
 
 | group | devices | W (um) | L (um) | fingers |
 |---|---|---|---|---|
-| data_pull_up | MP_A0, MP_A1 | 0.75 | 0.17 | 1 |
+| data_pull_up | MP_A0, MP_A1 | 0.75 | 0.16 | 1 |
 | data_pull_down | MN_A0, MN_A1 | 0.42 | 0.15 | 1 |
 | select_pull_up | MP_S, MP_SB | 0.75 | 0.15 | 1 |
-| select_pull_down | MN_S, MN_SB | 0.42 | 0.15 | 1 |
-| inverter_pull_up | MP_INV | 0.75 | 0.20 | 1 |
-| inverter_pull_down | MN_INV | 0.42 | 0.15 | 1 |
+| select_pull_down | MN_S, MN_SB | 0.42 | 0.16 | 1 |
+| inverter_pull_up | MP_INV | 0.75 | 0.25 | 1 |
+| inverter_pull_down | MN_INV | 0.43 | 0.16 | 1 |
 | output_pull_up | MP_OUT | 0.75 | 0.20 | 1 |
-| output_pull_down | MN_OUT | 0.48 | 0.17 | 1 |
+| output_pull_down | MN_OUT | 0.42 | 0.18 | 1 |
 
 ![The sizing run at ss_100C_1v60](axtune_mux2_1.svg)
 
 The plot shows every simulated point of the run at ss_100C_1v60, the delay bound, the hd neighbour at (1, 1) and the chosen point. The points that the generator refused or that lay over the area bound have no figures. The run lowers the larger of the two corners' leakage ratios, so a point may lie below the chosen one here and above it at tt_025C_1v80.
 
-211 of the run's 541 points were simulated.
+86 of the run's 316 points were simulated.
 
 ## Source
 

@@ -4,18 +4,18 @@
 
 `X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0)`, held against sky130_fd_sc_hd__mux4_1.
 
-Against sky130_fd_sc_hd__mux4_1: sleep leakage 0.703 and worst delay 0.976 at tt_025C_1v80, sleep leakage 0.708 and worst delay 0.910 at ss_100C_1v60, in 21 tracks against 21.
+Against sky130_fd_sc_hd__mux4_1: sleep leakage 0.465 and worst delay 0.989 at tt_025C_1v80, sleep leakage 0.689 and worst delay 0.912 at ss_100C_1v60, in 21 tracks against 21.
 
 ## Pins
 
 | pin | direction | tt_025C_1v80 (fF) | ss_100C_1v60 (fF) |
 |---|---|---|---|
-| A0 | input | 2.57 | 2.52 |
-| A1 | input | 2.37 | 2.33 |
-| A2 | input | 2.54 | 2.50 |
-| A3 | input | 2.33 | 2.28 |
-| S0 | input | 6.95 | 6.81 |
-| S1 | input | 3.96 | 3.87 |
+| A0 | input | 2.67 | 2.62 |
+| A1 | input | 2.49 | 2.44 |
+| A2 | input | 2.64 | 2.59 |
+| A3 | input | 2.45 | 2.40 |
+| S0 | input | 7.62 | 7.46 |
+| S1 | input | 4.70 | 4.59 |
 | X | output | not given | not given |
 
 ## Area
@@ -32,8 +32,8 @@ Each figure is that of the worst vector, the larger of the current drawn through
 
 | corner | axtune_mux4_1 (pA) | its worst vector | sky130_fd_sc_hd__mux4_1 (pA) | its worst vector | ratio |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 9.71 | A0=1 A1=1 A2=1 A3=1 S0=1 S1=1 | 13.81 | A0=0 A1=1 A2=0 A3=1 S0=1 S1=1 | 0.703 |
-| ss_100C_1v60 | 13.50 | A0=0 A1=1 A2=1 A3=0 S0=0 S1=0 | 19.06 | A0=1 A1=0 A2=1 A3=0 S0=0 S1=1 | 0.708 |
+| tt_025C_1v80 | 6.42 | A0=1 A1=1 A2=1 A3=1 S0=1 S1=1 | 13.81 | A0=0 A1=1 A2=0 A3=1 S0=1 S1=1 | 0.465 |
+| ss_100C_1v60 | 13.14 | A0=0 A1=1 A2=1 A3=0 S0=0 S1=0 | 19.06 | A0=1 A1=0 A2=1 A3=0 S0=0 S1=1 | 0.689 |
 
 ## Delay
 
@@ -41,38 +41,38 @@ Each arc is timed at 50 % with a 100 ps ramp and 10 fF per unit of drive, at its
 
 | corner | arc | axtune_mux4_1 (ps) | sky130_fd_sc_hd__mux4_1 (ps) | ratio |
 |---|---|---|---|---|
-| tt_025C_1v80 | A0 rise to X rise when !S0&!S1 | 381.0 | 301.9 | 1.262 |
-| tt_025C_1v80 | A0 fall to X fall when !S0&!S1 | 582.8 | 632.5 | 0.921 |
-| tt_025C_1v80 | A1 rise to X rise when S0&!S1 | 378.2 | 301.3 | 1.255 |
-| tt_025C_1v80 | A1 fall to X fall when S0&!S1 | 562.8 | 651.6 | 0.864 |
-| tt_025C_1v80 | A2 rise to X rise when !S0&S1 | 367.8 | 291.6 | 1.261 |
-| tt_025C_1v80 | A2 fall to X fall when !S0&S1 | 544.4 | 623.2 | 0.874 |
-| tt_025C_1v80 | A3 rise to X rise when S0&S1 | 365.2 | 285.0 | 1.281 |
-| tt_025C_1v80 | A3 fall to X fall when S0&S1 | 522.9 | 613.8 | 0.852 |
-| tt_025C_1v80 | S0 fall to X rise when (!A0&!A1&A2&!A3&S1)|(!A0&A1&A2&!A3&S1)|(A0&!A1&!A2&!A3&!S1)|(A0&!A1&!A2&A3&!S1)|(A0&!A1&A2&!A3&!S1)|(A0&!A1&A2&!A3&S1)|(A0&!A1&A2&A3&!S1)|(A0&A1&A2&!A3&S1) | 543.5 | 454.2 | 1.197 |
-| tt_025C_1v80 | S0 rise to X fall when (!A0&!A1&A2&!A3&S1)|(!A0&A1&A2&!A3&S1)|(A0&!A1&!A2&!A3&!S1)|(A0&!A1&!A2&A3&!S1)|(A0&!A1&A2&!A3&!S1)|(A0&!A1&A2&!A3&S1)|(A0&!A1&A2&A3&!S1)|(A0&A1&A2&!A3&S1) | 669.3 | 685.7 | 0.976 |
-| tt_025C_1v80 | S0 rise to X rise when (!A0&!A1&!A2&A3&S1)|(!A0&A1&!A2&!A3&!S1)|(!A0&A1&!A2&A3&!S1)|(!A0&A1&!A2&A3&S1)|(!A0&A1&A2&!A3&!S1)|(!A0&A1&A2&A3&!S1)|(A0&!A1&!A2&A3&S1)|(A0&A1&!A2&A3&S1) | 375.6 | 284.3 | 1.321 |
-| tt_025C_1v80 | S0 fall to X fall when (!A0&!A1&!A2&A3&S1)|(!A0&A1&!A2&!A3&!S1)|(!A0&A1&!A2&A3&!S1)|(!A0&A1&!A2&A3&S1)|(!A0&A1&A2&!A3&!S1)|(!A0&A1&A2&A3&!S1)|(A0&!A1&!A2&A3&S1)|(A0&A1&!A2&A3&S1) | 590.9 | 575.1 | 1.027 |
-| tt_025C_1v80 | S1 fall to X rise when (!A0&A1&!A2&!A3&S0)|(!A0&A1&A2&!A3&S0)|(A0&!A1&!A2&!A3&!S0)|(A0&!A1&!A2&A3&!S0)|(A0&A1&!A2&!A3&!S0)|(A0&A1&!A2&!A3&S0)|(A0&A1&!A2&A3&!S0)|(A0&A1&A2&!A3&S0) | 302.8 | 310.4 | 0.975 |
-| tt_025C_1v80 | S1 rise to X fall when (!A0&A1&!A2&!A3&S0)|(!A0&A1&A2&!A3&S0)|(A0&!A1&!A2&!A3&!S0)|(A0&!A1&!A2&A3&!S0)|(A0&A1&!A2&!A3&!S0)|(A0&A1&!A2&!A3&S0)|(A0&A1&!A2&A3&!S0)|(A0&A1&A2&!A3&S0) | 158.6 | 345.4 | 0.459 |
-| tt_025C_1v80 | S1 rise to X rise when (!A0&!A1&!A2&A3&S0)|(!A0&!A1&A2&!A3&!S0)|(!A0&!A1&A2&A3&!S0)|(!A0&!A1&A2&A3&S0)|(!A0&A1&A2&!A3&!S0)|(!A0&A1&A2&A3&!S0)|(A0&!A1&!A2&A3&S0)|(A0&!A1&A2&A3&S0) | 344.3 | 215.2 | 1.599 |
-| tt_025C_1v80 | S1 fall to X fall when (!A0&!A1&!A2&A3&S0)|(!A0&!A1&A2&!A3&!S0)|(!A0&!A1&A2&A3&!S0)|(!A0&!A1&A2&A3&S0)|(!A0&A1&A2&!A3&!S0)|(!A0&A1&A2&A3&!S0)|(A0&!A1&!A2&A3&S0)|(A0&!A1&A2&A3&S0) | 281.5 | 317.7 | 0.886 |
-| ss_100C_1v60 | A0 rise to X rise when !S0&!S1 | 585.1 | 509.0 | 1.150 |
-| ss_100C_1v60 | A0 fall to X fall when !S0&!S1 | 955.4 | 1117.3 | 0.855 |
-| ss_100C_1v60 | A1 rise to X rise when S0&!S1 | 579.3 | 504.6 | 1.148 |
-| ss_100C_1v60 | A1 fall to X fall when S0&!S1 | 920.4 | 1149.4 | 0.801 |
-| ss_100C_1v60 | A2 rise to X rise when !S0&S1 | 561.5 | 488.6 | 1.149 |
-| ss_100C_1v60 | A2 fall to X fall when !S0&S1 | 890.0 | 1092.4 | 0.815 |
-| ss_100C_1v60 | A3 rise to X rise when S0&S1 | 556.4 | 475.6 | 1.170 |
-| ss_100C_1v60 | A3 fall to X fall when S0&S1 | 852.4 | 1081.8 | 0.788 |
-| ss_100C_1v60 | S0 fall to X rise when (!A0&!A1&A2&!A3&S1)|(!A0&A1&A2&!A3&S1)|(A0&!A1&!A2&!A3&!S1)|(A0&!A1&!A2&A3&!S1)|(A0&!A1&A2&!A3&!S1)|(A0&!A1&A2&!A3&S1)|(A0&!A1&A2&A3&!S1)|(A0&A1&A2&!A3&S1) | 842.0 | 749.0 | 1.124 |
-| ss_100C_1v60 | S0 rise to X fall when (!A0&!A1&A2&!A3&S1)|(!A0&A1&A2&!A3&S1)|(A0&!A1&!A2&!A3&!S1)|(A0&!A1&!A2&A3&!S1)|(A0&!A1&A2&!A3&!S1)|(A0&!A1&A2&!A3&S1)|(A0&!A1&A2&A3&!S1)|(A0&A1&A2&!A3&S1) | 1115.2 | 1226.0 | 0.910 |
-| ss_100C_1v60 | S0 rise to X rise when (!A0&!A1&!A2&A3&S1)|(!A0&A1&!A2&!A3&!S1)|(!A0&A1&!A2&A3&!S1)|(!A0&A1&!A2&A3&S1)|(!A0&A1&A2&!A3&!S1)|(!A0&A1&A2&A3&!S1)|(A0&!A1&!A2&A3&S1)|(A0&A1&!A2&A3&S1) | 580.4 | 470.1 | 1.235 |
-| ss_100C_1v60 | S0 fall to X fall when (!A0&!A1&!A2&A3&S1)|(!A0&A1&!A2&!A3&!S1)|(!A0&A1&!A2&A3&!S1)|(!A0&A1&!A2&A3&S1)|(!A0&A1&A2&!A3&!S1)|(!A0&A1&A2&A3&!S1)|(A0&!A1&!A2&A3&S1)|(A0&A1&!A2&A3&S1) | 973.5 | 1019.9 | 0.955 |
-| ss_100C_1v60 | S1 fall to X rise when (!A0&A1&!A2&!A3&S0)|(!A0&A1&A2&!A3&S0)|(A0&!A1&!A2&!A3&!S0)|(A0&!A1&!A2&A3&!S0)|(A0&A1&!A2&!A3&!S0)|(A0&A1&!A2&!A3&S0)|(A0&A1&!A2&A3&!S0)|(A0&A1&A2&!A3&S0) | 434.3 | 491.0 | 0.884 |
-| ss_100C_1v60 | S1 rise to X fall when (!A0&A1&!A2&!A3&S0)|(!A0&A1&A2&!A3&S0)|(A0&!A1&!A2&!A3&!S0)|(A0&!A1&!A2&A3&!S0)|(A0&A1&!A2&!A3&!S0)|(A0&A1&!A2&!A3&S0)|(A0&A1&!A2&A3&!S0)|(A0&A1&A2&!A3&S0) | 266.9 | 619.4 | 0.431 |
-| ss_100C_1v60 | S1 rise to X rise when (!A0&!A1&!A2&A3&S0)|(!A0&!A1&A2&!A3&!S0)|(!A0&!A1&A2&A3&!S0)|(!A0&!A1&A2&A3&S0)|(!A0&A1&A2&!A3&!S0)|(!A0&A1&A2&A3&!S0)|(A0&!A1&!A2&A3&S0)|(A0&!A1&A2&A3&S0) | 510.0 | 338.3 | 1.508 |
-| ss_100C_1v60 | S1 fall to X fall when (!A0&!A1&!A2&A3&S0)|(!A0&!A1&A2&!A3&!S0)|(!A0&!A1&A2&A3&!S0)|(!A0&!A1&A2&A3&S0)|(!A0&A1&A2&!A3&!S0)|(!A0&A1&A2&A3&!S0)|(A0&!A1&!A2&A3&S0)|(A0&!A1&A2&A3&S0) | 451.0 | 548.8 | 0.822 |
+| tt_025C_1v80 | A0 rise to X rise when !S0&!S1 | 386.8 | 301.9 | 1.281 |
+| tt_025C_1v80 | A0 fall to X fall when !S0&!S1 | 585.3 | 632.5 | 0.925 |
+| tt_025C_1v80 | A1 rise to X rise when S0&!S1 | 384.0 | 301.3 | 1.274 |
+| tt_025C_1v80 | A1 fall to X fall when S0&!S1 | 565.8 | 651.6 | 0.868 |
+| tt_025C_1v80 | A2 rise to X rise when !S0&S1 | 373.4 | 291.6 | 1.280 |
+| tt_025C_1v80 | A2 fall to X fall when !S0&S1 | 547.1 | 623.2 | 0.878 |
+| tt_025C_1v80 | A3 rise to X rise when S0&S1 | 370.8 | 285.0 | 1.301 |
+| tt_025C_1v80 | A3 fall to X fall when S0&S1 | 526.1 | 613.8 | 0.857 |
+| tt_025C_1v80 | S0 fall to X rise when (!A0&!A1&A2&!A3&S1)|(!A0&A1&A2&!A3&S1)|(A0&!A1&!A2&!A3&!S1)|(A0&!A1&!A2&A3&!S1)|(A0&!A1&A2&!A3&!S1)|(A0&!A1&A2&!A3&S1)|(A0&!A1&A2&A3&!S1)|(A0&A1&A2&!A3&S1) | 533.6 | 454.2 | 1.175 |
+| tt_025C_1v80 | S0 rise to X fall when (!A0&!A1&A2&!A3&S1)|(!A0&A1&A2&!A3&S1)|(A0&!A1&!A2&!A3&!S1)|(A0&!A1&!A2&A3&!S1)|(A0&!A1&A2&!A3&!S1)|(A0&!A1&A2&!A3&S1)|(A0&!A1&A2&A3&!S1)|(A0&A1&A2&!A3&S1) | 677.8 | 685.7 | 0.989 |
+| tt_025C_1v80 | S0 rise to X rise when (!A0&!A1&!A2&A3&S1)|(!A0&A1&!A2&!A3&!S1)|(!A0&A1&!A2&A3&!S1)|(!A0&A1&!A2&A3&S1)|(!A0&A1&A2&!A3&!S1)|(!A0&A1&A2&A3&!S1)|(A0&!A1&!A2&A3&S1)|(A0&A1&!A2&A3&S1) | 379.2 | 284.3 | 1.334 |
+| tt_025C_1v80 | S0 fall to X fall when (!A0&!A1&!A2&A3&S1)|(!A0&A1&!A2&!A3&!S1)|(!A0&A1&!A2&A3&!S1)|(!A0&A1&!A2&A3&S1)|(!A0&A1&A2&!A3&!S1)|(!A0&A1&A2&A3&!S1)|(A0&!A1&!A2&A3&S1)|(A0&A1&!A2&A3&S1) | 592.7 | 575.1 | 1.031 |
+| tt_025C_1v80 | S1 fall to X rise when (!A0&A1&!A2&!A3&S0)|(!A0&A1&A2&!A3&S0)|(A0&!A1&!A2&!A3&!S0)|(A0&!A1&!A2&A3&!S0)|(A0&A1&!A2&!A3&!S0)|(A0&A1&!A2&!A3&S0)|(A0&A1&!A2&A3&!S0)|(A0&A1&A2&!A3&S0) | 303.3 | 310.4 | 0.977 |
+| tt_025C_1v80 | S1 rise to X fall when (!A0&A1&!A2&!A3&S0)|(!A0&A1&A2&!A3&S0)|(A0&!A1&!A2&!A3&!S0)|(A0&!A1&!A2&A3&!S0)|(A0&A1&!A2&!A3&!S0)|(A0&A1&!A2&!A3&S0)|(A0&A1&!A2&A3&!S0)|(A0&A1&A2&!A3&S0) | 158.5 | 345.4 | 0.459 |
+| tt_025C_1v80 | S1 rise to X rise when (!A0&!A1&!A2&A3&S0)|(!A0&!A1&A2&!A3&!S0)|(!A0&!A1&A2&A3&!S0)|(!A0&!A1&A2&A3&S0)|(!A0&A1&A2&!A3&!S0)|(!A0&A1&A2&A3&!S0)|(A0&!A1&!A2&A3&S0)|(A0&!A1&A2&A3&S0) | 351.8 | 215.2 | 1.634 |
+| tt_025C_1v80 | S1 fall to X fall when (!A0&!A1&!A2&A3&S0)|(!A0&!A1&A2&!A3&!S0)|(!A0&!A1&A2&A3&!S0)|(!A0&!A1&A2&A3&S0)|(!A0&A1&A2&!A3&!S0)|(!A0&A1&A2&A3&!S0)|(A0&!A1&!A2&A3&S0)|(A0&!A1&A2&A3&S0) | 275.5 | 317.7 | 0.867 |
+| ss_100C_1v60 | A0 rise to X rise when !S0&!S1 | 598.3 | 509.0 | 1.176 |
+| ss_100C_1v60 | A0 fall to X fall when !S0&!S1 | 944.9 | 1117.3 | 0.846 |
+| ss_100C_1v60 | A1 rise to X rise when S0&!S1 | 592.7 | 504.6 | 1.175 |
+| ss_100C_1v60 | A1 fall to X fall when S0&!S1 | 911.8 | 1149.4 | 0.793 |
+| ss_100C_1v60 | A2 rise to X rise when !S0&S1 | 574.1 | 488.6 | 1.175 |
+| ss_100C_1v60 | A2 fall to X fall when !S0&S1 | 881.1 | 1092.4 | 0.807 |
+| ss_100C_1v60 | A3 rise to X rise when S0&S1 | 568.9 | 475.6 | 1.196 |
+| ss_100C_1v60 | A3 fall to X fall when S0&S1 | 845.4 | 1081.8 | 0.781 |
+| ss_100C_1v60 | S0 fall to X rise when (!A0&!A1&A2&!A3&S1)|(!A0&A1&A2&!A3&S1)|(A0&!A1&!A2&!A3&!S1)|(A0&!A1&!A2&A3&!S1)|(A0&!A1&A2&!A3&!S1)|(A0&!A1&A2&!A3&S1)|(A0&!A1&A2&A3&!S1)|(A0&A1&A2&!A3&S1) | 818.9 | 749.0 | 1.093 |
+| ss_100C_1v60 | S0 rise to X fall when (!A0&!A1&A2&!A3&S1)|(!A0&A1&A2&!A3&S1)|(A0&!A1&!A2&!A3&!S1)|(A0&!A1&!A2&A3&!S1)|(A0&!A1&A2&!A3&!S1)|(A0&!A1&A2&!A3&S1)|(A0&!A1&A2&A3&!S1)|(A0&A1&A2&!A3&S1) | 1117.9 | 1226.0 | 0.912 |
+| ss_100C_1v60 | S0 rise to X rise when (!A0&!A1&!A2&A3&S1)|(!A0&A1&!A2&!A3&!S1)|(!A0&A1&!A2&A3&!S1)|(!A0&A1&!A2&A3&S1)|(!A0&A1&A2&!A3&!S1)|(!A0&A1&A2&A3&!S1)|(A0&!A1&!A2&A3&S1)|(A0&A1&!A2&A3&S1) | 591.2 | 470.1 | 1.258 |
+| ss_100C_1v60 | S0 fall to X fall when (!A0&!A1&!A2&A3&S1)|(!A0&A1&!A2&!A3&!S1)|(!A0&A1&!A2&A3&!S1)|(!A0&A1&!A2&A3&S1)|(!A0&A1&A2&!A3&!S1)|(!A0&A1&A2&A3&!S1)|(A0&!A1&!A2&A3&S1)|(A0&A1&!A2&A3&S1) | 961.6 | 1019.9 | 0.943 |
+| ss_100C_1v60 | S1 fall to X rise when (!A0&A1&!A2&!A3&S0)|(!A0&A1&A2&!A3&S0)|(A0&!A1&!A2&!A3&!S0)|(A0&!A1&!A2&A3&!S0)|(A0&A1&!A2&!A3&!S0)|(A0&A1&!A2&!A3&S0)|(A0&A1&!A2&A3&!S0)|(A0&A1&A2&!A3&S0) | 435.3 | 491.0 | 0.886 |
+| ss_100C_1v60 | S1 rise to X fall when (!A0&A1&!A2&!A3&S0)|(!A0&A1&A2&!A3&S0)|(A0&!A1&!A2&!A3&!S0)|(A0&!A1&!A2&A3&!S0)|(A0&A1&!A2&!A3&!S0)|(A0&A1&!A2&!A3&S0)|(A0&A1&!A2&A3&!S0)|(A0&A1&A2&!A3&S0) | 266.5 | 619.4 | 0.430 |
+| ss_100C_1v60 | S1 rise to X rise when (!A0&!A1&!A2&A3&S0)|(!A0&!A1&A2&!A3&!S0)|(!A0&!A1&A2&A3&!S0)|(!A0&!A1&A2&A3&S0)|(!A0&A1&A2&!A3&!S0)|(!A0&A1&A2&A3&!S0)|(A0&!A1&!A2&A3&S0)|(A0&!A1&A2&A3&S0) | 524.0 | 338.3 | 1.549 |
+| ss_100C_1v60 | S1 fall to X fall when (!A0&!A1&!A2&A3&S0)|(!A0&!A1&A2&!A3&!S0)|(!A0&!A1&A2&A3&!S0)|(!A0&!A1&A2&A3&S0)|(!A0&A1&A2&!A3&!S0)|(!A0&A1&A2&A3&!S0)|(A0&!A1&!A2&A3&S0)|(A0&!A1&A2&A3&S0) | 432.1 | 548.8 | 0.787 |
 
 ## Energy
 
@@ -80,33 +80,33 @@ The energy of one rise and one fall through A0, less leakage and the load's C V^
 
 | corner | axtune_mux4_1 (fJ) | sky130_fd_sc_hd__mux4_1 (fJ) | ratio |
 |---|---|---|---|
-| tt_025C_1v80 | 32.52 | 39.25 | 0.829 |
-| ss_100C_1v60 | 26.20 | 30.63 | 0.855 |
+| tt_025C_1v80 | 32.73 | 39.25 | 0.834 |
+| ss_100C_1v60 | 26.40 | 30.63 | 0.862 |
 
 ## Sizes
 
-Its sizing record says that it was made by make size CELL=axtune_mux4_1 with AXTUNE_JOBS=8 and the code of commit 160f735: 667 evaluations, capped after 15 rounds, 5459.9 s wall and 593.19 CPU-minutes on nproc 8, beside a clean-clone run of .ci/run and a rebuild of the cells.
+Its sizing record says that it was made by make size CELL=axtune_mux4_1 with AXTUNE_JOBS=6 and the code of commit e8ef1d9, whose evaluate.tcl was replaced by that of 962b049 from about the 340th evaluation, a change of the three-state bench that this cell does not use: 480 evaluations, converged after 12 rounds, 1718.0 s wall and 153.19 CPU-minutes on nproc 8, beside two sizing runs of ebufn_2 and one of einvn_1.
 
-The table gives the sizes that it chose, in round 15 by the move data_pull_up l_up_w_up.
+The table gives the sizes that it chose, in round 9 by the move inverter_pull_up w_up at every side state.
 
 | group | devices | W (um) | L (um) | fingers |
 |---|---|---|---|---|
-| data_pull_up | MP_A0, MP_A1, MP_A2, MP_A3 | 0.48 | 0.25 | 1 |
-| data_pull_down | MN_A0, MN_A1, MN_A2, MN_A3 | 0.42 | 0.15 | 1 |
+| data_pull_up | MP_A0, MP_A1, MP_A2, MP_A3 | 0.51 | 0.25 | 1 |
+| data_pull_down | MN_A0, MN_A1, MN_A2, MN_A3 | 0.42 | 0.17 | 1 |
 | select_pull_up | MP_S0_A0, MP_S0B_A1, MP_S0_A2, MP_S0B_A3 | 0.42 | 0.15 | 1 |
 | select_pull_down | MN_S0B_A0, MN_S0_A1, MN_S0B_A2, MN_S0_A3 | 0.42 | 0.15 | 1 |
 | output_data_pull_up | MP_M0, MP_M1 | 0.84 | 0.15 | 1 |
 | output_data_pull_down | MN_M0, MN_M1 | 0.46 | 0.16 | 1 |
 | output_select_pull_up | MP_S1_M0, MP_S1B_M1 | 0.84 | 0.15 | 1 |
 | output_select_pull_down | MN_S1B_M0, MN_S1_M1 | 0.46 | 0.15 | 1 |
-| inverter_pull_up | MP_S0B, MP_S1B | 0.49 | 0.18 | 1 |
-| inverter_pull_down | MN_S0B, MN_S1B | 0.42 | 0.15 | 1 |
+| inverter_pull_up | MP_S0B, MP_S1B | 0.85 | 0.25 | 1 |
+| inverter_pull_down | MN_S0B, MN_S1B | 0.42 | 0.17 | 1 |
 
 ![The sizing run at ss_100C_1v60](axtune_mux4_1.svg)
 
 The plot shows every simulated point of the run at ss_100C_1v60, the delay bound, the hd neighbour at (1, 1) and the chosen point. The points that the generator refused or that lay over the area bound have no figures. The run lowers the larger of the two corners' leakage ratios, so a point may lie below the chosen one here and above it at tt_025C_1v80.
 
-459 of the run's 667 points were simulated.
+443 of the run's 480 points were simulated.
 
 ## Source
 
