@@ -265,15 +265,10 @@ proc axtune::evaluate::Draw {root cell plan point folder devices} {
 # time every side state. Returns the figures of measure::figures and the
 # slowest side state of each table that was timed.
 proc axtune::evaluate::corner {cell plan netlist corner_name folder sides} {
-    set corner [axtune::characterise::corner $corner_name]
-    set function [axtune::function::parse [dict get $plan function]]
-    set inputs [axtune::characterise::plan_inputs $plan]
-    set output [dict get $function output]
-    set vdd [dict get $corner vdd]
-    set setup [dict create vdd $vdd output $output]
-    set three_state [expr {[dict get $function enable] ne ""}]
-    set load [expr {[axtune::template::get nominal_load] * 1e-12 * [axtune::characterise::drive $cell]}]
-    set transition [expr {[axtune::template::get measure_transition_ps] * 1e-12}]
+    set conditions [axtune::measure::conditions $cell $plan $corner_name]
+    foreach name {corner function inputs output setup three_state load transition} {
+        set $name [dict get $conditions $name]
+    }
     set arcs [axtune::characterise::arcs $function $inputs]
     set timed [Timed $arcs $sides]
     set ports [axtune::characterise::ports $netlist $cell]

@@ -26,24 +26,34 @@ proc axtune::measure::jobs {function inputs} {
     return $jobs
 }
 
+# The conditions of the measurement of a cell at one corner: the corner,
+# the function with its inputs and output, the setup that the
+# characteriser's points take, whether the output is three-state, and the
+# load and input ramp of every arc.
+proc axtune::measure::conditions {cell plan corner_name} {
+    set corner [axtune::characterise::corner $corner_name]
+    set function [axtune::function::parse [dict get $plan function]]
+    set output [dict get $function output]
+    return [dict create corner $corner function $function inputs [axtune::characterise::plan_inputs $plan] \
+        output $output setup [dict create vdd [dict get $corner vdd] output $output] \
+        three_state [expr {[dict get $function enable] ne ""}] \
+        load [expr {[axtune::template::get nominal_load] * 1e-12 * [axtune::characterise::drive $cell]}] \
+        transition [expr {[axtune::template::get measure_transition_ps] * 1e-12}]]
+}
+
 # Runs one job on the extracted netlist of the axtune cell or of its hd
 # neighbour and writes its result. The leakage job gives the leakage of
 # every vector, and in a three-state cell only of the vectors with the
 # driver off, with the output held at 0 and at 1. An arc job times every
 # side state of each of its tables at the measurement's ramp and load.
 proc axtune::measure::run_job {cell variant corner_name plan_path netlist folder job out_path} {
-    set corner [axtune::characterise::corner $corner_name]
     set plan [axtune::netlist::read_plan $plan_path]
-    set function [axtune::function::parse [dict get $plan function]]
-    set inputs [axtune::characterise::plan_inputs $plan]
-    set output [dict get $function output]
-    set vdd [dict get $corner vdd]
-    set setup [dict create vdd $vdd output $output]
+    set conditions [conditions $cell $plan $corner_name]
+    foreach name {corner function inputs output setup three_state load transition} {
+        set $name [dict get $conditions $name]
+    }
     set name [expr {$variant eq "hd" ? [neighbour $cell] : $cell}]
     set ports [axtune::characterise::ports $netlist $name]
-    set three_state [expr {[dict get $function enable] ne ""}]
-    set load [expr {[axtune::template::get nominal_load] * 1e-12 * [axtune::characterise::drive $cell]}]
-    set transition [expr {[axtune::template::get measure_transition_ps] * 1e-12}]
     if {$job eq "leakage"} {
         set bench_inputs [expr {$three_state ? [concat $inputs [list $output]] : $inputs}]
         set extra {}
