@@ -130,7 +130,7 @@ A page gives the function and the pins with their capacitance, the width and are
 - Each round tries W up and down, L up and down, L up with W up, the next leakage bin edge below and above each group's finger W, one finger more and one finger less at the same total W, and a row move that gives every group of a diffusion row one finger W. A finger is at least 0.42 um, a pfet finger at most 1.62 um (inside the n-well) and an nfet finger at most 1.46 um. Where the total W does not split into fingers on the 0.005 um grid, a finger move takes the nearest W that does. The first round also tries two fingers of 0.42 um, L = 0.17 um and L = 0.25 um in each group. W steps start at 0.16 um and halve down to 0.01 um, and L strides start at two ladder values.
 - Phase 1 lowers the excess over the bounds until the point is feasible. A point that the generator refuses over the area bound ranks by how far over it is, and any other refused point ranks behind it. Phase 2 lowers the objective among feasible points: the larger of the two corners' leakage ratios rounded to three decimals, then the smaller ratio. The best move of a round wins, and a tie goes to the earlier move, so the result does not depend on `AXTUNE_JOBS`. The search stops when a round at the smallest steps brings nothing (converged) or after 30 rounds (capped), and the record's first line says which.
 - Each evaluation runs in `build/size/CELL/N` as its own process (`axtune/evaluate.tcl`). It writes the schematic, netlists it with xschem, plans, draws in Magic and extracts with `signoff extract` through the configuration's `mag` and `spice` variables. A point that the generator refuses, that is over the area bound, or that puts a finger in the pfet bin defect (over 1 nA off) is infeasible and costs no simulation.
-- A point is measured in one ngspice process per corner, which loads the models once and runs every leakage vector and every arc in turn with `alter`. A three-state bench holds the hold switch of the enable arcs and the pull resistor of the disable arcs, and each job switches them in and out. Each arc is timed at the slowest side state of the last accepted point. Its delay ratio at a corner is the larger of the worst arc's and the disable arc's, each over the hd cell's, and it must be at most 1.10 / (1 + d) with d from `cell.tcl`.
+- A point is measured in one ngspice process per corner, which loads the models once and runs every leakage vector and every arc in turn with `alter`. The ss process runs beside the tt one, so `AXTUNE_JOBS` evaluations run up to twice as many ngspice processes. A three-state bench holds the hold switch of the enable arcs and the pull resistor of the disable arcs, and each job switches them in and out. Its leakage holds the output through the pull resistor at 1 ohm (see the design review's second sizing runs). Each arc is timed at the slowest side state of the last accepted point. Its delay ratio at a corner is the larger of the worst arc's and the disable arc's, each over the hd cell's, and it must be at most 1.10 / (1 + d) with d from `cell.tcl`.
 - The best point of a round is timed again at every side state, on the layout of its first evaluation, before it is accepted. In phase 2 a point that fails a bound there stays in the record with that reason, and the next-best point is tried. In phase 1 the point is accepted when its excess at every side state is below the current point's. The record names such a row with the move and "at every side state", and the chosen row is always one of them, so that `make measure` repeats it.
 - Each round prints one line with the best point's ratios, the evaluations so far and their CPU time.
 - One part differs from the architecture's loop. A deck that fails on the chosen point stops the write-back instead of sending the search on.
