@@ -86,7 +86,7 @@ These figures come from `make measure` on the cells of the second sizing runs, i
 | mux4_1 | tt | 6.42 | 13.81 | 0.465 | 677.8 | 685.7 | 0.989 | 0.834 |
 | mux4_1 | ss | 13.14 | 19.06 | 0.689 | 1117.9 | 1226.0 | 0.912 | 0.862 |
 
-Before and after sizing, each ratio against the hd neighbour. The unsized figures come from `make measure` in the clean-clone run of `.ci/run` at 250d643, except for ebufn_2, whose start with its enable devices at the rails was measured by `make measure` before its first sizing run. The first runs' figures come from `make measure` in the clean-clone run at ae70529, and the second runs' from the table above. Width is in tracks of 0.46 um, against the hd neighbour's.
+Before and after sizing, each ratio against the hd neighbour. The unsized figures come from `make measure` in the clean-clone run of `.ci/run` at 250d643, except for ebufn_2, whose start with its enable devices at the rails was measured by `make measure` before its first sizing run. The first runs' figures are those that this README gave before the second runs, from `make measure` in the work tree of the commit that wrote ebufn_2's first-run sizes back, and the second runs' come from the table above. Width is in tracks of 0.46 um, against the hd neighbour's.
 
 | cell | leak tt | leak ss | delay tt | delay ss | width |
 |---|---|---|---|---|---|
@@ -153,7 +153,7 @@ The first runs started from the unsized schematics. They timed every side state 
 
 The einvn_1 run read the whole model library in each of its eight ngspice runs per evaluation, at about 40 CPU-seconds an evaluation. The later first runs read the corner's models without the legacy ones (see Liberty and Verilog), at about 4 CPU-seconds an evaluation of mux2_1.
 
-The second runs started from the first runs' sizes, with the second key, the cap of 30 rounds, the side states of the last accepted point, one ngspice process per corner and the device map with diffusions. The four ran side by side on the 8 cores in two waves, so their times are those of a shared machine. An evaluation timed again at every side state counts as one evaluation of its own.
+The second runs started from the first runs' sizes, with the second key, the cap of 30 rounds, the side states of the last accepted point, one ngspice process per corner and the device map with diffusions. Each shared the 8 cores with other sizing runs, some of them runs that were set aside (see the design review's second sizing runs), so their times are those of a shared machine. An evaluation timed again at every side state counts as one evaluation of its own.
 
 | cell | evaluations | timed again | refused | end | wall | CPU-minutes | AXTUNE_JOBS |
 |---|---|---|---|---|---|---|---|
@@ -164,7 +164,7 @@ The second runs started from the first runs' sizes, with the second key, the cap
 
 No point that a round timed at the last accepted point's side states failed a bound when it was timed again at every side state.
 
-One evaluation of each cell's first-run point on an otherwise idle machine took these CPU-seconds, from the stage line of `tclsh axtune/axtune.tcl size-eval` in work trees of ae70529 (before) and 83bb510 (after). About 3.4 s of each is xschem, the plan, Magic and `signoff extract`. Timed again at every side state, on the layout of the first evaluation, mux4_1 takes 58 to 66 CPU-seconds and the others 1 to 3.
+One evaluation of each cell's first-run point on an otherwise idle machine took these CPU-seconds, from the stage line of `tclsh axtune/axtune.tcl size-eval` in work trees of ae70529 (before) and of 962b049 and 83bb510 (after). About 3.4 s of each is xschem, the plan, Magic and `signoff extract`. Timed again at every side state, on the layout of the first evaluation, mux4_1 takes 58 to 66 CPU-seconds and the others 1 to 3.
 
 | cell | before | after, at the last accepted point's side states |
 |---|---|---|
@@ -214,7 +214,7 @@ In einvn_1 the longer enable pfet takes the most leakage out, since its drain si
 
 In mux2_1 the first run's row move gave every pfet 0.75 um, which made the cell faster than its hd neighbour, and the later rounds spent that margin on longer channels. In the second run 228 of its 316 points were over the area bound of 9 tracks, among them every W and L move of the data pfets. A longer data pfet, which would cut the tt figure most, does not fit. Its ss figure went from 0.734 to 0.710 through the select, inverter and output nfets.
 
-In mux4_1 the longer data pfets and slightly narrower output nfets of the first run took the leakage ratio from 0.98 to 0.70 at tt. In the second run the longer and wider select inverter pfets took it to 0.46, while the ss figure moved only from 0.708 to 0.689. Several of its accepted moves kept the rounded ss ratio at 0.689 and lowered the tt ratio, which the second key ranks.
+In mux4_1 the longer data pfets and slightly narrower output nfets of the first run took the leakage ratio from 0.98 to 0.70 at tt. In the second run longer and wider select inverter pfets, slightly wider data pfets and longer data and inverter nfets took it to 0.46, while the ss figure moved only from 0.708 to 0.689. Several of its accepted moves kept the rounded ss ratio at 0.689 and lowered the tt ratio, which the second key ranks.
 
 ebufn_2 starts from the kit's output stage with its enable devices at the rails, at 9 tracks and 0.93 times the hd delay, and spends that margin. Its first round moved the enable nfets to two fingers of 0.42 um, which took the ss leakage ratio from 1.33 to 1.01, as an nfet finger of 0.42 um leaks far less at ss than one of 0.65 um (the architecture's table of off currents). Longer channels in the enable inverter's pfet (0.36 um) and the data pfets (0.18 um) then did most of the work at tt, from 1.03 to 0.38. The second run's first round gave the data inverter's pfet L = 0.25 um, which halved the tt figure again, to 0.18.
 
