@@ -676,7 +676,7 @@ R23 to R27 of "Design review of the architecture" come from the review of the ar
 Second sizing runs of the four first cells
 ------------------------------------------
 
-The second runs of make size on the four first cells, with the loop of step 7 of the order of work, and the measurements of one evaluation before and after found these. We set aside four runs: einvn_1 and ebufn_2 at d4148d4, whose leakage of a three-state cell the first row below shows wrong, and mux4_1 and ebufn_2 started at d4148d4 and stopped when the ss corner moved to a process of its own. The records hold the runs made after them.
+The second runs of make size on the four first cells, with the loop of step 7 of the order of work, and the measurements of one evaluation before and after found these. We set aside four runs: einvn_1 at d4148d4 and ebufn_2 at e8ef1d9, whose leakage of a three-state cell the first row below shows wrong, and mux4_1 and ebufn_2 started at d4148d4 and stopped when the ss corner moved to a process of its own. The records hold the runs made after them.
 
 .. list-table::
    :header-rows: 1
