@@ -266,8 +266,8 @@ proc axtune::evaluate::Draw {root cell plan point folder devices} {
 # slowest side state of each table that was timed.
 proc axtune::evaluate::corner {cell plan netlist corner_name folder sides} {
     set conditions [axtune::measure::conditions $cell $plan $corner_name]
-    foreach name {corner function inputs output setup three_state load transition} {
-        set $name [dict get $conditions $name]
+    foreach field {corner function inputs output setup three_state load transition} {
+        set $field [dict get $conditions $field]
     }
     set arcs [axtune::characterise::arcs $function $inputs]
     set timed [Timed $arcs $sides]
@@ -288,19 +288,8 @@ proc axtune::evaluate::corner {cell plan netlist corner_name folder sides} {
                 Connect $session [dict get {combinational free three_state_enable enable
                     three_state_disable disable} [dict get $arc kind]]
             }
-            set tables [dict create]
-            dict for {table edge} [dict get $arc edges] {
-                set points {}
-                foreach side [dict get $timed arc$index $table] {
-                    set point [axtune::characterise::point $session $setup $arc $table $side $transition $load]
-                    # Each transient keeps its plot, and a session of a few
-                    # hundred of them ran a fifth slower without this.
-                    axtune::characterise::command $session "destroy all"
-                    lappend points [list $side [dict get $point delay] \
-                        [expr {[dict exists $point energy] ? [dict get $point energy] : ""}]]
-                }
-                dict set tables $table $points
-            }
+            set tables [axtune::measure::time_tables $session $setup $arc [dict get $timed arc$index] \
+                $transition $load]
             dict set results arc$index [dict create arc [dict remove $arc edges] tables $tables]
             incr index
         }

@@ -49,8 +49,8 @@ proc axtune::measure::conditions {cell plan corner_name} {
 proc axtune::measure::run_job {cell variant corner_name plan_path netlist folder job out_path} {
     set plan [axtune::netlist::read_plan $plan_path]
     set conditions [conditions $cell $plan $corner_name]
-    foreach name {corner function inputs output setup three_state load transition} {
-        set $name [dict get $conditions $name]
+    foreach field {corner function inputs output setup three_state load transition} {
+        set $field [dict get $conditions $field]
     }
     set name [expr {$variant eq "hd" ? [neighbour $cell] : $cell}]
     set ports [axtune::characterise::ports $netlist $name]
@@ -70,16 +70,8 @@ proc axtune::measure::run_job {cell variant corner_name plan_path netlist folder
         if {$job eq "leakage"} {
             set result [axtune::characterise::leakage $session $setup $function $inputs $three_state]
         } else {
-            set tables [dict create]
-            dict for {table edge} [dict get $arc edges] {
-                set points {}
-                foreach side [dict get $edge sides] {
-                    set point [axtune::characterise::point $session $setup $arc $table $side $transition $load]
-                    lappend points [list $side [dict get $point delay] \
-                        [expr {[dict exists $point energy] ? [dict get $point energy] : ""}]]
-                }
-                dict set tables $table $points
-            }
+            set timed [dict map {table edge} [dict get $arc edges] {dict get $edge sides}]
+            set tables [time_tables $session $setup $arc $timed $transition $load]
             set result [dict create arc [dict remove $arc edges] tables $tables]
         }
     } message options]
@@ -88,6 +80,25 @@ proc axtune::measure::run_job {cell variant corner_name plan_path netlist folder
         return -options $options $message
     }
     axtune::characterise::write_result $out_path [list cell $name corner $corner_name job $job result $result]
+}
+
+# The tables of one arc, each timed at the side states that timed gives it
+# (table to a list of sides), as table to a list of {side delay energy}.
+proc axtune::measure::time_tables {session setup arc timed transition load} {
+    set tables [dict create]
+    dict for {table edge} [dict get $arc edges] {
+        set points {}
+        foreach side [dict get $timed $table] {
+            set point [axtune::characterise::point $session $setup $arc $table $side $transition $load]
+            # Each transient keeps its plot, and a session of a few hundred
+            # of them ran a fifth slower without this.
+            axtune::characterise::command $session "destroy all"
+            lappend points [list $side [dict get $point delay] \
+                [expr {[dict exists $point energy] ? [dict get $point energy] : ""}]]
+        }
+        dict set tables $table $points
+    }
+    return $tables
 }
 
 # REDUCTION

@@ -230,15 +230,15 @@ test measure-held-vectors-mux2 "a mux2_1 has no vector with the driver off" -bod
 } -result {}
 
 # RUN_JOB WITHOUT NGSPICE
-# The session, the leakage and the point are replaced for the length of one
-# run_job, so that it writes the bench and calls them without ngspice. The
-# stubs record what run_job passed them.
+# The session, its commands, the leakage and the point are replaced for the
+# length of one run_job, so that it writes the bench and calls them without
+# ngspice. The stubs record what run_job passed them.
 
 proc with_stubbed_session {script} {
     global stub_deck stub_calls
     set stub_deck ""
     set stub_calls {}
-    set stubbed {open_session close_session leakage point}
+    set stubbed {open_session close_session command leakage point}
     foreach name $stubbed {
         rename axtune::characterise::$name axtune::characterise::Saved_$name
     }
@@ -247,6 +247,9 @@ proc with_stubbed_session {script} {
         return stub
     }
     proc axtune::characterise::close_session {session} {}
+    proc axtune::characterise::command {session text} {
+        return {}
+    }
     proc axtune::characterise::leakage {session setup function inputs held} {
         lappend ::stub_calls [list leakage $inputs $held]
         return {{A 0} 1e-12}
