@@ -184,6 +184,18 @@ test evaluate-points-cpu "the evaluator adds up the CPU time of its jobs" -body 
 rename axtune::characterise::run_jobs {}
 rename real_run_jobs axtune::characterise::run_jobs
 
+# REQUESTS
+# size-eval reads the point, the side states and the folder of an earlier
+# evaluation from its request, and a request without one of them fails
+# before anything is drawn.
+foreach {case message} {garbled {gives no point} no_sides {gives no sides}} {
+    test evaluate-request-$case "a request file that is $case fails" -body {
+        set status [catch {exec tclsh [file join $root axtune axtune.tcl] size-eval axtune_einvn_1 \
+            [file join $cases $case.request] [file join $scratch request] 2>@1} output]
+        list $status [string match "*$message*" $output]
+    } -result {1 1}
+}
+
 file delete -force $scratch
 
 cleanupTests
