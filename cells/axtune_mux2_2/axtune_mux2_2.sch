@@ -1,0 +1,158 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -400 0 0 {name=MP_INV
+W=0.6
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -430 0 1 {name=l1 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 180 -400 0 0 {name=l2 sig_type=std_logic lab=S}
+C {devices/lab_pin.sym} 220 -370 0 1 {name=l3 sig_type=std_logic lab=SB}
+C {devices/lab_pin.sym} 220 -400 0 1 {name=l4 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -400 0 0 {name=MN_INV
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -430 0 1 {name=l5 sig_type=std_logic lab=SB}
+C {devices/lab_pin.sym} 480 -400 0 0 {name=l6 sig_type=std_logic lab=S}
+C {devices/lab_pin.sym} 520 -370 0 1 {name=l7 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 520 -400 0 1 {name=l8 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 -400 0 0 {name=MP_S
+W=0.6
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -430 0 1 {name=l9 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 780 -400 0 0 {name=l10 sig_type=std_logic lab=S}
+C {devices/lab_pin.sym} 820 -370 0 1 {name=l11 sig_type=std_logic lab=up0}
+C {devices/lab_pin.sym} 820 -400 0 1 {name=l12 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 -400 0 0 {name=MP_A0
+W=0.6
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 -430 0 1 {name=l13 sig_type=std_logic lab=up0}
+C {devices/lab_pin.sym} 1080 -400 0 0 {name=l14 sig_type=std_logic lab=A0}
+C {devices/lab_pin.sym} 1120 -370 0 1 {name=l15 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 1120 -400 0 1 {name=l16 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -150 0 0 {name=MP_SB
+W=0.6
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -180 0 1 {name=l17 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 180 -150 0 0 {name=l18 sig_type=std_logic lab=SB}
+C {devices/lab_pin.sym} 220 -120 0 1 {name=l19 sig_type=std_logic lab=up1}
+C {devices/lab_pin.sym} 220 -150 0 1 {name=l20 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -150 0 0 {name=MP_A1
+W=0.6
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -180 0 1 {name=l21 sig_type=std_logic lab=up1}
+C {devices/lab_pin.sym} 480 -150 0 0 {name=l22 sig_type=std_logic lab=A1}
+C {devices/lab_pin.sym} 520 -120 0 1 {name=l23 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 520 -150 0 1 {name=l24 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -150 0 0 {name=MN_A0
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -180 0 1 {name=l25 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 780 -150 0 0 {name=l26 sig_type=std_logic lab=A0}
+C {devices/lab_pin.sym} 820 -120 0 1 {name=l27 sig_type=std_logic lab=down0}
+C {devices/lab_pin.sym} 820 -150 0 1 {name=l28 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -150 0 0 {name=MN_SB
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 -180 0 1 {name=l29 sig_type=std_logic lab=down0}
+C {devices/lab_pin.sym} 1080 -150 0 0 {name=l30 sig_type=std_logic lab=SB}
+C {devices/lab_pin.sym} 1120 -120 0 1 {name=l31 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 1120 -150 0 1 {name=l32 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MN_A1
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 70 0 1 {name=l33 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 180 100 0 0 {name=l34 sig_type=std_logic lab=A1}
+C {devices/lab_pin.sym} 220 130 0 1 {name=l35 sig_type=std_logic lab=down1}
+C {devices/lab_pin.sym} 220 100 0 1 {name=l36 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=MN_S
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 70 0 1 {name=l37 sig_type=std_logic lab=down1}
+C {devices/lab_pin.sym} 480 100 0 0 {name=l38 sig_type=std_logic lab=S}
+C {devices/lab_pin.sym} 520 130 0 1 {name=l39 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 520 100 0 1 {name=l40 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 100 0 0 {name=MP_OUT
+W=1.5
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 70 0 1 {name=l41 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 780 100 0 0 {name=l42 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 820 130 0 1 {name=l43 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 820 100 0 1 {name=l44 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MN_OUT
+W=0.7
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 70 0 1 {name=l45 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 1080 100 0 0 {name=l46 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 1120 130 0 1 {name=l47 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 1120 100 0 1 {name=l48 sig_type=std_logic lab=VNB}
+C {devices/ipin.sym} 0 -600 0 0 {name=p1 lab=A0}
+C {devices/ipin.sym} 0 -570 0 0 {name=p2 lab=A1}
+C {devices/ipin.sym} 0 -540 0 0 {name=p3 lab=S}
+C {devices/iopin.sym} 0 -510 0 0 {name=p4 lab=VGND}
+C {devices/iopin.sym} 0 -480 0 0 {name=p5 lab=VNB}
+C {devices/iopin.sym} 0 -450 0 0 {name=p6 lab=VPB}
+C {devices/iopin.sym} 0 -420 0 0 {name=p7 lab=VPWR}
+C {devices/opin.sym} 0 -390 0 0 {name=p8 lab=X}
