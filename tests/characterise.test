@@ -108,6 +108,13 @@ test characterise-arcs-einvn "einvn_1 has a data arc, an enable and a disable" -
     "TE_B three_state_disable positive_unate when{} rise<-rise {A 1}; fall<-rise {A 0}" \
     "TE_B three_state_enable negative_unate when{} rise<-fall {A 0}; fall<-fall {A 1}"]
 
+test characterise-arcs-einvp "einvp_1 is enabled by TE rising and disabled by TE falling" -body {
+    arc_lines [arcs_of axtune_einvp_1]
+} -result [list \
+    "A combinational negative_unate when{TE} rise<-fall {TE 1}; fall<-rise {TE 1}" \
+    "TE three_state_disable negative_unate when{} rise<-fall {A 1}; fall<-fall {A 0}" \
+    "TE three_state_enable positive_unate when{} rise<-rise {A 0}; fall<-rise {A 1}"]
+
 test characterise-arcs-mux2 "mux2_1 has its data arcs under the select and S both ways" -body {
     arc_lines [arcs_of axtune_mux2_1]
 } -result [list \

@@ -16,6 +16,9 @@ set instances {
     xebufn axtune_ebufn_2
     xmux2  axtune_mux2_1
     xmux4  axtune_mux4_1
+    xeinvp axtune_einvp_1
+    xmux2i axtune_mux2i_1
+    xmux2_2 axtune_mux2_2
     xtap   axtune_tap_1
     xfill1 axtune_fill_1
     xfill2 axtune_fill_2
@@ -231,7 +234,7 @@ foreach {instance cell} $instances {
 
 set top_netlist ""
 
-test symbols-netlist "xschem netlists the seven symbols of top.sch without an error" -body {
+test symbols-netlist "xschem netlists the ten symbols of top.sch without an error" -body {
     lassign [run_xschem [file join $cases top.sch] top $cells_folder] status output path
     set top_netlist [read_netlist $path]
     list $status [top_calls $top_netlist]
@@ -279,7 +282,7 @@ test symbols-check-plan "a plan without VNB fails the check" -body {
 
 # MISSING SYMBOL
 
-# A library of the seven cells in which axtune_mux4_1 has its schematic but no
+# A library of the ten cells in which axtune_mux4_1 has its schematic but no
 # symbol. xschem leaves out an instance whose symbol it cannot find, without a
 # message, and then exits with an error for the nets left open.
 test symbols-missing "a cell without a symbol has no call and fails the check" -body {

@@ -6,7 +6,7 @@ S {}
 E {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -400 0 0 {name=MP_INV
 W=0.6
-L=0.15
+L=0.2
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 820 -370 0 1 {name=l11 sig_type=std_logic lab=up0}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l12 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 -400 0 0 {name=MP_A0
 W=0.6
-L=0.15
+L=0.17
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 220 -120 0 1 {name=l19 sig_type=std_logic lab=up1}
 C {devices/lab_pin.sym} 220 -150 0 1 {name=l20 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -150 0 0 {name=MP_A1
 W=0.6
-L=0.15
+L=0.17
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -137,8 +137,8 @@ C {devices/lab_pin.sym} 780 100 0 0 {name=l42 sig_type=std_logic lab=XB}
 C {devices/lab_pin.sym} 820 130 0 1 {name=l43 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 820 100 0 1 {name=l44 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MN_OUT
-W=0.7
-L=0.15
+W=0.71
+L=0.17
 nf=1
 mult=1
 model=nfet_01v8

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -400 0 0 {name=MP_INV
-W=0.75
-L=0.15
+W=0.74
+L=0.18
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} 220 -370 0 1 {name=l3 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 220 -400 0 1 {name=l4 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -400 0 0 {name=MN_INV
 W=0.42
-L=0.15
+L=0.16
 nf=1
 mult=1
 model=nfet_01v8

@@ -26,6 +26,18 @@ N 300 860 300 900 {lab=fill1_VGND}
 N 300 740 300 700 {lab=fill1_VPWR}
 N 600 860 600 900 {lab=fill2_VGND}
 N 600 740 600 700 {lab=fill2_VPWR}
+N 1160 80 1160 120 {lab=einvp_VGND}
+N 1240 80 1240 120 {lab=einvp_VNB}
+N 1240 -80 1240 -120 {lab=einvp_VPB}
+N 1160 -80 1160 -120 {lab=einvp_VPWR}
+N 1160 480 1160 520 {lab=mux2i_VGND}
+N 1240 480 1240 520 {lab=mux2i_VNB}
+N 1240 320 1240 280 {lab=mux2i_VPB}
+N 1160 320 1160 280 {lab=mux2i_VPWR}
+N 1160 880 1160 920 {lab=mux2_2_VGND}
+N 1240 880 1240 920 {lab=mux2_2_VNB}
+N 1240 720 1240 680 {lab=mux2_2_VPB}
+N 1160 720 1160 680 {lab=mux2_2_VPWR}
 C {axtune_einvn_1/axtune_einvn_1.sym} 0 0 0 0 {name=xeinvn}
 C {devices/ipin.sym} -120 -20 0 0 {name=p1 lab=einvn_A}
 C {devices/ipin.sym} -120 20 0 0 {name=p2 lab=einvn_TE_B}
@@ -63,6 +75,32 @@ C {devices/iopin.sym} 640 600 0 0 {name=p30 lab=mux4_VNB}
 C {devices/iopin.sym} 640 280 0 0 {name=p31 lab=mux4_VPB}
 C {devices/iopin.sym} 560 280 0 1 {name=p32 lab=mux4_VPWR}
 C {devices/opin.sym} 720 440 0 0 {name=p33 lab=mux4_X}
+C {axtune_einvp_1/axtune_einvp_1.sym} 1200 0 0 0 {name=xeinvp}
+C {devices/ipin.sym} 1080 -20 0 0 {name=p40 lab=einvp_A}
+C {devices/ipin.sym} 1080 20 0 0 {name=p41 lab=einvp_TE}
+C {devices/iopin.sym} 1160 120 0 1 {name=p42 lab=einvp_VGND}
+C {devices/iopin.sym} 1240 120 0 0 {name=p43 lab=einvp_VNB}
+C {devices/iopin.sym} 1240 -120 0 0 {name=p44 lab=einvp_VPB}
+C {devices/iopin.sym} 1160 -120 0 1 {name=p45 lab=einvp_VPWR}
+C {devices/opin.sym} 1320 0 0 0 {name=p46 lab=einvp_Z}
+C {axtune_mux2i_1/axtune_mux2i_1.sym} 1200 400 0 0 {name=xmux2i}
+C {devices/ipin.sym} 1080 360 0 0 {name=p47 lab=mux2i_A0}
+C {devices/ipin.sym} 1080 380 0 0 {name=p48 lab=mux2i_A1}
+C {devices/ipin.sym} 1080 420 0 0 {name=p49 lab=mux2i_S}
+C {devices/iopin.sym} 1160 520 0 1 {name=p50 lab=mux2i_VGND}
+C {devices/iopin.sym} 1240 520 0 0 {name=p51 lab=mux2i_VNB}
+C {devices/iopin.sym} 1240 280 0 0 {name=p52 lab=mux2i_VPB}
+C {devices/iopin.sym} 1160 280 0 1 {name=p53 lab=mux2i_VPWR}
+C {devices/opin.sym} 1320 400 0 0 {name=p54 lab=mux2i_Y}
+C {axtune_mux2_2/axtune_mux2_2.sym} 1200 800 0 0 {name=xmux2_2}
+C {devices/ipin.sym} 1080 760 0 0 {name=p55 lab=mux2_2_A0}
+C {devices/ipin.sym} 1080 780 0 0 {name=p56 lab=mux2_2_A1}
+C {devices/ipin.sym} 1080 820 0 0 {name=p57 lab=mux2_2_S}
+C {devices/iopin.sym} 1160 920 0 1 {name=p58 lab=mux2_2_VGND}
+C {devices/iopin.sym} 1240 920 0 0 {name=p59 lab=mux2_2_VNB}
+C {devices/iopin.sym} 1240 680 0 0 {name=p60 lab=mux2_2_VPB}
+C {devices/iopin.sym} 1160 680 0 1 {name=p61 lab=mux2_2_VPWR}
+C {devices/opin.sym} 1320 800 0 0 {name=p62 lab=mux2_2_X}
 C {axtune_tap_1/axtune_tap_1.sym} 0 800 0 0 {name=xtap}
 C {devices/iopin.sym} 0 900 0 0 {name=p34 lab=tap_VGND}
 C {devices/iopin.sym} 0 700 0 0 {name=p35 lab=tap_VPWR}
