@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -400 0 0 {name=MP_INV
-W=0.42
-L=0.15
+W=0.43
+L=0.18
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} 220 -370 0 1 {name=l3 sig_type=std_logic lab=TE_B}
 C {devices/lab_pin.sym} 220 -400 0 1 {name=l4 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -400 0 0 {name=MN_INV
 W=0.42
-L=0.15
+L=0.17
 nf=1
 mult=1
 model=nfet_01v8
@@ -29,8 +29,8 @@ C {devices/lab_pin.sym} 480 -400 0 0 {name=l6 sig_type=std_logic lab=TE}
 C {devices/lab_pin.sym} 520 -370 0 1 {name=l7 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 520 -400 0 1 {name=l8 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 -400 0 0 {name=MP_A
-W=0.98
-L=0.15
+W=1.05
+L=0.18
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -41,8 +41,8 @@ C {devices/lab_pin.sym} 780 -400 0 0 {name=l10 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 820 -370 0 1 {name=l11 sig_type=std_logic lab=up_middle}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l12 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 -400 0 0 {name=MP_TE
-W=0.98
-L=0.15
+W=1.05
+L=0.18
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 1080 -400 0 0 {name=l14 sig_type=std_logic lab=TE_B}
 C {devices/lab_pin.sym} 1120 -370 0 1 {name=l15 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 1120 -400 0 1 {name=l16 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -150 0 0 {name=MN_TE
-W=0.49
+W=0.48
 L=0.15
 nf=1
 mult=1
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 180 -150 0 0 {name=l18 sig_type=std_logic lab=TE}
 C {devices/lab_pin.sym} 220 -120 0 1 {name=l19 sig_type=std_logic lab=down_middle}
 C {devices/lab_pin.sym} 220 -150 0 1 {name=l20 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -150 0 0 {name=MN_A
-W=0.49
+W=0.48
 L=0.15
 nf=1
 mult=1
