@@ -9,6 +9,11 @@ set function {Y = !(S ? A1 : A0)}
 # a pfet middle node reaches 0 V only in the deselected branch with its data
 # input at 0 and the other input at 1. The deselected branch's nfets are an
 # off stack of two whenever its data input is 0.
+#
+# The stacks start at 1.0 um (pfets) and 0.6 um (nfets). The first sizing
+# run found no other stack size within 8 tracks that was both within the
+# delay bound and less leaky, so it sized only the select inverter. Of its
+# 214 moves of the stack groups, 208 took the cell to 9 tracks or more.
 set pins {
     A0   {direction input  side left}
     A1   {direction input  side left}
@@ -31,8 +36,10 @@ set groups {
 }
 
 # The disagreement d of each corner between the delay ratio of make measure
-# and that of benches/sleep_mux2i_1.sp. The sizing loop holds itself to
-# 1.10 / (1 + d).
-set delay_disagreement {tt_025C_1v80 0.00000 ss_100C_1v60 0.00000}
+# and that of benches/sleep_mux2i_1.sp, as make disagreement reported it on
+# the sized cell, in the work tree of the commit that wrote its sizes back.
+# The sizing run held itself to 1.10 with d at zero. The sizing loop holds
+# itself to 1.10 / (1 + d).
+set delay_disagreement {tt_025C_1v80 -0.00001 ss_100C_1v60 -0.00001}
 
 set area_bound 8

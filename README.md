@@ -2,13 +2,13 @@
 
 axtune is a library of pitch-matched SKY130 bus-multiplexer cells and the Tcl tool that makes them. The cells are sized for the lowest sleep leakage, and each one fits the 4.08 um slice pitch of a datapath. The source of a cell is a transistor-level xschem schematic. axtune lays the cell out by the polycell method of "A Polycell Layout Method with Automatic Cell Generation" (section 3, part 3), has Magic draw it, and writes its LEF.
 
-The design is in the project's architecture note and design review, and `doc/design_review.rst` holds the review table with the latest result of each finding. This release step holds the generator core, the four first logic cells `axtune_einvn_1`, `axtune_mux2_1`, `axtune_ebufn_2` and `axtune_mux4_1`, the tap cell `axtune_tap_1`, the fill cells `axtune_fill_1` and `axtune_fill_2`, the characteriser that writes the logic cells' Liberty at two corners and their Verilog models, the sizing loop, an xschem symbol for every cell, a datasheet for every logic cell, and the 16-bit bus slice `bus4_16`, placed by axtune and routed by OpenROAD.
+The design is in the project's architecture note and design review, and `doc/design_review.rst` holds the review table with the latest result of each finding. This release step holds the generator core, seven of the nine logic cells (`axtune_einvn_1`, `axtune_mux2_1`, `axtune_ebufn_2`, `axtune_mux4_1`, `axtune_einvp_1`, `axtune_mux2i_1` and `axtune_mux2_2`), the tap cell `axtune_tap_1`, the fill cells `axtune_fill_1` and `axtune_fill_2`, the characteriser that writes the logic cells' Liberty at two corners and their Verilog models, the sizing loop, an xschem symbol for every cell, a datasheet for every logic cell, and the 16-bit bus slice `bus4_16`, placed by axtune and routed by OpenROAD.
 
 ## Cells
 
 The generator places gates and diffusion contacts at the kit's rule distances on Magic's 5 nm grid. Only the pins and the cell width sit on the 0.46 um track grid. Each plan report, `build/plan/CELL.report`, splits the width into gate pitches, contacts, width changes, uncontacted nodes, diffusion breaks, end margins, channel clearances and the rounding to whole tracks, and compares the width with the area bound in `cells/CELL/cell.tcl`. The bound is the hd neighbour's width in whole tracks. A cell over its bound still builds, and `signoff/pending` must then hold a width row for it.
 
-These widths come from the plan reports of `make update` in the work tree of the commit that wrote axtune_ebufn_2's sizes back.
+These widths come from the plan reports of `make update` in the work tree of the commit that wrote axtune_einvp_1's sizes back.
 
 | cell | width (um) | tracks | bound (tracks) | hd neighbour (um) |
 |---|---|---|---|---|
@@ -16,11 +16,14 @@ These widths come from the plan reports of `make update` in the work tree of the
 | axtune_mux2_1 | 4.14 | 9 | 9 | 4.14 |
 | axtune_ebufn_2 | 4.14 | 9 | 9 | 4.14 |
 | axtune_mux4_1 | 9.66 | 21 | 21 | 9.66 |
+| axtune_einvp_1 | 2.30 | 5 | 5 | 2.30 |
+| axtune_mux2i_1 | 3.68 | 8 | 8 | 3.68 |
+| axtune_mux2_2 | 4.14 | 9 | 9 | 4.14 |
 | axtune_tap_1 | 0.46 | 1 | none | none |
 | axtune_fill_1 | 0.46 | 1 | none | none |
 | axtune_fill_2 | 0.92 | 2 | none | none |
 
-The width of axtune_einvn_1 splits into contacts 0.43, width changes 0.58, uncontacted nodes 0.36, end margins 0.56, channel clearances 0.31 and rounding 0.06 um. That of axtune_mux2_1 splits into contacts 1.775, width changes 0.485, uncontacted nodes 0.73, end margins 0.56 and channel clearances 0.59 um. That of axtune_ebufn_2 splits into contacts 1.415, width changes 1.44, end margins 0.56, channel clearances 0.485 and rounding 0.24 um, and that of axtune_mux4_1 into gate pitches 0.82, contacts 2.79, width changes 2.505, uncontacted nodes 1.445, end margins 0.56, channel clearances 1.15 and rounding 0.39 um. The channel clearances keep poly pads, li1 branches and met1 landings of different nets apart where the diffusion rules alone would put them closer. Every cell is within its bound.
+The width of axtune_einvn_1 splits into contacts 0.43, width changes 0.58, uncontacted nodes 0.36, end margins 0.56, channel clearances 0.31 and rounding 0.06 um. That of axtune_mux2_1 splits into contacts 1.775, width changes 0.485, uncontacted nodes 0.73, end margins 0.56 and channel clearances 0.59 um. That of axtune_ebufn_2 splits into contacts 1.415, width changes 1.44, end margins 0.56, channel clearances 0.485 and rounding 0.24 um, and that of axtune_mux4_1 into gate pitches 0.82, contacts 2.79, width changes 2.505, uncontacted nodes 1.445, end margins 0.56, channel clearances 1.15 and rounding 0.39 um. axtune_einvp_1 splits into contacts 0.44, width changes 0.505, uncontacted nodes 0.39, end margins 0.56, channel clearances 0.285 and rounding 0.12 um, axtune_mux2i_1 into contacts 1.295, width changes 0.49, uncontacted nodes 0.72, end margins 0.56 and channel clearances 0.615 um, and axtune_mux2_2 into contacts 1.775, width changes 0.485, uncontacted nodes 0.73, end margins 0.56 and channel clearances 0.59 um. The channel clearances keep poly pads, li1 branches and met1 landings of different nets apart where the diffusion rules alone would put them closer. Every cell is within its bound.
 
 Before the arrangement search, axtune_ebufn_2 was 11 tracks at its first sizes, against the bound of 9. At those sizes the search ends complete at 10 tracks after 956 nodes, and the cell now reaches 9 tracks with its enable devices at the rails (below). In the plan reports of the clean-clone run of `.ci/run` at 52d9629 no cell searches, since each greedy choice is within its bound, and the plan step takes 0.12 (einvn_1), 0.35 (mux2_1), 0.49 (ebufn_2) and 1.16 CPU-seconds (mux4_1).
 
@@ -30,13 +33,19 @@ axtune_ebufn_2 inverts A and TE_B and drives Z from a stack of two pfets and two
 
 axtune_mux4_1 selects by S0 with four clocked inverters onto two inner nodes and by S1 with two more clocked inverters, which drive X. Each network is one Euler path of 14 edges. Its output stage is a stack of two at 0.84 um (pfets) and 0.5 um (nfets), the widest at which its channel routes within the 21 tracks of the hd cell. `cells/axtune_mux4_1/cell.tcl` says why it does not use the hd cell's transmission gates.
 
+axtune_einvp_1 is axtune_einvn_1 with the enable inverted. Its enable inverter makes TE_B from TE, so in sleep (TE = 0) that inverter's output sits at VPWR and adds no pfet drain at 0 V. The output stack keeps the enable devices next to Z, as in axtune_einvn_1.
+
+axtune_mux2i_1 is the two clocked inverters of axtune_mux2_1 driving Y directly, with the select devices at the rails. The sizing loop kept the stacks at the starting 1.0 um (pfets) and 0.6 um (nfets) and sized only the select inverter. Of the 214 moves that it tried on the four stack groups, 208 took the cell over its bound of 8 tracks, 2 did not route, 2 were over the delay bound and the other 2 leaked more.
+
+axtune_mux2_2 is axtune_mux2_1 with a stronger output inverter for 20 fF. Two fingers per output device take 11 tracks in every plan that we tried, so the output is one finger of each, 1.5 um (pfet) over 0.71 um (nfet), with inner pfets of 0.6 um so that the channel still routes in 9 tracks. `cells/axtune_mux2_2/cell.tcl` gives the plans that we scanned.
+
 When the channel router refuses an arrangement, the generator repairs it by splitting a shared gate column, moving two shapes of different nets apart, or moving a port pin to its next track. It first takes the narrowest repair of each round for every orientation of the sub-cells. Only when that greedy result is over the area bound, or refused, does a depth-first search over the same repairs run. The search takes the repairs in their sorted order, places each state (an orientation with its columns, clearances and port tracks) once however it was reached, cuts a branch as soon as it is as wide as the best arrangement found, and stops at the first arrangement within the area bound. It ends after 2,000 nodes, counted and never timed, where a node is one placement and at most one channel route. A search that ends at that limit keeps the narrowest arrangement that it found. The plan report gives the nodes used, whether the search was complete, and the plan's CPU time.
 
 The channel between the rows is as high as the narrowest devices allow. A wider device blocks the channel tracks that come within the pad clearance of its diffusion, over its length, so a wide output stage costs tracks only beside itself.
 
 The fill cells hold the rails, the n-well and the implant and HVTP hints of a logic cell across their whole width, so that wells and implants run on through a gap in a row. They have no devices, and their LEF class is `CORE SPACER`. In every cell the implant hints reach 0.19 um past each rail, NSDM at VGND and PSDM at VPWR, as in the kit's cells, and the tap keeps those strips too.
 
-Each cell has an xschem symbol, `cells/CELL/CELL.sym`, so that a schematic above it can place the cell. The symbol of a logic cell is a box with the inputs on the left, the output on the right, VPWR and VPB on top and VGND and VNB below. The tap and fill cells have a smaller box with VPWR on top and VGND below. xschem takes the port order of a cell's `.subckt` from the symbol beside its schematic, in every netlist it writes, the Makefile's too. We therefore list the pins of each symbol in the order that xschem gives the schematic alone. `tests/symbols.test` places all seven symbols in `tests/cases/symbols/top.sch`, netlists it, and holds each call against the cell's `.subckt` and the pins of its `cell.tcl`.
+Each cell has an xschem symbol, `cells/CELL/CELL.sym`, so that a schematic above it can place the cell. The symbol of a logic cell is a box with the inputs on the left, the output on the right, VPWR and VPB on top and VGND and VNB below. The tap and fill cells have a smaller box with VPWR on top and VGND below. xschem takes the port order of a cell's `.subckt` from the symbol beside its schematic, in every netlist it writes, the Makefile's too. We therefore list the pins of each symbol in the order that xschem gives the schematic alone. `tests/symbols.test` places all ten symbols in `tests/cases/symbols/top.sch`, netlists it, and holds each call against the cell's `.subckt` and the pins of its `cell.tcl`.
 
 ## Liberty and Verilog
 
@@ -73,7 +82,7 @@ The Verilog model of a cell is its function from `cell.tcl` with a specify block
 
 The specification's rows judge separate decks, `benches/sleep_CELL.sp`, written by hand. Each deck drives the axtune cell and its hd neighbour from the same inputs and prints `leak_ratio`, `delay_ratio` and the axtune cell's absolute leakage `leak`. Its post script `benches/leak_agreement.tcl` prints `leak_agreement`, the deck's absolute leakage over that of `make measure`, which our own rows hold between 0.95 and 1.05. After `signoff run`, `make disagreement` writes `build/measure/disagreement.report` with d, the deck's delay ratio over that of `make measure` less 1, for each cell and corner. The sizing loop will hold itself to 1.10 / (1 + d), with d from `cells/CELL/cell.tcl`.
 
-These figures come from `make measure` on the cells of the second sizing runs, in the work tree of the commit that wrote them back. Currents are in pA and delays in ps.
+These figures come from `make measure` in `make update`, in the work tree of the commit that wrote axtune_einvp_1's sizes back, on the four first cells of their second sizing runs and the three later cells of their first. Currents are in pA and delays in ps.
 
 | cell | corner | leakage | hd leakage | leak ratio | delay | hd delay | delay ratio | energy ratio |
 |---|---|---|---|---|---|---|---|---|
@@ -85,8 +94,14 @@ These figures come from `make measure` on the cells of the second sizing runs, i
 | ebufn_2 | ss | 6.77 | 11.96 | 0.566 | 449.8 | 409.2 | 1.099 | 1.067 |
 | mux4_1 | tt | 6.42 | 13.81 | 0.465 | 677.8 | 685.7 | 0.989 | 0.834 |
 | mux4_1 | ss | 13.14 | 19.06 | 0.689 | 1117.9 | 1226.0 | 0.912 | 0.862 |
+| einvp_1 | tt | 0.37 | 1.53 | 0.240 | 282.6 | 258.5 | 1.093 | 1.677 |
+| einvp_1 | ss | 3.31 | 6.81 | 0.485 | 416.4 | 381.4 | 1.092 | 1.598 |
+| mux2i_1 | tt | 3.96 | 4.51 | 0.877 | 318.2 | 294.5 | 1.080 | 1.028 |
+| mux2i_1 | ss | 11.19 | 12.50 | 0.895 | 471.4 | 429.8 | 1.097 | 1.031 |
+| mux2_2 | tt | 3.87 | 4.53 | 0.854 | 433.0 | 398.6 | 1.086 | 0.799 |
+| mux2_2 | ss | 9.41 | 11.18 | 0.842 | 664.0 | 619.1 | 1.073 | 0.805 |
 
-Before and after sizing, each ratio against the hd neighbour. The unsized figures come from `make measure` in the clean-clone run of `.ci/run` at 250d643, except for ebufn_2, whose start with its enable devices at the rails was measured by `make measure` before its first sizing run. The first runs' figures are those that this README gave before the second runs, from `make measure` in the work tree of the commit that wrote ebufn_2's first-run sizes back, and the second runs' come from the table above. Width is in tracks of 0.46 um, against the hd neighbour's.
+Before and after sizing, each ratio against the hd neighbour. The unsized figures come from `make measure` in the clean-clone run of `.ci/run` at 250d643, those of einvp_1, mux2i_1 and mux2_2 from `make measure` in the work tree of 89f9b44, which drew them at their starting sizes, except for ebufn_2, whose start with its enable devices at the rails was measured by `make measure` before its first sizing run. The first runs' figures are those that this README gave before the second runs, from `make measure` in the work tree of the commit that wrote ebufn_2's first-run sizes back, and the second runs' come from the table above. Width is in tracks of 0.46 um, against the hd neighbour's.
 
 | cell | leak tt | leak ss | delay tt | delay ss | width |
 |---|---|---|---|---|---|
@@ -103,8 +118,14 @@ Before and after sizing, each ratio against the hd neighbour. The unsized figure
 | mux4_1 unsized | 0.984 | 0.916 | 0.855 | 0.825 | 21 / 21 |
 | mux4_1 first run | 0.703 | 0.708 | 0.976 | 0.910 | 21 / 21 |
 | mux4_1 second run | 0.465 | 0.689 | 0.989 | 0.912 | 21 / 21 |
+| einvp_1 unsized | 1.000 | 0.607 | 1.015 | 0.968 | 5 / 5 |
+| einvp_1 first run | 0.240 | 0.485 | 1.093 | 1.092 | 5 / 5 |
+| mux2i_1 unsized | 0.989 | 0.932 | 1.073 | 1.087 | 8 / 8 |
+| mux2i_1 first run | 0.877 | 0.895 | 1.080 | 1.097 | 8 / 8 |
+| mux2_2 unsized | 0.974 | 0.959 | 1.018 | 1.017 | 9 / 9 |
+| mux2_2 first run | 0.854 | 0.842 | 1.086 | 1.073 | 9 / 9 |
 
-The decks give the same ratios to four places, and every d lies within 0.0001 of zero. All four cells meet both of their rows at both corners.
+The decks give the same ratios to four places, and every d lies within 0.0001 of zero. All seven cells meet both of their rows at both corners.
 
 `make check` compares one point of each kind of figure with a second calculation. It sums the four supply currents of an `.op` run at mux2_1's worst vectors by hand, for its leakage ratio, and it interpolates both cells' Liberty tables at 100 ps and 10 fF, for its delay ratio (`tests/built/measure.test`). It also measures each cell's committed layout as the sizing loop does, in one ngspice process per corner at every side state, and holds the leakage, delay, disable time, energy and every arc's delay within 0.5 % of `make measure` (`tests/built/size.test`).
 
@@ -164,6 +185,16 @@ The second runs started from the first runs' sizes, with the second key, the cap
 
 No point that a round timed at the last accepted point's side states failed a bound when it was timed again at every side state.
 
+The first runs of einvp_1, mux2i_1 and mux2_2 started from their unsized schematics with the loop of the second runs, at the code of 89f9b44. The three shared the 8 cores with each other and with a build of the slices in another work tree.
+
+| cell | evaluations | timed again | refused | end | wall | CPU-minutes | AXTUNE_JOBS |
+|---|---|---|---|---|---|---|---|
+| einvp_1 | 242 | 11 | 27 | converged after 12 rounds | 1036.1 s | 19.63 | 1 |
+| mux2i_1 | 312 | 9 | 227 | converged after 12 rounds | 549.2 s | 16.96 | 2 |
+| mux2_2 | 238 | 5 | 146 | converged after 8 rounds | 584.8 s | 18.87 | 2 |
+
+Here too no point failed a bound when it was timed again at every side state.
+
 One evaluation of each cell's first-run point on an otherwise idle machine took these CPU-seconds, from the stage line of `tclsh axtune/axtune.tcl size-eval` in work trees of ae70529 (before) and of 962b049 and 83bb510 (after). About 3.4 s of each is xschem, the plan, Magic and `signoff extract`. Timed again at every side state, on the layout of the first evaluation, mux4_1 takes 58 to 66 CPU-seconds and the others 1 to 3.
 
 | cell | before | after, at the last accepted point's side states |
@@ -175,7 +206,7 @@ One evaluation of each cell's first-run point on an otherwise idle machine took 
 
 The ranges are two timings of the same evaluation at 962b049 and 83bb510, whose only change frees each transient's plot, and they show the spread of the machine.
 
-Chosen sizes, W / L in um, one finger each unless the table says otherwise. The first runs' sizes are those before, the second runs' after.
+Chosen sizes, W / L in um, one finger each unless the table says otherwise. For the four first cells the first runs' sizes are those before and the second runs' after. For einvp_1, mux2i_1 and mux2_2 the starting sizes are before and their first runs' after.
 
 | cell | group | before | after |
 |---|---|---|---|
@@ -209,6 +240,24 @@ Chosen sizes, W / L in um, one finger each unless the table says otherwise. The 
 | mux4_1 | output_select_pull_down (MN_S1B_M0, MN_S1_M1) | 0.46 / 0.15 | 0.46 / 0.15 |
 | mux4_1 | inverter_pull_up (MP_S0B, MP_S1B) | 0.49 / 0.18 | 0.85 / 0.25 |
 | mux4_1 | inverter_pull_down (MN_S0B, MN_S1B) | 0.42 / 0.15 | 0.42 / 0.17 |
+| einvp_1 | output_pull_up (MP_A, MP_TE) | 0.98 / 0.15 | 1.05 / 0.18 |
+| einvp_1 | output_pull_down (MN_A, MN_TE) | 0.49 / 0.15 | 0.48 / 0.15 |
+| einvp_1 | enable_pull_up (MP_INV) | 0.42 / 0.15 | 0.43 / 0.18 |
+| einvp_1 | enable_pull_down (MN_INV) | 0.42 / 0.15 | 0.42 / 0.17 |
+| mux2i_1 | data_pull_up (MP_A0, MP_A1) | 1.00 / 0.15 | 1.00 / 0.15 |
+| mux2i_1 | data_pull_down (MN_A0, MN_A1) | 0.60 / 0.15 | 0.60 / 0.15 |
+| mux2i_1 | select_pull_up (MP_S, MP_SB) | 1.00 / 0.15 | 1.00 / 0.15 |
+| mux2i_1 | select_pull_down (MN_S, MN_SB) | 0.60 / 0.15 | 0.60 / 0.15 |
+| mux2i_1 | inverter_pull_up (MP_INV) | 0.75 / 0.15 | 0.74 / 0.18 |
+| mux2i_1 | inverter_pull_down (MN_INV) | 0.42 / 0.15 | 0.42 / 0.16 |
+| mux2_2 | data_pull_up (MP_A0, MP_A1) | 0.60 / 0.15 | 0.60 / 0.17 |
+| mux2_2 | data_pull_down (MN_A0, MN_A1) | 0.42 / 0.15 | 0.42 / 0.15 |
+| mux2_2 | select_pull_up (MP_S, MP_SB) | 0.60 / 0.15 | 0.60 / 0.15 |
+| mux2_2 | select_pull_down (MN_S, MN_SB) | 0.42 / 0.15 | 0.42 / 0.15 |
+| mux2_2 | inverter_pull_up (MP_INV) | 0.60 / 0.15 | 0.60 / 0.20 |
+| mux2_2 | inverter_pull_down (MN_INV) | 0.42 / 0.15 | 0.42 / 0.15 |
+| mux2_2 | output_pull_up (MP_OUT) | 1.50 / 0.15 | 1.50 / 0.15 |
+| mux2_2 | output_pull_down (MN_OUT) | 0.70 / 0.15 | 0.71 / 0.17 |
 
 In einvn_1 the longer enable pfet takes the most leakage out, since its drain sits at 0 V in sleep. Its second run found no better point, since its ss delay ratio of 1.098 is at the bound and every move that lowers the leakage slows it.
 
@@ -220,7 +269,9 @@ ebufn_2 starts from the kit's output stage with its enable devices at the rails,
 
 The delay figure of the specification is the cell's slowest arc over the hd cell's slowest arc, so a single arc may be slower than the bound. In ebufn_2 the enable arc TE_B fall to Z fall is 1.45 (tt) and 1.55 (ss) times the hd cell's, since the enable inverter's pfet is 0.36 um long. The datasheet gives every arc.
 
-All four second runs converged. The median of the four cells' larger leakage ratios is 0.66, against 0.67 after the first runs and the architecture's aim of 0.2 or less. The ss figure is the larger ratio of every cell, and at ss most of the leakage is drain junction current (the architecture's Sizing loop section), which sizing moves little.
+In einvp_1 longer output pfets (0.18 um) and a longer enable inverter took the tt figure from 1.00 to 0.24, and the ss figure went from 0.61 to 0.49. Both delay ratios end near the bound, at 1.093 and 1.092. In mux2_2 the longer data pfets, inverter pfet and output nfet took both figures to about 0.85. Its 9 tracks hold an output of one finger each, which leaves the loop little room. mux2i_1 is held by its 8 tracks (above).
+
+All four second runs and the three first runs of the later cells converged. The median of the four first cells' larger leakage ratios is 0.66, against 0.67 after their first runs and the architecture's aim of 0.2 or less. Over all seven cells the median of the larger ratios is 0.689 (mux4_1). The ss figure is the larger ratio of every cell, and at ss most of the leakage is drain junction current (the architecture's Sizing loop section), which sizing moves little.
 
 ## Bus slice
 
