@@ -127,9 +127,11 @@ size: build/size/devices.csv build-measure
 	@$(STAGE) size-$(CELL) tclsh axtune/axtune.tcl size $(CELL)
 
 # BUS SLICE
-# The placement writes the netlist, the DEF of the placed order and that of
-# the listed order, which is routed too for the comparison in the report.
-SLICE := bus4_16
+# The placement writes each slice's netlist and the DEF of the block, its
+# slices side by side, in the placed order and in the listed order, which is
+# routed too for the comparison in the report.
+BLOCK := bus_block
+SLICES := bus4_16 bus2_16
 SLICE_LEF := build/lef/axtune_bit.lef $(foreach cell,$(CELLS),build/lef/$(cell).lef)
 SLICE_MODELS := $(foreach cell,$(LOGIC_CELLS),build/verilog/$(cell).v)
 TECHNOLOGY_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
@@ -138,39 +140,45 @@ slice:
 	@$(STAGE) slice $(MAKE) --no-print-directory build-slice
 
 .PHONY: build-slice
-build-slice: build/slice/$(SLICE).odb build/slice/$(SLICE).gds build/slice/simulation.log build/slice/$(SLICE).report
+build-slice: build/slice/$(BLOCK).odb build/slice/$(BLOCK).gds $(foreach slice,$(SLICES),build/slice/$(slice).simulation.log) \
+	build/slice/$(BLOCK).report
 
 build/gds/%.gds: build/mag/%.mag flow/cell_gds.tcl
 	@mkdir -p build/gds
 	AXTUNE_CELL=$* AXTUNE_GDS_FOLDER=build/gds magic -dnull -noconsole -rcfile $(MAGICRC) flow/cell_gds.tcl > build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
 	@test -s $@
 
-build/slice/$(SLICE).v build/slice/$(SLICE).def build/slice/listed/$(SLICE).def build/slice/$(SLICE).place &: \
-		slices/$(SLICE)/slice.tcl $(SLICE_LEF) axtune/place.tcl axtune/axtune.tcl axtune/template.tcl $(foreach cell,$(CELLS),cells/$(cell)/cell.tcl)
+build/slice/$(BLOCK).def build/slice/listed/$(BLOCK).def build/slice/$(BLOCK).place $(foreach slice,$(SLICES),build/slice/$(slice).v) &: \
+		slices/block.tcl $(foreach slice,$(SLICES),slices/$(slice)/slice.tcl) $(SLICE_LEF) axtune/place.tcl axtune/def.tcl \
+		axtune/axtune.tcl axtune/template.tcl $(foreach cell,$(CELLS),cells/$(cell)/cell.tcl)
 	@rm -rf build/slice && mkdir -p build/slice/listed
-	tclsh axtune/axtune.tcl slice slices/$(SLICE)/slice.tcl build/lef build/slice
+	tclsh axtune/axtune.tcl block slices/block.tcl build/lef build/slice
 
-build/slice/simulation.log: build/slice/$(SLICE).v slices/$(SLICE)/$(SLICE)_test.v flow/simulate.tcl $(SLICE_MODELS)
-	tclsh flow/simulate.tcl $(SLICE)_test $@ slices/$(SLICE)/$(SLICE)_test.v build/slice/$(SLICE).v $(SLICE_MODELS)
+# A pattern rule substitutes only the first %, so each slice gets its own rule.
+define simulation_rule
+build/slice/$(1).simulation.log: build/slice/$(1).v slices/$(1)/$(1)_test.v flow/simulate.tcl $$(SLICE_MODELS)
+	tclsh flow/simulate.tcl $(1)_test $$@ slices/$(1)/$(1)_test.v build/slice/$(1).v $$(SLICE_MODELS)
+endef
+$(foreach slice,$(SLICES),$(eval $(call simulation_rule,$(slice))))
 
 # Each route writes its database, routed DEF and DRC report in its folder.
-build/slice/%/$(SLICE).odb: build/slice/%/$(SLICE).def flow/slice.tcl $(SLICE_LEF)
+build/slice/%/$(BLOCK).odb: build/slice/%/$(BLOCK).def flow/slice.tcl $(SLICE_LEF)
 	@$(STAGE) route-$* sh -c 'AXTUNE_SLICE_DEF=$< AXTUNE_SLICE_RUN=build/slice/$* AXTUNE_SLICE_LEF="$(SLICE_LEF)" \
 		openroad -no_init -threads 1 -exit flow/slice.tcl > build/slice/$*/openroad.log 2>&1' \
 		|| { tail -30 build/slice/$*/openroad.log; exit 1; }
 
-build/slice/placed/$(SLICE).def: build/slice/$(SLICE).def
+build/slice/placed/$(BLOCK).def: build/slice/$(BLOCK).def
 	@mkdir -p build/slice/placed
 	cp $< $@
 
-build/slice/$(SLICE).odb: build/slice/placed/$(SLICE).odb
+build/slice/$(BLOCK).odb: build/slice/placed/$(BLOCK).odb
 	cp $< $@
 
-build/slice/$(SLICE).gds: build/slice/placed/$(SLICE).odb $(foreach cell,$(CELLS),build/gds/$(cell).gds) flow/slice_gds.py
-	$(PYTHON_EXE) flow/slice_gds.py build/slice/placed/$(SLICE).routed.def $@ build/gds $(TECHNOLOGY_LEF) $(SLICE_LEF)
+build/slice/$(BLOCK).gds: build/slice/placed/$(BLOCK).odb $(foreach cell,$(CELLS),build/gds/$(cell).gds) flow/slice_gds.py
+	$(PYTHON_EXE) flow/slice_gds.py build/slice/placed/$(BLOCK).routed.def $@ build/gds $(TECHNOLOGY_LEF) $(SLICE_LEF)
 
-build/slice/$(SLICE).report: build/slice/placed/$(SLICE).odb build/slice/listed/$(SLICE).odb axtune/place.tcl axtune/axtune.tcl
-	tclsh axtune/axtune.tcl slice-report slices/$(SLICE)/slice.tcl build/lef build/slice/placed build/slice/listed $@
+build/slice/$(BLOCK).report: build/slice/placed/$(BLOCK).odb build/slice/listed/$(BLOCK).odb axtune/place.tcl axtune/def.tcl axtune/axtune.tcl
+	tclsh axtune/axtune.tcl block-report slices/block.tcl build/lef build/slice/placed build/slice/listed $@
 	@cat $@
 
 unit:
@@ -223,7 +231,7 @@ update: all
 	@mkdir -p lib verilog
 	cp $(foreach corner,$(CORNERS),build/lib/axtune__$(corner).lib) lib/
 	cp $(foreach cell,$(CELLS),build/verilog/$(cell).v) verilog/
-	cp build/slice/$(SLICE).v slices/$(SLICE)/
+	for slice in $(SLICES); do cp build/slice/$$slice.v slices/$$slice/ || exit 1; done
 	@mkdir -p datasheets
 	cp $(foreach cell,$(LOGIC_CELLS),build/datasheets/$(cell).md build/datasheets/$(cell).svg) datasheets/
 

@@ -1,5 +1,5 @@
 set axtune_root [file dirname [file dirname [file normalize [info script]]]]
-foreach step {template netlist euler order channel arrange draw views function characterise measure place size evaluate datasheet} {
+foreach step {template netlist euler order channel arrange draw views function characterise measure place def size evaluate datasheet} {
     source [file join $axtune_root axtune $step.tcl]
 }
 
@@ -18,7 +18,8 @@ proc usage {} {
        tclsh axtune/axtune.tcl size-eval CELL REQUEST FOLDER
        tclsh axtune/axtune.tcl size-corner CELL CORNER FOLDER
        tclsh axtune/axtune.tcl slice DESCRIPTION LEF_FOLDER OUT_FOLDER
-       tclsh axtune/axtune.tcl slice-report DESCRIPTION LEF_FOLDER PLACED_RUN LISTED_RUN REPORT_OUT"
+       tclsh axtune/axtune.tcl block DESCRIPTION LEF_FOLDER OUT_FOLDER
+       tclsh axtune/axtune.tcl block-report DESCRIPTION LEF_FOLDER PLACED_RUN LISTED_RUN REPORT_OUT"
     exit 2
 }
 
@@ -62,20 +63,17 @@ proc commit_record {cell summary comments} {
     close $channel
 }
 
-# Places a slice by the one-dimensional placement and writes its netlist,
-# the DEF of that placement and the DEF of the listed order.
-proc place_slice {description lef_folder out_folder} {
-    global axtune_root
-    set slice [axtune::place::read_slice $description $axtune_root]
+# The placed and the listed row of a slice, each as its row and trunks, with
+# the cells' LEF abstracts and the lines of the placement report.
+proc slice_rows {slice lef_folder} {
     lassign [axtune::place::bit_nets $slice] cells left right
     set placement [axtune::place::order $cells $left $right]
     axtune::place::check_tracks $placement
     set listed [axtune::place::listed $cells $left $right]
-    set macros [axtune::place::read_macros $slice $lef_folder]
-    set name [dict get $slice name]
+    set macros [axtune::def::read_macros $slice $lef_folder]
+    set rows [dict create]
     set lines {}
-    set outputs {}
-    foreach {title folder result} [list placed $out_folder $placement listed [file join $out_folder listed] $listed] {
+    foreach {title result} [list placed $placement listed $listed] {
         set row [axtune::place::row $slice [dict get $result order] $macros]
         set trunks [axtune::place::trunks $slice $row $macros]
         lappend lines {*}[axtune::place::report_lines $title $result]
@@ -83,26 +81,75 @@ proc place_slice {description lef_folder out_folder} {
         dict for {port trunk} $trunks {
             lappend lines "$title trunk $port: met2 at [lindex $trunk 2] um over [lindex $trunk 0]/[lindex $trunk 1]"
         }
-        lappend outputs [list $row $trunks [file join $folder $name.def]]
+        dict set rows $title [list $row $trunks]
     }
+    return [list $rows $macros $lines]
+}
+
+# Places a slice by the one-dimensional placement and writes its netlist,
+# the DEF of that placement and the DEF of the listed order.
+proc place_slice {description lef_folder out_folder} {
+    global axtune_root
+    set slice [axtune::place::read_slice $description $axtune_root]
+    lassign [slice_rows $slice $lef_folder] rows macros lines
+    set name [dict get $slice name]
 
     # Nothing is written until both rows are made.
-    foreach output $outputs {
-        lassign $output row trunks path
-        axtune::place::write_def $slice $row $trunks $macros $path
+    foreach {title folder} [list placed $out_folder listed [file join $out_folder listed]] {
+        lassign [dict get $rows $title] row trunks
+        axtune::def::write_def $name [list [dict create slice $slice row $row trunks $trunks x 0.0 prefix ""]] \
+            $macros [file join $folder $name.def]
     }
-    axtune::place::write_verilog $slice $description [file join $out_folder $name.v]
+    axtune::def::write_verilog $slice $description [file join $out_folder $name.v]
     set channel [open [file join $out_folder $name.place] w]
     puts $channel [join $lines \n]
     close $channel
     return $lines
 }
 
-# The figures of one routed row: the router's wire length and vias, read
+# Places each slice of a block by the one-dimensional placement, the slices
+# side by side from the left, and writes each slice's netlist and the DEF of
+# the block in the placed and in the listed order.
+proc place_block {description lef_folder out_folder} {
+    global axtune_root
+    set block [axtune::place::read_block $description $axtune_root]
+    set name [dict get $block name]
+    set macros [dict create]
+    set placed [dict create placed {} listed {}]
+    set ends [dict create placed 0.0 listed 0.0]
+    set lines {}
+    foreach slice [dict get $block slices] {
+        lassign [slice_rows $slice $lef_folder] rows slice_macros slice_lines
+        set macros [dict merge $macros $slice_macros]
+        foreach title {placed listed} {
+            lassign [dict get $rows $title] row trunks
+            set x [dict get $ends $title]
+            dict lappend placed $title [dict create slice $slice row $row trunks $trunks x $x \
+                prefix [axtune::def::prefix $slice]]
+            dict set ends $title [expr {$x + [axtune::place::row_width $row $slice_macros]}]
+            lappend slice_lines [format "%s left edge: %.2f um" $title $x]
+        }
+        lappend lines {*}[lmap line $slice_lines {string cat [dict get $slice name] " " $line}]
+    }
+
+    # Nothing is written until every row is made.
+    foreach {title folder} [list placed $out_folder listed [file join $out_folder listed]] {
+        axtune::def::write_def $name [dict get $placed $title] $macros [file join $folder $name.def]
+    }
+    foreach slice [dict get $block slices] {
+        axtune::def::write_verilog $slice [dict get $slice description] [file join $out_folder [dict get $slice name].v]
+    }
+    set channel [open [file join $out_folder $name.place] w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $lines
+}
+
+# The figures of one routed die: the router's wire length and vias, read
 # from the routed DEF and held against the router's own totals in its log.
-proc route_figures {run name bits} {
-    set routes [axtune::place::read_routes [file join $run $name.routed.def]]
-    lassign [axtune::place::route_totals [dict get $routes nets]] lengths vias
+proc route_figures {run name} {
+    set routes [axtune::def::read_routes [file join $run $name.routed.def]]
+    lassign [axtune::def::route_totals [dict get $routes nets]] lengths vias
     set routed [expr {[tcl::mathop::+ 0 {*}[dict values $lengths]]}]
     set log_path [file join $run openroad.log]
     if {![file isfile $log_path]} {
@@ -128,7 +175,7 @@ proc route_figures {run name bits} {
         if {$net in [axtune::template::supplies]} {
             continue
         }
-        lassign [axtune::place::route_totals [dict create $net $route]] net_lengths net_vias
+        lassign [axtune::def::route_totals [dict create $net $route]] net_lengths net_vias
         dict for {layer length} $net_lengths {
             set before [expr {[dict exists $trunk_lengths $layer] ? [dict get $trunk_lengths $layer] : 0}]
             dict set trunk_lengths $layer [expr {$before + $length}]
@@ -150,74 +197,111 @@ proc route_figures {run name bits} {
         trunk_vias $trunk_vias trunk_total $trunk_total wall $wall cpu $cpu]
 }
 
-# The slice report: size, both orders, the met3 tracks that each gap needs
-# and those that the route used, the trunks and the routes' figures.
-proc slice_report {description lef_folder placed_run listed_run} {
+# The slice report of a routed block: its size, and for each route each
+# slice's order, the met3 tracks that each gap needs and those that the
+# route used, and its trunks, then the figures of the route of the die.
+proc block_report {description lef_folder placed_run listed_run} {
     global axtune_root
-    set slice [axtune::place::read_slice $description $axtune_root]
-    set name [dict get $slice name]
-    set bits [dict get $slice bits]
-    lassign [axtune::place::bit_nets $slice] cells left right
-    set macros [axtune::place::read_macros $slice $lef_folder]
-    set lines {}
-    set summary {}
-    foreach {title run placement} [list placed $placed_run [axtune::place::order $cells $left $right] \
-            listed $listed_run [axtune::place::listed $cells $left $right]] {
-        set row [axtune::place::row $slice [dict get $placement order] $macros]
-        set trunks [axtune::place::trunks $slice $row $macros]
-        set figures [route_figures $run $name $bits]
+    set block [axtune::place::read_block $description $axtune_root]
+    set name [dict get $block name]
+    set slices [dict get $block slices]
+    set pitch [axtune::template::get bit_pitch]
+
+    # PLACEMENTS
+    set layouts [dict create placed {} listed {}]
+    foreach slice $slices {
+        lassign [axtune::place::bit_nets $slice] cells left right
+        set macros [axtune::def::read_macros $slice $lef_folder]
+        foreach {title placement} [list placed [axtune::place::order $cells $left $right] \
+                listed [axtune::place::listed $cells $left $right]] {
+            set row [axtune::place::row $slice [dict get $placement order] $macros]
+            dict lappend layouts $title [dict create slice $slice macros $macros placement $placement row $row \
+                trunks [axtune::place::trunks $slice $row $macros] width [axtune::place::row_width $row $macros]]
+        }
+    }
+    set widths [lmap layout [dict get $layouts placed] {dict get $layout width}]
+    set height [expr {[tcl::mathfunc::max {*}[lmap slice $slices {dict get $slice bits}]] * $pitch}]
+    set lines [list [format "%s: %d slices, %.2f um wide and %.2f um high" $name [llength $slices] \
+        [tcl::mathop::+ {*}$widths] $height]]
+    set x 0.0
+    foreach layout [dict get $layouts placed] {
+        set slice [dict get $layout slice]
+        lappend lines [format "%s: %d bits, %.2f um wide and %.2f um high, from %.2f um" [dict get $slice name] \
+            [dict get $slice bits] [dict get $layout width] [expr {[dict get $slice bits] * $pitch}] $x]
+        set x [expr {$x + [dict get $layout width]}]
+    }
+    lappend lines ""
+
+    # ROUTES
+    set order_summary [dict create]
+    set route_summary {}
+    foreach {title run} [list placed $placed_run listed $listed_run] {
+        set figures [route_figures $run $name]
         set all [dict merge [dict get $figures routes nets] [dict get $figures routes special]]
-        set last [lindex $row end]
-        set width [expr {[lindex $last 2] + [dict get $macros [lindex $last 1] width]}]
-        set height [expr {$bits * [axtune::template::get bit_pitch]}]
-        if {$title eq "placed"} {
-            lappend lines [format "%s: %d bits, %.2f um wide and %.2f um high" $name $bits $width $height]
-            lappend lines ""
-        }
-        lappend lines "$title order: [join [lmap item $row {lindex $item 0}] {, }]"
-        set positions [dict create]
-        foreach item $row {
-            dict set positions [lindex $item 0] [lindex $item 2]
-        }
-        foreach gap [dict get $placement gaps] {
-            lassign $gap before after nets
-            # The end gaps lie on the boundary of the tap column.
-            set boundary [expr {[dict exists $positions $after] ? [dict get $positions $after]
-                : [dict get $positions $before] + [dict get $macros [dict get $slice instances $before cell] width]}]
-            set counts [axtune::place::tracks_across $all $boundary $bits]
-            lappend lines [format "%s gap %s | %s at %.2f um: %d met3 tracks needed, %d to %d used in the route" \
-                $title $before $after $boundary [llength $nets] [tcl::mathfunc::min {*}$counts] [tcl::mathfunc::max {*}$counts]]
-        }
-        dict for {port trunk} $trunks {
-            lassign $trunk trunk_instance trunk_pin x
-            set branched [llength [axtune::place::branches $all $port $x $bits]]
-            set pins 0
-            dict for {cell_pin net} [concat {*}[lmap {instance attributes} [dict get $slice instances] {dict get $attributes pins}]] {
-                if {$net eq $port} {
-                    incr pins
+        set x 0.0
+        foreach layout [dict get $layouts $title] {
+            dict with layout {}
+            set slice_name [dict get $slice name]
+            set bits [dict get $slice bits]
+            set own [dict create]
+            foreach net [axtune::def::slice_nets $slice [axtune::def::prefix $slice]] {
+                if {[dict exists $all $net]} {
+                    dict set own $net [dict get $all $net]
                 }
             }
-            if {$pins > 1 && $branched != $bits} {
-                error "slice report: $port has a met3 branch in $branched of $bits bits"
+            lappend lines "$title $slice_name order: [join [lmap item $row {lindex $item 0}] {, }]"
+            set positions [dict create]
+            foreach item $row {
+                dict set positions [lindex $item 0] [lindex $item 2]
             }
-            lappend lines [format "%s trunk %s: met2 at %.2f um over %s/%s, a met3 branch in %d of %d bits" \
-                $title $port $x $trunk_instance $trunk_pin $branched $bits]
+            foreach gap [dict get $placement gaps] {
+                lassign $gap before after nets
+                # The end gaps lie on the boundary of the tap column.
+                set boundary [expr {[dict exists $positions $after] ? [dict get $positions $after]
+                    : [dict get $positions $before] + [dict get $macros [dict get $slice instances $before cell] width]}]
+                set counts [axtune::def::tracks_across $own [expr {$x + $boundary}] $bits]
+                lappend lines [format "%s %s gap %s | %s at %.2f um: %d met3 tracks needed, %d to %d used in the route" \
+                    $title $slice_name $before $after [expr {$x + $boundary}] [llength $nets] \
+                    [tcl::mathfunc::min {*}$counts] [tcl::mathfunc::max {*}$counts]]
+            }
+            dict for {port trunk} $trunks {
+                lassign $trunk trunk_instance trunk_pin trunk_x
+                set trunk_x [expr {$x + $trunk_x}]
+                set branched [llength [axtune::def::branches $own $port $trunk_x $bits]]
+                set pins 0
+                dict for {cell_pin net} [concat {*}[lmap {instance attributes} [dict get $slice instances] {dict get $attributes pins}]] {
+                    if {$net eq $port} {
+                        incr pins
+                    }
+                }
+                if {$pins > 1 && $branched != $bits} {
+                    error "slice report: $slice_name's $port has a met3 branch in $branched of $bits bits"
+                }
+                lappend lines [format "%s %s trunk %s: met2 at %.2f um over %s/%s, a met3 branch in %d of %d bits" \
+                    $title $slice_name $port $trunk_x $trunk_instance $trunk_pin $branched $bits]
+            }
+            dict lappend order_summary $slice_name [format "%-8s %-7s %-40s %2d" $slice_name $title \
+                [join [dict get $placement order] {, }] [dict get $placement tracks]]
+            set x [expr {$x + $width}]
         }
         set total [expr {[dict get $figures routed] + [dict get $figures trunk_total]}]
+        set vias [expr {[dict get $figures vias] + [dict get $figures trunk_vias]}]
         lappend lines [format "%s route: %.1f um of signal wire (router %.1f um, trunks and branches %.1f um), %d vias, wall %.1f s, cpu %.1f s" \
-            $title $total [dict get $figures routed] [dict get $figures trunk_total] \
-            [expr {[dict get $figures vias] + [dict get $figures trunk_vias]}] [dict get $figures wall] [dict get $figures cpu]]
+            $title $total [dict get $figures routed] [dict get $figures trunk_total] $vias \
+            [dict get $figures wall] [dict get $figures cpu]]
         set layers {}
         dict for {layer length} [dict get $figures lengths] {
             lappend layers [format "%s %.1f um" $layer $length]
         }
         lappend lines "$title router wire by layer: [join $layers {, }]"
         lappend lines ""
-        lappend summary [format "%-7s %-40s %2d %8.1f %5d" $title [join [dict get $placement order] {, }] \
-            [dict get $placement tracks] $total [expr {[dict get $figures vias] + [dict get $figures trunk_vias]}]]
+        lappend route_summary [format "%-7s %8.1f %5d" $title $total $vias]
     }
-    lappend lines "order   cells                                    tracks  wire um  vias"
-    lappend lines {*}$summary
+    lappend lines "slice    order   cells                                    tracks"
+    lappend lines {*}[concat {*}[dict values $order_summary]]
+    lappend lines ""
+    lappend lines "route    wire um  vias"
+    lappend lines {*}$route_summary
     return $lines
 }
 
@@ -478,12 +562,19 @@ if {[catch {
             lassign $argv - description lef_folder out_folder
             puts [join [place_slice $description $lef_folder $out_folder] \n]
         }
-        slice-report {
+        block {
+            if {[llength $argv] != 4} {
+                usage
+            }
+            lassign $argv - description lef_folder out_folder
+            puts [join [place_block $description $lef_folder $out_folder] \n]
+        }
+        block-report {
             if {[llength $argv] != 6} {
                 usage
             }
             lassign $argv - description lef_folder placed_run listed_run out_path
-            set lines [slice_report $description $lef_folder $placed_run $listed_run]
+            set lines [block_report $description $lef_folder $placed_run $listed_run]
             set channel [open $out_path w]
             puts $channel [join $lines \n]
             close $channel

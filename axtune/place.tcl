@@ -229,6 +229,97 @@ proc axtune::place::bit_nets {slice} {
     return [list $cells $left $right]
 }
 
+# BLOCK DESCRIPTION
+
+# Reads a block description: its name and its slices, left to right, each
+# from NAME/slice.tcl in the description's folder. The slices abut, so they
+# must have the same bits, share no port, and never put the right-end pin of
+# one and the left-end pin of the next on the same met3 track.
+proc axtune::place::read_block {path root} {
+    if {![file isfile $path]} {
+        error "block: no file $path"
+    }
+    set channel [open $path r]
+    set script [::read $channel]
+    close $channel
+    set interpreter [interp create -safe]
+    if {[catch {$interpreter eval $script} message]} {
+        interp delete $interpreter
+        error "block: $path: $message"
+    }
+    set block [dict create]
+    foreach key {name slices} {
+        if {![$interpreter eval [list info exists $key]]} {
+            interp delete $interpreter
+            error "block: $path does not set $key"
+        }
+        dict set block $key [$interpreter eval [list set $key]]
+    }
+    interp delete $interpreter
+    set name [dict get $block name]
+    if {![identifier $name]} {
+        error "block: $path: name '$name' is not an identifier"
+    }
+    set names [dict get $block slices]
+    if {[catch {llength $names}] || ![llength $names]} {
+        error "block: $path: slices is not a list of one slice or more"
+    }
+
+    # SLICES
+    set slices {}
+    set owners [dict create]
+    foreach slice_name $names {
+        if {![identifier $slice_name]} {
+            error "block: $path: slice '$slice_name' is not an identifier"
+        }
+        if {$slice_name in [lmap slice $slices {dict get $slice name}]} {
+            error "block: $path: slice $slice_name is listed twice"
+        }
+        set slice_path [file join [file dirname $path] $slice_name slice.tcl]
+        if {![file isfile $slice_path]} {
+            error "block: $path: slice $slice_name does not exist (no $slice_name/slice.tcl beside the description)"
+        }
+        set slice [read_slice $slice_path $root]
+        if {[dict get $slice name] ne $slice_name} {
+            error "block: $path: $slice_name/slice.tcl describes [dict get $slice name]"
+        }
+        if {[llength $slices] && [dict get $slice bits] != [dict get [lindex $slices 0] bits]} {
+            error "block: $path: slices [dict get [lindex $slices 0] name] and $slice_name have\
+                [dict get [lindex $slices 0] bits] and [dict get $slice bits] bits"
+        }
+        dict for {port attributes} [dict get $slice ports] {
+            if {[dict get $attributes direction] in {power ground}} {
+                continue
+            }
+            if {[dict exists $owners $port]} {
+                error "block: $path: port $port is in both [dict get $owners $port] and $slice_name"
+            }
+            dict set owners $port $slice_name
+        }
+        dict set slice description $slice_path
+        lappend slices $slice
+    }
+
+    # ABUTMENT
+    foreach left [lrange $slices 0 end-1] right [lrange $slices 1 end] {
+        set leaving [dict create]
+        dict for {port attributes} [dict get $left ports] {
+            if {[dict exists $attributes end] && [dict get $attributes end] eq "right"} {
+                dict set leaving [dict get $attributes track] $port
+            }
+        }
+        dict for {port attributes} [dict get $right ports] {
+            if {[dict exists $attributes end] && [dict get $attributes end] eq "left"
+                    && [dict exists $leaving [dict get $attributes track]]} {
+                error "block: $path: [dict get $left name]'s [dict get $leaving [dict get $attributes track]] and\
+                    [dict get $right name]'s $port meet on met3 track [dict get $attributes track] where the slices abut"
+            }
+        }
+    }
+    dict set block slices $slices
+    return $block
+}
+
 # CELL ORDER
 
 # Net to the cells and pseudo cells that it connects.
@@ -376,116 +467,6 @@ proc axtune::place::check_tracks {placement} {
     }
 }
 
-# LEF ABSTRACTS
-
-# Size, class and the li1 shapes of each pin of the one macro in a LEF file.
-proc axtune::place::read_lef {path} {
-    if {![file isfile $path]} {
-        error "place: no LEF $path"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
-    set macro ""
-    set pin ""
-    set layer ""
-    set pins [dict create]
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        switch -- [lindex $words 0] {
-            MACRO {
-                if {$macro ne ""} {
-                    error "place: $path holds more than one macro"
-                }
-                set macro [lindex $words 1]
-            }
-            SIZE {
-                if {![regexp {^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $line -> width height]} {
-                    error "place: $path: cannot read '$line'"
-                }
-            }
-            CLASS {
-                if {$pin eq "" && $macro ne ""} {
-                    set class [lindex $words 1]
-                }
-            }
-            PIN {
-                set pin [lindex $words 1]
-                dict set pins $pin {}
-            }
-            END {
-                if {$pin ne "" && [lindex $words 1] eq $pin} {
-                    set pin ""
-                } elseif {$macro ne "" && [lindex $words 1] eq $macro} {
-                    set ended 1
-                }
-            }
-            LAYER {
-                set layer [lindex $words 1]
-            }
-            RECT {
-                if {$pin ne "" && $layer eq "li1"} {
-                    if {![regexp {^\s*RECT\s+(-?[0-9.]+)\s+(-?[0-9.]+)\s+(-?[0-9.]+)\s+(-?[0-9.]+)\s*;} $line -> x0 y0 x1 y1]} {
-                        error "place: $path: cannot read '$line'"
-                    }
-                    dict lappend pins $pin [list $x0 $y0 $x1 $y1]
-                }
-            }
-        }
-    }
-    if {$macro eq "" || ![info exists width] || ![info exists class]} {
-        error "place: $path has no macro with a class and a size"
-    }
-    if {$pin ne "" || ![info exists ended]} {
-        error "place: $path ends inside [expr {$pin ne "" ? "pin $pin" : "macro $macro"}]"
-    }
-    return [dict create name $macro class $class width $width height $height pins $pins]
-}
-
-# The LEF abstract of every master of a slice, its tap included, each from
-# MASTER.lef in the folder, which must hold that macro.
-proc axtune::place::read_macros {slice lef_folder} {
-    set masters [list [dict get $slice tap]]
-    dict for {instance attributes} [dict get $slice instances] {
-        lappend masters [dict get $attributes cell]
-    }
-    set macros [dict create]
-    foreach master [lsort -unique $masters] {
-        set path [file join $lef_folder $master.lef]
-        set macro [read_lef $path]
-        if {[dict get $macro name] ne $master} {
-            error "place: $path holds [dict get $macro name]"
-        }
-        dict set macros $master $macro
-    }
-    return $macros
-}
-
-# The bus tracks over a pin where its li1 holds a whole mcon, left to right.
-proc axtune::place::pin_tracks {macro pin} {
-    if {![dict exists $macro pins $pin]} {
-        error "place: [dict get $macro name] has no pin $pin in its LEF"
-    }
-    set pitch [axtune::template::get width_grid]
-    set offset [axtune::template::get bus_offset]
-    set half [expr {[axtune::template::get contact_size] / 2.0}]
-    set tracks {}
-    foreach rect [dict get $macro pins $pin] {
-        lassign $rect x0 y0 x1 y1
-        if {$y1 - $y0 < 2 * $half - 1e-9} {
-            continue
-        }
-        set first [expr {int(ceil(($x0 + $half - $offset) / $pitch - 1e-9))}]
-        for {set k $first} {$offset + $k * $pitch + $half <= $x1 + 1e-9} {incr k} {
-            lappend tracks [format %.3f [expr {$offset + $k * $pitch}]]
-        }
-    }
-    if {![llength $tracks]} {
-        error "place: pin $pin of [dict get $macro name] holds no mcon on a bus track"
-    }
-    return [lsort -real -unique $tracks]
-}
-
 # ROW
 
 # The cells of one bit left to right as {component master x}, x in um, with
@@ -544,6 +525,12 @@ proc axtune::place::row {slice order macros} {
     return $named
 }
 
+# The width of a row in um.
+proc axtune::place::row_width {row macros} {
+    set last [lindex $row end]
+    return [expr {[lindex $last 2] + [dict get $macros [lindex $last 1] width]}]
+}
+
 # The first cell of a row with a point farther than reach from every tap,
 # as the cell, that point and the cell's two edges, or nothing.
 proc axtune::place::uncovered {row macros reach} {
@@ -578,6 +565,31 @@ proc axtune::place::uncovered {row macros reach} {
         }
     }
     return ""
+}
+
+# The bus tracks over a pin where its li1 holds a whole mcon, left to right.
+proc axtune::place::pin_tracks {macro pin} {
+    if {![dict exists $macro pins $pin]} {
+        error "place: [dict get $macro name] has no pin $pin in its LEF"
+    }
+    set pitch [axtune::template::get width_grid]
+    set offset [axtune::template::get bus_offset]
+    set half [expr {[axtune::template::get contact_size] / 2.0}]
+    set tracks {}
+    foreach rect [dict get $macro pins $pin] {
+        lassign $rect x0 y0 x1 y1
+        if {$y1 - $y0 < 2 * $half - 1e-9} {
+            continue
+        }
+        set first [expr {int(ceil(($x0 + $half - $offset) / $pitch - 1e-9))}]
+        for {set k $first} {$offset + $k * $pitch + $half <= $x1 + 1e-9} {incr k} {
+            lappend tracks [format %.3f [expr {$offset + $k * $pitch}]]
+        }
+    }
+    if {![llength $tracks]} {
+        error "place: pin $pin of [dict get $macro name] holds no mcon on a bus track"
+    }
+    return [lsort -real -unique $tracks]
 }
 
 # Each one-wire input runs on one met2 track across the slice, over its pin
@@ -618,172 +630,6 @@ proc axtune::place::trunks {slice row macros} {
     return $trunks
 }
 
-# NETLIST
-
-proc axtune::place::write_verilog {slice source path} {
-    set bits [dict get $slice bits]
-    set top [expr {$bits - 1}]
-    set ports [dict get $slice ports]
-    set signals {}
-    set declarations {}
-    dict for {port attributes} $ports {
-        set direction [dict get $attributes direction]
-        if {$direction in {power ground}} {
-            continue
-        }
-        lappend signals $port
-        set range [expr {[dict exists $attributes width] ? "\[$top:0\] " : ""}]
-        lappend declarations "    $direction $range$port;"
-    }
-    set lines [list "// Generated by axtune from $source, do not edit." "`timescale 1ns / 1ps"]
-    lappend lines "module [dict get $slice name] ([join $signals {, }]"
-    lappend lines "`ifdef USE_POWER_PINS" "    , [join [axtune::template::supplies] {, }]" "`endif" ");"
-    lappend lines {*}$declarations
-    lappend lines "`ifdef USE_POWER_PINS" "    inout [join [axtune::template::supplies] {, }];" "`endif"
-    set internal {}
-    dict for {instance attributes} [dict get $slice instances] {
-        foreach net [dict values [dict get $attributes pins]] {
-            if {![dict exists $ports $net] && $net ni $internal} {
-                lappend internal $net
-            }
-        }
-    }
-    foreach net $internal {
-        lappend lines "    wire \[$top:0\] $net;"
-    }
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        dict for {instance attributes} [dict get $slice instances] {
-            set connections {}
-            dict for {pin net} [dict get $attributes pins] {
-                lappend connections ".$pin\([bit_net $slice $net $bit]\)"
-            }
-            lappend lines "    [dict get $attributes cell] bit${bit}_$instance ([join $connections {, }]"
-            lappend lines "`ifdef USE_POWER_PINS" "        , .VPWR(VPWR), .VGND(VGND), .VPB(VPWR), .VNB(VGND)" "`endif" "    );"
-        }
-    }
-    lappend lines "endmodule"
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-}
-
-# A net's name in one bit: a bus or inner net by index, a one-wire port as it is.
-proc axtune::place::bit_net {slice net bit} {
-    set ports [dict get $slice ports]
-    if {[dict exists $ports $net] && ![dict exists $ports $net width]} {
-        return $net
-    }
-    return "$net\[$bit\]"
-}
-
-# DEF
-
-# Writes the placed slice: every cell FIXED, odd bits flipped (FS), the bus
-# ports on met3 at their ends and tracks, and each one-wire input as a met2
-# pin along its trunk from the bottom edge to the top.
-proc axtune::place::write_def {slice row trunks macros path} {
-    set scale 1000
-    set bits [dict get $slice bits]
-    set pitch [axtune::template::get bit_pitch]
-    set site [axtune::template::get site_name]
-    set site_width [axtune::template::get width_grid]
-    set last [lindex $row end]
-    set width [expr {[lindex $last 2] + [dict get $macros [lindex $last 1] width]}]
-    set height [expr {$bits * $pitch}]
-    set dbu [list apply {{scale um} {expr {round($um * $scale)}}} $scale]
-    set lines [list "VERSION 5.8 ;" "DIVIDERCHAR \"/\" ;" "BUSBITCHARS \"\[\]\" ;" \
-        "DESIGN [dict get $slice name] ;" "UNITS DISTANCE MICRONS $scale ;" \
-        "DIEAREA ( 0 0 ) ( [{*}$dbu $width] [{*}$dbu $height] ) ;"]
-    set sites [expr {round($width / $site_width)}]
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        set orientation [expr {$bit % 2 ? "FS" : "N"}]
-        lappend lines "ROW bit$bit $site 0 [{*}$dbu [expr {$bit * $pitch}]] $orientation DO $sites BY 1 STEP [{*}$dbu $site_width] 0 ;"
-    }
-
-    # COMPONENTS
-    set components {}
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        set orientation [expr {$bit % 2 ? "FS" : "N"}]
-        foreach item $row {
-            lassign $item component master x
-            lappend components "- bit${bit}_$component $master + FIXED ( [{*}$dbu $x] [{*}$dbu [expr {$bit * $pitch}]] ) $orientation ;"
-        }
-    }
-    lappend lines "COMPONENTS [llength $components] ;" {*}$components "END COMPONENTS"
-
-    # PINS
-    set ports [dict get $slice ports]
-    set pins {}
-    set half_length [{*}$dbu [expr {[axtune::template::get pin_length] / 2.0}]]
-    set half_across [{*}$dbu [expr {[axtune::template::get pin_width] / 2.0}]]
-    set half_width [{*}$dbu [expr {[axtune::template::get met2_width] / 2.0}]]
-    dict for {port attributes} $ports {
-        set direction [string toupper [dict get $attributes direction]]
-        if {$direction in {POWER GROUND}} {
-            continue
-        }
-        if {![dict exists $attributes width]} {
-            if {![dict exists $trunks $port]} {
-                error "place: $port has no trunk"
-            }
-            set x [lindex [dict get $trunks $port] 2]
-            lappend pins "- $port + NET $port + DIRECTION $direction + USE SIGNAL\
-                + LAYER met2 ( -$half_width 0 ) ( $half_width [{*}$dbu $height] ) + FIXED ( [{*}$dbu $x] 0 ) N ;"
-            continue
-        }
-        set x [expr {[dict get $attributes end] eq "left" ? $half_length : [{*}$dbu $width] - $half_length}]
-        for {set bit 0} {$bit < $bits} {incr bit} {
-            set y [track_y $bit [dict get $attributes track]]
-            lappend pins "- $port\[$bit\] + NET $port\[$bit\] + DIRECTION $direction + USE SIGNAL\
-                + LAYER met3 ( -$half_length -$half_across ) ( $half_length $half_across ) + FIXED ( $x [{*}$dbu $y] ) N ;"
-        }
-    }
-    lappend lines "PINS [llength $pins] ;" {*}$pins "END PINS"
-
-    # NETS
-    set nets [dict create]
-    dict for {port attributes} $ports {
-        if {[dict get $attributes direction] in {power ground}} {
-            continue
-        }
-        if {![dict exists $attributes width]} {
-            dict lappend nets $port "( PIN $port )"
-            continue
-        }
-        for {set bit 0} {$bit < $bits} {incr bit} {
-            dict lappend nets "$port\[$bit\]" "( PIN $port\[$bit\] )"
-        }
-    }
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        dict for {instance attributes} [dict get $slice instances] {
-            dict for {pin net} [dict get $attributes pins] {
-                dict lappend nets [bit_net $slice $net $bit] "( bit${bit}_$instance $pin )"
-            }
-        }
-    }
-    lappend lines "NETS [dict size $nets] ;"
-    dict for {net connections} $nets {
-        lappend lines "- $net [join $connections { }] + USE SIGNAL ;"
-    }
-    lappend lines "END NETS" "END DESIGN"
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-}
-
-# The y of a met3 track of a bit, counted from the bit's VGND rail, which is
-# at the top of an odd bit.
-proc axtune::place::track_y {bit track} {
-    set pitch [axtune::template::get bit_pitch]
-    set offset [expr {[axtune::template::get met3_offset] + $track * [axtune::template::get met3_pitch]}]
-    if {$bit % 2} {
-        return [expr {($bit + 1) * $pitch - $offset}]
-    }
-    return [expr {$bit * $pitch + $offset}]
-}
-
 # REPORT
 
 proc axtune::place::report_lines {title placement} {
@@ -798,202 +644,4 @@ proc axtune::place::report_lines {title placement} {
     }
     lappend lines "$title tracks: [dict get $placement tracks]"
     return $lines
-}
-
-# ROUTED SLICE
-
-# The nets and special nets of a routed DEF as dicts of net to wires and
-# vias: each wire is {layer x0 y0 x1 y1} and each via {name x y}, in um.
-# Anything that does not parse is an error.
-proc axtune::place::read_routes {path} {
-    if {![file isfile $path]} {
-        error "place: no routed DEF $path"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
-    if {![regexp {\nUNITS DISTANCE MICRONS ([0-9]+) ;} $text -> scale]} {
-        error "place: $path has no UNITS line"
-    }
-    set result [dict create]
-    foreach {key section} {nets NETS special SPECIALNETS} {
-        if {![regexp "\n$section \[0-9\]+ ;\n(.*?)\nEND $section" $text -> body]} {
-            if {$section eq "NETS"} {
-                error "place: $path has no NETS section"
-            }
-            set body ""
-        }
-        dict set result $key [read_section $path $body $scale]
-    }
-    if {![dict size [dict get $result nets]]} {
-        error "place: $path has no nets"
-    }
-    return $result
-}
-
-proc axtune::place::read_section {path body scale} {
-    set routes [dict create]
-    foreach statement [split [string map [list ";\n" "\x01"] $body\n] \x01] {
-        if {[string trim $statement] eq ""} {
-            continue
-        }
-        set tokens [regexp -all -inline {\S+} $statement]
-        if {[lindex $tokens 0] ne "-"} {
-            error "place: $path: a net statement begins '[lrange $tokens 0 2]'"
-        }
-        set net [lindex $tokens 1]
-        set wires {}
-        set vias {}
-        set index [lsearch -exact $tokens ROUTED]
-        if {$index < 0} {
-            dict set routes $net [dict create wires {} vias {}]
-            continue
-        }
-        set layer ""
-        set point {}
-        set half 0
-        while {[incr index] < [llength $tokens]} {
-            set token [lindex $tokens $index]
-            switch -- $token {
-                NEW {
-                    set layer [lindex $tokens [incr index]]
-                    set point {}
-                    set half 0
-                }
-                ( {
-                    set end [lsearch -exact -start $index $tokens )]
-                    if {$end < 0} {
-                        error "place: $path: net $net has an unclosed point"
-                    }
-                    set values [lrange $tokens $index+1 $end-1]
-                    set index $end
-                    if {[llength $values] < 2 || [llength $values] > 3} {
-                        error "place: $path: net $net has a point '$values'"
-                    }
-                    lassign $values x y extension
-                    if {$extension ne "" && ![string is integer -strict $extension]} {
-                        error "place: $path: net $net has a point '$values'"
-                    }
-                    if {$x eq "*"} {
-                        set x [lindex $point 0]
-                    }
-                    if {$y eq "*"} {
-                        set y [lindex $point 1]
-                    }
-                    if {![string is integer -strict $x] || ![string is integer -strict $y]} {
-                        error "place: $path: net $net has a point '$values'"
-                    }
-                    if {[llength $point]} {
-                        lappend wires [list $layer {*}[lmap value [concat $point $x $y] {expr {$value / double($scale)}}]]
-                    }
-                    set point [list $x $y]
-                }
-                VIRTUAL {
-                    # A virtual point moves the path without a wire.
-                    set end [expr {$index + 4}]
-                    if {[lindex $tokens $index+1] ne "(" || [lindex $tokens $end] ne ")"
-                            || ![string is integer -strict [lindex $tokens $index+2]]
-                            || ![string is integer -strict [lindex $tokens $index+3]]} {
-                        error "place: $path: net $net has a virtual point that is not read"
-                    }
-                    set point [lrange $tokens $index+2 $index+3]
-                    set index $end
-                }
-                RECT {
-                    # A patch at the last point, which adds no wire length.
-                    set end [expr {$index + 6}]
-                    if {[lindex $tokens $index+1] ne "(" || [lindex $tokens $end] ne ")" || ![llength $point]} {
-                        error "place: $path: net $net has a patch that is not read"
-                    }
-                    foreach value [lrange $tokens $index+2 $end-1] {
-                        if {![string is integer -strict $value]} {
-                            error "place: $path: net $net has a patch that is not read"
-                        }
-                    }
-                    set index $end
-                }
-                + {
-                    # A special wire's shape or mask; anything else ends the routing.
-                    if {[lindex $tokens $index+1] in {SHAPE MASK STYLE}} {
-                        incr index
-                        incr index
-                        continue
-                    }
-                    break
-                }
-                default {
-                    if {$layer eq ""} {
-                        set layer $token
-                    } elseif {![llength $point] && [string is integer -strict $token]} {
-                        set half $token
-                    } elseif {[llength $point] && [regexp {^[A-Za-z][A-Za-z0-9_]*$} $token]} {
-                        lappend vias [list $token {*}[lmap value $point {expr {$value / double($scale)}}]]
-                    } else {
-                        error "place: $path: net $net has '$token', which is not read"
-                    }
-                }
-            }
-        }
-        if {[dict exists $routes $net]} {
-            error "place: $path: net $net is written twice"
-        }
-        dict set routes $net [dict create wires $wires vias $vias]
-    }
-    return $routes
-}
-
-# Wire length by layer and the via count of all nets.
-proc axtune::place::route_totals {routes} {
-    set lengths [dict create]
-    set vias 0
-    dict for {net route} $routes {
-        foreach wire [dict get $route wires] {
-            lassign $wire layer x0 y0 x1 y1
-            dict set lengths $layer [expr {([dict exists $lengths $layer] ? [dict get $lengths $layer] : 0)
-                + abs($x1 - $x0) + abs($y1 - $y0)}]
-        }
-        incr vias [llength [dict get $route vias]]
-    }
-    return [list $lengths $vias]
-}
-
-# The met3 tracks that cross the boundary at x in each bit: the distinct y
-# of the met3 wires that reach it, counted per bit. A wire from an end pin
-# starts on the boundary of the tap column, so a wire that ends on x counts.
-proc axtune::place::tracks_across {routes x bits} {
-    set pitch [axtune::template::get bit_pitch]
-    set counts [lrepeat $bits 0]
-    set seen [dict create]
-    dict for {net route} $routes {
-        foreach wire [dict get $route wires] {
-            lassign $wire layer x0 y0 x1 y1
-            if {$layer ne "met3" || $y0 != $y1 || min($x0, $x1) > $x + 1e-9 || max($x0, $x1) < $x - 1e-9} {
-                continue
-            }
-            set bit [expr {int(floor($y0 / $pitch))}]
-            if {$bit < 0 || $bit >= $bits || [dict exists $seen $bit $y0]} {
-                continue
-            }
-            dict set seen $bit $y0 1
-            lset counts $bit [expr {[lindex $counts $bit] + 1}]
-        }
-    }
-    return $counts
-}
-
-# The bits where a trunk net has a met3 wire across its trunk: the branch
-# to its second pin.
-proc axtune::place::branches {routes net x bits} {
-    set pitch [axtune::template::get bit_pitch]
-    set found {}
-    if {![dict exists $routes $net]} {
-        return {}
-    }
-    foreach wire [dict get $routes $net wires] {
-        lassign $wire layer x0 y0 x1 y1
-        if {$layer eq "met3" && $y0 == $y1 && min($x0, $x1) <= $x + 1e-9 && max($x0, $x1) >= $x - 1e-9} {
-            lappend found [expr {int(floor($y0 / $pitch))}]
-        }
-    }
-    return [lsort -integer -unique $found]
 }

@@ -13,15 +13,71 @@ proc setting {name} {
     return $::env($name)
 }
 
-# The centre x of each column of taps, left to right, in database units. A
-# column has a tap in every row.
-proc tap_columns {block} {
-    set rows [llength [$block getRows]]
+# The slices of the die, left to right, each as a dict of its left and right
+# x and its rows from the bottom up. The rows of one slice share their x
+# extent, and the slices lie side by side, so the extents tell them apart.
+proc slices {block} {
+    set extents [dict create]
+    foreach row [$block getRows] {
+        set box [$row getBBox]
+        dict lappend extents [list [$box xMin] [$box xMax]] [list [$box yMin] $row]
+    }
+    set slices {}
+    set right ""
+    foreach extent [lsort -integer -index 0 [dict keys $extents]] {
+        lassign $extent x0 x1
+        if {$right ne "" && $x0 < $right} {
+            fail "rows from [expr {$x0 / 1000.0}] um overlap a slice that ends at [expr {$right / 1000.0}] um"
+        }
+        set right $x1
+        set rows [lmap entry [lsort -integer -index 0 [dict get $extents $extent]] {lindex $entry 1}]
+        lappend slices [dict create left $x0 right $x1 rows $rows]
+    }
+    if {![llength $slices]} {
+        fail "the die has no rows"
+    }
+    return $slices
+}
+
+# The slice that holds x, or nothing.
+proc slice_at {slices x} {
+    foreach slice $slices {
+        if {[dict get $slice left] <= $x && $x < [dict get $slice right]} {
+            return $slice
+        }
+    }
+    return ""
+}
+
+# The bit of an instance in its slice: the index of the row at its origin.
+proc bit_of {slices instance} {
+    lassign [$instance getLocation] x y
+    set slice [slice_at $slices $x]
+    if {$slice ne ""} {
+        set bit 0
+        foreach row [dict get $slice rows] {
+            lassign [$row getOrigin] row_x row_y
+            if {$row_y == $y} {
+                return [list $slice $bit]
+            }
+            incr bit
+        }
+    }
+    fail "[$instance getName] is in no row"
+}
+
+# The centre x of each column of taps of a slice, left to right, in
+# database units. A column has a tap in every row of the slice.
+proc tap_columns {block slice} {
+    set rows [llength [dict get $slice rows]]
     set counts [dict create]
     foreach instance [$block getInsts] {
         if {[[$instance getMaster] getType] eq "CORE_WELLTAP"} {
             set box [$instance getBBox]
-            dict incr counts [expr {([$box xMin] + [$box xMax]) / 2}]
+            set x [expr {([$box xMin] + [$box xMax]) / 2}]
+            if {[dict get $slice left] <= $x && $x < [dict get $slice right]} {
+                dict incr counts $x
+            }
         }
     }
     set columns {}
@@ -31,14 +87,16 @@ proc tap_columns {block} {
         }
     }
     if {[llength $columns] < 2} {
-        fail "the slice has [llength $columns] full tap columns, where the straps need one at each end"
+        fail "the slice from [expr {[dict get $slice left] / 1000.0}] um has [llength $columns] full tap columns,\
+            where the straps need one at each end"
     }
     return $columns
 }
 
-# A met2 strap of one supply over a tap column, from the bottom edge to the
-# top, with a via1 on each of its rails, and the strap as the block's pin.
-proc strap {block technology_db name type x odd} {
+# A met2 strap of one supply over a tap column of a slice, from the slice's
+# bottom edge to its top, with a via1 on each of its rails. Each strap is a
+# pin of the block's one terminal of that supply.
+proc strap {block technology_db name type x slice odd} {
     set net [$block findNet $name]
     if {$net eq "NULL"} {
         fail "no net $name"
@@ -50,22 +108,25 @@ proc strap {block technology_db name type x odd} {
     if {$layer eq "NULL" || $via eq "NULL"} {
         fail "the technology LEF has no met2 or no via M1M2_PR"
     }
-    set die [$block getDieArea]
+    set rows [dict get $slice rows]
+    set bottom [[[lindex $rows 0] getBBox] yMin]
+    set top [[[lindex $rows end] getBBox] yMax]
     set half [expr {[ord::microns_to_dbu 0.26] / 2}]
     set wire [odb::dbSWire_create $net ROUTED]
-    odb::dbSBox_create $wire $layer [expr {$x - $half}] [$die yMin] [expr {$x + $half}] [$die yMax] STRIPE
-    set pitch [[lindex [$block getRows] 0] getSite]
-    set height [$pitch getHeight]
-    set rails [expr {([$die yMax] - [$die yMin]) / $height}]
-    for {set rail [expr {$odd ? 1 : 0}]} {$rail <= $rails} {incr rail 2} {
-        odb::dbSBox_create $wire $via $x [expr {[$die yMin] + $rail * $height}] STRIPE
+    odb::dbSBox_create $wire $layer [expr {$x - $half}] $bottom [expr {$x + $half}] $top STRIPE
+    set height [[[lindex $rows 0] getSite] getHeight]
+    for {set rail [expr {$odd ? 1 : 0}]} {$rail <= [llength $rows]} {incr rail 2} {
+        odb::dbSBox_create $wire $via $x [expr {$bottom + $rail * $height}] STRIPE
     }
-    set terminal [odb::dbBTerm_create $net $name]
-    $terminal setSigType $type
-    $terminal setIoType INOUT
+    set terminal [$block findBTerm $name]
+    if {$terminal eq "NULL"} {
+        set terminal [odb::dbBTerm_create $net $name]
+        $terminal setSigType $type
+        $terminal setIoType INOUT
+    }
     set pin [odb::dbBPin_create $terminal]
     $pin setPlacementStatus FIRM
-    odb::dbBox_create $pin $layer [expr {$x - $half}] [$die yMin] [expr {$x + $half}] [$die yMax]
+    odb::dbBox_create $pin $layer [expr {$x - $half}] $bottom [expr {$x + $half}] $top
 }
 
 # The li1 boxes of an instance pin in the block's coordinates. A flipped
@@ -126,14 +187,14 @@ proc first_landing {boxes} {
     return $best
 }
 
-# The met3 track of a branch in a bit, nearest the pin at py, where the
-# branch from x0 to x1 keeps the met3 spacing from the end pins and the
-# other branches on that track. Each branch taken is kept in ::occupied.
-proc branch_track {bit height py x0 x1} {
+# The met3 track of a branch in the bit from bottom, nearest the pin at py,
+# where the branch from x0 to x1 keeps the met3 spacing from the end pins
+# and the other branches on that track. Each branch taken is kept in
+# ::occupied.
+proc branch_track {bit bottom height py x0 x1} {
     set pitch [ord::microns_to_dbu 0.68]
     set offset [ord::microns_to_dbu 0.34]
     set space [ord::microns_to_dbu 0.3]
-    set bottom [expr {$bit * $height}]
     set tracks {}
     for {set track 0} {$track * $pitch < $height} {incr track} {
         set y [expr {$bottom + $offset + $track * $pitch}]
@@ -161,7 +222,7 @@ proc branch_track {bit height py x0 x1} {
 # trunk, a via stack drops from it onto the pin under it in each bit, and a
 # met3 branch on the bit's met3 track nearest the other pin reaches that pin
 # through a met2 stub. The net is special, so the router leaves it alone.
-proc trunk {block name} {
+proc trunk {block slices name} {
     set technology_db [ord::get_db_tech]
     set net [$block findNet $name]
     set terminal [$block findBTerm $name]
@@ -171,6 +232,10 @@ proc trunk {block name} {
     set pin_box [[lindex [$terminal getBPins] 0] getBoxes]
     set box [lindex $pin_box 0]
     set x [expr {([$box xMin] + [$box xMax]) / 2}]
+    set slice [slice_at $slices $x]
+    if {$slice eq ""} {
+        fail "the trunk of $name at [expr {$x / 1000.0}] um lies in no slice"
+    }
     set met2 [$technology_db findLayer met2]
     set met3 [$technology_db findLayer met3]
     foreach via_name {L1M1_PR M1M2_PR M2M3_PR} {
@@ -182,14 +247,16 @@ proc trunk {block name} {
     $net setSpecial
     set wire [odb::dbSWire_create $net ROUTED]
     odb::dbSBox_create $wire $met2 [$box xMin] [$box yMin] [$box xMax] [$box yMax] STRIPE
-    set height [[[lindex [$block getRows] 0] getSite] getHeight]
+    set rows [dict get $slice rows]
+    set height [[[lindex $rows 0] getSite] getHeight]
     set pitch [ord::microns_to_dbu 0.68]
     set offset [ord::microns_to_dbu 0.34]
     set half_width [ord::microns_to_dbu 0.15]
     set bits [dict create]
     foreach iterm [$net getITerms] {
-        if {![regexp {^bit([0-9]+)_} [[$iterm getInst] getName] -> bit]} {
-            fail "$name reaches [[$iterm getInst] getName], which is in no bit"
+        lassign [bit_of $slices [$iterm getInst]] pin_slice bit
+        if {[dict get $pin_slice left] != [dict get $slice left]} {
+            fail "$name reaches [[$iterm getInst] getName], which is outside the slice of its trunk"
         }
         dict lappend bits $bit $iterm
     }
@@ -211,7 +278,8 @@ proc trunk {block name} {
                 fail "[[$iterm getInst] getName]/[[$iterm getMTerm] getName] holds no mcon on a bus track"
             }
             lassign $point px py
-            set ty [branch_track $bit $height $py [expr {min($x, $px) - $half_width}] [expr {max($x, $px) + $half_width}]]
+            set bottom [[[lindex $rows $bit] getBBox] yMin]
+            set ty [branch_track $bit $bottom $height $py [expr {min($x, $px) - $half_width}] [expr {max($x, $px) + $half_width}]]
             odb::dbSBox_create $wire $via(L1M1_PR) $px $py STRIPE
             odb::dbSBox_create $wire $via(M1M2_PR) $px $py STRIPE
             # Pads of the two vias overlap where the pin is near the track.
@@ -269,19 +337,23 @@ proc main {} {
 
     # POWER
     # A tap column is one met2 track wide, which holds one strap of the width
-    # that a via1 needs, so VPWR runs over the left tap column and VGND over
-    # the right one. Each rail runs the whole row, so one strap joins all the
-    # rails of its net. The straps are drawn here and not by pdngen, which
-    # moved a one-strap stripe off its offset.
+    # that a via1 needs, so in each slice VPWR runs over the left tap column
+    # and VGND over the right one. Each rail runs the whole row, so one strap
+    # joins all the rails of its net in its slice, and the rails of abutted
+    # slices meet at their common edge. The straps are drawn here and not by
+    # pdngen, which moved a one-strap stripe off its offset.
     add_global_connection -net VPWR -inst_pattern .* -pin_pattern {^VPWR$} -power
     add_global_connection -net VPWR -inst_pattern .* -pin_pattern {^VPB$}
     add_global_connection -net VGND -inst_pattern .* -pin_pattern {^VGND$} -ground
     add_global_connection -net VGND -inst_pattern .* -pin_pattern {^VNB$}
     global_connect
     set technology_db [ord::get_db_tech]
-    set columns [tap_columns $block]
-    strap $block $technology_db VPWR POWER [lindex $columns 0] 1
-    strap $block $technology_db VGND GROUND [lindex $columns end] 0
+    set slices [slices $block]
+    foreach slice $slices {
+        set columns [tap_columns $block $slice]
+        strap $block $technology_db VPWR POWER [lindex $columns 0] $slice 1
+        strap $block $technology_db VGND GROUND [lindex $columns end] $slice 0
+    }
 
     # TRUNKS
     set ::occupied [dict create]
@@ -295,12 +367,15 @@ proc main {} {
             }
         }
     }
+    # A trunk's pin runs over its slice from the bottom edge to the top.
     foreach terminal [$block getBTerms] {
         set net [$terminal getNet]
         if {[$net getSigType] eq "SIGNAL" && [llength [$net getITerms]] > 2} {
             set box [lindex [[lindex [$terminal getBPins] 0] getBoxes] 0]
-            if {[$box yMax] - [$box yMin] == [[$block getDieArea] dy]} {
-                trunk $block [$terminal getName]
+            set slice [slice_at $slices [expr {([$box xMin] + [$box xMax]) / 2}]]
+            if {$slice ne "" && [$box yMin] == [[[lindex [dict get $slice rows] 0] getBBox] yMin]
+                    && [$box yMax] == [[[lindex [dict get $slice rows] end] getBBox] yMax]} {
+                trunk $block $slices [$terminal getName]
             }
         }
     }

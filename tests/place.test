@@ -3,11 +3,13 @@ namespace import ::tcltest::test ::tcltest::cleanupTests
 
 set here [file normalize [file dirname [info script]]]
 set root [file dirname $here]
-foreach step {template netlist place} {
+foreach step {template netlist place def} {
     source [file join $root axtune $step.tcl]
 }
 source [file join $here report_runs.tcl]
 set cases [file join $here cases place]
+set def_cases [file join $here cases def]
+set block_cases [file join $here cases block]
 set pin_access_cases [file join $here cases pin_access]
 set lef_folder [file join $root lef]
 
@@ -51,10 +53,19 @@ proc slice_error {name} {
 }
 
 proc lef_error {path} {
-    if {![catch {axtune::place::read_lef $path} message]} {
+    if {![catch {axtune::def::read_lef $path} message]} {
         return "[file tail $path] was read without an error"
     }
     return [string map [list $path [file tail $path]] $message]
+}
+
+# The error of reading a block case, with the cases' folder cut to CASES.
+proc block_error {name} {
+    global root block_cases
+    if {![catch {axtune::place::read_block [file join $block_cases $name] $root} message]} {
+        return "$name was read without an error"
+    }
+    return [string map [list $block_cases CASES] $message]
 }
 
 # A missing LEF is an error, so that the command tests fail rather than skip.
@@ -88,13 +99,21 @@ proc contents {folder} {
 # Runs the slice command into a new empty folder and returns its exit status,
 # what it printed and what it left in the folder.
 proc run_slice {description {lefs ""}} {
+    return [run_placement slice $description $lefs]
+}
+
+proc run_block {description {lefs ""}} {
+    return [run_placement block $description $lefs]
+}
+
+proc run_placement {command_name description lefs} {
     global root lef_folder scratch
     if {$lefs eq ""} {
         set lefs $lef_folder
     }
     set out [file join $scratch run[incr ::run_count]]
     file mkdir $out
-    set command [list [info nameofexecutable] [file join $root axtune axtune.tcl] slice $description $lefs $out]
+    set command [list [info nameofexecutable] [file join $root axtune axtune.tcl] $command_name $description $lefs $out]
     set code [catch {exec {*}$command 2>@1} output options]
     set status 0
     if {$code} {
@@ -109,6 +128,8 @@ proc run_slice {description {lefs ""}} {
 }
 
 set bus_masters {axtune_tap_1 axtune_mux4_1 axtune_ebufn_2 axtune_mux2_1 axtune_einvn_1}
+set pair_masters {axtune_tap_1 axtune_ebufn_2 axtune_einvn_1 axtune_mux2_1}
+set pair [file join $block_cases pair.tcl]
 
 # GROWTH FROM BOTH ENDS
 
@@ -296,6 +317,95 @@ test place-slice-no-cell "a cell that does not exist fails" -body {
     slice_error no_cell.tcl
 } -result {slice: no_cell.tcl: cell nokit_mux2_1 does not exist (no cells/nokit_mux2_1/cell.tcl)}
 
+test place-slice-bus2-16 "the bus2_16 description reads" -body {
+    set slice [axtune::place::read_slice [file join $root slices bus2_16 slice.tcl] $root]
+    list [dict get $slice name] [dict get $slice bits] [dict get $slice tap] \
+        [dict keys [dict get $slice instances]] [axtune::place::bit_nets $slice]
+} -result {bus2_16 16 axtune_tap_1 {mux2 mux2i inverter} {{{mux2 {B0 B1 S X}} {mux2i {B0 B1 S picked}} {inverter {EN Y picked}}} {B0 B1} {X Y}}}
+
+# mux2 and mux2i both leave 4 nets open on the left, and mux2 finishes X,
+# so mux2i goes first. inverter 2 open on the right, then mux2. Gaps 2 4 2
+# 2, and the listed order needs 4 tracks too, with X for picked in its
+# second gap.
+test place-slice-bus2-16-order "the bus2_16 placement" -body {
+    set slice [axtune::place::read_slice [file join $root slices bus2_16 slice.tcl] $root]
+    lassign [axtune::place::bit_nets $slice] cells left right
+    set placement [axtune::place::order $cells $left $right]
+    set listed [axtune::place::listed $cells $left $right]
+    list [dict get $placement order] [dict get $placement steps] [gap_counts $placement] \
+        [dict get $placement tracks] [gap_nets $listed] [dict get $listed tracks] \
+        [axtune::place::check_tracks $placement]
+} -result {{mux2i mux2 inverter} {{left mux2i 4 0} {right inverter 2 3} {left mux2 2 4}} {2 4 2 2} 4 {{{left end} mux2 {B0 B1}} {mux2 mux2i {B0 B1 S X}} {mux2i inverter {X picked}} {inverter {right end} {X Y}}} 4 {}}
+
+# BLOCK DESCRIPTION
+
+test place-block-bus-block "the block description reads its slices in order" -body {
+    set block [axtune::place::read_block [file join $root slices block.tcl] $root]
+    list [dict get $block name] [lmap slice [dict get $block slices] {
+        list [dict get $slice name] [dict get $slice bits] [file tail [file dirname [dict get $slice description]]]
+    }]
+} -result {bus_block {{bus4_16 16 bus4_16} {bus2_16 16 bus2_16}}}
+
+# B of right enters on track 3, next to track 4 where Z of left leaves.
+test place-block-next-track "a left-end pin on the track next to the neighbour's right-end pin passes" -body {
+    set block [axtune::place::read_block $pair $root]
+    list [dict get $block name] [lmap slice [dict get $block slices] {dict get $slice name}]
+} -result {pair {left right}}
+
+test place-block-same-track "a left-end pin on the track of the neighbour's right-end pin fails" -body {
+    block_error track_clash.tcl
+} -result {block: CASES/track_clash.tcl: left's Z and clash's B meet on met3 track 4 where the slices abut}
+
+# The pair's slices in the other order put Y of right and A of left on
+# track 1 where they abut.
+test place-block-order "the abutment is checked in the listed order of the slices" -body {
+    block_error reversed.tcl
+} -result {block: CASES/reversed.tcl: right's Y and left's A meet on met3 track 1 where the slices abut}
+
+test place-block-missing "a missing block description fails" -body {
+    block_error no_such_block.tcl
+} -result {block: no file CASES/no_such_block.tcl}
+
+test place-block-missing-slice "a block naming a slice that does not exist fails" -body {
+    block_error missing_slice.tcl
+} -result {block: CASES/missing_slice.tcl: slice absent does not exist (no absent/slice.tcl beside the description)}
+
+test place-block-not-tcl "a block description that is not Tcl fails" -body {
+    block_error not_tcl.tcl
+} -result {block: CASES/not_tcl.tcl: missing close-brace}
+
+test place-block-no-slices "a block description without slices fails" -body {
+    block_error no_slices.tcl
+} -result {block: CASES/no_slices.tcl does not set slices}
+
+test place-block-empty "a block of no slices fails" -body {
+    block_error empty.tcl
+} -result {block: CASES/empty.tcl: slices is not a list of one slice or more}
+
+test place-block-name "a block name that is not an identifier fails" -body {
+    block_error bad_name.tcl
+} -result {block: CASES/bad_name.tcl: name 'pair of slices' is not an identifier}
+
+test place-block-twice "a slice listed twice fails" -body {
+    block_error twice.tcl
+} -result {block: CASES/twice.tcl: slice left is listed twice}
+
+test place-block-bits "slices of 2 and 1 bits fail" -body {
+    block_error bits.tcl
+} -result {block: CASES/bits.tcl: slices left and short have 2 and 1 bits}
+
+test place-block-renamed "a slice whose description gives another name fails" -body {
+    block_error renamed.tcl
+} -result {block: CASES/renamed.tcl: renamed/slice.tcl describes other}
+
+test place-block-shared-port "a port in two slices fails" -body {
+    block_error shared_port.tcl
+} -result {block: CASES/shared_port.tcl: port E is in both left and shared}
+
+test place-block-broken-slice "a slice description that fails fails the block" -body {
+    block_error broken_slice.tcl
+} -result {slice: CASES/broken/slice.tcl: instance inverter leaves pin TE_B unconnected}
+
 # SLICE COMMAND
 
 test place-command-bus4-16 "a good run writes the netlist, both DEF files and the report" -body {
@@ -325,111 +435,94 @@ test place-command-late-failure "a run that fails on the listed row writes nothi
     list [expr {$status != 0}] $output $files
 } -result {1 {axtune: place: the trunks of P and Q share the met2 track at 1.610 um} {}}
 
-# LEF ABSTRACTS
+# BLOCK COMMAND
 
-test place-lef-read "a LEF gives the macro's name, class, size and li1 pin shapes" -body {
-    set macro [axtune::place::read_lef [case pads.lef]]
-    list [dict get $macro name] [dict get $macro class] [dict get $macro width] [dict get $macro height] \
-        [dict keys [dict get $macro pins]] [dict get $macro pins SECOND] [dict get $macro pins METAL]
-} -result {axtune_case_pads CORE 1.380 4.080 {ON_TRACK WIDE NARROW BETWEEN LOW SECOND METAL} {{0.800 0.300 1.100 0.600} {1.065 3.700 1.235 3.870}} {}}
+# Right starts where left's row of a tap, the buffer, the inverter and a
+# tap ends.
+test place-command-block "a good block run writes each slice's netlist, both DEF files and the report" -body {
+    require_lef $pair_masters
+    lassign [run_block $pair] status output files
+    set lines [split $output \n]
+    set tap [dict get [axtune::def::read_lef [file join $lef_folder axtune_tap_1.lef]] width]
+    set buffer [dict get [axtune::def::read_lef [file join $lef_folder axtune_ebufn_2.lef]] width]
+    set inverter [dict get [axtune::def::read_lef [file join $lef_folder axtune_einvn_1.lef]] width]
+    set edge [format %.2f [expr {2 * $tap + $buffer + $inverter}]]
+    list $status [lindex $lines 0] [string map [list $edge EDGE] [lsearch -all -inline -glob $lines {* left edge: *}]] $files
+} -result {0 {left placed order: buffer, inverter} {{left placed left edge: 0.00 um} {left listed left edge: 0.00 um} {right placed left edge: EDGE um} {right listed left edge: EDGE um}} {left.v listed listed/pair.def pair.def pair.place right.v}}
 
-test place-lef-missing "a missing LEF fails" -body {
-    lef_error [case no_such_cell.lef]
-} -result {place: no LEF no_such_cell.lef}
+test place-command-block-clash "a block run on slices that clash writes nothing" -body {
+    require_lef $pair_masters
+    lassign [run_block [file join $block_cases track_clash.tcl]] status output files
+    list [expr {$status != 0}] [string match "axtune: block: *track_clash.tcl: left's Z and clash's B meet*" $output] $files
+} -result {1 1 {}}
 
-# The file stops in the line that ends the macro.
-test place-lef-truncated "a LEF cut off before its macro ends fails" -body {
-    lef_error [file join $pin_access_cases truncated.lef]
-} -match glob -result {place: *truncated.lef*}
-
-# The file stops after the first shape of pin P, and pin Q is lost.
-test place-lef-truncated-pin "a LEF cut off inside a pin fails" -body {
-    lef_error [case truncated_pin.lef]
-} -match glob -result {place: *truncated_pin.lef*}
-
-test place-lef-truncated-rect "a LEF cut off inside a shape fails" -body {
-    lef_error [case truncated_rect.lef]
-} -match glob -result {place: truncated_rect.lef: cannot read '*RECT 0.605 1.9'}
-
-test place-lef-two-macros "a LEF of two macros fails" -body {
-    lef_error [file join $pin_access_cases one_short_pin.lef]
-} -result {place: one_short_pin.lef holds more than one macro}
-
-test place-lef-site "a LEF of a site only fails" -body {
-    lef_error [file join $root lef axtune_bit.lef]
-} -result {place: axtune_bit.lef has no macro with a class and a size}
+# The LEF folder holds left's cells only, so right fails on its mux after
+# left's rows are made.
+test place-command-block-late-failure "a block run that fails on its second slice writes nothing" -body {
+    require_lef $pair_masters
+    set lefs [file join $scratch left_lef]
+    file mkdir $lefs
+    foreach master {axtune_tap_1 axtune_ebufn_2 axtune_einvn_1} {
+        file copy [file join $lef_folder $master.lef] $lefs
+    }
+    lassign [run_block $pair $lefs] status output files
+    list [expr {$status != 0}] [string map [list $lefs LEFS] $output] $files
+} -result {1 {axtune: def: no LEF LEFS/axtune_mux2_1.lef} {}}
 
 # PIN TRACKS
 
 # Bus tracks are at 0.23 + 0.46 k and an mcon reaches 0.085 either side.
 test place-pin-exact "li1 of exactly one mcon on track 0.69 holds it" -body {
-    axtune::place::pin_tracks [axtune::place::read_lef [file join $pin_access_cases mcon_pad.lef]] P
+    axtune::place::pin_tracks [axtune::def::read_lef [file join $pin_access_cases mcon_pad.lef]] P
 } -result 0.690
 
 test place-pin-short "li1 one grid step short of an mcon in y holds none" -body {
-    axtune::place::pin_tracks [axtune::place::read_lef [file join $pin_access_cases short_pad.lef]] P
+    axtune::place::pin_tracks [axtune::def::read_lef [file join $pin_access_cases short_pad.lef]] P
 } -returnCodes error -result {place: pin P of axtune_case_short holds no mcon on a bus track}
 
 # From 0.100 to 1.300: mcons at 0.23 (0.145 to 0.315), 0.69 and 1.15 (to
 # 1.235). The one at 1.61 would reach 1.695.
 test place-pin-wide "wide li1 holds every track that fits" -body {
-    axtune::place::pin_tracks [axtune::place::read_lef [case pads.lef]] WIDE
+    axtune::place::pin_tracks [axtune::def::read_lef [file join $def_cases pads.lef]] WIDE
 } -result {0.230 0.690 1.150}
 
 test place-pin-on-track "li1 centred on a track holds it" -body {
-    axtune::place::pin_tracks [axtune::place::read_lef [case pads.lef]] ON_TRACK
+    axtune::place::pin_tracks [axtune::def::read_lef [file join $def_cases pads.lef]] ON_TRACK
 } -result 0.690
 
 # From 0.610 to 0.775: the mcon at 0.69 would start at 0.605.
 test place-pin-narrow "li1 0.005 um narrower than an mcon holds none" -body {
-    axtune::place::pin_tracks [axtune::place::read_lef [case pads.lef]] NARROW
+    axtune::place::pin_tracks [axtune::def::read_lef [file join $def_cases pads.lef]] NARROW
 } -returnCodes error -result {place: pin NARROW of axtune_case_pads holds no mcon on a bus track}
 
 # From 0.800 to 1.100: 0.69 would start at 0.605 and 1.15 end at 1.235.
 test place-pin-between "li1 wide enough but between tracks holds none" -body {
-    axtune::place::pin_tracks [axtune::place::read_lef [case pads.lef]] BETWEEN
+    axtune::place::pin_tracks [axtune::def::read_lef [file join $def_cases pads.lef]] BETWEEN
 } -returnCodes error -result {place: pin BETWEEN of axtune_case_pads holds no mcon on a bus track}
 
 test place-pin-low "li1 0.165 um high holds none" -body {
-    axtune::place::pin_tracks [axtune::place::read_lef [case pads.lef]] LOW
+    axtune::place::pin_tracks [axtune::def::read_lef [file join $def_cases pads.lef]] LOW
 } -returnCodes error -result {place: pin LOW of axtune_case_pads holds no mcon on a bus track}
 
 test place-pin-second-shape "a pin's second shape can hold the mcon" -body {
-    axtune::place::pin_tracks [axtune::place::read_lef [case pads.lef]] SECOND
+    axtune::place::pin_tracks [axtune::def::read_lef [file join $def_cases pads.lef]] SECOND
 } -result 1.150
 
 test place-pin-metal-only "a pin without li1 holds none" -body {
-    axtune::place::pin_tracks [axtune::place::read_lef [case pads.lef]] METAL
+    axtune::place::pin_tracks [axtune::def::read_lef [file join $def_cases pads.lef]] METAL
 } -returnCodes error -result {place: pin METAL of axtune_case_pads holds no mcon on a bus track}
 
 test place-pin-unknown "a pin that the LEF lacks fails" -body {
-    axtune::place::pin_tracks [axtune::place::read_lef [case pads.lef]] OBSTRUCTION
+    axtune::place::pin_tracks [axtune::def::read_lef [file join $def_cases pads.lef]] OBSTRUCTION
 } -returnCodes error -result {place: axtune_case_pads has no pin OBSTRUCTION in its LEF}
 
-# ROUTED SLICE
-
-proc route_error {name} {
-    set path [case $name]
-    if {![catch {axtune::place::read_routes $path} message]} {
-        return "$name was read without an error"
-    }
-    return [string map [list $path $name] $message]
-}
-
-proc merged_routes {name} {
-    set routes [axtune::place::read_routes [case $name]]
-    return [dict merge [dict get $routes nets] [dict get $routes special]]
-}
-
-proc rounded_totals {routes} {
-    lassign [axtune::place::route_totals $routes] lengths vias
-    return [list [dict map {layer length} $lengths {format %.2f $length}] $vias]
-}
+# SLICE REPORT
 
 # Fills a run with routes.def and the given router log and route time from
 # the cases, leaving out the file whose case is "".
 proc hand_run {run log time} {
-    file copy [case routes.def] [file join $run bus4_16.routed.def]
+    global def_cases
+    file copy [file join $def_cases routes.def] [file join $run pair.routed.def]
     if {$log ne ""} {
         file copy [case $log] [file join $run openroad.log]
     }
@@ -438,121 +531,36 @@ proc hand_run {run log time} {
     }
 }
 
-test place-routes-net "a routed net gives its wires and vias in um" -body {
-    dict get [axtune::place::read_routes [case routes.def]] nets A
-} -result {wires {{met3 0.46 1.7 1.61 1.7} {met2 1.61 1.36 1.61 1.7}} vias {{M2M3_PR 1.61 1.7} {M1M2_PR 1.61 1.36} {L1M1_PR_MR 1.61 1.36}}}
-
-# The virtual point moves the path from 1.61 to 2.07 um with no wire.
-test place-routes-virtual "a virtual point leaves a gap in the path" -body {
-    dict get [axtune::place::read_routes [case virtual.def]] nets A wires
-} -result {{met3 0.46 1.7 1.61 1.7} {met3 2.07 1.7 2.53 1.7}}
-
-test place-routes-unrouted "a net without routing has no wires" -body {
-    set routes [axtune::place::read_routes [case routes.def]]
-    list [dict keys [dict get $routes nets]] [dict get $routes nets S]
-} -result {{A S Z picked} {wires {} vias {}}}
-
-# The extension of 70 at the pin end of Z is not part of the wire.
-test place-routes-extension "an extension leaves the wire's end where it is" -body {
-    dict get [axtune::place::read_routes [case routes.def]] nets Z wires
-} -result {{met3 3.45 2.38 4.14 2.38} {met2 3.45 2.38 3.45 3.06}}
-
-test place-routes-bend "a path of three points gives two wires" -body {
-    dict get [axtune::place::read_routes [case routes.def]] nets picked wires
-} -result {{met2 1.15 0.68 1.15 2.72} {met2 1.15 2.72 2.07 2.72}}
-
-test place-routes-special "a special net's widths and stripe shapes are passed over" -body {
-    set routes [axtune::place::read_routes [case routes.def]]
-    list [dict keys [dict get $routes special]] [dict get $routes special S]
-} -result {{S VGND} {wires {{met3 2.38 1.02 3.37 1.02} {met2 2.53 0.0 2.53 4.08}} vias {{M2M3_PR 2.53 1.02} {M2M3_PR 3.22 1.02} {M1M2_PR 3.22 1.03} {L1M1_PR 3.22 1.03}}}}
-
-# The met3 runs from 0.46 to 1.61 in A and from 3.45 to 4.14 in Z, 1.15 +
-# 0.69 = 1.84 um. The met2 runs from 1.36 to 1.70 in A, from 2.38 to 3.06 in
-# Z, and in picked from 0.68 to 2.72 and then from 1.15 to 2.07, 0.34 + 0.68
-# + 2.04 + 0.92 = 3.98 um. A and Z have 3 vias each and picked 2, 8 in all.
-# The patch of A adds nothing.
-test place-routes-totals "the wire length by layer and the vias of the nets" -body {
-    rounded_totals [dict get [axtune::place::read_routes [case routes.def]] nets]
-} -result {{met3 1.84 met2 3.98} 8}
-
-# The met3 is the branch of S from 2.38 to 3.37, 0.99 um. The met2 is the
-# trunk of S and the VGND stripe, 4.08 um each. S has 4 vias and VGND 2.
-test place-routes-special-totals "the wire length by layer and the vias of the special nets" -body {
-    rounded_totals [dict get [axtune::place::read_routes [case routes.def]] special]
-} -result {{met3 0.99 met2 8.16} 6}
-
-test place-routes-missing "a missing routed DEF fails" -body {
-    route_error no_such_routes.def
-} -result {place: no routed DEF no_such_routes.def}
-
-test place-routes-no-nets "a routed DEF without a NETS section fails" -body {
-    route_error no_nets.def
-} -result {place: no_nets.def has no NETS section}
-
-# The file stops inside the second point of Z, so END NETS is lost too.
-test place-routes-truncated "a routed DEF cut off inside a net fails" -body {
-    route_error truncated.def
-} -result {place: truncated.def has no NETS section}
-
-test place-routes-garbled-point "a point with a word for y fails" -body {
-    route_error garbled_point.def
-} -result {place: garbled_point.def: net A has a point '1610 abc'}
-
-test place-routes-unknown-token "a number after a point fails" -body {
-    route_error unknown_token.def
-} -result {place: unknown_token.def: net A has '0', which is not read}
-
-test place-routes-garbled-extension "a point with a word for its extension fails" -body {
-    route_error garbled_extension.def
-} -match glob -result {place: garbled_extension.def: net A *}
-
-# Boundary at 2.76 um. Bit 0 has P ending on it at y 1.02 and Q across it at
-# 3.06, and R stops 5 nm short at 1.70. In bit 1, T and U meet on the
-# boundary on the one track at 7.14, and V is met2.
-test place-tracks-across "met3 tracks across a boundary, per bit" -body {
-    axtune::place::tracks_across [dict get [axtune::place::read_routes [case tracks.def]] nets] 2.76 2
-} -result {2 1}
-
-# The trunk of S0 is at 2.53 um. Its stub in bit 1 starts at 3.07, and the
-# met3 of A in bit 1 crosses the trunk but is another net.
-test place-branches "the bits where a trunk net has met3 over its trunk" -body {
-    set routes [merged_routes branches.def]
-    list [axtune::place::branches $routes S0 2.53 3] [axtune::place::branches $routes A 2.53 3] \
-        [axtune::place::branches $routes S1 2.53 3]
-} -result {{0 2} 1 {}}
-
-# SLICE REPORT
-
 # routes.def has 5.82 um and 8 vias in its nets. The log of the via case
 # ends on 6 um and 9 vias.
 test place-report-via-off "a run whose log has one via more than its DEF writes no report" -body {
-    require_lef $bus_masters
+    require_lef $pair_masters
     set folder [report_folder]
     hand_run [file join $folder placed] routes_via_off.log routes.time
-    run_report $folder
+    run_report $folder $pair
 } -result {1 {axtune: slice report: RUN/placed has 5.8 um and 8 vias in its DEF, and the router's log gives 6 um and 9 vias} {no report}}
 
 test place-report-no-totals "a run whose log has no totals writes no report" -body {
-    require_lef $bus_masters
+    require_lef $pair_masters
     set folder [report_folder]
     hand_run [file join $folder placed] routes_no_totals.log routes.time
-    run_report $folder
+    run_report $folder $pair
 } -result {1 {axtune: slice report: RUN/placed/openroad.log gives no wire length and via count} {no report}}
 
 # The log's first totals disagree with the DEF and its last agree, so the
 # run passes the check and fails on its time.
 test place-report-no-time "a run without its route time writes no report" -body {
-    require_lef $bus_masters
+    require_lef $pair_masters
     set folder [report_folder]
     hand_run [file join $folder placed] routes.log ""
-    run_report $folder
+    run_report $folder $pair
 } -result {1 {axtune: slice report: no route time RUN/placed/route.time} {no report}}
 
 test place-report-garbled-time "a run with a garbled route time writes no report" -body {
-    require_lef $bus_masters
+    require_lef $pair_masters
     set folder [report_folder]
     hand_run [file join $folder placed] routes.log routes_garbled.time
-    run_report $folder
+    run_report $folder $pair
 } -result {1 {axtune: slice report: RUN/placed/route.time reads 'wall 0.4 cpu'} {no report}}
 
 file delete -force $scratch

@@ -6,20 +6,19 @@ proc report_folder {} {
     return $folder
 }
 
-# Runs the slice-report command on the two runs of a report folder and
-# returns its exit status, what it printed with the folder named RUN, and
-# the report's lines or 'no report'.
-proc run_report {folder} {
+# Runs the block-report command of a block description on the two runs of
+# a report folder and returns its exit status, what it printed with the
+# folder named RUN, and the report's lines or 'no report'.
+proc run_report {folder description} {
     global root lef_folder
-    set report [file join $folder bus4_16.report]
-    set command [list [info nameofexecutable] [file join $root axtune axtune.tcl] slice-report \
-        [file join $root slices bus4_16 slice.tcl] $lef_folder \
-        [file join $folder placed] [file join $folder listed] $report]
+    set report [file join $folder block.report]
+    set command [list [info nameofexecutable] [file join $root axtune axtune.tcl] block-report \
+        $description $lef_folder [file join $folder placed] [file join $folder listed] $report]
     set status 0
     if {[catch {exec {*}$command 2>@1} output options]} {
         set error_code [dict get $options -errorcode]
         if {[lindex $error_code 0] ne "CHILDSTATUS"} {
-            error "the slice-report command did not run: $output"
+            error "the block-report command did not run: $output"
         }
         set status [lindex $error_code 2]
         regsub {\n?child process exited abnormally$} $output {} output

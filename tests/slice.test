@@ -10,6 +10,11 @@ set bench [file join $root slices bus4_16 bus4_16_test.v]
 set lef [file join $root lef]
 set cases [file join $here cases slice]
 set models [lsort [glob -directory [file join $root verilog] axtune_*.v]]
+foreach step {template netlist function place def} {
+    source [file join $root axtune $step.tcl]
+}
+set bus2_16 [file join $root slices bus2_16 slice.tcl]
+set bus2_16_bench [file join $root slices bus2_16 bus2_16_test.v]
 
 # SCRATCH FOLDER
 close [file tempfile scratch axtune_slice]
@@ -37,9 +42,14 @@ proc generate {description {lef_folder ""}} {
 # committed models, and returns its exit status and the lines it printed.
 # Arguments such as -DUSE_POWER_PINS go to the compiler.
 proc simulate {folder netlist bench args} {
-    global models simulator
+    global models
+    return [simulate_with $models bus4_16_test $folder $netlist $bench {*}$args]
+}
+
+proc simulate_with {models top folder netlist bench args} {
+    global simulator
     set log [file join $folder simulation.log]
-    set command [list [info nameofexecutable] $simulator bus4_16_test $log {*}$args $bench $netlist {*}$models]
+    set command [list [info nameofexecutable] $simulator $top $log {*}$args $bench $netlist {*}$models]
     set status 0
     if {[catch {exec {*}$command 2>@1} output options]} {
         set error_code [dict get $options -errorcode]
@@ -58,6 +68,56 @@ proc run_slice {description args} {
     global bench
     set folder [generate $description]
     return [simulate $folder [file join $folder bus4_16.v] $bench {*}$args]
+}
+
+# BUS2_16 RUNS
+# The cells of bus2_16 have no committed views until their sizing ends, so
+# its netlist is written here without their LEF, and its bench runs on
+# models of each cell's function as cells/CELL/cell.tcl gives it.
+proc function_models {folder cells} {
+    global root
+    set paths {}
+    foreach cell $cells {
+        set plan [axtune::netlist::read_plan [file join $root cells $cell cell.tcl]]
+        set function [axtune::function::parse [dict get $plan function]]
+        set inputs {}
+        dict for {pin attributes} [dict get $plan pins] {
+            if {[dict get $attributes direction] eq "input"} {
+                lappend inputs $pin
+            }
+        }
+        set output [dict get $function output]
+        set expression [axtune::function::verilog [dict get $function expression]]
+        if {[dict get $function enable] ne ""} {
+            set expression "[axtune::function::verilog [dict get $function enable]] ? $expression : 1'bz"
+        }
+        set lines [list "`timescale 1ns / 1ps" "module $cell ([join [concat $output $inputs] {, }]" \
+            "`ifdef USE_POWER_PINS" "    , VPWR, VGND, VPB, VNB" "`endif" ");" "    output $output;"]
+        foreach pin $inputs {
+            lappend lines "    input $pin;"
+        }
+        lappend lines "`ifdef USE_POWER_PINS" "    inout VPWR, VGND, VPB, VNB;" "`endif" \
+            "    assign $output = $expression;" "endmodule"
+        set path [file join $folder $cell.v]
+        set channel [open $path w]
+        puts $channel [join $lines \n]
+        close $channel
+        lappend paths $path
+    }
+    return $paths
+}
+
+# Writes the netlist of a bus2_16 description and simulates it with the
+# slice's bench on the function models.
+proc run_bus2_16 {description args} {
+    global root scratch bus2_16_bench
+    set folder [file join $scratch run[incr ::run_count]]
+    file mkdir $folder
+    set slice [axtune::place::read_slice $description $root]
+    set netlist [file join $folder bus2_16.v]
+    axtune::def::write_verilog $slice [file tail $description] $netlist
+    set cells [lsort -unique [lmap {instance attributes} [dict get $slice instances] {dict get $attributes cell}]]
+    return [simulate_with [function_models $folder $cells] bus2_16_test $folder $netlist $bus2_16_bench {*}$args]
 }
 
 proc case {name} {
@@ -151,6 +211,57 @@ test slice-cases-in-step "each wrong case differs from the description in one li
     }
     set differences
 } -result {wrong_select.tcl 1 swapped_data.tcl 1 swapped_selects.tcl 1 wrong_enable.tcl 1}
+
+# BUS2_16
+
+test slice-bus2-16-pass "the netlist of bus2_16 passes its bench" -body {
+    run_bus2_16 $bus2_16
+} -result {0 {{SLICE SIMULATION PASS: 128 vectors}}}
+
+test slice-bus2-16-power-pins "the netlist of bus2_16 with power pins passes its bench" -body {
+    run_bus2_16 $bus2_16 -DUSE_POWER_PINS
+} -result {0 {{SLICE SIMULATION PASS: 128 vectors}}}
+
+test slice-bus2-16-unswapped "the inverting mux's inputs not swapped fail on Y alone" -body {
+    lassign [run_bus2_16 [case bus2_16_unswapped.tcl]] status lines
+    list $status [failed $lines] [mismatched $lines]
+} -result {1 1 Y}
+
+test slice-bus2-16-swapped-data "the mux's data inputs exchanged fail on X alone" -body {
+    lassign [run_bus2_16 [case bus2_16_swapped_data.tcl]] status lines
+    list $status [failed $lines] [mismatched $lines]
+} -result {1 1 X}
+
+# EN has one pin, so moving it alone would leave EN on no pin, which the
+# description reader refuses. The case exchanges S and EN between the
+# inverting mux and the inverter, and shows that the bench compares Y's z
+# both ways, as bus4_16's does Z's.
+test slice-bus2-16-wrong-enable "S and EN exchanged fail on Y, driven and floating" -body {
+    lassign [run_bus2_16 [case bus2_16_wrong_enable.tcl]] status lines
+    set driven [llength [lsearch -all -regexp $lines { Y expected z{16} got [01]{16}$}]]
+    set floating [llength [lsearch -all -regexp $lines { Y expected [01]{16} got z{16}$}]]
+    list $status [failed $lines] [mismatched $lines] [expr {$driven > 0}] [expr {$floating > 0}]
+} -result {1 1 Y 1 1}
+
+test slice-bus2-16-cases-in-step "each wrong bus2_16 case differs from the description in its lines" -body {
+    set original [read_lines $bus2_16]
+    set differences {}
+    foreach name {bus2_16_unswapped.tcl bus2_16_swapped_data.tcl bus2_16_wrong_enable.tcl} {
+        set lines [lsearch -all -inline -not -glob [read_lines [case $name]] {# This is a deliberate wrong connection*}]
+        set changed 0
+        if {[llength $lines] != [llength $original]} {
+            set changed length
+        } else {
+            foreach line $lines line_original $original {
+                if {$line ne $line_original} {
+                    incr changed
+                }
+            }
+        }
+        lappend differences $name $changed
+    }
+    set differences
+} -result {bus2_16_unswapped.tcl 1 bus2_16_swapped_data.tcl 1 bus2_16_wrong_enable.tcl 2}
 
 # BROKEN RUNS
 

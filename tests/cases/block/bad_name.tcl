@@ -1,0 +1,2 @@
+set name {pair of slices}
+set slices {left right}

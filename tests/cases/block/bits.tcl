@@ -1,0 +1,2 @@
+set name bits
+set slices {left short}

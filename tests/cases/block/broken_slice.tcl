@@ -1,0 +1,2 @@
+set name broken_slice
+set slices {left broken}

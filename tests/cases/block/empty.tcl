@@ -1,0 +1,2 @@
+set name empty
+set slices {}

@@ -1,0 +1,2 @@
+set name missing_slice
+set slices {left absent}

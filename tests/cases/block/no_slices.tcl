@@ -1,0 +1,1 @@
+set name no_slices

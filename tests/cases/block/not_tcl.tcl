@@ -1,0 +1,2 @@
+set name not_tcl
+set slices {left right

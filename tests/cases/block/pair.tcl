@@ -1,0 +1,2 @@
+set name pair
+set slices {left right}

@@ -1,0 +1,2 @@
+set name renamed
+set slices {left renamed}

@@ -1,0 +1,2 @@
+set name shared_port
+set slices {left shared}

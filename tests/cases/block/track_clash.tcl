@@ -1,0 +1,2 @@
+set name track_clash
+set slices {left clash}

@@ -1,0 +1,2 @@
+set name twice
+set slices {left left}

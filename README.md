@@ -224,6 +224,8 @@ All four second runs converged. The median of the four cells' larger leakage rat
 
 ## Bus slice
 
+We build two 16-bit bus slices and route them side by side in one die, the block `bus_block`. Each slice keeps its own ports, rows, taps, straps and trunks.
+
 `bus4_16` is a 16-bit 4:1 bus slice of the four first cells. Each bit is a row of axtune_mux4_1 into axtune_ebufn_2 for Z and axtune_mux2_1 into axtune_einvn_1 for W, between two taps. Odd bits are flipped (FS), so neighbouring bits share a rail.
 
 | port | width | direction | function |
@@ -231,47 +233,62 @@ All four second runs converged. The median of the four cells' larger leakage rat
 | A0, A1, A2, A3 | 16 each | input | source buses, entering at the left end on met3 |
 | S0, S1 | 1 each | input | selects, each on one met2 trunk across the slice |
 | OE_N | 1 | input | drive enable, active low, on one met2 trunk; high puts Z and W in high impedance |
-| Z | 16 | three-state output | Z[i] = A{S1,S0}[i], leaving at the right end on met3 |
-| W | 16 | three-state output | W[i] = !(S0 ? A1[i] : A0[i]), leaving at the right end on met3 |
+| Z | 16 | three-state output | Z[i] = A{S1,S0}[i], leaving at the right end on met3 track 4 |
+| W | 16 | three-state output | W[i] = !(S0 ? A1[i] : A0[i]), leaving at the right end on met3 track 1 |
 | VPWR, VGND | | supply | one met2 strap each, over the left and the right tap column |
 
-The description is `slices/bus4_16/slice.tcl`. It gives the ports, the met3 track of each bus port counted from the bit's VGND rail, and the instances of one bit with their nets. `tclsh axtune/axtune.tcl slice` reads it with the cells' LEF and writes the structural Verilog (committed as `slices/bus4_16/bus4_16.v` and compared with the rebuilt one by sign-off), the DEF of the placement and the DEF of the cells in their listed order.
+`bus2_16` is a 16-bit 2:1 bus slice of axtune_mux2_2, axtune_mux2i_1 and axtune_einvp_1. Each bit is a row of axtune_mux2_2 for X and axtune_mux2i_1 into axtune_einvp_1 for Y, between two taps. The inverting mux takes its inputs swapped (A0 from B1, A1 from B0), so the inverter after it gives Y = S ? B0 : B1. Until axtune_ebufn_1 and axtune_ebufn_4 exist, the mux drives X directly, and C, EN_N and V are left out. `signoff/pending` lists both.
 
-The cells of a bit are ordered by the one-dimensional placement of "A Polycell Layout Method with Automatic Cell Generation" (section 3, part 2), in `axtune/place.tcl`. The bus ports at the two ends are zero-width pseudo cells. The row grows from both ends at once, a cell on the left and then one on the right, each the cell with the fewest open nets and on a tie the fewest finished nets. We count a cell's open nets at the cut beside it, on the side that it grows, so each count is the met3 track count of one gap of the final row. The paper's set of all nets that are started and not finished would put mux2_1 next to the right end, and that row needs 6 tracks in one gap instead of 4. A gap that needs more than the six met3 tracks of a bit is refused, and the error names it. Taps stand at both ends of a bit, and before any cell with a point farther than 15 um from every tap.
+| port | width | direction | function |
+|---|---|---|---|
+| B0, B1 | 16 each | input | source buses, entering at the left end on met3 tracks 2 and 3 |
+| S | 1 | input | select, on one met2 trunk across the slice |
+| EN | 1 | input | drive enable of Y, active high, on one met2 trunk, where low puts Y in high impedance |
+| X | 16 | output | X[i] = S ? B1[i] : B0[i], leaving at the right end on met3 track 4 |
+| Y | 16 | three-state output | Y[i] = S ? B0[i] : B1[i], leaving at the right end on met3 track 1 |
+| VPWR, VGND | | supply | one met2 strap each, over the left and the right tap column |
 
-`flow/slice.tcl` runs in OpenROAD with one thread. It reads the kit's technology LEF `sky130_fd_sc_hd__nom.tlef`, `lef/axtune_bit.lef` and the cells' LEF, checks the placement, and draws the parts that the slice's plan fixes:
+Each slice is described in `slices/NAME/slice.tcl`. The description gives the ports, the met3 track of each bus port counted from the bit's VGND rail, and the instances of one bit with their nets. The block is described in `slices/block.tcl`, which gives its name and its slices, left to right. `tclsh axtune/axtune.tcl block slices/block.tcl LEF_FOLDER OUT_FOLDER` reads them with the cells' LEF and writes each slice's structural Verilog (committed as `slices/NAME/NAME.v` and compared with the rebuilt one by sign-off), the DEF of the block in the placed order and in the listed order, and the placement report. The LEF is read on every build, so nothing depends on the present widths of the cells. `tclsh axtune/axtune.tcl slice` does the same for one slice alone.
 
-- the VPWR strap over the left tap column and the VGND strap over the right one, each 0.26 um of met2 with a via1 on every rail of its net, and each the block's pin of its supply. A tap column holds one such strap, and each rail runs the whole row, so one strap joins all the rails of its net.
-- the trunk of S0, S1 and OE_N, each on the met2 track over its pin in the leftmost cell that has one. A via stack drops from the trunk onto that pin in every bit, and a met3 branch on the nearest free track of the bit reaches the other pin through a met2 stub.
+The cells of a bit are ordered by the one-dimensional placement of "A Polycell Layout Method with Automatic Cell Generation" (section 3, part 2), in `axtune/place.tcl`. The bus ports at the two ends are zero-width pseudo cells. The row grows from both ends at once, a cell on the left and then one on the right, each the cell with the fewest open nets and on a tie the fewest finished nets. We count a cell's open nets at the cut beside it, on the side that it grows, so each count is the met3 track count of one gap of the final row. The paper's set of all nets that are started and not finished would put mux2_1 next to the right end, and that row needs 6 tracks in one gap instead of 4. A gap that needs more than the six met3 tracks of a bit is refused, and the error names it. Taps stand at both ends of a bit, and before any cell with a point farther than 15 um from every tap. `axtune/def.tcl` reads the cells' LEF and writes the slices' Verilog and the block's DEF, and reads the routed DEF for the report.
+
+The block abuts its slices from x = 0 in the order of its description. In the block's DEF, a slice's rows, instances and inner nets take the slice's name and an underscore before their own (`bus4_16_bit3_mux4`, `bus2_16_picked[3]`), and ports keep their names. The DEF writer refuses two slices that give one name. The block reader refuses slices of different bit counts, a port in two slices, and a left-end pin on the met3 track of the right-end pin of the slice before it, since the two pins would touch where the slices abut. For that reason B0 and B1 of bus2_16 take tracks 2 and 3, clear of Z on track 4 and W on track 1 of bus4_16. The rails of abutted slices meet at their common edge, so VPWR and VGND are each one net in the die.
+
+`flow/slice.tcl` runs in OpenROAD with one thread. It reads the kit's technology LEF `sky130_fd_sc_hd__nom.tlef`, `lef/axtune_bit.lef` and the cells' LEF, checks the placement, and draws the parts that each slice's plan fixes. It finds the slices by their rows, since the rows of one slice share its x extent, and finds the bit of an instance by the row at its origin.
+
+- In each slice, the VPWR strap over its left tap column and the VGND strap over its right one, each 0.26 um of met2 with a via1 on every rail of its net. A tap column holds one such strap, and each rail runs the whole row, so one strap joins all the rails of its net in its slice. Each strap is a pin of the block's one terminal of its supply.
+- The trunk of each one-wire input, on the met2 track over its pin in the leftmost cell of its slice that has one. A via stack drops from the trunk onto that pin in every bit, and a met3 branch on the nearest free track of the bit reaches the other pin through a met2 stub.
 
 The detailed router (TritonRoute) then routes the other nets on met2 and met3 and leaves met1 to the cells. A violation left after 30 iterations fails the route. Each cell's LEF lists the cell's mcons under OBS, so that the router keeps its own mcons clear of them. Without them, after the sizing of mux2_1, the router landed an mcon on A0 of mux2_1 a few nm off the cell's own, and KLayout's DRC of the slice found a cut longer than 0.17 um in every bit. `flow/slice_gds.py` writes the GDS with KLayout from the routed DEF, with each cell's GDS as Magic writes it from `build/mag/`, and labels every pin.
 
-Icarus Verilog simulates the slice's netlist with the cells' Verilog models before routing (`slices/bus4_16/bus4_16_test.v`). It applies every value of S0, S1 and OE_N with data from a fixed seed, 128 vectors in all, and compares every bit of Z and W with the function, including high impedance while OE_N is 1. The cases in `tests/cases/slice/` each move one connection and must fail it.
+Icarus Verilog simulates each slice's netlist with the cells' Verilog models before routing (`slices/NAME/NAME_test.v`), with data from a fixed seed and 128 vectors each. The bench of bus4_16 applies every value of S0, S1 and OE_N and compares every bit of Z and W with the function, including high impedance while OE_N is 1. The bench of bus2_16 applies every value of S and EN and compares every bit of X and Y, including high impedance of Y while EN is 0. The cases in `tests/cases/slice/` each move one connection, or exchange two, and must fail their bench. The cells of bus2_16 have no committed views until their sizing ends, so `tests/slice.test` runs its bench on models of each cell's function as `cells/CELL/cell.tcl` gives it, and the build runs it on the built models.
 
-The slice report `build/slice/bus4_16.report` gives the size, the order, the met3 tracks that each gap needs and those that the route used in it, the trunks and their branches, and the wire length, via count and time of each route. The report takes the router's wire length and vias from the routed DEF and fails unless they equal the totals in the router's log. These figures come from `make update` on nproc 8 in the work tree of the commit that wrote axtune_ebufn_2's sizes back. The routes took 10.1 and 11.5 s of CPU, and the slice stage with both routes, the GDS and the Icarus run 0.68 CPU-minutes.
+The slice report `build/slice/bus_block.report` gives the size of the block and of each slice. For each route it gives each slice's order, the met3 tracks that each gap needs and those that the route used in it, and the trunks and their branches, and then the wire length, via count and time of the route of the whole die. The report takes the router's wire length and vias from the routed DEF and fails unless they equal the totals in the router's log.
+
+Before the block we routed bus4_16 alone. These figures come from `make update` on nproc 8 in the work tree of the commit that wrote axtune_ebufn_2's sizes back. The routes took 10.1 and 11.5 s of CPU, and the slice stage with both routes, the GDS and the Icarus run 0.68 CPU-minutes.
 
 | placement | order | tracks | signal wire (um) | vias |
 |---|---|---|---|---|
 | the paper's | mux4_1, mux2_1, ebufn_2, einvn_1 | 4 | 1302.2 | 743 |
 | as listed | mux4_1, ebufn_2, mux2_1, einvn_1 | 5 | 1498.2 | 676 |
 
-The slice is 21.16 um wide and 65.28 um high. It was 22.08 um wide while axtune_ebufn_2 took 11 tracks. Signal wire counts the router's wires and the trunks and branches. `signoff run` judges the routed slice in its `routed` check, which passes with every cell used as now drawn, no DRC violation in Magic or KLayout, and 864 devices matched in LVS.
+bus4_16 is 21.16 um wide and 65.28 um high. It was 22.08 um wide while axtune_ebufn_2 took 11 tracks. Signal wire counts the router's wires and the trunks and branches. `signoff run` judges the routed block in its `routed` check, which passes with every logic cell and the tap used as now drawn, no DRC violation in Magic or KLayout, and LVS matches every pin of the die with the database's net.
 
 ## Commands
 
 | command | does |
 |---|---|
-| `make` | builds every cell (xschem netlist, layout plan, Magic layout and LEF), extracts the logic cells with `signoff extract`, characterises them at both corners, writes the Verilog, places, simulates, routes and writes the bus slice, measures the logic cells and writes their datasheets, all in `build/` |
+| `make` | builds every cell (xschem netlist, layout plan, Magic layout and LEF), extracts the logic cells with `signoff extract`, characterises them at both corners, writes the Verilog, places and simulates the bus slices, routes and writes their block, measures the logic cells and writes their datasheets, all in `build/` |
 | `make measure` | each logic cell against its hd neighbour at both corners, into `build/measure/CELL.csv` and `build/measure/CELL_arcs.csv`, and each written-back sizing point against its record |
 | `make datasheets` | the datasheet and sizing plot of each logic cell, into `build/datasheets/` |
 | `make disagreement` | after `signoff run`, the disagreement d between the delay ratios of `make measure` and of the decks |
 | `make size CELL=...` | the sizing loop on one cell, in `build/size/CELL/` |
-| `make slice` | the bus slice alone: placement, the Icarus run, both routes, the GDS and the slice report, in `build/slice/` |
+| `make slice` | the bus slices and their block alone: placement, the Icarus run of each slice, both routes of the block, its GDS and the slice report, in `build/slice/` |
 | `make test` | `make unit`, then `make`, then `make check`, then `make pin-access`, then `signoff run signoff/axtune.toml`, then `make disagreement` |
-| `make check` | our own checks of the built Liberty, of the slice report on the built routes, of the device map and of the sizing loop's measurement, in `tests/built/` |
+| `make check` | our own checks of the built Liberty, of the block's slice report on the built routes, of the device map and of the sizing loop's measurement, in `tests/built/` |
 | `make unit` | the tcltest suite, ending with a line `N passed, N failed` |
 | `make pin-access` | OpenROAD's detailed-router pin access on every row cell between two taps, in R0 and MX, printing the access points of every signal pin |
-| `make update` | copies the built layouts, LEF, Liberty, Verilog and datasheets over the committed ones in `mag/`, `lef/`, `lib/`, `verilog/` and `datasheets/`, and the slice's netlist into `slices/bus4_16/` |
+| `make update` | copies the built layouts, LEF, Liberty, Verilog and datasheets over the committed ones in `mag/`, `lef/`, `lib/`, `verilog/` and `datasheets/`, and each slice's netlist into `slices/NAME/` |
 
 Each stage prints `nproc`, its wall time and its CPU time.
 
@@ -305,12 +322,13 @@ xschem exits without a netlist when `HOME` has no `.xschem` folder, so the Makef
 
 | path | holds |
 |---|---|
-| `axtune/` | the Tcl steps: `template`, `netlist`, `euler`, `order`, `channel`, `arrange`, `draw`, `views`, `function`, `characterise`, `measure`, `place`, `size` (the search and its record), `evaluate` (one point of the search), `datasheet`, and `axtune.tcl`, the command line |
+| `axtune/` | the Tcl steps: `template`, `netlist`, `euler`, `order`, `channel`, `arrange`, `draw`, `views`, `function`, `characterise`, `measure`, `place` (the one-dimensional placement and the block description), `def` (the slices' LEF, DEF and Verilog), `size` (the search and its record), `evaluate` (one point of the search), `datasheet`, and `axtune.tcl`, the command line |
 | `cells/CELL/` | the schematic, the symbol, and `cell.tcl`, the pin plan and function written by hand |
 | `mag/`, `lef/`, `lib/`, `verilog/`, `datasheets/` | committed views, generated by `make` and compared with the rebuilt ones by sign-off |
 | `benches/` | hand-written ngspice decks: the re-measure decks `sleep_CELL.sp` that the specification's rows judge, our own checks, and probe decks in `benches/cases/` |
 | `signoff/` | the configuration, the locked specification and the pending list |
 | `tests/` | the tcltest suite, `cases/`, `fixtures/` and `faults/` |
-| `slices/bus4_16/` | the slice description, its generated netlist and its testbench |
-| `flow/` | the stage timer, the OpenROAD pin-access run, the slice's route, the Magic GDS of a cell, the slice's GDS and the slice's simulation run |
+| `slices/block.tcl` | the block description, its slices left to right |
+| `slices/bus4_16/`, `slices/bus2_16/` | each slice's description, its generated netlist and its testbench |
+| `flow/` | the stage timer, the OpenROAD pin-access run, the block's route, the Magic GDS of a cell, the block's GDS and a slice's simulation run |
 | `doc/design_review.rst` | the review table, one row per design-review finding |
