@@ -10,7 +10,7 @@ set bench [file join $root slices bus4_16 bus4_16_test.v]
 set lef [file join $root lef]
 set cases [file join $here cases slice]
 set models [lsort [glob -directory [file join $root verilog] axtune_*.v]]
-foreach step {template netlist function place def} {
+foreach step {template netlist place def} {
     source [file join $root axtune $step.tcl]
 }
 set bus2_16 [file join $root slices bus2_16 slice.tcl]
@@ -71,53 +71,17 @@ proc run_slice {description args} {
 }
 
 # BUS2_16 RUNS
-# The cells of bus2_16 have no committed views until their sizing ends, so
-# its netlist is written here without their LEF, and its bench runs on
-# models of each cell's function as cells/CELL/cell.tcl gives it.
-proc function_models {folder cells} {
-    global root
-    set paths {}
-    foreach cell $cells {
-        set plan [axtune::netlist::read_plan [file join $root cells $cell cell.tcl]]
-        set function [axtune::function::parse [dict get $plan function]]
-        set inputs {}
-        dict for {pin attributes} [dict get $plan pins] {
-            if {[dict get $attributes direction] eq "input"} {
-                lappend inputs $pin
-            }
-        }
-        set output [dict get $function output]
-        set expression [axtune::function::verilog [dict get $function expression]]
-        if {[dict get $function enable] ne ""} {
-            set expression "[axtune::function::verilog [dict get $function enable]] ? $expression : 1'bz"
-        }
-        set lines [list "`timescale 1ns / 1ps" "module $cell ([join [concat $output $inputs] {, }]" \
-            "`ifdef USE_POWER_PINS" "    , VPWR, VGND, VPB, VNB" "`endif" ");" "    output $output;"]
-        foreach pin $inputs {
-            lappend lines "    input $pin;"
-        }
-        lappend lines "`ifdef USE_POWER_PINS" "    inout VPWR, VGND, VPB, VNB;" "`endif" \
-            "    assign $output = $expression;" "endmodule"
-        set path [file join $folder $cell.v]
-        set channel [open $path w]
-        puts $channel [join $lines \n]
-        close $channel
-        lappend paths $path
-    }
-    return $paths
-}
 
 # Writes the netlist of a bus2_16 description and simulates it with the
-# slice's bench on the function models.
+# slice's bench on the committed models.
 proc run_bus2_16 {description args} {
-    global root scratch bus2_16_bench
+    global root scratch bus2_16_bench models
     set folder [file join $scratch run[incr ::run_count]]
     file mkdir $folder
     set slice [axtune::place::read_slice $description $root]
     set netlist [file join $folder bus2_16.v]
     axtune::def::write_verilog $slice [file tail $description] $netlist
-    set cells [lsort -unique [lmap {instance attributes} [dict get $slice instances] {dict get $attributes cell}]]
-    return [simulate_with [function_models $folder $cells] bus2_16_test $folder $netlist $bus2_16_bench {*}$args]
+    return [simulate_with $models bus2_16_test $folder $netlist $bus2_16_bench {*}$args]
 }
 
 proc case {name} {

@@ -2,7 +2,7 @@
 
 axtune is a library of pitch-matched SKY130 bus-multiplexer cells and the Tcl tool that makes them. The cells are sized for the lowest sleep leakage, and each one fits the 4.08 um slice pitch of a datapath. The source of a cell is a transistor-level xschem schematic. axtune lays the cell out by the polycell method of "A Polycell Layout Method with Automatic Cell Generation" (section 3, part 3), has Magic draw it, and writes its LEF.
 
-The design is in the project's architecture note and design review, and `doc/design_review.rst` holds the review table with the latest result of each finding. This release step holds the generator core, seven of the nine logic cells (`axtune_einvn_1`, `axtune_mux2_1`, `axtune_ebufn_2`, `axtune_mux4_1`, `axtune_einvp_1`, `axtune_mux2i_1` and `axtune_mux2_2`), the tap cell `axtune_tap_1`, the fill cells `axtune_fill_1` and `axtune_fill_2`, the characteriser that writes the logic cells' Liberty at two corners and their Verilog models, the sizing loop, an xschem symbol for every cell, a datasheet for every logic cell, and the 16-bit bus slice `bus4_16`, placed by axtune and routed by OpenROAD.
+The design is in the project's architecture note and design review, and `doc/design_review.rst` holds the review table with the latest result of each finding. This release step holds the generator core, seven of the nine logic cells (`axtune_einvn_1`, `axtune_mux2_1`, `axtune_ebufn_2`, `axtune_mux4_1`, `axtune_einvp_1`, `axtune_mux2i_1` and `axtune_mux2_2`), the tap cell `axtune_tap_1`, the fill cells `axtune_fill_1` and `axtune_fill_2`, the characteriser that writes the logic cells' Liberty at two corners and their Verilog models, the sizing loop, an xschem symbol for every cell, a datasheet for every logic cell, and the 16-bit bus slices `bus4_16` and `bus2_16`, placed by axtune and routed by OpenROAD side by side in one block.
 
 ## Cells
 
@@ -271,7 +271,7 @@ The delay figure of the specification is the cell's slowest arc over the hd cell
 
 In einvp_1 longer output pfets (0.18 um) and a longer enable inverter took the tt figure from 1.00 to 0.24, and the ss figure went from 0.61 to 0.49. Both delay ratios end near the bound, at 1.093 and 1.092. In mux2_2 the longer data pfets, inverter pfet and output nfet took both figures to about 0.85. Its 9 tracks hold an output of one finger each, which leaves the loop little room. mux2i_1 is held by its 8 tracks (above).
 
-All four second runs and the three first runs of the later cells converged. The median of the four first cells' larger leakage ratios is 0.66, against 0.67 after their first runs and the architecture's aim of 0.2 or less. Over all seven cells the median of the larger ratios is 0.689 (mux4_1). The ss figure is the larger ratio of every cell, and at ss most of the leakage is drain junction current (the architecture's Sizing loop section), which sizing moves little.
+All four second runs and the three first runs of the later cells converged. The median of the four first cells' larger leakage ratios is 0.66, against 0.67 after their first runs and the architecture's aim of 0.2 or less. Over all seven cells the median of the larger ratios is 0.689 (mux4_1). The ss figure is the larger ratio of every cell but mux2_2, and at ss most of the leakage is drain junction current (the architecture's Sizing loop section), which sizing moves little.
 
 ## Bus slice
 
@@ -312,7 +312,7 @@ The block abuts its slices from x = 0 in the order of its description. In the bl
 
 The detailed router (TritonRoute) then routes the other nets on met2 and met3 and leaves met1 to the cells. A violation left after 30 iterations fails the route. Each cell's LEF lists the cell's mcons under OBS, so that the router keeps its own mcons clear of them. Without them, after the sizing of mux2_1, the router landed an mcon on A0 of mux2_1 a few nm off the cell's own, and KLayout's DRC of the slice found a cut longer than 0.17 um in every bit. `flow/slice_gds.py` writes the GDS with KLayout from the routed DEF, with each cell's GDS as Magic writes it from `build/mag/`, and labels every pin.
 
-Icarus Verilog simulates each slice's netlist with the cells' Verilog models before routing (`slices/NAME/NAME_test.v`), with data from a fixed seed and 128 vectors each. The bench of bus4_16 applies every value of S0, S1 and OE_N and compares every bit of Z and W with the function, including high impedance while OE_N is 1. The bench of bus2_16 applies every value of S and EN and compares every bit of X and Y, including high impedance of Y while EN is 0. The cases in `tests/cases/slice/` each move one connection, or exchange two, and must fail their bench. The cells of bus2_16 have no committed views until their sizing ends, so `tests/slice.test` runs its bench on models of each cell's function as `cells/CELL/cell.tcl` gives it, and the build runs it on the built models.
+Icarus Verilog simulates each slice's netlist with the cells' Verilog models before routing (`slices/NAME/NAME_test.v`), with data from a fixed seed and 128 vectors each. The bench of bus4_16 applies every value of S0, S1 and OE_N and compares every bit of Z and W with the function, including high impedance while OE_N is 1. The bench of bus2_16 applies every value of S and EN and compares every bit of X and Y, including high impedance of Y while EN is 0. The cases in `tests/cases/slice/` each move one connection, or exchange two, and must fail their bench. `tests/slice.test` runs both benches on the committed models, and the build on the built ones.
 
 The slice report `build/slice/bus_block.report` gives the size of the block and of each slice. For each route it gives each slice's order, the met3 tracks that each gap needs and those that the route used in it, and the trunks and their branches, and then the wire length, via count and time of the route of the whole die. The report takes the router's wire length and vias from the routed DEF and fails unless they equal the totals in the router's log.
 
