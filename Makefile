@@ -12,6 +12,10 @@ export HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
 .PHONY: all cells slice measure datasheets size unit check pin-access test signoff disagreement update clean
 .DELETE_ON_ERROR:
+# Each stage runs its own jobs (AXTUNE_JOBS), and two stages run by make -j
+# would rebuild the same cell at once and collide in xschem and signoff
+# extract, so targets are made one at a time.
+.NOTPARALLEL:
 
 CORNERS := tt_025C_1v80 ss_100C_1v60
 LOGIC_CELLS := axtune_einvn_1 axtune_mux2_1 axtune_ebufn_2 axtune_mux4_1 axtune_einvp_1 axtune_mux2i_1 axtune_mux2_2

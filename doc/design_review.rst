@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table holds every finding of the design reviews of axtune: the review of the plan (R1 to R12 of "Design review of the architecture"), the review of the density, area-bound and slice changes (R13 to R17 in the same document), the review of the sizing loop (R18 to R22), the review of the arrangement search and the sizing loop's second pass (R23 to R27), the second review of the plan, the probes of router access and of the density repair, and the findings of the builds of axtune_mux2_1 with the characteriser, of axtune_ebufn_2 with the fill cells, and of the bus slice. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its latest result.
+This table holds every finding of the design reviews of axtune: the review of the plan (R1 to R12 of "Design review of the architecture"), the review of the density, area-bound and slice changes (R13 to R17 in the same document), the review of the sizing loop (R18 to R22), the review of the arrangement search and the sizing loop's second pass (R23 to R27), the second review of the plan, the probes of router access and of the density repair, and the findings of the builds of axtune_mux2_1 with the characteriser, of axtune_ebufn_2 with the fill cells, of the bus slice, and of axtune_einvp_1, axtune_mux2i_1 and axtune_mux2_2 with the block of two slices. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its latest result.
 
 Results come from the clean-clone run of ``.ci/run`` for the change that last touched the row, unless the row names another run. A row whose part is not built yet names the step of the architecture's order of work, or the repair, that builds it.
 
@@ -67,7 +67,7 @@ Review of the plan
      - medium
      - Pin sides come only from cells/CELL/cell.tcl; the placement orders and flips the drawn cells.
      - signoff ``routed`` passing ``uses`` for every cell
-     - Pass. The placement orders the drawn cells by their nets, flips odd bits, and reads pin positions from the cells' LEF. ``routed`` passes ``uses`` for axtune_einvn_1, axtune_mux2_1, axtune_ebufn_2, axtune_mux4_1 and axtune_tap_1. The fill cells have no devices, and the slice has no gap for them.
+     - Pass. The placement orders the drawn cells by their nets, flips odd bits, and reads pin positions from the cells' LEF. ``routed`` passes ``uses`` on the block of bus4_16 and bus2_16 for the seven logic cells drawn so far and axtune_tap_1, in the work tree of the commit that merged the block. The fill cells have no devices, and the slices have no gap for them.
    * - R9
      - Extra corners would leave committed Liberty files that CI never rebuilds.
      - low
@@ -706,3 +706,56 @@ The second runs of make size on the four first cells, with the loop of step 7 of
      - None. The extraction is signoff's.
      - the CPU-seconds of one evaluation in the README's sizing runs
      - Open. einvn_1, mux2_1 and ebufn_2 take 5 to 7 CPU-seconds an evaluation, before and after.
+
+Build of axtune_einvp_1, axtune_mux2i_1, axtune_mux2_2 and the block
+--------------------------------------------------------------------
+
+The three cells were drawn, sized by their first runs of make size and measured, and bus2_16 joined bus4_16 in one routed die. Results are from the work tree of the commit that merged the block, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 22 22 21
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - latest result
+   * - a two-finger output of mux2_2
+     - We planned 24 output stages of two fingers per device (pfet 1.2 to 1.6 um, nfet 0.84 to 1.0 um, inner pfets 0.5 to 0.75 um). Every one took 11 tracks against the bound of 9, with 0.87 um of channel clearances, since the Euler path puts the output fingers in the middle of the row.
+     - medium
+     - The output is one finger of each device. A pfet of up to 1.6 um over an nfet of up to 0.7 um fits 9 tracks with inner pfets of 0.6 um.
+     - the plan report of axtune_mux2_2; the scan is written in its cell.tcl
+     - Pass. mux2_2 is 9 tracks at 1.5 um over 0.71 um, with leakage ratios of 0.854 (tt) and 0.842 (ss) at delay ratios of 1.086 and 1.073.
+   * - the stacks of mux2i_1 held by the area bound
+     - In the first run of mux2i_1, 208 of the 214 moves of its four stack groups took the cell to 9 tracks or more against the bound of 8, 2 did not route, 2 were over the delay bound and 2 leaked more.
+     - medium
+     - None yet. Only the select inverter was sized.
+     - the first run's record of mux2i_1
+     - Open. mux2i_1 ends at 0.877 (tt) and 0.895 (ss), the highest ratios of the seven cells.
+   * - make size runs started together
+     - An edit of a cell.tcl after make measure left build-measure out of date. Three make size runs started together each began to extract the cells again, and signoff extract refused the second and the third, which stopped before their first evaluation.
+     - low
+     - We run make build-measure alone before starting several sizing runs, and the README's sizing section says so. signoff extract's refusal keeps the runs from sharing a folder.
+     - none of our own
+     - Open as a procedure. The three runs were started again one after the other and completed.
+   * - end pins where two slices abut
+     - A left-end pin of bus2_16 on the met3 track of a right-end pin of bus4_16 would touch it at their common edge and join two ports.
+     - high
+     - The block reader refuses a left-end pin on the track of the right-end pin of the slice before it. B0 and B1 of bus2_16 take tracks 2 and 3, clear of Z on 4 and W on 1.
+     - ``place-block-same-track`` and ``place-block-next-track`` in tests/place.test; signoff ``routed`` LVS on the die
+     - Pass.
+   * - a bit found by its instance name
+     - flow/slice.tcl took each instance's bit from the prefix bit<N>_ of its name and the straps from the first and last tap column of the die. In the block the names carry the slice's name first, and the die has four tap columns.
+     - high
+     - Each slice is found by its rows, whose x extent it shares, and each instance's bit by the row at its origin. Each slice gets its own straps over its own tap columns and its own trunks.
+     - signoff ``routed`` on the block; the slice report's branch counts
+     - Pass. The routed check passes with every logic cell and the tap used.
+   * - reading the routed DEF of the block
+     - The routed-DEF reader found each section by a regular expression over the whole file, which took 17 s on the block, and the report 36 s.
+     - low
+     - The reader finds the section's ends by index. It returns the same section text on every case DEF and on both routed DEFs of bus4_16.
+     - ``def-routes-*`` in tests/def.test
+     - Pass. The report takes 0.15 s.
+

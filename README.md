@@ -101,7 +101,7 @@ These figures come from `make measure` in `make update`, in the work tree of the
 | mux2_2 | tt | 3.87 | 4.53 | 0.854 | 433.0 | 398.6 | 1.086 | 0.799 |
 | mux2_2 | ss | 9.41 | 11.18 | 0.842 | 664.0 | 619.1 | 1.073 | 0.805 |
 
-Before and after sizing, each ratio against the hd neighbour. The unsized figures come from `make measure` in the clean-clone run of `.ci/run` at 250d643, those of einvp_1, mux2i_1 and mux2_2 from `make measure` in the work tree of 89f9b44, which drew them at their starting sizes, except for ebufn_2, whose start with its enable devices at the rails was measured by `make measure` before its first sizing run. The first runs' figures are those that this README gave before the second runs, from `make measure` in the work tree of the commit that wrote ebufn_2's first-run sizes back, and the second runs' come from the table above. Width is in tracks of 0.46 um, against the hd neighbour's.
+Before and after sizing, each ratio against the hd neighbour. The unsized figures of the four first cells come from `make measure` in the clean-clone run of `.ci/run` at 250d643, except for ebufn_2, whose start with its enable devices at the rails was measured by `make measure` before its first sizing run. Those of einvp_1, mux2i_1 and mux2_2 come from `make measure` in the work tree of 89f9b44, which drew them at their starting sizes. The first runs' figures of the four first cells are those that this README gave before the second runs, from `make measure` in the work tree of the commit that wrote ebufn_2's first-run sizes back. The second runs' figures, and the first runs' of the three later cells, come from the table above. Width is in tracks of 0.46 um, against the hd neighbour's.
 
 | cell | leak tt | leak ss | delay tt | delay ss | width |
 |---|---|---|---|---|---|
@@ -158,6 +158,8 @@ A page gives the function and the pins with their capacitance, the width and are
 - `tclsh axtune/axtune.tcl size-finish CELL SUMMARY` then runs the cell's deck through `signoff sim` on the chosen point at both corners. If both rows pass, it writes the chosen schematic back. In every case it writes `cells/CELL/sizing.csv` with every evaluated point and the deck's figures. A cell with no feasible point keeps its schematic, and its record says so.
 
 `make measure` holds every written-back point against its record (see Measurement).
+
+Several runs of `make size` may share the machine, each with its own `AXTUNE_JOBS`. Each run first brings `make measure` up to date, and two runs that both rebuild it collide in `signoff extract`, which refuses the second. We therefore run `make build-measure` alone after any change to a cell, and then start the sizing runs.
 
 ### Sizing runs
 
@@ -315,6 +317,20 @@ The detailed router (TritonRoute) then routes the other nets on met2 and met3 an
 Icarus Verilog simulates each slice's netlist with the cells' Verilog models before routing (`slices/NAME/NAME_test.v`), with data from a fixed seed and 128 vectors each. The bench of bus4_16 applies every value of S0, S1 and OE_N and compares every bit of Z and W with the function, including high impedance while OE_N is 1. The bench of bus2_16 applies every value of S and EN and compares every bit of X and Y, including high impedance of Y while EN is 0. The cases in `tests/cases/slice/` each move one connection, or exchange two, and must fail their bench. `tests/slice.test` runs both benches on the committed models, and the build on the built ones.
 
 The slice report `build/slice/bus_block.report` gives the size of the block and of each slice. For each route it gives each slice's order, the met3 tracks that each gap needs and those that the route used in it, and the trunks and their branches, and then the wire length, via count and time of the route of the whole die. The report takes the router's wire length and vias from the routed DEF and fails unless they equal the totals in the router's log.
+
+The block is 32.20 um wide and 65.28 um high, bus4_16 taking 21.16 um from x = 0 and bus2_16 11.04 um beside it. These figures come from `make update` on nproc 8 in the work tree of f20dcf7. The routes of the whole die took 15.2 s (placed) and 16.0 s (listed) of CPU, and the slice stage with both routes, the GDS and both Icarus runs 0.66 CPU-minutes.
+
+| slice | placement | order | tracks |
+|---|---|---|---|
+| bus4_16 | the paper's | mux4_1, mux2_1, ebufn_2, einvn_1 | 4 |
+| bus4_16 | as listed | mux4_1, ebufn_2, mux2_1, einvn_1 | 5 |
+| bus2_16 | the paper's | mux2i_1, mux2_2, einvp_1 | 4 |
+| bus2_16 | as listed | mux2_2, mux2i_1, einvp_1 | 4 |
+
+| route of the die | signal wire (um) | of which trunks and branches (um) | vias |
+|---|---|---|---|
+| the paper's orders | 1967.2 | 520.6 | 1204 |
+| as listed | 2134.0 | 672.0 | 1125 |
 
 Before the block we routed bus4_16 alone. These figures come from `make update` on nproc 8 in the work tree of the commit that wrote axtune_ebufn_2's sizes back. The routes took 10.1 and 11.5 s of CPU, and the slice stage with both routes, the GDS and the Icarus run 0.68 CPU-minutes.
 
