@@ -57,10 +57,22 @@ Each bench reads the corner's section of the kit's combined library without its 
 - Tables are indexed by input transition (20 % to 80 %) and output load, with up to two extra points on each axis where a table bends. Delays are timed at 50 %.
 - Each transient's largest step is a 1000th of its length, and 1 ps at least.
 - Under a `when`, the table is swept at the slowest side vector, chosen from the table's centre and corners.
-- Enable arcs start with the output at the opposite rail. A disable arc runs from TE_B's 50 % point until the output has moved 10 % of the swing, with the nominal load and 100 kohm to the opposite rail.
+- Enable arcs start with the output at the opposite rail. A disable arc (TE_B rising, or TE falling in einvp_1) runs from the enable's 50 % point until the output has moved 10 % of the swing, with the nominal load and 100 kohm to the opposite rail.
 - Pin capacitance is charge over swing, the largest over the side vectors, and a three-state output's is taken with the driver off.
 - Leakage is given for every state, and the cell's figure is the worst state. With the driver off the output is held at 0 and at 1, and the larger counts.
 - Internal energy is the charge from VPWR times VDD, less leakage and, for a rising output, the load's C V^2.
+
+The clean-clone run of `.ci/run` at ba40787 characterised the seven logic cells in these jobs and CPU-minutes. A cell has one job for each arc, one for the pin capacitances and one for the leakage, and a three-state cell two more, for the output capacitance and the held leakage.
+
+| cell | jobs per corner | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|---|
+| einvn_1 | 7 | 0.38 | 0.33 |
+| mux2_1 | 6 | 0.89 | 0.81 |
+| ebufn_2 | 7 | 0.66 | 0.77 |
+| mux4_1 | 10 | 7.93 | 12.17 |
+| einvp_1 | 7 | 0.29 | 0.49 |
+| mux2i_1 | 6 | 0.66 | 1.08 |
+| mux2_2 | 6 | 0.70 | 1.17 |
 
 The Verilog model of a cell is its function from `cell.tcl` with a specify block. Each delay is the middle entry of its table in the typical Liberty, and the largest where a pin has several.
 
@@ -74,7 +86,7 @@ The Verilog model of a cell is its function from `cell.tcl` with a specify block
 
 - Sleep leakage is that of the worst vector, the larger of the current drawn through VPWR and VPB and the current returned through VGND and VNB. A three-state cell counts only the vectors with its driver off, with the output held at 0 and at 1.
 - Delay is the largest 50 % to 50 % delay over every data, select and enable arc, both output edges, each at its slowest side state, with a 100 ps ramp (20 % to 80 %) and 10 fF per unit of drive.
-- The disable time of a three-state cell runs from TE_B's 50 % point until the output has moved 10 % of the swing, against 100 kohm to the other rail.
+- The disable time of a three-state cell runs from the enable's 50 % point (TE_B rising, or TE falling) until the output has moved 10 % of the swing, against 100 kohm to the other rail.
 - Energy is that of one rise and one fall through the first input, less leakage and the load's C V^2.
 - Area is the LEF width times the 4.08 um bit pitch, for the hd cell too.
 
@@ -139,6 +151,9 @@ The decks give the same ratios to four places, and every d lies within 0.0001 of
 | axtune_mux2_1 | [datasheets/axtune_mux2_1.md](datasheets/axtune_mux2_1.md) |
 | axtune_ebufn_2 | [datasheets/axtune_ebufn_2.md](datasheets/axtune_ebufn_2.md) |
 | axtune_mux4_1 | [datasheets/axtune_mux4_1.md](datasheets/axtune_mux4_1.md) |
+| axtune_einvp_1 | [datasheets/axtune_einvp_1.md](datasheets/axtune_einvp_1.md) |
+| axtune_mux2i_1 | [datasheets/axtune_mux2i_1.md](datasheets/axtune_mux2i_1.md) |
+| axtune_mux2_2 | [datasheets/axtune_mux2_2.md](datasheets/axtune_mux2_2.md) |
 
 A page gives the function and the pins with their capacitance, the width and area, the worst-vector sleep leakage with its vector, the delay of every arc and the energy at both corners, each against the hd neighbour. It then gives the chosen sizes and the sizing run that chose them. The arc file holds the slowest side state of every table of every arc, for the cell and its neighbour, from the same jobs as `build/measure/CELL.csv`.
 
@@ -339,7 +354,7 @@ Before the block we routed bus4_16 alone. These figures come from `make update` 
 | the paper's | mux4_1, mux2_1, ebufn_2, einvn_1 | 4 | 1302.2 | 743 |
 | as listed | mux4_1, ebufn_2, mux2_1, einvn_1 | 5 | 1498.2 | 676 |
 
-bus4_16 is 21.16 um wide and 65.28 um high. It was 22.08 um wide while axtune_ebufn_2 took 11 tracks. Signal wire counts the router's wires and the trunks and branches. `signoff run` judges the routed block in its `routed` check, which passes with every logic cell and the tap used as now drawn, no DRC violation in Magic or KLayout, and LVS matches every pin of the die with the database's net.
+bus4_16 is 21.16 um wide and 65.28 um high. It was 22.08 um wide while axtune_ebufn_2 took 11 tracks. Signal wire counts the router's wires and the trunks and branches. `signoff run` judges the routed block in its `routed` check, which passes with every logic cell and the tap used as now drawn, no DRC violation in Magic or KLayout, and 1312 devices matched in LVS, with every pin of the die on the database's net (signoff run in the work tree of f20dcf7).
 
 ## Commands
 
