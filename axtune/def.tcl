@@ -350,6 +350,10 @@ proc axtune::def::read_routes {path} {
             if {$section eq "NETS"} {
                 error "def: $path has no NETS section"
             }
+            # Only a file without the section at all has no special nets.
+            if {[string first "\n$section " $text] >= 0} {
+                error "def: $path has a $section section without END $section"
+            }
             set body ""
         }
         dict set result $key [read_section $path $body $scale]

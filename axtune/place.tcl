@@ -11,11 +11,12 @@ proc axtune::place::identifier {name} {
     return [regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]
 }
 
-# Reads a slice description and checks it against the plans of its cells in
-# cells/CELL/cell.tcl under root. Any fault is an error and nothing is kept.
-proc axtune::place::read_slice {path root} {
+# The variables that a description file sets, read in a safe interpreter.
+# A missing file, a script error or a missing variable is an error whose
+# message begins with the kind of description.
+proc axtune::place::read_settings {kind path keys} {
     if {![file isfile $path]} {
-        error "slice: no file $path"
+        error "$kind: no file $path"
     }
     set channel [open $path r]
     set script [::read $channel]
@@ -23,17 +24,24 @@ proc axtune::place::read_slice {path root} {
     set interpreter [interp create -safe]
     if {[catch {$interpreter eval $script} message]} {
         interp delete $interpreter
-        error "slice: $path: $message"
+        error "$kind: $path: $message"
     }
-    set slice [dict create]
-    foreach key {name bits tap ports instances} {
+    set settings [dict create]
+    foreach key $keys {
         if {![$interpreter eval [list info exists $key]]} {
             interp delete $interpreter
-            error "slice: $path does not set $key"
+            error "$kind: $path does not set $key"
         }
-        dict set slice $key [$interpreter eval [list set $key]]
+        dict set settings $key [$interpreter eval [list set $key]]
     }
     interp delete $interpreter
+    return $settings
+}
+
+# Reads a slice description and checks it against the plans of its cells in
+# cells/CELL/cell.tcl under root. Any fault is an error and nothing is kept.
+proc axtune::place::read_slice {path root} {
+    set slice [read_settings slice $path {name bits tap ports instances}]
     set name [dict get $slice name]
     if {![identifier $name]} {
         error "slice: $path: name '$name' is not an identifier"
@@ -236,26 +244,7 @@ proc axtune::place::bit_nets {slice} {
 # must have the same bits, share no port, and never put the right-end pin of
 # one and the left-end pin of the next on the same met3 track.
 proc axtune::place::read_block {path root} {
-    if {![file isfile $path]} {
-        error "block: no file $path"
-    }
-    set channel [open $path r]
-    set script [::read $channel]
-    close $channel
-    set interpreter [interp create -safe]
-    if {[catch {$interpreter eval $script} message]} {
-        interp delete $interpreter
-        error "block: $path: $message"
-    }
-    set block [dict create]
-    foreach key {name slices} {
-        if {![$interpreter eval [list info exists $key]]} {
-            interp delete $interpreter
-            error "block: $path does not set $key"
-        }
-        dict set block $key [$interpreter eval [list set $key]]
-    }
-    interp delete $interpreter
+    set block [read_settings block $path {name slices}]
     set name [dict get $block name]
     if {![identifier $name]} {
         error "block: $path: name '$name' is not an identifier"

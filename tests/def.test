@@ -138,6 +138,11 @@ test def-routes-truncated "a routed DEF cut off inside a net fails" -body {
     route_error truncated.def
 } -result {def: truncated.def has no NETS section}
 
+# routes.def with its END SPECIALNETS line taken out.
+test def-routes-unended-special "a SPECIALNETS section without its END fails" -body {
+    route_error unended_special.def
+} -result {def: unended_special.def has a SPECIALNETS section without END SPECIALNETS}
+
 test def-routes-garbled-point "a point with a word for y fails" -body {
     route_error garbled_point.def
 } -result {def: garbled_point.def: net A has a point '1610 abc'}
