@@ -187,6 +187,11 @@ proc axtune::characterise::models {process {library ""}} {
     return $lines
 }
 
+# The options of every bench of ours: gmin and abstol for leakage.
+proc axtune::characterise::options {} {
+    return ".options gmin=[axtune::template::get gmin] abstol=[axtune::template::get abstol]"
+}
+
 # The bench around the extracted cell: a supply per rail, with VPB on VPWR
 # and VNB on VGND as the taps tie them, and a PWL source on every input.
 proc axtune::characterise::deck {cell ports corner netlist inputs output extra} {
@@ -195,7 +200,7 @@ proc axtune::characterise::deck {cell ports corner netlist inputs output extra} 
     set lines [list "* $cell at [dict get $corner name]"]
     lappend lines {*}[models [dict get $corner process]]
     lappend lines ".include \"[file normalize $netlist]\""
-    lappend lines ".options gmin=[axtune::template::get gmin]"
+    lappend lines [options]
     lappend lines ".temp [dict get $corner temperature]"
     lappend lines "v_pwr VPWR 0 $vdd" "v_gnd VGND 0 0"
     foreach pin $inputs {

@@ -898,7 +898,7 @@ proc axtune::size::device_map {type corner_name widths lengths folder} {
         default {error "size: no device type $type"}
     }
     set lines [list "* $type off currents at $corner_name" {*}[axtune::characterise::models [dict get $corner process]] \
-        ".options gmin=[axtune::template::get gmin]" ".temp [dict get $corner temperature]" "v_supply supply 0 $vdd"]
+        [axtune::characterise::options] ".temp [dict get $corner temperature]" "v_supply supply 0 $vdd"]
     set index 0
     set names {}
     foreach l $lengths {
@@ -1052,4 +1052,13 @@ proc axtune::size::chosen {record} {
 
 proc axtune::size::chosen_row {path} {
     return [chosen [read_record $path]]
+}
+
+# Writes the chosen point's schematic over the cell's. file copy keeps the
+# source's modification time, which is older than a build made since the
+# evaluation, so make would keep the old netlist and measure the old sizes.
+# The written schematic therefore takes the present time.
+proc axtune::size::write_back {source target} {
+    file copy -force $source $target
+    file mtime $target [clock seconds]
 }

@@ -71,6 +71,11 @@ namespace eval axtune::template {
 
     # CHARACTERISATION
     dict set rule gmin               1e-15  ;# leakage needs gmin at 1e-15 or less
+    # Our leakage currents are 0.1 to 10 pA, and at ngspice's default abstol of
+    # 1 pA a deck read the kit's einvp_1 1.9 times low through its hold switch.
+    # Every bench of ours and signoff's [spice] options solve to 1e-15 A. At
+    # 1e-18 A the enable transients fail, so the tolerance goes no tighter.
+    dict set rule abstol             1e-15  ;# A, absolute current tolerance of every analysis
     dict set rule transitions        {0.01 0.04 0.15 0.5 1.5} ;# ns, 20 % to 80 %, first table index
     dict set rule loads              {0.0005 0.002 0.006 0.018 0.05} ;# pF at drive 1, second table index
     dict set rule nominal_load       0.01   ;# pF at drive 1, for arcs timed at one load

@@ -1,7 +1,7 @@
 pass gate input leak at ss 100 C 1.60 V
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
-.options gmin=1e-15
+.options gmin=1e-15 abstol=1e-15
 .temp 100
 .param vdd=1.6
 

@@ -1,7 +1,7 @@
 pass gate input leak at tt 25 C 1.80 V
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.options gmin=1e-15
+.options gmin=1e-15 abstol=1e-15
 .temp 25
 .param vdd=1.8
 

@@ -97,7 +97,7 @@ proc supply_currents {own_vector hd_vector} {
     global env cell neighbour
     set lines [list "* $cell and $neighbour at their worst vectors" \
         ".lib \"[file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" tt" \
-        ".options gmin=1e-15" ".temp 25"]
+        [axtune::characterise::options] ".temp 25"]
     lappend lines {*}[cell_lines $cell a $own_vector] {*}[cell_lines $neighbour h $hd_vector]
     set sources {}
     foreach suffix {a h} {

@@ -26,7 +26,7 @@ proc run_bench {bench cells} {
         }
         lappend lines ".include \"$netlist\""
     }
-    lappend lines ".options gmin=1e-15" ".temp 25" ".include \"[file join $root benches $bench]\""
+    lappend lines [axtune::characterise::options] ".temp 25" ".include \"[file join $root benches $bench]\""
     set channel [open [file join $folder wrapper.sp] w]
     puts $channel [join $lines \n]
     close $channel

@@ -3,7 +3,7 @@
 * diffusion past it give 0.285 um, so W = 1.0 um has 0.285 um2 and 2.57 um,
 * and W = 0.42 um has 0.1197 um2 and 1.41 um.
 .lib "@PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice" ss
-.options gmin=1e-15
+.options gmin=1e-15 abstol=1e-15
 .temp 100
 v_supply supply 0 1.6
 v_pfet pfet_drain 0 0
