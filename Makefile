@@ -217,8 +217,12 @@ check:
 	@$(STAGE) check $(MAKE) --no-print-directory build-check
 
 .PHONY: build-check
+# A test that leaves figures for the log writes them to build/check/.
 build-check: build/size/devices.csv
-	tclsh tests/all.tcl 'built/*.test'
+	@rm -rf build/check
+	@tclsh tests/all.tcl 'built/*.test'; status=$$?; \
+		for report in build/check/*.txt; do if [ -f "$$report" ]; then cat "$$report"; fi; done; \
+		exit $$status
 
 test:
 	@$(MAKE) --no-print-directory unit

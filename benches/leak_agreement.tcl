@@ -35,25 +35,25 @@ proc leakage {value where} {
 # RUN LOG
 # ngspice prints a vector of the constant plot as const.leak, so a plot name
 # before the figure's name is allowed.
-proc deck_leakage {log} {
+proc deck_leakage {log name} {
     set found {}
     foreach line [split [read_text $log "run log"] \n] {
-        if {[regexp {^\s*(?:[A-Za-z]\w*\.)?leak\s*=\s*(\S*)} $line -> value]} {
+        if {[regexp [format {^\s*(?:[A-Za-z]\w*\.)?%s\s*=\s*(\S*)} $name] $line -> value]} {
             lappend found $value
         }
     }
     if {[llength $found] == 0} {
-        fail "$log has no line 'leak = N'"
+        fail "$log has no line '$name = N'"
     }
     if {[llength $found] > 1} {
-        fail "$log gives leak [llength $found] times"
+        fail "$log gives $name [llength $found] times"
     }
-    return [leakage [lindex $found 0] "the deck's leak in $log"]
+    return [leakage [lindex $found 0] "the deck's $name in $log"]
 }
 
 # MEASURE FILE
 # Columns are found by their names in the header, since more may be added.
-proc measured_leakage {csv corner} {
+proc measured_leakage {csv corner column} {
     set lines {}
     foreach line [split [read_text $csv "measure file"] \n] {
         set line [string trimright $line \r]
@@ -65,13 +65,13 @@ proc measured_leakage {csv corner} {
         fail "$csv is empty"
     }
     set header [split [lindex $lines 0] ,]
-    foreach column {corner leakage_a} {
-        if {$column ni $header} {
-            fail "$csv has no column $column in its header '[lindex $lines 0]'"
+    foreach name [list corner $column] {
+        if {$name ni $header} {
+            fail "$csv has no column $name in its header '[lindex $lines 0]'"
         }
     }
     set corner_column [lsearch -exact $header corner]
-    set leakage_column [lsearch -exact $header leakage_a]
+    set leakage_column [lsearch -exact $header $column]
     set found {}
     foreach line [lrange $lines 1 end] {
         set fields [split $line ,]
@@ -88,7 +88,7 @@ proc measured_leakage {csv corner} {
     if {[llength $found] > 1} {
         fail "$csv has [llength $found] rows for the corner $corner"
     }
-    return [leakage [lindex $found 0] "leakage_a at $corner in $csv"]
+    return [leakage [lindex $found 0] "$column at $corner in $csv"]
 }
 
 proc main {arguments} {
@@ -105,9 +105,16 @@ proc main {arguments} {
             fail "$name is not set; signoff sets it for a bench's post script"
         }
     }
-    set deck [deck_leakage [file join $env(SIGNOFF_DIR) run.log]]
-    set measured [measured_leakage $csv $env(SIGNOFF_CORNER)]
-    puts "leak_agreement = [format %.6g [expr {$deck / $measured}]]"
+    # A ratio is right only when both of its currents are, so the kit cell's
+    # figure is held against make measure too.
+    set log [file join $env(SIGNOFF_DIR) run.log]
+    set figures {}
+    foreach {name column} {leak leakage_a hd_leak hd_leakage_a} {
+        set deck [deck_leakage $log $name]
+        set measured [measured_leakage $csv $env(SIGNOFF_CORNER) $column]
+        lappend figures "${name}_agreement = [format %.6g [expr {$deck / $measured}]]"
+    }
+    puts [join $figures \n]
 }
 
 main $argv

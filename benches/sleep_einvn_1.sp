@@ -52,6 +52,8 @@ let worst_vector = -1
 let hd_worst_vector = -1
 let delay = 0
 let hd_delay = 0
+let timed = 0
+let hd_timed = 0
 
 * EDGES
 * Straight ramps of 100 ps from 20 % to 80 %, starting at 0.1 ns. An enable
@@ -108,6 +110,8 @@ foreach before 0 1
   meas tran hd_arc_delay trig v(a) val=$&half cross=1 targ v(z_hd) val=$&half cross=1
   let delay = max(delay, arc_delay)
   let hd_delay = max(hd_delay, hd_arc_delay)
+  let timed = timed + length(arc_delay)
+  let hd_timed = hd_timed + length(hd_arc_delay)
 end
 
 * TE_B TO Z, FALLING, FOR BOTH LEVELS OF A
@@ -122,12 +126,22 @@ foreach a 0 1
   meas tran hd_arc_delay trig v(te_b) val=$&half cross=1 targ v(z_hd) val=$&half cross=1
   let delay = max(delay, arc_delay)
   let hd_delay = max(hd_delay, hd_arc_delay)
+  let timed = timed + length(arc_delay)
+  let hd_timed = hd_timed + length(hd_arc_delay)
 end
 
 * FIGURES
-let leak_ratio = leak / hd_leak
-let delay_ratio = delay / hd_delay
-print leak hd_leak leak_ratio worst_vector hd_worst_vector
-print delay hd_delay delay_ratio
+* A meas that fails makes no vector, and the let that reads it fails without
+* stopping the deck, so its arc would drop out of the maximum. The figures
+* are printed only when all 4 arcs were timed in both cells.
+if timed eq 4
+  if hd_timed eq 4
+    let leak_ratio = leak / hd_leak
+    let delay_ratio = delay / hd_delay
+    print leak hd_leak leak_ratio worst_vector hd_worst_vector
+    print delay hd_delay delay_ratio
+  end
+end
+echo "arcs timed: $&timed of 4 in axtune_einvn_1, $&hd_timed of 4 in sky130_fd_sc_hd__einvn_1"
 .endc
 .end

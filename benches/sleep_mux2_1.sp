@@ -41,6 +41,8 @@ let worst_vector = -1
 let hd_worst_vector = -1
 let delay = 0
 let hd_delay = 0
+let timed = 0
+let hd_timed = 0
 
 * EDGES
 * Straight ramps of 100 ps from 20 % to 80 %, starting at 0.1 ns. Each
@@ -95,6 +97,8 @@ foreach a1 0 1
     meas tran hd_arc_delay trig v($pin) val=$&half cross=1 targ v(x_hd) val=$&half cross=1
     let delay = max(delay, arc_delay)
     let hd_delay = max(hd_delay, hd_arc_delay)
+    let timed = timed + length(arc_delay)
+    let hd_timed = hd_timed + length(hd_arc_delay)
   end
 end
 
@@ -111,6 +115,8 @@ foreach a0 0 1
     meas tran hd_arc_delay trig v($pin) val=$&half cross=1 targ v(x_hd) val=$&half cross=1
     let delay = max(delay, arc_delay)
     let hd_delay = max(hd_delay, hd_arc_delay)
+    let timed = timed + length(arc_delay)
+    let hd_timed = hd_timed + length(hd_arc_delay)
   end
 end
 
@@ -128,13 +134,23 @@ foreach a0 0 1
     meas tran hd_arc_delay trig v($pin) val=$&half cross=1 targ v(x_hd) val=$&half cross=1
     let delay = max(delay, arc_delay)
     let hd_delay = max(hd_delay, hd_arc_delay)
+    let timed = timed + length(arc_delay)
+    let hd_timed = hd_timed + length(hd_arc_delay)
   end
 end
 
 * FIGURES
-let leak_ratio = leak / hd_leak
-let delay_ratio = delay / hd_delay
-print leak hd_leak leak_ratio worst_vector hd_worst_vector
-print delay hd_delay delay_ratio
+* A meas that fails makes no vector, and the let that reads it fails without
+* stopping the deck, so its arc would drop out of the maximum. The figures
+* are printed only when all 12 arcs were timed in both cells.
+if timed eq 12
+  if hd_timed eq 12
+    let leak_ratio = leak / hd_leak
+    let delay_ratio = delay / hd_delay
+    print leak hd_leak leak_ratio worst_vector hd_worst_vector
+    print delay hd_delay delay_ratio
+  end
+end
+echo "arcs timed: $&timed of 12 in axtune_mux2_1, $&hd_timed of 12 in sky130_fd_sc_hd__mux2_1"
 .endc
 .end

@@ -47,6 +47,8 @@ let worst_vector = -1
 let hd_worst_vector = -1
 let delay = 0
 let hd_delay = 0
+let timed = 0
+let hd_timed = 0
 
 * EDGES
 * Straight ramps of 100 ps from 20 % to 80 %, starting at 0.1 ns. Each
@@ -115,6 +117,8 @@ foreach a1 0 1
         meas tran hd_arc_delay trig v($pin) val=$&half cross=1 targ v(x_hd) val=$&half cross=1
         let delay = max(delay, arc_delay)
         let hd_delay = max(hd_delay, hd_arc_delay)
+        let timed = timed + length(arc_delay)
+        let hd_timed = hd_timed + length(hd_arc_delay)
       end
     end
   end
@@ -138,6 +142,8 @@ foreach a0 0 1
         meas tran hd_arc_delay trig v($pin) val=$&half cross=1 targ v(x_hd) val=$&half cross=1
         let delay = max(delay, arc_delay)
         let hd_delay = max(hd_delay, hd_arc_delay)
+        let timed = timed + length(arc_delay)
+        let hd_timed = hd_timed + length(hd_arc_delay)
       end
     end
   end
@@ -161,6 +167,8 @@ foreach a0 0 1
         meas tran hd_arc_delay trig v($pin) val=$&half cross=1 targ v(x_hd) val=$&half cross=1
         let delay = max(delay, arc_delay)
         let hd_delay = max(hd_delay, hd_arc_delay)
+        let timed = timed + length(arc_delay)
+        let hd_timed = hd_timed + length(hd_arc_delay)
       end
     end
   end
@@ -184,6 +192,8 @@ foreach a0 0 1
         meas tran hd_arc_delay trig v($pin) val=$&half cross=1 targ v(x_hd) val=$&half cross=1
         let delay = max(delay, arc_delay)
         let hd_delay = max(hd_delay, hd_arc_delay)
+        let timed = timed + length(arc_delay)
+        let hd_timed = hd_timed + length(hd_arc_delay)
       end
     end
   end
@@ -211,6 +221,8 @@ foreach a0 0 1
               meas tran hd_arc_delay trig v($pin) val=$&half cross=1 targ v(x_hd) val=$&half cross=1
               let delay = max(delay, arc_delay)
               let hd_delay = max(hd_delay, hd_arc_delay)
+              let timed = timed + length(arc_delay)
+              let hd_timed = hd_timed + length(hd_arc_delay)
             end
           end
         end
@@ -241,6 +253,8 @@ foreach a0 0 1
               meas tran hd_arc_delay trig v($pin) val=$&half cross=1 targ v(x_hd) val=$&half cross=1
               let delay = max(delay, arc_delay)
               let hd_delay = max(hd_delay, hd_arc_delay)
+              let timed = timed + length(arc_delay)
+              let hd_timed = hd_timed + length(hd_arc_delay)
             end
           end
         end
@@ -250,9 +264,17 @@ foreach a0 0 1
 end
 
 * FIGURES
-let leak_ratio = leak / hd_leak
-let delay_ratio = delay / hd_delay
-print leak hd_leak leak_ratio worst_vector hd_worst_vector
-print delay hd_delay delay_ratio
+* A meas that fails makes no vector, and the let that reads it fails without
+* stopping the deck, so its arc would drop out of the maximum. The figures
+* are printed only when all 128 arcs were timed in both cells.
+if timed eq 128
+  if hd_timed eq 128
+    let leak_ratio = leak / hd_leak
+    let delay_ratio = delay / hd_delay
+    print leak hd_leak leak_ratio worst_vector hd_worst_vector
+    print delay hd_delay delay_ratio
+  end
+end
+echo "arcs timed: $&timed of 128 in axtune_mux4_1, $&hd_timed of 128 in sky130_fd_sc_hd__mux4_1"
 .endc
 .end

@@ -61,25 +61,29 @@ proc agreement {corner folder arguments {start ""}} {
 }
 
 # AGREEMENT
+# The output for the good run against make measure's two currents.
+proc agreed {leakage hd_leakage} {
+    return "leak_agreement = [format %.6g [expr {6.8189495036e-12 / $leakage}]]\nhd_leak_agreement = [format %.6g [expr {6.8735036763e-12 / $hd_leakage}]]"
+}
 
 test leak-agreement-typical "the deck's leak over the typical row's leakage_a" -body {
     agreement tt_025C_1v80 $good_run [list axtune_mux2_1 [case agreement_mux2_1.csv]]
-} -result "leak_agreement = [format %.6g [expr {6.8189495036e-12 / 6.5e-12}]]"
+} -result [agreed 6.5e-12 6.87e-12]
 
 test leak-agreement-slow "the corner picks its own row" -body {
     agreement ss_100C_1v60 $good_run [list axtune_mux2_1 [case agreement_mux2_1.csv]]
-} -result "leak_agreement = [format %.6g [expr {6.8189495036e-12 / 7.677e-12}]]"
+} -result [agreed 7.677e-12 9.437e-12]
 
 test leak-agreement-added-column "leakage_a is found by its header, after a column added before it" -body {
     agreement tt_025C_1v80 $good_run [list axtune_mux2_1 [case agreement_added_column.csv]]
-} -result "leak_agreement = [format %.6g [expr {6.8189495036e-12 / 6.5e-12}]]"
+} -result [agreed 6.5e-12 6.87e-12]
 
 test leak-agreement-default-file "without a file the script reads build/measure/CELL.csv from where it starts" -setup {
     file mkdir [file join $scratch project build measure]
     file copy -force [case agreement_mux2_1.csv] [file join $scratch project build measure axtune_mux2_1.csv]
 } -body {
     agreement tt_025C_1v80 $good_run axtune_mux2_1 [file join $scratch project]
-} -result "leak_agreement = [format %.6g [expr {6.8189495036e-12 / 6.5e-12}]]"
+} -result [agreed 6.5e-12 6.87e-12]
 
 # MEASURE FILE
 
@@ -132,6 +136,32 @@ test leak-agreement-leak-twice "a leak printed twice fails" -body {
     set folder [run_folder twice "const.leak = 6.8e-12\nconst.leak = 7.1e-12\n"]
     agreement tt_025C_1v80 $folder [list axtune_mux2_1 [case agreement_mux2_1.csv]]
 } -result {exit 1: leak_agreement: twice/run.log gives leak 2 times}
+
+test leak-agreement-no-hd-leak "a run.log without hd_leak fails, though it gives leak" -body {
+    set folder [run_folder no_hd_leak "const.leak = 6.8189495036e-12\ntran13.leak_ratio = 9.9206312016e-01\n"]
+    agreement tt_025C_1v80 $folder [list axtune_mux2_1 [case agreement_mux2_1.csv]]
+} -result {exit 1: leak_agreement: no_hd_leak/run.log has no line 'hd_leak = N'}
+
+test leak-agreement-garbled-hd-leak "an hd_leak that is not a number fails" -body {
+    set folder [run_folder garbled_hd_leak "const.leak = 6.8e-12\nconst.hd_leak = 6.8e-l2\n"]
+    agreement tt_025C_1v80 $folder [list axtune_mux2_1 [case agreement_mux2_1.csv]]
+} -result {exit 1: leak_agreement: the deck's hd_leak in garbled_hd_leak/run.log is '6.8e-l2', not a number}
+
+test leak-agreement-no-hd-column "a file without hd_leakage_a fails" -setup {
+    set channel [open [file join $scratch no_hd_column.csv] w]
+    puts $channel "corner,leakage_a\ntt_025C_1v80,6.5e-12"
+    close $channel
+} -body {
+    agreement tt_025C_1v80 $good_run [list axtune_mux2_1 [file join $scratch no_hd_column.csv]]
+} -result {exit 1: leak_agreement: no_hd_column.csv has no column hd_leakage_a in its header 'corner,leakage_a'}
+
+test leak-agreement-zero-hd-leakage "an hd_leakage_a of zero fails" -setup {
+    set channel [open [file join $scratch zero_hd.csv] w]
+    puts $channel "corner,leakage_a,hd_leakage_a\ntt_025C_1v80,6.5e-12,0"
+    close $channel
+} -body {
+    agreement tt_025C_1v80 $good_run [list axtune_mux2_1 [file join $scratch zero_hd.csv]]
+} -result {exit 1: leak_agreement: hd_leakage_a at tt_025C_1v80 in zero_hd.csv is 0, not above zero}
 
 # SETTINGS
 
