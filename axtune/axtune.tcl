@@ -487,7 +487,7 @@ if {[catch {
                 puts "size $cell: the deck fails the chosen point with [join $failures {, }], so the schematic stays as it is"
                 exit 0
             }
-            file copy -force [file join $folder $cell.sch] [file join $axtune_root cells $cell $cell.sch]
+            axtune::size::write_back [file join $folder $cell.sch] [file join $axtune_root cells $cell $cell.sch]
             puts "size $cell: evaluation $number written back to cells/$cell/$cell.sch"
         }
         size-eval {

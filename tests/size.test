@@ -995,4 +995,23 @@ test size-record-comma "a reason with a comma is refused" -body {
     list $status $message
 } -result {1 {size: verdict 'no room, no route' holds a comma}}
 
+# WRITE-BACK
+
+test size-write-back-time "a written-back schematic is newer than a build made after its evaluation" -body {
+    close [file tempfile folder axtune_size_write_back]
+    file delete $folder
+    file mkdir $folder
+    set source [file join $folder chosen.sch]
+    set target [file join $folder cell.sch]
+    set channel [open $source w]
+    puts $channel "v {xschem version=3.4.7 file_version=1.2}"
+    close $channel
+    file mtime $source 1000000000
+    set start [clock seconds]
+    axtune::size::write_back $source $target
+    set result [list [expr {[file mtime $target] >= $start}] [string equal [read_text $source] [read_text $target]]]
+    file delete -force $folder
+    set result
+} -result {1 1}
+
 cleanupTests
