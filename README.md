@@ -49,7 +49,7 @@ Each cell has an xschem symbol, `cells/CELL/CELL.sym`, so that a schematic above
 
 ## Liberty and Verilog
 
-`make` characterises every logic cell at `tt_025C_1v80` and `ss_100C_1v60` into `build/lib/axtune__CORNER.lib`, and writes `build/verilog/CELL.v` from the typical Liberty. The characteriser simulates the very netlists that `signoff extract` writes, with the kit's combined models and ngspice init, gmin at 1e-15, and VPB and VNB tied to VPWR and VGND.
+`make` characterises every logic cell at `tt_025C_1v80` and `ss_100C_1v60` into `build/lib/axtune__CORNER.lib`, and writes `build/verilog/CELL.v` from the typical Liberty. The characteriser simulates the very netlists that `signoff extract` writes, with the kit's combined models and ngspice init, gmin at 1e-15, an absolute current tolerance (abstol) of 1e-15 A, and VPB and VNB tied to VPWR and VGND.
 
 Each bench reads the corner's section of the kit's combined library without its legacy discrete models (RF, vpp caps, SONOS and SRAM), which no cell uses. Those took about 6 of the 7 seconds of every ngspice start. The FET models and their parameters are the section's own. We built the Liberty files with the whole section and again without the legacy part, on nproc 8 in the work tree of the commit that made the change. Both files were byte for byte the same, and the characterisation fell from 24.9 to 16.5 CPU-minutes. `make measure` then took 2.25 CPU-minutes, against 10.95 in the clean-clone run of the commit that added it.
 
@@ -92,7 +92,11 @@ The Verilog model of a cell is its function from `cell.tcl` with a specify block
 
 `axtune/measure.tcl` uses the characteriser's leakage reduction, its ngspice session and its job runner. Each job is one ngspice process with one thread, in its own folder under `build/measure/`.
 
-The specification's rows judge separate decks, `benches/sleep_CELL.sp`, written by hand. Each deck drives the axtune cell and its hd neighbour from the same inputs and prints `leak_ratio`, `delay_ratio` and the axtune cell's absolute leakage `leak`. Its post script `benches/leak_agreement.tcl` prints `leak_agreement`, the deck's absolute leakage over that of `make measure`, which our own rows hold between 0.95 and 1.05. After `signoff run`, `make disagreement` writes `build/measure/disagreement.report` with d, the deck's delay ratio over that of `make measure` less 1, for each cell and corner. The sizing loop will hold itself to 1.10 / (1 + d), with d from `cells/CELL/cell.tcl`.
+The specification's rows judge separate decks, `benches/sleep_CELL.sp`, written by hand. Each deck drives the axtune cell and its hd neighbour from the same inputs and prints `leak_ratio`, `delay_ratio` and the absolute leakage of both cells, `leak` and `hd_leak`. Its post script `benches/leak_agreement.tcl` prints `leak_agreement` and `hd_leak_agreement`, each cell's absolute leakage in the deck over that of `make measure`, which our own rows hold between 0.95 and 1.05. A ratio is only right when both of its currents are, so both cells have a row.
+
+A `meas` that fails in ngspice makes no vector, and the `let` that reads it fails without stopping the deck, so a deck could print a delay from the arcs that it did time. Each deck therefore counts the arcs that it timed in each cell, at every side state and edge, and prints its figures only when the count is whole (4 in einvn_1, einvp_1 and ebufn_2, 12 in the mux2 cells and 128 in mux4_1). It always ends with a line such as `arcs timed: 4 of 4 in axtune_einvp_1, 4 of 4 in sky130_fd_sc_hd__einvp_1`. signoff's spec check also voids a run in which a failed measure feeds other figures. The fault `deck_arc_unmeasured` moves the target of einvp_1's enable arc above the supply, and signoff's spec check must fail on it.
+
+Every operating point and transient of our benches and of the decks is solved to an absolute current tolerance of 1e-15 A, set once in `axtune/template.tcl` for our own benches and in the `[spice]` options of `signoff/axtune.toml` for the decks. ngspice's default of 1 pA is the size of the currents that we measure. With it, the deck of einvp_1 read the kit's einvp_1 at tt with A = 1 and TE = 0, its output held through the deck's hold switch, as 0.80 pA against 1.53 pA, so the leakage ratio read 0.461 instead of 0.240. The other figures of the seven decks do not move. At 1e-18 A the enable transients of that deck fail, so the tolerance goes no tighter. A deck run by hand outside signoff needs the kit's ngspice init (`set ngbehavior=hsa`) in its folder, or its delays move by up to 0.4 %. After `signoff run`, `make disagreement` writes `build/measure/disagreement.report` with d, the deck's delay ratio over that of `make measure` less 1, for each cell and corner. The sizing loop will hold itself to 1.10 / (1 + d), with d from `cells/CELL/cell.tcl`.
 
 These figures come from `make measure` in `make update`, in the work tree of the commit that wrote axtune_einvp_1's sizes back, on the four first cells of their second sizing runs and the three later cells of their first. Currents are in pA and delays in ps.
 
@@ -139,7 +143,7 @@ Before and after sizing, each ratio against the hd neighbour. The unsized figure
 
 The decks give the same ratios to four places, and every d lies within 0.0001 of zero. All seven cells meet both of their rows at both corners.
 
-`make check` compares one point of each kind of figure with a second calculation. It sums the four supply currents of an `.op` run at mux2_1's worst vectors by hand, for its leakage ratio, and it interpolates both cells' Liberty tables at 100 ps and 10 fF, for its delay ratio (`tests/built/measure.test`). It also measures each cell's committed layout as the sizing loop does, in one ngspice process per corner at every side state, and holds the leakage, delay, disable time, energy and every arc's delay within 0.5 % of `make measure` (`tests/built/size.test`).
+`make check` compares one point of each kind of figure with a second calculation. It sums the four supply currents of an `.op` run at mux2_1's worst vectors by hand, for its leakage ratio, and it interpolates both cells' Liberty tables at 100 ps and 10 fF, for its delay ratio (`tests/built/measure.test`). It also measures each cell's committed layout as the sizing loop does, in one ngspice process per corner at every side state, and holds the leakage, delay, disable time, energy and every arc's delay within 0.5 % of `make measure` (`tests/built/size.test`). `tests/built/decks.test` holds the kit's einvp_1 at tt, held through the deck's hold switch with the options of signoff's configuration, within 1 % of `make measure`, and prints the figure at ngspice's default tolerance beside it. It also runs the einvp_1 deck by hand as it stands and with the fault patch of `deck_arc_unmeasured`, which must leave the deck without ratios. `make check` prints the figures that its tests leave in `build/check/`.
 
 ## Datasheets
 
@@ -170,7 +174,7 @@ A page gives the function and the pins with their capacitance, the width and are
 - The best point of a round is timed again at every side state, on the layout of its first evaluation, before it is accepted. In phase 2 a point that fails a bound there stays in the record with that reason, and the next-best point is tried. In phase 1 the point is accepted when its excess at every side state is below the current point's. The record names such a row with the move and "at every side state", and the chosen row is always one of them, so that `make measure` repeats it.
 - Each round prints one line with the best point's ratios, the evaluations so far and their CPU time.
 - One part differs from the architecture's loop. A deck that fails on the chosen point stops the write-back instead of sending the search on.
-- `tclsh axtune/axtune.tcl size-finish CELL SUMMARY` then runs the cell's deck through `signoff sim` on the chosen point at both corners. If both rows pass, it writes the chosen schematic back. In every case it writes `cells/CELL/sizing.csv` with every evaluated point and the deck's figures. A cell with no feasible point keeps its schematic, and its record says so.
+- `tclsh axtune/axtune.tcl size-finish CELL SUMMARY` then runs the cell's deck through `signoff sim` on the chosen point at both corners. If both rows pass, it writes the chosen schematic back with the present time as its modification time, so that `make` rebuilds the cell even where the build is newer than the evaluation. In every case it writes `cells/CELL/sizing.csv` with every evaluated point and the deck's figures. A cell with no feasible point keeps its schematic, and its record says so.
 
 `make measure` holds every written-back point against its record (see Measurement).
 
@@ -367,7 +371,7 @@ bus4_16 is 21.16 um wide and 65.28 um high. It was 22.08 um wide while axtune_eb
 | `make size CELL=...` | the sizing loop on one cell, in `build/size/CELL/` |
 | `make slice` | the bus slices and their block alone: placement, the Icarus run of each slice, both routes of the block, its GDS and the slice report, in `build/slice/` |
 | `make test` | `make unit`, then `make`, then `make check`, then `make pin-access`, then `signoff run signoff/axtune.toml`, then `make disagreement` |
-| `make check` | our own checks of the built Liberty, of the block's slice report on the built routes, of the device map and of the sizing loop's measurement, in `tests/built/` |
+| `make check` | our own checks of the built Liberty, of the block's slice report on the built routes, of the device map, of the sizing loop's measurement and of the decks' tolerance and arc count, in `tests/built/` |
 | `make unit` | the tcltest suite, ending with a line `N passed, N failed` |
 | `make pin-access` | OpenROAD's detailed-router pin access on every row cell between two taps, in R0 and MX, printing the access points of every signal pin |
 | `make update` | copies the built layouts, LEF, Liberty, Verilog and datasheets over the committed ones in `mag/`, `lef/`, `lib/`, `verilog/` and `datasheets/`, and each slice's netlist into `slices/NAME/` |
