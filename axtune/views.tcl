@@ -158,13 +158,110 @@ proc axtune::views::number {value} {
     return [format %.6g $value]
 }
 
+# TABLE TEMPLATES
+# Each table refers to the template of its own shape, since readers such as
+# ABC hold a table's index counts to its template's. A template is named
+# after its kind and shape, delay_7x5 for 7 transitions by 5 loads, and a
+# one-dimensional table (no loads) gets delay_7.
+proc axtune::views::template_name {kind transitions loads} {
+    set name ${kind}_[llength $transitions]
+    if {[llength $loads]} {
+        append name x[llength $loads]
+    }
+    return $name
+}
+
+# The templates of every table of the cells, as name to kind and index
+# counts, in the order they are written: delay before energy, then by
+# shape. Cells is as for write_liberty.
+proc axtune::views::liberty_templates {cells} {
+    set templates [dict create]
+    foreach entry $cells {
+        set results [lindex $entry 3]
+        foreach job [dict keys $results] {
+            if {![dict exists $results $job result arc]} {
+                continue
+            }
+            set kinds delay
+            if {[dict get $results $job result arc kind] ne "three_state_disable"} {
+                lappend kinds energy
+            }
+            set tables [dict get $results $job result tables]
+            foreach side {rise fall} {
+                if {![dict exists $tables $side]} {
+                    continue
+                }
+                set transitions [dict get $tables $side transitions]
+                set loads [dict get $tables $side loads]
+                foreach kind $kinds {
+                    dict set templates [template_name $kind $transitions $loads] \
+                        [dict create kind $kind index_1 [llength $transitions] index_2 [llength $loads]]
+                }
+            }
+        }
+    }
+    set ordered [dict create]
+    foreach kind {delay energy} {
+        foreach name [lsort -dictionary [dict keys $templates ${kind}_*]] {
+            dict set ordered $name [dict get $templates $name]
+        }
+    }
+    return $ordered
+}
+
+# A template's index values are placeholders 1, 2, ..., since every table
+# gives its own.
+proc axtune::views::template_lines {name template} {
+    set group [dict get {delay lu_table_template energy power_lut_template} [dict get $template kind]]
+    set first [dict get {delay input_net_transition energy input_transition_time} [dict get $template kind]]
+    set lines [list "    $group (\"$name\") \{" "        variable_1 : \"$first\";"]
+    if {[dict get $template index_2]} {
+        lappend lines "        variable_2 : \"total_output_net_capacitance\";"
+    }
+    foreach axis {1 2} {
+        set count [dict get $template index_$axis]
+        if {$count} {
+            set places {}
+            for {set place 1} {$place <= $count} {incr place} {
+                lappend places $place
+            }
+            lappend lines "        index_$axis\(\"[join $places {, }]\");"
+        }
+    }
+    lappend lines "    \}"
+    return $lines
+}
+
 # Values of one table in Liberty units: seconds to ns, farads to pF and
-# joules to pJ.
-proc axtune::views::table_lines {indent name rows transitions loads scale} {
+# joules to pJ. Templates holds the templates of the file. A table without
+# loads is one-dimensional, its rows a single row of one value per
+# transition.
+proc axtune::views::table_lines {indent name template templates rows transitions loads scale} {
+    if {![dict exists $templates $template]} {
+        error "views: table $name names the template $template, which the library does not hold"
+    }
+    foreach axis {1 2} list [list $transitions $loads] {
+        set expected [dict get $templates $template index_$axis]
+        if {[llength $list] != $expected} {
+            error "views: table $name has [llength $list] index_$axis values where its template $template has $expected"
+        }
+    }
+    if {[llength $loads]} {
+        set widths [lrepeat [llength $transitions] [llength $loads]]
+        set shape [llength $transitions]x[llength $loads]
+    } else {
+        set widths [list [llength $transitions]]
+        set shape [llength $transitions]
+    }
+    if {[lmap row $rows {llength $row}] ne $widths} {
+        error "views: the values of table $name do not fill its $shape index"
+    }
     set pad [string repeat " " $indent]
-    set lines [list "$pad$name (table) \{"]
+    set lines [list "$pad$name ($template) \{"]
     lappend lines "$pad    index_1(\"[join [lmap t $transitions {number [expr {$t * 1e9}]}] {, }]\");"
-    lappend lines "$pad    index_2(\"[join [lmap l $loads {number [expr {$l * 1e12}]}] {, }]\");"
+    if {[llength $loads]} {
+        lappend lines "$pad    index_2(\"[join [lmap l $loads {number [expr {$l * 1e12}]}] {, }]\");"
+    }
     set text {}
     foreach row $rows {
         lappend text "\"[join [lmap value $row {number [expr {$value * $scale}]}] {, }]\""
@@ -211,17 +308,13 @@ proc axtune::views::write_liberty {out_path corner cells} {
     foreach {rail level} [list VPWR $vdd VGND 0 VPB $vdd VNB 0] {
         lappend lines "    voltage_map(\"$rail\", [number $level]);"
     }
-    lappend lines "    lu_table_template (\"table\") \{" \
-        "        variable_1 : \"input_net_transition\";" \
-        "        variable_2 : \"total_output_net_capacitance\";" \
-        "        index_1(\"1, 2\");" "        index_2(\"1, 2\");" "    \}"
-    lappend lines "    power_lut_template (\"table\") \{" \
-        "        variable_1 : \"input_transition_time\";" \
-        "        variable_2 : \"total_output_net_capacitance\";" \
-        "        index_1(\"1, 2\");" "        index_2(\"1, 2\");" "    \}"
+    set templates [liberty_templates $cells]
+    dict for {template fields} $templates {
+        lappend lines {*}[template_lines $template $fields]
+    }
     foreach entry $cells {
         lassign $entry cell plan width results
-        lappend lines {*}[liberty_cell $cell $plan $width $results $vdd]
+        lappend lines {*}[liberty_cell $cell $plan $width $results $vdd $templates]
     }
     lappend lines "\}"
     file mkdir [file dirname $out_path]
@@ -239,7 +332,7 @@ proc axtune::views::arc_lines {arc} {
     return $lines
 }
 
-proc axtune::views::liberty_cell {cell plan width results vdd} {
+proc axtune::views::liberty_cell {cell plan width results vdd templates} {
     set function [axtune::function::parse [dict get $plan function]]
     set output [dict get $function output]
     set inputs [axtune::characterise::plan_inputs $plan]
@@ -306,9 +399,11 @@ proc axtune::views::liberty_cell {cell plan width results vdd} {
             set transitions [dict get $entry transitions]
             set loads [dict get $entry loads]
             set largest_load [expr {max($largest_load, [lindex $loads end])}]
-            lappend lines {*}[table_lines 16 cell_$table [dict get $entry figures delay] $transitions $loads 1e9]
+            set template [template_name delay $transitions $loads]
+            lappend lines {*}[table_lines 16 cell_$table $template $templates [dict get $entry figures delay] $transitions $loads 1e9]
             if {[dict exists $entry figures transition]} {
-                lappend lines {*}[table_lines 16 ${table}_transition [dict get $entry figures transition] $transitions $loads 1e9]
+                lappend lines {*}[table_lines 16 ${table}_transition $template $templates \
+                    [dict get $entry figures transition] $transitions $loads 1e9]
             } else {
                 # A disabled output has no edge of its own, so its transition is 0, as in the kit.
                 lappend lines "                ${table}_transition (scalar) \{" "                    values(\"0\");" "                \}"
@@ -324,8 +419,10 @@ proc axtune::views::liberty_cell {cell plan width results vdd} {
                 continue
             }
             set entry [dict get $tables $table]
-            lappend lines {*}[table_lines 16 ${table}_power [dict get $entry figures energy] \
-                [dict get $entry transitions] [dict get $entry loads] 1e12]
+            set transitions [dict get $entry transitions]
+            set loads [dict get $entry loads]
+            lappend lines {*}[table_lines 16 ${table}_power [template_name energy $transitions $loads] $templates \
+                [dict get $entry figures energy] $transitions $loads 1e12]
         }
         lappend lines "            \}"
     }
