@@ -466,7 +466,7 @@ proc axtune::views::liberty_middles {path} {
             dict set group $key $value
             continue
         }
-        if {[regexp {^(cell_rise|cell_fall) \(table\) \{$} $line -> table]} {
+        if {[regexp {^(cell_rise|cell_fall) \(\w+\) \{$} $line -> table]} {
             set index_1 ""
             set index_2 ""
             set values ""

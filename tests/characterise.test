@@ -272,6 +272,12 @@ test characterise-middle-entry "the middle entry of each table is read" -body {
     }
 } -result {{A cell_rise 0.5} {A cell_fall 1.5}}
 
+test characterise-middle-template "tables that name the template of their shape are read" -body {
+    lmap entry [axtune::views::liberty_middles [file join $cases middle_template.lib]] {
+        list [dict get $entry pin] [dict get $entry table] [dict get $entry value]
+    }
+} -result {{A cell_rise 0.5} {A cell_fall 1.5}}
+
 test characterise-middle-short-row "a table row one value short fails" -body {
     axtune::views::liberty_middles [file join $cases short_row.lib]
 } -returnCodes error -match glob -result {*a row of table cell_rise of case_1 has 2 values}
@@ -312,10 +318,10 @@ proc typical_delays {cell} {
         regexp {related_pin : "([^"]+)"} $group -> pin
         regexp {timing_type : "([^"]+)"} $group -> kind
         foreach table {cell_rise cell_fall} {
-            set at [string first "$table (table)" $group]
-            if {$at < 0} {
+            if {![regexp -indices "$table \\(\\w+\\)" $group found]} {
                 continue
             }
+            set at [lindex $found 0]
             set value [middle_of [string range $group $at [string first "\}" $group $at]]]
             set key [list $pin $kind $table]
             if {![dict exists $delays $key] || $value > [dict get $delays $key]} {

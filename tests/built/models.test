@@ -167,7 +167,10 @@ test built-disable-point "one einvn_1 disable point agrees with a second simulat
     close $channel
     set start [string first "cell (\"axtune_einvn_1\")" $text]
     set group [string first {timing_type : "three_state_disable";} $text $start]
-    set table [string first "cell_fall (table)" $text $group]
+    if {![regexp -start $group -indices {cell_fall \(\w+\) \{} $text found]} {
+        error "the disable group of axtune_einvn_1 has no cell_fall table"
+    }
+    set table [lindex $found 0]
     set block [string range $text $table [string first "\}" $text $table]]
     regexp {index_1\("([^"]*)"\)} $block -> first
     regexp {index_2\("([^"]*)"\)} $block -> second
