@@ -138,6 +138,14 @@ proc main {arguments} {
         set file_passed 0
         set file_failed 0
 
+        # NOTES
+        # A test prints its figures for the log on lines that begin 'note: '.
+        foreach line [split $output \n] {
+            if {[string match "note: *" $line]} {
+                puts "$file: $line"
+            }
+        }
+
         # TEST RESULTS
         foreach name [dict get $result passed] {
             lappend seen $name

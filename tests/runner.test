@@ -30,6 +30,7 @@ set silent_file "package require tcltest\nnamespace import ::tcltest::*\ntest si
 set quiet_file [test_file "tcltest::configure -verbose {}\ntest quiet-1 {} -body {expr 1} -result 1"]
 set empty_file [test_file ""]
 set skip_file [test_file {test skip-1 {} -constraints nowhere -body {expr 1} -result 1}]
+set note_file [test_file {test note-1 {} -body {puts "note: 8 cells"; puts "other output"; expr 1} -result 1}]
 set comment_only "# Tests that fail and stay in, one a line: TESTNAME reason\n"
 
 # Writes the files (name text ...) and the known misses, runs the copied
@@ -117,6 +118,11 @@ test runner-9 {files run sorted by name} -body {
     lassign [run_scratch [list b.test $pass_file a.test $fail_file] $comment_only] code output
     lsearch -all -inline -regexp [split $output \n] {^[ab]\.test: }
 } -result {{a.test: 0 passed, 1 failed} {b.test: 1 passed, 0 failed}}
+
+test runner-9b {a line that a test prints after note: reaches the log with its file, other output does not} -body {
+    lassign [run_scratch [list note.test $note_file] $comment_only] code output
+    list $code [has_line $output "note.test: note: 8 cells"] [string match "*other output*" $output] [last_line $output]
+} -result {0 1 0 {1 passed, 0 failed}}
 
 # GLOB ARGUMENT
 
