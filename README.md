@@ -78,6 +78,51 @@ The Verilog model of a cell is its function from `cell.tcl` with a specify block
 
 `make check` runs our own checks of what signoff does not simulate again: the leakage of every state against an `.op` run whose four supply currents are summed by hand (`benches/check_leakage.sp`), and one einvn_1 disable point against a second simulation (`benches/check_disable_einvn_1.sp`). The leakage bench covers einvn_1, mux2_1 and ebufn_2. The unit tests compare each Verilog delay with its Liberty entry.
 
+Each table names the template of its shape. A delay or transition table of 7 input transitions by 5 loads names `delay_7x5`, and an energy table of that shape names `energy_7x5`. The templates come once each before the cells, the delay templates first, each kind by shape. Their index values are placeholders 1, 2, 3 and so on, since every table gives its own. Our build of the change wrote these templates.
+
+| corner | delay templates | energy templates |
+|---|---|---|
+| tt_025C_1v80 | 5x5, 6x5, 7x5, 7x6, 7x7 | 5x5, 6x5, 7x5, 7x6, 7x7 |
+| ss_100C_1v60 | 5x5, 6x5, 7x5, 7x6, 7x7 | 5x5, 6x5, 7x5 |
+
+ABC holds the index count of a table to its template's. Before this change every table named one template of 2 by 2, and ABC stopped on an assertion in `Scl_LibertyScanTable` as soon as `abc -liberty` read the file. The writer now refuses a table with more or fewer index values than its template, and a table whose template the file does not hold.
+
+We read the Liberty files with these tools:
+
+- OpenSTA and Yosys read both files in the liberty check of `signoff run`, which fails on any OpenSTA warning. Its Yosys step is `read_liberty -lib` alone, which does not start ABC. On our build of the change, `signoff run signoff/axtune.toml --only liberty` passed 85 of 85 items.
+- Yosys and ABC map a 4-bit 4:1 bus multiplexer with a three-state output (`tests/cases/synthesis/bus_mux4.v`) in `make check`, once with the kit's and our `tt_025C_1v80` files and once with both `ss_100C_1v60` files. The test fails unless yosys exits 0 and every cell of its statistics is one of the Liberty files'.
+- Yosys reads `slices/bus4_16/bus4_16.v` with our typical file in `make check`, and the area that `stat -liberty` gives must be the sum of the LEF areas of the instances, SIZE width by height.
+
+These are the commands of the test at the typical corner, from the project's root after `make cells characterise`.
+
+```sh
+kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+ours=build/lib/axtune__tt_025C_1v80.lib
+yosys -p "read_liberty -lib $kit; read_liberty -lib $ours;
+    read_verilog tests/cases/synthesis/bus_mux4.v; proc; tribuf; synth -top bus_mux4;
+    techmap -map tests/cases/synthesis/three_state_map.v; techmap; opt;
+    abc -liberty $kit -liberty $ours; opt_clean; stat"
+yosys -p "read_liberty -lib $ours; read_verilog slices/bus4_16/bus4_16.v;
+    hierarchy -check -top bus4_16; stat -liberty $ours"
+```
+
+Our build of the change gave these results.
+
+| run | result |
+|---|---|
+| bus_mux4, kit and ours at tt_025C_1v80 | 8 cells: 4 axtune_ebufn_2, 4 sky130_fd_sc_hd__mux4_2 |
+| bus_mux4, kit and ours at ss_100C_1v60 | 8 cells: 4 axtune_ebufn_2, 4 sky130_fd_sc_hd__mux4_2 |
+| bus4_16, `stat -liberty` | 64 cells, 1321.2672 um2 |
+| bus4_16, LEF | 16 each of mux4_1, ebufn_2, mux2_1 and einvn_1, 1321.2672 um2 |
+
+Three things in these runs are not what a new user would expect.
+
+- Yosys keeps a three-state output only when `tribuf` runs after `proc`. A plain `synth` takes the z as undefined and maps the multiplexer to four mux4_2 without buffers.
+- ABC leaves three-state cells out of its library, so `tests/cases/synthesis/three_state_map.v` puts each three-state buffer on axtune_ebufn_2 before `abc`.
+- ABC stops on an assertion in `Abc_SclHashCells` when two of its files hold the same cells, so each of our corners is mapped in a run of its own.
+
+ABC reads our four multiplexers and no three-state cell. In this design it picks the kit's mux4_2 rather than axtune_mux4_1.
+
 ## Measurement
 
 `make measure` holds each logic cell against its hd neighbour at `tt_025C_1v80` and `ss_100C_1v60`, to the definitions of the specification's rows, and writes `build/measure/CELL.csv`. Both cells are measured on the netlists that `signoff extract` writes, the hd cell's from the kit's own layout. The kit's Liberty is never used for the comparison.
@@ -367,7 +412,7 @@ bus4_16 is 21.16 um wide and 65.28 um high. It was 22.08 um wide while axtune_eb
 | `make size CELL=...` | the sizing loop on one cell, in `build/size/CELL/` |
 | `make slice` | the bus slices and their block alone: placement, the Icarus run of each slice, both routes of the block, its GDS and the slice report, in `build/slice/` |
 | `make test` | `make unit`, then `make`, then `make check`, then `make pin-access`, then `signoff run signoff/axtune.toml`, then `make disagreement` |
-| `make check` | our own checks of the built Liberty, of the block's slice report on the built routes, of the device map and of the sizing loop's measurement, in `tests/built/` |
+| `make check` | our own checks of the built Liberty, its mapping by Yosys and ABC, the block's slice report on the built routes, the device map and the sizing loop's measurement, in `tests/built/` |
 | `make unit` | the tcltest suite, ending with a line `N passed, N failed` |
 | `make pin-access` | OpenROAD's detailed-router pin access on every row cell between two taps, in R0 and MX, printing the access points of every signal pin |
 | `make update` | copies the built layouts, LEF, Liberty, Verilog and datasheets over the committed ones in `mag/`, `lef/`, `lib/`, `verilog/` and `datasheets/`, and each slice's netlist into `slices/NAME/` |
@@ -395,6 +440,7 @@ The flow uses the tools of the machine as installed. `.ci/run` installs the Debi
 | OpenROAD | as in `$FLOW_HOME` | 26Q2, with the sky130hd platform's tracks |
 | KLayout | with its Python module in `$PYTHON_EXE` | 0.30.8 |
 | Icarus Verilog | | 13.0 |
+| Yosys | with its `yosys-abc` | 0.69 |
 | gnuplot | Debian's gnuplot-nox | 6.0 patchlevel 2 |
 | process kit | sky130A in `$PDK_ROOT` | sky130A |
 
