@@ -6,7 +6,6 @@ set root [file normalize [file join $here .. ..]]
 foreach step {template characterise} {
     source [file join $root axtune $step.tcl]
 }
-set report_folder [file join $root build check]
 
 # The options that signoff gives every deck, from the [spice] table of the
 # configuration, so that these runs solve as the specification decks do.
@@ -61,14 +60,6 @@ proc run_deck {name options cells body} {
         error "ngspice failed on $name: [string range $output end-400 end]"
     }
     return $output
-}
-
-proc write_report {name lines} {
-    global report_folder
-    file mkdir $report_folder
-    set channel [open [file join $report_folder $name.txt] w]
-    puts $channel [join $lines \n]
-    close $channel
 }
 
 # The typical row of make measure's file of a cell, as a dict by column.
@@ -158,11 +149,10 @@ test built-deck-kit-einvp-held "the kit's einvp_1 held through the switch at sig
     set options [signoff_options]
     set held [kit_einvp_held $options]
     set default [kit_einvp_held "gmin=[axtune::template::get gmin]"]
-    write_report kit_einvp_1_held [list \
-        "kit einvp_1 at tt, A = 1, TE = 0, Z held through the switch:" \
-        "  [format %.4g [expr {$held * 1e12}]] pA with signoff's options ($options)" \
-        "  [format %.4g [expr {$default * 1e12}]] pA at ngspice's default abstol" \
-        "  [format %.4g [expr {$measured * 1e12}]] pA in make measure"]
+    puts "note: kit einvp_1 at tt, A = 1, TE = 0, Z held through the switch:\
+        [format %.4g [expr {$held * 1e12}]] pA with signoff's options ($options),\
+        [format %.4g [expr {$default * 1e12}]] pA at ngspice's default abstol,\
+        [format %.4g [expr {$measured * 1e12}]] pA in make measure"
     expr {abs($held / $measured - 1) <= 0.01 ? "agrees" : "[format %.4g $held] A against [format %.4g $measured] A"}
 } -result agrees
 

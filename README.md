@@ -188,7 +188,7 @@ Before and after sizing, each ratio against the hd neighbour. The unsized figure
 
 The decks give the same ratios to four places, and every d lies within 0.0001 of zero. All seven cells meet both of their rows at both corners.
 
-`make check` compares one point of each kind of figure with a second calculation. It sums the four supply currents of an `.op` run at mux2_1's worst vectors by hand, for its leakage ratio, and it interpolates both cells' Liberty tables at 100 ps and 10 fF, for its delay ratio (`tests/built/measure.test`). It also measures each cell's committed layout as the sizing loop does, in one ngspice process per corner at every side state, and holds the leakage, delay, disable time, energy and every arc's delay within 0.5 % of `make measure` (`tests/built/size.test`). `tests/built/decks.test` holds the kit's einvp_1 at tt, held through the deck's hold switch with the options of signoff's configuration, within 1 % of `make measure`, and prints the figure at ngspice's default tolerance beside it. It also runs the einvp_1 deck by hand as it stands and with the fault patch of `deck_arc_unmeasured`, which must leave the deck without ratios. `make check` prints the figures that its tests leave in `build/check/`.
+`make check` compares one point of each kind of figure with a second calculation. It sums the four supply currents of an `.op` run at mux2_1's worst vectors by hand, for its leakage ratio, and it interpolates both cells' Liberty tables at 100 ps and 10 fF, for its delay ratio (`tests/built/measure.test`). It also measures each cell's committed layout as the sizing loop does, in one ngspice process per corner at every side state, and holds the leakage, delay, disable time, energy and every arc's delay within 0.5 % of `make measure` (`tests/built/size.test`). `tests/built/decks.test` holds the kit's einvp_1 at tt, held through the deck's hold switch with the options of signoff's configuration, within 1 % of `make measure`, and prints the figure at ngspice's default tolerance beside it. It also runs the einvp_1 deck by hand as it stands and with the fault patch of `deck_arc_unmeasured`, which must leave the deck without ratios. The figures are printed in the log of `make check`.
 
 ## Datasheets
 
