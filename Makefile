@@ -217,12 +217,8 @@ check:
 	@$(STAGE) check $(MAKE) --no-print-directory build-check
 
 .PHONY: build-check
-# A test that leaves figures for the log writes them to build/check/.
 build-check: build/size/devices.csv
-	@rm -rf build/check
-	@tclsh tests/all.tcl 'built/*.test'; status=$$?; \
-		for report in build/check/*.txt; do if [ -f "$$report" ]; then cat "$$report"; fi; done; \
-		exit $$status
+	tclsh tests/all.tcl 'built/*.test'
 
 test:
 	@$(MAKE) --no-print-directory unit
