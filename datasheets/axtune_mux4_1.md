@@ -71,7 +71,7 @@ Each arc is timed at 50 % with a 100 ps ramp and 10 fF per unit of drive, at its
 | ss_100C_1v60 | S0 fall to X fall when (!A0&!A1&!A2&A3&S1)|(!A0&A1&!A2&!A3&!S1)|(!A0&A1&!A2&A3&!S1)|(!A0&A1&!A2&A3&S1)|(!A0&A1&A2&!A3&!S1)|(!A0&A1&A2&A3&!S1)|(A0&!A1&!A2&A3&S1)|(A0&A1&!A2&A3&S1) | 961.6 | 1019.9 | 0.943 |
 | ss_100C_1v60 | S1 fall to X rise when (!A0&A1&!A2&!A3&S0)|(!A0&A1&A2&!A3&S0)|(A0&!A1&!A2&!A3&!S0)|(A0&!A1&!A2&A3&!S0)|(A0&A1&!A2&!A3&!S0)|(A0&A1&!A2&!A3&S0)|(A0&A1&!A2&A3&!S0)|(A0&A1&A2&!A3&S0) | 435.3 | 491.0 | 0.886 |
 | ss_100C_1v60 | S1 rise to X fall when (!A0&A1&!A2&!A3&S0)|(!A0&A1&A2&!A3&S0)|(A0&!A1&!A2&!A3&!S0)|(A0&!A1&!A2&A3&!S0)|(A0&A1&!A2&!A3&!S0)|(A0&A1&!A2&!A3&S0)|(A0&A1&!A2&A3&!S0)|(A0&A1&A2&!A3&S0) | 266.5 | 619.4 | 0.430 |
-| ss_100C_1v60 | S1 rise to X rise when (!A0&!A1&!A2&A3&S0)|(!A0&!A1&A2&!A3&!S0)|(!A0&!A1&A2&A3&!S0)|(!A0&!A1&A2&A3&S0)|(!A0&A1&A2&!A3&!S0)|(!A0&A1&A2&A3&!S0)|(A0&!A1&!A2&A3&S0)|(A0&!A1&A2&A3&S0) | 524.0 | 338.3 | 1.549 |
+| ss_100C_1v60 | S1 rise to X rise when (!A0&!A1&!A2&A3&S0)|(!A0&!A1&A2&!A3&!S0)|(!A0&!A1&A2&A3&!S0)|(!A0&!A1&A2&A3&S0)|(!A0&A1&A2&!A3&!S0)|(!A0&A1&A2&A3&!S0)|(A0&!A1&!A2&A3&S0)|(A0&!A1&A2&A3&S0) | 523.9 | 338.3 | 1.549 |
 | ss_100C_1v60 | S1 fall to X fall when (!A0&!A1&!A2&A3&S0)|(!A0&!A1&A2&!A3&!S0)|(!A0&!A1&A2&A3&!S0)|(!A0&!A1&A2&A3&S0)|(!A0&A1&A2&!A3&!S0)|(!A0&A1&A2&A3&!S0)|(A0&!A1&!A2&A3&S0)|(A0&!A1&A2&A3&S0) | 432.1 | 548.8 | 0.787 |
 
 ## Energy
