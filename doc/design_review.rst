@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table holds every finding of the design reviews of axtune: the review of the plan (R1 to R12 of "Design review of the architecture"), the review of the density, area-bound and slice changes (R13 to R17 in the same document), the review of the sizing loop (R18 to R22), the review of the arrangement search and the sizing loop's second pass (R23 to R27), the second review of the plan, the probes of router access and of the density repair, and the findings of the builds of axtune_mux2_1 with the characteriser, of axtune_ebufn_2 with the fill cells, of the bus slice, and of axtune_einvp_1, axtune_mux2i_1 and axtune_mux2_2 with the block of two slices. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its latest result.
+This table holds every finding of the design reviews of axtune: the review of the plan (R1 to R12 of "Design review of the architecture"), the review of the density, area-bound and slice changes (R13 to R17 in the same document), the review of the sizing loop (R18 to R22), the review of the arrangement search and the sizing loop's second pass (R23 to R27), the review of the measurement tolerance (R28 and R29), the second review of the plan, the probes of router access and of the density repair, and the findings of the builds of axtune_mux2_1 with the characteriser, of axtune_ebufn_2 with the fill cells, of the bus slice, and of axtune_einvp_1, axtune_mux2i_1 and axtune_mux2_2 with the block of two slices. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its latest result.
 
 Results come from the clean-clone run of ``.ci/run`` for the change that last touched the row, unless the row names another run. A row whose part is not built yet names the step of the architecture's order of work, or the repair, that builds it.
 
@@ -759,3 +759,37 @@ The three cells were drawn, sized by their first runs of make size and measured,
      - ``def-routes-*`` in tests/def.test
      - Pass. The report takes 0.15 s.
 
+
+Review of the measurement tolerance
+-----------------------------------
+
+R28 and R29 of "Design review of the architecture" come from measuring the seven sized cells with the specification decks that signoff wrote, run again by hand with the kit's ngspice init, and with an independent bench. The third row was seen when a sized point was written back into a work tree whose build was newer than the evaluation. Results are from ``signoff run`` and ``make check`` in the work tree of b29a950, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 22 22 21
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - latest result
+   * - R28
+     - The deck of einvp_1 holds Z through a switch and solved its operating points at ngspice's default abstol of 1 pA. It read sky130_fd_sc_hd__einvp_1 at tt (A = 1, TE = 0) as 0.798 pA against 1.535 pA in make measure, so einvp_1_leak_ratio read 0.461 instead of 0.240. The leak_agreement rows hold only the axtune side of a deck, and an error the other way would pass a cell that misses.
+     - high
+     - Every operating point of our benches and of the decks is solved at abstol 1e-15 A (axtune/template.tcl and the [spice] options of the configuration). Each deck's post script also prints hd_leak_agreement, the kit cell's leakage in the deck over that of make measure, which a row ``<cell>_hd_leak_agreement`` holds between 0.95 and 1.05.
+     - ``built-deck-kit-einvp-held`` in tests/built/decks.test, with the options of the configuration; the 14 agreement rows of signoff ``spec``; ``leak-agreement-*`` in tests/leak_agreement.test
+     - Pass. The kit's einvp_1 held through the switch reads 1.535 pA with the configuration's options, against 0.7978 pA at the default tolerance and 1.535 pA in make measure. einvp_1_leak_ratio is 0.2396 at tt. All 28 agreement rows lie within 0.9996 and 1.0002. No other figure of the seven decks moved, and no delay of the decks moved, at 1e-15 A. The characteriser's tables moved by 0.03 % at most.
+   * - R29
+     - With a deck-wide abstol of 1e-18 A every enable transient of einvp_1's deck failed ("trig out of interval"), and the deck, run by hand, still printed a delay ratio of 1.213 from its data arcs alone, since ``let delay = max(delay, arc_delay)`` fails quietly when ``meas`` made no vector.
+     - medium
+     - Each deck counts the arcs that it timed in each cell and prints its figures only when both counts are whole. signoff's spec check also voids a run in which a failed measure feeds other figures.
+     - the fault ``deck_arc_unmeasured`` (signoff ``faults``, caught by ``spec:einvp_1_delay_ratio``); ``built-deck-arcs-all-timed`` and ``built-deck-arc-unmeasured`` in tests/built/decks.test, which run the deck by hand with and without the fault's patch
+     - Pass. signoff ``faults`` catches ``deck_arc_unmeasured``. Run by hand, the deck with the fault's patch times 2 of its 4 arcs in axtune_einvp_1 and prints no ratio, and without it times 4 of 4 in both cells.
+   * - a written-back schematic older than the build
+     - size-finish copied the chosen schematic with Tcl's ``file copy``, which keeps the evaluation's modification time. Written back into a work tree whose build was newer, make found build/spice up to date and measured the old sizes.
+     - medium
+     - The write-back gives the schematic the present time.
+     - ``size-write-back-time`` in tests/size.test, which fails with a plain ``file copy``
+     - Pass.

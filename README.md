@@ -78,18 +78,18 @@ The Verilog model of a cell is its function from `cell.tcl` with a specify block
 
 `make check` runs our own checks of what signoff does not simulate again: the leakage of every state against an `.op` run whose four supply currents are summed by hand (`benches/check_leakage.sp`), and one einvn_1 disable point against a second simulation (`benches/check_disable_einvn_1.sp`). The leakage bench covers einvn_1, mux2_1 and ebufn_2. The unit tests compare each Verilog delay with its Liberty entry.
 
-Each table names the template of its shape. A delay or transition table of 7 input transitions by 5 loads names `delay_7x5`, and an energy table of that shape names `energy_7x5`. The templates come once each before the cells, the delay templates first, each kind by shape. Their index values are placeholders 1, 2, 3 and so on, since every table gives its own. Our build of the change wrote these templates.
+Each table names the template of its shape. A delay or transition table of 7 input transitions by 5 loads names `delay_7x5`, and an energy table of that shape names `energy_7x5`. The templates come once each before the cells, the delay templates first, each kind by shape. Their index values are placeholders 1, 2, 3 and so on, since every table gives its own. `make update` at bbcc08f wrote these templates.
 
 | corner | delay templates | energy templates |
 |---|---|---|
 | tt_025C_1v80 | 5x5, 6x5, 7x5, 7x6, 7x7 | 5x5, 6x5, 7x5, 7x6, 7x7 |
 | ss_100C_1v60 | 5x5, 6x5, 7x5, 7x6, 7x7 | 5x5, 6x5, 7x5 |
 
-ABC holds the index count of a table to its template's. Before this change every table named one template of 2 by 2, and ABC stopped on an assertion in `Scl_LibertyScanTable` as soon as `abc -liberty` read the file. The writer now refuses a table with more or fewer index values than its template, and a table whose template the file does not hold.
+ABC holds the index count of a table to its template's. When every table named one template of 2 by 2, ABC stopped on an assertion in `Scl_LibertyScanTable` as soon as `abc -liberty` read the file. The writer now refuses a table with more or fewer index values than its template, and a table whose template the file does not hold.
 
 We read the Liberty files with these tools:
 
-- OpenSTA and Yosys read both files in the liberty check of `signoff run`, which fails on any OpenSTA warning. Its Yosys step is `read_liberty -lib` alone, which does not start ABC. On our build of the change, `signoff run signoff/axtune.toml --only liberty` passed 85 of 85 items.
+- OpenSTA and Yosys read both files in the liberty check of `signoff run`, which fails on any OpenSTA warning. Its Yosys step is `read_liberty -lib` alone, which does not start ABC. In the work tree of bbcc08f, `signoff run signoff/axtune.toml --only liberty` passed 85 of 85 items.
 - Yosys and ABC map a 4-bit 4:1 bus multiplexer with a three-state output (`tests/cases/synthesis/bus_mux4.v`) in `make check`, once with the kit's and our `tt_025C_1v80` files and once with both `ss_100C_1v60` files. The test fails unless yosys exits 0 and every cell of its statistics is one of the Liberty files'.
 - Yosys reads `slices/bus4_16/bus4_16.v` with our typical file in `make check`, and the area that `stat -liberty` gives must be the sum of the LEF areas of the instances, SIZE width by height.
 
@@ -106,7 +106,7 @@ yosys -p "read_liberty -lib $ours; read_verilog slices/bus4_16/bus4_16.v;
     hierarchy -check -top bus4_16; stat -liberty $ours"
 ```
 
-Our build of the change gave these results.
+`make check` in the work tree of bbcc08f gave these results.
 
 | run | result |
 |---|---|
@@ -143,7 +143,7 @@ A `meas` that fails in ngspice makes no vector, and the `let` that reads it fail
 
 Every operating point and transient of our benches and of the decks is solved to an absolute current tolerance of 1e-15 A, set once in `axtune/template.tcl` for our own benches and in the `[spice]` options of `signoff/axtune.toml` for the decks. ngspice's default of 1 pA is the size of the currents that we measure. With it, the deck of einvp_1 read the kit's einvp_1 at tt with A = 1 and TE = 0, its output held through the deck's hold switch, as 0.80 pA against 1.53 pA, so the leakage ratio read 0.461 instead of 0.240. The other figures of the seven decks do not move. At 1e-18 A the enable transients of that deck fail, so the tolerance goes no tighter. A deck run by hand outside signoff needs the kit's ngspice init (`set ngbehavior=hsa`) in its folder, or its delays move by up to 0.4 %. After `signoff run`, `make disagreement` writes `build/measure/disagreement.report` with d, the deck's delay ratio over that of `make measure` less 1, for each cell and corner. The sizing loop will hold itself to 1.10 / (1 + d), with d from `cells/CELL/cell.tcl`.
 
-These figures come from `make measure` in `make update`, in the work tree of the commit that wrote axtune_einvp_1's sizes back, on the four first cells of their second sizing runs and the three later cells of their first. Currents are in pA and delays in ps.
+These figures come from `make measure` in `make update` at bbcc08f, which solves every operating point to 1e-15 A, on the four first cells of their second sizing runs and the three later cells of their first. They are the same to the digits shown as those of the run at the default tolerance, in the work tree of the commit that wrote axtune_einvp_1's sizes back, since `make measure` holds a three-state output by a source. Currents are in pA and delays in ps.
 
 | cell | corner | leakage | hd leakage | leak ratio | delay | hd delay | delay ratio | energy ratio |
 |---|---|---|---|---|---|---|---|---|
@@ -186,7 +186,7 @@ Before and after sizing, each ratio against the hd neighbour. The unsized figure
 | mux2_2 unsized | 0.974 | 0.959 | 1.018 | 1.017 | 9 / 9 |
 | mux2_2 first run | 0.854 | 0.842 | 1.086 | 1.073 | 9 / 9 |
 
-The decks give the same ratios to four places, and every d lies within 0.0001 of zero. All seven cells meet both of their rows at both corners.
+In `signoff run` and `make disagreement` in the work tree of b29a950, with the decks solved to 1e-15 A, the decks give the same ratios as `make measure` to four places, and every d lies within 0.0001 of zero. Every agreement row, of the axtune cell and of the kit cell, lies within 0.9996 and 1.0002. At ngspice's default tolerance the deck of einvp_1 gave a leakage ratio of 0.461 at tt (R28 in the design review). All seven cells meet both of their rows at both corners.
 
 `make check` compares one point of each kind of figure with a second calculation. It sums the four supply currents of an `.op` run at mux2_1's worst vectors by hand, for its leakage ratio, and it interpolates both cells' Liberty tables at 100 ps and 10 fF, for its delay ratio (`tests/built/measure.test`). It also measures each cell's committed layout as the sizing loop does, in one ngspice process per corner at every side state, and holds the leakage, delay, disable time, energy and every arc's delay within 0.5 % of `make measure` (`tests/built/size.test`). `tests/built/decks.test` holds the kit's einvp_1 at tt, held through the deck's hold switch with the options of signoff's configuration, within 1 % of `make measure`, and prints the figure at ngspice's default tolerance beside it. It also runs the einvp_1 deck by hand as it stands and with the fault patch of `deck_arc_unmeasured`, which must leave the deck without ratios. The figures are printed in the log of `make check`.
 
