@@ -780,7 +780,7 @@ R28 and R29 of "Design review of the architecture" come from measuring the seven
      - high
      - Every operating point of our benches and of the decks is solved at abstol 1e-15 A (axtune/template.tcl and the [spice] options of the configuration). Each deck's post script also prints hd_leak_agreement, the kit cell's leakage in the deck over that of make measure, which a row ``<cell>_hd_leak_agreement`` holds between 0.95 and 1.05.
      - ``built-deck-kit-einvp-held`` in tests/built/decks.test, with the options of the configuration; the 14 agreement rows of signoff ``spec``; ``leak-agreement-*`` in tests/leak_agreement.test
-     - Pass. The kit's einvp_1 held through the switch reads 1.535 pA with the configuration's options, against 0.7978 pA at the default tolerance and 1.535 pA in make measure. einvp_1_leak_ratio is 0.2396 at tt. All 28 agreement rows lie within 0.9996 and 1.0002. No other figure of the seven decks moved, and no delay of the decks moved, at 1e-15 A. The characteriser's tables moved by 0.03 % at most.
+     - Pass. The kit's einvp_1 held through the switch reads 1.535 pA with the configuration's options, against 0.7978 pA at the default tolerance and 1.535 pA in make measure. einvp_1_leak_ratio is 0.2396 at tt. The 14 agreement rows lie within 0.9996 and 1.0002 at both corners. No other figure of the seven decks moved, and no delay of the decks moved, at 1e-15 A. The characteriser's tables moved by 0.03 % at most.
    * - R29
      - With a deck-wide abstol of 1e-18 A every enable transient of einvp_1's deck failed ("trig out of interval"), and the deck, run by hand, still printed a delay ratio of 1.213 from its data arcs alone, since ``let delay = max(delay, arc_delay)`` fails quietly when ``meas`` made no vector.
      - medium
