@@ -6,6 +6,7 @@ set root [file normalize [file join $here .. ..]]
 foreach step {template characterise} {
     source [file join $root axtune $step.tcl]
 }
+source [file join $here measured.tcl]
 
 # The options that signoff gives every deck, from the [spice] table of the
 # configuration, so that these runs solve as the specification decks do.
@@ -62,33 +63,6 @@ proc run_deck {name options cells body} {
     return $output
 }
 
-# The typical row of make measure's file of a cell, as a dict by column.
-proc measured_row {cell} {
-    global root
-    set path [file join $root build measure $cell.csv]
-    if {![file exists $path]} {
-        error "no measure file $path; run make first"
-    }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    set header [split [lindex $lines 0] ,]
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[lindex $fields 0] eq "tt_025C_1v80"} {
-            if {[llength $fields] != [llength $header]} {
-                error "$path has a typical row of [llength $fields] fields under [llength $header]"
-            }
-            set row [dict create]
-            foreach column $header field $fields {
-                dict set row $column $field
-            }
-            return $row
-        }
-    }
-    error "$path has no typical row"
-}
-
 # KIT CELL HELD THROUGH THE SWITCH
 # The deck of einvp_1 holds Z through a switch of 1 ohm. At ngspice's
 # default abstol of 1 pA its operating point read the kit cell at A = 1,
@@ -141,7 +115,7 @@ end
 }
 
 test built-deck-kit-einvp-held "the kit's einvp_1 held through the switch at signoff's options agrees with make measure" -body {
-    set row [measured_row axtune_einvp_1]
+    set row [measured_row axtune_einvp_1 tt_025C_1v80]
     if {[dict get $row hd_worst_vector] ne "A=1 TE=0"} {
         error "make measure's worst vector of the kit cell at tt is [dict get $row hd_worst_vector], not A=1 TE=0"
     }

@@ -6,35 +6,12 @@ set root [file normalize [file join $here .. ..]]
 foreach step {template netlist function characterise} {
     source [file join $root axtune $step.tcl]
 }
+source [file join $here measured.tcl]
 set cell axtune_mux2_1
 set neighbour sky130_fd_sc_hd__mux2_1
 set plan [axtune::netlist::read_plan [file join $root cells $cell cell.tcl]]
 set function [axtune::function::parse [dict get $plan function]]
 set inputs [axtune::characterise::plan_inputs $plan]
-
-# The typical row of the built measure file, read here without read_csv,
-# which has a known miss in tests/measure.test.
-proc measured_row {cell corner} {
-    global root
-    set path [file join $root build measure $cell.csv]
-    if {![file exists $path]} {
-        error "no measure file build/measure/$cell.csv; run make measure first"
-    }
-    set channel [open $path]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
-    set names [split [lindex $lines 0] ,]
-    foreach line [lrange $lines 1 end] {
-        set row [dict create]
-        foreach name $names value [split $line ,] {
-            dict set row $name $value
-        }
-        if {[dict get $row corner] eq $corner} {
-            return $row
-        }
-    }
-    error "build/measure/$cell.csv has no row at $corner"
-}
 
 # A side or vector as the measure file writes it, such as 'A0=1 A1=0 S=1'.
 proc levels {text} {
