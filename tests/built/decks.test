@@ -3,10 +3,9 @@ namespace import ::tcltest::test ::tcltest::cleanupTests
 
 set here [file dirname [info script]]
 set root [file normalize [file join $here .. ..]]
-foreach step {template characterise} {
+foreach step {template characterise measure} {
     source [file join $root axtune $step.tcl]
 }
-source [file join $here measured.tcl]
 
 # The options that signoff gives every deck, from the [spice] table of the
 # configuration, so that these runs solve as the specification decks do.
@@ -115,7 +114,7 @@ end
 }
 
 test built-deck-kit-einvp-held "the kit's einvp_1 held through the switch at signoff's options agrees with make measure" -body {
-    set row [measured_row axtune_einvp_1 tt_025C_1v80]
+    set row [dict get [axtune::measure::read_csv [file join $root build measure axtune_einvp_1.csv]] tt_025C_1v80]
     if {[dict get $row hd_worst_vector] ne "A=1 TE=0"} {
         error "make measure's worst vector of the kit cell at tt is [dict get $row hd_worst_vector], not A=1 TE=0"
     }

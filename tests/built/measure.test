@@ -3,10 +3,9 @@ namespace import ::tcltest::test ::tcltest::cleanupTests
 
 set here [file dirname [info script]]
 set root [file normalize [file join $here .. ..]]
-foreach step {template netlist function characterise} {
+foreach step {template netlist function characterise measure} {
     source [file join $root axtune $step.tcl]
 }
-source [file join $here measured.tcl]
 set cell axtune_mux2_1
 set neighbour sky130_fd_sc_hd__mux2_1
 set plan [axtune::netlist::read_plan [file join $root cells $cell cell.tcl]]
@@ -27,7 +26,7 @@ proc close_to {measured expected share} {
     return [expr {abs($measured - $expected) <= $share * abs($expected)}]
 }
 
-set row [measured_row $cell tt_025C_1v80]
+set row [dict get [axtune::measure::read_csv [file join $root build measure $cell.csv]] tt_025C_1v80]
 
 # LEAKAGE AT THE WORST VECTORS
 # Each cell gets four supply sources of its own, so that the currents of
