@@ -1,4 +1,4 @@
-CELLS := axtune_einvn_1 axtune_mux2_1 axtune_ebufn_2 axtune_mux4_1 axtune_einvp_1 axtune_mux2i_1 axtune_mux2_2 axtune_tap_1 axtune_fill_1 axtune_fill_2
+CELLS := axtune_einvn_1 axtune_mux2_1 axtune_ebufn_2 axtune_mux4_1 axtune_einvp_1 axtune_mux2i_1 axtune_mux2_2 axtune_ebufn_1 axtune_ebufn_4 axtune_tap_1 axtune_fill_1 axtune_fill_2
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 STAGE := python3 flow/stage.py
@@ -18,7 +18,7 @@ export HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 .NOTPARALLEL:
 
 CORNERS := tt_025C_1v80 ss_100C_1v60
-LOGIC_CELLS := axtune_einvn_1 axtune_mux2_1 axtune_ebufn_2 axtune_mux4_1 axtune_einvp_1 axtune_mux2i_1 axtune_mux2_2
+LOGIC_CELLS := axtune_einvn_1 axtune_mux2_1 axtune_ebufn_2 axtune_mux4_1 axtune_einvp_1 axtune_mux2i_1 axtune_mux2_2 axtune_ebufn_1 axtune_ebufn_4
 TYPICAL := tt_025C_1v80
 
 all: cells characterise slice measure datasheets
