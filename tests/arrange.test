@@ -386,6 +386,32 @@ proc ebufn_case {{bound_file ebufn_bound_10.tcl}} {
         [axtune::netlist::read_plan [file join $arrange_cases $bound_file]]
 }
 
+# EBUFN_4 FINGER PLAN
+# The four-finger draft of axtune_ebufn_4 (0.84 um over 0.42 um, one middle
+# net in each row) against its first three-stack plan (1.20 um over 0.45 um,
+# a middle net for each stack), both at the bound of 13 tracks. The draft
+# runs the whole search without a fit.
+proc ebufn_4_plan {case} {
+    global arrange_cases
+    set arrangement [axtune::arrange::layout [axtune::netlist::read [file join $arrange_cases $case]] \
+        [axtune::netlist::read_plan [file join $arrange_cases ebufn_4_bound_13.tcl]]]
+    set parts {}
+    dict for {kind length} [dict get $arrangement breakdown] {
+        lappend parts "[string map {_ { }} $kind] [format %.3f [expr {$length / 200.0}]]"
+    }
+    puts "note: ebufn_4 [file rootname $case]: [axtune::arrange::tracks_of $arrangement] tracks, [join $parts {, }]"
+    return [list [axtune::arrange::tracks_of $arrangement] [expr {[breakdown_sum $arrangement] == [dict get $arrangement width]}] \
+        [dict get $arrangement search]]
+}
+
+test arrange-ebufn-4-four-fingers "the four-finger draft of ebufn_4 takes 16 tracks" -body {
+    ebufn_4_plan ebufn_4_four_fingers.spice
+} -result {16 1 {run 1 nodes 2000 complete 0 limit 2000}}
+
+test arrange-ebufn-4-three-stacks "three stacks with middles of their own fit ebufn_4's 13 tracks" -body {
+    ebufn_4_plan ebufn_4_three_stacks.spice
+} -result {12 1 {run 0 nodes 0 complete 1 limit 2000}}
+
 # At two output fingers of 0.84 um (pfet) over 0.42 um (nfet) the greedy
 # choice is 11 tracks. With a bound of 10 the search runs and stops at its
 # 11th node, the first arrangement of 10 tracks.

@@ -115,6 +115,13 @@ test characterise-arcs-einvp "einvp_1 is enabled by TE rising and disabled by TE
     "TE three_state_disable negative_unate when{} rise<-fall {A 1}; fall<-fall {A 0}" \
     "TE three_state_enable positive_unate when{} rise<-rise {A 0}; fall<-rise {A 1}"]
 
+test characterise-arcs-ebufn "ebufn_1, ebufn_2 and ebufn_4 have the same arcs, enabled by TE_B falling" -body {
+    lsort -unique [lmap cell {axtune_ebufn_1 axtune_ebufn_2 axtune_ebufn_4} {arc_lines [arcs_of $cell]}]
+} -result [list [list \
+    "A combinational positive_unate when{!TE_B} rise<-rise {TE_B 0}; fall<-fall {TE_B 0}" \
+    "TE_B three_state_disable positive_unate when{} rise<-rise {A 0}; fall<-rise {A 1}" \
+    "TE_B three_state_enable negative_unate when{} rise<-fall {A 1}; fall<-fall {A 0}"]]
+
 test characterise-arcs-mux2 "mux2_1 has its data arcs under the select and S both ways" -body {
     arc_lines [arcs_of axtune_mux2_1]
 } -result [list \
@@ -144,8 +151,9 @@ test characterise-corner-garbled "a corner name out of the pattern fails" -body 
 } -returnCodes error -match glob -result {characterise: corner 'nokit_25C' is not *}
 
 test characterise-drive "the drive is the last part of the name" -body {
-    list [axtune::characterise::drive axtune_mux2_1] [axtune::characterise::drive axtune_ebufn_2]
-} -result {1 2}
+    list [axtune::characterise::drive axtune_mux2_1] [axtune::characterise::drive axtune_ebufn_2] \
+        [axtune::characterise::drive axtune_ebufn_4]
+} -result {1 2 4}
 
 test characterise-drive-missing "a name without a drive fails" -body {
     axtune::characterise::drive axtune_mux2

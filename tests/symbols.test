@@ -22,6 +22,8 @@ set instances {
     xtap   axtune_tap_1
     xfill1 axtune_fill_1
     xfill2 axtune_fill_2
+    xebufn1 axtune_ebufn_1
+    xebufn4 axtune_ebufn_4
 }
 
 # SCRATCH FOLDER
@@ -234,7 +236,7 @@ foreach {instance cell} $instances {
 
 set top_netlist ""
 
-test symbols-netlist "xschem netlists the ten symbols of top.sch without an error" -body {
+test symbols-netlist "xschem netlists the twelve symbols of top.sch without an error" -body {
     lassign [run_xschem [file join $cases top.sch] top $cells_folder] status output path
     set top_netlist [read_netlist $path]
     list $status [top_calls $top_netlist]
@@ -282,7 +284,7 @@ test symbols-check-plan "a plan without VNB fails the check" -body {
 
 # MISSING SYMBOL
 
-# A library of the ten cells in which axtune_mux4_1 has its schematic but no
+# A library of the twelve cells in which axtune_mux4_1 has its schematic but no
 # symbol. xschem leaves out an instance whose symbol it cannot find, without a
 # message, and then exits with an error for the nets left open.
 test symbols-missing "a cell without a symbol has no call and fails the check" -body {

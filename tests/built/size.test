@@ -116,7 +116,7 @@ proc agreement {cell} {
     return [list $compared $misses]
 }
 
-foreach cell {axtune_einvn_1 axtune_mux2_1 axtune_ebufn_2 axtune_mux4_1 axtune_einvp_1 axtune_mux2i_1 axtune_mux2_2} {
+foreach cell {axtune_einvn_1 axtune_mux2_1 axtune_ebufn_2 axtune_mux4_1 axtune_einvp_1 axtune_mux2i_1 axtune_mux2_2 axtune_ebufn_1 axtune_ebufn_4} {
     test built-size-one-process-$cell "one process per corner gives make measure's figures of $cell" -body {
         lassign [agreement $cell] compared misses
         list [expr {$compared > 0}] $misses

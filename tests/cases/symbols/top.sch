@@ -38,6 +38,14 @@ N 1160 880 1160 920 {lab=mux2_2_VGND}
 N 1240 880 1240 920 {lab=mux2_2_VNB}
 N 1240 720 1240 680 {lab=mux2_2_VPB}
 N 1160 720 1160 680 {lab=mux2_2_VPWR}
+N 1760 1280 1760 1320 {lab=ebufn1_VGND}
+N 1840 1280 1840 1320 {lab=ebufn1_VNB}
+N 1840 1120 1840 1080 {lab=ebufn1_VPB}
+N 1760 1120 1760 1080 {lab=ebufn1_VPWR}
+N 1760 1680 1760 1720 {lab=ebufn4_VGND}
+N 1840 1680 1840 1720 {lab=ebufn4_VNB}
+N 1840 1520 1840 1480 {lab=ebufn4_VPB}
+N 1760 1520 1760 1480 {lab=ebufn4_VPWR}
 C {axtune_einvn_1/axtune_einvn_1.sym} 0 0 0 0 {name=xeinvn}
 C {devices/ipin.sym} -120 -20 0 0 {name=p1 lab=einvn_A}
 C {devices/ipin.sym} -120 20 0 0 {name=p2 lab=einvn_TE_B}
@@ -110,3 +118,19 @@ C {devices/iopin.sym} 300 700 0 0 {name=p37 lab=fill1_VPWR}
 C {axtune_fill_2/axtune_fill_2.sym} 600 800 0 0 {name=xfill2}
 C {devices/iopin.sym} 600 900 0 0 {name=p38 lab=fill2_VGND}
 C {devices/iopin.sym} 600 700 0 0 {name=p39 lab=fill2_VPWR}
+C {axtune_ebufn_1/axtune_ebufn_1.sym} 1800 1200 0 0 {name=xebufn1}
+C {devices/ipin.sym} 1680 1180 0 0 {name=p63 lab=ebufn1_A}
+C {devices/ipin.sym} 1680 1220 0 0 {name=p64 lab=ebufn1_TE_B}
+C {devices/iopin.sym} 1760 1320 0 1 {name=p65 lab=ebufn1_VGND}
+C {devices/iopin.sym} 1840 1320 0 0 {name=p66 lab=ebufn1_VNB}
+C {devices/iopin.sym} 1840 1080 0 0 {name=p67 lab=ebufn1_VPB}
+C {devices/iopin.sym} 1760 1080 0 1 {name=p68 lab=ebufn1_VPWR}
+C {devices/opin.sym} 1920 1200 0 0 {name=p69 lab=ebufn1_Z}
+C {axtune_ebufn_4/axtune_ebufn_4.sym} 1800 1600 0 0 {name=xebufn4}
+C {devices/ipin.sym} 1680 1580 0 0 {name=p70 lab=ebufn4_A}
+C {devices/ipin.sym} 1680 1620 0 0 {name=p71 lab=ebufn4_TE_B}
+C {devices/iopin.sym} 1760 1720 0 1 {name=p72 lab=ebufn4_VGND}
+C {devices/iopin.sym} 1840 1720 0 0 {name=p73 lab=ebufn4_VNB}
+C {devices/iopin.sym} 1840 1480 0 0 {name=p74 lab=ebufn4_VPB}
+C {devices/iopin.sym} 1760 1480 0 1 {name=p75 lab=ebufn4_VPWR}
+C {devices/opin.sym} 1920 1600 0 0 {name=p76 lab=ebufn4_Z}
