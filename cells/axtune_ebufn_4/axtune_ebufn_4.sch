@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -400 0 0 {name=MP_INV_A
-W=1.0
-L=0.15
+W=1.12
+L=0.17
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} 220 -430 0 1 {name=l3 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 220 -400 0 1 {name=l4 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -400 0 0 {name=MP_INV_TE
 W=1.0
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8_hvt
