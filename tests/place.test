@@ -321,12 +321,13 @@ test place-slice-bus2-16 "the bus2_16 description reads" -body {
     set slice [axtune::place::read_slice [file join $root slices bus2_16 slice.tcl] $root]
     list [dict get $slice name] [dict get $slice bits] [dict get $slice tap] \
         [dict keys [dict get $slice instances]] [axtune::place::bit_nets $slice]
-} -result {bus2_16 16 axtune_tap_1 {mux2 mux2i inverter} {{{mux2 {B0 B1 S X}} {mux2i {B0 B1 S picked}} {inverter {EN Y picked}}} {B0 B1} {X Y}}}
+} -result {bus2_16 16 axtune_tap_1 {mux2 buffer mux2i inverter repeater} {{{mux2 {B0 B1 S selected}} {buffer {EN_N X selected}} {mux2i {B0 B1 S picked}} {inverter {EN Y picked}} {repeater {C EN_N V}}} {B0 B1 C} {X Y V}}}
 
-# mux2 and mux2i both leave 4 nets open on the left, and mux2 finishes X,
-# so mux2i goes first. inverter 2 open on the right, then mux2. Gaps 2 4 2
-# 2, and the listed order needs 4 tracks too, with X for picked in its
-# second gap.
+# repeater leaves 4 nets open on the left, since it finishes C, and
+# inverter 3 on the right. Then buffer 5 on the left, where mux2 and mux2i
+# would leave 6, mux2i 5 on the right, and mux2 last. Gaps 3 4 5 5 3 3,
+# and the listed order needs all 6 tracks of a bit between buffer and
+# mux2i.
 test place-slice-bus2-16-order "the bus2_16 placement" -body {
     set slice [axtune::place::read_slice [file join $root slices bus2_16 slice.tcl] $root]
     lassign [axtune::place::bit_nets $slice] cells left right
@@ -335,7 +336,7 @@ test place-slice-bus2-16-order "the bus2_16 placement" -body {
     list [dict get $placement order] [dict get $placement steps] [gap_counts $placement] \
         [dict get $placement tracks] [gap_nets $listed] [dict get $listed tracks] \
         [axtune::place::check_tracks $placement]
-} -result {{mux2i mux2 inverter} {{left mux2i 4 0} {right inverter 2 3} {left mux2 2 4}} {2 4 2 2} 4 {{{left end} mux2 {B0 B1}} {mux2 mux2i {B0 B1 S X}} {mux2i inverter {X picked}} {inverter {right end} {X Y}}} 4 {}}
+} -result {{repeater buffer mux2 mux2i inverter} {{left repeater 4 2} {right inverter 3 2} {left buffer 5 2} {right mux2i 5 1} {left mux2 5 4}} {3 4 5 5 3 3} 5 {{{left end} mux2 {B0 B1 C}} {mux2 buffer {B0 B1 C S selected}} {buffer mux2i {B0 B1 C EN_N S X}} {mux2i inverter {C EN_N X picked}} {inverter repeater {C EN_N X Y}} {repeater {right end} {V X Y}}} 6 {}}
 
 # BLOCK DESCRIPTION
 

@@ -58,7 +58,7 @@ test place-report-built-trunks "each slice's trunks and their branches" -body {
         regexp {^placed (\S+) trunk (\S+): .* a met3 branch in ([0-9]+) of ([0-9]+) bits$} $line -> slice port branched bits
         list $slice $port $branched $bits
     }
-} -result {{bus4_16 S0 16 16} {bus4_16 S1 0 16} {bus4_16 OE_N 16 16} {bus2_16 S 16 16} {bus2_16 EN 0 16}}
+} -result {{bus4_16 S0 16 16} {bus4_16 S1 0 16} {bus4_16 OE_N 16 16} {bus2_16 S 16 16} {bus2_16 EN_N 16 16} {bus2_16 EN 0 16}}
 
 test place-report-built-tables "the report ends on the orders of each slice and the figures of each route" -body {
     set folder [report_folder]
