@@ -207,10 +207,20 @@ test slice-bus2-16-wrong-enable "S and EN exchanged fail on Y, driven and floati
     list $status [failed $lines] [mismatched $lines] [expr {$driven > 0}] [expr {$floating > 0}]
 } -result {1 1 Y 1 1}
 
+# EN_N and EN are high together and low together in half of the vectors,
+# so a repeater enabled by EN drives V where z is expected and floats it
+# where a value is.
+test slice-bus2-16-enable-polarity "the repeater enabled by EN fails on V, driven and floating" -body {
+    lassign [run_bus2_16 [case bus2_16_enable_polarity.tcl]] status lines
+    set driven [llength [lsearch -all -regexp $lines { V expected z{16} got [01]{16}$}]]
+    set floating [llength [lsearch -all -regexp $lines { V expected [01]{16} got z{16}$}]]
+    list $status [failed $lines] [mismatched $lines] [expr {$driven > 0}] [expr {$floating > 0}]
+} -result {1 1 V 1 1}
+
 test slice-bus2-16-cases-in-step "each wrong bus2_16 case differs from the description in its lines" -body {
     set original [read_lines $bus2_16]
     set differences {}
-    foreach name {bus2_16_unswapped.tcl bus2_16_swapped_data.tcl bus2_16_wrong_enable.tcl} {
+    foreach name {bus2_16_unswapped.tcl bus2_16_swapped_data.tcl bus2_16_wrong_enable.tcl bus2_16_enable_polarity.tcl} {
         set lines [lsearch -all -inline -not -glob [read_lines [case $name]] {# This is a deliberate wrong connection*}]
         set changed 0
         if {[llength $lines] != [llength $original]} {
@@ -225,7 +235,7 @@ test slice-bus2-16-cases-in-step "each wrong bus2_16 case differs from the descr
         lappend differences $name $changed
     }
     set differences
-} -result {bus2_16_unswapped.tcl 1 bus2_16_swapped_data.tcl 1 bus2_16_wrong_enable.tcl 2}
+} -result {bus2_16_unswapped.tcl 1 bus2_16_swapped_data.tcl 1 bus2_16_wrong_enable.tcl 2 bus2_16_enable_polarity.tcl 1}
 
 # BROKEN RUNS
 
