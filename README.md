@@ -354,22 +354,25 @@ We build two 16-bit bus slices and route them side by side in one die, the block
 | W | 16 | three-state output | W[i] = !(S0 ? A1[i] : A0[i]), leaving at the right end on met3 track 1 |
 | VPWR, VGND | | supply | one met2 strap each, over the left and the right tap column |
 
-`bus2_16` is a 16-bit 2:1 bus slice of axtune_mux2_2, axtune_mux2i_1 and axtune_einvp_1. Each bit is a row of axtune_mux2_2 for X and axtune_mux2i_1 into axtune_einvp_1 for Y, between two taps. The inverting mux takes its inputs swapped (A0 from B1, A1 from B0), so the inverter after it gives Y = S ? B0 : B1. Until axtune_ebufn_1 and axtune_ebufn_4 exist, the mux drives X directly, and C, EN_N and V are left out. `signoff/pending` lists both.
+`bus2_16` is a 16-bit 2:1 bus slice of the other five cells. Each bit is a row of axtune_mux2_2 into axtune_ebufn_4 for X, axtune_mux2i_1 into axtune_einvp_1 for Y, and axtune_ebufn_1 for V, between two taps. The inverting mux takes its inputs swapped (A0 from B1, A1 from B0), so the inverter after it gives Y = S ? B0 : B1. X and V share the active-low enable EN_N, and Y has the active-high enable EN.
 
 | port | width | direction | function |
 |---|---|---|---|
 | B0, B1 | 16 each | input | source buses, entering at the left end on met3 tracks 2 and 3 |
+| C | 16 | input | source bus, entering at the left end on met3 track 0 |
 | S | 1 | input | select, on one met2 trunk across the slice |
+| EN_N | 1 | input | drive enable of X and V, active low, on one met2 trunk, where high puts X and V in high impedance |
 | EN | 1 | input | drive enable of Y, active high, on one met2 trunk, where low puts Y in high impedance |
-| X | 16 | output | X[i] = S ? B1[i] : B0[i], leaving at the right end on met3 track 4 |
+| X | 16 | three-state output | X[i] = S ? B1[i] : B0[i], leaving at the right end on met3 track 4 |
 | Y | 16 | three-state output | Y[i] = S ? B0[i] : B1[i], leaving at the right end on met3 track 1 |
+| V | 16 | three-state output | V[i] = C[i], leaving at the right end on met3 track 3 |
 | VPWR, VGND | | supply | one met2 strap each, over the left and the right tap column |
 
 Each slice is described in `slices/NAME/slice.tcl`. The description gives the ports, the met3 track of each bus port counted from the bit's VGND rail, and the instances of one bit with their nets. The block is described in `slices/block.tcl`, which gives its name and its slices, left to right. `tclsh axtune/axtune.tcl block slices/block.tcl LEF_FOLDER OUT_FOLDER` reads them with the cells' LEF and writes each slice's structural Verilog (committed as `slices/NAME/NAME.v` and compared with the rebuilt one by sign-off), the DEF of the block in the placed order and in the listed order, and the placement report. The LEF is read on every build, so nothing depends on the present widths of the cells. `tclsh axtune/axtune.tcl slice` does the same for one slice alone.
 
 The cells of a bit are ordered by the one-dimensional placement of "A Polycell Layout Method with Automatic Cell Generation" (section 3, part 2), in `axtune/place.tcl`. The bus ports at the two ends are zero-width pseudo cells. The row grows from both ends at once, a cell on the left and then one on the right, each the cell with the fewest open nets and on a tie the fewest finished nets. We count a cell's open nets at the cut beside it, on the side that it grows, so each count is the met3 track count of one gap of the final row. The paper's set of all nets that are started and not finished would put mux2_1 next to the right end, and that row needs 6 tracks in one gap instead of 4. A gap that needs more than the six met3 tracks of a bit is refused, and the error names it. Taps stand at both ends of a bit, and before any cell with a point farther than 15 um from every tap. `axtune/def.tcl` reads the cells' LEF and writes the slices' Verilog and the block's DEF, and reads the routed DEF for the report.
 
-The block abuts its slices from x = 0 in the order of its description. In the block's DEF, a slice's rows, instances and inner nets take the slice's name and an underscore before their own (`bus4_16_bit3_mux4`, `bus2_16_picked[3]`), and ports keep their names. The DEF writer refuses two slices that give one name. The block reader refuses slices of different bit counts, a port in two slices, and a left-end pin on the met3 track of the right-end pin of the slice before it, since the two pins would touch where the slices abut. For that reason B0 and B1 of bus2_16 take tracks 2 and 3, clear of Z on track 4 and W on track 1 of bus4_16. The rails of abutted slices meet at their common edge, so VPWR and VGND are each one net in the die.
+The block abuts its slices from x = 0 in the order of its description. In the block's DEF, a slice's rows, instances and inner nets take the slice's name and an underscore before their own (`bus4_16_bit3_mux4`, `bus2_16_picked[3]`), and ports keep their names. The DEF writer refuses two slices that give one name. The block reader refuses slices of different bit counts, a port in two slices, and a left-end pin on the met3 track of the right-end pin of the slice before it, since the two pins would touch where the slices abut. For that reason B0, B1 and C of bus2_16 take tracks 2, 3 and 0, clear of Z on track 4 and W on track 1 of bus4_16. Of the free tracks, each takes the one nearest its pins, and so does V at the right end. The rails of abutted slices meet at their common edge, so VPWR and VGND are each one net in the die.
 
 `flow/slice.tcl` runs in OpenROAD with one thread. It reads the kit's technology LEF `sky130_fd_sc_hd__nom.tlef`, `lef/axtune_bit.lef` and the cells' LEF, checks the placement, and draws the parts that each slice's plan fixes. It finds the slices by their rows, since the rows of one slice share its x extent, and finds the bit of an instance by the row at its origin.
 
@@ -378,23 +381,25 @@ The block abuts its slices from x = 0 in the order of its description. In the bl
 
 The detailed router (TritonRoute) then routes the other nets on met2 and met3 and leaves met1 to the cells. A violation left after 30 iterations fails the route. Each cell's LEF lists the cell's mcons under OBS, so that the router keeps its own mcons clear of them. Without them, after the sizing of mux2_1, the router landed an mcon on A0 of mux2_1 a few nm off the cell's own, and KLayout's DRC of the slice found a cut longer than 0.17 um in every bit. `flow/slice_gds.py` writes the GDS with KLayout from the routed DEF, with each cell's GDS as Magic writes it from `build/mag/`, and labels every pin.
 
-Icarus Verilog simulates each slice's netlist with the cells' Verilog models before routing (`slices/NAME/NAME_test.v`), with data from a fixed seed and 128 vectors each. The bench of bus4_16 applies every value of S0, S1 and OE_N and compares every bit of Z and W with the function, including high impedance while OE_N is 1. The bench of bus2_16 applies every value of S and EN and compares every bit of X and Y, including high impedance of Y while EN is 0. The cases in `tests/cases/slice/` each move one connection, or exchange two, and must fail their bench. `tests/slice.test` runs both benches on the committed models, and the build on the built ones.
+Icarus Verilog simulates each slice's netlist with the cells' Verilog models before routing (`slices/NAME/NAME_test.v`), with data from a fixed seed and 128 vectors each. The bench of bus4_16 applies every value of S0, S1 and OE_N and compares every bit of Z and W with the function, including high impedance while OE_N is 1. The bench of bus2_16 applies every value of S, EN and EN_N and compares every bit of X, Y and V, including high impedance of X and V while EN_N is 1 and of Y while EN is 0. The cases in `tests/cases/slice/` each move one connection, or exchange two, and must fail their bench. `tests/slice.test` runs both benches on the committed models, and the build on the built ones.
 
 The slice report `build/slice/bus_block.report` gives the size of the block and of each slice. For each route it gives each slice's order, the met3 tracks that each gap needs and those that the route used in it, and the trunks and their branches, and then the wire length, via count and time of the route of the whole die. The report takes the router's wire length and vias from the routed DEF and fails unless they equal the totals in the router's log.
 
-The block is 32.20 um wide and 65.28 um high, bus4_16 taking 21.16 um from x = 0 and bus2_16 11.04 um beside it. These figures come from `make update` on nproc 8 in the work tree of f20dcf7. The routes of the whole die took 15.2 s (placed) and 16.0 s (listed) of CPU, and the slice stage with both routes, the GDS and both Icarus runs 0.66 CPU-minutes.
+The block is 40.94 um wide and 65.28 um high, bus4_16 taking 21.16 um from x = 0 and bus2_16 19.78 um beside it. These figures come from `make slice` on nproc 8 in the work tree of 410f89e, on the cells that `make cells characterise` built there, with axtune_ebufn_1 and axtune_ebufn_4 at their starting sizes, so the width of bus2_16 will move with their sizing. The routes of the whole die took 27.0 s (placed) and 23.3 s (listed) of CPU, and both ended with no violation. The slice stage with both routes, the block's GDS and both Icarus runs took 0.88 CPU-minutes, with the cells' GDS already written.
+
+The placement puts axtune_ebufn_1 first, at the left end, where it finishes C, so V crosses the row on met3. The listed order of bus2_16 needs all six met3 tracks of a bit between axtune_ebufn_4 and axtune_mux2i_1, and its route also ends with no violation.
 
 | slice | placement | order | tracks |
 |---|---|---|---|
 | bus4_16 | the paper's | mux4_1, mux2_1, ebufn_2, einvn_1 | 4 |
 | bus4_16 | as listed | mux4_1, ebufn_2, mux2_1, einvn_1 | 5 |
-| bus2_16 | the paper's | mux2i_1, mux2_2, einvp_1 | 4 |
-| bus2_16 | as listed | mux2_2, mux2i_1, einvp_1 | 4 |
+| bus2_16 | the paper's | ebufn_1, ebufn_4, mux2_2, mux2i_1, einvp_1 | 5 |
+| bus2_16 | as listed | mux2_2, ebufn_4, mux2i_1, einvp_1, ebufn_1 | 6 |
 
 | route of the die | signal wire (um) | of which trunks and branches (um) | vias |
 |---|---|---|---|
-| the paper's orders | 1967.2 | 520.6 | 1204 |
-| as listed | 2134.0 | 672.0 | 1125 |
+| the paper's orders | 2999.3 | 661.1 | 1509 |
+| as listed | 3087.6 | 1016.6 | 1384 |
 
 Before the block we routed bus4_16 alone. These figures come from `make update` on nproc 8 in the work tree of the commit that wrote axtune_ebufn_2's sizes back. The routes took 10.1 and 11.5 s of CPU, and the slice stage with both routes, the GDS and the Icarus run 0.68 CPU-minutes.
 
