@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -400 0 0 {name=MP_INV_A
-W=0.64
-L=0.15
+W=0.68
+L=0.2
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -17,8 +17,8 @@ C {devices/lab_pin.sym} 180 -400 0 0 {name=l2 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 220 -430 0 1 {name=l3 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 220 -400 0 1 {name=l4 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -400 0 0 {name=MP_INV_TE
-W=0.64
-L=0.15
+W=0.66
+L=0.36
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 520 -430 0 1 {name=l7 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 520 -400 0 1 {name=l8 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 -400 0 0 {name=MP_A
 W=1.0
-L=0.15
+L=0.16
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 820 -430 0 1 {name=l11 sig_type=std_logic lab=up_middle}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l12 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 -400 0 0 {name=MP_TE
 W=1.0
-L=0.15
+L=0.2
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 1120 -430 0 1 {name=l15 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 1120 -400 0 1 {name=l16 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -150 0 0 {name=MN_INV_A
 W=0.42
-L=0.15
+L=0.16
 nf=1
 mult=1
 model=nfet_01v8
@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 480 -150 0 0 {name=l22 sig_type=std_logic lab=TE_B}
 C {devices/lab_pin.sym} 520 -120 0 1 {name=l23 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 520 -150 0 1 {name=l24 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -150 0 0 {name=MN_A
-W=0.65
+W=0.49
 L=0.15
 nf=1
 mult=1
@@ -89,8 +89,8 @@ C {devices/lab_pin.sym} 780 -150 0 0 {name=l26 sig_type=std_logic lab=AB}
 C {devices/lab_pin.sym} 820 -120 0 1 {name=l27 sig_type=std_logic lab=down_middle}
 C {devices/lab_pin.sym} 820 -150 0 1 {name=l28 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -150 0 0 {name=MN_TE
-W=0.65
-L=0.15
+W=0.49
+L=0.16
 nf=1
 mult=1
 model=nfet_01v8
