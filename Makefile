@@ -166,7 +166,7 @@ endef
 $(foreach slice,$(SLICES),$(eval $(call simulation_rule,$(slice))))
 
 # Each route writes its database, routed DEF and DRC report in its folder.
-build/slice/%/$(BLOCK).odb: build/slice/%/$(BLOCK).def flow/slice.tcl $(SLICE_LEF)
+build/slice/%/$(BLOCK).odb: build/slice/%/$(BLOCK).def flow/slice.tcl flow/landing.tcl $(SLICE_LEF)
 	@$(STAGE) route-$* sh -c 'AXTUNE_SLICE_DEF=$< AXTUNE_SLICE_RUN=build/slice/$* AXTUNE_SLICE_LEF="$(SLICE_LEF)" \
 		openroad -no_init -threads 1 -exit flow/slice.tcl > build/slice/$*/openroad.log 2>&1' \
 		|| { tail -30 build/slice/$*/openroad.log; exit 1; }

@@ -1,4 +1,5 @@
 set_thread_count 1
+source [file join [file dirname [info script]] landing.tcl]
 
 proc fail {message} {
     puts "slice route: $message"
@@ -129,10 +130,10 @@ proc strap {block technology_db name type x slice odd} {
     odb::dbBox_create $pin $layer [expr {$x - $half}] $bottom [expr {$x + $half}] $top
 }
 
-# The li1 boxes of an instance pin in the block's coordinates. A flipped
-# (FS) instance's origin is the lower left of its flipped box.
-proc pin_boxes {instance mterm} {
-    set li1 [[ord::get_db_tech] findLayer li1]
+# The boxes of an instance pin on one layer in the block's coordinates. A
+# flipped (FS) instance's origin is the lower left of its flipped box.
+proc pin_boxes {instance mterm {layer_name li1}} {
+    set li1 [[ord::get_db_tech] findLayer $layer_name]
     lassign [$instance getLocation] origin_x origin_y
     set height [[$instance getMaster] getHeight]
     set flipped [expr {[$instance getOrient] eq "MX"}]
@@ -218,6 +219,24 @@ proc branch_track {bit bottom height py x0 x1} {
     fail "no met3 track in bit $bit is free for a branch from [expr {$x0 / 1000.0}] to [expr {$x1 / 1000.0}] um"
 }
 
+# A via1 and an mcon on the pin at px py, with met1 in any notch that the
+# via1's met1 leaves beside another met1 box of the pin.
+proc drop_vias {wire vias instance mterm px py} {
+    array set via $vias
+    set met1 [[ord::get_db_tech] findLayer met1]
+    odb::dbSBox_create $wire $via(L1M1_PR) $px $py STRIPE
+    odb::dbSBox_create $wire $via(M1M2_PR) $px $py STRIPE
+    foreach box [$via(M1M2_PR) getBoxes] {
+        if {[$box getTechLayer] eq $met1} {
+            set pad [list [expr {$px + [$box xMin]}] [expr {$py + [$box yMin]}] \
+                [expr {$px + [$box xMax]}] [expr {$py + [$box yMax]}]]
+        }
+    }
+    foreach fill [notch_fills $pad [pin_boxes $instance $mterm met1] [ord::microns_to_dbu 0.14]] {
+        odb::dbSBox_create $wire $met1 {*}$fill STRIPE
+    }
+}
+
 # A one-wire input shared by every bit: its met2 pin along the slice is the
 # trunk, a via stack drops from it onto the pin under it in each bit, and a
 # met3 branch on the bit's met3 track nearest the other pin reaches that pin
@@ -268,8 +287,7 @@ proc trunk {block slices name} {
             set point [landing $boxes $x]
             if {$point ne "" && !$dropped} {
                 lassign $point px py
-                odb::dbSBox_create $wire $via(L1M1_PR) $px $py STRIPE
-                odb::dbSBox_create $wire $via(M1M2_PR) $px $py STRIPE
+                drop_vias $wire [array get via] [$iterm getInst] [$iterm getMTerm] $px $py
                 set dropped 1
                 continue
             }
@@ -280,8 +298,7 @@ proc trunk {block slices name} {
             lassign $point px py
             set bottom [[[lindex $rows $bit] getBBox] yMin]
             set ty [branch_track $bit $bottom $height $py [expr {min($x, $px) - $half_width}] [expr {max($x, $px) + $half_width}]]
-            odb::dbSBox_create $wire $via(L1M1_PR) $px $py STRIPE
-            odb::dbSBox_create $wire $via(M1M2_PR) $px $py STRIPE
+            drop_vias $wire [array get via] [$iterm getInst] [$iterm getMTerm] $px $py
             # Pads of the two vias overlap where the pin is near the track.
             if {abs($py - $ty) >= [ord::microns_to_dbu 0.14]} {
                 odb::dbSBox_create $wire $met2 [expr {$px - 70}] [expr {min($py, $ty)}] [expr {$px + 70}] [expr {max($py, $ty)}] STRIPE

@@ -31,8 +31,11 @@ set groups {
 }
 
 # The disagreement d of each corner between the delay ratio of make measure
-# and that of benches/sleep_ebufn_1.sp. The sizing loop holds itself to
-# 1.10 / (1 + d).
-set delay_disagreement {tt_025C_1v80 0.00000 ss_100C_1v60 0.00000}
+# and that of benches/sleep_ebufn_1.sp, as make disagreement reported it on
+# the sized cell, in the work tree of 38c7498, after its sizes were written
+# back.
+# The sizing run held itself to 1.10 with d at zero. The sizing loop holds
+# itself to 1.10 / (1 + d).
+set delay_disagreement {tt_025C_1v80 0.00000 ss_100C_1v60 -0.00000}
 
 set area_bound 8
