@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table holds every finding of the design reviews of axtune: the review of the plan (R1 to R12 of "Design review of the architecture"), the review of the density, area-bound and slice changes (R13 to R17 in the same document), the review of the sizing loop (R18 to R22), the review of the arrangement search and the sizing loop's second pass (R23 to R27), the review of the measurement tolerance (R28 and R29), the second review of the plan, the probes of router access and of the density repair, and the findings of the builds of axtune_mux2_1 with the characteriser, of axtune_ebufn_2 with the fill cells, of the bus slice, and of axtune_einvp_1, axtune_mux2i_1 and axtune_mux2_2 with the block of two slices. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its latest result.
+This table holds every finding of the design reviews of axtune: the review of the plan (R1 to R12 of "Design review of the architecture"), the review of the density, area-bound and slice changes (R13 to R17 in the same document), the review of the sizing loop (R18 to R22), the review of the arrangement search and the sizing loop's second pass (R23 to R27), the review of the measurement tolerance (R28 and R29), the second review of the plan, the probes of router access and of the density repair, and the findings of the builds of axtune_mux2_1 with the characteriser, of axtune_ebufn_2 with the fill cells, of the bus slice, of axtune_einvp_1, axtune_mux2i_1 and axtune_mux2_2 with the block of two slices, and of axtune_ebufn_1 and axtune_ebufn_4 with the whole bus2_16. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its latest result.
 
 Results come from the clean-clone run of ``.ci/run`` for the change that last touched the row, unless the row names another run. A row whose part is not built yet names the step of the architecture's order of work, or the repair, that builds it.
 
@@ -67,7 +67,7 @@ Review of the plan
      - medium
      - Pin sides come only from cells/CELL/cell.tcl; the placement orders and flips the drawn cells.
      - signoff ``routed`` passing ``uses`` for every cell
-     - Pass. The placement orders the drawn cells by their nets, flips odd bits, and reads pin positions from the cells' LEF. ``routed`` passes ``uses`` on the block of bus4_16 and bus2_16 for the seven logic cells drawn so far and axtune_tap_1, in the work tree of the commit that merged the block. The fill cells have no devices, and the slices have no gap for them.
+     - Pass. The placement orders the drawn cells by their nets, flips odd bits, and reads pin positions from the cells' LEF. ``routed`` passes ``uses`` on the block of bus4_16 and bus2_16 for all nine logic cells and axtune_tap_1, in the clean-clone run of ``.ci/run`` that completed bus2_16. The fill cells have no devices, and the slices have no gap for them.
    * - R9
      - Extra corners would leave committed Liberty files that CI never rebuilds.
      - low
@@ -793,3 +793,50 @@ R28 and R29 of "Design review of the architecture" come from measuring the seven
      - The write-back gives the schematic the present time.
      - ``size-write-back-time`` in tests/size.test, which fails with a plain ``file copy``
      - Pass.
+
+
+Build of axtune_ebufn_1 and axtune_ebufn_4 with the whole bus2_16
+-----------------------------------------------------------------
+
+The drawing, sizing runs and measurement of the last two cells of the first release, and bus2_16 completed with them, found these. The figures come from the plan reports and from make measure in make update in the work tree of the commit that wrote both cells' sizes back, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 22 22 21
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - latest result
+   * - ebufn_4's four-finger draft over its bound
+     - The draft of axtune_ebufn_4 folds its output stack into four fingers of 0.84 um (pfet) over 0.42 um (nfet) with one middle net in each row. It takes 16 tracks against the 13 of sky130_fd_sc_hd__ebufn_4, after a search of 2,000 nodes without a fit. Its ten gates a row need 4.30 um of contacts, and its width changes 1.425 um.
+     - high
+     - Three stacks side by side, each with middle nets of its own, which join only their two gates and need no contact or channel track. The rows then hold eight gates and a diffusion break, at 12 tracks on the starting sizes and 13 on the sized ones.
+     - ``arrange-ebufn-4-four-fingers`` and ``arrange-ebufn-4-three-stacks`` in tests/arrange.test, which print both width breakdowns; the plan report of axtune_ebufn_4
+     - Pass. Contacts 2.22 um, width changes 0.525, uncontacted nodes 1.08, a diffusion break 0.56, end margins 0.56, channel clearances 0.63 and rounding 0.405 um, 13 tracks.
+   * - wide fingers cost channel tracks
+     - The 4.08 um height allows one pfet finger of 1.62 um and one nfet finger of 1.46 um, but a poly pad keeps 0.32 um from pfet and 0.275 um from nfet diffusion. Five channel tracks run over the stack only while the widest nfet and the stack's pfet together are at most 1.655 um, and no three-stack plan with a larger sum routed. ebufn_4's slowest arc, A rising, is then 1.13 times the kit's at 1.055 um over 0.6 um.
+     - medium
+     - None in the generator. The plan spends the sum on the pfets, 1.20 um over 0.45 um, since the A-rising arc needs the pull-up and the AB edge that drives it.
+     - the sizing record of axtune_ebufn_4, in which 32 of the 100 moves of its four stack groups did not route and 56 were over the delay bound
+     - Open. ebufn_4 ends at delay ratios of 1.081 (tt) and 1.098 (ss). A channel in which a met1 trunk may pass over a wide device, with only its pads and landings kept clear, would give the stack more room. We have not drawn one.
+   * - split stacks and the finger moves
+     - R33 of "Design review of the architecture". ebufn_4's stacks are split into three devices a group, so a finger move puts two fingers on each stack, whose middle then needs a contact again, and the loop never tries two or four stacks.
+     - low
+     - None yet. The loop that counts a split group's stacks as its fingers belongs to the re-sizing of the nine cells.
+     - the sizing record of axtune_ebufn_4
+     - Open. All 12 finger moves of the stack groups in the run were refused by the generator.
+   * - the direction sign with two sub-cells a row
+     - ebufn_1 and ebufn_4 are the first library cells whose rows hold two sub-cells, the inverter of A (L) and the rest (M). With tests/faults/subcell_direction_sign.patch applied to a copy, the cells-sides tests of all nine cells still pass, since the choice of orientation keeps A left of Z.
+     - low
+     - None needed in the product. The catch by pin sides needs a case cell with L, M and R sub-cells in each row.
+     - ``tclsh tests/all.tcl cells.test`` on a patched copy, outside CI
+     - Open. The pending row of the fault stays, with this reason.
+   * - a via1 notch beside a cell's pad
+     - The met1 of the tech LEF's via1 (M1M2_PR, 0.32 by 0.26 um) is wider than a cell's mcon pad (0.29 by 0.23 um). flow/slice.tcl drops a via stack onto the buffer's TE_B pad in every bit of bus2_16, where the sized axtune_ebufn_4 has another TE_B pad 0.15 um away. The via's met1 came to 0.135 um from it and left a notch on each side of the trunk between them, which OpenROAD's check passed and signoff ``routed`` failed, with 160 Magic and 32 KLayout marks of met1.2.
+     - high
+     - flow/slice.tcl fills with met1 of the pin each gap under the met1 space between a dropped via1's met1 and another met1 box of the same pin, where the two face each other. OpenROAD gives a pin's met1 as strips and refuses, without an error, a special box whose sides are both an odd number of nm, so the first fix drew nothing. The fills of one notch are now joined across the strips, and a fill that OpenROAD refuses fails the route.
+     - ``landing-*`` in tests/landing.test, with gaps 5 nm under, at and 5 nm over the space on every side, and a notch over strips in both orders; signoff ``routed`` on the block
+     - Pass. signoff ``routed`` passes on the block with all nine logic cells and the tap used, in the work tree of the commit that joined the fills across the strips.

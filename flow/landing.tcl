@@ -36,5 +36,48 @@ proc notch_fills {via boxes space} {
             }
         }
     }
+    return [merge_fills $fills $boxes]
+}
+
+# A pin's met1 comes as strips, so one notch can give a fill per strip. Two
+# fills across the same gap are one where a box of the pin covers the span
+# between them, since OpenROAD refuses a special box whose sides are both
+# an odd number of database units.
+proc merge_fills {fills boxes} {
+    set merged 1
+    while {$merged} {
+        set merged 0
+        set count [llength $fills]
+        for {set i 0} {$i < $count && !$merged} {incr i} {
+            for {set j 0} {$j < $count && !$merged} {incr j} {
+                if {$i == $j} {
+                    continue
+                }
+                lassign [lindex $fills $i] ax0 ay0 ax1 ay1
+                lassign [lindex $fills $j] bx0 by0 bx1 by1
+                set joined ""
+                if {$ax0 == $bx0 && $ax1 == $bx1 && $ay1 <= $by0} {
+                    foreach box $boxes {
+                        lassign $box x0 y0 x1 y1
+                        if {$x0 <= $ax0 && $ax1 <= $x1 && $y0 <= $ay1 && $by0 <= $y1} {
+                            set joined [list $ax0 $ay0 $ax1 $by1]
+                        }
+                    }
+                } elseif {$ay0 == $by0 && $ay1 == $by1 && $ax1 <= $bx0} {
+                    foreach box $boxes {
+                        lassign $box x0 y0 x1 y1
+                        if {$y0 <= $ay0 && $ay1 <= $y1 && $x0 <= $ax1 && $bx0 <= $x1} {
+                            set joined [list $ax0 $ay0 $bx1 $ay1]
+                        }
+                    }
+                }
+                if {$joined ne ""} {
+                    set fills [lreplace $fills [expr {max($i, $j)}] [expr {max($i, $j)}]]
+                    set fills [lreplace $fills [expr {min($i, $j)}] [expr {min($i, $j)}] $joined]
+                    set merged 1
+                }
+            }
+        }
+    }
     return $fills
 }

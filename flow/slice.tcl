@@ -233,7 +233,9 @@ proc drop_vias {wire vias instance mterm px py} {
         }
     }
     foreach fill [notch_fills $pad [pin_boxes $instance $mterm met1] [ord::microns_to_dbu 0.14]] {
-        odb::dbSBox_create $wire $met1 {*}$fill STRIPE
+        if {[odb::dbSBox_create $wire $met1 {*}$fill STRIPE] eq "NULL"} {
+            fail "OpenROAD refused the met1 fill $fill beside [$instance getName]/[$mterm getName]"
+        }
     }
 }
 

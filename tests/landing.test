@@ -48,6 +48,20 @@ test landing-two-sides "pads on both sides are both joined, in the order given" 
         [notch_fills $via {{-585 -115 -295 115} {295 -115 585 115}} 140]
 } -result {{{160 -115 295 115} {-295 -115 -160 115}} {{-295 -115 -160 115} {160 -115 295 115}}}
 
+# STRIPS
+# A pin's met1 as OpenROAD gives it: a pad in three strips, its middle one
+# part of a bar that runs under the via. The two fills of the notch are one
+# across the bar, in either order of the strips.
+set strips {{-585 80 -295 125} {-585 -60 600 80} {-585 -105 -295 -60}}
+
+test landing-strips-joined "fills of one notch on two strips are joined across the bar" -body {
+    list [notch_fills $via $strips 140] [notch_fills $via [lreverse $strips] 140]
+} -result {{{-295 -105 -160 125}} {{-295 -105 -160 125}}}
+
+test landing-strips-apart "fills of one notch stay apart where nothing of the pin lies between them" -body {
+    notch_fills $via {{-585 80 -295 125} {-585 -105 -295 -60}} 140
+} -result {{-295 80 -160 125} {-295 -105 -160 -60}}
+
 # GARBLED BOXES
 test landing-garbled "a box that is not four whole numbers fails" -body {
     notch_fills $via {{-585 -115 -295}} 140

@@ -2,13 +2,13 @@
 
 axtune is a library of pitch-matched SKY130 bus-multiplexer cells and the Tcl tool that makes them. The cells are sized for the lowest sleep leakage, and each one fits the 4.08 um slice pitch of a datapath. The source of a cell is a transistor-level xschem schematic. axtune lays the cell out by the polycell method of "A Polycell Layout Method with Automatic Cell Generation" (section 3, part 3), has Magic draw it, and writes its LEF.
 
-The design is in the project's architecture note and design review, and `doc/design_review.rst` holds the review table with the latest result of each finding. This release step holds the generator core, seven of the nine logic cells (`axtune_einvn_1`, `axtune_mux2_1`, `axtune_ebufn_2`, `axtune_mux4_1`, `axtune_einvp_1`, `axtune_mux2i_1` and `axtune_mux2_2`), the tap cell `axtune_tap_1`, the fill cells `axtune_fill_1` and `axtune_fill_2`, the characteriser that writes the logic cells' Liberty at two corners and their Verilog models, the sizing loop, an xschem symbol for every cell, a datasheet for every logic cell, and the 16-bit bus slices `bus4_16` and `bus2_16`, placed by axtune and routed by OpenROAD side by side in one block.
+The design is in the project's architecture note and design review, and `doc/design_review.rst` holds the review table with the latest result of each finding. This release step holds the generator core, the nine logic cells (`axtune_einvn_1`, `axtune_mux2_1`, `axtune_ebufn_2`, `axtune_mux4_1`, `axtune_einvp_1`, `axtune_mux2i_1`, `axtune_mux2_2`, `axtune_ebufn_1` and `axtune_ebufn_4`), the tap cell `axtune_tap_1`, the fill cells `axtune_fill_1` and `axtune_fill_2`, the characteriser that writes the logic cells' Liberty at two corners and their Verilog models, the sizing loop, an xschem symbol for every cell, a datasheet for every logic cell, and the 16-bit bus slices `bus4_16` and `bus2_16`, placed by axtune and routed by OpenROAD side by side in one block.
 
 ## Cells
 
 The generator places gates and diffusion contacts at the kit's rule distances on Magic's 5 nm grid. Only the pins and the cell width sit on the 0.46 um track grid. Each plan report, `build/plan/CELL.report`, splits the width into gate pitches, contacts, width changes, uncontacted nodes, diffusion breaks, end margins, channel clearances and the rounding to whole tracks, and compares the width with the area bound in `cells/CELL/cell.tcl`. The bound is the hd neighbour's width in whole tracks. A cell over its bound still builds, and `signoff/pending` must then hold a width row for it.
 
-These widths come from the plan reports of `make update` in the work tree of the commit that wrote axtune_einvp_1's sizes back.
+These widths come from the plan reports of `make update` in the work tree of the commit that wrote axtune_einvp_1's sizes back, and those of axtune_ebufn_1 and axtune_ebufn_4 from `make update` in the work tree of the commit that wrote theirs back.
 
 | cell | width (um) | tracks | bound (tracks) | hd neighbour (um) |
 |---|---|---|---|---|
@@ -19,11 +19,13 @@ These widths come from the plan reports of `make update` in the work tree of the
 | axtune_einvp_1 | 2.30 | 5 | 5 | 2.30 |
 | axtune_mux2i_1 | 3.68 | 8 | 8 | 3.68 |
 | axtune_mux2_2 | 4.14 | 9 | 9 | 4.14 |
+| axtune_ebufn_1 | 3.68 | 8 | 8 | 3.68 |
+| axtune_ebufn_4 | 5.98 | 13 | 13 | 5.98 |
 | axtune_tap_1 | 0.46 | 1 | none | none |
 | axtune_fill_1 | 0.46 | 1 | none | none |
 | axtune_fill_2 | 0.92 | 2 | none | none |
 
-The width of axtune_einvn_1 splits into contacts 0.43, width changes 0.58, uncontacted nodes 0.36, end margins 0.56, channel clearances 0.31 and rounding 0.06 um. That of axtune_mux2_1 splits into contacts 1.775, width changes 0.485, uncontacted nodes 0.73, end margins 0.56 and channel clearances 0.59 um. That of axtune_ebufn_2 splits into contacts 1.415, width changes 1.44, end margins 0.56, channel clearances 0.485 and rounding 0.24 um, and that of axtune_mux4_1 into gate pitches 0.82, contacts 2.79, width changes 2.505, uncontacted nodes 1.445, end margins 0.56, channel clearances 1.15 and rounding 0.39 um. axtune_einvp_1 splits into contacts 0.44, width changes 0.505, uncontacted nodes 0.39, end margins 0.56, channel clearances 0.285 and rounding 0.12 um, axtune_mux2i_1 into contacts 1.295, width changes 0.49, uncontacted nodes 0.72, end margins 0.56 and channel clearances 0.615 um, and axtune_mux2_2 into contacts 1.775, width changes 0.485, uncontacted nodes 0.73, end margins 0.56 and channel clearances 0.59 um. The channel clearances keep poly pads, li1 branches and met1 landings of different nets apart where the diffusion rules alone would put them closer. Every cell is within its bound.
+The width of axtune_einvn_1 splits into contacts 0.43, width changes 0.58, uncontacted nodes 0.36, end margins 0.56, channel clearances 0.31 and rounding 0.06 um. That of axtune_mux2_1 splits into contacts 1.775, width changes 0.485, uncontacted nodes 0.73, end margins 0.56 and channel clearances 0.59 um. That of axtune_ebufn_2 splits into contacts 1.415, width changes 1.44, end margins 0.56, channel clearances 0.485 and rounding 0.24 um, and that of axtune_mux4_1 into gate pitches 0.82, contacts 2.79, width changes 2.505, uncontacted nodes 1.445, end margins 0.56, channel clearances 1.15 and rounding 0.39 um. axtune_einvp_1 splits into contacts 0.44, width changes 0.505, uncontacted nodes 0.39, end margins 0.56, channel clearances 0.285 and rounding 0.12 um, axtune_mux2i_1 into contacts 1.295, width changes 0.49, uncontacted nodes 0.72, end margins 0.56 and channel clearances 0.615 um, and axtune_mux2_2 into contacts 1.775, width changes 0.485, uncontacted nodes 0.73, end margins 0.56 and channel clearances 0.59 um. axtune_ebufn_1 splits into contacts 1.015, width changes 0.605, uncontacted nodes 0.39, a diffusion break 0.56, end margins 0.56, channel clearances 0.18 and rounding 0.37 um. axtune_ebufn_4 is in the table below. The channel clearances keep poly pads, li1 branches and met1 landings of different nets apart where the diffusion rules alone would put them closer. Every cell is within its bound.
 
 Before the arrangement search, axtune_ebufn_2 was 11 tracks at its first sizes, against the bound of 9. At those sizes the search ends complete at 10 tracks after 956 nodes, and the cell now reaches 9 tracks with its enable devices at the rails (below). In the plan reports of the clean-clone run of `.ci/run` at 52d9629 no cell searches, since each greedy choice is within its bound, and the plan step takes 0.12 (einvn_1), 0.35 (mux2_1), 0.49 (ebufn_2) and 1.16 CPU-seconds (mux4_1).
 
@@ -39,13 +41,30 @@ axtune_mux2i_1 is the two clocked inverters of axtune_mux2_1 driving Y directly,
 
 axtune_mux2_2 is axtune_mux2_1 with a stronger output inverter for 20 fF. Two fingers per output device take 11 tracks in every plan that we tried, so the output is one finger of each, 1.5 um (pfet) over 0.71 um (nfet), with inner pfets of 0.6 um so that the channel still routes in 9 tracks. `cells/axtune_mux2_2/cell.tcl` gives the plans that we scanned.
 
+axtune_ebufn_1 is axtune_ebufn_2 with single fingers. It started from the kit's sizes at 7 tracks, and its sizing run ended at 8, the width of the kit cell. Its rows hold two sub-cells each, the inverter of A and the rest, with a diffusion break between them.
+
+axtune_ebufn_4 drives Z from three stacks side by side, each an enable pfet at VPWR and a data pfet at Z over a data nfet at Z and an enable nfet at VGND. Each stack has middle nets of its own, so a middle node joins only its two gates, needs no contact and no channel track, and is drawn at the poly spacing. A four-finger draft with one middle net a row, as in axtune_ebufn_2, takes 16 tracks against 13, and `tests/arrange.test` plans both and prints their width breakdowns. In um:
+
+| part | four-finger draft, 0.84 / 0.42 um | three stacks at the start, 1.20 / 0.45 um | three stacks, sized |
+|---|---|---|---|
+| contacts | 4.300 | 2.150 | 2.220 |
+| width changes | 1.425 | 0.475 | 0.525 |
+| uncontacted nodes | 0 | 1.080 | 1.080 |
+| diffusion breaks | 0 | 0.560 | 0.560 |
+| end margins | 0.560 | 0.560 | 0.560 |
+| channel clearances | 1.000 | 0.680 | 0.630 |
+| rounding | 0.075 | 0.015 | 0.405 |
+| width | 7.36 (16 tracks) | 5.52 (12 tracks) | 5.98 (13 tracks) |
+
+The 4.08 um height leaves room for fewer and wider fingers than the kit's, one pfet finger up to 1.62 um and one nfet finger up to 1.46 um, but each costs channel tracks. A poly pad keeps 0.32 um from pfet and 0.275 um from nfet diffusion, so five channel tracks run over the stack only while its pfet and the widest nfet together are at most 1.655 um, and no three-stack plan with a larger sum that we tried routed. We spend the sum on the pfets, 1.20 um over 0.45 um, because the slowest arc is A rising, which needs the pull-up and the falling AB edge that the inverter's nfet drives into the data gates. At 1.055 um over 0.6 um that arc was 1.13 times the kit's at both corners, and at 1.20 um over 0.45 um 1.08 (tt) and 1.09 (ss). `cells/axtune_ebufn_4/cell.tcl` gives the plans.
+
 When the channel router refuses an arrangement, the generator repairs it by splitting a shared gate column, moving two shapes of different nets apart, or moving a port pin to its next track. It first takes the narrowest repair of each round for every orientation of the sub-cells. Only when that greedy result is over the area bound, or refused, does a depth-first search over the same repairs run. The search takes the repairs in their sorted order, places each state (an orientation with its columns, clearances and port tracks) once however it was reached, cuts a branch as soon as it is as wide as the best arrangement found, and stops at the first arrangement within the area bound. It ends after 2,000 nodes, counted and never timed, where a node is one placement and at most one channel route. A search that ends at that limit keeps the narrowest arrangement that it found. The plan report gives the nodes used, whether the search was complete, and the plan's CPU time.
 
 The channel between the rows is as high as the narrowest devices allow. A wider device blocks the channel tracks that come within the pad clearance of its diffusion, over its length, so a wide output stage costs tracks only beside itself.
 
 The fill cells hold the rails, the n-well and the implant and HVTP hints of a logic cell across their whole width, so that wells and implants run on through a gap in a row. They have no devices, and their LEF class is `CORE SPACER`. In every cell the implant hints reach 0.19 um past each rail, NSDM at VGND and PSDM at VPWR, as in the kit's cells, and the tap keeps those strips too.
 
-Each cell has an xschem symbol, `cells/CELL/CELL.sym`, so that a schematic above it can place the cell. The symbol of a logic cell is a box with the inputs on the left, the output on the right, VPWR and VPB on top and VGND and VNB below. The tap and fill cells have a smaller box with VPWR on top and VGND below. xschem takes the port order of a cell's `.subckt` from the symbol beside its schematic, in every netlist it writes, the Makefile's too. We therefore list the pins of each symbol in the order that xschem gives the schematic alone. `tests/symbols.test` places all ten symbols in `tests/cases/symbols/top.sch`, netlists it, and holds each call against the cell's `.subckt` and the pins of its `cell.tcl`.
+Each cell has an xschem symbol, `cells/CELL/CELL.sym`, so that a schematic above it can place the cell. The symbol of a logic cell is a box with the inputs on the left, the output on the right, VPWR and VPB on top and VGND and VNB below. The tap and fill cells have a smaller box with VPWR on top and VGND below. xschem takes the port order of a cell's `.subckt` from the symbol beside its schematic, in every netlist it writes, the Makefile's too. We therefore list the pins of each symbol in the order that xschem gives the schematic alone. `tests/symbols.test` places all twelve symbols in `tests/cases/symbols/top.sch`, netlists it, and holds each call against the cell's `.subckt` and the pins of its `cell.tcl`.
 
 ## Liberty and Verilog
 
@@ -62,7 +81,7 @@ Each bench reads the corner's section of the kit's combined library without its 
 - Leakage is given for every state, and the cell's figure is the worst state. With the driver off the output is held at 0 and at 1, and the larger counts.
 - Internal energy is the charge from VPWR times VDD, less leakage and, for a rising output, the load's C V^2.
 
-The clean-clone run of `.ci/run` at ba40787 characterised the seven logic cells in these jobs and CPU-minutes. A cell has one job for each arc, one for the pin capacitances and one for the leakage, and a three-state cell two more, for the output capacitance and the held leakage.
+The clean-clone run of `.ci/run` at ba40787 characterised the first seven logic cells in these jobs and CPU-minutes, and `make update` in the work tree of 631ee53 the last two. A cell has one job for each arc, one for the pin capacitances and one for the leakage, and a three-state cell two more, for the output capacitance and the held leakage.
 
 | cell | jobs per corner | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
@@ -73,6 +92,8 @@ The clean-clone run of `.ci/run` at ba40787 characterised the seven logic cells 
 | einvp_1 | 7 | 0.29 | 0.49 |
 | mux2i_1 | 6 | 0.66 | 1.08 |
 | mux2_2 | 6 | 0.70 | 1.17 |
+| ebufn_1 | 7 | 0.36 | 0.53 |
+| ebufn_4 | 7 | 0.59 | 0.89 |
 
 The Verilog model of a cell is its function from `cell.tcl` with a specify block. Each delay is the middle entry of its table in the typical Liberty, and the largest where a pin has several.
 
@@ -141,9 +162,9 @@ The specification's rows judge separate decks, `benches/sleep_CELL.sp`, written 
 
 A `meas` that fails in ngspice makes no vector, and the `let` that reads it fails without stopping the deck, so a deck could print a delay from the arcs that it did time. Each deck therefore counts the arcs that it timed in each cell, at every side state and edge, and prints its figures only when the count is whole (4 in einvn_1, einvp_1 and ebufn_2, 12 in the mux2 cells and 128 in mux4_1). It always ends with a line such as `arcs timed: 4 of 4 in axtune_einvp_1, 4 of 4 in sky130_fd_sc_hd__einvp_1`. signoff's spec check also voids a run in which a failed measure feeds other figures. The fault `deck_arc_unmeasured` moves the target of einvp_1's enable arc above the supply, and signoff's spec check must fail on it.
 
-Every operating point and transient of our benches and of the decks is solved to an absolute current tolerance of 1e-15 A, set once in `axtune/template.tcl` for our own benches and in the `[spice]` options of `signoff/axtune.toml` for the decks. ngspice's default of 1 pA is the size of the currents that we measure. With it, the deck of einvp_1 read the kit's einvp_1 at tt with A = 1 and TE = 0, its output held through the deck's hold switch, as 0.80 pA against 1.53 pA, so the leakage ratio read 0.461 instead of 0.240. The other figures of the seven decks do not move. At 1e-18 A the enable transients of that deck fail, so the tolerance goes no tighter. A deck run by hand outside signoff needs the kit's ngspice init (`set ngbehavior=hsa`) in its folder, or its delays move by up to 0.4 %. After `signoff run`, `make disagreement` writes `build/measure/disagreement.report` with d, the deck's delay ratio over that of `make measure` less 1, for each cell and corner. The sizing loop will hold itself to 1.10 / (1 + d), with d from `cells/CELL/cell.tcl`.
+Every operating point and transient of our benches and of the decks is solved to an absolute current tolerance of 1e-15 A, set once in `axtune/template.tcl` for our own benches and in the `[spice]` options of `signoff/axtune.toml` for the decks. ngspice's default of 1 pA is the size of the currents that we measure. With it, the deck of einvp_1 read the kit's einvp_1 at tt with A = 1 and TE = 0, its output held through the deck's hold switch, as 0.80 pA against 1.53 pA, so the leakage ratio read 0.461 instead of 0.240. The other figures of the seven decks of that time did not move. At 1e-18 A the enable transients of that deck fail, so the tolerance goes no tighter. A deck run by hand outside signoff needs the kit's ngspice init (`set ngbehavior=hsa`) in its folder, or its delays move by up to 0.4 %. After `signoff run`, `make disagreement` writes `build/measure/disagreement.report` with d, the deck's delay ratio over that of `make measure` less 1, for each cell and corner. The sizing loop will hold itself to 1.10 / (1 + d), with d from `cells/CELL/cell.tcl`.
 
-These figures come from `make measure` in `make update` at bbcc08f, which solves every operating point to 1e-15 A, on the four first cells of their second sizing runs and the three later cells of their first. They are the same to the digits shown as those of the run at the default tolerance, in the work tree of the commit that wrote axtune_einvp_1's sizes back, since `make measure` holds a three-state output by a source. Currents are in pA and delays in ps.
+These figures come from `make measure` in `make update` at bbcc08f, which solves every operating point to 1e-15 A, on the four first cells of their second sizing runs and the three later cells of their first. Those of ebufn_1 and ebufn_4 come from `make measure` in `make update` in the work tree of 631ee53, which wrote ebufn_1's sizes back, on the first sizing runs of both. They are the same to the digits shown as those of the run at the default tolerance, in the work tree of the commit that wrote axtune_einvp_1's sizes back, since `make measure` holds a three-state output by a source. Currents are in pA and delays in ps.
 
 | cell | corner | leakage | hd leakage | leak ratio | delay | hd delay | delay ratio | energy ratio |
 |---|---|---|---|---|---|---|---|---|
@@ -161,8 +182,12 @@ These figures come from `make measure` in `make update` at bbcc08f, which solves
 | mux2i_1 | ss | 11.19 | 12.50 | 0.895 | 471.4 | 429.8 | 1.097 | 1.031 |
 | mux2_2 | tt | 3.87 | 4.53 | 0.854 | 433.0 | 398.6 | 1.086 | 0.799 |
 | mux2_2 | ss | 9.41 | 11.18 | 0.842 | 664.0 | 619.1 | 1.073 | 0.805 |
+| ebufn_1 | tt | 1.69 | 2.97 | 0.570 | 287.8 | 270.5 | 1.064 | 0.889 |
+| ebufn_1 | ss | 5.62 | 8.36 | 0.672 | 437.8 | 398.2 | 1.100 | 0.892 |
+| ebufn_4 | tt | 4.41 | 7.63 | 0.578 | 305.8 | 282.9 | 1.081 | 0.858 |
+| ebufn_4 | ss | 11.54 | 22.31 | 0.517 | 448.3 | 408.5 | 1.097 | 0.894 |
 
-Before and after sizing, each ratio against the hd neighbour. The unsized figures of the four first cells come from `make measure` in the clean-clone run of `.ci/run` at 250d643, except for ebufn_2, whose start with its enable devices at the rails was measured by `make measure` before its first sizing run. Those of einvp_1, mux2i_1 and mux2_2 come from `make measure` in the work tree of 89f9b44, which drew them at their starting sizes. The first runs' figures of the four first cells are those that this README gave before the second runs, from `make measure` in the work tree of the commit that wrote ebufn_2's first-run sizes back. The second runs' figures, and the first runs' of the three later cells, come from the table above. Width is in tracks of 0.46 um, against the hd neighbour's.
+Before and after sizing, each ratio against the hd neighbour. The unsized figures of the four first cells come from `make measure` in the clean-clone run of `.ci/run` at 250d643, except for ebufn_2, whose start with its enable devices at the rails was measured by `make measure` before its first sizing run. Those of einvp_1, mux2i_1 and mux2_2 come from `make measure` in the work tree of 89f9b44, which drew them at their starting sizes. Those of ebufn_1 and ebufn_4 come from `make measure` in the work tree of e523051, which drew them at their starting sizes. The first runs' figures of the four first cells are those that this README gave before the second runs, from `make measure` in the work tree of the commit that wrote ebufn_2's first-run sizes back. The second runs' figures, and the first runs' of the three later cells, come from the table above. Width is in tracks of 0.46 um, against the hd neighbour's.
 
 | cell | leak tt | leak ss | delay tt | delay ss | width |
 |---|---|---|---|---|---|
@@ -185,6 +210,10 @@ Before and after sizing, each ratio against the hd neighbour. The unsized figure
 | mux2i_1 first run | 0.877 | 0.895 | 1.080 | 1.097 | 8 / 8 |
 | mux2_2 unsized | 0.974 | 0.959 | 1.018 | 1.017 | 9 / 9 |
 | mux2_2 first run | 0.854 | 0.842 | 1.086 | 1.073 | 9 / 9 |
+| ebufn_1 unsized | 1.000 | 1.024 | 0.971 | 0.971 | 7 / 8 |
+| ebufn_1 first run | 0.570 | 0.672 | 1.064 | 1.100 | 8 / 8 |
+| ebufn_4 unsized | 0.773 | 0.563 | 1.076 | 1.092 | 12 / 13 |
+| ebufn_4 first run | 0.578 | 0.517 | 1.081 | 1.097 | 13 / 13 |
 
 In `signoff run` and `make disagreement` in the work tree of b29a950, with the decks solved to 1e-15 A, the decks give the same ratios as `make measure` to four places, and every d lies within 0.0001 of zero. Every agreement row, of the axtune cell and of the kit cell, lies within 0.9996 and 1.0002. At ngspice's default tolerance the deck of einvp_1 gave a leakage ratio of 0.461 at tt (R28 in the design review). All seven cells meet both of their rows at both corners.
 
@@ -203,6 +232,8 @@ In `signoff run` and `make disagreement` in the work tree of b29a950, with the d
 | axtune_einvp_1 | [datasheets/axtune_einvp_1.md](datasheets/axtune_einvp_1.md) |
 | axtune_mux2i_1 | [datasheets/axtune_mux2i_1.md](datasheets/axtune_mux2i_1.md) |
 | axtune_mux2_2 | [datasheets/axtune_mux2_2.md](datasheets/axtune_mux2_2.md) |
+| axtune_ebufn_1 | [datasheets/axtune_ebufn_1.md](datasheets/axtune_ebufn_1.md) |
+| axtune_ebufn_4 | [datasheets/axtune_ebufn_4.md](datasheets/axtune_ebufn_4.md) |
 
 A page gives the function and the pins with their capacitance, the width and area, the worst-vector sleep leakage with its vector, the delay of every arc and the energy at both corners, each against the hd neighbour. It then gives the chosen sizes and the sizing run that chose them. The arc file holds the slowest side state of every table of every arc, for the cell and its neighbour, from the same jobs as `build/measure/CELL.csv`.
 
@@ -261,6 +292,15 @@ The first runs of einvp_1, mux2i_1 and mux2_2 started from their unsized schemat
 
 Here too no point failed a bound when it was timed again at every side state.
 
+The first runs of ebufn_1 and ebufn_4 started from their unsized schematics with the same loop, at the code of e523051. The two shared the 8 cores with each other and with a build of the slices in another work tree.
+
+| cell | evaluations | timed again | refused | end | wall | CPU-minutes | AXTUNE_JOBS |
+|---|---|---|---|---|---|---|---|
+| ebufn_1 | 626 | 16 | 46 | converged after 16 rounds | 1471.6 s | 73.22 | 3 |
+| ebufn_4 | 210 | 4 | 64 | converged after 6 rounds | 985.8 s | 43.64 | 3 |
+
+No point of either run failed a bound when it was timed again at every side state.
+
 One evaluation of each cell's first-run point on an otherwise idle machine took these CPU-seconds, from the stage line of `tclsh axtune/axtune.tcl size-eval` in work trees of ae70529 (before) and of 962b049 and 83bb510 (after). About 3.4 s of each is xschem, the plan, Magic and `signoff extract`. Timed again at every side state, on the layout of the first evaluation, mux4_1 takes 58 to 66 CPU-seconds and the others 1 to 3.
 
 | cell | before | after, at the last accepted point's side states |
@@ -272,7 +312,7 @@ One evaluation of each cell's first-run point on an otherwise idle machine took 
 
 The ranges are two timings of the same evaluation at 962b049 and 83bb510, whose only change frees each transient's plot, and they show the spread of the machine.
 
-Chosen sizes, W / L in um, one finger each unless the table says otherwise. For the four first cells the first runs' sizes are those before and the second runs' after. For einvp_1, mux2i_1 and mux2_2 the starting sizes are before and their first runs' after.
+Chosen sizes, W / L in um, one finger each unless the table says otherwise. For the four first cells the first runs' sizes are those before and the second runs' after. For einvp_1, mux2i_1, mux2_2, ebufn_1 and ebufn_4 the starting sizes are before and their first runs' after.
 
 | cell | group | before | after |
 |---|---|---|---|
@@ -324,6 +364,22 @@ Chosen sizes, W / L in um, one finger each unless the table says otherwise. For 
 | mux2_2 | inverter_pull_down (MN_INV) | 0.42 / 0.15 | 0.42 / 0.15 |
 | mux2_2 | output_pull_up (MP_OUT) | 1.50 / 0.15 | 1.50 / 0.15 |
 | mux2_2 | output_pull_down (MN_OUT) | 0.70 / 0.15 | 0.71 / 0.17 |
+| ebufn_1 | output_data_pull_up (MP_A) | 1.00 / 0.15 | 1.00 / 0.16 |
+| ebufn_1 | output_enable_pull_up (MP_TE) | 1.00 / 0.15 | 1.00 / 0.20 |
+| ebufn_1 | output_data_pull_down (MN_A) | 0.65 / 0.15 | 0.49 / 0.15 |
+| ebufn_1 | output_enable_pull_down (MN_TE) | 0.65 / 0.15 | 0.49 / 0.16 |
+| ebufn_1 | data_inverter_pull_up (MP_INV_A) | 0.64 / 0.15 | 0.68 / 0.20 |
+| ebufn_1 | data_inverter_pull_down (MN_INV_A) | 0.42 / 0.15 | 0.42 / 0.16 |
+| ebufn_1 | enable_inverter_pull_up (MP_INV_TE) | 0.64 / 0.15 | 0.66 / 0.36 |
+| ebufn_1 | enable_inverter_pull_down (MN_INV_TE) | 0.42 / 0.15 | 0.42 / 0.15 |
+| ebufn_4 | output_data_pull_up (MP_A0 to MP_A2) | 1.20 / 0.15 | 1.20 / 0.15 |
+| ebufn_4 | output_enable_pull_up (MP_TE0 to MP_TE2) | 1.20 / 0.15 | 1.20 / 0.15 |
+| ebufn_4 | output_data_pull_down (MN_A0 to MN_A2) | 0.45 / 0.15 | 0.45 / 0.15 |
+| ebufn_4 | output_enable_pull_down (MN_TE0 to MN_TE2) | 0.45 / 0.15 | 0.45 / 0.15 |
+| ebufn_4 | data_inverter_pull_up (MP_INV_A) | 1.00 / 0.15 | 1.12 / 0.17 |
+| ebufn_4 | data_inverter_pull_down (MN_INV_A) | 0.45 / 0.15 | 0.45 / 0.15 |
+| ebufn_4 | enable_inverter_pull_up (MP_INV_TE) | 1.00 / 0.15 | 1.00 / 0.25 |
+| ebufn_4 | enable_inverter_pull_down (MN_INV_TE) | 0.45 / 0.15 | 0.45 / 0.15 |
 
 In einvn_1 the longer enable pfet takes the most leakage out, since its drain sits at 0 V in sleep. Its second run found no better point, since its ss delay ratio of 1.098 is at the bound and every move that lowers the leakage slows it.
 
@@ -337,7 +393,11 @@ The delay figure of the specification is the cell's slowest arc over the hd cell
 
 In einvp_1 longer output pfets (0.18 um) and a longer enable inverter took the tt figure from 1.00 to 0.24, and the ss figure went from 0.61 to 0.49. Both delay ratios end near the bound, at 1.093 and 1.092. In mux2_2 the longer data pfets, inverter pfet and output nfet took both figures to about 0.85. Its 9 tracks hold an output of one finger each, which leaves the loop little room. mux2i_1 is held by its 8 tracks (above).
 
-All four second runs and the three first runs of the later cells converged. The median of the four first cells' larger leakage ratios is 0.66, against 0.67 after their first runs and the architecture's aim of 0.2 or less. Over all seven cells the median of the larger ratios is 0.689 (mux4_1). The ss figure is the larger ratio of every cell but mux2_2, and at ss most of the leakage is drain junction current (the architecture's Sizing loop section), which sizing moves little.
+In ebufn_1 narrower output nfets (0.49 um) and longer channels in both inverters' pfets and the enable pfet took the tt figure from 1.00 to 0.57 and the ss figure from 1.02 to 0.67. The narrower enable nfet of its second round took the cell from 7 tracks to 8, the width of the kit cell and its bound. Its ss delay ratio ends at 1.0996, at the bound.
+
+In ebufn_4 the run moved only the inverters. A longer enable inverter pfet (0.25 um) took the tt figure from 0.77 to 0.58, and a longer and wider data inverter pfet took the ss figure from 0.56 to 0.52. Of the 100 moves that it tried on the four stack groups, 56 were over the delay bound, 32 did not route, and the 12 within the bounds were never the best move of their round. All 12 finger moves of those groups were among the 32, since a finger move puts two fingers on each split stack (R33 of the architecture's review). The stacks keep their starting 1.20 um over 0.45 um.
+
+All four second runs and the first runs of the five later cells converged. The median of the four first cells' larger leakage ratios is 0.66, against 0.67 after their first runs and the architecture's aim of 0.2 or less. Over all nine cells the median of the larger ratios is 0.672 (ebufn_1), and every cell is below its hd neighbour's leakage within the delay bound at both corners. The ss figure is the larger ratio of every cell but mux2_2 and ebufn_4, and at ss most of the leakage is drain junction current (the architecture's Sizing loop section), which sizing moves little.
 
 ## Bus slice
 
@@ -377,7 +437,7 @@ The block abuts its slices from x = 0 in the order of its description. In the bl
 `flow/slice.tcl` runs in OpenROAD with one thread. It reads the kit's technology LEF `sky130_fd_sc_hd__nom.tlef`, `lef/axtune_bit.lef` and the cells' LEF, checks the placement, and draws the parts that each slice's plan fixes. It finds the slices by their rows, since the rows of one slice share its x extent, and finds the bit of an instance by the row at its origin.
 
 - In each slice, the VPWR strap over its left tap column and the VGND strap over its right one, each 0.26 um of met2 with a via1 on every rail of its net. A tap column holds one such strap, and each rail runs the whole row, so one strap joins all the rails of its net in its slice. Each strap is a pin of the block's one terminal of its supply.
-- The trunk of each one-wire input, on the met2 track over its pin in the leftmost cell of its slice that has one. A via stack drops from the trunk onto that pin in every bit, and a met3 branch on the nearest free track of the bit reaches the other pin through a met2 stub.
+- The trunk of each one-wire input, on the met2 track over its pin in the leftmost cell of its slice that has one. A via stack drops from the trunk onto that pin in every bit, and a met3 branch on the nearest free track of the bit reaches the other pin through a met2 stub. The met1 of a via1 is wider than a cell's mcon pad, and where it comes closer than 0.14 um to another met1 box of the same pin, `flow/landing.tcl` fills the gap with met1, since Magic and KLayout flag the notch that OpenROAD's own check passes.
 
 The detailed router (TritonRoute) then routes the other nets on met2 and met3 and leaves met1 to the cells. A violation left after 30 iterations fails the route. Each cell's LEF lists the cell's mcons under OBS, so that the router keeps its own mcons clear of them. Without them, after the sizing of mux2_1, the router landed an mcon on A0 of mux2_1 a few nm off the cell's own, and KLayout's DRC of the slice found a cut longer than 0.17 um in every bit. `flow/slice_gds.py` writes the GDS with KLayout from the routed DEF, with each cell's GDS as Magic writes it from `build/mag/`, and labels every pin.
 
@@ -385,7 +445,7 @@ Icarus Verilog simulates each slice's netlist with the cells' Verilog models bef
 
 The slice report `build/slice/bus_block.report` gives the size of the block and of each slice. For each route it gives each slice's order, the met3 tracks that each gap needs and those that the route used in it, and the trunks and their branches, and then the wire length, via count and time of the route of the whole die. The report takes the router's wire length and vias from the routed DEF and fails unless they equal the totals in the router's log.
 
-The block is 40.94 um wide and 65.28 um high, bus4_16 taking 21.16 um from x = 0 and bus2_16 19.78 um beside it. These figures come from `make slice` on nproc 8 in the work tree of 410f89e, on the cells that `make cells characterise` built there, with axtune_ebufn_1 and axtune_ebufn_4 at their starting sizes, so the width of bus2_16 will move with their sizing. The routes of the whole die took 27.0 s (placed) and 23.3 s (listed) of CPU, and both ended with no violation. The slice stage with both routes, the block's GDS and both Icarus runs took 0.88 CPU-minutes, with the cells' GDS already written.
+The block is 41.86 um wide and 65.28 um high, bus4_16 taking 21.16 um from x = 0 and bus2_16 20.70 um beside it. These figures come from `make slice` and `signoff run` on nproc 8 in the work tree of the commit that joined the notch fills across the strips, on the sized axtune_ebufn_1 and axtune_ebufn_4. The routes of the whole die took 174.3 s (placed) and 24.2 s (listed) of CPU, and both ended with no violation. The slice stage with both routes, the block's GDS and both Icarus runs took 3.35 CPU-minutes, with the cells' GDS already written. Before the two cells were sized, in the work tree of 410f89e, the placed route took 27.0 s of CPU.
 
 The placement puts axtune_ebufn_1 first, at the left end, where it finishes C, so V crosses the row on met3. The listed order of bus2_16 needs all six met3 tracks of a bit between axtune_ebufn_4 and axtune_mux2i_1, and its route also ends with no violation.
 
@@ -398,8 +458,8 @@ The placement puts axtune_ebufn_1 first, at the left end, where it finishes C, s
 
 | route of the die | signal wire (um) | of which trunks and branches (um) | vias |
 |---|---|---|---|
-| the paper's orders | 2999.3 | 661.1 | 1509 |
-| as listed | 3087.6 | 1016.6 | 1384 |
+| the paper's orders | 3048.6 | 670.6 | 1504 |
+| as listed | 3133.2 | 1031.3 | 1387 |
 
 Before the block we routed bus4_16 alone. These figures come from `make update` on nproc 8 in the work tree of the commit that wrote axtune_ebufn_2's sizes back. The routes took 10.1 and 11.5 s of CPU, and the slice stage with both routes, the GDS and the Icarus run 0.68 CPU-minutes.
 
@@ -408,7 +468,7 @@ Before the block we routed bus4_16 alone. These figures come from `make update` 
 | the paper's | mux4_1, mux2_1, ebufn_2, einvn_1 | 4 | 1302.2 | 743 |
 | as listed | mux4_1, ebufn_2, mux2_1, einvn_1 | 5 | 1498.2 | 676 |
 
-bus4_16 is 21.16 um wide and 65.28 um high. It was 22.08 um wide while axtune_ebufn_2 took 11 tracks. Signal wire counts the router's wires and the trunks and branches. `signoff run` judges the routed block in its `routed` check, which passes with every logic cell and the tap used as now drawn, no DRC violation in Magic or KLayout, and 1312 devices matched in LVS, with every pin of the die on the database's net (signoff run in the work tree of f20dcf7).
+bus4_16 is 21.16 um wide and 65.28 um high. It was 22.08 um wide while axtune_ebufn_2 took 11 tracks. Signal wire counts the router's wires and the trunks and branches. `signoff run` judges the routed block in its `routed` check, which passes with all nine logic cells and the tap used, no DRC violation in Magic or KLayout, and every pin of the die on the database's net (signoff run in the work tree of the commit that joined the notch fills across the strips). The first run on the sized cells failed it with 160 Magic and 32 KLayout marks of met1 spacing, at the notch beside axtune_ebufn_4's TE_B pad that the design review describes.
 
 ## Commands
 
