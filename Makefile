@@ -10,7 +10,7 @@ CHARACTERISER := $(GENERATOR) axtune/function.tcl axtune/characterise.tcl
 # xschem exits without a netlist when HOME has no .xschem folder.
 export HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all cells slice measure datasheets size unit check pin-access test signoff disagreement update clean
+.PHONY: all cells slice measure corners datasheets size unit check pin-access test signoff disagreement update clean
 .DELETE_ON_ERROR:
 # Each stage runs its own jobs (AXTUNE_JOBS), and two stages run by make -j
 # would rebuild the same cell at once and collide in xschem and signoff
@@ -103,6 +103,26 @@ $(foreach cell,$(LOGIC_CELLS),build/measure/$(cell).csv build/measure/$(cell)_ar
 		$(foreach cell,$(LOGIC_CELLS),cells/$(cell)/cell.tcl build/lef/$(cell).lef) $(CHARACTERISER) axtune/measure.tcl
 	@mkdir -p build/measure
 	tclsh axtune/axtune.tcl measure build/measure $(LOGIC_CELLS)
+
+# CORNERS
+# make corners characterises every logic cell and measures it beside its hd
+# neighbour at two corners that the specification leaves out, into build/
+# only. It is never part of make test, and nothing of it is signed off.
+EXTRA_CORNERS := ff_n40C_1v95 tt_125C_1v80
+
+corners:
+	@$(STAGE) corners $(MAKE) --no-print-directory build-corners
+
+.PHONY: build-corners
+build-corners: $(foreach corner,$(EXTRA_CORNERS),build/lib/axtune__$(corner).lib) \
+		$(foreach cell,$(LOGIC_CELLS),build/measure/corners/$(cell).csv)
+	tclsh tests/all.tcl 'corners/*.test'
+
+$(foreach cell,$(LOGIC_CELLS),build/measure/corners/$(cell).csv build/measure/corners/$(cell)_arcs.csv) &: build/extracted/stamp \
+		build/extracted/neighbours.stamp $(foreach cell,$(LOGIC_CELLS),cells/$(cell)/cell.tcl build/lef/$(cell).lef) \
+		$(CHARACTERISER) axtune/measure.tcl
+	@mkdir -p build/measure/corners
+	tclsh axtune/axtune.tcl measure -corners "$(EXTRA_CORNERS)" build/measure/corners $(LOGIC_CELLS)
 
 # DATASHEETS
 # One page and one plot per logic cell from make measure, both Liberty files

@@ -8,7 +8,7 @@ proc usage {} {
        tclsh axtune/axtune.tcl characterise CORNER LIBERTY_OUT CELL ...
        tclsh axtune/axtune.tcl job CELL CORNER JOB FOLDER
        tclsh axtune/axtune.tcl verilog CELL LIBERTY VERILOG_OUT
-       tclsh axtune/axtune.tcl measure OUT_FOLDER CELL ...
+       tclsh axtune/axtune.tcl measure ?-corners "CORNER ..."? OUT_FOLDER CELL ...
        tclsh axtune/axtune.tcl measure-job CELL VARIANT CORNER JOB FOLDER
        tclsh axtune/axtune.tcl disagreement SPEC_VALUES MEASURE_FOLDER REPORT_OUT CELL ...
        tclsh axtune/axtune.tcl sizing-agreement MEASURE_FOLDER CELL ...
@@ -332,6 +332,7 @@ if {[catch {
                 usage
             }
             set cells [lassign $argv - corner_name out_path]
+            axtune::characterise::checked_corner $corner_name
             set limit [expr {[info exists env(AXTUNE_JOBS)] ? $env(AXTUNE_JOBS) : [exec nproc]}]
             set results [axtune::characterise::run_all $axtune_root $corner_name $cells $limit]
             set entries {}
@@ -368,9 +369,20 @@ if {[catch {
             if {[llength $argv] < 3} {
                 usage
             }
+            set corners {tt_025C_1v80 ss_100C_1v60}
+            if {[lindex $argv 1] eq "-corners"} {
+                set corners [lindex $argv 2]
+                set argv [lreplace $argv 1 2]
+                if {![llength $corners] || [llength $argv] < 3} {
+                    usage
+                }
+            }
+            foreach corner $corners {
+                axtune::characterise::checked_corner $corner
+            }
             set cells [lassign $argv - out_folder]
             set limit [expr {[info exists env(AXTUNE_JOBS)] ? $env(AXTUNE_JOBS) : [exec nproc]}]
-            set corners {tt_025C_1v80 ss_100C_1v60}
+            file mkdir $out_folder
             lassign [axtune::measure::run $axtune_root $cells $corners $limit] rows cpu arc_rows
             foreach cell $cells {
                 axtune::measure::write_csv [file join $out_folder $cell.csv] [dict get $rows $cell]

@@ -6,12 +6,21 @@ namespace eval axtune::characterise {
 
 # Process, supply and temperature from a corner name such as tt_025C_1v80.
 proc axtune::characterise::corner {name} {
-    if {![regexp {^(tt|ss|ff|sf|fs)_(n?)([0-9]+)C_([0-9])v([0-9]+)$} $name -> process minus degrees volts fraction]} {
+    if {![regexp {^([a-z]+)_(n?)([0-9]+)C_([0-9])v([0-9]+)$} $name -> process minus degrees volts fraction]} {
         error "characterise: corner '$name' is not PROCESS_TEMPERATUREC_VOLTAGE, such as tt_025C_1v80"
     }
     set temperature [expr {[scan $degrees %d] * ($minus eq "n" ? -1 : 1)}]
     set vdd [expr {double("$volts.$fraction")}]
     return [dict create name $name process $process vdd $vdd temperature $temperature]
+}
+
+# A corner whose name reads and whose process the kit's combined library
+# has a section for, checked before any job runs, so that a wrong name
+# writes nothing.
+proc axtune::characterise::checked_corner {name {library ""}} {
+    set corner [corner $name]
+    models [dict get $corner process] $library
+    return $corner
 }
 
 # Drive strength from the cell name's last part, as in the kit.

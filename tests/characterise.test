@@ -146,6 +146,22 @@ test characterise-corner-cold "a leading n is a negative temperature" -body {
     dict get [axtune::characterise::corner ff_n40C_1v95] temperature
 } -result -40
 
+test characterise-corner-fast "ff_n40C_1v95 reads as ff, 1.95 V and -40 C" -body {
+    axtune::characterise::corner ff_n40C_1v95
+} -result {name ff_n40C_1v95 process ff vdd 1.95 temperature -40}
+
+test characterise-corner-hot "tt_125C_1v80 reads as tt, 1.8 V and 125 C" -body {
+    axtune::characterise::corner tt_125C_1v80
+} -result {name tt_125C_1v80 process tt vdd 1.8 temperature 125}
+
+test characterise-corner-no-celsius "a temperature without C fails" -body {
+    axtune::characterise::corner tt_025_1v80
+} -returnCodes error -result {characterise: corner 'tt_025_1v80' is not PROCESS_TEMPERATUREC_VOLTAGE, such as tt_025C_1v80}
+
+test characterise-corner-no-fraction "a voltage without a digit after v fails" -body {
+    axtune::characterise::corner tt_025C_1v
+} -returnCodes error -result {characterise: corner 'tt_025C_1v' is not PROCESS_TEMPERATUREC_VOLTAGE, such as tt_025C_1v80}
+
 test characterise-corner-garbled "a corner name out of the pattern fails" -body {
     axtune::characterise::corner nokit_25C
 } -returnCodes error -match glob -result {characterise: corner 'nokit_25C' is not *}
@@ -447,6 +463,41 @@ test characterise-models-no-end "a section without .endl fails" -body {
 test characterise-models-no-library "a missing library fails" -body {
     axtune::characterise::models tt [file join $cases models nokit.spice]
 } -returnCodes error -match glob -result "*no model library*"
+
+test characterise-checked-corner "a corner with a section in the library reads" -body {
+    axtune::characterise::checked_corner tt_125C_1v80 $models_library
+} -result {name tt_125C_1v80 process tt vdd 1.8 temperature 125}
+
+test characterise-checked-corner-nokit "a corner whose process has no section fails" -body {
+    axtune::characterise::checked_corner nokit_025C_1v80 $models_library
+} -returnCodes error -match glob -result "*has no section nokit"
+
+test characterise-checked-corner-garbled "a garbled corner fails before the library is read" -body {
+    axtune::characterise::checked_corner tt_025C_1v [file join $cases models nokit.spice]
+} -returnCodes error -match glob -result "characterise: corner 'tt_025C_1v' is not *"
+
+# A wrong corner at the command line stops before any job and writes nothing.
+proc command_refusal {args} {
+    global root
+    close [file tempfile folder axtune_corner]
+    file delete $folder
+    set code [catch {exec [info nameofexecutable] [file join $root axtune axtune.tcl] {*}[string map [list OUT $folder] $args] 2>@1} message]
+    set written [file exists $folder]
+    file delete -force $folder
+    return [list $code $written [regsub {/\S+ has} [lindex [split $message \n] 0] {LIBRARY has}]]
+}
+
+test characterise-command-nokit "characterise at nokit_025C_1v80 is refused and writes no Liberty" -body {
+    command_refusal characterise nokit_025C_1v80 OUT axtune_mux2_1
+} -result {1 0 {axtune: characterise: LIBRARY has no section nokit}}
+
+test characterise-command-measure-nokit "make measure at nokit_025C_1v80 is refused and writes no folder" -body {
+    command_refusal measure -corners {ff_n40C_1v95 nokit_025C_1v80} OUT axtune_mux2_1
+} -result {1 0 {axtune: characterise: LIBRARY has no section nokit}}
+
+test characterise-command-measure-garbled "make measure at a garbled corner is refused and writes no folder" -body {
+    command_refusal measure -corners tt_125_1v80 OUT axtune_mux2_1
+} -result {1 0 {axtune: characterise: corner 'tt_125_1v80' is not PROCESS_TEMPERATUREC_VOLTAGE, such as tt_025C_1v80}}
 
 test characterise-models-kit "the kit's typical section keeps the FET models and drops the legacy ones" -body {
     set lines [axtune::characterise::models tt]

@@ -476,6 +476,7 @@ bus4_16 is 21.16 um wide and 65.28 um high. It was 22.08 um wide while axtune_eb
 |---|---|
 | `make` | builds every cell (xschem netlist, layout plan, Magic layout and LEF), extracts the logic cells with `signoff extract`, characterises them at both corners, writes the Verilog, places and simulates the bus slices, routes and writes their block, measures the logic cells and writes their datasheets, all in `build/` |
 | `make measure` | each logic cell against its hd neighbour at both corners, into `build/measure/CELL.csv` and `build/measure/CELL_arcs.csv`, and each written-back sizing point against its record |
+| `make corners` | each logic cell characterised and measured beside its hd neighbour at `ff_n40C_1v95` and `tt_125C_1v80`, into `build/lib/` and `build/measure/corners/`, never signed off |
 | `make datasheets` | the datasheet and sizing plot of each logic cell, into `build/datasheets/` |
 | `make disagreement` | after `signoff run`, the disagreement d between the delay ratios of `make measure` and of the decks |
 | `make size CELL=...` | the sizing loop on one cell, in `build/size/CELL/` |
