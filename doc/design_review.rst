@@ -72,8 +72,8 @@ Review of the plan
      - Extra corners would leave committed Liberty files that CI never rebuilds.
      - low
      - ``make corners`` writes to build/ only.
-     - ``[[rebuilt]]`` naming exactly the tt and ss Liberty files
-     - Pass. ``[[rebuilt]]`` compares lib/*.lib with build/lib/*.lib, and only tt and ss are written. ``make corners`` comes with step 6.
+     - ``[[rebuilt]]`` naming exactly the tt and ss Liberty files; ``characterise-command-*`` and ``characterise-checked-corner-*`` in tests/characterise.test for corners that the kit has no section for or that do not read
+     - Pass. ``make corners`` writes build/lib/axtune__ff_n40C_1v95.lib and build/lib/axtune__tt_125C_1v80.lib beside the two signed-off files, and ``[[rebuilt]]`` names lib/axtune__tt_025C_1v80.lib and lib/axtune__ss_100C_1v60.lib one by one, so a work tree that has run ``make corners`` still passes it. The README says that the two extra corners are not signed off.
    * - R10
      - The A0/S swap could fail in characterisation or agree with a derived function before ``logic`` saw it.
      - medium

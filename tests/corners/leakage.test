@@ -117,13 +117,18 @@ proc by_hand {currents suffix} {
 }
 
 # WORST-VECTOR LEAKAGE AT EACH EXTRA CORNER
-foreach corner_name {ff_n40C_1v95 tt_125C_1v80} {
+# The deck takes each corner's process, supply and temperature as written
+# here, not from the corner parser that make corners uses.
+set hand_corners {
+    ff_n40C_1v95 {name ff_n40C_1v95 process ff vdd 1.95 temperature -40}
+    tt_125C_1v80 {name tt_125C_1v80 process tt vdd 1.8 temperature 125}
+}
+dict for {corner_name corner} $hand_corners {
     test corners-leakage-$corner_name "the mux2_1 leakage at $corner_name agrees with an .op run summed by hand" -body {
         if {![dict exists $rows $corner_name]} {
             error "build/measure/corners/$cell.csv has no row at $corner_name"
         }
         set row [dict get $rows $corner_name]
-        set corner [axtune::characterise::checked_corner $corner_name]
         set currents [supply_currents $corner [levels [dict get $row worst_vector]] [levels [dict get $row hd_worst_vector]]]
         set own [by_hand $currents a]
         set hd [by_hand $currents h]

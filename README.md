@@ -219,6 +219,37 @@ In `signoff run` and `make disagreement` in the work tree of b29a950, with the d
 
 `make check` compares one point of each kind of figure with a second calculation. It sums the four supply currents of an `.op` run at mux2_1's worst vectors by hand, for its leakage ratio, and it interpolates both cells' Liberty tables at 100 ps and 10 fF, for its delay ratio (`tests/built/measure.test`). It also measures each cell's committed layout as the sizing loop does, in one ngspice process per corner at every side state, and holds the leakage, delay, disable time, energy and every arc's delay within 0.5 % of `make measure` (`tests/built/size.test`). `tests/built/decks.test` holds the kit's einvp_1 at tt, held through the deck's hold switch with the options of signoff's configuration, within 1 % of `make measure`, and prints the figure at ngspice's default tolerance beside it. It also runs the einvp_1 deck by hand as it stands and with the fault patch of `deck_arc_unmeasured`, which must leave the deck without ratios. The figures are printed in the log of `make check`.
 
+### Corners that are not signed off
+
+`make corners` characterises every logic cell into `build/lib/axtune__ff_n40C_1v95.lib` and `build/lib/axtune__tt_125C_1v80.lib` with the same characteriser, and measures it beside its hd neighbour at both corners into `build/measure/corners/CELL.csv`, to the definitions above. Neither corner is signed off. The specification names only `tt_025C_1v80` and `ss_100C_1v60`, nothing of `make corners` is committed, and the Liberty pairs of sign-off's rebuilt check name only the two signed-off files. It is not part of `make test`.
+
+A corner's process section, supply and temperature come from its name. The characteriser and `make measure` read the name and look up the process in the kit's combined library before any job runs, so a name without a section there, such as `nokit_025C_1v80`, or one out of the pattern, such as `tt_125_1v80` or `tt_025C_1v`, stops with an error and writes nothing. `make corners` ends with `tests/corners/leakage.test`, which holds the worst-vector leakage of mux2_1 and of its hd neighbour at both corners against a hand-written `.op` deck, with the corner's process, supply and temperature written in the test, within 2 %.
+
+These figures come from `make corners` on nproc 8 in the work tree of 218c891, which took 447.5 s of wall time and 34.89 CPU-minutes, its first six minutes beside the signoff stage of a clean-clone run of `.ci/run`. Currents are in pA and delays in ps.
+
+| cell | corner | leakage | hd leakage | leak ratio | delay | hd delay | delay ratio |
+|---|---|---|---|---|---|---|---|
+| einvn_1 | ff, -40 C | 5.64 | 8.61 | 0.655 | 215.1 | 196.7 | 1.094 |
+| einvn_1 | tt, 125 C | 59.01 | 90.56 | 0.652 | 244.2 | 208.5 | 1.171 |
+| mux2_1 | ff, -40 C | 7.52 | 14.29 | 0.526 | 296.1 | 267.2 | 1.108 |
+| mux2_1 | tt, 125 C | 82.78 | 96.68 | 0.856 | 393.9 | 371.4 | 1.061 |
+| ebufn_2 | ff, -40 C | 3.05 | 13.46 | 0.227 | 217.5 | 216.5 | 1.005 |
+| ebufn_2 | tt, 125 C | 69.16 | 173.47 | 0.399 | 297.9 | 258.0 | 1.154 |
+| mux4_1 | ff, -40 C | 13.92 | 28.87 | 0.482 | 487.3 | 435.2 | 1.120 |
+| mux4_1 | tt, 125 C | 165.72 | 204.58 | 0.810 | 657.1 | 642.5 | 1.023 |
+| einvp_1 | ff, -40 C | 1.48 | 4.85 | 0.306 | 196.8 | 199.9 | 0.985 |
+| einvp_1 | tt, 125 C | 36.08 | 60.98 | 0.592 | 263.7 | 235.9 | 1.118 |
+| mux2i_1 | ff, -40 C | 12.37 | 14.53 | 0.851 | 246.7 | 230.0 | 1.073 |
+| mux2i_1 | tt, 125 C | 100.21 | 137.83 | 0.727 | 293.1 | 269.1 | 1.089 |
+| mux2_2 | ff, -40 C | 8.82 | 13.47 | 0.655 | 301.1 | 274.5 | 1.097 |
+| mux2_2 | tt, 125 C | 104.71 | 161.09 | 0.650 | 422.4 | 383.4 | 1.102 |
+| ebufn_1 | ff, -40 C | 4.90 | 8.62 | 0.569 | 203.7 | 209.4 | 0.973 |
+| ebufn_1 | tt, 125 C | 51.50 | 135.12 | 0.381 | 270.3 | 248.2 | 1.089 |
+| ebufn_4 | ff, -40 C | 13.77 | 24.23 | 0.568 | 239.6 | 221.7 | 1.081 |
+| ebufn_4 | tt, 125 C | 157.84 | 252.98 | 0.624 | 300.1 | 265.2 | 1.132 |
+
+Every cell leaks less than its hd neighbour at both extra corners. At 125 C the leakage of every cell is 25 to 98 times its figure at tt_025C_1v80, and the ratios of mux2_1 and mux4_1 rise to 0.86 and 0.81, while ebufn_1's falls to 0.38. Seven delay ratios lie over 1.10: mux2_1 and mux4_1 at ff, -40 C, and einvn_1, ebufn_2, einvp_1, mux2_2 and ebufn_4 at tt, 125 C. The delay bound is a row of the specification at its two corners only, and the sizing loop held each cell to it there.
+
 ## Datasheets
 
 `make` writes one datasheet per logic cell, `datasheets/CELL.md`, with a plot of its sizing run, `datasheets/CELL.svg`. `axtune/datasheet.tcl` takes every figure from `build/measure/CELL.csv`, the arc file `build/measure/CELL_arcs.csv`, both Liberty files and `cells/CELL/sizing.csv`. No figure on a page is typed by hand. gnuplot draws the plot, and both files are compared with the rebuilt ones by sign-off.
