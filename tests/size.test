@@ -288,6 +288,11 @@ test size-area-exact "a cell as wide as the area bound is feasible and one track
         [dict get [axtune::size::judge [result 0.5 1.0 7] $even 6] excess]
 } -result {1 {7 tracks over 6} 0.1}
 
+test size-ratio-zero "a leak ratio of 0 is judged and one of -0.0001 is refused" -body {
+    list [dict get [axtune::size::judge [result 0.0 1.0] $even 6] class] \
+        [catch {axtune::size::judge [result -0.0001 1.0] $even 6} message] $message
+} -result {0 1 {size: the leak ratio at tt is '-0.0001'}}
+
 test size-evaluator-infeasible "a point that the evaluator marks infeasible keeps its reason" -body {
     set marked [dict create feasible 0 reason "in the pfet bin defect" leak {tt 0.5 ss 0.5} \
         delay {tt 1.2 ss 1.0} tracks 5]
