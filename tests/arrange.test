@@ -174,6 +174,20 @@ test arrange-share-same-row "two up-only columns stay apart" -body {
     axtune::arrange::share_columns {{0 -1} {1 -1} {-1 0}}
 } -result {{0 -1} {1 0}}
 
+# Gate index 0 is a gate like any other, so a column that holds it in either
+# row is full.
+test arrange-share-full-down-zero "a full column whose pull-down gate is 0 stays apart from a down-only one" -body {
+    axtune::arrange::share_columns {{1 0} {-1 2}}
+} -result {{1 0} {-1 2}}
+
+test arrange-share-down-zero "a down-only column of gate 0 joins the up-only column after it" -body {
+    axtune::arrange::share_columns {{-1 0} {1 -1}}
+} -result {{1 0}}
+
+test arrange-share-next-down-zero "a down-only column stays apart from a full column whose pull-down gate is 0" -body {
+    axtune::arrange::share_columns {{-1 2} {1 0}}
+} -result {{-1 2} {1 0}}
+
 test arrange-split "a split puts the pull-up gate first" -body {
     axtune::arrange::split_column {{0 0} {1 2} {2 3}} 1
 } -result {{0 0} {1 -1} {-1 2} {2 3}}
