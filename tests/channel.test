@@ -174,6 +174,13 @@ test channel-vertical-15 {two top contacts two half-tracks apart do not meet} -b
     route [list [pin A 3 top contact] [pin B 5 top contact]] 4
 } -result {tracks {A 0 B 0} spill {} used 1 constraints {}}
 
+test channel-vertical-pair-order {constraint pairs sort by the rank of the upper net, then of the lower} -body {
+    set rank {A 0 B 1 C 2}
+    lmap {first second} {{A C} {B A} {B A} {A C} {A B} {A C} {A C} {A B}} {
+        axtune::channel::compare_pairs $rank $first $second
+    }
+} -result {-1 1 -1 1}
+
 # PADS
 
 test channel-pad-1 {neighbouring gate pads are staggered} -body {
