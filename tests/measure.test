@@ -450,6 +450,15 @@ test measure-csv-comma "a text with a comma is not written" -setup {
     file delete $path
 } -returnCodes error -result {measure: slowest_arc 'A rise at TE_B=0,A=1' holds a comma}
 
+test measure-csv-leading-comma "a text that begins with a comma is not written" -setup {
+    close [file tempfile path axtune_measure_csv]
+} -body {
+    axtune::measure::write_csv $path [dict create tt_025C_1v80 \
+        [dict replace [sample_row tt_025C_1v80 ""] worst_vector {,A=0}]]
+} -cleanup {
+    file delete $path
+} -returnCodes error -result {measure: worst_vector ',A=0' holds a comma}
+
 test measure-csv-missing "a missing measure file fails" -body {
     axtune::measure::read_csv [file join $cases measure_no_such.csv]
 } -returnCodes error -match glob -result {measure: no measure file *measure_no_such.csv}
