@@ -288,6 +288,28 @@ test characterise-session-refused "a command that ngspice refuses fails" -setup 
     file delete -force $folder
 } -match glob -result {1 {characterise: ngspice refused 'alter r_nosuch 2k': *}}
 
+# A source ramped from 1 ns for 1 ns, 0.6 ns from 20 % to 80 %, read before,
+# during and after its ramp.
+proc ramp_levels {edge} {
+    close [file tempfile folder axtune_session]
+    file delete $folder
+    set session [axtune::characterise::open_session $folder "* a ramp\nv_a a 0 pwl(0 0 1 0)\nr_a a 0 1k\n.end\n"]
+    try {
+        axtune::characterise::set_ramp $session a $edge 1e-9 0.6e-9 1.8
+        axtune::characterise::run_transient $session 3e-9
+        return [lmap time {0.5e-9 1.5e-9 2.5e-9} {
+            format %.3f [axtune::characterise::measure $session "find v(a) at=$time" level]
+        }]
+    } finally {
+        axtune::characterise::close_session $session
+        file delete -force $folder
+    }
+}
+
+test characterise-ramp-levels "a rising ramp goes from 0 V to the supply and a falling one back" -body {
+    list [ramp_levels rise] [ramp_levels fall]
+} -result {{0.000 0.900 1.800} {1.800 0.900 0.000}}
+
 # LIBERTY MIDDLES
 
 test characterise-middle-entry "the middle entry of each table is read" -body {
