@@ -527,4 +527,23 @@ test characterise-models-kit "the kit's typical section keeps the FET models and
         [llength [lsearch -all -regexp $lines {corners/|rescap/}]]
 } -result {1 0}
 
+# JOB RUNNER
+# Two jobs at a limit of one. The first ends after 0.3 s and leaves a mark,
+# and the second tells whether the mark was there when it started.
+test characterise-jobs-limit "at a limit of one job the second starts after the first has ended" -setup {
+    close [file tempfile scratch axtune_jobs]
+    file delete $scratch
+} -body {
+    set queue {}
+    foreach name {first second} script {
+        {sleep 0.3; touch "$0/first.done"; echo "job first result ended" > "$0/first/result.tcl"}
+        {if test -e "$0/first.done"; then seen=after; else seen=during; fi; echo "job second result $seen" > "$0/second/result.tcl"}
+    } {
+        lappend queue [list $name test/$name [file join $scratch $name] [list sh -c $script $scratch]]
+    }
+    dict get [axtune::characterise::run_jobs $root $queue 1] second result
+} -cleanup {
+    file delete -force $scratch
+} -result after
+
 cleanupTests
