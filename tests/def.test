@@ -273,6 +273,12 @@ test def-block-nets "inner nets take the slice's name and ports keep theirs" -bo
         [join [lrange [statement $nets "- F"] 2 end]]
 } -result {{( left_bit1_buffer Z ) ( left_bit1_inverter A ) + USE SIGNAL ;} {( PIN A[1] ) ( left_bit1_buffer A ) + USE SIGNAL ;} {( PIN F ) ( right_bit0_mux2 S ) ( right_bit1_mux2 S ) + USE SIGNAL ;}}
 
+test def-block-net-names "the nets are those of the two bits and the one-wire ports" -body {
+    lassign [placed_block pair.tcl] placed macros
+    set nets [section [written $placed $macros] NETS]
+    lmap line [lsearch -all -inline -glob $nets {- *}] {lindex $line 1}
+} -result {{A[0]} {A[1]} E {Z[0]} {Z[1]} {left_driven[0]} {left_driven[1]} {B[0]} {B[1]} {C[0]} {C[1]} F {Y[0]} {Y[1]}}
+
 test def-block-die "the die holds both slices" -body {
     lassign [placed_block pair.tcl] placed macros
     set lines [written $placed $macros]
