@@ -184,6 +184,44 @@ test evaluate-points-cpu "the evaluator adds up the CPU time of its jobs" -body 
 rename axtune::characterise::run_jobs {}
 rename real_run_jobs axtune::characterise::run_jobs
 
+# EXTRACTION
+# Draw runs with its tools, the generator and the plan writer replaced, so
+# that the command lines it gives the tools can be read. The plan has no
+# groups, so the point has no sizes to write or check. The sizing loop runs
+# AXTUNE_JOBS evaluations side by side, so each extraction takes one core.
+
+test evaluate-extract-one-core "one evaluation extracts its layout on one core" -setup {
+    set ::commands {}
+    proc axtune::evaluate::exec {args} {
+        lappend ::commands $args
+        if {[lindex $args 0] eq "xschem"} {
+            close [open [file join [lindex $args [lsearch -exact $args -o]+1] axtune_einvn_1.spice] w]
+        }
+    }
+    proc ::plan_cell {cell path} {
+        return {{} {ports {}} {} {}}
+    }
+    namespace eval axtune::arrange {
+        proc width_check {arrangement plan} {
+            return {tracks 5 over 0}
+        }
+    }
+    namespace eval axtune::draw {
+        proc write_plan {path layout name ports plan} {}
+    }
+    close [file tempfile folder axtune_extract]
+    file delete $folder
+} -body {
+    axtune::evaluate::Draw $root axtune_einvn_1 [dict replace $plan groups {}] {} $folder {}
+    set extract [lsearch -inline -index 0 $::commands signoff]
+    list [lrange $extract 0 1] [lindex $extract [lsearch -exact $extract -j]+1]
+} -cleanup {
+    rename axtune::evaluate::exec {}
+    rename ::plan_cell {}
+    namespace delete axtune::arrange axtune::draw
+    file delete -force $folder
+} -result {{signoff extract} 1}
+
 # REQUESTS
 # size-eval reads the point, the side states and the folder of an earlier
 # evaluation from its request, and a request without one of them fails
