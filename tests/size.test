@@ -927,6 +927,11 @@ test size-progress-cpu "the progress line ends with the CPU time that -cpu gives
     lindex $::lines 0
 } -result {size round 1, phase 1, leak tt 0.5000 ss 0.5000, delay tt 2.0000 ss 2.0000, 8 evaluations, no move accepted, 1.50 CPU-minutes}
 
+test size-progress-cpu-minutes "6000 CPU seconds print as 100.00 CPU-minutes" -body {
+    run $one_group [one_finger 1.0 0.15] slow_model -cpu {expr 6000.0}
+    lindex [split [lindex $::lines 0] ,] end
+} -result { 100.00 CPU-minutes}
+
 test size-progress-cpu-garbled "a CPU time that is not a number stops the search" -body {
     run $one_group [one_finger 1.0 0.15] slow_model -cpu {list soon}
 } -returnCodes error -result {size: the CPU time 'soon' is not a number of seconds}
