@@ -840,3 +840,93 @@ The drawing, sizing runs and measurement of the last two cells of the first rele
      - flow/slice.tcl fills with met1 of the pin each gap under the met1 space between a dropped via1's met1 and another met1 box of the same pin, where the two face each other. OpenROAD gives a pin's met1 as strips and refuses, without an error, a special box whose sides are both an odd number of nm, so the first fix drew nothing. The fills of one notch are now joined across the strips, and a fill that OpenROAD refuses fails the route.
      - ``landing-*`` in tests/landing.test, with gaps 5 nm under, at and 5 nm over the space on every side, and a notch over strips in both orders; signoff ``routed`` on the block
      - Pass. signoff ``routed`` passes on the block with all nine logic cells and the tap used, in the work tree of the commit that joined the fills across the strips.
+
+
+Mutants of the first draw
+-------------------------
+
+We drew mutants of the project's own code at random with the seed 20261221 and kept those that survived ``tclsh tests/all.tcl``. The draw was made on an older commit, and the lines below are those of today's code, found by the text of each line. Two lines have moved from axtune/size.tcl to axtune/evaluate.tcl since the draw. The draw is a score of the unit tests, not a gate.
+
+Each survivor gets a unit test that fails on the mutant and passes on the product, or the reason why the mutant is equivalent. We applied each mutant to a copy of the tree and ran the test's file there with ``tclsh tests/all.tcl FILE.test``. The result column gives the line of the test output that shows the failure. No test found a bug in the product.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 8 26 34
+
+   * - file and line
+     - mutant
+     - answer
+     - covered by
+     - result
+   * - axtune/size.tcl 351
+     - ``$ratio < 0`` to ``$ratio <= 0``
+     - test
+     - ``size-ratio-zero`` in tests/size.test, a leak ratio of 0 judged and one of -0.0001 refused
+     - Fails on the mutant with ``errorInfo: size: the leak ratio at tt is '0.0'``.
+   * - axtune/arrange.tcl 544
+     - ``$down < 0`` to ``$down < 1``
+     - test
+     - ``arrange-share-full-down-zero`` in tests/arrange.test
+     - Fails on the mutant with ``Result was: {1 2}``. Today's suite already fails on it too, in ``arrange-ebufn-4-four-fingers``, ``arrange-ebufn-4-three-stacks``, 20 tests of tests/cells.test and one of tests/draw.test.
+   * - axtune/arrange.tcl 549
+     - ``$down >= 0`` to ``$down > 0``
+     - test
+     - ``arrange-share-down-zero`` in tests/arrange.test
+     - Fails on the mutant with ``Result was: {-1 0} {1 -1}``.
+   * - axtune/arrange.tcl 549
+     - ``$next_down < 0`` to ``$next_down < 1``
+     - test
+     - ``arrange-share-next-down-zero`` in tests/arrange.test
+     - Fails on the mutant with ``Result was: {1 2}``.
+   * - axtune/channel.tcl 549
+     - ``if {$order != 0}`` to ``if {$order == 0}`` in compare_pairs
+     - test
+     - ``channel-vertical-pair-order`` in tests/channel.test, with unequal ranks of the upper and of the lower net in both orders
+     - Fails on the mutant with ``Result was: 0 0 0 0``. Today's suite already fails on it too, in ``arrange-search-counted-once``.
+   * - axtune/measure.tcl 303
+     - ``[string first , $value] >= 0`` to ``> 0``
+     - test
+     - ``measure-csv-leading-comma`` in tests/measure.test, a worst vector that begins with a comma
+     - Fails on the mutant with ``Test completed normally; Return code was: 0``, since the file is written.
+   * - axtune/characterise.tcl 837
+     - ``$running < $limit && ![llength $failures]`` with ``||``
+     - test
+     - ``characterise-jobs-limit`` in tests/characterise.test, two ``sh -c`` jobs at a limit of one, the second of which tells whether the first had ended when it started
+     - Fails on the mutant with ``errorInfo: can't create directory "": no such file or directory``. The ``&&`` before ``$running`` binds first, so the mutant keeps taking jobs from the empty queue. With ``$running <= $limit`` instead, the test gives ``Result was: during``.
+   * - axtune/characterise.tcl 353
+     - ``$edge eq "rise"`` to ``$edge ne "rise"``
+     - test
+     - ``characterise-ramp-levels`` in tests/characterise.test, a source ramped in ngspice and read before, during and after its ramp
+     - Fails on the mutant with ``Result was: {1.800 0.900 0.000} {0.000 0.900 1.800}``.
+   * - axtune/characterise.tcl 354
+     - ``[ 0 $from`` to ``[ 1 $from`` in the PWL ramp
+     - test
+     - ``characterise-ramp-levels`` in tests/characterise.test
+     - Fails on the mutant with ``Result was: {0.000 0.000 0.000} {1.800 1.800 1.800}``.
+   * - axtune/def.tcl 278
+     - ``$bit < $bits`` to ``$bit <= $bits`` in the nets of the bus ports
+     - test
+     - ``def-block-net-names`` in tests/def.test, the names of the NETS section of the two-bit pair block
+     - Fails on the mutant with ``Result was:`` a list that holds ``{A[2]}``, ``{Z[2]}``, ``{B[2]}``, ``{C[2]}`` and ``{Y[2]}`` as well.
+   * - axtune/size.tcl 202
+     - ``$other > $finger`` to ``$other >= $finger``
+     - equivalent
+     - none
+     - The test ``$other == $finger`` before it in the same condition already skips an equal finger W, so the two operators differ only where the condition is never read.
+   * - axtune/evaluate.tcl 41
+     - ``[lindex $whole 1] + 1`` to ``- 1``
+     - equivalent
+     - none
+     - A match ends at the closing brace of its property text. Restarting two characters earlier lets the scan see only the body's last character and that brace, and a match begins with ``C {``, which neither can start. The match is longer than two characters, so the scan still moves on. The device lists of the 12 committed schematics are the same under both.
+   * - axtune/evaluate.tcl 252
+     - ``-j 1`` to ``-j 2`` in signoff extract
+     - test
+     - ``evaluate-extract-one-core`` in tests/evaluate.test, which runs the drawing step with its tools, the generator and the plan writer replaced and reads the extraction's command line
+     - Fails on the mutant with ``Result was: {signoff extract} 2``.
+   * - axtune/size.tcl 537
+     - ``$cpu / 60.0`` to ``$cpu / 60.1``
+     - test
+     - ``size-progress-cpu-minutes`` in tests/size.test, 6000 CPU seconds
+     - Fails on the mutant with ``Result was:  99.83 CPU-minutes``. The older test at 90 s prints 1.50 under both.
+
+Twelve of the 14 mutants now fail a unit test, and two are equivalent. The same mutant on the loop of the bus pins in axtune/def.tcl, line 260, was not drawn and still survives the suite.
