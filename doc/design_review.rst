@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table holds every finding of the design reviews of axtune: the review of the plan (R1 to R12 of "Design review of the architecture"), the review of the density, area-bound and slice changes (R13 to R17 in the same document), the review of the sizing loop (R18 to R22), the review of the arrangement search and the sizing loop's second pass (R23 to R27), the review of the measurement tolerance (R28 and R29), the second review of the plan, the probes of router access and of the density repair, and the findings of the builds of axtune_mux2_1 with the characteriser, of axtune_ebufn_2 with the fill cells, of the bus slice, of axtune_einvp_1, axtune_mux2i_1 and axtune_mux2_2 with the block of two slices, and of axtune_ebufn_1 and axtune_ebufn_4 with the whole bus2_16. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its latest result.
+This table holds every finding of the design reviews of axtune: the review of the plan (R1 to R12 of "Design review of the architecture"), the review of the density, area-bound and slice changes (R13 to R17 in the same document), the review of the sizing loop (R18 to R22), the review of the arrangement search and the sizing loop's second pass (R23 to R27), the review of the measurement tolerance (R28 and R29), the second review of the plan, the probes of router access and of the density repair, and the findings of the builds of axtune_mux2_1 with the characteriser, of axtune_ebufn_2 with the fill cells, of the bus slice, of axtune_einvp_1, axtune_mux2i_1 and axtune_mux2_2 with the block of two slices, and of axtune_ebufn_1 and axtune_ebufn_4 with the whole bus2_16, and the mutants of the first draw. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its latest result.
 
 Results come from the clean-clone run of ``.ci/run`` for the change that last touched the row, unless the row names another run. A row whose part is not built yet names the step of the architecture's order of work, or the repair, that builds it.
 
@@ -929,4 +929,4 @@ Each survivor gets a unit test that fails on the mutant and passes on the produc
      - ``size-progress-cpu-minutes`` in tests/size.test, 6000 CPU seconds
      - Fails on the mutant with ``Result was:  99.83 CPU-minutes``. The older test at 90 s prints 1.50 under both.
 
-Twelve of the 14 mutants now fail a unit test, and two are equivalent. The same mutant on the loop of the bus pins in axtune/def.tcl, line 260, was not drawn and still survives the suite.
+Twelve of the 14 mutants now fail a unit test, and two are equivalent. The same mutant on the loop of the bus pins in axtune/def.tcl, line 260, was not drawn. It survived the suite until ``def-block-pin-names`` in tests/def.test, which fails on it with the pins of a third bit, ``{A[2]}`` to ``{Y[2]}``, in the result.

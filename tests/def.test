@@ -279,6 +279,12 @@ test def-block-net-names "the nets are those of the two bits and the one-wire po
     lmap line [lsearch -all -inline -glob $nets {- *}] {lindex $line 1}
 } -result {{A[0]} {A[1]} E {Z[0]} {Z[1]} {left_driven[0]} {left_driven[1]} {B[0]} {B[1]} {C[0]} {C[1]} F {Y[0]} {Y[1]}}
 
+test def-block-pin-names "the pins are those of the two bits and the one-wire ports" -body {
+    lassign [placed_block pair.tcl] placed macros
+    set pins [section [written $placed $macros] PINS]
+    lmap line [lsearch -all -inline -glob $pins {- *}] {lindex $line 1}
+} -result {{A[0]} {A[1]} E {Z[0]} {Z[1]} {B[0]} {B[1]} {C[0]} {C[1]} F {Y[0]} {Y[1]}}
+
 test def-block-die "the die holds both slices" -body {
     lassign [placed_block pair.tcl] placed macros
     set lines [written $placed $macros]
