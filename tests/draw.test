@@ -384,6 +384,31 @@ test draw-einvn-pin-mcon "each signal label lies on li1 that holds an mcon centr
     set problems
 } -result {}
 
+# Each strap must pass its end licons by li_enclose_end (16) in y.
+test draw-einvn-licon-enclosure "every diffusion licon lies in li1 that passes both its ends by the rule" -body {
+    set li_end [rule_units li_enclose_end]
+    set problems {}
+    set count 0
+    foreach shape [dict get $einvn_layout shapes] {
+        lassign $shape layer x1 y1 x2 y2
+        if {$layer ni {ndiffc pdiffc}} {
+            continue
+        }
+        incr count
+        set enclosed 0
+        foreach strap [dict get $einvn_layout shapes] {
+            if {[lindex $strap 0] eq "locali"
+                    && [inside [list $x1 [expr {$y1 - $li_end}] $x2 [expr {$y2 + $li_end}]] [lrange $strap 1 end]]} {
+                set enclosed 1
+            }
+        }
+        if {!$enclosed} {
+            lappend problems "$layer at $x1 $y1"
+        }
+    }
+    list [expr {$count > 0}] $problems
+} -result {1 {}}
+
 test draw-einvn-hints "the layout carries the logic hints across its width" -body {
     set width [dict get $einvn_layout width]
     expr {[dict get $einvn_layout hints] eq [list NSDM [list 0 -38 $width 408] \
