@@ -528,11 +528,11 @@ test measure-disagreement-no-measure "a cell without a measure file fails" -body
 # The sample rows give a leak ratio of 0.75 and a delay ratio of 1.25 at both
 # corners, and at tt a disable ratio of 1.0.
 
-proc agreement {record rows} {
+proc agreement {record rows {tolerance 0.02}} {
     global cases
     close [file tempfile path axtune_measure_csv]
     axtune::measure::write_csv $path $rows
-    set status [catch {axtune::measure::sizing_agreement [file join $cases sizing $record] $path 0.02} result]
+    set status [catch {axtune::measure::sizing_agreement [file join $cases sizing $record] $path $tolerance} result]
     file delete $path
     if {$status} {
         error $result
@@ -560,6 +560,22 @@ test measure-sizing-within-above "a record 1.9 % below make measure agrees" -bod
 test measure-sizing-past-below "a record 2.1 % above make measure misses" -body {
     misses [agreement past_below.csv $two_corners]
 } -result {{ss_100C_1v60 leak}}
+
+# A measured leak ratio of 0.9375 against the record's 0.75 is 25 % off,
+# which binary fractions hold exactly, so a tolerance of 0.25 is met at its
+# limit.
+proc leak_at_tt {ratio} {
+    global two_corners
+    return [dict replace $two_corners tt_025C_1v80 [dict replace [dict get $two_corners tt_025C_1v80] leak_ratio $ratio]]
+}
+
+test measure-sizing-at-limit "a record off make measure by exactly the tolerance agrees" -body {
+    misses [agreement agree.csv [leak_at_tt 0.9375] 0.25]
+} -result {}
+
+test measure-sizing-past-limit "a record off make measure by just over the tolerance misses" -body {
+    misses [agreement agree.csv [leak_at_tt 0.9376] 0.25]
+} -result {{tt_025C_1v80 leak}}
 
 test measure-sizing-disable-larger "a disable ratio over the arcs' is the delay ratio compared" -body {
     set rows [dict replace $two_corners tt_025C_1v80 [dict replace [sample_row tt_025C_1v80 3e-10] hd_disable_s 2e-10]]
