@@ -458,6 +458,10 @@ test channel-input-13 "a garbled track_blocked entry" -body {
     route [list [pin A 3 top contact]] 2 {track_blocked {{1 9 2}}}
 } -returnCodes error -result {channel: track_blocked entry '1 9 2' is not a {track from to} entry}
 
+test channel-input-14 "a track_blocked entry whose track alone is garbled" -body {
+    route [list [pin A 3 top contact]] 2 {track_blocked {{x 2 9}}}
+} -returnCodes error -result {channel: track_blocked entry 'x 2 9' is not a {track from to} entry}
+
 test channel-longest-chain-cycle "pins with a cycle give the pairs of the cycle" -body {
     axtune::channel::longest_chain [case_pins cycle]
 } -result {{0 1 li1} {2 3 li1} {4 5 li1}}
