@@ -905,6 +905,10 @@ test size-start-off-ladder "a start with L off the ladder is refused" -body {
     run $one_group [one_finger 1.0 0.19] slow_model
 } -returnCodes error -result {size: the start point cannot be sized, n L 0.19 is off the ladder}
 
+test size-start-no-fingers "a start that gives w and l but no fingers is refused" -body {
+    axtune::size::check_start $one_group {n {w 1.0 l 0.15}}
+} -returnCodes error -result {size: the start point gives n as 'w 1.0 l 0.15', not w, l and fingers}
+
 test size-no-area "a search without an area bound is refused" -body {
     axtune::size::search $one_group [one_finger 1.0 0.15] {each slow_model} -disagreement $even
 } -returnCodes error -result {size: the area bound '' is not a number of tracks}
