@@ -451,6 +451,16 @@ test characterise-ebufn2-well-current "the kit's ebufn_2 sleep vector counts the
     file delete -force $folder
 } -match glob -result {1 1 1 *}
 
+# BENCH
+# The cell's body ports take the rails, and the extra lines come after the
+# cell and before the closing line.
+
+test characterise-deck-tail "a bench ends with the cell, the extra lines and .end" -body {
+    set deck [axtune::characterise::deck cell {A VGND VNB VPB VPWR Z} [axtune::characterise::corner tt_025C_1v80] \
+        cell.spice A Z {{.tran 1n 2n}}]
+    lrange [split [string trimright $deck \n] \n] end-2 end
+} -result {{x_cell A VGND VGND VPWR VPWR Z cell} {.tran 1n 2n} .end}
+
 # MODELS
 
 set models_library [file join $cases models library.spice]
