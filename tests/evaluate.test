@@ -222,6 +222,38 @@ test evaluate-extract-one-core "one evaluation extracts its layout on one core" 
     file delete -force $folder
 } -result {{signoff extract} 1}
 
+# SIZING GROUPS
+# run_cell is given a tree of its own that holds only the einvn_1 cell, and
+# its search and device map are replaced, so that the groups it hands the
+# search can be read.
+
+test evaluate-run-cell-rows "each sizing group takes the diffusion row of its device type" -setup {
+    close [file tempfile tree axtune_run_cell]
+    file delete $tree
+    file mkdir [file join $tree cells axtune_einvn_1]
+    foreach name {cell.tcl axtune_einvn_1.sch} {
+        file copy [file join $root cells axtune_einvn_1 $name] [file join $tree cells axtune_einvn_1]
+    }
+    rename axtune::size::search axtune::size::saved_search
+    rename axtune::size::read_map axtune::size::saved_read_map
+    proc axtune::size::search {groups start evaluator args} {
+        return $groups
+    }
+    proc axtune::size::read_map {path} {
+        return {}
+    }
+} -body {
+    dict map {group description} [axtune::size::run_cell $tree axtune_einvn_1 1] {
+        list [dict get $description type] [dict get $description row]
+    }
+} -cleanup {
+    rename axtune::size::search {}
+    rename axtune::size::read_map {}
+    rename axtune::size::saved_search axtune::size::search
+    rename axtune::size::saved_read_map axtune::size::read_map
+    file delete -force $tree
+} -result {output_pull_up {pfet up} output_pull_down {nfet down} enable_pull_up {pfet up} enable_pull_down {nfet down}}
+
 # REQUESTS
 # size-eval reads the point, the side states and the folder of an earlier
 # evaluation from its request, and a request without one of them fails
