@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table holds every finding of the design reviews of axtune: the review of the plan (R1 to R12 of "Design review of the architecture"), the review of the density, area-bound and slice changes (R13 to R17 in the same document), the review of the sizing loop (R18 to R22), the review of the arrangement search and the sizing loop's second pass (R23 to R27), the review of the measurement tolerance (R28 and R29), the second review of the plan, the probes of router access and of the density repair, and the findings of the builds of axtune_mux2_1 with the characteriser, of axtune_ebufn_2 with the fill cells, of the bus slice, of axtune_einvp_1, axtune_mux2i_1 and axtune_mux2_2 with the block of two slices, and of axtune_ebufn_1 and axtune_ebufn_4 with the whole bus2_16, and the mutants of the first draw. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its latest result.
+This table holds every finding of the design reviews of axtune: the review of the plan (R1 to R12 of "Design review of the architecture"), the review of the density, area-bound and slice changes (R13 to R17 in the same document), the review of the sizing loop (R18 to R22), the review of the arrangement search and the sizing loop's second pass (R23 to R27), the review of the measurement tolerance (R28 and R29), the second review of the plan, the probes of router access and of the density repair, and the findings of the builds of axtune_mux2_1 with the characteriser, of axtune_ebufn_2 with the fill cells, of the bus slice, of axtune_einvp_1, axtune_mux2i_1 and axtune_mux2_2 with the block of two slices, and of axtune_ebufn_1 and axtune_ebufn_4 with the whole bus2_16, and the mutants of the first draw and of the second draw. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its latest result.
 
 Results come from the clean-clone run of ``.ci/run`` for the change that last touched the row, unless the row names another run. A row whose part is not built yet names the step of the architecture's order of work, or the repair, that builds it.
 
@@ -930,3 +930,57 @@ Each survivor gets a unit test that fails on the mutant and passes on the produc
      - Fails on the mutant with ``Result was:  99.83 CPU-minutes``. The older test at 90 s prints 1.50 under both.
 
 Twelve of the 14 mutants now fail a unit test, and two are equivalent. The same mutant on the loop of the bus pins in axtune/def.tcl, line 260, was not drawn. It survived the suite until ``def-block-pin-names`` in tests/def.test, which fails on it with the pins of a third bit, ``{A[2]}`` to ``{Y[2]}``, in the result.
+
+Mutants of the second draw
+--------------------------
+
+We drew a second set of mutants at random with the seed 20261223. The draw was made on an older commit, where the unit tests killed 17 of its 24 mutants, and the seven survivors are below. The lines are those of today's code, found by the text of each line. The line of axtune/characterise.tcl was 214 at the draw. As with the first draw, the draw is a score of the unit tests, not a gate.
+
+We applied each mutant to a copy of the tree and ran the test's file there with ``tclsh tests/all.tcl FILE.test``, as for the first draw. Each new test passes on the product. No test found a bug in the product, and no test is a known miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 8 26 34
+
+   * - file and line
+     - mutant
+     - answer
+     - covered by
+     - result
+   * - axtune/measure.tcl 482
+     - ``abs($measured / $value - 1) > $tolerance`` to ``>=``
+     - test
+     - ``measure-sizing-at-limit`` and ``measure-sizing-past-limit`` in tests/measure.test, a leak ratio of 0.9375 against the record's 0.75 at a tolerance of 0.25, and one of 0.9376
+     - ``measure-sizing-at-limit`` fails on the mutant with ``Result was: {tt_025C_1v80 leak}``. Both ratios are binary fractions, so the miss is exactly 0.25.
+   * - axtune/arrange.tcl 678
+     - ``$sweep <= $items + 1`` to ``$sweep < $items + 1``
+     - equivalent
+     - none
+     - Without a cycle that gains, a longest path uses each constraint at most once, so the positions are final after as many sweeps as there are constraints and the one more sweep that the mutant still runs changes nothing. A cycle that gains changes a position in every sweep, so both bounds end in the error. A copy of the loop gave the same positions and verdict under both bounds for 200 000 random constraint sets, 48 457 of them with such a cycle.
+   * - axtune/size.tcl 964
+     - ``$type eq "pfet" ? "up" : "down"`` to ``ne``
+     - test
+     - ``evaluate-run-cell-rows`` in tests/evaluate.test, run_cell on a tree of its own holding axtune_einvn_1, with the search and the device map replaced
+     - Fails on the mutant with ``Result was: output_pull_up {pfet down} output_pull_down {nfet up}`` and the same for the enable groups. The mutant swaps the rows of all groups at once, so the row moves join the same groups, but the sizing record would name each row move by the other row.
+   * - axtune/draw.tcl 250
+     - ``+ $contact_half + [u li_enclose_end]`` to ``+ $contact_half - [u li_enclose_end]``
+     - test
+     - ``draw-einvn-licon-enclosure`` in tests/draw.test, every diffusion licon of the einvn layout inside li1 that passes both its ends by li_enclose_end
+     - Fails on the mutant with ``Result was: 1 {{pdiffc at 387 649} {pdiffc at 72 697} {ndiffc at 192 59}}``, the top licons of the two pull-up straps of signal nets and of the pull-down supply strap.
+   * - axtune/channel.tcl 56
+     - ``![is_integer [lindex $entry 0]]`` to ``![is_integer [lindex $entry 1]]``
+     - test
+     - ``channel-input-14`` in tests/channel.test, a track_blocked entry ``x 2 9`` whose track alone is garbled
+     - Fails on the mutant with ``Test completed normally; Return code was: 0``. We read the change as the index of the first field. Replacing the whole test with ``[lindex $entry 1]`` already fails ``channel-blocked-1``, ``channel-blocked-edge`` and ``channel-blocked-shift``.
+   * - axtune/size.tcl 126
+     - ``|| ![dict exists $sizes fingers]`` to ``&& ![dict exists $sizes fingers]``
+     - test
+     - ``size-start-no-fingers`` in tests/size.test, a start point that gives w and l but no fingers
+     - Fails on the mutant with ``Result was: key "fingers" not known in dictionary``. The ``&&`` binds first, so the check passes and the start fails later without naming the group.
+   * - axtune/characterise.tcl 228
+     - ``lappend lines .end`` to ``lappend lines .end-1``
+     - test
+     - ``characterise-deck-tail`` in tests/characterise.test, the last three lines of a bench with one extra line
+     - Fails on the mutant with ``Result was: {x_cell A VGND VGND VPWR VPWR Z cell} {.tran 1n 2n} .end-1``. The mutant survived because ngspice 45 takes ``.end-1`` as the last line without a warning. A small divider deck that ended in either line gave the same output.
+
+Six of the seven survivors now fail a unit test, and one is equivalent.
