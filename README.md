@@ -43,7 +43,7 @@ axtune_mux2_2 is axtune_mux2_1 with a stronger output inverter for 20 fF. Two fi
 
 axtune_ebufn_1 is axtune_ebufn_2 with single fingers. It started from the kit's sizes at 7 tracks, and its sizing run ended at 8, the width of the kit cell. Its rows hold two sub-cells each, the inverter of A and the rest, with a diffusion break between them.
 
-axtune_ebufn_4 drives Z from three stacks side by side, each an enable pfet at VPWR and a data pfet at Z over a data nfet at Z and an enable nfet at VGND. Each stack has middle nets of its own, so a middle node joins only its two gates, needs no contact and no channel track, and is drawn at the poly spacing. A four-finger draft with one middle net a row, as in axtune_ebufn_2, takes 16 tracks against 13, and `tests/arrange.test` plans both and prints their width breakdowns. In um:
+axtune_ebufn_4 drives Z from three stacks side by side, each an enable pfet at VPWR and a data pfet at Z over a data nfet at Z and an enable nfet at VGND. Each stack has middle nets of its own, so a middle node joins only its two gates, needs no contact and no channel track, and is drawn at the poly spacing. A four-finger draft with one middle net a row, as in axtune_ebufn_2, takes 16 tracks against 13, and `tests/arrange.test` plans both and prints their width breakdowns. The third column comes from the plan report of `make update` in the work tree of 631ee53, on the sized cell. Lengths are in um.
 
 | part | four-finger draft, 0.84 / 0.42 um | three stacks at the start, 1.20 / 0.45 um | three stacks, sized |
 |---|---|---|---|
