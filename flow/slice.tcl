@@ -133,14 +133,14 @@ proc strap {block technology_db name type x slice odd} {
 # The boxes of an instance pin on one layer in the block's coordinates. A
 # flipped (FS) instance's origin is the lower left of its flipped box.
 proc pin_boxes {instance mterm {layer_name li1}} {
-    set li1 [[ord::get_db_tech] findLayer $layer_name]
+    set layer [[ord::get_db_tech] findLayer $layer_name]
     lassign [$instance getLocation] origin_x origin_y
     set height [[$instance getMaster] getHeight]
     set flipped [expr {[$instance getOrient] eq "MX"}]
     set boxes {}
     foreach mpin [$mterm getMPins] {
         foreach box [$mpin getGeometry] {
-            if {[$box getTechLayer] ne $li1} {
+            if {[$box getTechLayer] ne $layer} {
                 continue
             }
             set x0 [expr {$origin_x + [$box xMin]}]

@@ -12,113 +12,17 @@ set plan [axtune::netlist::read_plan [file join $root cells $cell cell.tcl]]
 set function [axtune::function::parse [dict get $plan function]]
 set inputs [axtune::characterise::plan_inputs $plan]
 
-# A side or vector as the measure file writes it, such as 'A0=1 A1=0 S=1'.
-proc levels {text} {
-    set result [dict create]
-    foreach word $text {
-        lassign [split $word =] pin level
-        dict set result $pin $level
-    }
-    return $result
-}
-
-proc close_to {measured expected share} {
-    return [expr {abs($measured - $expected) <= $share * abs($expected)}]
-}
+source [file join $here .. operating_point.tcl]
 
 set row [dict get [axtune::measure::read_csv [file join $root build measure $cell.csv]] tt_025C_1v80]
 
 # LEAKAGE AT THE WORST VECTORS
-# Each cell gets four supply sources of its own, so that the currents of
-# VPWR, VPB, VGND and VNB are read apart and summed here by hand.
-
-proc subcircuit_ports {netlist name} {
-    set channel [open $netlist]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line "^\\.subckt $name (.*)$" $text -> ports]} {
-        error "$netlist has no subcircuit $name"
-    }
-    return $ports
-}
-
-proc cell_lines {name suffix vector} {
-    global root
-    set netlist [file join $root build extracted $name.spice]
-    if {![file exists $netlist]} {
-        error "no extracted netlist build/extracted/$name.spice; run make measure first"
-    }
-    set lines [list ".include \"$netlist\""]
-    foreach supply {vpwr vpb} {
-        lappend lines "${supply}_$suffix ${supply}_$suffix 0 1.8"
-    }
-    foreach supply {vgnd vnb} {
-        lappend lines "${supply}_$suffix ${supply}_$suffix 0 0"
-    }
-    set nodes {}
-    foreach port [subcircuit_ports $netlist $name] {
-        set node [string tolower $port]_$suffix
-        if {[dict exists $vector $port]} {
-            lappend lines "vin_$node $node 0 [expr {[dict get $vector $port] ? 1.8 : 0}]"
-        }
-        lappend nodes $node
-    }
-    lappend lines "x_cell_$suffix $nodes $name"
-    return $lines
-}
-
-# Runs one .op of both cells at tt, 25 C, with the kit's ngspice init, and
-# returns the supply currents by source name.
-proc supply_currents {own_vector hd_vector} {
-    global env cell neighbour
-    set lines [list "* $cell and $neighbour at their worst vectors" \
-        ".lib \"[file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" tt" \
-        [axtune::characterise::options] ".temp 25"]
-    lappend lines {*}[cell_lines $cell a $own_vector] {*}[cell_lines $neighbour h $hd_vector]
-    set sources {}
-    foreach suffix {a h} {
-        foreach supply {vpwr vpb vgnd vnb} {
-            lappend sources i(${supply}_$suffix)
-        }
-    }
-    lappend lines .control op "print $sources" .endc .end
-    close [file tempfile folder axtune_measure_op]
-    file delete $folder
-    file mkdir $folder
-    file copy [file join $env(PDK_ROOT) sky130A libs.tech ngspice spinit] [file join $folder .spiceinit]
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel [join $lines \n]
-    close $channel
-    set status [catch {exec sh -c "cd '$folder' && ngspice -b deck.sp 2>&1"} output]
-    file delete -force $folder
-    if {$status} {
-        error "ngspice failed: [string range $output end-400 end]"
-    }
-    set currents [dict create]
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*error} $line]} {
-            error "ngspice reported: $line"
-        }
-        if {[regexp {^(i\([a-z_]+\)) = (\S+)$} $line -> name value]} {
-            dict set currents $name $value
-        }
-    }
-    if {[dict size $currents] != 8} {
-        error "ngspice printed [dict size $currents] of the 8 supply currents"
-    }
-    return $currents
-}
-
-# A vector leaks the larger of what VPWR and VPB give together and what VGND
-# and VNB take together.
-proc by_hand {currents suffix} {
-    set drawn [expr {-([dict get $currents i(vpwr_$suffix)] + [dict get $currents i(vpb_$suffix)])}]
-    set returned [expr {[dict get $currents i(vgnd_$suffix)] + [dict get $currents i(vnb_$suffix)]}]
-    return [expr {max($drawn, $returned)}]
-}
+# An .op run at tt, 25 C, whose four supply currents of each cell are summed
+# here by hand.
 
 test built-measure-leak-ratio "the mux2_1 leak ratio agrees with an .op run summed by hand" -body {
-    set currents [supply_currents [levels [dict get $row worst_vector]] [levels [dict get $row hd_worst_vector]]]
+    set currents [supply_currents {name tt_025C_1v80 process tt vdd 1.8 temperature 25} \
+        $cell [levels [dict get $row worst_vector]] $neighbour [levels [dict get $row hd_worst_vector]]]
     set own [by_hand $currents a]
     set hd [by_hand $currents h]
     set problems {}
